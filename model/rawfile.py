@@ -65,7 +65,10 @@ def read(path):
         numbers = []
         index = 0
         try:
-            for _ in range(points):
+            for point in range(points):
+                # a lost or extra token shows up as a wrong point index
+                if int(tokens[index]) != point:
+                    raise RawError(f"{path}: point {point} is misnumbered in the ASCII data")
                 index += 1
                 for _ in range(count):
                     field = tokens[index]
@@ -75,6 +78,8 @@ def read(path):
                         numbers.extend([float(real), float(imag)])
                     else:
                         numbers.append(float(field))
+        except RawError:
+            raise
         except (IndexError, ValueError):
             raise RawError(f"{path}: truncated or garbled ASCII data")
         values = np.array(numbers)

@@ -6,6 +6,8 @@ import resource
 import subprocess
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
+
 FAILURE = re.compile(
     r"(simulation aborted|aborted|timestep too small|singular matrix|"
     r"fatal|no such vector|could not find|unknown subckt|error)",
