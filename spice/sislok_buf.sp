@@ -1,0 +1,44 @@
+* ring node to full-swing clock
+.subckt sislok_buf vdd vss in inb out
+
+* input inverters from vdd
+* nmos over pmos lowers the trip point toward the ring mid-swing
+Nin1 xa in vss vss nmos_lvt nfin=2 l=20n
+* 1 fin keeps the ring load small
+Nip1 xa in vdd vdd pmos_lvt nfin=1 l=20n
+* matches the in side
+Nin2 xb inb vss vss nmos_lvt nfin=2 l=20n
+* matches the in side
+Nip2 xb inb vdd vdd pmos_lvt nfin=1 l=20n
+
+* latch restores the rail and averages both edges
+* weaker than the input inverters so they can flip it
+Nln1 xa xb vss vss nmos_lvt nfin=1 l=20n
+* weaker than the input inverters so they can flip it
+Nlp1 xa xb vdd vdd pmos_lvt nfin=1 l=20n
+* mirror of the xa side
+Nln2 xb xa vss vss nmos_lvt nfin=1 l=20n
+* mirror of the xa side
+Nlp2 xb xa vdd vdd pmos_lvt nfin=1 l=20n
+
+* dummy of the first driver, so xa and xb see equal loads
+* same as Nd1n
+Ndn1 xd xa vss vss nmos_lvt nfin=2 l=20n
+* same as Nd1p
+Ndp1 xd xa vdd vdd pmos_lvt nfin=3 l=20n
+
+* drivers into the sampler load
+* fanout of about four from xb
+Nd1n x1 xb vss vss nmos_lvt nfin=2 l=20n
+* pmos wider to even the edges
+Nd1p x1 xb vdd vdd pmos_lvt nfin=3 l=20n
+* fanout of about four into the sampler gates
+Nd2n out x1 vss vss nmos_lvt nfin=8 l=20n
+* pmos wider to even the edges
+Nd2p out x1 vdd vdd pmos_lvt nfin=14 l=20n
+
+cxa xa vss {wire_cap}
+cxb xb vss {wire_cap}
+cx1 x1 vss {wire_cap}
+cxd xd vss {wire_cap}
+.ends
