@@ -20,14 +20,31 @@ class SpiceError(RuntimeError):
     pass
 
 
-def spiceinit():
+def spiceinit(osdi=()):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    return (
-        "set num_threads=1\n"
-        "set ng_nomodcheck\n"
-        "set filetype=binary\n"
-        f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n"
+    lines = [
+        "set num_threads=1",
+        "set ng_nomodcheck",
+        "set filetype=binary",
+        f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi",
+    ]
+    lines += [f"osdi {Path(model).resolve()}" for model in osdi]
+    return "\n".join(lines) + "\n"
+
+
+def compile_va(source, folder):
+    """Compile a Verilog-A model with OpenVAF into the run folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / (Path(source).stem + ".osdi")
+    result = subprocess.run(
+        ["openvaf", str(source), "-o", str(target)],
+        stdout=subprocess.PIPE,
+        stderr=subprocess.STDOUT,
     )
+    if result.returncode != 0 or not target.is_file():
+        raise SpiceError(f"openvaf failed on {source}: {result.stdout.decode('latin-1')}")
+    return target
 
 
 def header():
@@ -62,11 +79,11 @@ def workdir(name):
     return folder
 
 
-def run(deck, folder, name="run", timeout=3600):
+def run(deck, folder, name="run", timeout=3600, osdi=()):
     """Run a deck in its folder, raise on any failure, return (log, cpu_seconds)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / ".spiceinit").write_text(spiceinit(osdi))
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
     deck_path.write_text(deck)
