@@ -34,6 +34,7 @@ FILTER_R = 5e3
 FILTER_C1 = 19e-12
 FILTER_C2 = 0.5e-12
 PRESET_S = 16e-9
+DIVIDER_PHASE = 1e-9
 TRANSISTOR_STEP = "2p"
 BEHAVIOURAL_STEP = "2p"
 OSCILLATOR = spice.ROOT / "model" / "behavioural" / "sislok_vcodiv.va"
@@ -82,6 +83,23 @@ def control_sources(corner, band, code, pump_on):
     return "\n".join(f"v{name} {name} 0 {level(value)}" for name, value in zip(names, values))
 
 
+def preamble(corner, ref_edges, band, code, pump_on):
+    vdd = corner["vdd"]
+    return f"""{spice.header()}
+.include {spice.ROOT}/bench/sislok_driver.sp
+
+* supply of the IP alone, so its current is the IP's power
+vsupply vdd 0 {vdd}
+vbench vbench 0 {vdd}
+
+* reference through a real driver
+{reference_source(ref_edges, vdd)}
+Xdriver ref_source ref_in vbench 0 bench_driver
+
+{control_sources(corner, band, code, pump_on)}
+"""
+
+
 def transistor_deck(corner, band, code, vctrl, stop, pump_on, ref_edges):
     """The whole loop on transistors.
 
@@ -95,19 +113,7 @@ def transistor_deck(corner, band, code, vctrl, stop, pump_on, ref_edges):
         f"v(xdut.ph{index})={0.7 * vdd if index < 4 else 0:.3f}" for index in range(8)
     )
     return f"""sislok closed loop on transistors
-{spice.header()}
-.include {spice.ROOT}/bench/sislok_driver.sp
-
-* supply of the IP alone, so its current is the IP's power
-vsupply vdd 0 {vdd}
-vbench vbench 0 {vdd}
-
-* reference through a real driver
-{reference_source(ref_edges, vdd)}
-Xdriver ref_source ref_in vbench 0 bench_driver
-
-{control_sources(corner, band, code, pump_on)}
-
+{preamble(corner, ref_edges, band, code, pump_on)}
 Xdut vdd 0 ref_in {clocks} div_out div2 band2 band1 band0
 + code5 code4 code3 code2 code1 code0 nsel1 nsel0 pre_en sel1 sel0 cp_en en sislok_top
 {loads}
@@ -136,17 +142,7 @@ def behavioural_deck(corner, curve, code, vctrl, frequency, stop, ref_edges):
     # the ring's supply current at the lock point stands in for the ring on vring
     ring_current = float(np.interp(vctrl, curve["vctrl"], curve["i_ring_a"]))
     return f"""sislok settling run with behavioural oscillator and divider
-{spice.header()}
-.include {spice.ROOT}/bench/sislok_driver.sp
-
-vsupply vdd 0 {vdd}
-vbench vbench 0 {vdd}
-
-{reference_source(ref_edges, vdd)}
-Xdriver ref_source ref_in vbench 0 bench_driver
-
-{control_sources(corner, 0, code, True)}
-
+{preamble(corner, ref_edges, 0, code, True)}
 Xpfd vdd 0 ref_in div_out up upb dn dnb sislok_pfd
 Xcp vdd 0 up upb dn dnb code5 code4 code3 code2 code1 code0 ibias_cp cp_en vctrl sislok_cp
 Xlf vdd 0 vctrl vc1 sislok_lf
@@ -157,7 +153,7 @@ iring vring 0 {ring_current:.6e}
 
 Noscillator vctrl div_out excess oscillator_band
 .model oscillator_band sislok_vcodiv {coefficients}
-+ vcenter={curve['vmid']:.6f} f0={frequency:.9e} ndiv={DIVIDE} vdd={vdd}
++ vcenter={curve['vmid']:.6f} f0={frequency:.9e} ndiv={DIVIDE} vdd={vdd} delay={DIVIDER_PHASE}
 
 .ic v(vctrl)={vctrl:.6f} v(vc1)={vctrl:.6f} v(excess)=0
 .options method=trap rshunt=1e9
@@ -200,10 +196,17 @@ def preset(corner, folder, band, code, vctrl, kvco):
     )
 
 
-def stepped_reference(first, count):
-    """Reference edges on the feedback edges, 50 ps earlier from STEP_AT_CYCLE on."""
-    ref_edges = first + np.arange(count) * TREF
-    ref_edges[STEP_AT_CYCLE:] -= STEP_S
+def aligned_reference(fb_edges, count, step_index):
+    """Reference edges on the free-running feedback edges, then every TREF.
+
+    The edges of the divider's first cycles are irregular while its state settles,
+    and a feedback edge with no reference edge would hold the pump on, so the
+    reference follows them too. From step_index on it is 50 ps earlier.
+    """
+    early = fb_edges[fb_edges > 0.1e-9]
+    later = early[-1] + TREF * np.arange(1, max(count - early.size, 0) + 1)
+    ref_edges = np.concatenate([early, later])[:count]
+    ref_edges[step_index:] -= STEP_S
     return ref_edges
 
 
@@ -252,16 +255,15 @@ def write_response(folder, name, ref, errors):
             handle.write(f"{edge:.6e},{error:.6e}\n")
 
 
-def transistor_cycles(corner, folder, band, code, vctrl, first_fb):
+def transistor_cycles(corner, folder, band, code, vctrl, fb_edges):
     """Ten reference cycles of the whole loop on transistors, started in lock.
 
-    The reference is aligned on the free-running feedback edges for two cycles and
-    then moved 50 ps earlier, so the pump must push up and the feedback catch up.
+    The reference follows the free-running feedback edges and is then moved 50 ps
+    earlier for ten cycles, so the pump must push up and the feedback catch up.
     """
     vdd = corner["vdd"]
-    start = 2
-    ref_edges = first_fb + np.arange(start + CHECK_CYCLES) * TREF
-    ref_edges[start:] -= STEP_S
+    start = int(np.count_nonzero(fb_edges > 0.1e-9))
+    ref_edges = aligned_reference(fb_edges, start + CHECK_CYCLES, start)
     stop = ref_edges[-1] + TREF / 2
     deck = transistor_deck(corner, band, code, vctrl, stop, True, list(ref_edges))
     waves, cpu = simulate(deck, folder, "cycles")
@@ -286,9 +288,9 @@ def transistor_cycles(corner, folder, band, code, vctrl, first_fb):
     }
 
 
-def full_run(corner, folder, band, code, vctrl, first_fb):
-    count = int((STOP_S - first_fb) * REFERENCE_HZ)
-    ref_edges = stepped_reference(first_fb, count)
+def full_run(corner, folder, band, code, vctrl, fb_edges):
+    count = int(np.count_nonzero(fb_edges > 0.1e-9)) + int((STOP_S - fb_edges[-1]) * REFERENCE_HZ)
+    ref_edges = aligned_reference(fb_edges, count, STEP_AT_CYCLE)
     deck = transistor_deck(corner, band, code, vctrl, STOP_S, True, list(ref_edges))
     waves, cpu = simulate(deck, folder, "closed")
     figures = settle_figures(corner, waves, ref_edges)
@@ -300,10 +302,10 @@ def full_run(corner, folder, band, code, vctrl, first_fb):
 
 def settling_run(corner, folder, curve, code, vctrl, frequency):
     oscillator = spice.compile_va(OSCILLATOR, folder)
-    # the behavioural divider's rising edges fall on whole multiples of N cycles of f0
-    first = 2 * TREF
-    count = int((STOP_S - first) * REFERENCE_HZ)
-    ref_edges = stepped_reference(first, count)
+    # the behavioural divider rises at DIVIDER_PHASE and every N cycles of f0 after it
+    count = int((STOP_S - DIVIDER_PHASE) * REFERENCE_HZ)
+    ref_edges = DIVIDER_PHASE + np.arange(count) * TREF
+    ref_edges[STEP_AT_CYCLE:] -= STEP_S
     deck = behavioural_deck(corner, curve, code, vctrl, frequency, STOP_S, list(ref_edges))
     waves, cpu = simulate(deck, folder, "settling", osdi=[oscillator])
     figures = settle_figures(corner, waves, ref_edges)
@@ -333,12 +335,11 @@ def main():
 
     vctrl, frequency, fb_edges, spent = preset(corner, folder, band, code, choice["vctrl"], kvco)
     cpu += spent
-    first_fb = fb_edges[fb_edges > 4e-9][0]
     print(f"vctrl_preset_v = {vctrl:.5f}")
     print(f"f_preset_ghz = {frequency / 1e9:.5f}")
 
     if arguments.full:
-        figures = full_run(corner, folder, band, code, vctrl, first_fb)
+        figures = full_run(corner, folder, band, code, vctrl, fb_edges)
         cpu += figures["cpu_s"]
         write_response(folder, "step_response_transistors", *figures["response"])
         print(f"full_cpu_s = {figures['cpu_s']:.1f}")
@@ -352,7 +353,7 @@ def main():
         print(f"cpu_s = {cpu:.1f}")
         return
 
-    cycles = transistor_cycles(corner, folder, band, code, vctrl, first_fb)
+    cycles = transistor_cycles(corner, folder, band, code, vctrl, fb_edges)
     cpu += cycles["cpu_s"]
     settling = settling_run(corner, folder, curve, code, choice["vctrl"], TARGET_HZ)
     cpu += settling["cpu_s"]

@@ -20,12 +20,12 @@ LOOP = Path("build/signoff/sislok.sim.loop/spec/loop/tt/loop")
 
 
 def tuning_curves(folder, target):
-    path = Path(folder) / "curves.csv"
+    path = Path(folder) / "f_vctrl.csv"
     bands = {}
     with open(path) as handle:
         for row in csv.DictReader(handle):
             bands.setdefault(int(row["band"]), []).append(
-                (float(row["vctrl_v"]), float(row["f_hz"]))
+                (float(row["vctrl_v"]), float(row["f_ghz"]))
             )
     if not bands:
         raise ValueError(f"{path} holds no curve")
@@ -33,7 +33,7 @@ def tuning_curves(folder, target):
     figure, axes = plt.subplots(figsize=(5, 3.6))
     for band, points in sorted(bands.items()):
         vctrl, frequency = np.array(sorted(points)).T
-        axes.plot(vctrl, frequency / 1e9, marker="o", markersize=3, label=f"band {band}")
+        axes.plot(vctrl, frequency, marker="o", markersize=3, label=f"band {band}")
     for edge in (2.5, 4.0):
         axes.axhline(edge, color="grey", linewidth=0.6, linestyle="--")
     axes.set_xlabel("vctrl (V)")
