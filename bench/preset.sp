@@ -2,7 +2,9 @@ sislok_preset bench: tap voltages, settling onto the filter, source impedance an
 
 .include spice/sislok_lf.sp
 
-vsup vdd 0 {vdd}
+* supply ramped from zero with no operating point, because at ff and -40 c
+* the DC solution of the idle cells diverges
+vsup vdd 0 pwl(0 0 1n {vdd})
 
 * mid tap from 2 ns, low tap from 50 ns, high tap from 90 ns
 ven pre_en 0 pwl(0 0 2n 0 2.02n {vdd})
@@ -17,13 +19,19 @@ xpresetr vdd 0 vforce vopen vdd 0 0 sislok_preset
 vforce vforce 0 pwl(0 0.38 20n 0.38 20.1n 0.39)
 copen vopen 0 {wire_cap}
 
-* leakage with the preset idle, both outputs held at the mid tap
-xpresetoff vdd 0 vleak vleakc1 0 0 0 sislok_preset
-vleak vleak 0 0.39
-vleakc1 vleakc1 0 0.39
+* leakage with the preset idle, outputs held at the mid tap and at both window ends
+xidlemid vdd 0 vleakmid vleakmidc1 0 0 0 sislok_preset
+vleakmid vleakmid 0 {0.557*vdd}
+vleakmidc1 vleakmidc1 0 {0.557*vdd}
+xidlelow vdd 0 vleaklow vleaklowc1 0 0 0 sislok_preset
+vleaklow vleaklow 0 0.30
+vleaklowc1 vleaklowc1 0 0.30
+xidlehigh vdd 0 vleakhigh vleakhighc1 0 0 0 sislok_preset
+vleakhigh vleakhigh 0 {vdd-0.20}
+vleakhighc1 vleakhighc1 0 {vdd-0.20}
 
 .option method=trap
-.tran 10p 130n
+.tran 10p 130n uic
 
 .control
 run
@@ -47,10 +55,34 @@ meas tran iforce_a avg i(vforce) from=15n to=19n
 meas tran iforce_b avg i(vforce) from=35n to=39n
 let r_source_ohm = 10m/(iforce_a - iforce_b)
 
-meas tran ileak avg i(vleak) from=100n to=130n
-meas tran ileakc1 avg i(vleakc1) from=100n to=130n
-let leak_na = 1e9*abs(ileak)
-let leak_vc1_na = 1e9*abs(ileakc1)
+meas tran ileakmid avg i(vleakmid) from=100n to=130n
+meas tran ileaklow avg i(vleaklow) from=100n to=130n
+meas tran ileakhigh avg i(vleakhigh) from=100n to=130n
+meas tran ileakmidc1 avg i(vleakmidc1) from=100n to=130n
+meas tran ileaklowc1 avg i(vleaklowc1) from=100n to=130n
+meas tran ileakhighc1 avg i(vleakhighc1) from=100n to=130n
+
+* worst of the three held voltages on each output
+let leak_vctrl_na = 1e9*abs(ileakmid)
+if 1e9*abs(ileaklow) gt leak_vctrl_na
+  let leak_vctrl_na = 1e9*abs(ileaklow)
+end
+if 1e9*abs(ileakhigh) gt leak_vctrl_na
+  let leak_vctrl_na = 1e9*abs(ileakhigh)
+end
+let leak_vc1_na = 1e9*abs(ileakmidc1)
+if 1e9*abs(ileaklowc1) gt leak_vc1_na
+  let leak_vc1_na = 1e9*abs(ileaklowc1)
+end
+if 1e9*abs(ileakhighc1) gt leak_vc1_na
+  let leak_vc1_na = 1e9*abs(ileakhighc1)
+end
+
+* leak_na is the larger of the two outputs
+let leak_na = leak_vctrl_na
+if leak_vc1_na gt leak_na
+  let leak_na = leak_vc1_na
+end
 
 echo v1_v = $&v1_v
 echo vmid_v = $&vmid_v
@@ -58,6 +90,7 @@ echo v2_v = $&v2_v
 echo settle_ns = $&settle_ns
 echo vc1_error_mv = $&vc1_error_mv
 echo r_source_ohm = $&r_source_ohm
+echo leak_vctrl_na = $&leak_vctrl_na
 echo leak_na = $&leak_na
 echo leak_vc1_na = $&leak_vc1_na
 .endc

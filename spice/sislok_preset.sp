@@ -74,6 +74,16 @@ rbottom tap1 ladbot {342*res_scale}
 Nladderoff ladbot pre_en vss vss nmos_lvt nfin=128 l=20n
 * wide, its resistance is taken out of the end resistor
 
+* idle hold
+* The cut-off ladder would float toward a rail, and one half of every
+* tap gate would then leak at full strength onto vctrl and vc1. This
+* weak divider holds the taps near the mid tap, where both halves stay
+* well below threshold. Its ratio is the mid tap's, so it loads the
+* running ladder with no current.
+rholdtop vdd tapmid {177k*res_scale}
+rholdbot tapmid vss {223k*res_scale}
+* 1.75 uA, stiff enough against the end switches' leakage
+
 * tap gates onto vctrl and vc1
 Nlowvctrln tap1 low vctrl vss nmos_lvt nfin=48 l=20n
 * about 180 ohm with its pmos

@@ -15,8 +15,11 @@ preset leakage into vctrl, pre_en low       38.9 nA          77.4 nA
 preset leakage into vc1, pre_en low         38.9 nA          77.4 nA
 sum of pump, attenuator and preset          108.5 nA         177.6 nA
 static phase error at code 18               24 ps            71 ps
+preset leakage into each node, held taps    3.1 nA           1.6 nA
+sum with the held taps                      37 nA            26 nA
+static phase error at code 18, held taps    8 ps             10.5 ps
 =========================================  ===============  ===============
 
 The pump figures come from the pump bench (``signoff sim signoff/sislok.toml pump --corner ff --at temp=125``, and the same at ``--corner ss``), the preset figures from the preset bench at the same corners, and the attenuator current from its resistors with res_scale applied. A DC run of the pump alone showed that its leakage, the attenuator current and the preset leakage all flow into the filter, so they add. At -40 °C and ff the pump leaks 0.03 nA, so leakage measured cold says nothing about the hot corners.
 
-The idle preset dominates. Its transmission gates onto vctrl and vc1 (6 × 48 fins on each node) stay connected to the floating ladder taps while pre_en is low, and at ss and 125 °C they alone pass twice the bound. The fix belongs in the preset: the idle taps must be held at the output voltage (for example by a unity-gain follower of vctrl on a T-switch middle node), or the gates made much narrower with the preset source impedance recovered elsewhere. The pump's own 26 nA is about a fifth of the bound at ff and needs no change.
+The idle preset dominated. Its transmission gates onto vctrl and vc1 (6 × 48 fins on each node) stayed connected to ladder taps that floated up toward VDD while pre_en was low, and at ss and 125 °C they alone passed twice the bound. A weak divider now holds the idle ladder near the mid tap (see the note on the preset's idle leakage), and the last three rows of the table come from the preset bench after that change, with the sums taken by arithmetic from the pump and attenuator figures above. No closed-loop run at 125 °C has been made. The pump's own 26 nA is about a fifth of the bound at ff and needs no change.

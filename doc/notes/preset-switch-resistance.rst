@@ -5,4 +5,4 @@ The first preset ladder of 800 ohm was cut off by 64-fin switches at both ends. 
 
 The switches carried 0.73 mA and together measured about 210 ohm, over twice the allowance in the end resistors, so the tap spacing shrank by a fifth.
 
-The switches were widened to 128 fins, their measured resistance (about 60 ohm for the PMOS and 47 ohm for the NMOS) was taken out of the end resistors, and the gates were widened to 48 fins. The preset bench then gives taps of 0.339, 0.389 and 0.440 V at 0.70 V and 374 ohm. The switch resistance does not follow res_scale, so the tap spacing can move by a few percent over corners. The preset bench has not yet been run at ss or ff.
+The switches were widened to 128 fins, their measured resistance (about 60 ohm for the PMOS and 47 ohm for the NMOS) was taken out of the end resistors, and the gates were widened to 48 fins. The preset bench then gives taps of 0.339, 0.389 and 0.440 V at 0.70 V and 374 ohm. The switch resistance does not follow res_scale, so the tap spacing can move by a few percent over corners. The figures at ss and ff are given in the note Preset leakage onto the filter while idle.
