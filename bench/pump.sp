@@ -47,9 +47,13 @@ set c1value = $&c1value
 set c2value = $&c2value
 
 * currents at code 43 over the window
-foreach tag 030 039 050
-  let level = 0.01*$tag
-  alter vhold dc = $&level
+let vmid = 0.557*supply
+let vhi = supply - 0.2
+set levels = ( 0.30 $&vmid $&vhi )
+set tags = ( vlo vmid vhi )
+foreach index 1 2 3
+  set tag = $tags[$index]
+  alter vhold dc = $levels[$index]
   alter vup dc = $supply
   alter vupb dc = 0
   op
@@ -65,9 +69,9 @@ foreach tag 030 039 050
   alter vdn dc = 0
   alter vdnb dc = $supply
   let mismatch = 200*($iupval - $idnval)/($iupval + $idnval)
-  echo i_up_ua_v$tag = $iupval
-  echo i_dn_ua_v$tag = $idnval
-  echo mismatch_pct_v$tag = $&mismatch
+  echo i_up_ua_$tag = $iupval
+  echo i_dn_ua_$tag = $idnval
+  echo mismatch_pct_$tag = $&mismatch
   destroy all
 end
 

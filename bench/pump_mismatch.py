@@ -31,12 +31,36 @@ def number(text):
     return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
 
 
-def devices(netlist):
-    """Line index, fins and length of every transistor in a netlist."""
+def load_netlist(path):
+    """The lines of a netlist file; a missing or empty file is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise spice.SpiceError(f"netlist {path} does not exist")
+    lines = path.read_text().splitlines()
+    if not any(line.strip() for line in lines):
+        raise spice.SpiceError(f"netlist {path} is empty")
+    return lines
+
+
+def statements(netlist):
+    """First and last line index of every statement, joining continuation lines."""
     found = []
     for index, line in enumerate(netlist):
-        body = line.split("$")[0].strip()
-        if not body or body[0] not in "Nn":
+        text = line.strip()
+        if text.startswith("+") and found:
+            found[-1][1] = index
+        elif text and not text.startswith("*"):
+            found.append([index, index])
+    return [(first, last) for first, last in found]
+
+
+def devices(netlist):
+    """Last line index, fins and length of every transistor in a netlist."""
+    found = []
+    for first, last in statements(netlist):
+        parts = [line.split("$")[0].strip() for line in netlist[first:last + 1]]
+        body = " ".join(part.lstrip("+") for part in parts)
+        if body[0] not in "Nn":
             continue
         fields = dict(
             field.lower().split("=", 1) for field in body.split() if "=" in field
@@ -45,7 +69,7 @@ def devices(netlist):
             raise ValueError(f"transistor without nfin or l: {body}")
         if "delvtrand" in fields:
             raise ValueError(f"transistor already has an offset: {body}")
-        found.append((index, int(number(fields["nfin"])), number(fields["l"])))
+        found.append((last, int(number(fields["nfin"])), number(fields["l"])))
     if not found:
         raise ValueError("no transistors in the netlist")
     return found
@@ -223,13 +247,25 @@ def worst(table, name):
     return values[high], seeds[high], values[low], seeds[low]
 
 
+def worst_over(summary, names):
+    """Largest positive and largest negative of several figures, each with its seed."""
+    high = max((summary[name][0], summary[name][1]) for name in names)
+    low = min((summary[name][2], summary[name][3]) for name in names)
+    return high, low
+
+
+def dominant(high, low):
+    """The one of a positive and a negative worst with the larger magnitude."""
+    return high if high[0] >= -low[0] else low
+
+
 def main():
     corner = spice.corner()
     header_file = Path(os.environ.get("SIGNOFF_HEADER", ""))
     netlist_file = Path(os.environ.get("SIGNOFF_NETLIST", ""))
     spice.header()
     header = f".include {header_file.resolve()}\n"
-    netlist = netlist_file.read_text().splitlines()
+    netlist = load_netlist(netlist_file)
     folder = spice.workdir("pump_mismatch")
 
     table, cpu = {}, 0.0
@@ -257,17 +293,17 @@ def main():
     print(f"offset_edge_ps_mean = {np.mean(edges):.4g}")
 
     current = [name for name in pairs if name.startswith("offset_ps_")]
-    high = max((summary[name][0], summary[name][1]) for name in current)
-    low = min((summary[name][2], summary[name][3]) for name in current)
+    high, low = worst_over(summary, current)
     print(f"offset_worst_pos_ps = {high[0]:.4g}")
     print(f"offset_worst_neg_ps = {low[0]:.4g}")
     for code in CODES:
         name = f"mismatch_pct_{tag(code, HOLD)}"
         print(f"mismatch_worst_pct_code{code} = {max(summary[name][0], -summary[name][2]):.4g}")
-    print(f"worst_seed = {high[1] if high[0] >= -low[0] else low[1]}")
+    print(f"worst_seed = {dominant(high, low)[1]}")
     edge = summary["offset_edge_ps"]
-    print(f"offset_edge_worst_ps = {edge[0] if edge[0] >= -edge[2] else edge[2]:.4g}")
-    print(f"offset_edge_worst_seed = {edge[1] if edge[0] >= -edge[2] else edge[3]}")
+    edge_value, edge_seed = dominant(edge[:2], edge[2:])
+    print(f"offset_edge_worst_ps = {edge_value:.4g}")
+    print(f"offset_edge_worst_seed = {edge_seed}")
     print(f"cpu_s = {cpu:.1f}")
     return 0
 
