@@ -2,40 +2,26 @@
 .subckt sislok_buf vdd vss in inb out
 
 * input inverters from vdd
-* nmos over pmos lowers the trip point toward the ring mid-swing
-Nin1 xa in vss vss nmos_lvt nfin=2 l=20n
-* 1 fin keeps the ring load small
-Nip1 xa in vdd vdd pmos_lvt nfin=1 l=20n
-* matches the in side
-Nin2 xb inb vss vss nmos_lvt nfin=2 l=20n
-* matches the in side
-Nip2 xb inb vdd vdd pmos_lvt nfin=1 l=20n
+Nin1 xa in vss vss nmos_lvt nfin=2 l=20n  $ nmos over pmos lowers the trip point toward the ring mid-swing
+Nip1 xa in vdd vdd pmos_lvt nfin=1 l=20n  $ 1 fin keeps the ring load small
+Nin2 xb inb vss vss nmos_lvt nfin=2 l=20n  $ matches the in side
+Nip2 xb inb vdd vdd pmos_lvt nfin=1 l=20n  $ matches the in side
 
 * latch restores the rail and averages both edges
-* weaker than the input inverters so they can flip it
-Nln1 xa xb vss vss nmos_lvt nfin=1 l=20n
-* weaker than the input inverters so they can flip it
-Nlp1 xa xb vdd vdd pmos_lvt nfin=1 l=20n
-* mirror of the xa side
-Nln2 xb xa vss vss nmos_lvt nfin=1 l=20n
-* mirror of the xa side
-Nlp2 xb xa vdd vdd pmos_lvt nfin=1 l=20n
+Nln1 xa xb vss vss nmos_lvt nfin=1 l=20n  $ weaker than the input inverters so they can flip it
+Nlp1 xa xb vdd vdd pmos_lvt nfin=1 l=20n  $ weaker than the input inverters so they can flip it
+Nln2 xb xa vss vss nmos_lvt nfin=1 l=20n  $ mirror of the xa side
+Nlp2 xb xa vdd vdd pmos_lvt nfin=1 l=20n  $ mirror of the xa side
 
 * dummy of the first driver, so xa and xb see equal loads
-* same as Nd1n
-Ndn1 xd xa vss vss nmos_lvt nfin=2 l=20n
-* same as Nd1p
-Ndp1 xd xa vdd vdd pmos_lvt nfin=3 l=20n
+Ndn1 xd xa vss vss nmos_lvt nfin=2 l=20n  $ same as Nd1n
+Ndp1 xd xa vdd vdd pmos_lvt nfin=3 l=20n  $ same as Nd1p
 
 * drivers into the sampler load
-* fanout of about four from xb
-Nd1n x1 xb vss vss nmos_lvt nfin=2 l=20n
-* pmos wider to even the edges
-Nd1p x1 xb vdd vdd pmos_lvt nfin=3 l=20n
-* fanout of about four into the sampler gates
-Nd2n out x1 vss vss nmos_lvt nfin=8 l=20n
-* pmos wider to even the edges
-Nd2p out x1 vdd vdd pmos_lvt nfin=14 l=20n
+Nd1n x1 xb vss vss nmos_lvt nfin=2 l=20n  $ fanout of about four from xb
+Nd1p x1 xb vdd vdd pmos_lvt nfin=3 l=20n  $ pmos wider to even the edges
+Nd2n out x1 vss vss nmos_lvt nfin=8 l=20n  $ fanout of about four into the sampler gates
+Nd2p out x1 vdd vdd pmos_lvt nfin=14 l=20n  $ pmos wider to even the edges
 
 cxa xa vss {wire_cap}
 cxb xb vss {wire_cap}

@@ -1,49 +1,32 @@
 .subckt sislok_cp vdd vss up upb dn dnb code5 code4 code3 code2 code1 code0 ibias en vctrl
 
 * enable
-Nenbp enb en vdd vdd pmos_lvt nfin=2 l=20n
-* logic only
-Nenbn enb en vss vss nmos_lvt nfin=2 l=20n
-* logic only
+Nenbp enb en vdd vdd pmos_lvt nfin=2 l=20n  $ logic only
+Nenbn enb en vss vss nmos_lvt nfin=2 l=20n  $ logic only
 cenb enb vss {wire_cap}
 
 * master and sink bias
-Nmaster ibias ibias vdd vdd pmos_lvt nfin=10 l=200n
-* 10 fins for 1 ua per fin, 10x min length for matching
-Nmirror pmirror ibias vdd vdd pmos_lvt nfin=7 l=200n
-* 7 ua into the sink diode
-Nmirroren pmirror en nbias vss nmos_lvt nfin=2 l=20n
-* series switch, no current when off
-Nsinkdiode nbias nbias vss vss nmos_lvt nfin=10 l=200n
-* 0.7 ua per fin, same length as the sinks
-Nsinkoff nbias enb vss vss nmos_lvt nfin=1 l=20n
-* pulls the sinks off
+Nmaster ibias ibias vdd vdd pmos_lvt nfin=10 l=200n  $ 10 fins for 1 ua per fin, 10x min length for matching
+Nmirror pmirror ibias vdd vdd pmos_lvt nfin=7 l=200n  $ 7 ua into the sink diode
+Nmirroren pmirror en nbias vss nmos_lvt nfin=2 l=20n  $ series switch, no current when off
+Nsinkdiode nbias nbias vss vss nmos_lvt nfin=10 l=200n  $ 0.7 ua per fin, same length as the sinks
+Nsinkoff nbias enb vss vss nmos_lvt nfin=1 l=20n  $ pulls the sinks off
 csink nbias vss {0.5p*cap_scale}
 cpmirror pmirror vss {wire_cap}
 
 * source bias by replica feedback
 * The amplifier holds the replica's middle node at vctrl, so the sources match the
 * sinks over the whole window despite their poor output resistance.
-Nrepsource repsource pbias vdd vdd pmos_lvt nfin=10 l=200n
-* 10 units, 7 ua
-Nrepupswitch repsource vss replica vdd pmos_lvt nfin=2 l=20n
-* always on, same drop as the up switch at code 40
-Nrepdnswitch replica vdd repsink vss nmos_lvt nfin=2 l=20n
-* always on, same drop as the dn switch at code 40
-Nrepsink repsink nbias vss vss nmos_lvt nfin=10 l=200n
-* 10 units, 7 ua
-Ntail tail nbias vss vss nmos_lvt nfin=2 l=200n
-* 1.4 ua tail
-Ninreplica load replica tail vss nmos_lvt nfin=2 l=40n
-* 2x min length for offset
-Ninvctrl pbias vctrl tail vss nmos_lvt nfin=2 l=40n
-* 2x min length for offset
-Nloaddiode load load vdd vdd pmos_lvt nfin=2 l=40n
-* 2x min length for offset
-Nloadmirror pbias load vdd vdd pmos_lvt nfin=2 l=40n
-* 2x min length for offset
-Nsourceoff pbias en vdd vdd pmos_lvt nfin=1 l=20n
-* pulls the sources off
+Nrepsource repsource pbias vdd vdd pmos_lvt nfin=10 l=200n  $ 10 units, 7 ua
+Nrepupswitch repsource vss replica vdd pmos_lvt nfin=2 l=20n  $ always on, same drop as the up switch at code 40
+Nrepdnswitch replica vdd repsink vss nmos_lvt nfin=2 l=20n  $ always on, same drop as the dn switch at code 40
+Nrepsink repsink nbias vss vss nmos_lvt nfin=10 l=200n  $ 10 units, 7 ua
+Ntail tail nbias vss vss nmos_lvt nfin=2 l=200n  $ 1.4 ua tail
+Ninreplica load replica tail vss nmos_lvt nfin=2 l=40n  $ 2x min length for offset
+Ninvctrl pbias vctrl tail vss nmos_lvt nfin=2 l=40n  $ 2x min length for offset
+Nloaddiode load load vdd vdd pmos_lvt nfin=2 l=40n  $ 2x min length for offset
+Nloadmirror pbias load vdd vdd pmos_lvt nfin=2 l=40n  $ 2x min length for offset
+Nsourceoff pbias en vdd vdd pmos_lvt nfin=1 l=20n  $ pulls the sources off
 csource pbias vss {2p*cap_scale}
 crepsource repsource vss {wire_cap}
 creplica replica vss {wire_cap}
@@ -52,30 +35,18 @@ ctail tail vss {wire_cap}
 cload load vss {wire_cap}
 
 * code complements
-Ncode0p code0b code0 vdd vdd pmos_lvt nfin=1 l=20n
-* logic only
-Ncode0n code0b code0 vss vss nmos_lvt nfin=1 l=20n
-* logic only
-Ncode1p code1b code1 vdd vdd pmos_lvt nfin=1 l=20n
-* logic only
-Ncode1n code1b code1 vss vss nmos_lvt nfin=1 l=20n
-* logic only
-Ncode2p code2b code2 vdd vdd pmos_lvt nfin=1 l=20n
-* logic only
-Ncode2n code2b code2 vss vss nmos_lvt nfin=1 l=20n
-* logic only
-Ncode3p code3b code3 vdd vdd pmos_lvt nfin=1 l=20n
-* logic only
-Ncode3n code3b code3 vss vss nmos_lvt nfin=1 l=20n
-* logic only
-Ncode4p code4b code4 vdd vdd pmos_lvt nfin=1 l=20n
-* logic only
-Ncode4n code4b code4 vss vss nmos_lvt nfin=1 l=20n
-* logic only
-Ncode5p code5b code5 vdd vdd pmos_lvt nfin=1 l=20n
-* logic only
-Ncode5n code5b code5 vss vss nmos_lvt nfin=1 l=20n
-* logic only
+Ncode0p code0b code0 vdd vdd pmos_lvt nfin=1 l=20n  $ logic only
+Ncode0n code0b code0 vss vss nmos_lvt nfin=1 l=20n  $ logic only
+Ncode1p code1b code1 vdd vdd pmos_lvt nfin=1 l=20n  $ logic only
+Ncode1n code1b code1 vss vss nmos_lvt nfin=1 l=20n  $ logic only
+Ncode2p code2b code2 vdd vdd pmos_lvt nfin=1 l=20n  $ logic only
+Ncode2n code2b code2 vss vss nmos_lvt nfin=1 l=20n  $ logic only
+Ncode3p code3b code3 vdd vdd pmos_lvt nfin=1 l=20n  $ logic only
+Ncode3n code3b code3 vss vss nmos_lvt nfin=1 l=20n  $ logic only
+Ncode4p code4b code4 vdd vdd pmos_lvt nfin=1 l=20n  $ logic only
+Ncode4n code4b code4 vss vss nmos_lvt nfin=1 l=20n  $ logic only
+Ncode5p code5b code5 vdd vdd pmos_lvt nfin=1 l=20n  $ logic only
+Ncode5n code5b code5 vss vss nmos_lvt nfin=1 l=20n  $ logic only
 ccode0b code0b vss {wire_cap}
 ccode1b code1b vss {wire_cap}
 ccode2b code2b vss {wire_cap}
@@ -84,30 +55,18 @@ ccode4b code4b vss {wire_cap}
 ccode5b code5b vss {wire_cap}
 
 * binary sources
-Nsource0 source0 pbias vdd vdd pmos_lvt nfin=1 l=200n
-* unit, 0.7 ua
-Nsource1 source1 pbias vdd vdd pmos_lvt nfin=2 l=200n
-* 2 units
-Nsource2 source2 pbias vdd vdd pmos_lvt nfin=4 l=200n
-* 4 units
-Nsource3 source3 pbias vdd vdd pmos_lvt nfin=8 l=200n
-* 8 units
-Nsource4 source4 pbias vdd vdd pmos_lvt nfin=16 l=200n
-* 16 units
-Nsource5 source5 pbias vdd vdd pmos_lvt nfin=32 l=200n
-* 32 units
-Nsourcesel0 source0 code0b upnode vdd pmos_lvt nfin=1 l=20n
-* half the source fins, drop under 10 mv
-Nsourcesel1 source1 code1b upnode vdd pmos_lvt nfin=1 l=20n
-* half the source fins, drop under 10 mv
-Nsourcesel2 source2 code2b upnode vdd pmos_lvt nfin=2 l=20n
-* half the source fins, drop under 10 mv
-Nsourcesel3 source3 code3b upnode vdd pmos_lvt nfin=4 l=20n
-* half the source fins, drop under 10 mv
-Nsourcesel4 source4 code4b upnode vdd pmos_lvt nfin=8 l=20n
-* half the source fins, drop under 10 mv
-Nsourcesel5 source5 code5b upnode vdd pmos_lvt nfin=16 l=20n
-* half the source fins, drop under 10 mv
+Nsource0 source0 pbias vdd vdd pmos_lvt nfin=1 l=200n  $ unit, 0.7 ua
+Nsource1 source1 pbias vdd vdd pmos_lvt nfin=2 l=200n  $ 2 units
+Nsource2 source2 pbias vdd vdd pmos_lvt nfin=4 l=200n  $ 4 units
+Nsource3 source3 pbias vdd vdd pmos_lvt nfin=8 l=200n  $ 8 units
+Nsource4 source4 pbias vdd vdd pmos_lvt nfin=16 l=200n  $ 16 units
+Nsource5 source5 pbias vdd vdd pmos_lvt nfin=32 l=200n  $ 32 units
+Nsourcesel0 source0 code0b upnode vdd pmos_lvt nfin=1 l=20n  $ half the source fins, drop under 10 mv
+Nsourcesel1 source1 code1b upnode vdd pmos_lvt nfin=1 l=20n  $ half the source fins, drop under 10 mv
+Nsourcesel2 source2 code2b upnode vdd pmos_lvt nfin=2 l=20n  $ half the source fins, drop under 10 mv
+Nsourcesel3 source3 code3b upnode vdd pmos_lvt nfin=4 l=20n  $ half the source fins, drop under 10 mv
+Nsourcesel4 source4 code4b upnode vdd pmos_lvt nfin=8 l=20n  $ half the source fins, drop under 10 mv
+Nsourcesel5 source5 code5b upnode vdd pmos_lvt nfin=16 l=20n  $ half the source fins, drop under 10 mv
 csource0 source0 vss {wire_cap}
 csource1 source1 vss {wire_cap}
 csource2 source2 vss {wire_cap}
@@ -117,30 +76,18 @@ csource5 source5 vss {wire_cap}
 cupnode upnode vss {wire_cap}
 
 * binary sinks
-Nsink0 sink0 nbias vss vss nmos_lvt nfin=1 l=200n
-* unit, 0.7 ua
-Nsink1 sink1 nbias vss vss nmos_lvt nfin=2 l=200n
-* 2 units
-Nsink2 sink2 nbias vss vss nmos_lvt nfin=4 l=200n
-* 4 units
-Nsink3 sink3 nbias vss vss nmos_lvt nfin=8 l=200n
-* 8 units
-Nsink4 sink4 nbias vss vss nmos_lvt nfin=16 l=200n
-* 16 units
-Nsink5 sink5 nbias vss vss nmos_lvt nfin=32 l=200n
-* 32 units
-Nsinksel0 dnnode code0 sink0 vss nmos_lvt nfin=1 l=20n
-* half the source fins, drop under 10 mv
-Nsinksel1 dnnode code1 sink1 vss nmos_lvt nfin=1 l=20n
-* half the source fins, drop under 10 mv
-Nsinksel2 dnnode code2 sink2 vss nmos_lvt nfin=2 l=20n
-* half the source fins, drop under 10 mv
-Nsinksel3 dnnode code3 sink3 vss nmos_lvt nfin=4 l=20n
-* half the source fins, drop under 10 mv
-Nsinksel4 dnnode code4 sink4 vss nmos_lvt nfin=8 l=20n
-* half the source fins, drop under 10 mv
-Nsinksel5 dnnode code5 sink5 vss nmos_lvt nfin=16 l=20n
-* half the source fins, drop under 10 mv
+Nsink0 sink0 nbias vss vss nmos_lvt nfin=1 l=200n  $ unit, 0.7 ua
+Nsink1 sink1 nbias vss vss nmos_lvt nfin=2 l=200n  $ 2 units
+Nsink2 sink2 nbias vss vss nmos_lvt nfin=4 l=200n  $ 4 units
+Nsink3 sink3 nbias vss vss nmos_lvt nfin=8 l=200n  $ 8 units
+Nsink4 sink4 nbias vss vss nmos_lvt nfin=16 l=200n  $ 16 units
+Nsink5 sink5 nbias vss vss nmos_lvt nfin=32 l=200n  $ 32 units
+Nsinksel0 dnnode code0 sink0 vss nmos_lvt nfin=1 l=20n  $ half the source fins, drop under 10 mv
+Nsinksel1 dnnode code1 sink1 vss nmos_lvt nfin=1 l=20n  $ half the source fins, drop under 10 mv
+Nsinksel2 dnnode code2 sink2 vss nmos_lvt nfin=2 l=20n  $ half the source fins, drop under 10 mv
+Nsinksel3 dnnode code3 sink3 vss nmos_lvt nfin=4 l=20n  $ half the source fins, drop under 10 mv
+Nsinksel4 dnnode code4 sink4 vss nmos_lvt nfin=8 l=20n  $ half the source fins, drop under 10 mv
+Nsinksel5 dnnode code5 sink5 vss nmos_lvt nfin=16 l=20n  $ half the source fins, drop under 10 mv
 csink0 sink0 vss {wire_cap}
 csink1 sink1 vss {wire_cap}
 csink2 sink2 vss {wire_cap}
@@ -150,12 +97,8 @@ csink5 sink5 vss {wire_cap}
 cdnnode dnnode vss {wire_cap}
 
 * output switches and half-size dummies
-Nupswitch upnode upb vctrl vdd pmos_lvt nfin=8 l=20n
-* drop under 40 mv at code 63, sets the top of the window
-Nupdummy vctrl up vctrl vdd pmos_lvt nfin=4 l=20n
-* half size, opposite phase
-Ndnswitch vctrl dn dnnode vss nmos_lvt nfin=8 l=20n
-* matches the up switch, weak gate drive at the top
-Ndndummy vctrl dnb vctrl vss nmos_lvt nfin=4 l=20n
-* half size, opposite phase
+Nupswitch upnode upb vctrl vdd pmos_lvt nfin=8 l=20n  $ drop under 40 mv at code 63, sets the top of the window
+Nupdummy vctrl up vctrl vdd pmos_lvt nfin=4 l=20n  $ half size, opposite phase
+Ndnswitch vctrl dn dnnode vss nmos_lvt nfin=8 l=20n  $ matches the up switch, weak gate drive at the top
+Ndndummy vctrl dnb vctrl vss nmos_lvt nfin=4 l=20n  $ half size, opposite phase
 .ends

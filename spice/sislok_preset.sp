@@ -1,78 +1,46 @@
 .subckt sislok_preset vdd vss vctrl vc1 pre_en sel1 sel0
 
 * select decode
-Nenablep pre_enb pre_en vdd vdd pmos_lvt nfin=1 l=20n
-* logic only
-Nenablen pre_enb pre_en vss vss nmos_lvt nfin=1 l=20n
-* logic only
-Nsel1invp sel1b sel1 vdd vdd pmos_lvt nfin=1 l=20n
-* logic only
-Nsel1invn sel1b sel1 vss vss nmos_lvt nfin=1 l=20n
-* logic only
-Nsel0invp sel0b sel0 vdd vdd pmos_lvt nfin=1 l=20n
-* logic only
-Nsel0invn sel0b sel0 vss vss nmos_lvt nfin=1 l=20n
-* logic only
-Nlowselp0 lowb pre_en vdd vdd pmos_lvt nfin=1 l=20n
-* logic only
-Nlowselp1 lowb sel0 vdd vdd pmos_lvt nfin=1 l=20n
-* logic only
-Nlowselp2 lowb sel1b vdd vdd pmos_lvt nfin=1 l=20n
-* logic only
-Nlowseln0 lowb pre_en lowsels0 vss nmos_lvt nfin=1 l=20n
-* logic only
-Nlowseln1 lowsels0 sel0 lowsels1 vss nmos_lvt nfin=1 l=20n
-* logic only
-Nlowseln2 lowsels1 sel1b vss vss nmos_lvt nfin=1 l=20n
-* logic only
-Nhighselp0 highb pre_en vdd vdd pmos_lvt nfin=1 l=20n
-* logic only
-Nhighselp1 highb sel1 vdd vdd pmos_lvt nfin=1 l=20n
-* logic only
-Nhighselp2 highb sel0b vdd vdd pmos_lvt nfin=1 l=20n
-* logic only
-Nhighseln0 highb pre_en highsels0 vss nmos_lvt nfin=1 l=20n
-* logic only
-Nhighseln1 highsels0 sel1 highsels1 vss nmos_lvt nfin=1 l=20n
-* logic only
-Nhighseln2 highsels1 sel0b vss vss nmos_lvt nfin=1 l=20n
-* logic only
-Nmidselp0 midb pre_en vdd vdd pmos_lvt nfin=1 l=20n
-* logic only
-Nmidselp1 midb lowb vdd vdd pmos_lvt nfin=1 l=20n
-* logic only
-Nmidselp2 midb highb vdd vdd pmos_lvt nfin=1 l=20n
-* logic only
-Nmidseln0 midb pre_en midsels0 vss nmos_lvt nfin=1 l=20n
-* logic only
-Nmidseln1 midsels0 lowb midsels1 vss nmos_lvt nfin=1 l=20n
-* logic only
-Nmidseln2 midsels1 highb vss vss nmos_lvt nfin=1 l=20n
-* logic only
-Nlowdrivep low lowb vdd vdd pmos_lvt nfin=4 l=20n
-* drives two gate banks
-Nlowdriven low lowb vss vss nmos_lvt nfin=4 l=20n
-* drives two gate banks
-Nhighdrivep high highb vdd vdd pmos_lvt nfin=4 l=20n
-* drives two gate banks
-Nhighdriven high highb vss vss nmos_lvt nfin=4 l=20n
-* drives two gate banks
-Nmiddrivep mid midb vdd vdd pmos_lvt nfin=4 l=20n
-* drives two gate banks
-Nmiddriven mid midb vss vss nmos_lvt nfin=4 l=20n
-* drives two gate banks
+Nenablep pre_enb pre_en vdd vdd pmos_lvt nfin=1 l=20n  $ logic only
+Nenablen pre_enb pre_en vss vss nmos_lvt nfin=1 l=20n  $ logic only
+Nsel1invp sel1b sel1 vdd vdd pmos_lvt nfin=1 l=20n  $ logic only
+Nsel1invn sel1b sel1 vss vss nmos_lvt nfin=1 l=20n  $ logic only
+Nsel0invp sel0b sel0 vdd vdd pmos_lvt nfin=1 l=20n  $ logic only
+Nsel0invn sel0b sel0 vss vss nmos_lvt nfin=1 l=20n  $ logic only
+Nlowselp0 lowb pre_en vdd vdd pmos_lvt nfin=1 l=20n  $ logic only
+Nlowselp1 lowb sel0 vdd vdd pmos_lvt nfin=1 l=20n  $ logic only
+Nlowselp2 lowb sel1b vdd vdd pmos_lvt nfin=1 l=20n  $ logic only
+Nlowseln0 lowb pre_en lowsels0 vss nmos_lvt nfin=1 l=20n  $ logic only
+Nlowseln1 lowsels0 sel0 lowsels1 vss nmos_lvt nfin=1 l=20n  $ logic only
+Nlowseln2 lowsels1 sel1b vss vss nmos_lvt nfin=1 l=20n  $ logic only
+Nhighselp0 highb pre_en vdd vdd pmos_lvt nfin=1 l=20n  $ logic only
+Nhighselp1 highb sel1 vdd vdd pmos_lvt nfin=1 l=20n  $ logic only
+Nhighselp2 highb sel0b vdd vdd pmos_lvt nfin=1 l=20n  $ logic only
+Nhighseln0 highb pre_en highsels0 vss nmos_lvt nfin=1 l=20n  $ logic only
+Nhighseln1 highsels0 sel1 highsels1 vss nmos_lvt nfin=1 l=20n  $ logic only
+Nhighseln2 highsels1 sel0b vss vss nmos_lvt nfin=1 l=20n  $ logic only
+Nmidselp0 midb pre_en vdd vdd pmos_lvt nfin=1 l=20n  $ logic only
+Nmidselp1 midb lowb vdd vdd pmos_lvt nfin=1 l=20n  $ logic only
+Nmidselp2 midb highb vdd vdd pmos_lvt nfin=1 l=20n  $ logic only
+Nmidseln0 midb pre_en midsels0 vss nmos_lvt nfin=1 l=20n  $ logic only
+Nmidseln1 midsels0 lowb midsels1 vss nmos_lvt nfin=1 l=20n  $ logic only
+Nmidseln2 midsels1 highb vss vss nmos_lvt nfin=1 l=20n  $ logic only
+Nlowdrivep low lowb vdd vdd pmos_lvt nfin=4 l=20n  $ drives two gate banks
+Nlowdriven low lowb vss vss nmos_lvt nfin=4 l=20n  $ drives two gate banks
+Nhighdrivep high highb vdd vdd pmos_lvt nfin=4 l=20n  $ drives two gate banks
+Nhighdriven high highb vss vss nmos_lvt nfin=4 l=20n  $ drives two gate banks
+Nmiddrivep mid midb vdd vdd pmos_lvt nfin=4 l=20n  $ drives two gate banks
+Nmiddriven mid midb vss vss nmos_lvt nfin=4 l=20n  $ drives two gate banks
 
 * ladder, switched at both ends
 * The end resistors are short by the switch resistance, so the taps
 * are exact at typical.
-Nladderon ladtop pre_enb vdd vdd pmos_lvt nfin=128 l=20n
-* wide, its resistance is taken out of the end resistor
+Nladderon ladtop pre_enb vdd vdd pmos_lvt nfin=128 l=20n  $ wide, its resistance is taken out of the end resistor
 rtop ladtop tap2 {237*res_scale}
 rupper tap2 tapmid {57.6*res_scale}
 rlower tapmid tap1 {56.8*res_scale}
 rbottom tap1 ladbot {342*res_scale}
-Nladderoff ladbot pre_en vss vss nmos_lvt nfin=128 l=20n
-* wide, its resistance is taken out of the end resistor
+Nladderoff ladbot pre_en vss vss nmos_lvt nfin=128 l=20n  $ wide, its resistance is taken out of the end resistor
 
 * idle hold
 * The cut-off ladder would float toward a rail, and one half of every
@@ -85,30 +53,18 @@ rholdbot tapmid vss {223k*res_scale}
 * 1.75 uA, stiff enough against the end switches' leakage
 
 * tap gates onto vctrl and vc1
-Nlowvctrln tap1 low vctrl vss nmos_lvt nfin=48 l=20n
-* about 180 ohm with its pmos
-Nlowvctrlp tap1 lowb vctrl vdd pmos_lvt nfin=48 l=20n
-* about 180 ohm with its nmos
-Nlowvc1n tap1 low vc1 vss nmos_lvt nfin=48 l=20n
-* about 180 ohm with its pmos
-Nlowvc1p tap1 lowb vc1 vdd pmos_lvt nfin=48 l=20n
-* about 180 ohm with its nmos
-Nmidvctrln tapmid mid vctrl vss nmos_lvt nfin=48 l=20n
-* about 180 ohm with its pmos
-Nmidvctrlp tapmid midb vctrl vdd pmos_lvt nfin=48 l=20n
-* about 180 ohm with its nmos
-Nmidvc1n tapmid mid vc1 vss nmos_lvt nfin=48 l=20n
-* about 180 ohm with its pmos
-Nmidvc1p tapmid midb vc1 vdd pmos_lvt nfin=48 l=20n
-* about 180 ohm with its nmos
-Nhighvctrln tap2 high vctrl vss nmos_lvt nfin=48 l=20n
-* about 180 ohm with its pmos
-Nhighvctrlp tap2 highb vctrl vdd pmos_lvt nfin=48 l=20n
-* about 180 ohm with its nmos
-Nhighvc1n tap2 high vc1 vss nmos_lvt nfin=48 l=20n
-* about 180 ohm with its pmos
-Nhighvc1p tap2 highb vc1 vdd pmos_lvt nfin=48 l=20n
-* about 180 ohm with its nmos
+Nlowvctrln tap1 low vctrl vss nmos_lvt nfin=48 l=20n  $ about 180 ohm with its pmos
+Nlowvctrlp tap1 lowb vctrl vdd pmos_lvt nfin=48 l=20n  $ about 180 ohm with its nmos
+Nlowvc1n tap1 low vc1 vss nmos_lvt nfin=48 l=20n  $ about 180 ohm with its pmos
+Nlowvc1p tap1 lowb vc1 vdd pmos_lvt nfin=48 l=20n  $ about 180 ohm with its nmos
+Nmidvctrln tapmid mid vctrl vss nmos_lvt nfin=48 l=20n  $ about 180 ohm with its pmos
+Nmidvctrlp tapmid midb vctrl vdd pmos_lvt nfin=48 l=20n  $ about 180 ohm with its nmos
+Nmidvc1n tapmid mid vc1 vss nmos_lvt nfin=48 l=20n  $ about 180 ohm with its pmos
+Nmidvc1p tapmid midb vc1 vdd pmos_lvt nfin=48 l=20n  $ about 180 ohm with its nmos
+Nhighvctrln tap2 high vctrl vss nmos_lvt nfin=48 l=20n  $ about 180 ohm with its pmos
+Nhighvctrlp tap2 highb vctrl vdd pmos_lvt nfin=48 l=20n  $ about 180 ohm with its nmos
+Nhighvc1n tap2 high vc1 vss nmos_lvt nfin=48 l=20n  $ about 180 ohm with its pmos
+Nhighvc1p tap2 highb vc1 vdd pmos_lvt nfin=48 l=20n  $ about 180 ohm with its nmos
 
 * wire loads
 chigh high vss {wire_cap}
