@@ -39,7 +39,7 @@ Findings of the first review
      - Taps written as fractions of 0.70·VDD land at 0.17 to 0.22 V, below the window.
      - fatal if built as written
      - Taps are 0.486, 0.557 and 0.629 of VDD.
-     - Preset bench prints the three tap voltages (built).
+     - Preset bench prints the three tap voltages, 0.339, 0.389 and 0.440 V at tt (built).
    * - L1
      - Same root as O1 seen from the decoder. A count difference near 360 gives codes of 5 to 6 and a crossover error sum of 28%.
      - fatal
@@ -69,7 +69,7 @@ Findings of the first review
      - A 350 ns transistor step response of about 450 devices at 1 ps steps takes 31 to 63 minutes a corner.
      - fatal
      - The loop run starts at the lock point with a 50 ps reference step and runs 300 ns, with merged sampler loads and its CPU time recorded.
-     - Loop bench (built), CPU time printed as ``loop.cpu_s``.
+     - Loop bench (built). The whole loop on transistors for 300 ns costs more than 30 CPU minutes at tt (``loop_full``), so the settling run and the ten-cycle transistor run stand in for it, and each prints its CPU time.
    * - B2
      - The plan's per-run figures add up to about 80 minutes of CI on 8 cores.
      - serious
@@ -84,12 +84,12 @@ Findings of the first review
      - A divider retimed on div2 waits 0.8 ns at 2.5 GHz and costs 4° of margin.
      - serious
      - div_out is retimed on the ring clock, and the measured divider delay is carried into the model.
-     - Divider bench prints its delay (built). The model's phase-margin row is pending (``model``).
+     - Divider bench prints its delay, 8.1 ps at tt (built). The model's phase-margin row is pending (``model``).
    * - B5
      - The spur budget used the wrong gain at ss, and 1.8 mV of ripple gives -32 dBc.
      - serious
      - Ripple at most 1.2 mV with the largest Kvco of the bands in use, and leakage onto vctrl at most 0.4 uA at 125 °C.
-     - The pump bench prints ripple and leakage (built). The spur bench at ss is not built (pending ``spur-bench``).
+     - The pump bench prints ripple and leakage at any corner and temperature (built). The spur bench at ss is not built (pending ``spur-bench``).
 
 Cases of the second review
 --------------------------
@@ -107,14 +107,14 @@ Cases of the second review
      - The oscillator activity check runs before vctrl is preset. After a cold power-up at ss and -40 °C the filter is discharged, the attenuator lifts vctrl only by its leakage, and the ring supply sits far below its window, so the check can end in osc_fail.
      - serious
      - The sequencer connects the mid tap from reset, through the activity check and its retries, and waits for it to settle. The startup bench contains the filter and the preset, discharged, and runs at ss and -40 °C.
-     - Cold-start regulator run (see below). Sequencer rule and startup bench are pending (``logic``, ``startup-bench``).
+     - The cold-start regulator bench (``reg_cold``) at ss and -40 °C gives a ring supply of 0.309 V and a ring at about 0.6 GHz with a 0.32 V swing at vctrl = 0 V, so the case holds in part (the ring crawls rather than stalls). The sequencer rule is written into the calibration sequence of the datasheet. The sequencer and the startup bench are not built (pending ``logic``, ``startup-bench``).
    * - S2
      - The temperature ramp at ff would use pump leakage measured at -40 °C, although leakage is highest at 125 °C.
      - serious
-     - Pump offset and vctrl leakage are measured at both temperature ends for each process corner and enter the model as functions of its temperature input. The leakage limit is derived from 30 ps at the smallest Icp.
-     - Pump bench leakage at ff, -40 and 125 °C (see below). The model input is pending (``model``, ``ramp-bench``).
+     - Pump offset and vctrl leakage are measured at both temperature ends for each process corner and enter the model as functions of its temperature input. The leakage limit is derived from 30 ps at the smallest calibrated pump current (code 18).
+     - The pump and preset benches at ff and ss, 125 °C showed the case and more: the pump leaks about 900 times more at 125 °C than at -40 °C, and the idle preset leaked 77 nA into each filter node at ss, for a static error of 71 ps at code 18. The idle ladder is now held at the mid tap, and the preset bench gives 1.6 nA at ss and 3.1 nA at ff, 125 °C, which leaves 10.5 ps by arithmetic. The model input is pending (``model``, ``ramp-bench``).
    * - S3
-     - The untrimmed pump offset is taken from nominal devices only, so mismatch of a few percent between source and sink, worth about 30 ps at two sigma, is never seen.
+     - The untrimmed pump offset is taken from nominal devices only, so mismatch between source and sink, worth about 30 ps at two sigma by a hand estimate, is never seen.
      - serious
-     - Fixed mismatch seeds on the detector and pump bench at each corner, with the worst offset of either sign fed to the ramp model and the worst seed used for the spur.
-     - Pending (``pump-mismatch``).
+     - Fixed mismatch seeds on the detector and pump at each corner, with the worst offset of either sign fed to the ramp model and the worst seed used for the spur.
+     - The mismatch run ``pump_mismatch`` (30 seeds) gives a worst offset of 2.7 ps at tt and 4.3 ps at ss, 125 °C inside the window, so the hand estimate does not hold for this pump, whose mirrors are long and wide. Feeding the worst offset to the ramp model and the worst seed to the spur bench is pending (``model``, ``spur-bench``).

@@ -1,0 +1,401 @@
+Sislok datasheet
+================
+
+Sislok is an eight-phase ring PLL that synthesises 2.5, 3.0, 3.5 and 4.0 GHz from a 250 MHz reference (N = 10, 12, 14, 16) for the samplers of a four-lane serial receiver. It is designed in ASAP7 low-threshold FinFETs at 0.7 V ± 5% from -40 to 125 °C and is pre-layout. Every figure below names the run that made it and says whether it comes from the schematic (transistors, pre-layout) or from a behavioural model. A run is named by its bench and corner, as made by ``signoff sim signoff/sislok.toml BENCH --corner C`` (with ``--at temp=T`` where given) on the sources of this revision unless stated otherwise.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - ref_in
+     - in
+     - 250 MHz reference, full swing
+   * - clk0 to clk7
+     - out
+     - eight phases, 45° apart, each loaded by four sampler inputs and 5 fF of wire
+   * - div_out
+     - out
+     - divided clock, rises once every N ring cycles (detector feedback)
+   * - div2
+     - out
+     - ring clock divided by 2, counted by the control logic
+   * - band2 to band0
+     - in
+     - capacitor band, 0 slowest, 7 fastest
+   * - code5 to code0
+     - in
+     - pump code, Icp = 0.7 uA · code at 0.7 V
+   * - nsel1, nsel0
+     - in
+     - divider, N = 2 · (5 + nsel)
+   * - pre_en
+     - in
+     - connects the selected preset tap onto vctrl and vc1
+   * - sel1, sel0
+     - in
+     - preset tap: 00 and 11 Vmid, 01 V1, 10 V2
+   * - cp_en
+     - in
+     - pump enable
+   * - en
+     - in
+     - reference, regulator and ring enable; the ring receives its start-up kick while en is low
+   * - vdd, vss
+     - supply
+     - 0.7 V ± 5%
+
+Operating corners
+-----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - VDD
+     - temperature
+     - resistors, capacitors
+   * - tt
+     - tt
+     - 0.700 V
+     - 25 °C (ring bench also -40 and 125 °C)
+     - nominal
+   * - ss
+     - ss
+     - 0.665 V
+     - 125 °C (ring bench also -40 and 25 °C)
+     - +20%
+   * - ff
+     - ff
+     - 0.735 V
+     - -40 °C (ring bench also 25 and 125 °C)
+     - -20%
+
+Frequency bands
+---------------
+
+The regulator maps the control window, vctrl from 0.30 V to VDD - 0.20 V, onto the ring supply. The table gives each band over the window at tt and 25 °C, from the ring bench (ring, regulator, reference and twelve buffers with their loads, schematic). Kvco is taken between the V1 and V2 taps, the curvature is the local gain at the mid tap against that, and the drift is the frequency change at the mid tap from -40 to 125 °C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - band
+     - f min (GHz)
+     - f max (GHz)
+     - Kvco (GHz/V)
+     - curvature (%)
+     - drift -40 to 125 °C (%)
+   * - 0
+     - 1.801
+     - 2.719
+     - 4.62
+     - 0.12
+     - -14.1
+   * - 1
+     - 1.917
+     - 2.882
+     - 4.85
+     - 0.10
+     - -14.5
+   * - 2
+     - 2.073
+     - 3.098
+     - 5.16
+     - 0.10
+     - -14.9
+   * - 3
+     - 2.229
+     - 3.311
+     - 5.45
+     - 0.09
+     - -15.4
+   * - 4
+     - 2.482
+     - 3.650
+     - 5.89
+     - 0.09
+     - -16.1
+   * - 5
+     - 2.708
+     - 3.949
+     - 6.25
+     - 0.10
+     - -16.7
+   * - 6
+     - 3.031
+     - 4.365
+     - 6.73
+     - 0.09
+     - -17.5
+   * - 7
+     - 3.377
+     - 4.796
+     - 7.17
+     - 0.12
+     - -18.4
+
+Coverage over corners, from the same bench (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - lowest (GHz)
+     - highest (GHz)
+     - least overlap (%)
+     - CPU (s)
+   * - tt, 25 °C
+     - 1.801
+     - 4.796
+     - 29.3
+     - 379
+   * - ss, 125 °C
+     - 1.224
+     - 3.433
+     - 14.7
+     - 303
+   * - ss, -40 °C
+     - 1.223
+     - 4.317
+     - 31.0
+     - 377
+   * - ff, -40 °C
+     - 2.831
+     - 6.551
+     - 38.0
+     - 390
+   * - tt, -40 °C
+     - 1.895
+     - 5.464
+     - 36.4
+     - 456
+   * - tt, 125 °C
+     - 1.773
+     - 4.205
+     - 20.9
+     - 428
+   * - ss, 25 °C
+     - 1.194
+     - 3.836
+     - 23.3
+     - 401
+   * - ff, 25 °C
+     - 2.619
+     - 5.713
+     - 32.4
+     - 485
+   * - ff, 125 °C
+     - 2.481
+     - 4.941
+     - 25.0
+     - 479
+
+At ss the fastest band stops at 3.43 GHz (125 °C) and 3.84 GHz (25 °C), short of 4.0 GHz, and at ff the slowest band starts at 2.83 GHz (-40 °C) and 2.62 GHz (25 °C), above 2.5 GHz. The least overlap of adjacent bands is 14.7%, at ss and 125 °C. The CPU times were taken with up to seven simulations sharing eight cores. The bands tune about 46% each, far more than needed for overlap, but the whole span moves with process and temperature. The ring also slows by 14 to 18% from -40 to 125 °C at a fixed vctrl, so the regulator's bias is not yet at the ring's zero-temperature-coefficient point. Both band rows and the temperature rows stay open.
+
+Closed loop
+-----------
+
+The loop bench picks the band and vctrl for 4.0 GHz from the ring at the corner, sets the pump code for a 10.4 MHz asymptotic crossover from the measured Kvco (code = 2π · fc · N / (Kvco · 0.7 uA · 5 kΩ · VDD/0.7 V)), trims vctrl on the whole transistor deck with the pump off, and then applies a 50 ps reference step. The whole loop on transistors at a 2 ps step costs more than 30 minutes of CPU a corner (see below), so two runs stand in for it as the specification allows:
+
+* the settling run: detector, pump, filter, preset, reference and regulator on transistors, with a Verilog-A oscillator and divider fitted to the ring bench's f(vctrl) at the corner, 300 ns with the step at 40 ns (transistors and model);
+* the cycle run: the whole loop on transistors, started in lock, with the reference moved 50 ps earlier for ten reference cycles (schematic).
+
+The bench reports lock only when the settling run meets the lock definition (the last 20 reference cycles count alike and the detector phase error moves by less than 2 ps) and the cycle run shows ten divided edges for ten reference edges and a correction of the right sign (vc1 rises and the phase error falls).
+
+LOOP_TABLE
+
+.. image:: plots/lock_transient_tt.png
+
+Blocks
+------
+
+Figures of the block benches at tt and 25 °C (schematic). Each bench loads its block with the next stage and feeds clocks through driver inverters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - figure
+     - value
+     - bench
+   * - pfd
+     - reset pulse, ref and fb aligned
+     - 53.5 ps
+     - pfd
+   * - pfd
+     - ref to up delay
+     - 37.2 ps
+     - pfd
+   * - pfd
+     - up minus dn width, fb 20 ps late and early
+     - +18.2 ps, -22.2 ps
+     - pfd
+   * - cp
+     - up and dn current at code 43, 0.30 / 0.39 / 0.50 V
+     - 28.78/28.89, 29.39/29.52, 29.15/29.79 uA
+     - pump
+   * - cp
+     - up and dn current at code 18 and 60, 0.39 V
+     - 12.44/12.45, 41.97/42.33 uA
+     - pump
+   * - cp
+     - leakage onto vctrl, switches off and en low
+     - 0.051 nA, 0.038 nA
+     - pump
+   * - cp
+     - ripple at 250 MHz in a locked-like run
+     - 0.075 mV
+     - pump
+   * - preset
+     - taps V1, Vmid, V2
+     - 0.339, 0.389, 0.440 V
+     - preset
+   * - preset
+     - source impedance, settling to 1 mV
+     - 373 ohm, 27.2 ns
+     - preset
+   * - preset
+     - leakage onto vctrl and vc1 with pre_en low, worst over the window
+     - 0.27 nA
+     - preset
+   * - ref
+     - master current into the pump, amplifier bias current
+     - 10.22 uA, 10.44 uA
+     - ref
+   * - ref
+     - start-up from a 20 ns VDD ramp
+     - 32.8 ns
+     - ref
+   * - reg
+     - vring at vctrl 0.30, V1, Vmid, V2, VDD - 0.20 V
+     - 0.480, 0.501, 0.526, 0.552, 0.583 V
+     - reg
+   * - reg
+     - slope beta, current drawn from vctrl
+     - 0.513, 4.4 nA
+     - reg
+   * - reg
+     - overshoot and settling after a 10 mV vctrl step
+     - 2.1%, 0.66 ns
+     - reg
+   * - buf
+     - rise and fall delay, duty, 20-80% rise
+     - 25.8 ps, 26.0 ps, 49.87%, 9.0 ps
+     - buf
+   * - div
+     - ratio at N = 10, 12, 14, 16
+     - 10.001, 12.001, 14.001, 16.001
+     - div
+   * - div
+     - clk edge to div_out (loop delay)
+     - 8.07 ps
+     - div
+
+Leakage onto the filter at 125 °C
+---------------------------------
+
+In lock the pump must cancel every DC current into vctrl and vc1, so the total must stay under 30 ps / 4 ns times the pump current at the smallest calibrated code (code 18): 75 nA at ss and 125 °C, 135 nA at ff and 125 °C. The pump leaks about 900 times more at 125 °C than at -40 °C, so leakage figures taken cold say nothing about the hot corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - ff, 125 °C
+     - ss, 125 °C
+     - run
+   * - pump, switches off
+     - 26.1 nA
+     - 20.4 nA
+     - pump bench at that corner and temperature
+   * - regulator attenuator at 0.39 V
+     - 4.6 nA
+     - 2.4 nA
+     - from its resistors, not simulated
+   * - preset, into each of vctrl and vc1
+     - 3.1 nA
+     - 1.6 nA
+     - preset bench at that corner and temperature
+   * - static phase error at code 18, by arithmetic
+     - 8 ps
+     - 10.5 ps
+     -
+
+No closed-loop run at 125 °C has been made. The preset leaked 39 and 77 nA into each node at these corners before its idle ladder was held at the mid tap.
+
+Pump offset over mismatch
+-------------------------
+
+``python3 -m bench.pump_mismatch`` (signoff bench ``pump_mismatch``) draws a threshold offset for every device of the detector, pump and reference with a sigma of 10 mV / sqrt(nfin · L / 20 nm), for the fixed seeds 1 to 30, and measures the up and down currents at codes 18, 43 and 60 and the charge of one aligned edge. Its vctrl points are 0.30, 0.39 and 0.50 V at every corner, so the 0.50 V point lies outside the window at ss. The worst offsets below come from runs with headers written for each corner, not from signoff, and are schematic figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - reset pulse (ps)
+     - worst offset, either sign (ps)
+     - worst current mismatch, code 18 / 43 / 60 (%)
+     - edge offset, mean and sigma (ps)
+   * - tt, 25 °C
+     - 52.3
+     - +2.69 / -2.65
+     - 4.95 / 4.29 / 4.39
+     - -4.15, 1.39
+   * - ss, 125 °C
+     - 71.8
+     - +3.83 / -4.26 (inside the window)
+     - 5.14 / 4.19 / 6.04
+     - -7.43, 1.53
+   * - ff, -40 °C
+     - 39.6
+     - +2.33 / -2.18
+     - 5.68 / 5.59 / 4.80
+     - -2.35, 1.21
+   * - ff, 125 °C
+     - 48.1
+     - +2.31 / -2.64
+     - 4.64 / 3.51 / 4.18
+     - +0.92, 1.01
+
+Cold start
+----------
+
+``bench/reg_cold.sp`` holds vctrl at 0 V, as after power-up with the filter discharged, and then at the mid tap, with the reference, regulator and ring at ss and -40 °C (0.665 V, passives +20%, schematic, run from a header written for that corner). With vctrl at 0 V the ring supply sits at 0.309 V and the ring runs at about 0.6 GHz with a 0.32 V swing; at the mid tap it sits at 0.498 V and runs at about 4.0 GHz. The buffers and div2 were not run at that swing. The start-up sequence must therefore connect the mid tap from reset, through the oscillator activity check and its retries, and wait for it to settle before the check counts div2 edges.
+
+Calibration sequence
+--------------------
+
+The control logic is not built yet. It will run on the reference clock in the order below, with the mid tap connected from reset as required by the cold-start result.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - reference cycles
+   * - reset, mid tap connected onto vctrl and vc1, bias and regulator settle, div2 activity check (three tries with en toggled, then osc_fail)
+     - 32
+   * - band search, 3 × (4 settle + 32 count)
+     - 108
+   * - neighbour compare
+     - 36
+   * - gain, 2 × (16 settle + 96 count) at V1 and V2
+     - 224
+   * - range check and decode
+     - 4
+   * - preset to the mid tap, pump released
+     - 16
+   * - loop settling
+     - 100
+   * - lock detect
+     - 64
+   * - total
+     - 584
+
+Open items
+----------
+
+Everything not yet met or not yet built is listed, with its reason, in ``signoff/pending``, which CI prints. Only SIGNOFF PASS from ``signoff run signoff/sislok.toml`` is signed off.
