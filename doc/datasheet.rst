@@ -207,7 +207,50 @@ The loop bench picks the band and vctrl for 4.0 GHz from the ring at the corner,
 
 The bench reports lock only when the settling run meets the lock definition (the last 20 reference cycles count alike and the detector phase error moves by less than 2 ps) and the cycle run shows ten divided edges for ten reference edges and a correction of the right sign (vc1 rises and the phase error falls).
 
-LOOP_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - run
+   * - band, pump code, Kvco at the lock point
+     - 7, 41, 7.22 GHz/V
+     - loop bench, tt
+   * - vctrl for 4.0 GHz from the ring bench, and after the trim on the whole deck
+     - 0.384 V, 0.400 V (3.9998 GHz)
+     - loop bench, tt
+   * - settling run: lock, settled phase error, spread over the last 20 cycles
+     - locked, 0.08 ps, 1.04 ps
+     - loop bench, tt (transistors with a behavioural oscillator and divider)
+   * - settling run: fitted crossover and phase margin
+     - 9.64 MHz, 63.1°
+     - loop bench, tt
+   * - cycle run: divided and reference edges in ten cycles
+     - 10, 10
+     - loop bench, tt (schematic)
+   * - cycle run: phase error on the first and last displaced cycle, rise of vc1
+     - 46.9 ps, 0.49 ps, +0.19 mV
+     - loop bench, tt (schematic)
+   * - cycle run: supply power
+     - 0.61 mW
+     - loop bench, tt (schematic)
+   * - whole loop, 300 ns: lock, settled phase error, spread
+     - locked, 3.8 ps, 1.04 ps
+     - ``make loop-full``, tt (schematic)
+   * - whole loop: fitted crossover and phase margin
+     - 10.05 MHz, 62.6°
+     - ``make loop-full``, tt (schematic)
+   * - whole loop: supply power over the last 20 cycles
+     - 0.61 mW
+     - ``make loop-full``, tt (schematic)
+   * - CPU: whole loop on transistors for 300 ns, whole loop_full bench
+     - 3220 s, 3984 s
+     - ``make loop-full``, tt
+   * - CPU: cycle run, settling run, whole loop bench
+     - 643 s, 528 s, 1950 s
+     - loop bench, tt
+
+The CPU times were taken with up to seven simulations sharing eight cores. The fitted loop delay is not quoted as a figure, because the fit trades it against the third pole. It came out at 0.53 ns in the whole-loop run, against 8 ps from clock edge to div_out on the divider bench. The power is far under the specification's 14 mW because the ring draws about 0.14 mA from its 0.55 V supply. That is expected to cost jitter, which the noise budget (not built yet) will show.
 
 .. image:: plots/lock_transient_tt.png
 

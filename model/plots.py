@@ -1,6 +1,6 @@
 """Datasheet plots from the run folders of the ring and loop benches.
 
-    python3 -m model.plots [--ring DIR] [--loop DIR] [--out doc/plots]
+    python3 -m model.plots [--ring DIR] [--loop DIR] [--full DIR] [--out doc/plots]
 """
 
 import argparse
@@ -45,18 +45,33 @@ def tuning_curves(folder, target):
     plt.close(figure)
 
 
-def lock_transient(folder, target):
+def lock_transient(folder, target, full=None):
     folder = Path(folder)
     waves = rawfile.read(folder / "settling.raw")
     response = np.genfromtxt(folder / "step_response_settling.csv", delimiter=",", names=True)
 
+    # the run ends after the last reference edge, where the detector sees feedback alone
+    shown = waves["time"] <= response["time_s"][-1] + 2e-9
+    time = waves["time"][shown] * 1e9
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(5, 4.2), sharex=True)
-    upper.plot(waves["time"] * 1e9, waves["v(vctrl)"] * 1e3, linewidth=0.6, label="vctrl")
-    upper.plot(waves["time"] * 1e9, waves["v(vc1)"] * 1e3, linewidth=0.9, label="vc1")
+    upper.plot(time, waves["v(vctrl)"][shown] * 1e3, linewidth=0.6, label="vctrl, settling run")
+    upper.plot(time, waves["v(vc1)"][shown] * 1e3, linewidth=0.9, label="vc1, settling run")
     upper.set_ylabel("mV")
     upper.legend(fontsize=7)
-    upper.set_title("50 ps reference step at tt (settling run)")
-    lower.plot(response["time_s"] * 1e9, response["phase_error_s"] * 1e12, marker=".", linewidth=0.8)
+    upper.set_title("50 ps reference step at tt")
+    lower.plot(
+        response["time_s"] * 1e9, response["phase_error_s"] * 1e12,
+        marker=".", linewidth=0.8, label="settling run",
+    )
+    if full is not None:
+        whole = np.genfromtxt(Path(full) / "step_response_transistors.csv", delimiter=",", names=True)
+        # both runs step at the tenth reference edge, so they are overlaid on that edge
+        shift = response["time_s"][10] - whole["time_s"][10]
+        lower.plot(
+            (whole["time_s"] + shift) * 1e9, whole["phase_error_s"] * 1e12,
+            marker=".", linewidth=0.8, label="whole loop on transistors",
+        )
+        lower.legend(fontsize=7)
     lower.set_xlabel("time (ns)")
     lower.set_ylabel("phase error (ps)")
     figure.tight_layout()
@@ -68,11 +83,12 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--ring", type=Path, default=RING)
     parser.add_argument("--loop", type=Path, default=LOOP)
+    parser.add_argument("--full", type=Path, help="run folder of the loop_full bench")
     parser.add_argument("--out", type=Path, default=Path("doc/plots"))
     arguments = parser.parse_args()
     arguments.out.mkdir(parents=True, exist_ok=True)
     tuning_curves(arguments.ring, arguments.out / "tuning_curves_tt.png")
-    lock_transient(arguments.loop, arguments.out / "lock_transient_tt.png")
+    lock_transient(arguments.loop, arguments.out / "lock_transient_tt.png", arguments.full)
 
 
 if __name__ == "__main__":

@@ -19,7 +19,27 @@ The loop bandwidth is held constant by calibration. A band search picks one of e
 
 ## Results
 
-RESULTS_TABLE
+Every block is transistors, pre-layout. The control logic, the behavioural loop model with the logic, the noise budget and the startup, phases, spur and ramp benches are not built yet, so most rows of the specification are still open. The list of open items, each with its reason, is `signoff/pending`. The figures below come from the runs named beside them, all at tt (0.70 V, nominal passives) unless stated.
+
+| figure | value | run | source |
+|---|---|---|---|
+| lock from preset codes after a 50 ps reference step, 4.0 GHz | locked | loop bench, tt (settling run and ten transistor cycles) | model and schematic |
+| lock, whole loop on transistors for 300 ns | locked | `make loop-full`, tt | schematic |
+| settled detector phase error | 0.08 ps | loop bench, tt (settling run) | transistors with a behavioural oscillator and divider |
+| settled detector phase error, whole loop | 3.8 ps | `make loop-full`, tt | schematic |
+| fitted crossover and phase margin after the step | 9.64 MHz, 63.1° | loop bench, tt (settling run) | transistors with a behavioural oscillator and divider |
+| fitted crossover and phase margin, whole loop | 10.05 MHz, 62.6° | `make loop-full`, tt | schematic |
+| supply power at 4.0 GHz, buffers and regulator included | 0.61 mW | loop bench, tt (ten transistor cycles) | schematic |
+| CPU time of the whole loop on transistors, 300 ns | 3220 s | `make loop-full`, tt | |
+| CPU time of the loop bench (band choice, trims, both runs) | 1950 s | loop bench, tt | |
+| lowest and highest band edge | 1.80 GHz, 4.80 GHz | ring bench, tt 25 °C | schematic |
+| highest band edge at ss, 125 °C | 3.43 GHz (row unmet) | ring bench, ss 125 °C | schematic |
+| lowest band edge at ff, -40 °C | 2.83 GHz (row unmet) | ring bench, ff -40 °C | schematic |
+| least overlap of adjacent bands, over all nine corner and temperature runs | 14.7% | ring bench, ss 125 °C | schematic |
+
+The loop bench and the ring bench are the `loop` and `ring` benches of `signoff/sislok.toml`, run as `signoff sim signoff/sislok.toml BENCH --corner tt` (the ring bench with `--at temp=25` and the other temperatures). The whole loop on transistors takes longer than 30 minutes a corner, so in sign-off a settling run with a behavioural oscillator and divider fitted to the ring bench, and ten reference cycles of the whole loop on transistors started in lock, stand in for it, as the specification allows. The lock transient of both is `doc/plots/lock_transient_tt.png`, and the tuning curves are `doc/plots/tuning_curves_tt.png`, made by `python3 -m model.plots` from those runs' folders.
+
+Kvco per band at tt and 25 °C, between the V1 and V2 taps, from the ring bench (schematic), in GHz/V: 4.62, 4.85, 5.16, 5.45, 5.89, 6.25, 6.73 and 7.17 for bands 0 to 7. The full figures, the block benches and the corners are in `doc/datasheet.rst`.
 
 ## Use
 
@@ -27,24 +47,24 @@ Two commands do all the work, from a clone with the tools below on the path.
 
 | command | what it does |
 |---|---|
-| `make` | runs the closed loop on transistors at the typical corner and prints its figures |
+| `make` | runs the closed loop at the typical corner (`signoff sim signoff/sislok.toml loop --corner tt`) and prints its figures |
 | `make check` | the test command: the measurement tests, the open items of `signoff/pending`, then `signoff run signoff/sislok.toml` |
 
-`make bench-NAME CORNER=ss` runs one block bench (pfd, pump, preset, ref, reg, buf, div) or the ring bench at one corner. The Python packages are listed in `requirements.txt`.
+`make bench-NAME CORNER=ss` runs one block bench (pfd, pump, preset, ref, reg, reg_cold, buf, div, pump_mismatch) or the ring bench at one corner. `make loop-full` runs the whole loop on transistors for 300 ns (about an hour of CPU). The Python packages are listed in `requirements.txt`.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command of this design environment (`signoff help`). It runs every bench at the typical, slow and fast corners and holds each figure to the specification's limits, which are copied unchanged into `signoff/sislok.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, each with its reason.
+The project needs `signoff`, the sign-off command of this design environment (`signoff help`). It runs the benches at the typical, slow and fast corners and holds each figure to the specification's limits, which are copied unchanged into `signoff/sislok.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-Other tools on the path: ngspice 45 with OSDI, OpenVAF, Python 3.11.
+Other tools on the path: ngspice 45 with OSDI, OpenVAF and Python 3.11.
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a block, and the wire-load includes |
-| `bench/` | ngspice decks of the block benches, and the ring and loop command benches |
-| `model/` | measurement code, the loop fit and the behavioural loop |
+| `bench/` | ngspice decks of the block benches, and the ring, loop and mismatch command benches |
+| `model/` | measurement code, the loop fit, the behavioural loop and oscillator, plots |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `doc/` | datasheet, design review and design notes |
+| `doc/` | datasheet, design review, design notes and plots |
 | `tests/` | pytest cases, with their inputs in `tests/cases/` |
