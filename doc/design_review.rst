@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, and again later by a second reading of the plan and the specification. Each finding below has a failing case worked through against the plan's numbers, a severity, the fix taken into the plan, and the test or run that covers it. Where that test belongs to a part that is not built yet, the finding is listed in ``signoff/pending`` under the key given in the last column, and the status says so.
+Before design work began, the plan was read by reviewers who had no part in it, and a second reading of the plan and the specification later added three cases. Each finding below has a failing case, a severity, the fix taken into the plan, and the test or run that covers it. The cases of the second reading were found without simulation, and the last column says what the shortest run showed. Where that test belongs to a part that is not built yet, the finding is listed in ``signoff/pending`` under the key given in the last column, and the status says so.
 
 Findings of the first review
 ----------------------------
