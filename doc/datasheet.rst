@@ -249,6 +249,12 @@ The bench reports lock only when the settling run meets the lock definition (the
    * - CPU: cycle run, settling run, whole loop bench
      - 643 s, 528 s, 1950 s
      - loop bench, tt
+   * - ff, -40 °C: band, code, lock, settled phase error, crossover and margin, power
+     - 2, 38, locked, 1.39 ps, 10.05 MHz and 61.8°, 0.84 mW
+     - loop bench, ff, in ``signoff run`` (both runs as at tt)
+   * - ss, 125 °C
+     - no figure, 4.0 GHz lies above band 7 (3.43 GHz)
+     - loop bench, ss, in ``signoff run``
 
 The CPU times were taken with up to seven simulations sharing eight cores. The fitted loop delay is not quoted as a figure, because the fit trades it against the third pole. It came out at 0.53 ns in the whole-loop run, against 8 ps from clock edge to div_out on the divider bench. The power is far under the specification's 14 mW because the ring draws about 0.14 mA from its 0.55 V supply. That is expected to cost jitter, which the noise budget (not built yet) will show.
 
