@@ -12,7 +12,7 @@ all: loop
 loop:
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 
-# whole loop on transistors for 300 ns, about 40 CPU minutes
+# whole loop on transistors for 300 ns, about an hour of CPU
 loop-full:
 	$(SIGNOFF) sim $(CONFIG) loop_full --corner $(CORNER)
 

@@ -1,7 +1,7 @@
 """Closed loop at one corner, from preset codes with a 50 ps reference phase step.
 
-The whole loop on transistors runs longer than 30 minutes a corner (loop.cpu_s of the
-full run), so by default two runs stand in for it: a settling run with a behavioural
+The whole loop on transistors runs longer than 30 minutes a corner (full_cpu_s of the
+loop_full bench), so by default two runs stand in for it: a settling run with a behavioural
 oscillator and divider fitted to the ring bench at this corner, the detector, pump,
 filter, preset, reference and regulator on transistors, and ten reference cycles of
 the whole loop on transistors, started in lock. With --full the whole loop runs on
@@ -304,8 +304,7 @@ def settling_run(corner, folder, curve, code, vctrl, frequency):
     oscillator = spice.compile_va(OSCILLATOR, folder)
     # the behavioural divider rises at DIVIDER_PHASE and every N cycles of f0 after it
     count = int((STOP_S - DIVIDER_PHASE) * REFERENCE_HZ)
-    ref_edges = DIVIDER_PHASE + np.arange(count) * TREF
-    ref_edges[STEP_AT_CYCLE:] -= STEP_S
+    ref_edges = aligned_reference(np.array([DIVIDER_PHASE]), count, STEP_AT_CYCLE)
     deck = behavioural_deck(corner, curve, code, vctrl, frequency, STOP_S, list(ref_edges))
     waves, cpu = simulate(deck, folder, "settling", osdi=[oscillator])
     figures = settle_figures(corner, waves, ref_edges)

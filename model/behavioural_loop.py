@@ -4,7 +4,6 @@
 import argparse
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -49,17 +48,6 @@ def deck(values):
     return text
 
 
-def compile_oscillator(folder):
-    target = folder / "sislok_vco_ideal.osdi"
-    result = subprocess.run(
-        ["openvaf", str(OSCILLATOR), "-o", str(target)],
-        stdout=subprocess.PIPE,
-        stderr=subprocess.STDOUT,
-    )
-    if result.returncode != 0 or not target.is_file():
-        raise spice.SpiceError("openvaf failed:\n" + result.stdout.decode("latin-1"))
-
-
 def detector_errors(wave, values):
     """Reference edges and detector phase errors from the analog crossings."""
     time_axis = wave["time"]
@@ -90,7 +78,7 @@ def run(folder, code=None):
     folder.mkdir(parents=True, exist_ok=True)
     raw_path = folder / "loop_n16.raw"
     raw_path.unlink(missing_ok=True)
-    compile_oscillator(folder)
+    spice.compile_va(OSCILLATOR, folder)
     log, cpu = spice.run(deck(values), folder, "loop_n16")
     spice.measures(log, ["loop_done"])
 
