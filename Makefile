@@ -8,7 +8,7 @@ export TMPDIR ?= /tmp
 # python packages the benches and tests import, installed before anything runs
 PACKAGES := build/.packages
 
-.PHONY: all loop loop-full check test signoff pending bench-% ring benches plots tools clean
+.PHONY: all loop loop-full check test rtl rtl-lint logic-check signoff pending bench-% ring benches plots tools clean
 
 all: loop
 
@@ -38,10 +38,29 @@ bench-%: $(PACKAGES) tools
 
 benches: bench-pfd bench-pump bench-preset bench-ref bench-reg bench-buf bench-div
 
-check: test pending signoff
+check: test rtl pending signoff
 
 test: $(PACKAGES)
 	$(PYTHON) -m pytest tests -q
+
+RTL := $(sort $(wildcard rtl/*.sv))
+
+rtl: rtl-lint logic-check
+
+# icarus, verilator and yosys each read the control logic
+rtl-lint: tools
+	@mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/cosim.vvp $(RTL)
+	verilator --lint-only -Wall --top-module sislok_ctrl_cosim $(RTL)
+	yosys -q -p "read_slang --top sislok_ctrl $(RTL); synth -top sislok_ctrl; check -assert"
+
+# sequence and lock-detector checks of the logic with a behavioural ring
+logic-check: tools
+	@mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/sequence.vvp -s sislok_ctrl_sequence_tb tb/sislok_ctrl_sequence_tb.sv $(RTL)
+	vvp -n build/rtl/sequence.vvp
+	iverilog -g2012 -o build/rtl/lock.vvp -s sislok_lock_detect_tb tb/sislok_lock_detect_tb.sv rtl/sislok_lock_detect.sv
+	vvp -n build/rtl/lock.vvp
 
 signoff: $(PACKAGES) tools
 	$(SIGNOFF) run $(CONFIG)

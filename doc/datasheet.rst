@@ -49,6 +49,122 @@ Ports
      - supply
      - 0.7 V ± 5%
 
+Registers
+---------
+
+The control logic has a synchronous register port on ref_clk (reg_write, reg_address[2:0], reg_write_data[15:0] and reg_read_data[15:0] of ``sislok_ctrl``). A write takes effect at the next rising edge of ref_clk, and read data appears one cycle after the address. The sequencer takes mode, N and the fallback code during start-up, so a later write takes effect at the next restart. Unlisted bits and addresses 5 to 7 read 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - address
+     - register
+     - bits
+     - field
+     - reset value
+     - access
+     - function
+   * - 0
+     - control
+     - 0
+     - mode
+     - 1
+     - read, write
+     - 1 calibrated, 0 fallback
+   * - 0
+     - control
+     - 2:1
+     - nsel
+     - 0
+     - read, write
+     - N = 10 + 2·nsel
+   * - 0
+     - control
+     - 8:3
+     - fallback_code
+     - 26
+     - read, write
+     - pump code in fallback mode
+   * - 1
+     - command
+     - 0
+     - restart
+     - 0
+     - write
+     - writing 1 restarts the whole sequence from the start-up step; reads 0
+   * - 2
+     - status
+     - 0
+     - lock
+     - 0
+     - read
+     - loop locked
+   * - 2
+     - status
+     - 1
+     - search_fail
+     - 0
+     - read
+     - predicted lock point outside the window
+   * - 2
+     - status
+     - 2
+     - cal_fail
+     - 0
+     - read
+     - dcount below its floor
+   * - 2
+     - status
+     - 3
+     - lock_fail
+     - 0
+     - read
+     - no lock within 256 cycles of release, or lock lost
+   * - 2
+     - status
+     - 4
+     - osc_fail
+     - 0
+     - read
+     - no div2 activity after three start-up tries
+   * - 2
+     - status
+     - 5
+     - clamp
+     - 0
+     - read
+     - decoded code clamped to 1 or 63
+   * - 2
+     - status
+     - 6
+     - done
+     - 0
+     - read
+     - calibration finished and pump released
+   * - 2
+     - status
+     - 10:8
+     - band
+     - 4
+     - read
+     - band in use
+   * - 3
+     - code
+     - 5:0
+     - code
+     - 0
+     - read
+     - pump code in use
+   * - 4
+     - dcount
+     - 13:0
+     - dcount
+     - 0
+     - read
+     - count at V2 minus count at V1 over 96 cycles, two's complement
+
+The fallback code resets to 26. With the budget's highest Kvco of 10 GHz/V at N = 10 and VDD = 0.735 V, code 26 gives an asymptotic crossover of 15.2 MHz, the highest fallback crossover of the architecture's loop budget. At 5 GHz/V, N = 16 and 0.665 V it gives 4.3 MHz.
+
 Operating corners
 -----------------
 
@@ -418,31 +534,115 @@ Cold start
 Calibration sequence
 --------------------
 
-The control logic is not built yet. It will run on the reference clock in the order below, with the mid tap connected from reset as required by the cold-start result.
+The control logic (``rtl/``, SystemVerilog) runs on ref_clk. The only other clock is div2, which drives a six-bit Gray counter. The counter is taken into ref_clk by two flip-flops, decoded and differenced every reference cycle, so every count below is a number of div2 edges. rst_n is asserted asynchronously and released through a two-stage synchroniser. The sequence starts when reset is released and again at every restart. The mid tap (sel = 00) stays connected onto vctrl and vc1 from reset until the pump is released, as the cold-start result requires.
 
 .. list-table::
    :header-rows: 1
 
    * - step
      - reference cycles
-   * - reset, mid tap connected onto vctrl and vc1, bias and regulator settle, div2 activity check (three tries with en toggled, then osc_fail)
+     - pre_en, sel
+     - en, cp_en
+     - action
+   * - reset release
+     - 2
+     - 1, 00
+     - 0, 0
+     - synchroniser
+   * - start-up, each try
      - 32
-   * - band search, 3 × (4 settle + 32 count)
+     - 1, 00
+     - en low for 4 cycles, then high; cp_en 0
+     - The ring receives its kick while en is low. The bias and regulator settle for 20 cycles, then at least 8 div2 edges must arrive in 8 cycles. A failed try toggles en again, and the third failed try ends in osc_fail.
+   * - band search
      - 108
+     - 1, 00
+     - 1, 0
+     - Three steps of 4 settling and 32 counting cycles, starting at band 4. A band that counts fewer than 16·N edges is too slow, and its bit is kept.
    * - neighbour compare
      - 36
-   * - gain, 2 × (16 settle + 96 count) at V1 and V2
+     - 1, 00
+     - 1, 0
+     - The neighbour of the last searched band on the target's side is counted for 4 + 32 cycles, and the band whose count is nearer 16·N is kept. The step is skipped when band 7 is still too slow.
+   * - gain
      - 224
-   * - range check and decode
-     - 4
-   * - preset to the mid tap, pump released
+     - 1, 01 then 10
+     - 1, 0
+     - 16 settling and 96 counting cycles at V1 and again at V2. dcount is the count at V2 minus the count at V1.
+   * - range check
+     - 1
+     - 1, 00
+     - 1, 0
+     - dcount floor and predicted lock point, in both modes.
+   * - decode
+     - 12
+     - 1, 00
+     - 1, 0
+     - Calibrated mode only. Start, ten cycles of restoring division, result.
+   * - mid tap
      - 16
+     - 1, 00
+     - 1, 0
+     - vctrl and vc1 return to the mid tap with the new band and code in place.
    * - loop settling
-     - 100
-   * - lock detect
-     - 64
+     - 48
+     - 0, 00
+     - 1, 1
+     - The pump is released and done is set.
+   * - lock qualification
+     - 144
+     - 0, 00
+     - 1, 1
+     - lock is set after 144 cycles of cumulative count error within ±1.
    * - total
-     - 584
+     - 623 (2.49 µs)
+     -
+     -
+     -
+
+The sequence check (``tb/sislok_ctrl_sequence_tb.sv``, Icarus, RTL through the cosimulation top with a behavioural ring and an ideal loop) sets lock 623 cycles after the release of rst_n in calibrated mode at N = 10, 12, 14 and 16, after 611 cycles in fallback mode, and after 655 cycles when the ring starts only on the second try. Three start-up tries add 64 cycles, which gives 687 cycles (2.75 µs). These counts assume a loop that settles within the 48 cycles after release. A loop that takes longer fails qualification, which then starts again, and the lock time with the real loop dynamics is a figure of the behavioural loop model.
+
+The band search and neighbour compare leave the band whose count at the mid tap is nearest the target. The lock point is then predicted from the two gain counts as a fraction of VDD,
+
+   x = 0.486 + 0.143 · (48·N − count at V1) / dcount,
+
+and must lie between 0.461 and 0.689. The control window, 0.30 V to VDD − 0.20 V, spans 0.451 to 0.699 of VDD at 0.665 V, where it is narrowest, so these fractions hold from 0.665 to 0.735 V. The margin of 0.010 of VDD on each side covers the extrapolation from the taps to the lock point (8% Kvco curvature over at most 0.07 of VDD) and one count of quantisation. The comparison is made by multiplying through by dcount, so no division is needed. Fallback mode runs the same search, gain counts and range check, and only its code differs.
+
+In calibrated mode the pump code is round(k·N/dcount). A 96-cycle count of div2 gives Kvco = dcount / (192 ns · 0.143 · VDD), and with Icp = 1 µA · code · VDD / 1 V and R = 5 kΩ the asymptotic crossover Icp·R·Kvco/(2π·N) is fc = code · dcount · (5 mV/V) / (2π · N · 192 ns · 0.143), so k = 2π · fc · 192 ns · 0.143 / (5 mV/V) = 345 for fc = 10 MHz. k is the parameter GAIN of ``sislok_ctrl`` and ``sislok_ctrl_cosim``, to be trimmed against the crossover fitted by the model. The quotient is clamped to 1 to 63, and a clamped code sets the clamp status bit. The loop is released with the clamped code.
+
+After release the lock detector waits 48 cycles and then accumulates, every cycle, the div2 count less N/2. The lock flag is set when this error has stayed within ±1 for 144 consecutive cycles. A miss before lock restarts the comparison. Once lock is set, the comparison is never restarted, so any drift that accumulates to two counts, and every slipped cycle (N/2 counts), clears lock and sets lock_fail. Because a restart falls just after a count step, a loop that is off by r counts a cycle can pass for up to 2/r cycles. With 144 cycles a frequency error of 0.28% at N = 10 (0.18% at N = 16) or more never sets lock.
+
+Every path from reset ends in lock or in a failure flag. The flags hold until reset or restart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - reference cycles after reset release
+     - flag
+     - outputs afterwards
+   * - fewer than 8 div2 edges in the activity check, three times
+     - 98
+     - osc_fail
+     - en 1, pre_en 1, sel 00, cp_en 0, done 0
+   * - dcount below 32 (Kvco under about 1.75 GHz/V at 0.665 V)
+     - 403 (367 without the neighbour compare)
+     - cal_fail
+     - pre_en 1, sel 00, cp_en 0, done 0
+   * - predicted lock point outside 0.461 to 0.689 of VDD, which includes every target outside all bands
+     - 403 (367 without the neighbour compare)
+     - search_fail
+     - pre_en 1, sel 00, cp_en 0, done 0
+   * - no lock within 256 cycles of release
+     - 688 (676 in fallback mode)
+     - lock_fail
+     - pump stays released, done 1
+   * - count error beyond ±1 after lock
+     - at the slip
+     - lock cleared, lock_fail
+     - pump stays released, done 1
+
+The sequence check covers each row of this table, the clamp (Kvco of 4 GHz/V at N = 16 and 0.665 V gives dcount 74 and code 63 with clamp set), fallback mode, a restart during the gain count, a start-up that succeeds on the second try, and loops held 0.3% and 1% off target, which end in lock_fail without ever setting lock. It is a check of the RTL with an ideal loop. The specification's logic bench, with its cases closed around the behavioural loop model, is not built yet.
 
 Open items
 ----------
