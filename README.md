@@ -43,20 +43,20 @@ Kvco per band at tt and 25 °C, between the V1 and V2 taps, from the ring bench 
 
 ## Use
 
-Two commands do all the work, from a clone with the tools below on the path.
+Two commands do all the work, from a clone with the tools below on the path. Both first install the Python packages of `requirements.txt` with pip, so a new machine needs nothing else.
 
 | command | what it does |
 |---|---|
 | `make` | runs the closed loop at the typical corner (`signoff sim signoff/sislok.toml loop --corner tt`) and prints its figures |
-| `make check` | the test command: the measurement tests, the open items of `signoff/pending`, then `signoff run signoff/sislok.toml` |
+| `make check` | the test command: the measurement tests, the logic's lint and sequence checks, the open items of `signoff/pending`, then `signoff run signoff/sislok.toml` |
 
-`make bench-NAME CORNER=ss` runs one block bench (pfd, pump, preset, ref, reg, reg_cold, buf, div, pump_mismatch) or the ring bench at one corner. `make loop-full` runs the whole loop on transistors for 300 ns (about an hour of CPU). The Python packages are listed in `requirements.txt`.
+`make bench-NAME CORNER=ss` runs one block bench (pfd, pump, preset, ref, reg, reg_cold, buf, div, pump_mismatch) or the ring bench at one corner. `make loop-full` runs the whole loop on transistors for 300 ns (about an hour of CPU). `make rtl` reads the control logic with Icarus, Verilator and Yosys and runs its sequence and lock-detector checks in Icarus.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command of this design environment (`signoff help`). It runs the benches at the typical, slow and fast corners and holds each figure to the specification's limits, which are copied unchanged into `signoff/sislok.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-Other tools on the path: ngspice 45 with OSDI, OpenVAF and Python 3.11.
+Other tools on the path: ngspice 45 with OSDI and d_cosim, OpenVAF, Icarus Verilog 13, Verilator, Yosys with read_slang, and Python 3.11 with pip.
 
 ## Layout of the project
 
