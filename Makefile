@@ -8,7 +8,7 @@ export TMPDIR ?= /tmp
 # python packages the benches and tests import, installed before anything runs
 PACKAGES := build/.packages
 
-.PHONY: all loop loop-full check test rtl rtl-lint logic-check signoff pending bench-% ring benches plots tools clean
+.PHONY: all loop loop-full check test rtl rtl-lint logic-check crossings signoff pending bench-% ring benches plots tools clean
 
 all: loop
 
@@ -39,6 +39,16 @@ bench-%: $(PACKAGES) tools
 benches: bench-pfd bench-pump bench-preset bench-ref bench-reg bench-buf bench-div
 
 check: test rtl pending signoff
+
+# each block's shortest bench once at the specification's crossings, outside CI
+CROSSING_BENCHES := pfd pump preset ref reg reg_cold buf div ring
+JOBS ?= 2
+
+crossings: $(PACKAGES) tools
+	$(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) --corner ss --at temp=-40 -j $(JOBS) --out build/crossings/ss_cold
+	$(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) --corner ff --at vdd=0.665 --at temp=125 -j $(JOBS) --out build/crossings/ff_hot_low_supply
+	$(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) --corner ff --at res_scale=1.2 --at cap_scale=1.2 -j $(JOBS) --out build/crossings/ff_passives_high
+	$(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) --corner ss --at res_scale=0.8 --at cap_scale=0.8 -j $(JOBS) --out build/crossings/ss_passives_low
 
 test: $(PACKAGES)
 	$(PYTHON) -m pytest tests -q

@@ -16,11 +16,11 @@ vcode2 code2 0 0
 vcode1 code1 0 {vdd}
 vcode0 code0 0 {vdd}
 
-* reference edge at 1 ns and 5 ns; feedback aligned, 20 ps late, 20 ps early
-vref refsrc 0 pulse(0 {vdd} 1n 20p 20p 1.98n 4n)
-vfb0 fbsrc0 0 pulse(0 {vdd} 1n 20p 20p 1.98n 4n)
-vfblate fbsrclate 0 pulse(0 {vdd} 1.02n 20p 20p 1.98n 4n)
-vfbearly fbsrcearly 0 pulse(0 {vdd} 0.98n 20p 20p 1.98n 4n)
+* reference edge at 0.3 ns and 1.3 ns; feedback aligned, 20 ps late, 20 ps early
+vref refsrc 0 pulse(0 {vdd} 0.3n 20p 20p 0.48n 1n)
+vfb0 fbsrc0 0 pulse(0 {vdd} 0.3n 20p 20p 0.48n 1n)
+vfblate fbsrclate 0 pulse(0 {vdd} 0.32n 20p 20p 0.48n 1n)
+vfbearly fbsrcearly 0 pulse(0 {vdd} 0.28n 20p 20p 0.48n 1n)
 xdrvref refsrc ref vdd 0 bench_driver
 xdrvfb0 fbsrc0 fb0 vdd 0 bench_driver
 xdrvfblate fbsrclate fblate vdd 0 bench_driver
@@ -45,7 +45,13 @@ vampearly ampearly 0 0.3
 xcpearly vdd 0 upearly upbearly dnearly dnbearly code5 code4 code3 code2 code1 code0 ibiasearly en vctrl sislok_cp
 
 .option method=trap
-.tran 1p 6n
+
+* At -40 C the operating point of the three detectors' latches fails without
+* the loop bench's 1 Gohm shunt on every node, which moves no figure here.
+.options rshunt=1e9
+* A 2 ps step ceiling moves no figure by more than 0.4 ps against 1 ps, at
+* half the CPU.
+.tran 1p 1.7n 0 2p
 
 .control
 run

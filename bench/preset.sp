@@ -21,8 +21,8 @@ copen vopen 0 {wire_cap}
 
 * leakage with the preset idle, outputs held at the mid tap and at both window ends
 xidlemid vdd 0 vleakmid vleakmidc1 0 0 0 sislok_preset
-vleakmid vleakmid 0 {0.557*vdd}
-vleakmidc1 vleakmidc1 0 {0.557*vdd}
+vleakmid vleakmid 0 {0.571*vdd}
+vleakmidc1 vleakmidc1 0 {0.571*vdd}
 xidlelow vdd 0 vleaklow vleaklowc1 0 0 0 sislok_preset
 vleaklow vleaklow 0 0.30
 vleaklowc1 vleaklowc1 0 0.30
@@ -30,8 +30,10 @@ xidlehigh vdd 0 vleakhigh vleakhighc1 0 0 0 sislok_preset
 vleakhigh vleakhigh 0 {vdd-0.20}
 vleakhighc1 vleakhighc1 0 {vdd-0.20}
 
-.option method=trap
-.tran 10p 130n uic
+* Gear with a 20 ps step ceiling gives the same figures as trap at 10 ps for
+* half the CPU; trap at 20 ps fails at the sel edges at ff, -40 C and passives +20%.
+.option method=gear
+.tran 10p 130n 0 20p uic
 
 .control
 run

@@ -31,23 +31,24 @@ vedge edge 0 pulse(0 {vdd} 1n 20p 20p 1.98n 4n)
 xdrvref edge reflock vdd 0 bench_driver
 xdrvfb edge fblock vdd 0 bench_driver
 xpfd vdd 0 reflock fblock uplock upblock dnlock dnblock sislok_pfd
-xcplock vdd 0 uplock upblock dnlock dnblock vdd 0 vdd 0 vdd vdd ibiaslock en vctrl sislok_cp
+xcplock vdd 0 uplock upblock dnlock dnblock vdd 0 vdd 0 vdd vdd ibiaslock en pumpout sislok_cp
+vsense pumpout vctrl 0
 xlf vdd 0 vctrl vc1 sislok_lf
+
+* holds the filter for the operating points, opened before the transient
+vfilterhold filterhold 0 0.39
+rfilterhold vctrl filterhold 1k
 .ic v(vctrl)=0.39 v(vc1)=0.39
 
 .option method=trap
-.tran 1p 40n
+.tran 1p 12.5n
 
 .control
 let supply = @vsup[dc]
 set supply = $&supply
-let c1value = @c.xlf.c1[capacitance]
-let c2value = @c.xlf.c2[capacitance]
-set c1value = $&c1value
-set c2value = $&c2value
 
 * currents at code 43 over the window
-let vmid = 0.557*supply
+let vmid = 0.571*supply
 let vhi = supply - 0.2
 set levels = ( 0.30 $&vmid $&vhi )
 set tags = ( vlo vmid vhi )
@@ -139,15 +140,13 @@ alter vupb dc = $supply
 destroy all
 
 * locked-like run
-tran 1p 40n
-meas tran vc1_start find v(vc1) at=4n
-meas tran vc1_stop find v(vc1) at=40n
-meas tran vctrl_start find v(vctrl) at=4n
-meas tran vctrl_stop find v(vctrl) at=40n
-let charge = $c1value*(vc1_stop - vc1_start) + $c2value*(vctrl_stop - vctrl_start)
-let offset_ps = 1e12*charge/9/$icpval
-meas tran vmax max v(vctrl) from=36n to=40n
-meas tran vmin min v(vctrl) from=36n to=40n
+alter rfilterhold = 1e15
+tran 1p 12.5n
+* net charge out of the pump over the last two cycles
+meas tran charge integ i(vsense) from=4.5n to=12.5n
+let offset_ps = 1e12*charge/2/$icpval
+meas tran vmax max v(vctrl) from=8.5n to=12.5n
+meas tran vmin min v(vctrl) from=8.5n to=12.5n
 let ripple_pp_mv = 1e3*(vmax - vmin)
 echo offset_ps = $&offset_ps
 echo ripple_pp_mv = $&ripple_pp_mv
@@ -155,8 +154,8 @@ linearize v(vctrl)
 let phase = 2*pi*250e6*time
 let vcos = v(vctrl)*cos(phase)
 let vsin = v(vctrl)*sin(phase)
-meas tran acos integ vcos from=36n to=40n
-meas tran asin integ vsin from=36n to=40n
+meas tran acos integ vcos from=8.5n to=12.5n
+meas tran asin integ vsin from=8.5n to=12.5n
 let ripple_mv = 1e3*sqrt(acos^2 + asin^2)*2/4n
 echo ripple_mv = $&ripple_mv
 .endc

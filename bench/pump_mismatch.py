@@ -3,6 +3,7 @@
 import os
 import re
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -10,6 +11,7 @@ import numpy as np
 from model import spice
 
 SEEDS = range(1, 31)
+JOBS = min(int(os.environ.get("SISLOK_MISMATCH_JOBS", os.cpu_count())), os.cpu_count())
 SIGMA_UNIT_V = 10e-3
 UNIT_LENGTH = 20e-9
 CODES = {18: "010010", 43: "101011", 60: "111100"}
@@ -259,6 +261,12 @@ def dominant(high, low):
     return high if high[0] >= -low[0] else low
 
 
+def run_seed(job):
+    header, netlist, folder, seed = job
+    values, seconds = simulate(header, netlist, folder, seed)
+    return offsets(values), seconds
+
+
 def main():
     corner = spice.corner()
     header_file = Path(os.environ.get("SIGNOFF_HEADER", ""))
@@ -268,11 +276,12 @@ def main():
     netlist = load_netlist(netlist_file)
     folder = spice.workdir("pump_mismatch")
 
-    table, cpu = {}, 0.0
-    for seed in SEEDS:
-        values, seconds = simulate(header, netlist, folder / f"seed{seed}", seed)
-        table[seed] = offsets(values)
-        cpu += seconds
+    # one process a seed, each with its own folder and ngspice thread
+    jobs = [(header, netlist, folder / f"seed{seed}", seed) for seed in SEEDS]
+    with ProcessPoolExecutor(max_workers=max(1, min(JOBS, len(jobs)))) as pool:
+        results = list(pool.map(run_seed, jobs))
+    table = {seed: figures for seed, (figures, _) in zip(SEEDS, results)}
+    cpu = sum(seconds for _, seconds in results)
 
     print(f"corner = {corner['corner']}")
     print(f"temp_c = {corner['temp']:g}")

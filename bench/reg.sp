@@ -8,7 +8,7 @@ vkick ring_en 0 pwl(0 0 3n 0 3.02n {vdd})
 vband band 0 {vdd}
 
 * window ends and preset taps
-.param vlo=0.30 vhi={vdd-0.2} v1={0.486*vdd} vmid={0.557*vdd} v2={0.629*vdd} vstep={0.557*vdd+0.01}
+.param vlo=0.30 vhi={vdd-0.2} v1={0.486*vdd} vmid={0.571*vdd} v2={0.629*vdd} vstep={0.571*vdd+0.01}
 vctl vctrl 0 pwl(0 {vlo} 15n {vlo} 15.02n {v1} 25n {v1} 25.02n {vmid} 35n {vmid} 35.02n {v2} 45n {v2}
 + 45.02n {vhi} 55n {vhi} 55.02n {vmid} 70n {vmid} 70.02n {vstep} 85n {vstep})
 

@@ -4,7 +4,8 @@ sislok_reg cold start: ring supply and oscillation with the filter discharged, t
 
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
-vkick ring_en 0 pwl(0 0 3n 0 3.02n {vdd})
+* the operating point is found with the kick off, then en is held low to 3 ns
+vkick ring_en 0 pwl(0 {vdd} 20p {vdd} 40p 0 3n 0 3.02n {vdd})
 vband band 0 {vdd}
 
 .param tap=0 vcold={tap*vdd}
@@ -19,7 +20,7 @@ xring vdd 0 vring ring_en band band band ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sislok_
 .tran 2p 30n
 
 .control
-foreach tapvalue 0 0.557
+foreach tapvalue 0 0.571
   alterparam tap = $tapvalue
   reset
   run

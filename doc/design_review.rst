@@ -29,12 +29,12 @@ Findings of the first review
      - The pseudo-differential ring has an even common-mode loop with a stable latched state, so it may never start and every search count is zero.
      - serious
      - Differential start-up kick while en is low, a start-up device in the reference, and an activity check with retries and osc_fail in the sequencer.
-     - The kick is in the ring and the start-up device in the reference (built). The startup bench and the sequencer are not built (pending ``startup-bench`` and ``logic``).
+     - The kick is in the ring and the start-up device in the reference (built). The sequencer's activity check retries three times with en toggled and then reports osc_fail, and the sequence check ends a ring with no div2 edges in osc_fail at cycle 98 and a ring dead on its first try in lock. The startup bench is not built (pending ``startup-bench``).
    * - O4
      - A lock detector that restarts each window misses a slow slip, such as a cycle every 1.3 us at N = 16 with the oscillator 0.3% low.
      - serious
      - The lock comparison is cumulative and never restarted while locked.
-     - Logic bench cases with the oscillator 0.3% and 1% off target (pending ``logic``).
+     - The lock detector check (``make logic-check``, Icarus, ``tb/sislok_lock_detect_tb.sv``) sets no lock at +0.3%, -0.3%, +0.5% and -1% from 50 phases at N = 10 to 16, and locks 191 cycles after release on target. It showed that the plan's 64-cycle qualification locks on the 0.3% case, so qualification now lasts 144 cycles (``doc/notes/logic-lock-qualification.rst``). The sequence check ends the 0.3% (N = 10, 16) and 1% cases in lock_fail with lock never set. The logic bench's cases around the model are pending.
    * - O5
      - Taps written as fractions of 0.70·VDD land at 0.17 to 0.22 V, below the window.
      - fatal if built as written
@@ -49,22 +49,22 @@ Findings of the first review
      - The binary search can leave the lock point a full band step above mid-window, above the upper tap, so a tap-based range check reports search_fail for a reachable target.
      - serious
      - Neighbour compare of bands b and b+1, and a range check against the window edges with a curvature margin.
-     - Logic bench case with the target just above a band's mid frequency, and the model's lock at every N (pending ``logic``, ``model``).
+     - Sequence check (``make logic-check``): a target 2% above band 4's centre at N = 12 keeps the nearer band and locks. The logic bench case around the model and the model's lock at every N are pending (``model``).
    * - L3
      - Fallback mode has no range check, so an out-of-band target ends neither locked nor failed.
      - serious
      - Both modes run the search, the gain counts and the range check. A lock not reached within 256 cycles of release ends in lock_fail.
-     - Logic bench fallback case with an out-of-band target (pending ``logic``).
+     - Sequence check: fallback above every band ends in search_fail at cycle 367 and never locks, and fallback 1% off ends in lock_fail. The logic bench case around the model is pending.
    * - L4
      - A target just outside the window passes an extrapolated range check, and a windowed detector flags a loop that slips.
      - serious
      - Cumulative lock comparison and the lock_fail timeout.
-     - Logic bench case with the target 1% outside the window (pending ``logic``).
+     - Sequence check: band 7 reaching 1% under 4.0 GHz at the window top ends in search_fail at cycle 367 and never locks. The logic bench case around the model is pending.
    * - L5
      - A dead oscillator gives a count difference of 0, and the code division is unknown in simulation.
      - serious
      - A count difference below a floor ends in cal_fail, never a division.
-     - Logic bench case with no div2 edges, and the Icarus reset test (pending ``logic``).
+     - Sequence check: no div2 edges end in osc_fail at cycle 98, a ring with no gain in cal_fail at cycle 403, before any division. The Icarus reset test of the logic bench gives 0 unknown outputs (row reset_clean, met). The logic bench case around the model is pending.
    * - B1
      - A 350 ns transistor step response of about 450 devices at 1 ps steps takes 31 to 63 minutes a corner.
      - fatal
@@ -107,7 +107,7 @@ Cases of the second review
      - The oscillator activity check runs before vctrl is preset. After a cold power-up at ss and -40 °C the filter is discharged, the attenuator lifts vctrl only by its leakage, and the ring supply sits far below its window, so the check can end in osc_fail.
      - serious
      - The sequencer connects the mid tap from reset, through the activity check and its retries, and waits for it to settle. The startup bench contains the filter and the preset, discharged, and runs at ss and -40 °C.
-     - The cold-start regulator bench (``reg_cold``) at ss and -40 °C gives a ring supply of 0.309 V and a ring at about 0.6 GHz with a 0.32 V swing at vctrl = 0 V, so the case holds in part (the ring crawls rather than stalls). The sequencer rule is written into the calibration sequence of the datasheet. The sequencer and the startup bench are not built (pending ``logic``, ``startup-bench``).
+     - The cold-start regulator bench (``reg_cold``) at ss and -40 °C gives a ring supply of 0.309 V and a ring at about 0.6 GHz with a 0.32 V swing at vctrl = 0 V, so the case holds in part (the ring crawls rather than stalls). The sequencer holds pre_en = 1 and sel = 00 from reset through the kick, the bias wait and the activity check with its three tries, until the pump is released (``rtl/sislok_sequencer.sv``), and the sequence check locks with a ring dead on its first try. The startup bench is not built (pending ``startup-bench``).
    * - S2
      - The temperature ramp at ff would use pump leakage measured at -40 °C, although leakage is highest at 125 °C.
      - serious
@@ -118,3 +118,83 @@ Cases of the second review
      - serious
      - Fixed mismatch seeds on the detector and pump at each corner, with the worst offset of either sign fed to the ramp model and the worst seed used for the spur.
      - The mismatch run ``pump_mismatch`` (30 seeds) gives a worst offset of 2.7 ps at tt and 4.3 ps at ss, 125 °C inside the window, so the hand estimate does not hold for this pump, whose mirrors are long and wide. Feeding the worst offset to the ramp model and the worst seed to the spur bench is pending (``model``, ``spur-bench``).
+
+Findings of the review of the first loop
+----------------------------------------
+
+The first loop on transistors was read block by block against the plan, and its ring, loop and block benches were run again at tt, ss and ff and at two crossings of the specification's ranges. Each finding below changed the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, status
+   * - R1
+     - The bands do not cover 2.5 to 4.0 GHz over corners. The span moves by a factor of 2.4 between ff at -40 °C and ss at 125 °C, so band 7 stops at 3.43 GHz at ss and 125 °C and band 0 starts at 2.83 GHz at ff and -40 °C.
+     - fatal
+     - Ring and supply redesigned so that the fastest band reaches at least 4.2 GHz at the window top and the slowest at most 2.38 GHz at the window bottom, at every corner and temperature.
+     - R1_STATUS
+   * - R2
+     - At a fixed vctrl the ring slows 14% (tt) to 22% (ff) from -40 to 125 °C, so a band chosen cold for 4.0 GHz at ss leaves its range when hot.
+     - serious
+     - Drift at most 6% over the window and the bands in use, by a temperature coefficient in the attenuator's bias, and at least the drift plus 5% of room on each side of every lock point.
+     - R2_STATUS
+   * - R3
+     - The ring draws 0.14 mA, so its white noise alone gives about 3 ps outside a 10 MHz loop, and the regulator amplifier is estimated at 8 to 12 nV/√Hz against 4 nV/√Hz.
+     - serious
+     - The ring and regulator spend their 4 mW budget on noise, and the ring's ISF term and the amplifier's input noise are computed for the redesign.
+     - R3_STATUS
+   * - R4
+     - On a new machine the README's ``make`` stopped with "No module named 'scipy'", because only the CI script installed the Python packages.
+     - serious
+     - The Makefile installs ``requirements.txt`` before any target runs, so ``make`` and ``make check`` do all the set-up, and the CI script adds only the system packages and calls ``make check``.
+     - ``make test`` from a fresh clone with an empty HOME and a new Python environment installed the packages and passed 74 cases. The whole CI script is run on a fresh clone before each landing.
+   * - R5
+     - CI took about 40 minutes on 8 cores, and a later machine may have 2 cores, where it must still end within 120 minutes.
+     - serious
+     - Each bench runs its independent simulations side by side and prints its CPU time, the whole of CI is held under 180 CPU minutes, and longer sweeps are make targets with recorded results.
+     - R5_STATUS
+   * - R6
+     - The loop bench computed the pump code in Python from the ring bench's Kvco, so the transistor loop never ran with the code that calibration would set.
+     - moderate
+     - One script serves the model bench and the loop bench, and the loop bench starts its transistor deck from the band, code and preset of the model's calibration with the real logic.
+     - R6_STATUS
+   * - R7
+     - The settling run's oscillator read vctrl, so the regulator's dynamics sat outside its loop.
+     - moderate
+     - The model's oscillator reads vctrl through the regulator's measured gain and pole.
+     - R7_STATUS
+   * - R8
+     - At ss the window spans 165 mV, and the search at the off-centre mid tap can keep a band whose lock point has 11.6% of room above it, while heating needs 12%.
+     - fatal
+     - Search and neighbour compare at the window-centre tap (0.571·VDD), drift at most 6%, at least the drift plus 5% of room on each side of every lock point, and near-geometric band steps of at most 16%.
+     - R8_STATUS
+   * - R9
+     - The spur budget was set at 7 GHz/V while the plan allows 10, so 1.2 mV of ripple gives -32.4 dBc at ss.
+     - serious
+     - Ripple at most 0.8 mV, judged with the largest Kvco of the bands in use.
+     - Spur bench at ss printing the Kvco beside the ripple (not built, pending ``spur-bench``).
+   * - R10
+     - The ramp's static error used the typical pump current and left nothing for tracking, so leakage alone gives 34.7 ps at ss, N = 10 and 10 GHz/V.
+     - serious
+     - Of the 30 ps, pump offset and every leakage onto vctrl take at most 18 ps (49 nA at ss and 125 °C), tracking 7 ps, ripple and measurement 3 ps, margin 2 ps.
+     - R10_STATUS
+   * - R11
+     - A Kvco floor of 4 GHz/V needs pump codes of 71 to 79 at N = 16, so the code clamps at 63 and the crossover falls 11 to 20% low.
+     - serious
+     - Kvco of 5 to 10 GHz/V at the lock points keeps the code inside 18 to 63. The decoder still clamps to 1 to 63 and reports the clamp.
+     - R11_STATUS
+   * - R12
+     - The plan's own figures over three corners added up to 315 to 343 CPU minutes against 180, because three benches characterise the ring at both temperature ends.
+     - serious
+     - A CPU budget for every bench, 180 CPU minutes in all, and a cheaper ring sweep.
+     - R12_STATUS
+   * - R13
+     - At ss and -40 °C the pfd and pump benches found no operating point, because the drain and source of the pump's half-size dummies are both vctrl. At ff and -40 °C the pump bench failed with en low.
+     - serious
+     - Every block bench and every block run inside the model and loop benches finds its operating point at every corner, both temperature ends and the crossings.
+     - R13_STATUS

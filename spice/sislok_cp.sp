@@ -96,9 +96,26 @@ csink4 sink4 vss {wire_cap}
 csink5 sink5 vss {wire_cap}
 cdnnode dnnode vss {wire_cap}
 
+* levels while disabled
+* With en low the sources and sinks are cut off, and the output nodes and the
+* replica branch would reach the rails only through off devices. At -40 C the
+* operating point then fails, so each of them is tied to a rail here. The
+* detector keeps switching while the pump is disabled, so the output ties are
+* long and weak: they pull a preset tap by about 1 mV through a conducting switch.
+Nupnodeoff upnode en vdd vdd pmos_lvt nfin=1 l=200n  $ off when enabled, 10x min length keeps its pull on vctrl weak
+Ndnnodeoff dnnode enb vss vss nmos_lvt nfin=1 l=200n  $ off when enabled, 10x min length keeps its pull on vctrl weak
+Nreplicaoff replica enb vss vss nmos_lvt nfin=1 l=20n  $ 1 fin, its leakage is under 0.1% of the replica's 7 ua
+Nrepsourceoff repsource enb vss vss nmos_lvt nfin=1 l=20n  $ 1 fin, the replica up switch alone would leave it open
+
 * output switches and half-size dummies
+* A dummy with drain and source on one node leaves the kit model's internal
+* nodes singular at -40 C, so each dummy's source reaches vctrl by its own strap.
 Nupswitch upnode upb vctrl vdd pmos_lvt nfin=8 l=20n  $ drop under 40 mv at code 63, sets the top of the window
-Nupdummy vctrl up vctrl vdd pmos_lvt nfin=4 l=20n  $ half size, opposite phase
+Nupdummy vctrl up updummy vdd pmos_lvt nfin=4 l=20n  $ half size, opposite phase
+rupdummy updummy vctrl {1*res_scale}
 Ndnswitch vctrl dn dnnode vss nmos_lvt nfin=8 l=20n  $ matches the up switch, weak gate drive at the top
-Ndndummy vctrl dnb vctrl vss nmos_lvt nfin=4 l=20n  $ half size, opposite phase
+Ndndummy vctrl dnb dndummy vss nmos_lvt nfin=4 l=20n  $ half size, opposite phase
+rdndummy dndummy vctrl {1*res_scale}
+cupdummy updummy vss {wire_cap}
+cdndummy dndummy vss {wire_cap}
 .ends

@@ -37,8 +37,8 @@ Nmiddriven mid midb vss vss nmos_lvt nfin=4 l=20n  $ drives two gate banks
 * are exact at typical.
 Nladderon ladtop pre_enb vdd vdd pmos_lvt nfin=128 l=20n  $ wide, its resistance is taken out of the end resistor
 rtop ladtop tap2 {237*res_scale}
-rupper tap2 tapmid {57.6*res_scale}
-rlower tapmid tap1 {56.8*res_scale}
+rupper tap2 tapmid {46.4*res_scale}
+rlower tapmid tap1 {68.0*res_scale}
 rbottom tap1 ladbot {342*res_scale}
 Nladderoff ladbot pre_en vss vss nmos_lvt nfin=128 l=20n  $ wide, its resistance is taken out of the end resistor
 
@@ -48,8 +48,8 @@ Nladderoff ladbot pre_en vss vss nmos_lvt nfin=128 l=20n  $ wide, its resistance
 * weak divider holds the taps near the mid tap, where both halves stay
 * well below threshold. Its ratio is the mid tap's, so it loads the
 * running ladder with no current.
-rholdtop vdd tapmid {177k*res_scale}
-rholdbot tapmid vss {223k*res_scale}
+rholdtop vdd tapmid {172k*res_scale}
+rholdbot tapmid vss {229k*res_scale}
 * 1.75 uA, stiff enough against the end switches' leakage
 
 * tap gates onto vctrl and vc1

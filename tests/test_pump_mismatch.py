@@ -1,3 +1,4 @@
+import os
 import re
 from pathlib import Path
 
@@ -167,3 +168,19 @@ def test_offset_rejects_dead_or_missing_currents():
     del values["i_dn_code43_v039"]
     with pytest.raises(KeyError):
         pump_mismatch.offsets(values)
+
+
+def test_seed_job_returns_its_own_offsets(monkeypatch, tmp_path):
+    def fake_simulate(header, netlist, folder, seed):
+        return pump_values(10e-6 + seed * 1e-7, 9e-6), 2.0 * seed
+
+    monkeypatch.setattr(pump_mismatch, "simulate", fake_simulate)
+    low, _ = pump_mismatch.run_seed(("", [], tmp_path / "seed1", 1))
+    high, seconds = pump_mismatch.run_seed(("", [], tmp_path / "seed5", 5))
+    assert seconds == 10.0
+    assert low["mismatch_pct_code43_v039"] == pytest.approx(100 * 1.1e-6 / 9.55e-6)
+    assert high["mismatch_pct_code43_v039"] == pytest.approx(100 * 1.5e-6 / 9.75e-6)
+
+
+def test_pool_never_exceeds_the_cores():
+    assert 1 <= pump_mismatch.JOBS <= os.cpu_count()

@@ -24,4 +24,4 @@ transient with en falling after a converged point         islands not settled af
 
 The transient figure is not usable at any corner. At ff and 125 °C, where the DC point gives 10.4 nA, the holding-source current averaged from 30 to 40 ns after en falls is 20.6 nA, and 40.8 nA from 15 to 20 ns, because the coupling of the en edge leaves the islands beyond the rails (upnode at 0.76 V and dnnode at -31 mV at -40 °C).
 
-The fix is not made. Either the en-low figure is measured where it converges (down to -30 °C at ff) and stated so, or the islands are given a defined level while the pump is disabled (for example, upnode pulled to vctrl and the replica middle node to a rail through small switches on enb), which will also settle them before the first pulse after enable.
+The islands now have a defined level while the pump is disabled. Four 1-fin switches on en tie upnode to VDD, dnnode to ground and both ends of the replica's switches to ground, and the en-low point converges at ff and ss, -40 °C. The note on operating points of the detector and pump at -40 °C gives the runs and the figures.

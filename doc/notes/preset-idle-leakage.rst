@@ -38,3 +38,8 @@ Open points
 -----------
 
 At ss and 125 °C the source impedance is 520 Ω, and the taps are 4.4, 6.6 and 9.2 mV below their fractions of VDD (0.479, 0.547 and 0.615 of VDD). The spacing V2 − V1 is then 5% short of its nominal fraction, which enters the gain measurement directly. Both come from the switch resistance, which does not follow res_scale, and were the same before this change.
+
+Later change
+------------
+
+The mid tap later moved to 0.571 of VDD, the window's centre. The hold divider moved with it to 172 kΩ and 229 kΩ, and the figures above come from the cell before that move. The datasheet gives the preset bench after it.
