@@ -11,6 +11,7 @@ transistors for 300 ns.
 import argparse
 import math
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -179,10 +180,14 @@ def edges(waves, name, vdd):
 
 
 def preset(corner, folder, band, code, vctrl, kvco):
-    """Trim vctrl for the target on the whole deck with the pump off."""
+    """Trim vctrl for the target on the whole deck with the pump at code 0.
+
+    The detector holds dn high with no reference, and a disabled pump's ties
+    would pull vctrl through the dn switch, so the pump stays enabled at code 0.
+    """
     cpu = 0.0
     for attempt in range(3):
-        deck = transistor_deck(corner, band, code, vctrl, PRESET_S, False, None)
+        deck = transistor_deck(corner, band, 0, vctrl, PRESET_S, True, None)
         waves, spent = simulate(deck, folder, f"preset{attempt}")
         cpu += spent
         frequency = measure.frequency(
@@ -352,10 +357,17 @@ def main():
         print(f"cpu_s = {cpu:.1f}")
         return
 
-    cycles = transistor_cycles(corner, folder, band, code, vctrl, fb_edges)
-    cpu += cycles["cpu_s"]
-    settling = settling_run(corner, folder, curve, code, choice["vctrl"], TARGET_HZ)
-    cpu += settling["cpu_s"]
+    # both runs side by side, one process and one folder each
+    with ProcessPoolExecutor(max_workers=2) as pool:
+        cycles_job = pool.submit(
+            transistor_cycles, corner, folder / "cycles", band, code, vctrl, fb_edges
+        )
+        settling_job = pool.submit(
+            settling_run, corner, folder / "settling", curve, code, choice["vctrl"], TARGET_HZ
+        )
+        cycles = cycles_job.result()
+        settling = settling_job.result()
+    cpu += cycles["cpu_s"] + settling["cpu_s"]
     write_response(folder, "step_response_settling", *settling["response"])
 
     right_count = cycles["count_ref"] == cycles["count_fb"] == CHECK_CYCLES

@@ -8,7 +8,7 @@ import numpy as np
 from model import measure, rawfile, spice
 
 BANDS = 8
-TAPS = (0.486, 0.557, 0.629)
+TAPS = (0.486, 0.571, 0.629)
 WINDOW_LOW = 0.30
 WINDOW_HEADROOM = 0.20
 COLD = -40.0

@@ -311,12 +311,12 @@ Coverage over corners, from the same bench (schematic):
      - 25.0
      - 479
 
-At ss the fastest band stops at 3.43 GHz (125 °C) and 3.84 GHz (25 °C), short of 4.0 GHz, and at ff the slowest band starts at 2.83 GHz (-40 °C) and 2.62 GHz (25 °C), above 2.5 GHz. The least overlap of adjacent bands is 14.7%, at ss and 125 °C. The CPU times were taken with up to seven simulations sharing eight cores. The bands tune about 46% each, far more than needed for overlap, but the whole span moves with process and temperature. The ring also slows by 14 to 18% from -40 to 125 °C at a fixed vctrl, so the regulator's bias is not yet at the ring's zero-temperature-coefficient point. Both band rows and the temperature rows stay open.
+At ss the fastest band stops at 3.43 GHz (125 °C) and 3.84 GHz (25 °C), short of 4.0 GHz, and at ff the slowest band starts at 2.83 GHz (-40 °C) and 2.62 GHz (25 °C), above 2.5 GHz. The least overlap of adjacent bands is 14.7%, at ss and 125 °C. The CPU times were taken with up to seven simulations sharing eight cores. The bands tune about 46% each, far more than needed for overlap, but the whole span moves with process and temperature. The ring also slows by 14 to 18% from -40 to 125 °C at a fixed vctrl, so the regulator's bias is not yet at the ring's zero-temperature-coefficient point. Both band rows and the temperature rows stay open. These tables were made with the mid tap at 0.557 of VDD, before the preset's centre tap moved to 0.571 of VDD. The window ends and the V1 and V2 taps did not move, so the band edges, overlaps and Kvco stand, while the curvature and drift at the mid tap were not rerun at the new tap. A redesign of the ring and its supply was run and not taken, because its drift and gain were far over their budgets and two of its nine runs found no operating point (``doc/notes/ring-redesign-attempts.rst``).
 
 Closed loop
 -----------
 
-The loop bench picks the band and vctrl for 4.0 GHz from the ring at the corner, sets the pump code for a 10.4 MHz asymptotic crossover from the measured Kvco (code = 2π · fc · N / (Kvco · 0.7 uA · 5 kΩ · VDD/0.7 V)), trims vctrl on the whole transistor deck with the pump off, and then applies a 50 ps reference step. The whole loop on transistors at a 2 ps step costs more than 30 minutes of CPU a corner (see below), so two runs stand in for it as the specification allows:
+The loop bench picks the band and vctrl for 4.0 GHz from the ring at the corner, sets the pump code for a 10.4 MHz asymptotic crossover from the measured Kvco (code = 2π · fc · N / (Kvco · 0.7 uA · 5 kΩ · VDD/0.7 V)), trims vctrl on the whole transistor deck with the pump enabled at code 0, and then applies a 50 ps reference step. The whole loop on transistors at a 2 ps step costs more than 30 minutes of CPU a corner (see below), so two runs stand in for it as the specification allows:
 
 * the settling run: detector, pump, filter, preset, reference and regulator on transistors, with a Verilog-A oscillator and divider fitted to the ring bench's f(vctrl) at the corner, 300 ns with the step at 40 ns (transistors and model);
 * the cycle run: the whole loop on transistors, started in lock, with the reference moved 50 ps earlier for ten reference cycles (schematic).
@@ -336,16 +336,16 @@ The bench reports lock only when the settling run meets the lock definition (the
      - 0.384 V, 0.400 V (3.9998 GHz)
      - loop bench, tt
    * - settling run: lock, settled phase error, spread over the last 20 cycles
-     - locked, 0.08 ps, 1.04 ps
+     - locked, 0.21 ps, 0.88 ps
      - loop bench, tt (transistors with a behavioural oscillator and divider)
    * - settling run: fitted crossover and phase margin
-     - 9.64 MHz, 63.1°
+     - 9.65 MHz, 63.0°
      - loop bench, tt
    * - cycle run: divided and reference edges in ten cycles
      - 10, 10
      - loop bench, tt (schematic)
    * - cycle run: phase error on the first and last displaced cycle, rise of vc1
-     - 46.9 ps, 0.49 ps, +0.19 mV
+     - 50.8 ps, 2.89 ps, +0.23 mV
      - loop bench, tt (schematic)
    * - cycle run: supply power
      - 0.61 mW
@@ -363,8 +363,8 @@ The bench reports lock only when the settling run meets the lock definition (the
      - 3220 s, 3984 s
      - ``make loop-full``, tt
    * - CPU: cycle run, settling run, whole loop bench
-     - 643 s, 528 s, 1950 s
-     - loop bench, tt
+     - 600 s, 641 s, 1799 s
+     - loop bench, tt, with the cycle and settling runs side by side
    * - ff, -40 °C: band, code, lock, settled phase error, crossover and margin, power
      - 2, 38, locked, 1.39 ps, 10.05 MHz and 61.8°, 0.84 mW
      - loop bench, ff, in ``signoff run`` (both runs as at tt)
@@ -390,19 +390,19 @@ Figures of the block benches at tt and 25 °C (schematic). Each bench loads its 
      - bench
    * - pfd
      - reset pulse, ref and fb aligned
-     - 53.5 ps
+     - 53.2 ps
      - pfd
    * - pfd
      - ref to up delay
-     - 37.2 ps
+     - 37.5 ps
      - pfd
    * - pfd
      - up minus dn width, fb 20 ps late and early
-     - +18.2 ps, -22.2 ps
+     - +18.1 ps, -22.4 ps
      - pfd
    * - cp
-     - up and dn current at code 43, 0.30 / 0.39 / 0.50 V
-     - 28.78/28.89, 29.39/29.52, 29.15/29.79 uA
+     - up and dn current at code 43, 0.30 V / mid tap (0.40 V) / VDD - 0.20 V
+     - 28.79/28.89, 29.42/29.57, 29.15/29.79 uA
      - pump
    * - cp
      - up and dn current at code 18 and 60, 0.39 V
@@ -410,19 +410,19 @@ Figures of the block benches at tt and 25 °C (schematic). Each bench loads its 
      - pump
    * - cp
      - leakage onto vctrl, switches off and en low
-     - 0.051 nA, 0.038 nA
+     - 0.051 nA, 0.051 nA
      - pump
    * - cp
-     - ripple at 250 MHz in a locked-like run
-     - 0.075 mV
+     - offset and ripple at 250 MHz in a locked-like run at code 43
+     - -4.22 ps, 0.074 mV (0.79 mV peak to peak)
      - pump
    * - preset
-     - taps V1, Vmid, V2
-     - 0.339, 0.389, 0.440 V
+     - taps V1, Vmid, V2 (0.486, 0.571, 0.629 of VDD)
+     - 0.339, 0.399, 0.440 V
      - preset
    * - preset
      - source impedance, settling to 1 mV
-     - 373 ohm, 27.2 ns
+     - 370 ohm, 28.6 ns
      - preset
    * - preset
      - leakage onto vctrl and vc1 with pre_en low, worst over the window
@@ -461,10 +461,182 @@ Figures of the block benches at tt and 25 °C (schematic). Each bench loads its 
      - 8.07 ps
      - div
 
+The same benches at both temperature ends of each corner, from ``signoff sim signoff/sislok.toml pfd pump --corner tt,ss,ff --at temp=-40,125`` and ``signoff sim signoff/sislok.toml preset ref buf div --corner tt,ss,ff --at temp=-40,125`` (schematic). Each corner keeps its supply and passives (tt 0.70 V, ss 0.665 V with passives +20%, ff 0.735 V with passives -20%). The taps are absolute voltages. At ss and 125 °C they sit 0.6 to 1.4% of VDD under their fractions, because the switch resistance does not follow res_scale. At ss the preset's source impedance of 515 to 534 ohm exceeds the plan's 400 ohm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - figure
+     - tt, -40 °C
+     - tt, 125 °C
+     - ss, -40 °C
+     - ss, 125 °C
+     - ff, -40 °C
+     - ff, 125 °C
+   * - pfd
+     - reset pulse, ref and fb aligned (ps)
+     - 48.5
+     - 58.6
+     - 60.4
+     - 72.8
+     - 40.4
+     - 48.8
+   * - pfd
+     - ref to up delay (ps)
+     - 34.6
+     - 40.9
+     - 42.6
+     - 49.8
+     - 29.4
+     - 34.5
+   * - pfd
+     - up minus dn width, fb 20 ps late / early (ps)
+     - 18.3 / -21.8
+     - 17.8 / -22.4
+     - 17.9 / -22.5
+     - 17.5 / -22.9
+     - 18.5 / -22.1
+     - 18.2 / -22.4
+   * - pump
+     - up / dn current at code 43 and the mid tap (µA)
+     - 28.87 / 28.92
+     - 30.91 / 31.28
+     - 19.43 / 19.45
+     - 23.09 / 23.43
+     - 39.34 / 39.41
+     - 42.26 / 42.69
+   * - pump
+     - up / dn current at code 18, 0.39 V (µA)
+     - 12.17 / 12.17
+     - 13.29 / 13.21
+     - 8.204 / 8.211
+     - 10.01 / 9.933
+     - 16.5 / 16.51
+     - 18.04 / 17.95
+   * - pump
+     - leakage onto vctrl, switches off / en low (nA)
+     - 0.0161 / 0.0158
+     - 22.9 / 21.3
+     - 0.00864 / 0.00849
+     - 20.4 / 19.0
+     - 0.0294 / 0.0289
+     - 26.1 / 24.5
+   * - pump
+     - offset in a locked-like run (ps)
+     - -5.03
+     - -0.378
+     - -9.27
+     - -4.98
+     - -2.44
+     - 2.53
+   * - pump
+     - ripple, peak to peak / at 250 MHz (mV)
+     - 0.857 / 0.087
+     - 0.748 / 0.064
+     - 0.632 / 0.091
+     - 0.66 / 0.1
+     - 1.15 / 0.06
+     - 1.07 / 0.0098
+   * - preset
+     - taps V1, Vmid, V2 (V)
+     - 0.34, 0.401, 0.442
+     - 0.337, 0.396, 0.436
+     - 0.323, 0.379, 0.417
+     - 0.319, 0.373, 0.409
+     - 0.358, 0.422, 0.466
+     - 0.356, 0.418, 0.46
+   * - preset
+     - source impedance (ohm), settling to 1 mV (ns)
+     - 365, 28.6
+     - 375, 28.5
+     - 534, 39.2
+     - 515, 36.6
+     - 263, 18.3
+     - 280, 19.1
+   * - preset
+     - leakage onto vctrl / vc1, idle, worst over the window (nA)
+     - 0.25 / 0.25
+     - 2.3 / 2.3
+     - 0.14 / 0.14
+     - 1.5 / 1.5
+     - 0.46 / 0.46
+     - 3.1 / 3.1
+   * - ref
+     - master current into the pump (µA), start-up (ns)
+     - 10.03, 43.6
+     - 10.73, 24.1
+     - 7.756, 78.2
+     - 8.304, 32.3
+     - 13.37, 28.8
+     - 14.36, 19
+   * - buf
+     - rise / fall delay (ps), duty (%)
+     - 23.8 / 24.3, 49.91
+     - 28 / 27.8, 49.85
+     - 28.8 / 28.9, 49.78
+     - 33.9 / 33.2, 49.69
+     - 20.3 / 21.1, 49.98
+     - 23.8 / 23.9, 49.98
+   * - div
+     - clk edge to div_out at N = 16 (ps)
+     - 7.61
+     - 8.55
+     - 9.13
+     - 10.3
+     - 6.61
+     - 7.43
+   * - div
+     - ratio at N = 16
+     - 16.001
+     - 16.001
+     - 16.001
+     - 16.001
+     - 16.001
+     - 16.001
+
+CPU time of the block benches, one ngspice thread a run, measured with ``/usr/bin/time`` around ``signoff sim signoff/sislok.toml BENCH`` at the conditions given (schematic). The architecture budgets 120 s a corner for all seven benches together. The pfd, pump and preset benches took 61 to 77 s, 258 to 1322 s and 80 to 88 s of wall time a run at the temperature ends where they ran before this revision, and came down by shorter transients, step ceilings that move no figure by more than 0.4 ps or 0.1 mV, and Gear integration in the preset bench. The sum is still over the budget, mainly through div and reg.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - tt, 25 °C
+     - ss, -40 °C
+     - ff, 125 °C, 0.665 V
+   * - pfd
+     - 17.4 s
+     - 19.3 s
+     - 15.2 s
+   * - pump
+     - 87.3 s
+     - 84.5 s
+     - 75.6 s
+   * - preset
+     - 34 s, mean of the six temperature ends
+     - 32.3 s
+     - 31.2 s
+   * - ref
+     - not timed
+     - 7.2 s
+     - 5.7 s
+   * - buf
+     - not timed
+     - 3.1 s
+     - 2.9 s
+   * - div
+     - not timed
+     - 140.4 s
+     - 161.7 s
+   * - reg
+     - not timed
+     - 132.6 s, no operating point
+     - stopped after 995 s
+
 Leakage onto the filter at 125 °C
 ---------------------------------
 
-In lock the pump must cancel every DC current into vctrl and vc1, so the total must stay under 30 ps / 4 ns times the pump current at the smallest calibrated code (code 18): 75 nA at ss and 125 °C, 135 nA at ff and 125 °C. The pump leaks about 900 times more at 125 °C than at -40 °C, so leakage figures taken cold say nothing about the hot corners.
+In lock the pump must cancel every DC current into vctrl and vc1, so the total must stay under 30 ps / 4 ns times the pump current at the smallest calibrated code (code 18): 75 nA at ss and 125 °C, 135 nA at ff and 125 °C. The pump leaks 900 (ff) to 2400 (ss) times more at 125 °C than at -40 °C, so leakage figures taken cold say nothing about the hot corners. The pump and preset benches print their leakage at both temperature ends of every corner for the model.
 
 .. list-table::
    :header-rows: 1
@@ -472,30 +644,46 @@ In lock the pump must cancel every DC current into vctrl and vc1, so the total m
    * - source
      - ff, 125 °C
      - ss, 125 °C
+     - ff, -40 °C
+     - ss, -40 °C
      - run
    * - pump, switches off
      - 26.1 nA
      - 20.4 nA
+     - 0.029 nA
+     - 0.0086 nA
+     - pump bench at that corner and temperature
+   * - pump, en low
+     - 24.5 nA
+     - 19.0 nA
+     - 0.029 nA
+     - 0.0085 nA
      - pump bench at that corner and temperature
    * - regulator attenuator at 0.39 V
      - 4.6 nA
      - 2.4 nA
+     -
+     -
      - from its resistors, not simulated
-   * - preset, into each of vctrl and vc1
-     - 3.1 nA
-     - 1.6 nA
+   * - preset, into each of vctrl and vc1, worst over the window
+     - 3.08 nA
+     - 1.55 nA
+     - 0.46 nA
+     - 0.14 nA
      - preset bench at that corner and temperature
    * - static phase error at code 18, by arithmetic
      - 8 ps
-     - 10.5 ps
+     - 10.4 ps
+     -
+     -
      -
 
-No closed-loop run at 125 °C has been made. The preset leaked 39 and 77 nA into each node at these corners before its idle ladder was held at the mid tap.
+The pump and preset figures come from ``signoff sim signoff/sislok.toml pump preset --corner tt,ss,ff --at temp=-40,125`` on the schematic, with the disabled pump's floating nodes tied to the rails (see the note on operating points of the detector and pump at -40 °C). The static phase error adds the pump with its switches off, the attenuator and the preset on both nodes. No closed-loop run at 125 °C has been made. The preset leaked 39 and 77 nA into each node at these corners before its idle ladder was held at the mid tap.
 
 Pump offset over mismatch
 -------------------------
 
-``python3 -m bench.pump_mismatch`` (signoff bench ``pump_mismatch``) draws a threshold offset for every device of the detector, pump and reference with a sigma of 10 mV / sqrt(nfin · L / 20 nm), for the fixed seeds 1 to 30, and measures the up and down currents at codes 18, 43 and 60 and the charge of one aligned edge. Its vctrl points are 0.30, 0.39 and 0.50 V at every corner, so the 0.50 V point lies outside the window at ss. The worst offsets below come from runs with headers written for each corner, not from signoff, and are schematic figures.
+``python3 -m bench.pump_mismatch`` (signoff bench ``pump_mismatch``) draws a threshold offset for every device of the detector, pump and reference with a sigma of 10 mV / sqrt(nfin · L / 20 nm), for the fixed seeds 1 to 30, and measures the up and down currents at codes 18, 43 and 60 and the charge of one aligned edge. Its vctrl points are 0.30, 0.39 and 0.50 V at every corner, so the 0.50 V point lies outside the window at ss. The seeds run side by side, one ngspice process and folder each, in a pool of at most as many workers as the machine has cores, and the bench prints the CPU time of all its simulations as cpu_s. The figures below come from ``signoff sim signoff/sislok.toml pump_mismatch --corner C`` at each corner's own temperature with one worker (schematic). The pump's disabled-state switches and dummy straps add devices, so every seed draws different offsets than before they were added.
 
 .. list-table::
    :header-rows: 1
@@ -505,31 +693,78 @@ Pump offset over mismatch
      - worst offset, either sign (ps)
      - worst current mismatch, code 18 / 43 / 60 (%)
      - edge offset, mean and sigma (ps)
+     - cpu_s
    * - tt, 25 °C
-     - 52.3
-     - +2.69 / -2.65
-     - 4.95 / 4.29 / 4.39
-     - -4.15, 1.39
+     - 52.7
+     - +2.56 / -2.81
+     - 4.82 / 4.51 / 4.37
+     - -3.95, 1.39
+     - 339
    * - ss, 125 °C
-     - 71.8
-     - +3.83 / -4.26 (inside the window)
-     - 5.14 / 4.19 / 6.04
-     - -7.43, 1.53
+     - 72.3
+     - +3.68 / -4.49 (inside the window)
+     - 5.05 / 4.27 / 6.21
+     - -7.06, 1.65
+     - 331
    * - ff, -40 °C
-     - 39.6
-     - +2.33 / -2.18
-     - 5.68 / 5.59 / 4.80
-     - -2.35, 1.21
-   * - ff, 125 °C
-     - 48.1
-     - +2.31 / -2.64
-     - 4.64 / 3.51 / 4.18
-     - +0.92, 1.01
+     - 39.8
+     - +2.34 / -2.19
+     - 5.55 / 5.74 / 4.94
+     - -2.16, 1.26
+     - 325
+
+The side-by-side wall time with more than one worker was not measured. ff at 125 °C was not run again after the pump change.
+
+Crossings
+---------
+
+Each block's shortest bench was run once at the crossings that the specification's ranges allow: (a) slow devices at -40 °C and 0.665 V with passives +20%, (b) fast devices at 125 °C and 0.665 V with passives -20%, (c) fast devices at 0.735 V and -40 °C with passives +20%, and (d) slow devices at 0.665 V and 125 °C with passives -20%. Crossings (a) and (b) ran through ``signoff sim`` (``make crossings``). ``signoff sim`` refuses ``--at res_scale`` and ``--at cap_scale`` for a deck whose passives are all inside the cells, so (c) and (d) ran with ngspice on the deck that ``signoff sim`` writes for ff and ss, with the process, temperature, supply and passive scales rewritten. The runs used the pump with its output ties at minimum length, before they were lengthened (``doc/notes/cp-cold-operating-point.rst``). All figures are schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - (a)
+     - (b)
+     - (c)
+     - (d)
+   * - pfd
+     - ok
+     - ok
+     - ok
+     - ok
+   * - pump
+     - ok
+     - ok
+     - ok
+     - ok
+   * - preset
+     - ok, source impedance 534 ohm against the plan's 400 ohm
+     - ok, 322 ohm
+     - failed with trap at a 20 ps step (timestep too small at a select edge), ok after the bench moved to Gear, 328 ohm
+     - runs, but the taps are 0.471, 0.548 and 0.600 of VDD (V2 - V1 10% short) and the impedance is 453 ohm, because the switch resistance does not follow res_scale
+   * - ref
+     - ok
+     - ok
+     - ok
+     - ok
+   * - buf
+     - ok
+     - ok
+     - ok
+     - ok
+   * - div
+     - ok
+     - ok
+     - ok
+     - ok
+
+The reg, reg_cold and ring benches ran at (b) on this revision (``signoff sim signoff/sislok.toml ring reg reg_cold pfd pump preset ref buf div --corner ff --at vdd=0.665 --at temp=125``), and every bench found its operating point and printed its figures there, with the pump at its final ties. The ring gave 2.21 to 4.32 GHz and a least overlap of 20.1% at (b), so the band rows hold there. At (a) the reg and reg_cold benches ran at ss and -40 °C (``--corner ss --at temp=-40``) and the ring at that point is one of the ring bench's nine runs. Crossings (c) and (d) were not run for reg, reg_cold and ring on this revision. The preset's impedance and its compressed taps at (d) stay open in ``signoff/pending``.
 
 Cold start
 ----------
 
-``bench/reg_cold.sp`` holds vctrl at 0 V, as after power-up with the filter discharged, and then at the mid tap, with the reference, regulator and ring at ss and -40 °C (0.665 V, passives +20%, schematic, run from a header written for that corner). With vctrl at 0 V the ring supply sits at 0.309 V and the ring runs at about 0.6 GHz with a 0.32 V swing; at the mid tap it sits at 0.498 V and runs at about 4.0 GHz. The buffers and div2 were not run at that swing. The start-up sequence must therefore connect the mid tap from reset, through the oscillator activity check and its retries, and wait for it to settle before the check counts div2 edges.
+``bench/reg_cold.sp`` holds vctrl at 0 V, as after power-up with the filter discharged, and then at the mid tap, with the reference, regulator and ring at ss and -40 °C (0.665 V, passives +20%, schematic, run from a header written for that corner). With vctrl at 0 V the ring supply sits at 0.309 V and the ring runs at about 0.6 GHz with a 0.32 V swing; at the mid tap (0.571 of VDD) it sits at 0.503 V and runs at about 4.1 GHz. The bench finds its operating point with the ring's kick off and then holds en low to 3 ns, and it runs at tt, ss and ff at -40 and 125 °C (``doc/notes/reg-cold-operating-point.rst``). The buffers and div2 were not run at that swing. The start-up sequence must therefore connect the mid tap from reset, through the oscillator activity check and its retries, and wait for it to settle before the check counts div2 edges.
 
 Calibration sequence
 --------------------

@@ -38,8 +38,8 @@ Findings of the first review
    * - O5
      - Taps written as fractions of 0.70·VDD land at 0.17 to 0.22 V, below the window.
      - fatal if built as written
-     - Taps are 0.486, 0.557 and 0.629 of VDD.
-     - Preset bench prints the three tap voltages, 0.339, 0.389 and 0.440 V at tt (built).
+     - Taps are 0.486, 0.557 and 0.629 of VDD, and the centre tap later moved to 0.571 of VDD (R8).
+     - Preset bench prints the three tap voltages, 0.339, 0.399 and 0.440 V at tt (built).
    * - L1
      - Same root as O1 seen from the decoder. A count difference near 360 gives codes of 5 to 6 and a crossover error sum of 28%.
      - fatal
@@ -137,17 +137,17 @@ The first loop on transistors was read block by block against the plan, and its 
      - The bands do not cover 2.5 to 4.0 GHz over corners. The span moves by a factor of 2.4 between ff at -40 °C and ss at 125 °C, so band 7 stops at 3.43 GHz at ss and 125 °C and band 0 starts at 2.83 GHz at ff and -40 °C.
      - fatal
      - Ring and supply redesigned so that the fastest band reaches at least 4.2 GHz at the window top and the slowest at most 2.38 GHz at the window bottom, at every corner and temperature.
-     - R1_STATUS
+     - Ring bench at three corners and three temperatures (rows band_low_edge, band_high_edge, band_overlap). The first ring still misses the edges at ss and ff. Three recorded redesign attempts (``doc/notes/ring-redesign-attempts.rst``) met the edges on six of nine runs, but lost drift, gain and operating points, and were not taken. Open (pending rows band_low_edge, band_high_edge).
    * - R2
      - At a fixed vctrl the ring slows 14% (tt) to 22% (ff) from -40 to 125 °C, so a band chosen cold for 4.0 GHz at ss leaves its range when hot.
      - serious
      - Drift at most 6% over the window and the bands in use, by a temperature coefficient in the attenuator's bias, and at least the drift plus 5% of room on each side of every lock point.
-     - R2_STATUS
+     - Ring bench drift per band. Open: the first ring drifts 14 to 22%, and the redesign attempts reached 44 to 56% over the window (pending ``ring-drift``).
    * - R3
      - The ring draws 0.14 mA, so its white noise alone gives about 3 ps outside a 10 MHz loop, and the regulator amplifier is estimated at 8 to 12 nV/√Hz against 4 nV/√Hz.
      - serious
      - The ring and regulator spend their 4 mW budget on noise, and the ring's ISF term and the amplifier's input noise are computed for the redesign.
-     - R3_STATUS
+     - Open. The redesign attempts drew about ten times the first ring's current, but were not taken; the ring's ISF term and the amplifier's noise were not computed (pending ``noise-budget``).
    * - R4
      - On a new machine the README's ``make`` stopped with "No module named 'scipy'", because only the CI script installed the Python packages.
      - serious
@@ -157,22 +157,22 @@ The first loop on transistors was read block by block against the plan, and its 
      - CI took about 40 minutes on 8 cores, and a later machine may have 2 cores, where it must still end within 120 minutes.
      - serious
      - Each bench runs its independent simulations side by side and prints its CPU time, the whole of CI is held under 180 CPU minutes, and longer sweeps are make targets with recorded results.
-     - R5_STATUS
+     - The pump mismatch run takes its 30 seeds side by side, one thread and one folder each, and prints its CPU time. The whole CI run's CPU and wall time are recorded in the README. The loop bench runs its settling run and its ten transistor cycles side by side, each in its own folder, but its band choice and trims stay in series, and the ring bench was not made cheaper (pending ``ci-time``).
    * - R6
      - The loop bench computed the pump code in Python from the ring bench's Kvco, so the transistor loop never ran with the code that calibration would set.
      - moderate
      - One script serves the model bench and the loop bench, and the loop bench starts its transistor deck from the band, code and preset of the model's calibration with the real logic.
-     - R6_STATUS
+     - Open. The model with the logic through d_cosim was built and run at tt and ss, 125 °C, but not taken (pending ``model``), so the loop bench still sets the code in Python.
    * - R7
      - The settling run's oscillator read vctrl, so the regulator's dynamics sat outside its loop.
      - moderate
      - The model's oscillator reads vctrl through the regulator's measured gain and pole.
-     - R7_STATUS
+     - Open with the model (pending ``model``). The model that was run carries the regulator's measured pole (184 MHz at tt and 136 MHz at ss, 125 °C).
    * - R8
      - At ss the window spans 165 mV, and the search at the off-centre mid tap can keep a band whose lock point has 11.6% of room above it, while heating needs 12%.
      - fatal
      - Search and neighbour compare at the window-centre tap (0.571·VDD), drift at most 6%, at least the drift plus 5% of room on each side of every lock point, and near-geometric band steps of at most 16%.
-     - R8_STATUS
+     - The preset's centre tap is at 0.571 of VDD (preset bench, 0.399 V at tt), and the logic searches and compares at it. The sequence check keeps the nearer band. The room figure and the drift budget belong to the ring redesign, which is open (pending ``ring-drift``).
    * - R9
      - The spur budget was set at 7 GHz/V while the plan allows 10, so 1.2 mV of ripple gives -32.4 dBc at ss.
      - serious
@@ -182,19 +182,19 @@ The first loop on transistors was read block by block against the plan, and its 
      - The ramp's static error used the typical pump current and left nothing for tracking, so leakage alone gives 34.7 ps at ss, N = 10 and 10 GHz/V.
      - serious
      - Of the 30 ps, pump offset and every leakage onto vctrl take at most 18 ps (49 nA at ss and 125 °C), tracking 7 ps, ripple and measurement 3 ps, margin 2 ps.
-     - R10_STATUS
+     - Open with the ramp bench (pending ``ramp-bench``). The pump and preset benches print leakage onto vctrl at both temperature ends of every corner (pump 19 to 24 nA with en low at 125 °C).
    * - R11
      - A Kvco floor of 4 GHz/V needs pump codes of 71 to 79 at N = 16, so the code clamps at 63 and the crossover falls 11 to 20% low.
      - serious
      - Kvco of 5 to 10 GHz/V at the lock points keeps the code inside 18 to 63. The decoder still clamps to 1 to 63 and reports the clamp.
-     - R11_STATUS
+     - The decoder clamps to 1 to 63 and reports the clamp (sequence check: 4 GHz/V at N = 16 and 0.665 V gives dcount 74, code 63, clamp set, lock). Kvco at the lock points of the first ring is 4.6 to 7.2 GHz/V at tt. The model's crossover at ff, -40 °C is open (pending ``model``).
    * - R12
      - The plan's own figures over three corners added up to 315 to 343 CPU minutes against 180, because three benches characterise the ring at both temperature ends.
      - serious
      - A CPU budget for every bench, 180 CPU minutes in all, and a cheaper ring sweep.
-     - R12_STATUS
+     - Open (pending ``ci-time``). The ring bench was not made cheaper, because the redesign that carried the cheaper sweep was not taken.
    * - R13
      - At ss and -40 °C the pfd and pump benches found no operating point, because the drain and source of the pump's half-size dummies are both vctrl. At ff and -40 °C the pump bench failed with en low.
      - serious
      - Every block bench and every block run inside the model and loop benches finds its operating point at every corner, both temperature ends and the crossings.
-     - R13_STATUS
+     - The pump's dummies reach vctrl by their own one-ohm straps, and weak switches on en tie the disabled pump's floating nodes to the rails (``doc/notes/cp-cold-operating-point.rst``). The pfd bench uses the loop bench's 1 GΩ shunt. The pfd, pump, preset, ref, buf and div benches print every figure at tt, ss and ff at -40 and 125 °C, and at the crossings (datasheet, crossings). The reg and reg_cold benches find their operating points at the same six points, reg_cold after its kick was moved past the operating point (``doc/notes/reg-cold-operating-point.rst``). The model bench, which is not in the design yet, was not run at ss and -40 °C (pending ``model``).

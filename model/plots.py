@@ -47,7 +47,7 @@ def tuning_curves(folder, target):
 
 def lock_transient(folder, target, full=None):
     folder = Path(folder)
-    waves = rawfile.read(folder / "settling.raw")
+    waves = rawfile.read(folder / "settling" / "settling.raw")
     response = np.genfromtxt(folder / "step_response_settling.csv", delimiter=",", names=True)
 
     # the run ends after the last reference edge, where the detector sees feedback alone

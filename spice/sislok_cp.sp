@@ -101,9 +101,9 @@ cdnnode dnnode vss {wire_cap}
 * replica branch would reach the rails only through off devices. At -40 C the
 * operating point then fails, so each of them is tied to a rail here. The
 * detector keeps switching while the pump is disabled, so the output ties are
-* long and weak: they pull a preset tap by about 1 mV through a conducting switch.
-Nupnodeoff upnode en vdd vdd pmos_lvt nfin=1 l=200n  $ off when enabled, 10x min length keeps its pull on vctrl weak
-Ndnnodeoff dnnode enb vss vss nmos_lvt nfin=1 l=200n  $ off when enabled, 10x min length keeps its pull on vctrl weak
+* ten times the minimum length to weaken their pull on vctrl.
+Nupnodeoff upnode en vdd vdd pmos_lvt nfin=1 l=200n  $ off when enabled, 10x min length weakens its pull on vctrl
+Ndnnodeoff dnnode enb vss vss nmos_lvt nfin=1 l=200n  $ off when enabled, 10x min length weakens its pull on vctrl
 Nreplicaoff replica enb vss vss nmos_lvt nfin=1 l=20n  $ 1 fin, its leakage is under 0.1% of the replica's 7 ua
 Nrepsourceoff repsource enb vss vss nmos_lvt nfin=1 l=20n  $ 1 fin, the replica up switch alone would leave it open
 

@@ -31,7 +31,23 @@ Each dummy now reaches vctrl through its own strap of one ohm, so its drain and 
 
 Four 1-fin switches, off while en is high, tie upnode to VDD, dnnode to ground and both ends of the replica's switches to ground while the pump is disabled. upnode and dnnode sit at those rails between pulses anyway.
 
-The first version of these ties used minimum length. The loop bench trims vctrl with the pump disabled and no reference edges, so the detector holds dn high, and through the conducting dn switch the tie on dnnode pulled vctrl from 0.395 V to 0.249 V in 6 ns (loop bench at tt, preset missed 4.0 GHz after three trims). The detector also keeps switching during calibration, while the preset drives vctrl and vc1 through about 400 ohm. The two output ties are therefore ten times the minimum length, which keeps their pull on a preset tap near 1 mV. The pump bench with these ties finds every operating point at tt, ss and ff, at -40 and 125 °C (``signoff sim signoff/sislok.toml pump --corner tt,ss,ff --at temp=-40,125``). Tying the output nodes to vctrl instead, or through a series switch opened by the node's own switch, left the operating point at ss and -40 °C unsolved.
+The first version of these ties used minimum length. The loop bench trims vctrl with no reference edges, so the detector holds dn high, and with the pump disabled the tie on dnnode pulled vctrl through the conducting dn switch from 0.395 V to 0.249 V in 6 ns (loop bench at tt, preset missed 4.0 GHz after three trims). Four other forms were run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - output ties
+     - result
+   * - none, output nodes left floating
+     - the pump bench finds no operating point with en low at -40 °C at tt, ss and ff
+   * - transmission gates from upnode and dnnode to vctrl
+     - no operating point with en low at ss and -40 °C
+   * - rail ties in series with a switch that opens while the node's own switch conducts
+     - no operating point with dn on at ss and -40 °C, because the node between the two devices is then held only by off devices
+   * - rail ties ten times the minimum length
+     - every operating point of the pump bench at tt, ss and ff, at -40 and 125 °C, but the loop bench's trims at tt still needed vctrl = 0.456 V where the ring bench gave 0.384 V, and its ten transistor cycles lost the right sign
+
+The pump keeps the long rail ties. The loop bench now trims vctrl with the pump enabled at code 0, so its ties stay open and no current source is selected. During calibration the detector also switches while the pump is disabled and the preset drives vctrl through about 400 ohm, so the ties pull a preset tap. That error is not measured yet and stays open.
 
 Neither circuit change helps the detectors. A detector's latches have several DC solutions, and at -40 °C the solver does not reach one within its iteration limit when three detectors share the deck. The pfd bench therefore uses the loop bench's aid, a 1 GΩ shunt on every node (``.options rshunt=1e9``). In that bench vctrl is held by a source and no current is measured. At tt the bench gives widths and delays within 0.4 ps of those it gave without the shunt and with a 1 ps step.
 

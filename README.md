@@ -19,23 +19,25 @@ The loop bandwidth is held constant by calibration. A band search picks one of e
 
 ## Results
 
-Every block is transistors, pre-layout. The control logic, the behavioural loop model with the logic, the noise budget and the startup, phases, spur and ramp benches are not built yet, so most rows of the specification are still open. The list of open items, each with its reason, is `signoff/pending`. The figures below come from the runs named beside them, all at tt (0.70 V, nominal passives) unless stated.
+Every analog block is transistors, pre-layout, and the control logic is synthesisable SystemVerilog (`rtl/`) that Icarus, Verilator and Yosys read. The behavioural loop model with the logic, the noise budget and the startup, phases, spur and ramp benches are not in the design yet, so most rows of the specification are still open. A redesign of the ring and its supply for coverage over corners, and the behavioural model with the logic through d_cosim, were built and run but not taken, for the reasons in `signoff/pending` and `doc/notes/ring-redesign-attempts.rst`; they are kept on the branch `wip/ring-model`. The list of open items, each with its reason, is `signoff/pending`. The figures below come from the runs named beside them, all at tt (0.70 V, nominal passives) unless stated.
 
 | figure | value | run | source |
 |---|---|---|---|
 | lock from preset codes after a 50 ps reference step, 4.0 GHz | locked | loop bench, tt (settling run and ten transistor cycles) | model and schematic |
 | lock, whole loop on transistors for 300 ns | locked | `make loop-full`, tt | schematic |
-| settled detector phase error | 0.08 ps | loop bench, tt (settling run) | transistors with a behavioural oscillator and divider |
+| settled detector phase error | 0.21 ps | loop bench, tt (settling run) | transistors with a behavioural oscillator and divider |
 | settled detector phase error, whole loop | 3.8 ps | `make loop-full`, tt | schematic |
-| fitted crossover and phase margin after the step | 9.64 MHz, 63.1° | loop bench, tt (settling run) | transistors with a behavioural oscillator and divider |
+| fitted crossover and phase margin after the step | 9.65 MHz, 63.0° | loop bench, tt (settling run) | transistors with a behavioural oscillator and divider |
 | fitted crossover and phase margin, whole loop | 10.05 MHz, 62.6° | `make loop-full`, tt | schematic |
 | supply power at 4.0 GHz, buffers and regulator included | 0.61 mW | loop bench, tt (ten transistor cycles) | schematic |
 | CPU time of the whole loop on transistors, 300 ns | 3220 s | `make loop-full`, tt | |
-| CPU time of the loop bench (band choice, trims, both runs) | 1950 s | loop bench, tt | |
+| CPU time of the loop bench (band choice, trims, both runs side by side) | 1799 s | loop bench, tt | |
 | lowest and highest band edge | 1.80 GHz, 4.80 GHz | ring bench, tt 25 °C | schematic |
 | highest band edge at ss, 125 °C | 3.43 GHz (row unmet) | ring bench, ss 125 °C | schematic |
 | lowest band edge at ff, -40 °C | 2.83 GHz (row unmet) | ring bench, ff -40 °C | schematic |
 | least overlap of adjacent bands, over all nine corner and temperature runs | 14.7% | ring bench, ss 125 °C | schematic |
+| unknown outputs after reset, from an all-X start and six seeded random starts | 0 | logic bench (Icarus reset test) | RTL |
+| lock after the release of rst_n, in the sequence check with a behavioural ring and an ideal loop | 623 reference cycles (2.49 µs) | `make logic-check` | RTL, not the model |
 
 The loop bench and the ring bench are the `loop` and `ring` benches of `signoff/sislok.toml`, run as `signoff sim signoff/sislok.toml BENCH --corner tt` (the ring bench with `--at temp=25` and the other temperatures). The whole loop on transistors takes longer than 30 minutes a corner, so in sign-off a settling run with a behavioural oscillator and divider fitted to the ring bench, and ten reference cycles of the whole loop on transistors started in lock, stand in for it, as the specification allows. The lock transient of both is `doc/plots/lock_transient_tt.png`, and the tuning curves are `doc/plots/tuning_curves_tt.png`, made by `python3 -m model.plots` from those runs' folders.
 
