@@ -366,8 +366,8 @@ The bench reports lock only when the settling run meets the lock definition (the
      - 600 s, 641 s, 1799 s
      - loop bench, tt, with the cycle and settling runs side by side
    * - ff, -40 °C: band, code, lock, settled phase error, crossover and margin, power
-     - 2, 38, locked, 1.39 ps, 10.05 MHz and 61.8°, 0.84 mW
-     - loop bench, ff, in ``signoff run`` (both runs as at tt)
+     - 2, 38, locked, 1.48 ps, 10.06 MHz and 61.8°, 0.84 mW
+     - loop bench, ff, in the ``signoff run`` of the CI run recorded in the README (both runs as at tt, 2065 s of CPU)
    * - ss, 125 °C
      - no figure, 4.0 GHz lies above band 7 (3.43 GHz)
      - loop bench, ss, in ``signoff run``

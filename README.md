@@ -60,13 +60,19 @@ The project needs `signoff`, the sign-off command of this design environment (`s
 
 Other tools on the path: ngspice 45 with OSDI and d_cosim, OpenVAF, Icarus Verilog 13, Verilator, Yosys with read_slang, and Python 3.11 with pip.
 
+## CI time
+
+`.ci/run` on a fresh clone of commit c8614bc, with an empty HOME, on this 8-core machine took 31 minutes 18 seconds of wall time and 131.8 CPU-minutes (7878 s user and 32 s system, from `/usr/bin/time` around the whole script). Its `signoff run` ended SIGNOFF OPEN, with lock_typical, power, band_overlap and reset_clean met, the loop also locked at ff, and the logic fault caught. The ring bench's nine runs and the loop bench's three corners take most of it. On a 2-core machine the same CPU time would need at least 66 minutes; that was not run.
+
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a block, and the wire-load includes |
 | `bench/` | ngspice decks of the block benches, and the ring, loop and mismatch command benches |
-| `model/` | measurement code, the loop fit, the behavioural loop and oscillator, plots |
+| `model/` | measurement code, the loop fit, the settling run's oscillator, plots |
+| `rtl/` | the control logic, SystemVerilog, and its cosimulation top |
+| `tb/` | the Icarus reset test, sequence check and lock-detector check of the logic |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `doc/` | datasheet, design review, design notes and plots |
 | `tests/` | pytest cases, with their inputs in `tests/cases/` |
