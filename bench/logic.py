@@ -1,11 +1,12 @@
 """Icarus reset test of the control logic."""
 
-import os
 import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
+
+from model import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
@@ -17,12 +18,6 @@ TOOLS = ("iverilog", "iverilog-vpi", "vvp")
 
 class LogicError(RuntimeError):
     pass
-
-
-def workdir():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/bench")) / "logic"
-    folder.mkdir(parents=True, exist_ok=True)
-    return folder
 
 
 def sources():
@@ -82,7 +77,7 @@ def reset_unknowns(folder):
 
 
 def main():
-    folder = workdir()
+    folder = spice.workdir("logic")
 
     # closed-loop cases around the behavioural model add their figures here
     figures = {"reset_unknowns": reset_unknowns(folder)}
