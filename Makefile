@@ -79,8 +79,10 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
+# from the run folders of make ring, make loop and make bench-noise at tt
 plots: $(PACKAGES)
 	$(PYTHON) -m model.plots
+	$(PYTHON) -m model.noise build/signoff/sislok.sim.noise/spec/noise/tt/noise doc/plots/phase_noise_tt.png
 
 clean:
 	rm -rf build

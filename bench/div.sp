@@ -3,8 +3,6 @@ sislok divider chain from its own phase buffer at 4 GHz
 
 .param vring=0.55
 .param period=250p
-.param sel1=1
-.param sel0=1
 
 * supplies ramped from zero, because the dynamic nodes have no dc solution
 vsup vdd 0 pwl(0 0 100p {vdd})
@@ -21,29 +19,30 @@ Nbp inb pb ring ring pmos_lvt nfin=4 l=20n
 
 xbuf vdd 0 in inb clk sislok_buf
 
-vns1 nsel1 0 pwl(0 0 100p {vdd*sel1})
-vns0 nsel0 0 pwl(0 0 100p {vdd*sel0})
+* N of 10, 12, 14 and 16 in one run, two output periods each
+* Output rising edges fall near 1.5, 4.0 and 6.5 ns at N = 10, then 9.5 and 12.5 ns at 12,
+* 16.0 and 19.5 ns at 14, and 23.5 and 27.5 ns at 16, all 0.5 ns later at ss and -40 C.
+* The select moves between two reloads, so the whole next period already takes the new N.
+vns1 nsel1 0 pwl(0 0 13n 0 13.02n {vdd})
+vns0 nsel0 0 pwl(0 0 7n 0 7.02n {vdd} 13n {vdd} 13.02n 0 20n 0 20.02n {vdd})
 xdiv2 vdiv 0 clk div2 sislok_div2
 xdiv58 vdiv 0 div2 clk nsel1 nsel0 div_out sislok_div58
 
 * detector as the load, reference held low
 xpfd vdd 0 0 div_out up upb dn dnb sislok_pfd
 
+.tran 2p 28.6n uic
+
 .control
-set bits1 = ( 0 0 1 1 )
-set bits0 = ( 0 1 0 1 )
+run
+let mid = v(vdd)[length(v(vdd)) - 1]/2
+set starts = ( 1n 5.5n 11.5n 18.5n )
 set index = 1
 foreach n 10 12 14 16
-  alterparam sel1 = $bits1[$index]
-  alterparam sel0 = $bits0[$index]
-  reset
-  let tstop = 2.5n + 3*$n*250p
-  tran 2p $&tstop uic
-
-  let mid = v(vdd)[length(v(vdd)) - 1]/2
-  meas tran td1 when v(div_out)=mid rise=1 from=2n
-  meas tran td2 when v(div_out)=mid rise=2 from=2n
-  meas tran td3 when v(div_out)=mid rise=3 from=2n
+  set start = $starts[$index]
+  meas tran td1 when v(div_out)=mid rise=1 from=$start
+  meas tran td2 when v(div_out)=mid rise=2 from=$start
+  meas tran td3 when v(div_out)=mid rise=3 from=$start
   meas tran tc1 when v(clk)=mid rise=1 from=td1
   meas tran tc9 when v(clk)=mid rise=9 from=td1
   let tstart = td3 - 240p
@@ -64,7 +63,6 @@ foreach n 10 12 14 16
     echo "delay_ps = $&delay_ps"
     echo "i_vdd_ua = $&i_vdd_ua"
   end
-  destroy all
   let index = $index + 1
   set index = "$&index"
 end

@@ -1,23 +1,32 @@
-"""Closed loop at one corner, from preset codes with a 50 ps reference phase step.
+"""Closed loop at one corner, from the model's calibration, with a 50 ps reference phase step.
 
-The whole loop on transistors runs longer than 30 minutes a corner (full_cpu_s of the
-loop_full bench), so by default two runs stand in for it: a settling run with a behavioural
-oscillator and divider fitted to the ring bench at this corner, the detector, pump,
-filter, preset, reference and regulator on transistors, and ten reference cycles of
-the whole loop on transistors, started in lock. With --full the whole loop runs on
-transistors for 300 ns.
+The loop starts from the band, pump code and preset (vctrl, vc1) that the model's
+calibration with the real logic chose at N = 16 and the corner's temperature. The whole
+loop on transistors runs longer than 30 minutes a corner (full_cpu_s of the loop_full
+bench), so by default two runs stand in for it: a settling run with a behavioural
+oscillator and divider on the transistor regulator's output, fitted to the model's ring
+tables at this corner, the detector, pump, filter, preset, reference and regulator on
+transistors, and ten reference cycles of the whole loop on transistors, started in lock.
+The model's own response to the same step at the same band and code gives the step
+agreement. With --full the whole loop runs on transistors for 300 ns.
+
+Where the calibration ends without a lock (search_fail where the ring cannot reach
+4.0 GHz), the loop has nothing to start from, so the bench prints locked = 0 with the
+calibration's flags and exits 0.
 """
 
 import argparse
-import math
+import os
+import resource
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
+from bench import model as model_bench
 from bench import ring
-from model import loopfit, measure, rawfile, spice
+from model import loop_model, loopfit, measure, rawfile, spice
 
 TARGET_HZ = 4.0e9
 REFERENCE_HZ = 250e6
@@ -29,27 +38,19 @@ STOP_S = 300e-9
 STEP_AT_CYCLE = 10
 SETTLE_CYCLES = 20
 CHECK_CYCLES = 10
-CROSSOVER_HZ = 10.4e6
-PUMP_LSB_A = 0.7e-6
 FILTER_R = 5e3
 FILTER_C1 = 19e-12
 FILTER_C2 = 0.5e-12
-PRESET_S = 16e-9
+TRIM_S = 6e-9
+TRIM_FROM_S = 3e-9
+TRIM_TOLERANCE = 1e-3
+TRIMS = 4
 DIVIDER_PHASE = 1e-9
-TRANSISTOR_STEP = "2p"
+TRANSISTOR_STEPS = ("3p", "2p")
 BEHAVIOURAL_STEP = "2p"
+MAP_STEP_V = 1e-3
 OSCILLATOR = spice.ROOT / "model" / "behavioural" / "sislok_vcodiv.va"
-
-
-def pump_code(kvco, vdd):
-    """Pump code that the bandwidth decoder would set for this gain.
-
-    Icp*R tracks VDD because the master current is VDD*2/7 across a resistor of
-    the filter's kind, so only VDD is left in the product.
-    """
-    icp_r_per_code = PUMP_LSB_A * FILTER_R * vdd / 0.7
-    code = 2 * math.pi * CROSSOVER_HZ * DIVIDE / (kvco * icp_r_per_code)
-    return max(1, min(63, round(code)))
+JOBS = int(os.environ.get("SISLOK_LOOP_JOBS", "2"))
 
 
 def bits(value, width):
@@ -101,7 +102,7 @@ Xdriver ref_source ref_in vbench 0 bench_driver
 """
 
 
-def transistor_deck(corner, band, code, vctrl, stop, pump_on, ref_edges):
+def transistor_deck(corner, band, code, vctrl, vc1, stop, pump_on, ref_edges, step):
     """The whole loop on transistors.
 
     The bias and regulator start from their operating point with en high, and the
@@ -120,12 +121,12 @@ Xdut vdd 0 ref_in {clocks} div_out div2 band2 band1 band0
 {loads}
 cdiv_out div_out 0 {{wire_cap}}
 
-.ic v(xdut.vctrl)={vctrl:.6f} v(xdut.vc1)={vctrl:.6f}
+.ic v(xdut.vctrl)={vctrl:.6f} v(xdut.vc1)={vc1:.6f}
 .ic {ring_state}
 * a 1 GOhm shunt on every node lets the dynamic divider nodes find an operating point
 .options method=trap rshunt=1e9
-.save v(ref_in) v(div_out) v(clk0) v(xdut.vctrl) v(xdut.vc1) i(vsupply)
-.tran {TRANSISTOR_STEP} {stop:.6e} 0 {TRANSISTOR_STEP}
+.save v(ref_in) v(div_out) v(clk0) v(xdut.vctrl) v(xdut.vc1) v(xdut.vring) i(vsupply)
+.tran {step} {stop:.6e} 0 {step}
 .control
 run
 write loop.raw
@@ -134,31 +135,52 @@ write loop.raw
 """
 
 
-def behavioural_deck(corner, curve, code, vctrl, frequency, stop, ref_edges):
-    """Detector, pump, filter, preset, reference and regulator on transistors, with a
-    behavioural oscillator and divider fitted to the ring bench at this corner."""
-    vdd = corner["vdd"]
-    fit = curve["fit"][::-1]
-    coefficients = " ".join(f"c{index}={value:.9e}" for index, value in enumerate(fit))
-    # the ring's supply current at the lock point stands in for the ring on vring
-    ring_current = float(np.interp(vctrl, curve["vctrl"], curve["i_ring_a"]))
-    return f"""sislok settling run with behavioural oscillator and divider
-{preamble(corner, ref_edges, 0, code, True)}
-Xpfd vdd 0 ref_in div_out up upb dn dnb sislok_pfd
+def loop_blocks():
+    return """Xpfd vdd 0 ref_in div_out up upb dn dnb sislok_pfd
 Xcp vdd 0 up upb dn dnb code5 code4 code3 code2 code1 code0 ibias_cp cp_en vctrl sislok_cp
 Xlf vdd 0 vctrl vc1 sislok_lf
 Xpreset vdd 0 vctrl vc1 pre_en sel1 sel0 sislok_preset
 Xref vdd 0 en ibias_cp ibias_amp sislok_ref
-Xreg vdd 0 vctrl ibias_amp en vring sislok_reg
+Xreg vdd 0 vctrl ibias_amp en vring sislok_reg"""
+
+
+def regulator_deck(corner, band, code, ring_current):
+    """vring against vctrl held by a source, with the settling run's blocks around the regulator."""
+    low = ring.WINDOW_LOW - 0.02
+    high = corner["vdd"] - ring.WINDOW_HEADROOM + 0.02
+    return f"""sislok regulator map from vctrl to vring
+{preamble(corner, None, band, code, True)}
+{loop_blocks()}
 iring vring 0 {ring_current:.6e}
+vcontrol vctrl 0 {low:.4f}
 
-Noscillator vctrl div_out excess oscillator_band
+.options rshunt=1e9
+.dc vcontrol {low:.4f} {high:.4f} {MAP_STEP_V:g}
+.control
+run
+write loop.raw v(vctrl) v(vring)
+.endc
+.end
+"""
+
+
+def behavioural_deck(corner, law, code, vctrl, vc1, stop, ref_edges):
+    """Detector, pump, filter, preset, reference and regulator on transistors, with a
+    behavioural oscillator and divider on the regulator's output."""
+    vdd = corner["vdd"]
+    coefficients = " ".join(f"c{index}={value:.9e}" for index, value in enumerate(law["fit"][::-1]))
+    return f"""sislok settling run with behavioural oscillator and divider
+{preamble(corner, ref_edges, 0, code, True)}
+{loop_blocks()}
+
+Noscillator vring div_out excess oscillator_band
 .model oscillator_band sislok_vcodiv {coefficients}
-+ vcenter={curve['vmid']:.6f} f0={frequency:.9e} ndiv={DIVIDE} vdd={vdd} delay={DIVIDER_PHASE}
++ vcenter={law['vcenter']:.6f} f0={TARGET_HZ:.9e} ndiv={DIVIDE} vdd={vdd} delay={DIVIDER_PHASE}
++ lag={law['lag']:.6e} load={law['load']:.6e}
 
-.ic v(vctrl)={vctrl:.6f} v(vc1)={vctrl:.6f} v(excess)=0
+.ic v(vctrl)={vctrl:.6f} v(vc1)={vc1:.6f} v(excess)=0
 .options method=trap rshunt=1e9
-.save v(ref_in) v(div_out) v(vctrl) v(vc1) i(vsupply)
+.save v(ref_in) v(div_out) v(vctrl) v(vc1) v(vring) i(vsupply)
 .tran {BEHAVIOURAL_STEP} {stop:.6e} 0 {BEHAVIOURAL_STEP}
 .control
 run
@@ -175,29 +197,79 @@ def simulate(deck, folder, name, osdi=()):
     return rawfile.read(raw), cpu
 
 
+def simulate_transistors(make_deck, folder, name):
+    """A whole-deck run at the first of TRANSISTOR_STEPS, and again at the next if its time step collapses.
+
+    The whole deck has stopped with "timestep too small" at 4 and 5 ps on a regenerative
+    edge, so a run at 3 ps that stops is repeated at 2 ps. Returns the waves, the CPU
+    seconds of every try, and the step that ran.
+    """
+    start = cpu_seconds()
+    for step in TRANSISTOR_STEPS:
+        try:
+            waves, _ = simulate(make_deck(step), folder, name)
+        except spice.SpiceError:
+            log = Path(folder) / f"{name}.log"
+            collapsed = log.is_file() and "timestep too small" in log.read_text(errors="replace").lower()
+            if not collapsed or step == TRANSISTOR_STEPS[-1]:
+                raise
+            log.rename(Path(folder) / f"{name}_{step}.log")
+            continue
+        return waves, cpu_seconds() - start, step
+
+
 def edges(waves, name, vdd):
     return measure.crossings(waves["time"], waves[name], vdd / 2, "rising")
 
 
-def preset(corner, folder, band, code, vctrl, kvco):
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def calibration_start(corner, folder):
+    """Model blocks and the calibration with the real logic at N = 16 and the corner's temperature."""
+    blocks, calibration = model_bench.calibrate(corner, folder, DIVIDE, corner["temp"])
+    return blocks, calibration
+
+
+def trim(corner, folder, band, vctrl, kvco):
     """Trim vctrl for the target on the whole deck with the pump at code 0.
 
     The detector holds dn high with no reference, and a disabled pump's ties
     would pull vctrl through the dn switch, so the pump stays enabled at code 0.
+    From the third trim on, the gain is taken from the last two.
     """
-    cpu = 0.0
-    for attempt in range(3):
-        deck = transistor_deck(corner, band, 0, vctrl, PRESET_S, True, None)
-        waves, spent = simulate(deck, folder, f"preset{attempt}")
-        cpu += spent
-        frequency = measure.frequency(
-            waves["time"], waves["v(clk0)"], corner["vdd"] / 2, 4e-9, PRESET_S
+    tried = []
+    spent = 0.0
+    for attempt in range(TRIMS):
+        waves, cpu, step = simulate_transistors(
+            lambda step: transistor_deck(corner, band, 0, vctrl, vctrl, TRIM_S, True, None, step),
+            folder, f"trim{attempt}",
         )
-        if abs(frequency / TARGET_HZ - 1) < 1e-3:
-            return vctrl, frequency, edges(waves, "v(div_out)", corner["vdd"]), cpu
+        spent += cpu
+        frequency = measure.frequency(
+            waves["time"], waves["v(clk0)"], corner["vdd"] / 2, TRIM_FROM_S, TRIM_S
+        )
+        tried.append((vctrl, frequency))
+        if abs(frequency / TARGET_HZ - 1) < TRIM_TOLERANCE:
+            return {
+                "vctrl": vctrl,
+                "frequency": frequency,
+                "fb_edges": edges(waves, "v(div_out)", corner["vdd"]),
+                "vring": float(np.mean(waves["v(xdut.vring)"][waves["time"] >= TRIM_FROM_S])),
+                "trims": attempt + 1,
+                "step": step,
+                "cpu_s": spent,
+            }
+        if len(tried) > 1:
+            (v_a, f_a), (v_b, f_b) = tried[-2:]
+            if f_b != f_a and v_b != v_a:
+                kvco = (f_b - f_a) / (v_b - v_a)
         vctrl += (TARGET_HZ - frequency) / kvco
     raise measure.MeasureError(
-        f"preset missed {TARGET_HZ / 1e9} GHz after 3 trims: {frequency / 1e9:.4f} GHz"
+        f"trim missed {TARGET_HZ / 1e9} GHz after {TRIMS} runs: {frequency / 1e9:.4f} GHz"
     )
 
 
@@ -215,6 +287,15 @@ def aligned_reference(fb_edges, count, step_index):
     return ref_edges
 
 
+def filter_loop(corner):
+    return loopfit.Loop(
+        r=FILTER_R * corner["res_scale"],
+        c1=FILTER_C1 * corner["cap_scale"],
+        c2=FILTER_C2 * corner["cap_scale"],
+        tref=TREF,
+    )
+
+
 def settle_figures(corner, waves, ref_edges):
     """Lock, settled error and fitted dynamics of a run with the reference step."""
     vdd = corner["vdd"]
@@ -228,13 +309,7 @@ def settle_figures(corner, waves, ref_edges):
 
     # the reference moved 50 ps earlier, so the feedback lags by +50 ps after the step
     after = ref >= ref_edges[STEP_AT_CYCLE] - 1e-9
-    loop = loopfit.Loop(
-        r=FILTER_R * corner["res_scale"],
-        c1=FILTER_C1 * corner["cap_scale"],
-        c2=FILTER_C2 * corner["cap_scale"],
-        tref=TREF,
-    )
-    fitted = loopfit.fit(ref[after], errors[after], STEP_S, loop, fit_delay=True)
+    fitted = loopfit.fit(ref[after], errors[after], STEP_S, filter_loop(corner), fit_delay=True)
     return {
         "locked": measure.locked(ref, fb, SETTLE_CYCLES),
         "phase_error_ps": abs(np.mean(settled)) * 1e12,
@@ -243,6 +318,7 @@ def settle_figures(corner, waves, ref_edges):
         "margin_deg": fitted.margin,
         "delay_ps": fitted.delay * 1e12,
         "response": (ref, errors),
+        "step_response": (ref[after] - ref[after][0], errors[after]),
     }
 
 
@@ -253,11 +329,27 @@ def supply_power(corner, waves, start, stop):
     return corner["vdd"] * np.trapezoid(current, time[window]) / (time[window][-1] - time[window][0])
 
 
-def write_response(folder, name, ref, errors):
+def write_response(folder, name, time, errors):
     with open(folder / f"{name}.csv", "w") as handle:
         handle.write("time_s,phase_error_s\n")
-        for edge, error in zip(ref, errors):
-            handle.write(f"{edge:.6e},{error:.6e}\n")
+        for moment, error in zip(time, errors):
+            handle.write(f"{moment:.6e},{error:.6e}\n")
+
+
+def step_agreement(settling, model, step, loop):
+    """Step agreement of the model's response against the settling run's, in percent.
+
+    Each response is (time, error) with time 0 at the first comparison after the step.
+    Returns the agreement, its crossover and peak parts in percent, and the model's fit.
+    """
+    crossover, peak, _, fitted = loopfit.agreement_parts(*settling, *model, step, loop, fit_delay=True)
+    return {
+        "agreement_pct": max(crossover, peak) * 100,
+        "crossover_pct": crossover * 100,
+        "peak_pct": peak * 100,
+        "model_crossover_mhz": fitted.crossover / 1e6,
+        "model_margin_deg": fitted.margin,
+    }
 
 
 def transistor_cycles(corner, folder, band, code, vctrl, fb_edges):
@@ -270,8 +362,10 @@ def transistor_cycles(corner, folder, band, code, vctrl, fb_edges):
     start = int(np.count_nonzero(fb_edges > 0.1e-9))
     ref_edges = aligned_reference(fb_edges, start + CHECK_CYCLES, start)
     stop = ref_edges[-1] + TREF / 2
-    deck = transistor_deck(corner, band, code, vctrl, stop, True, list(ref_edges))
-    waves, cpu = simulate(deck, folder, "cycles")
+    waves, cpu, step = simulate_transistors(
+        lambda step: transistor_deck(corner, band, code, vctrl, vctrl, stop, True, list(ref_edges), step),
+        folder, "cycles",
+    )
 
     time = waves["time"]
     ref = edges(waves, "v(ref_in)", vdd)
@@ -289,6 +383,7 @@ def transistor_cycles(corner, folder, band, code, vctrl, fb_edges):
         "error_first_ps": errors[0] * 1e12,
         "error_last_ps": errors[-1] * 1e12,
         "power_mw": supply_power(corner, waves, ref_edges[start], ref_edges[-1]) * 1e3,
+        "step": step,
         "cpu_s": cpu,
     }
 
@@ -296,8 +391,10 @@ def transistor_cycles(corner, folder, band, code, vctrl, fb_edges):
 def full_run(corner, folder, band, code, vctrl, fb_edges):
     count = int(np.count_nonzero(fb_edges > 0.1e-9)) + int((STOP_S - fb_edges[-1]) * REFERENCE_HZ)
     ref_edges = aligned_reference(fb_edges, count, STEP_AT_CYCLE)
-    deck = transistor_deck(corner, band, code, vctrl, STOP_S, True, list(ref_edges))
-    waves, cpu = simulate(deck, folder, "closed")
+    waves, cpu, _ = simulate_transistors(
+        lambda step: transistor_deck(corner, band, code, vctrl, vctrl, STOP_S, True, list(ref_edges), step),
+        folder, "closed",
+    )
     figures = settle_figures(corner, waves, ref_edges)
     ref = figures["response"][0]
     figures["power_mw"] = supply_power(corner, waves, ref[-SETTLE_CYCLES - 1], ref[-1]) * 1e3
@@ -305,16 +402,76 @@ def full_run(corner, folder, band, code, vctrl, fb_edges):
     return figures
 
 
-def settling_run(corner, folder, curve, code, vctrl, frequency):
+def oscillator_law(blocks, band, temp, controls, vring):
+    """Quartic f(vring) through the model's ring table of the band at temp.
+
+    The table is taken against vctrl through the regulator, so each point is moved to
+    the vring that the transistor regulator gives at its vctrl.
+    """
+    points = blocks.band_curve(band, temp)
+    supply = np.interp(blocks.controls, controls, vring)
+    centre = float(supply[len(supply) // 2])
+    return {"fit": np.polyfit(supply - centre, points, len(points) - 1), "vcenter": centre}
+
+
+def regulator_map(corner, folder, band, code, ring_current):
+    waves, cpu = simulate(regulator_deck(corner, band, code, ring_current), folder, "regulator")
+    return waves["v(vctrl)"], waves["v(vring)"], cpu
+
+
+def settling_run(corner, folder, blocks, band, code, vctrl, vc1):
+    """Ring load at the model's lock point, the regulator's map, then the settling run."""
+    folder = Path(folder)
+    temp = corner["temp"]
+    table, ring_cpu = ring.characterise(corner, folder / "ring", bands=[band], controls=[vctrl])
+    point = table[temp][band]
+    ring_current = float(point["i_ring_a"][0])
+    controls, vring, map_cpu = regulator_map(corner, folder, band, code, ring_current)
+    law = oscillator_law(blocks, band, temp, controls, vring)
+    law["lag"] = blocks.divider_delays[loop_model.DIVIDES.index(DIVIDE)]
+    law["load"] = ring_current
+
     oscillator = spice.compile_va(OSCILLATOR, folder)
-    # the behavioural divider rises at DIVIDER_PHASE and every N cycles of f0 after it
-    count = int((STOP_S - DIVIDER_PHASE) * REFERENCE_HZ)
-    ref_edges = aligned_reference(np.array([DIVIDER_PHASE]), count, STEP_AT_CYCLE)
-    deck = behavioural_deck(corner, curve, code, vctrl, frequency, STOP_S, list(ref_edges))
+    # the behavioural divider rises at DIVIDER_PHASE plus its lag and every N cycles of f0 after it
+    first = DIVIDER_PHASE + law["lag"]
+    count = int((STOP_S - first) * REFERENCE_HZ)
+    ref_edges = aligned_reference(np.array([first]), count, STEP_AT_CYCLE)
+    deck = behavioural_deck(corner, law, code, vctrl, vc1, STOP_S, list(ref_edges))
     waves, cpu = simulate(deck, folder, "settling", osdi=[oscillator])
     figures = settle_figures(corner, waves, ref_edges)
-    figures["cpu_s"] = cpu
+    slope = np.gradient(vring, controls)
+    figures.update({
+        "ring_f_hz": float(point["f_hz"][0]),
+        "ring_current_a": ring_current,
+        "vring_v": float(np.interp(vctrl, controls, vring)),
+        "beta": float(np.interp(vctrl, controls, slope)),
+        "ring_cpu_s": ring_cpu,
+        "map_cpu_s": map_cpu,
+        "cpu_s": cpu,
+    })
     return figures
+
+
+def behavioural_runs(corner, folder, blocks, band, code, vctrl, vc1):
+    """The settling run, then the model's response to the same step at the same band and code."""
+    folder = Path(folder)
+    settling = settling_run(corner, folder / "settling", blocks, band, code, vctrl, vc1)
+    start = cpu_seconds()
+    model = model_bench.model_step(blocks, DIVIDE, corner["temp"], band, code, folder / "model_step")
+    model["cpu_s"] = cpu_seconds() - start
+    return settling, model
+
+
+def print_calibration(calibration):
+    print(f"model_band = {calibration['band']}")
+    print(f"model_code = {calibration['code']}")
+    print(f"model_locked = {int(calibration['locked'])}")
+    print(f"model_vctrl_v = {calibration['vctrl']:.5f}")
+    print(f"model_vc1_v = {calibration['vc1']:.5f}")
+    print(f"model_clamp = {int('clamp' in calibration['flags'])}")
+    for flag in calibration["flags"]:
+        if flag != "clamp":
+            print(f"model_{flag} = 1")
 
 
 def main():
@@ -323,28 +480,31 @@ def main():
     arguments = parser.parse_args()
 
     corner = spice.corner()
-    folder = spice.workdir("loop")
-    vdd = corner["vdd"]
-    cpu = 0.0
+    folder = spice.workdir("loop").resolve()
+    temp = corner["temp"]
 
-    # band and control voltage for the target, from the ring at this corner
-    choice = ring.choose_band(corner, folder / "ring", TARGET_HZ)
-    band, kvco, curve = choice["band"], choice["kvco"], choice["curve"]
-    cpu += choice["cpu_s"]
-    code = pump_code(kvco, vdd)
+    # start point from the model's calibration with the real logic
+    blocks, calibration = calibration_start(corner, folder / "model")
+    model_cpu = cpu_seconds()
+    print_calibration(calibration)
+    print(f"model_cpu_s = {model_cpu:.1f}")
+    if not calibration["locked"]:
+        print("locked = 0")
+        print(f"cpu_s = {cpu_seconds():.1f}")
+        return
+    band, code = calibration["band"], calibration["code"]
     print(f"band = {band}")
     print(f"code = {code}")
-    print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
-    print(f"vctrl_ring_v = {choice['vctrl']:.5f}")
 
-    vctrl, frequency, fb_edges, spent = preset(corner, folder, band, code, choice["vctrl"], kvco)
-    cpu += spent
-    print(f"vctrl_preset_v = {vctrl:.5f}")
-    print(f"f_preset_ghz = {frequency / 1e9:.5f}")
+    kvco = blocks.gain(band, calibration["vctrl"], temp)
+    print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
 
     if arguments.full:
-        figures = full_run(corner, folder, band, code, vctrl, fb_edges)
-        cpu += figures["cpu_s"]
+        trimmed = trim(corner, folder / "trim", band, calibration["vctrl"], kvco)
+        print(f"vctrl_trim_v = {trimmed['vctrl']:.5f}")
+        print(f"f_trim_ghz = {trimmed['frequency'] / 1e9:.5f}")
+        print(f"trims = {trimmed['trims']}")
+        figures = full_run(corner, folder / "closed", band, code, trimmed["vctrl"], trimmed["fb_edges"])
         write_response(folder, "step_response_transistors", *figures["response"])
         print(f"full_cpu_s = {figures['cpu_s']:.1f}")
         print(f"locked = {int(figures['locked'])}")
@@ -354,24 +514,35 @@ def main():
         print(f"phase_margin_deg = {figures['margin_deg']:.2f}")
         print(f"loop_delay_ps = {figures['delay_ps']:.1f}")
         print(f"power_mw = {figures['power_mw']:.4f}")
-        print(f"cpu_s = {cpu:.1f}")
+        print(f"cpu_s = {cpu_seconds():.1f}")
         return
 
-    # both runs side by side, one process and one folder each
-    with ProcessPoolExecutor(max_workers=2) as pool:
+    # the settling run and the model's step on one worker, trims then ten cycles beside it
+    with ProcessPoolExecutor(max_workers=JOBS) as pool:
+        behavioural_job = pool.submit(
+            behavioural_runs, corner, folder, blocks, band, code, calibration["vctrl"], calibration["vc1"]
+        )
+        trimmed = trim(corner, folder / "trim", band, calibration["vctrl"], kvco)
         cycles_job = pool.submit(
-            transistor_cycles, corner, folder / "cycles", band, code, vctrl, fb_edges
+            transistor_cycles, corner, folder / "cycles", band, code, trimmed["vctrl"], trimmed["fb_edges"]
         )
-        settling_job = pool.submit(
-            settling_run, corner, folder / "settling", curve, code, choice["vctrl"], TARGET_HZ
-        )
+        settling, model = behavioural_job.result()
         cycles = cycles_job.result()
-        settling = settling_job.result()
-    cpu += cycles["cpu_s"] + settling["cpu_s"]
+
     write_response(folder, "step_response_settling", *settling["response"])
+    write_response(folder, "step_response_model", model["time"], model["errors"])
+    agreement = step_agreement(
+        settling["step_response"], (model["time"], model["errors"]), STEP_S, filter_loop(corner)
+    )
 
     right_count = cycles["count_ref"] == cycles["count_fb"] == CHECK_CYCLES
     right_sign = cycles["vc1_rise_mv"] > 0 and cycles["error_last_ps"] < cycles["error_first_ps"]
+    print(f"vctrl_trim_v = {trimmed['vctrl']:.5f}")
+    print(f"f_trim_ghz = {trimmed['frequency'] / 1e9:.5f}")
+    print(f"vring_trim_v = {trimmed['vring']:.5f}")
+    print(f"trims = {trimmed['trims']}")
+    print(f"trim_step_ps = {trimmed['step'][:-1]}")
+    print(f"trim_cpu_s = {trimmed['cpu_s']:.1f}")
     print(f"cycles_count_ref = {cycles['count_ref']}")
     print(f"cycles_count_fb = {cycles['count_fb']}")
     print(f"cycles_vc1_rise_mv = {cycles['vc1_rise_mv']:.4f}")
@@ -379,22 +550,36 @@ def main():
     print(f"cycles_error_last_ps = {cycles['error_last_ps']:.3f}")
     print(f"cycles_right_count = {int(right_count)}")
     print(f"cycles_right_sign = {int(right_sign)}")
+    print(f"cycles_step_ps = {cycles['step'][:-1]}")
     print(f"cycles_cpu_s = {cycles['cpu_s']:.1f}")
+    print(f"settling_ring_f_ghz = {settling['ring_f_hz'] / 1e9:.5f}")
+    print(f"settling_ring_current_ua = {settling['ring_current_a'] * 1e6:.2f}")
+    print(f"settling_vring_v = {settling['vring_v']:.5f}")
+    print(f"settling_regulator_beta = {settling['beta']:.4f}")
     print(f"settling_locked = {int(settling['locked'])}")
     print(f"settling_phase_error_ps = {settling['phase_error_ps']:.3f}")
     print(f"settling_spread_ps = {settling['spread_ps']:.3f}")
     print(f"settling_crossover_mhz = {settling['crossover_mhz']:.3f}")
     print(f"settling_phase_margin_deg = {settling['margin_deg']:.2f}")
+    print(f"settling_loop_delay_ps = {settling['delay_ps']:.1f}")
+    print(f"settling_ring_cpu_s = {settling['ring_cpu_s']:.1f}")
+    print(f"settling_map_cpu_s = {settling['map_cpu_s']:.1f}")
     print(f"settling_cpu_s = {settling['cpu_s']:.1f}")
+    print(f"model_step_crossover_mhz = {agreement['model_crossover_mhz']:.3f}")
+    print(f"model_step_phase_margin_deg = {agreement['model_margin_deg']:.2f}")
+    print(f"model_step_cpu_s = {model['cpu_s']:.1f}")
+    print(f"step_crossover_difference_pct = {agreement['crossover_pct']:.2f}")
+    print(f"step_peak_difference_pct = {agreement['peak_pct']:.2f}")
+    print(f"step_agreement_pct = {agreement['agreement_pct']:.2f}")
     print(f"locked = {int(settling['locked'] and right_count and right_sign)}")
     print(f"phase_error_ps = {settling['phase_error_ps']:.3f}")
     print(f"power_mw = {cycles['power_mw']:.4f}")
-    print(f"cpu_s = {cpu:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SpiceError, rawfile.RawError, ValueError, OSError) as failure:
+    except (spice.SpiceError, rawfile.RawError, loop_model.ModelError, ValueError, OSError, KeyError) as failure:
         print(f"loop bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -16,11 +16,11 @@ vcode2 code2 0 0
 vcode1 code1 0 {vdd}
 vcode0 code0 0 {vdd}
 
-* reference edge at 0.3 ns and 1.3 ns; feedback aligned, 20 ps late, 20 ps early
-vref refsrc 0 pulse(0 {vdd} 0.3n 20p 20p 0.48n 1n)
-vfb0 fbsrc0 0 pulse(0 {vdd} 0.3n 20p 20p 0.48n 1n)
-vfblate fbsrclate 0 pulse(0 {vdd} 0.32n 20p 20p 0.48n 1n)
-vfbearly fbsrcearly 0 pulse(0 {vdd} 0.28n 20p 20p 0.48n 1n)
+* reference edge at 0.1 ns and 0.8 ns; feedback aligned, 20 ps late, 20 ps early
+vref refsrc 0 pulse(0 {vdd} 0.1n 20p 20p 0.33n 0.7n)
+vfb0 fbsrc0 0 pulse(0 {vdd} 0.1n 20p 20p 0.33n 0.7n)
+vfblate fbsrclate 0 pulse(0 {vdd} 0.12n 20p 20p 0.33n 0.7n)
+vfbearly fbsrcearly 0 pulse(0 {vdd} 0.08n 20p 20p 0.33n 0.7n)
 xdrvref refsrc ref vdd 0 bench_driver
 xdrvfb0 fbsrc0 fb0 vdd 0 bench_driver
 xdrvfblate fbsrclate fblate vdd 0 bench_driver
@@ -51,7 +51,7 @@ xcpearly vdd 0 upearly upbearly dnearly dnbearly code5 code4 code3 code2 code1 c
 .options rshunt=1e9
 * A 2 ps step ceiling moves no figure by more than 0.4 ps against 1 ps, at
 * half the CPU.
-.tran 1p 1.7n 0 2p
+.tran 1p 1.05n 0 2p
 
 .control
 run

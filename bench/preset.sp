@@ -30,10 +30,10 @@ xidlehigh vdd 0 vleakhigh vleakhighc1 0 0 0 sislok_preset
 vleakhigh vleakhigh 0 {vdd-0.20}
 vleakhighc1 vleakhighc1 0 {vdd-0.20}
 
-* Gear with a 20 ps step ceiling gives the same figures as trap at 10 ps for
-* half the CPU; trap at 20 ps fails at the sel edges at ff, -40 C and passives +20%.
+* Gear follows the slow settling with steps of up to 100 ps; trap at 20 ps fails at
+* the sel edges at ff, -40 C and passives +20%.
 .option method=gear
-.tran 10p 130n 0 20p uic
+.tran 10p 130n 0 100p uic
 
 .control
 run

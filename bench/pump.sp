@@ -8,21 +8,33 @@ vsup vdd 0 {vdd}
 ven en 0 {vdd}
 
 * static pump, biased from its own reference
+* Each fresh operating point of this deck needs gmin stepping, about a second of CPU, so
+* the static cases are one dc sweep of vcase. Every input moves linearly from one case to
+* the next, and each point is solved from the one before it.
+*   case  0     1     2     3     4     5     6     7     8     9     10    11    12
+*   pump  off   off   up    up    up    up    dn    dn    dn    dn    up    up    dn
+*   vhold 0.39  0.39  0.39  vlo   vmid  vhi   vhi   vmid  vlo   0.39  0.39  0.39  0.39
+*   code  43    43    43    43    43    43    43    43    43    18    18    60    60
+* with the pump disabled in case 0.
 xrefdc vdd 0 en ibiasdc ampdc sislok_ref
 vampdc ampdc 0 0.3
-vhold vhold 0 0.39
-vup up 0 0
-vupb upb 0 {vdd}
-vdn dn 0 0
-vdnb dnb 0 {vdd}
-vpumpen pumpen 0 {vdd}
-vcode5 code5 0 {vdd}
-vcode4 code4 0 0
-vcode3 code3 0 {vdd}
-vcode2 code2 0 0
-vcode1 code1 0 {vdd}
-vcode0 code0 0 {vdd}
+vcase case 0 0
+bhold vhold 0 v = pwl(v(case), 0, 0.39, 1, 0.39, 2, 0.39, 3, 0.30, 4, {0.571*vdd}, 5, {vdd-0.2}, 6, {vdd-0.2}, 7, {0.571*vdd}, 8, 0.30, 9, 0.39, 10, 0.39, 11, 0.39, 12, 0.39)
+bup up 0 v = pwl(v(case), 0, 0, 1, 0, 2, {vdd}, 3, {vdd}, 4, {vdd}, 5, {vdd}, 6, 0, 7, 0, 8, 0, 9, 0, 10, {vdd}, 11, {vdd}, 12, 0)
+bupb upb 0 v = {vdd} - v(up)
+bdn dn 0 v = pwl(v(case), 0, 0, 1, 0, 2, 0, 3, 0, 4, 0, 5, 0, 6, {vdd}, 7, {vdd}, 8, {vdd}, 9, {vdd}, 10, 0, 11, 0, 12, {vdd})
+bdnb dnb 0 v = {vdd} - v(dn)
+bpumpen pumpen 0 v = pwl(v(case), 0, 0, 1, {vdd}, 2, {vdd}, 3, {vdd}, 4, {vdd}, 5, {vdd}, 6, {vdd}, 7, {vdd}, 8, {vdd}, 9, {vdd}, 10, {vdd}, 11, {vdd}, 12, {vdd})
+bcode5 code5 0 v = pwl(v(case), 0, {vdd}, 1, {vdd}, 2, {vdd}, 3, {vdd}, 4, {vdd}, 5, {vdd}, 6, {vdd}, 7, {vdd}, 8, {vdd}, 9, 0, 10, 0, 11, {vdd}, 12, {vdd})
+bcode4 code4 0 v = pwl(v(case), 0, 0, 1, 0, 2, 0, 3, 0, 4, 0, 5, 0, 6, 0, 7, 0, 8, 0, 9, {vdd}, 10, {vdd}, 11, {vdd}, 12, {vdd})
+bcode3 code3 0 v = pwl(v(case), 0, {vdd}, 1, {vdd}, 2, {vdd}, 3, {vdd}, 4, {vdd}, 5, {vdd}, 6, {vdd}, 7, {vdd}, 8, {vdd}, 9, 0, 10, 0, 11, {vdd}, 12, {vdd})
+bcode2 code2 0 v = pwl(v(case), 0, 0, 1, 0, 2, 0, 3, 0, 4, 0, 5, 0, 6, 0, 7, 0, 8, 0, 9, 0, 10, 0, 11, {vdd}, 12, {vdd})
+bcode1 code1 0 v = pwl(v(case), 0, {vdd}, 1, {vdd}, 2, {vdd}, 3, {vdd}, 4, {vdd}, 5, {vdd}, 6, {vdd}, 7, {vdd}, 8, {vdd}, 9, {vdd}, 10, {vdd}, 11, 0, 12, 0)
+bcode0 code0 0 v = pwl(v(case), 0, {vdd}, 1, {vdd}, 2, {vdd}, 3, {vdd}, 4, {vdd}, 5, {vdd}, 6, {vdd}, 7, {vdd}, 8, {vdd}, 9, 0, 10, 0, 11, 0, 12, 0)
 xcpdc vdd 0 up upb dn dnb code5 code4 code3 code2 code1 code0 ibiasdc pumpen vhold sislok_cp
+
+* current per code that the constant-bandwidth scheme relies on, 0.7 ua scaled by vdd/0.7 v and 1/res_scale
+vlsb lsb 0 {1u*vdd/res_scale}
 
 * locked-like run, code 43, equal reference and feedback edges
 xreflock vdd 0 en ibiaslock amplock sislok_ref
@@ -40,108 +52,74 @@ vfilterhold filterhold 0 0.39
 rfilterhold vctrl filterhold 1k
 .ic v(vctrl)=0.39 v(vc1)=0.39
 
-.option method=trap
-.tran 1p 12.5n
+* The step follows the truncation error of every charge down to 1e-18 C, so the narrow
+* pump pulses get fine steps and the quiet part of each cycle coarse ones.
+.option method=trap chgtol=1e-18 trtol=1
+.tran 1p 12.5n 0 20p
 
 .control
-let supply = @vsup[dc]
-set supply = $&supply
+* point 10k of the sweep is case k
+dc vcase 0 12 0.1
+let ihold = i(bhold)
+let lsb_ua = 1e6*v(lsb)[0]
+
+* leakage at 0.39 v, pump disabled, then both switches off
+let leak = 1e9*abs(ihold[0])
+echo leak_en_low_na = $&leak
+let leak = 1e9*abs(ihold[10])
+echo leak_off_na = $&leak
 
 * currents at code 43 over the window
-let vmid = 0.571*supply
-let vhi = supply - 0.2
-set levels = ( 0.30 $&vmid $&vhi )
-set tags = ( vlo vmid vhi )
-foreach index 1 2 3
-  set tag = $tags[$index]
-  alter vhold dc = $levels[$index]
-  alter vup dc = $supply
-  alter vupb dc = 0
-  op
-  let iup = 1e6*i(vhold)
-  set iupval = $&iup
-  alter vup dc = 0
-  alter vupb dc = $supply
-  alter vdn dc = $supply
-  alter vdnb dc = 0
-  op
-  let idn = -1e6*i(vhold)
-  set idnval = $&idn
-  alter vdn dc = 0
-  alter vdnb dc = $supply
-  let mismatch = 200*($iupval - $idnval)/($iupval + $idnval)
-  echo i_up_ua_$tag = $iupval
-  echo i_dn_ua_$tag = $idnval
-  echo mismatch_pct_$tag = $&mismatch
-  destroy all
-end
+let iup = 1e6*ihold[30]
+let idn = -1e6*ihold[80]
+let mismatch = 200*(iup - idn)/(iup + idn)
+echo i_up_ua_vlo = $&iup
+echo i_dn_ua_vlo = $&idn
+echo mismatch_pct_vlo = $&mismatch
+let iup = 1e6*ihold[40]
+let idn = -1e6*ihold[70]
+let mismatch = 200*(iup - idn)/(iup + idn)
+echo i_up_ua_vmid = $&iup
+echo i_dn_ua_vmid = $&idn
+echo mismatch_pct_vmid = $&mismatch
 
-* leakage at 0.39 v, both switches off, then the pump disabled
-alter vhold dc = 0.39
-op
-let leak = 1e9*abs(i(vhold))
-echo leak_off_na = $&leak
-alter vpumpen dc = 0
-op
-let leak = 1e9*abs(i(vhold))
-echo leak_en_low_na = $&leak
-alter vpumpen dc = $supply
-destroy all
+* current per code at the centre tap over its design value
+let lsb_ratio_up = iup/43/lsb_ua
+let lsb_ratio_dn = idn/43/lsb_ua
+let lsb_ratio = (lsb_ratio_up + lsb_ratio_dn)/2
+echo lsb_ratio_up = $&lsb_ratio_up
+echo lsb_ratio_dn = $&lsb_ratio_dn
+echo lsb_ratio = $&lsb_ratio
+
+let iup = 1e6*ihold[50]
+let idn = -1e6*ihold[60]
+let mismatch = 200*(iup - idn)/(iup + idn)
+echo i_up_ua_vhi = $&iup
+echo i_dn_ua_vhi = $&idn
+echo mismatch_pct_vhi = $&mismatch
 
 * codes 18 and 60 at 0.39 v
-alter vcode5 dc = 0
-alter vcode3 dc = 0
-alter vcode0 dc = 0
-alter vcode4 dc = $supply
-alter vup dc = $supply
-alter vupb dc = 0
-op
-let iup = 1e6*i(vhold)
-  set iupval = $&iup
-alter vup dc = 0
-alter vupb dc = $supply
-alter vdn dc = $supply
-alter vdnb dc = 0
-op
-let idn = -1e6*i(vhold)
-  set idnval = $&idn
-let mismatch = 200*($iupval - $idnval)/($iupval + $idnval)
-echo i_up_ua_code18 = $iupval
-echo i_dn_ua_code18 = $idnval
+let iup = 1e6*ihold[100]
+let idn = -1e6*ihold[90]
+let mismatch = 200*(iup - idn)/(iup + idn)
+echo i_up_ua_code18 = $&iup
+echo i_dn_ua_code18 = $&idn
 echo mismatch_pct_code18 = $&mismatch
-alter vcode5 dc = $supply
-alter vcode3 dc = $supply
-alter vcode2 dc = $supply
-alter vcode0 dc = 0
-op
-let idn = -1e6*i(vhold)
-  set idnval = $&idn
-alter vdn dc = 0
-alter vdnb dc = $supply
-alter vup dc = $supply
-alter vupb dc = 0
-op
-let iup = 1e6*i(vhold)
-  set iupval = $&iup
-let mismatch = 200*($iupval - $idnval)/($iupval + $idnval)
-echo i_up_ua_code60 = $iupval
-echo i_dn_ua_code60 = $idnval
+let iup = 1e6*ihold[110]
+let idn = -1e6*ihold[120]
+let mismatch = 200*(iup - idn)/(iup + idn)
+echo i_up_ua_code60 = $&iup
+echo i_dn_ua_code60 = $&idn
 echo mismatch_pct_code60 = $&mismatch
 
 * code 43 current for the offset figure
-alter vcode4 dc = 0
-alter vcode2 dc = 0
-alter vcode0 dc = $supply
-op
-let icp = i(vhold)
+let icp = ihold[20]
 set icpval = $&icp
-alter vup dc = 0
-alter vupb dc = $supply
 destroy all
 
 * locked-like run
 alter rfilterhold = 1e15
-tran 1p 12.5n
+tran 1p 12.5n 0 20p
 * net charge out of the pump over the last two cycles
 meas tran charge integ i(vsense) from=4.5n to=12.5n
 let offset_ps = 1e12*charge/2/$icpval

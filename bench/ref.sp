@@ -16,7 +16,7 @@ Namp ndiode ndiode 0 0 nmos_lvt nfin=8 l=40n
 vnom inom 0 {2*vdd/7/(20k*res_scale)}
 
 .option method=trap
-.tran 20p 300n
+.tran 20p 300n 0 200p
 
 .control
 run
@@ -26,7 +26,8 @@ meas tran i_amp_a avg i(vamp) from=250n to=300n
 meas tran v_rref_v avg v_rref from=250n to=300n
 meas tran i_sup_a avg i(vsup) from=250n to=300n
 meas tran i_nom_a avg v(inom) from=250n to=300n
-let i_start = 0.9*i_nom_a
+* start is 90% of the settled current, so a mirror off its ratio still has a start time
+let i_start = 0.9*i_cp_a
 meas tran t_start_s when i(vcp)=$&i_start rise=1
 let i_cp_ua = 1e6*i_cp_a
 let i_amp_ua = 1e6*i_amp_a

@@ -195,7 +195,7 @@ Operating corners
 Frequency bands
 ---------------
 
-The regulator maps the control window, vctrl from 0.30 V to VDD - 0.20 V, onto the ring supply. The table gives each band over the window at tt and 25 °C, from the ring bench (ring, regulator, reference and twelve buffers with their loads, schematic). Kvco is taken between the V1 and V2 taps, the curvature is the local gain at the mid tap against that, and the drift is the frequency change at the mid tap from -40 to 125 °C.
+The regulator maps the control window, vctrl from 0.30 V to VDD - 0.20 V, onto the ring supply. The table gives each band over the window at tt and 25 °C, from the ring bench (ring, regulator, reference and twelve buffers with their loads, schematic, in the nine-run sweep named below). Kvco is taken between the V1 and V2 taps, the curvature is the local gain at the centre tap (0.571 of VDD) against that, and the drift is the frequency change at the centre tap from -40 to 125 °C.
 
 .. list-table::
    :header-rows: 1
@@ -210,52 +210,52 @@ The regulator maps the control window, vctrl from 0.30 V to VDD - 0.20 V, onto t
      - 1.801
      - 2.719
      - 4.62
-     - 0.12
-     - -14.1
+     - -0.24
+     - -14.7
    * - 1
      - 1.917
-     - 2.882
+     - 2.883
      - 4.85
-     - 0.10
-     - -14.5
+     - -0.34
+     - -15.1
    * - 2
-     - 2.073
+     - 2.074
      - 3.098
      - 5.16
-     - 0.10
-     - -14.9
+     - -0.31
+     - -15.5
    * - 3
      - 2.229
-     - 3.311
-     - 5.45
-     - 0.09
-     - -15.4
+     - 3.312
+     - 5.46
+     - -0.27
+     - -16.0
    * - 4
      - 2.482
-     - 3.650
+     - 3.652
      - 5.89
-     - 0.09
-     - -16.1
+     - -0.39
+     - -16.7
    * - 5
      - 2.708
      - 3.949
      - 6.25
-     - 0.10
-     - -16.7
+     - -0.51
+     - -17.2
    * - 6
-     - 3.031
-     - 4.365
-     - 6.73
-     - 0.09
-     - -17.5
+     - 3.033
+     - 4.370
+     - 6.75
+     - -0.33
+     - -18.1
    * - 7
-     - 3.377
-     - 4.796
-     - 7.17
-     - 0.12
-     - -18.4
+     - 3.374
+     - 4.802
+     - 7.13
+     - -0.99
+     - -18.8
 
-Coverage over corners, from the same bench (schematic):
+Coverage over corners, from the ring bench's nine runs (``signoff sim signoff/sislok.toml ring --corner tt,ss,ff --at temp=-40,25,125``, schematic). The drift is the worst over the window's five points and the bands that the logic's rule chooses for 2.5, 3.0, 3.5 and 4.0 GHz. The room is the least, over those four targets, of the chosen band's reach beyond the target to the nearer window edge, as a share of the target, and it is negative by how far a target lies outside its band. The step is the largest between adjacent bands at the centre tap, the tuning the least in-band tuning over the window, Kvco the gain at the lock points of the targets that have one, and the power that of the ring and regulator at the 4.0 GHz lock point (at the window edge nearer 4.0 GHz where it has none).
 
 .. list-table::
    :header-rows: 1
@@ -264,117 +264,438 @@ Coverage over corners, from the same bench (schematic):
      - lowest (GHz)
      - highest (GHz)
      - least overlap (%)
+     - drift (%)
+     - room (%)
+     - step (%)
+     - tuning (%)
+     - Kvco at lock (GHz/V)
+     - ring power (mW)
      - CPU (s)
    * - tt, 25 °C
      - 1.801
-     - 4.796
-     - 29.3
-     - 379
-   * - ss, 125 °C
-     - 1.224
-     - 3.433
-     - 14.7
-     - 303
-   * - ss, -40 °C
-     - 1.223
-     - 4.317
-     - 31.0
-     - 377
-   * - ff, -40 °C
-     - 2.831
-     - 6.551
-     - 38.0
-     - 390
+     - 4.802
+     - 29.5
+     - -22.7
+     - 12.8
+     - 11.1
+     - 34.7
+     - 4.79 to 7.15
+     - 0.32
+     - 201
    * - tt, -40 °C
-     - 1.895
-     - 5.464
+     - 1.896
+     - 5.469
      - 36.4
-     - 456
+     - -22.1
+     - 17.9
+     - 11.6
+     - 39.9
+     - 5.83 to 8.70
+     - 0.31
+     - 151
    * - tt, 125 °C
-     - 1.773
-     - 4.205
-     - 20.9
-     - 428
+     - 1.774
+     - 4.233
+     - 21.4
+     - -22.5
+     - 5.8
+     - 10.5
+     - 28.0
+     - 4.04 to 5.06
+     - 0.36
+     - 154
+   * - ss, -40 °C
+     - 1.224
+     - 4.325
+     - 31.5
+     - -20.2
+     - 8.1
+     - 16.5
+     - 41.4
+     - 7.14 to 8.88
+     - 0.23
+     - 138
    * - ss, 25 °C
-     - 1.194
-     - 3.836
-     - 23.3
-     - 401
+     - 1.196
+     - 3.849
+     - 23.7
+     - -20.0
+     - -3.8
+     - 15.9
+     - 35.0
+     - 5.55 to 6.64
+     - 0.25
+     - 190
+   * - ss, 125 °C
+     - 1.226
+     - 3.477
+     - 15.3
+     - -19.5
+     - -13.1
+     - 14.9
+     - 27.3
+     - 4.67 to 5.21
+     - 0.27
+     - 124
+   * - ff, -40 °C
+     - 2.830
+     - 6.555
+     - 38.0
+     - -23.1
+     - -13.2
+     - 7.8
+     - 37.0
+     - 7.02 to 7.45
+     - 0.48
+     - 170
    * - ff, 25 °C
      - 2.619
-     - 5.713
-     - 32.4
-     - 485
+     - 5.721
+     - 32.3
+     - -23.6
+     - -4.8
+     - 7.7
+     - 33.1
+     - 5.55 to 6.39
+     - 0.47
+     - 242
    * - ff, 125 °C
      - 2.481
-     - 4.941
+     - 4.961
      - 25.0
-     - 479
+     - -23.8
+     - 0.7
+     - 7.2
+     - 27.6
+     - 4.02 to 4.67
+     - 0.52
+     - 182
 
-At ss the fastest band stops at 3.43 GHz (125 °C) and 3.84 GHz (25 °C), short of 4.0 GHz, and at ff the slowest band starts at 2.83 GHz (-40 °C) and 2.62 GHz (25 °C), above 2.5 GHz. The least overlap of adjacent bands is 14.7%, at ss and 125 °C. The CPU times were taken with up to seven simulations sharing eight cores. The bands tune about 46% each, far more than needed for overlap, but the whole span moves with process and temperature. The ring also slows by 14 to 18% from -40 to 125 °C at a fixed vctrl, so the regulator's bias is not yet at the ring's zero-temperature-coefficient point. Both band rows and the temperature rows stay open. These tables were made with the mid tap at 0.557 of VDD, before the preset's centre tap moved to 0.571 of VDD. The window ends and the V1 and V2 taps did not move, so the band edges, overlaps and Kvco stand, while the curvature and drift at the mid tap were not rerun at the new tap. A redesign of the ring and its supply was run and not taken, because its drift and gain were far over their budgets and two of its nine runs found no operating point (``doc/notes/ring-redesign-attempts.rst``).
+At ss the fastest band stops at 3.48 GHz (125 °C) and 3.85 GHz (25 °C), short of 4.0 GHz, and at ff the slowest band starts at 2.83 GHz (-40 °C) and 2.62 GHz (25 °C), above 2.5 GHz, so the rows band_low_edge and band_high_edge stay open. The least overlap of adjacent bands is 15.3%, at ss and 125 °C, and that row is met. The room row of the project (band_room, at least 11%, the drift budget plus 5%) is met only at tt -40 and 25 °C. The bands tune 27 to 41% each, but the whole span moves with process and temperature, and at a fixed vctrl the ring slows by 19 to 24% from -40 to 125 °C over the window, against the plan's 6%. The CPU times were taken with the other cores of the machine busy. A redesign of the ring and its supply was run three times and not taken, because its drift and gain were far over their budgets and two of its nine runs found no operating point (``doc/notes/ring-redesign-attempts.rst``). How the bench settles after each vctrl step and band switch is in ``doc/notes/ring-settling.rst``, and where its CPU time goes in ``doc/notes/ring-bench-cost.rst``.
 
 Closed loop
 -----------
 
-The loop bench picks the band and vctrl for 4.0 GHz from the ring at the corner, sets the pump code for a 10.4 MHz asymptotic crossover from the measured Kvco (code = 2π · fc · N / (Kvco · 0.7 uA · 5 kΩ · VDD/0.7 V)), trims vctrl on the whole transistor deck with the pump enabled at code 0, and then applies a 50 ps reference step. The whole loop on transistors at a 2 ps step costs more than 30 minutes of CPU a corner (see below), so two runs stand in for it as the specification allows:
+The loop bench (``signoff sim signoff/sislok.toml loop``) starts from the band, pump code and preset (vctrl, vc1) that the model's calibration with the real logic chose at N = 16 and the corner's temperature, with the model's blocks and ring measured at that temperature alone and without mismatch seeds, as in the transistor deck. It trims vctrl on the whole transistor deck with the pump enabled at code 0 (6 ns runs at a 3 ps step, 2 ps where 3 ps stops), and then applies a 50 ps reference step. The whole loop on transistors at a 2 ps step costs more than 30 minutes of CPU a corner, so two runs stand in for it as the specification allows, side by side with the model's own response to the same step:
 
-* the settling run: detector, pump, filter, preset, reference and regulator on transistors, with a Verilog-A oscillator and divider fitted to the ring bench's f(vctrl) at the corner, 300 ns with the step at 40 ns (transistors and model);
+* the settling run: detector, pump, filter, preset, reference and regulator on transistors, with a Verilog-A oscillator and divider that read vring behind the transistor regulator and follow the ring bench's f(vring) at the corner, 300 ns at a 2 ps step with the step at 40 ns (transistors and model);
 * the cycle run: the whole loop on transistors, started in lock, with the reference moved 50 ps earlier for ten reference cycles (schematic).
 
-The bench reports lock only when the settling run meets the lock definition (the last 20 reference cycles count alike and the detector phase error moves by less than 2 ps) and the cycle run shows ten divided edges for ten reference edges and a correction of the right sign (vc1 rises and the phase error falls).
+The bench reports lock only when the settling run meets the lock definition (the last 20 reference cycles count alike and the detector phase error moves by less than 2 ps) and the cycle run shows ten divided edges for ten reference edges and a correction of the right sign (vc1 rises and the phase error falls). The step agreement is the larger of the relative difference of the crossovers fitted to the settling run's and the model's responses, and their largest difference normalised to the step. Where the model's calibration ends without a band, the loop has no start point and the bench prints locked = 0.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - value
-     - run
-   * - band, pump code, Kvco at the lock point
-     - 7, 41, 7.22 GHz/V
-     - loop bench, tt
-   * - vctrl for 4.0 GHz from the ring bench, and after the trim on the whole deck
-     - 0.384 V, 0.400 V (3.9998 GHz)
-     - loop bench, tt
+     - tt, 25 °C
+     - ff, -40 °C
+     - ss, 125 °C
+   * - model calibration at N = 16: band, code, vctrl
+     - 7, 44, 0.384 V
+     - 1, 42, 0.439 V
+     - search_fail (4.0 GHz above band 7)
+   * - Kvco at the lock point, trims, trimmed vctrl, frequency
+     - 7.15 GHz/V, 2 at 3 ps, 0.400 V, 3.997 GHz
+     - 6.86 GHz/V, 2 at 2 ps, 0.449 V, 3.998 GHz
+     -
    * - settling run: lock, settled phase error, spread over the last 20 cycles
-     - locked, 0.21 ps, 0.88 ps
-     - loop bench, tt (transistors with a behavioural oscillator and divider)
+     - locked, 0.23 ps, 0.67 ps
+     - locked, 4.20 ps, 1.22 ps
+     -
    * - settling run: fitted crossover and phase margin
-     - 9.65 MHz, 63.0°
-     - loop bench, tt
-   * - cycle run: divided and reference edges in ten cycles
-     - 10, 10
-     - loop bench, tt (schematic)
-   * - cycle run: phase error on the first and last displaced cycle, rise of vc1
-     - 50.8 ps, 2.89 ps, +0.23 mV
-     - loop bench, tt (schematic)
-   * - cycle run: supply power
+     - 10.28 MHz, 61.2°
+     - 10.13 MHz, 62.0°
+     -
+   * - model's response: fitted crossover
+     - 10.34 MHz
+     - 10.41 MHz
+     -
+   * - step agreement (crossover part, peak part)
+     - 2.34% (0.62%, 2.34%)
+     - 2.80% (2.80%, 2.49%)
+     -
+   * - cycle run: divided and reference edges, first and last error, rise of vc1
+     - 10, 10, 48.4 ps, 10.5 ps, +0.30 mV (3 ps step)
+     - 10, 10, 49.2 ps, 7.0 ps, +0.37 mV (2 ps step)
+     -
+   * - supply power at 4.0 GHz (cycle run)
      - 0.61 mW
-     - loop bench, tt (schematic)
-   * - whole loop, 300 ns: lock, settled phase error, spread
-     - locked, 3.8 ps, 1.04 ps
-     - ``make loop-full``, tt (schematic)
-   * - whole loop: fitted crossover and phase margin
-     - 10.05 MHz, 62.6°
-     - ``make loop-full``, tt (schematic)
-   * - whole loop: supply power over the last 20 cycles
-     - 0.61 mW
-     - ``make loop-full``, tt (schematic)
-   * - CPU: whole loop on transistors for 300 ns, whole loop_full bench
-     - 3220 s, 3984 s
-     - ``make loop-full``, tt
-   * - CPU: cycle run, settling run, whole loop bench
-     - 600 s, 641 s, 1799 s
-     - loop bench, tt, with the cycle and settling runs side by side
-   * - ff, -40 °C: band, code, lock, settled phase error, crossover and margin, power
-     - 2, 38, locked, 1.48 ps, 10.06 MHz and 61.8°, 0.84 mW
-     - loop bench, ff, in the ``signoff run`` of the CI run recorded in the README (both runs as at tt, 2065 s of CPU)
-   * - ss, 125 °C
-     - no figure, 4.0 GHz lies above band 7 (3.43 GHz)
-     - loop bench, ss, in ``signoff run``
+     - 0.86 mW
+     -
+   * - CPU: model calibration, trims, cycle run, settling run, whole bench
+     - 163 s, 121 s, 410 s, 697 s, 1423 s
+     - 218 s, 221 s, 587 s, 731 s, 1793 s
+     - 164 s in all
 
-The CPU times were taken with up to seven simulations sharing eight cores. The fitted loop delay is not quoted as a figure, because the fit trades it against the third pole. It came out at 0.53 ns in the whole-loop run, against 8 ps from clock edge to div_out on the divider bench. The power is far under the specification's 14 mW because the ring draws about 0.14 mA from its 0.55 V supply. That is expected to cost jitter, which the noise budget (not built yet) will show.
+These runs are ``signoff sim signoff/sislok.toml loop --corner tt`` and ``--corner ff,ss`` with two simulations at a time, on a machine with other runs beside them (schematic, the settling run transistors and model). The whole loop on transistors for 300 ns (``make loop-full``, tt, an earlier revision of the bench that set the code from the ring's Kvco) locked with 3.8 ps of settled phase error and a fitted 10.05 MHz and 62.6°, at 3220 s of CPU for the run. The power is far under the specification's 14 mW because the ring draws about 0.12 mA, which costs jitter (see the noise budget). The fitted loop delay is not quoted as a figure, because the fit trades it against the third pole.
 
 .. image:: plots/lock_transient_tt.png
+
+Behavioural model
+-----------------
+
+The model bench (``signoff sim signoff/sislok.toml model``) measures the blocks and the ring at the corner and at both temperature ends, fits the behavioural loop and runs it with the real logic through d_cosim from reset at N = 10, 12, 14 and 16 in both modes, then fits crossover and margin to each lock's response to a 50 ps reference step. Its deck, its blocks and its full results are in ``doc/behavioural_loop.rst``. The table gives both modes side by side, over the N whose calibration passed, from its six runs with the decoder constant 382 (model, blocks from schematic). Fallback mode uses the default code 26.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - calibrated: crossover, least margin
+     - fallback: crossover, least margin
+     - static error of offset and leakage at 10.9 µA
+     - CPU
+   * - tt, -40 °C
+     - 9.91 to 10.25 MHz, 64.4°
+     - 7.29 to 7.96 MHz, 65.4°
+     - 10.8 ps
+     - 767 s
+   * - tt, 125 °C
+     - 10.67 to 11.08 MHz, 63.8°
+     - 4.74 to 6.00 MHz, 63.0°
+     - 17.7 ps
+     - 757 s
+   * - ss, -40 °C
+     - 8.44 to 8.62 MHz, 65.4°
+     - 5.97 to 7.79 MHz, 66.2°
+     - 16.4 ps
+     - 782 s
+   * - ss, 125 °C
+     - 10.31 to 10.64 MHz, 62.9°, search_fail at N = 14, 16
+     - 5.70 to 6.08 MHz, 67.2°, search_fail at N = 14, 16
+     - 21.6 ps
+     - 633 s
+   * - ff, -40 °C
+     - 10.45 to 10.92 MHz, 62.6°, search_fail at N = 10, 12
+     - 6.72 to 7.72 MHz, 60.1°, search_fail at N = 10, 12
+     - 7.1 ps
+     - 576 s
+   * - ff, 125 °C
+     - 11.21 to 11.71 MHz, 62.4°, search_fail at N = 10
+     - 5.13 to 5.77 MHz, 56.4°, search_fail at N = 10
+     - 16.0 ps
+     - 665 s
+
+Lock from reset, calibration included, took 2.49 µs in every calibrated case that passed its search. The model rows are met at tt -40 and 125 °C and ss -40 °C. At the other three runs the first ring leaves some targets outside its bands, so calibration and fallback end in search_fail for those N, and the rows have no figure there. How the margins move when every wire load doubles has not been run.
+
+Control logic around the model
+------------------------------
+
+The logic bench (``signoff sim signoff/sislok.toml logic``) runs the Icarus reset test and nineteen closed-loop cases, each a calibration from reset with the real logic through d_cosim in the behavioural loop (model). The bench takes no figures from other benches: its oscillator is a nominal ring of the frequency plan (eight bands, steps of 7.5%, Kvco of 5.6 to 9.4 GHz/V at 0.70 V and 25 °C), and its pump, filter, taps and preset are the nominal values of the architecture. Each case is judged against its expected outcome, within the architecture's cycle counts plus two cycles of the reset synchroniser. A lock flag counts as false when, over the 20 reference cycles before it, the divided count differs from the reference count or the model's detector phase error reaches 30 ps. The table comes from the run with the decoder constant k = 382 (logic bench, 152.8 s of CPU). Cycles are counted from the release of rst_n, or from the restart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - finding
+     - expected
+     - outcome
+     - cycles
+     - band
+     - code
+     - vctrl at lock (V)
+   * - middle n10
+     - -
+     - lock
+     - lock
+     - 623
+     - 0
+     - 35
+     - 0.400
+   * - middle n12
+     - -
+     - lock
+     - lock
+     - 623
+     - 3
+     - 35
+     - 0.400
+   * - middle n14
+     - -
+     - lock
+     - lock
+     - 623
+     - 5
+     - 35
+     - 0.400
+   * - middle n16
+     - -
+     - lock
+     - lock
+     - 623
+     - 7
+     - 35
+     - 0.400
+   * - edge n10
+     - -
+     - lock
+     - lock
+     - 623
+     - 0
+     - 30
+     - 0.335
+   * - edge n16
+     - -
+     - lock
+     - lock
+     - 587
+     - 7
+     - 41
+     - 0.465
+   * - edge n12
+     - -
+     - lock
+     - lock
+     - 623
+     - 3
+     - 34
+     - 0.384
+   * - edge n14
+     - -
+     - lock
+     - lock
+     - 623
+     - 5
+     - 34
+     - 0.384
+   * - above middle n12
+     - L2
+     - lock
+     - lock
+     - 623
+     - 3
+     - 36
+     - 0.408
+   * - out of band
+     - -
+     - search fail
+     - search fail
+     - 367
+     - -
+     - -
+     - -
+   * - fallback out of band
+     - L3
+     - search fail
+     - search fail
+     - 367
+     - -
+     - -
+     - -
+   * - window 1pct
+     - L4
+     - search fail
+     - search fail
+     - 367
+     - -
+     - -
+     - -
+   * - held 0p3pct low
+     - O4
+     - lock fail
+     - lock fail
+     - 688
+     - -
+     - -
+     - -
+   * - held 1pct high
+     - O4
+     - lock fail
+     - lock fail
+     - 688
+     - -
+     - -
+     - -
+   * - no div2 edges
+     - L5
+     - osc fail
+     - osc fail
+     - 98
+     - -
+     - -
+     - -
+   * - gain clamp n16
+     - R11
+     - lock
+     - lock
+     - 623
+     - 7
+     - 63 (clamped)
+     - 0.400
+   * - nearer band room
+     - R8
+     - lock
+     - lock
+     - 623
+     - 4
+     - 45
+     - 0.439
+   * - fallback n16
+     - -
+     - lock
+     - lock
+     - 611
+     - 7
+     - 26
+     - 0.400
+   * - restart in gain count
+     - -
+     - lock
+     - lock
+     - 625
+     - 5
+     - 35
+     - 0.400
+
+The bench printed failures = 0, cases = 19, out_of_band_flagged = 1, false_locks = 0 and reset_unknowns = 0, so the rows logic_failures, logic_cases, search_failure_reported, no_false_lock and reset_clean are met. The held cases move the oscillator 0.3% low at N = 16 and 1% high at N = 10 once the pump runs, so their final vctrl lies outside the window by design. The case nearer_band_room keeps the band nearer by count at the centre tap, as the architecture asks, and that band keeps 10.8% of room against the 11% of the room budget (``doc/notes/logic-nearer-band-room.rst``). The bench's time step and its check against a ten times finer step are in ``doc/notes/logic-time-step.rst``.
+
+Noise budget
+------------
+
+The noise bench (``signoff sim signoff/sislok.toml noise``) estimates the jitter from 1 to 125 MHz by source. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure here is an estimate from simulated sensitivities and device noise (model). The ring's impulse sensitivity comes from 25 charge kicks of 100 aC on one ring node in one transient of the ring with its regulator, reference and buffers (five kicks at 200 aC check that it is linear, five on another node that the nodes are alike), and its device noise from ``.noise`` at 16 bias points along the cycle, combined in the form of "A General Theory of Phase Noise in Electrical Oscillators" with the noise modulated through the sensitivity. The regulator's noise referred to vctrl and the pump's output noise come from ``.noise`` at the lock point. Each source passes through the loop's transfer function (5 kΩ, 19 pF, 0.5 pF, N = 16, 250 MHz). The phase buffers, the detector and the reference are not in the budget.
+
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - tt, 25 °C, 4.0 GHz
+     - ss, 125 °C, 3.47 GHz (fastest reachable)
+     - budget
+   * - ring (white; flicker corner under 0.5 MHz)
+     - 2.26 ps
+     - 2.66 ps
+     - 2.5 ps
+   * - regulator, largest noise referred to vctrl from 1 to 125 MHz
+     - 2.00 ps, 29.2 nV/√Hz
+     - 2.47 ps, 33.8 nV/√Hz
+     - 2.0 ps, 4 nV/√Hz
+   * - pump (reset pulse 53 and 72 ps)
+     - 0.50 ps
+     - 0.86 ps
+     - 1.5 ps
+   * - filter resistor
+     - 1.08 ps
+     - 1.11 ps
+     - 1.0 ps
+   * - total
+     - 3.25 ps
+     - 3.90 ps
+     - 5 ps (stretch 4 ps)
+   * - carrier, band, Kvco, pump code, crossover
+     - 4.00 GHz, 7, 7.19 GHz/V, 42, 10.26 MHz
+     - 3.47 GHz, 7, 5.07 GHz/V, 62, 9.96 MHz
+     -
+   * - ring current, figure of merit
+     - 118 µA, -165.2 dB
+     - 105 µA, -164.3 dB
+     -
+   * - CPU
+     - 236 s
+     - 196 s
+     - 5 min
+
+The jitter row is stated at ss, 125 °C and 4.0 GHz, which the ring does not reach, so the bench prints no jitter figure there and the row stays open. At 1 MHz the attenuator's resistors give 59% of the regulator's noise, and from 10 MHz on the amplifier's four devices give 92% (``doc/notes/noise-regulator-amplifier.rst``). The ring term at ss is set by white noise, and meeting 2.5 ps needs about 14% more ring current there (``doc/notes/noise-ring-budget.rst``). Phase noise by source at tt, 25 °C and 4.0 GHz:
+
+.. image:: plots/phase_noise_tt.png
 
 Blocks
 ------
@@ -406,7 +727,7 @@ Figures of the block benches at tt and 25 °C (schematic). Each bench loads its 
      - pump
    * - cp
      - up and dn current at code 18 and 60, 0.39 V
-     - 12.44/12.45, 41.97/42.33 uA
+     - 12.44/12.45, 40.66/40.99 uA
      - pump
    * - cp
      - leakage onto vctrl, switches off and en low
@@ -414,7 +735,7 @@ Figures of the block benches at tt and 25 °C (schematic). Each bench loads its 
      - pump
    * - cp
      - offset and ripple at 250 MHz in a locked-like run at code 43
-     - -4.22 ps, 0.074 mV (0.79 mV peak to peak)
+     - -4.19 ps, 0.074 mV (0.80 mV peak to peak)
      - pump
    * - preset
      - taps V1, Vmid, V2 (0.486, 0.571, 0.629 of VDD)
@@ -442,11 +763,11 @@ Figures of the block benches at tt and 25 °C (schematic). Each bench loads its 
      - reg
    * - reg
      - slope beta, current drawn from vctrl
-     - 0.513, 4.4 nA
+     - 0.514, 4.4 nA
      - reg
    * - reg
      - overshoot and settling after a 10 mV vctrl step
-     - 2.1%, 0.66 ns
+     - 1.7%, 0.68 ns
      - reg
    * - buf
      - rise and fall delay, duty, 20-80% rise
@@ -595,43 +916,75 @@ The same benches at both temperature ends of each corner, from ``signoff sim sig
      - 16.001
      - 16.001
 
-CPU time of the block benches, one ngspice thread a run, measured with ``/usr/bin/time`` around ``signoff sim signoff/sislok.toml BENCH`` at the conditions given (schematic). The architecture budgets 120 s a corner for all seven benches together. The pfd, pump and preset benches took 61 to 77 s, 258 to 1322 s and 80 to 88 s of wall time a run at the temperature ends where they ran before this revision, and came down by shorter transients, step ceilings that move no figure by more than 0.4 ps or 0.1 mV, and Gear integration in the preset bench. The sum is still over the budget, mainly through div and reg.
+CPU time of the block benches, one ngspice thread a run, measured with ``/usr/bin/time`` around ``signoff sim signoff/sislok.toml BENCH --corner C -j 1`` at each corner's own temperature, the decks before and after their last revision run back to back (schematic). The machine ran other simulations on its eight cores at the same time, and the same run varied by up to two times in CPU. The architecture budgets 120 s a corner for the block benches together. The pump bench now sweeps its DC cases in one ``.dc`` of a case number and lets the step follow the error of its pulses, the regulator bench starts each level from its own operating point, and the divider bench measures every N in one run (``doc/notes/cp-bench-step.rst``, ``doc/notes/reg-bench-levels.rst``, ``doc/notes/div-bench-single-run.rst``). No printed figure moved by more than about 0.2%, except the pump's code-60 currents, which the earlier deck took at code 62, and its offset at ff and -40 °C, which the earlier 1 ps grid overstated. The sum is still over the budget, mainly through div, whose 2 ps step and two periods at each N it needs.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
      - tt, 25 °C
-     - ss, -40 °C
-     - ff, 125 °C, 0.665 V
+     - ss, 125 °C
+     - ff, -40 °C
    * - pfd
-     - 17.4 s
-     - 19.3 s
-     - 15.2 s
+     - 20.0 s to 14.4 s
+     - 19.1 s to 14.1 s
+     - 19.8 s to 14.6 s
    * - pump
-     - 87.3 s
-     - 84.5 s
-     - 75.6 s
+     - 92.0 s to 27.9 s
+     - 100.4 s to 32.5 s
+     - 86.3 s to 35.2 s
    * - preset
-     - 34 s, mean of the six temperature ends
-     - 32.3 s
-     - 31.2 s
+     - 42.3 s to 11.1 s
+     - 36.5 s to 8.2 s
+     - 39.0 s to 8.5 s
    * - ref
-     - not timed
-     - 7.2 s
-     - 5.7 s
-   * - buf
-     - not timed
-     - 3.1 s
-     - 2.9 s
-   * - div
-     - not timed
-     - 140.4 s
-     - 161.7 s
+     - 9.4 s to 2.7 s
+     - 7.2 s to 2.6 s
+     - 9.2 s to 2.4 s
    * - reg
-     - not timed
-     - 132.6 s, no operating point
-     - stopped after 995 s
+     - 157.5 s to 38.3 s
+     - 138.0 s to 31.1 s
+     - 148.8 s to 34.3 s
+   * - reg_cold
+     - 106.7 s to 21.0 s
+     - 90.9 s to 15.5 s
+     - 111.6 s to 19.9 s
+   * - buf
+     - 3.8 s to 3.8 s
+     - 3.4 s to 3.6 s
+     - 3.7 s to 3.5 s
+   * - div
+     - 188.4 s to 102.8 s
+     - 172.2 s to 97.0 s
+     - 185.3 s to 104.1 s
+   * - all eight
+     - 620 s to 222 s
+     - 568 s to 205 s
+     - 604 s to 223 s
+
+The pump's current per code at code 43 and the centre tap, over the 0.7 µA · (VDD / 0.7 V) / res_scale on which the constant-bandwidth scheme rests (pump bench figure lsb_ratio, mean of up and down, schematic, ``signoff sim ... pump --corner C --at temp=-40,125`` and each corner's own temperature):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - -40 °C
+     - 25 °C
+     - 125 °C
+   * - tt
+     - 0.960
+     - 0.980
+     - 1.033
+   * - ss
+     - 0.816
+     -
+     - 0.976
+   * - ff
+     - 0.997
+     -
+     - 1.075
+
+The loop budget allows 3% for mirrors and reference. It holds at tt 25 °C, ss 125 °C and ff -40 °C only. At ss and -40 °C the reference is 2% low and most of the 18% loss is in the pump's own mirrors, and the model's crossover there is the lowest of all its runs. This is an open item (``pump-gain``).
 
 Leakage onto the filter at 125 °C
 ---------------------------------
@@ -759,7 +1112,9 @@ Each block's shortest bench was run once at the crossings that the specification
      - ok
      - ok
 
-The reg, reg_cold and ring benches ran at (b) on this revision (``signoff sim signoff/sislok.toml ring reg reg_cold pfd pump preset ref buf div --corner ff --at vdd=0.665 --at temp=125``), and every bench found its operating point and printed its figures there, with the pump at its final ties. The ring gave 2.21 to 4.32 GHz and a least overlap of 20.1% at (b), so the band rows hold there. At (a) the reg and reg_cold benches ran at ss and -40 °C (``--corner ss --at temp=-40``) and the ring at that point is one of the ring bench's nine runs. Crossings (c) and (d) were not run for reg, reg_cold and ring on this revision. The preset's impedance and its compressed taps at (d) stay open in ``signoff/pending``.
+The reg, reg_cold and ring benches ran at (b) on an earlier revision (``signoff sim signoff/sislok.toml ring reg reg_cold pfd pump preset ref buf div --corner ff --at vdd=0.665 --at temp=125``), and every bench found its operating point and printed its figures there. At (a) the reg and reg_cold benches ran at ss and -40 °C (``--corner ss --at temp=-40``) and the ring at that point is one of the ring bench's nine runs.
+
+After the block decks and the ring bench were revised for their CPU time, crossings (a) and (b) ran again for all nine benches (``signoff sim ... pfd pump preset ref reg reg_cold buf div ring --corner ss --at temp=-40`` and ``--corner ff --at vdd=0.665 --at temp=125``, folders ``build/crossings/ss_cold`` and ``build/crossings/ff_hot_low_supply``, schematic). Every bench found its operating point and printed its figures. The ring gave 1.22 to 4.33 GHz with a least overlap of 31.5% at (a) and 2.21 to 4.32 GHz with 20.1% at (b), so the band rows hold at both, while its room was 8.1% at both, under the project's 11%. The pump's current per code over its design value was 0.816 at (a) and 1.013 at (b), the reference started at both, and the preset's source impedance was 322 ohm at (b). Crossings (c) and (d) were not rerun for the revised decks. The preset's impedance and its compressed taps at (d) stay open in ``signoff/pending``.
 
 Cold start
 ----------
@@ -843,7 +1198,7 @@ The band search and neighbour compare leave the band whose count at the mid tap 
 
 and must lie between 0.461 and 0.689. The control window, 0.30 V to VDD − 0.20 V, spans 0.451 to 0.699 of VDD at 0.665 V, where it is narrowest, so these fractions hold from 0.665 to 0.735 V. The margin of 0.010 of VDD on each side covers the extrapolation from the taps to the lock point (8% Kvco curvature over at most 0.07 of VDD) and one count of quantisation. The comparison is made by multiplying through by dcount, so no division is needed. Fallback mode runs the same search, gain counts and range check, and only its code differs.
 
-In calibrated mode the pump code is round(k·N/dcount). A 96-cycle count of div2 gives Kvco = dcount / (192 ns · 0.143 · VDD), and with Icp = 1 µA · code · VDD / 1 V and R = 5 kΩ the asymptotic crossover Icp·R·Kvco/(2π·N) is fc = code · dcount · (5 mV/V) / (2π · N · 192 ns · 0.143), so k = 2π · fc · 192 ns · 0.143 / (5 mV/V) = 345 for fc = 10 MHz. k is the parameter GAIN of ``sislok_ctrl`` and ``sislok_ctrl_cosim``, to be trimmed against the crossover fitted by the model. The quotient is clamped to 1 to 63, and a clamped code sets the clamp status bit. The loop is released with the clamped code.
+In calibrated mode the pump code is round(k·N/dcount). A 96-cycle count of div2 gives Kvco = dcount / (192 ns · 0.143 · VDD), and with Icp = 1 µA · code · VDD / 1 V and R = 5 kΩ the asymptotic crossover Icp·R·Kvco/(2π·N) is fc = code · dcount · (5 mV/V) / (2π · N · 192 ns · 0.143), so k = 2π · fc · 192 ns · 0.143 / (5 mV/V) = 345 for an asymptotic fc of 10 MHz. k is the parameter GAIN of ``sislok_ctrl`` and ``sislok_ctrl_cosim``, set against the crossover fitted by the model: with 345 the model's crossovers over its six runs spanned 7.52 to 10.56 MHz, and 382 puts their ends equally far from 10 MHz, so GAIN is 382. The quotient is clamped to 1 to 63, and a clamped code sets the clamp status bit. The loop is released with the clamped code.
 
 After release the lock detector waits 48 cycles and then accumulates, every cycle, the div2 count less N/2. The lock flag is set when this error has stayed within ±1 for 144 consecutive cycles. A miss before lock restarts the comparison. Once lock is set, the comparison is never restarted, so any drift that accumulates to two counts, and every slipped cycle (N/2 counts), clears lock and sets lock_fail. Because a restart falls just after a count step, a loop that is off by r counts a cycle can pass for up to 2/r cycles. With 144 cycles a frequency error of 0.28% at N = 10 (0.18% at N = 16) or more never sets lock.
 
@@ -877,7 +1232,7 @@ Every path from reset ends in lock or in a failure flag. The flags hold until re
      - lock cleared, lock_fail
      - pump stays released, done 1
 
-The sequence check covers each row of this table, the clamp (Kvco of 4 GHz/V at N = 16 and 0.665 V gives dcount 74 and code 63 with clamp set), fallback mode, a restart during the gain count, a start-up that succeeds on the second try, and loops held 0.3% and 1% off target, which end in lock_fail without ever setting lock. It is a check of the RTL with an ideal loop. The specification's logic bench, with its cases closed around the behavioural loop model, is not built yet.
+The sequence check covers each row of this table, the clamp (Kvco of 4 GHz/V at N = 16 and 0.665 V gives dcount 74 and code 63 with clamp set), fallback mode, a restart during the gain count, a start-up that succeeds on the second try, and loops held 0.3% and 1% off target, which end in lock_fail without ever setting lock. It is a check of the RTL with an ideal loop. The specification's logic bench, with its cases closed around the behavioural loop model, is in the section on the control logic around the model.
 
 Open items
 ----------

@@ -19,7 +19,7 @@ Findings of the first review
      - With vring equal to vctrl the ring runs near threshold, where Kvco is 11 to 17 GHz/V at 4 GHz. Pump codes fall to 7 to 10, code rounding alone is 5 to 7%, and the jitter budget is lost.
      - fatal
      - The regulator attenuates vctrl toward a bias (beta about 0.5) so vring sits at 0.48 to 0.60 V. Kvco is budgeted at 5 to 10 GHz/V, the LSB is 0.7 uA and codes run from 18 to 60.
-     - Ring bench prints Kvco and its curvature per band at every corner and temperature (built). The noise bench with jitter per source is not built (pending ``noise-budget``).
+     - Ring bench prints Kvco and its curvature per band at every corner and temperature, and the gain at the lock points (4.0 to 8.9 GHz/V over its nine runs). The noise bench gives the jitter per source (datasheet, noise budget): 3.25 ps at tt and 4.0 GHz. Its regulator term is over budget (pending ``noise-budget``).
    * - O2
      - Near threshold the ring at ss runs 38 to 70% faster at 125 °C than at -40 °C at the same vring, so a band calibrated cold cannot hold 4.0 GHz hot.
      - fatal
@@ -34,7 +34,7 @@ Findings of the first review
      - A lock detector that restarts each window misses a slow slip, such as a cycle every 1.3 us at N = 16 with the oscillator 0.3% low.
      - serious
      - The lock comparison is cumulative and never restarted while locked.
-     - The lock detector check (``make logic-check``, Icarus, ``tb/sislok_lock_detect_tb.sv``) sets no lock at +0.3%, -0.3%, +0.5% and -1% from 50 phases at N = 10 to 16, and locks 191 cycles after release on target. It showed that the plan's 64-cycle qualification locks on the 0.3% case, so qualification now lasts 144 cycles (``doc/notes/logic-lock-qualification.rst``). The sequence check ends the 0.3% (N = 10, 16) and 1% cases in lock_fail with lock never set. The logic bench's cases around the model are pending.
+     - The lock detector check (``make logic-check``, Icarus, ``tb/sislok_lock_detect_tb.sv``) sets no lock at +0.3%, -0.3%, +0.5% and -1% from 50 phases at N = 10 to 16, and locks 191 cycles after release on target. It showed that the plan's 64-cycle qualification locks on the 0.3% case, so qualification now lasts 144 cycles (``doc/notes/logic-lock-qualification.rst``). The sequence check ends the 0.3% (N = 10, 16) and 1% cases in lock_fail with lock never set. The logic bench holds the model's oscillator 0.3% low at N = 16 and 1% high at N = 10 once the pump runs, and both cases end in lock_fail 688 cycles after the release of rst_n with lock never set (model, nominal blocks, 25 °C).
    * - O5
      - Taps written as fractions of 0.70·VDD land at 0.17 to 0.22 V, below the window.
      - fatal if built as written
@@ -44,27 +44,27 @@ Findings of the first review
      - Same root as O1 seen from the decoder. A count difference near 360 gives codes of 5 to 6 and a crossover error sum of 28%.
      - fatal
      - As O1.
-     - As O1, and the model's crossover rows at every N (pending ``model``).
+     - As O1. The model bench's calibrated codes at N = 10 to 16 are 29 to 62 over its runs, and the crossover rows are met wherever calibration passed at every N (datasheet, behavioural model).
    * - L2
      - The binary search can leave the lock point a full band step above mid-window, above the upper tap, so a tap-based range check reports search_fail for a reachable target.
      - serious
      - Neighbour compare of bands b and b+1, and a range check against the window edges with a curvature margin.
-     - Sequence check (``make logic-check``): a target 2% above band 4's centre at N = 12 keeps the nearer band and locks. The logic bench case around the model and the model's lock at every N are pending (``model``).
+     - Sequence check (``make logic-check``): a target 2% above band 4's centre at N = 12 keeps the nearer band and locks. Logic bench case above_middle_n12 keeps band 3 and locks at 0.408 V, 623 cycles after release (model, nominal blocks).
    * - L3
      - Fallback mode has no range check, so an out-of-band target ends neither locked nor failed.
      - serious
      - Both modes run the search, the gain counts and the range check. A lock not reached within 256 cycles of release ends in lock_fail.
-     - Sequence check: fallback above every band ends in search_fail at cycle 367 and never locks, and fallback 1% off ends in lock_fail. The logic bench case around the model is pending.
+     - Sequence check: fallback above every band ends in search_fail at cycle 367 and never locks, and fallback 1% off ends in lock_fail. Logic bench case fallback_out_of_band ends in search_fail at cycle 367, with the pump never released and lock never set.
    * - L4
      - A target just outside the window passes an extrapolated range check, and a windowed detector flags a loop that slips.
      - serious
      - Cumulative lock comparison and the lock_fail timeout.
-     - Sequence check: band 7 reaching 1% under 4.0 GHz at the window top ends in search_fail at cycle 367 and never locks. The logic bench case around the model is pending.
+     - Sequence check: band 7 reaching 1% under 4.0 GHz at the window top ends in search_fail at cycle 367 and never locks. Logic bench case window_1pct ends the same way around the model.
    * - L5
      - A dead oscillator gives a count difference of 0, and the code division is unknown in simulation.
      - serious
      - A count difference below a floor ends in cal_fail, never a division.
-     - Sequence check: no div2 edges end in osc_fail at cycle 98, a ring with no gain in cal_fail at cycle 403, before any division. The Icarus reset test of the logic bench gives 0 unknown outputs (row reset_clean, met). The logic bench case around the model is pending.
+     - Sequence check: no div2 edges end in osc_fail at cycle 98, a ring with no gain in cal_fail at cycle 403, before any division. The Icarus reset test of the logic bench gives 0 unknown outputs (row reset_clean, met). Logic bench case no_div2_edges (model oscillator stopped) ends in osc_fail at cycle 98, with the pump never released.
    * - B1
      - A 350 ns transistor step response of about 450 devices at 1 ps steps takes 31 to 63 minutes a corner.
      - fatal
@@ -74,17 +74,17 @@ Findings of the first review
      - The plan's per-run figures add up to about 80 minutes of CI on 8 cores.
      - serious
      - One transient per band with vctrl stepped, merged loads, and measured times setting the budget.
-     - CPU time per bench printed by the ring and loop benches (built). The other benches are not built yet.
+     - Every command bench prints its CPU time (ring, loop, model, logic, noise, pump_mismatch), and the CI run's totals are in the README. Some benches are still over their budgets (pending ``ci-time``, ``model-cpu``, ``blocks-cpu``).
    * - B3
      - The fitted crossover runs 3 to 6% under the asymptotic formula, so the calibrated crossover falls to 7.38 MHz at ss.
      - serious
      - The decoder constant is set against the fitted crossover, gain counts run 96 cycles and the code is at least 18.
-     - Model crossover rows at both temperature ends and every N (pending ``model``).
+     - The decoder constant is 382, set against the model's fitted crossovers: with 345 the six model runs gave 7.52 to 10.56 MHz. With 382 the crossover rows are met at tt -40 and 125 °C and ss -40 °C (8.44 to 11.08 MHz); the other runs have no figure because the ring does not cover the targets there (pending ``crossover``).
    * - B4
      - A divider retimed on div2 waits 0.8 ns at 2.5 GHz and costs 4° of margin.
      - serious
      - div_out is retimed on the ring clock, and the measured divider delay is carried into the model.
-     - Divider bench prints its delay, 8.1 ps at tt (built). The model's phase-margin row is pending (``model``).
+     - Divider bench prints its delay, 8.1 ps at tt (built). The model carries the measured delay, and its phase margin is at least 63.8° wherever calibration passed at every N.
    * - B5
      - The spur budget used the wrong gain at ss, and 1.8 mV of ripple gives -32 dBc.
      - serious
@@ -107,17 +107,17 @@ Cases of the second review
      - The oscillator activity check runs before vctrl is preset. After a cold power-up at ss and -40 °C the filter is discharged, the attenuator lifts vctrl only by its leakage, and the ring supply sits far below its window, so the check can end in osc_fail.
      - serious
      - The sequencer connects the mid tap from reset, through the activity check and its retries, and waits for it to settle. The startup bench contains the filter and the preset, discharged, and runs at ss and -40 °C.
-     - The cold-start regulator bench (``reg_cold``) at ss and -40 °C gives a ring supply of 0.309 V and a ring at about 0.6 GHz with a 0.32 V swing at vctrl = 0 V, so the case holds in part (the ring crawls rather than stalls). The sequencer holds pre_en = 1 and sel = 00 from reset through the kick, the bias wait and the activity check with its three tries, until the pump is released (``rtl/sislok_sequencer.sv``), and the sequence check locks with a ring dead on its first try. The startup bench is not built (pending ``startup-bench``).
+     - The cold-start regulator bench (``reg_cold``) at ss and -40 °C gives a ring supply of 0.309 V and a ring at about 0.6 GHz with a 0.32 V swing at vctrl = 0 V, so the case holds in part (the ring crawls rather than stalls). The sequencer holds pre_en = 1 and sel = 00 from reset through the kick, the bias wait and the activity check with its three tries, until the pump is released (``rtl/sislok_sequencer.sv``), and the sequence check locks with a ring dead on its first try. Every logic bench case starts with the filter discharged and passes the activity check on its first try (model). The startup bench is not built (pending ``startup-bench``).
    * - S2
      - The temperature ramp at ff would use pump leakage measured at -40 °C, although leakage is highest at 125 °C.
      - serious
      - Pump offset and vctrl leakage are measured at both temperature ends for each process corner and enter the model as functions of its temperature input. The leakage limit is derived from 30 ps at the smallest calibrated pump current (code 18).
-     - The pump and preset benches at ff and ss, 125 °C showed the case and more: the pump leaks about 900 times more at 125 °C than at -40 °C, and the idle preset leaked 77 nA into each filter node at ss, for a static error of 71 ps at code 18. The idle ladder is now held at the mid tap, and the preset bench gives 1.6 nA at ss and 3.1 nA at ff, 125 °C, which leaves 10.5 ps by arithmetic. The model input is pending (``model``, ``ramp-bench``).
+     - The pump and preset benches at ff and ss, 125 °C showed the case and more: the pump leaks about 900 times more at 125 °C than at -40 °C, and the idle preset leaked 77 nA into each filter node at ss, for a static error of 71 ps at code 18. The idle ladder is now held at the mid tap, and the preset bench gives 1.6 nA at ss and 3.1 nA at ff, 125 °C, which leaves 10.5 ps by arithmetic. The model bench takes the pump offset and every leakage onto vctrl and vc1 at both temperature ends and interpolates them on its temperature input. Its static error at ss and 125 °C is 21.6 ps against 18 ps (pending ``static-error``). The ramp bench is not built (pending ``ramp-bench``).
    * - S3
      - The untrimmed pump offset is taken from nominal devices only, so mismatch between source and sink, worth about 30 ps at two sigma by a hand estimate, is never seen.
      - serious
      - Fixed mismatch seeds on the detector and pump at each corner, with the worst offset of either sign fed to the ramp model and the worst seed used for the spur.
-     - The mismatch run ``pump_mismatch`` (30 seeds) gives a worst offset of 2.7 ps at tt and 4.3 ps at ss, 125 °C inside the window, so the hand estimate does not hold for this pump, whose mirrors are long and wide. Feeding the worst offset to the ramp model and the worst seed to the spur bench is pending (``model``, ``spur-bench``).
+     - The mismatch run ``pump_mismatch`` (30 seeds) gives a worst offset of 2.7 ps at tt and 4.3 ps at ss, 125 °C inside the window, so the hand estimate does not hold for this pump, whose mirrors are long and wide. The model bench draws the same 30 seeds on 30 pump copies in one deck at both temperature ends and carries the worst offset of either sign (-11.9 ps at ss and 125 °C). The spur bench is not built (pending ``spur-bench``).
 
 Findings of the review of the first loop
 ----------------------------------------
@@ -137,17 +137,17 @@ The first loop on transistors was read block by block against the plan, and its 
      - The bands do not cover 2.5 to 4.0 GHz over corners. The span moves by a factor of 2.4 between ff at -40 °C and ss at 125 °C, so band 7 stops at 3.43 GHz at ss and 125 °C and band 0 starts at 2.83 GHz at ff and -40 °C.
      - fatal
      - Ring and supply redesigned so that the fastest band reaches at least 4.2 GHz at the window top and the slowest at most 2.38 GHz at the window bottom, at every corner and temperature.
-     - Ring bench at three corners and three temperatures (rows band_low_edge, band_high_edge, band_overlap). The first ring still misses the edges at ss and ff. Three recorded redesign attempts (``doc/notes/ring-redesign-attempts.rst``) met the edges on six of nine runs, but lost drift, gain and operating points, and were not taken. Open (pending rows band_low_edge, band_high_edge).
+     - Ring bench at three corners and three temperatures (rows band_low_edge, band_high_edge, band_overlap). The first ring still misses the edges at ss and ff (3.48 GHz at ss and 125 °C, 2.83 GHz at ff and -40 °C, after the bench's settling was mended, ``doc/notes/ring-settling.rst``). Three recorded redesign attempts (``doc/notes/ring-redesign-attempts.rst``) met the edges on six of nine runs, but lost drift, gain and operating points, and were not taken. Open (pending rows band_low_edge, band_high_edge, band_room).
    * - R2
      - At a fixed vctrl the ring slows 14% (tt) to 22% (ff) from -40 to 125 °C, so a band chosen cold for 4.0 GHz at ss leaves its range when hot.
      - serious
      - Drift at most 6% over the window and the bands in use, by a temperature coefficient in the attenuator's bias, and at least the drift plus 5% of room on each side of every lock point.
-     - Ring bench drift per band. Open: the first ring drifts 14 to 22%, and the redesign attempts reached 44 to 56% over the window (pending ``ring-drift``).
+     - The ring bench prints drift_pct, the worst over the window and the bands in use: -19.5 to -23.8% over its nine runs. The redesign attempts reached 44 to 56%. Open (pending ``ring-drift``).
    * - R3
      - The ring draws 0.14 mA, so its white noise alone gives about 3 ps outside a 10 MHz loop, and the regulator amplifier is estimated at 8 to 12 nV/√Hz against 4 nV/√Hz.
      - serious
      - The ring and regulator spend their 4 mW budget on noise, and the ring's ISF term and the amplifier's input noise are computed for the redesign.
-     - Open. The redesign attempts drew about ten times the first ring's current, but were not taken; the ring's ISF term and the amplifier's noise were not computed (pending ``noise-budget``).
+     - The noise bench computes the ring's term from its impulse sensitivity (25 charge kicks in one transient) and device noise from .noise at 16 bias points of the cycle, and the regulator's and pump's noise from .noise (datasheet, noise budget). At ss and 125 °C, at 3.47 GHz because 4.0 GHz is out of reach, the ring term is 2.66 ps against 2.5 and the regulator's noise 33.8 nV/√Hz against 4. Open (pending ``noise-budget``, ``ring-power``, jitter).
    * - R4
      - On a new machine the README's ``make`` stopped with "No module named 'scipy'", because only the CI script installed the Python packages.
      - serious
@@ -157,22 +157,22 @@ The first loop on transistors was read block by block against the plan, and its 
      - CI took about 40 minutes on 8 cores, and a later machine may have 2 cores, where it must still end within 120 minutes.
      - serious
      - Each bench runs its independent simulations side by side and prints its CPU time, the whole of CI is held under 180 CPU minutes, and longer sweeps are make targets with recorded results.
-     - The pump mismatch run takes its 30 seeds side by side, one thread and one folder each, and prints its CPU time. The whole CI run's CPU and wall time are recorded in the README. The loop bench runs its settling run and its ten transistor cycles side by side, each in its own folder, but its band choice and trims stay in series, and the ring bench was not made cheaper (pending ``ci-time``).
+     - Every command bench runs its independent simulations side by side, one thread and one folder each, and prints its CPU time. The ring bench fell from 300 to 490 s to 124 to 242 s a run, the block benches from about 600 s to 205 to 223 s a corner, and the loop bench from about 2000 s to 1423 s at tt and 1793 s at ff. The whole CI run's CPU and wall time are recorded in the README. The ring, model, loop and block benches are still over their budgets (pending ``ci-time``, ``model-cpu``, ``blocks-cpu``).
    * - R6
      - The loop bench computed the pump code in Python from the ring bench's Kvco, so the transistor loop never ran with the code that calibration would set.
      - moderate
      - One script serves the model bench and the loop bench, and the loop bench starts its transistor deck from the band, code and preset of the model's calibration with the real logic.
-     - Open. The model with the logic through d_cosim was built and run at tt and ss, 125 °C, but not taken (pending ``model``), so the loop bench still sets the code in Python.
+     - The loop bench starts from the band, pump code and preset (vctrl, vc1) of the model's calibration with the real logic at N = 16, with the blocks measured at the corner's own temperature, and prints model_band and model_code beside band and code (tt band 7, code 44; ff band 1, code 42). At ss the calibration ends in search_fail and the bench prints locked = 0 (pending lock_every_corner).
    * - R7
      - The settling run's oscillator read vctrl, so the regulator's dynamics sat outside its loop.
      - moderate
      - The model's oscillator reads vctrl through the regulator's measured gain and pole.
-     - Open with the model (pending ``model``). The model that was run carries the regulator's measured pole (184 MHz at tt and 136 MHz at ss, 125 °C).
+     - The settling run's oscillator reads vring behind the transistor regulator (``doc/notes/loop-regulator-in-settling-run.rst``), and the model carries the regulator's pole measured at both temperature ends (175 to 719 MHz) on its temperature input. Step agreement of loop and model is 2.34% at tt and 2.80% at ff (row step_agreement).
    * - R8
      - At ss the window spans 165 mV, and the search at the off-centre mid tap can keep a band whose lock point has 11.6% of room above it, while heating needs 12%.
      - fatal
      - Search and neighbour compare at the window-centre tap (0.571·VDD), drift at most 6%, at least the drift plus 5% of room on each side of every lock point, and near-geometric band steps of at most 16%.
-     - The preset's centre tap is at 0.571 of VDD (preset bench, 0.399 V at tt), and the logic searches and compares at it. The sequence check keeps the nearer band. The room figure and the drift budget belong to the ring redesign, which is open (pending ``ring-drift``).
+     - The preset's centre tap is at 0.571 of VDD (preset bench, 0.399 V at tt), and the logic searches and compares at it. The sequence check keeps the nearer band. The ring bench prints the least room over the four targets (project row band_room, at least 11%), met at tt -40 and 25 °C only (pending band_room). Logic bench case nearer_band_room keeps the band nearer by count and locks; at the plan's limits that band keeps 10.8% of room against 11% (pending ``plan-room``).
    * - R9
      - The spur budget was set at 7 GHz/V while the plan allows 10, so 1.2 mV of ripple gives -32.4 dBc at ss.
      - serious
@@ -182,19 +182,19 @@ The first loop on transistors was read block by block against the plan, and its 
      - The ramp's static error used the typical pump current and left nothing for tracking, so leakage alone gives 34.7 ps at ss, N = 10 and 10 GHz/V.
      - serious
      - Of the 30 ps, pump offset and every leakage onto vctrl take at most 18 ps (49 nA at ss and 125 °C), tracking 7 ps, ripple and measurement 3 ps, margin 2 ps.
-     - Open with the ramp bench (pending ``ramp-bench``). The pump and preset benches print leakage onto vctrl at both temperature ends of every corner (pump 19 to 24 nA with en low at 125 °C).
+     - The model bench prints the static error of pump offset and leakage: 21.6 ps at ss and 125 °C against 18 ps (pending ``static-error``). The pump and preset benches print leakage onto vctrl at both temperature ends of every corner (pump 19 to 24 nA with en low at 125 °C). The ramp bench is not built (pending ``ramp-bench``).
    * - R11
      - A Kvco floor of 4 GHz/V needs pump codes of 71 to 79 at N = 16, so the code clamps at 63 and the crossover falls 11 to 20% low.
      - serious
      - Kvco of 5 to 10 GHz/V at the lock points keeps the code inside 18 to 63. The decoder still clamps to 1 to 63 and reports the clamp.
-     - The decoder clamps to 1 to 63 and reports the clamp (sequence check: 4 GHz/V at N = 16 and 0.665 V gives dcount 74, code 63, clamp set, lock). Kvco at the lock points of the first ring is 4.6 to 7.2 GHz/V at tt. The model's crossover at ff, -40 °C is open (pending ``model``).
+     - The decoder clamps to 1 to 63 and reports the clamp (sequence check: 4 GHz/V at N = 16 and 0.665 V gives dcount 74, code 63, clamp set, lock). Logic bench case gain_clamp_n16 sets code 63 with clamp and locks (model). Kvco at the lock points of the first ring is 4.0 to 8.9 GHz/V over the nine ring runs, under 5 at 125 °C at tt and ff, where the model's calibrated code at N = 16 reaches 62. At ff and -40 °C the model's calibration ends in search_fail at N = 10 and 12 (ring coverage, pending calibrated_lock).
    * - R12
      - The plan's own figures over three corners added up to 315 to 343 CPU minutes against 180, because three benches characterise the ring at both temperature ends.
      - serious
      - A CPU budget for every bench, 180 CPU minutes in all, and a cheaper ring sweep.
-     - Open (pending ``ci-time``). The ring bench was not made cheaper, because the redesign that carried the cheaper sweep was not taken.
+     - The ring bench costs 124 to 242 s a run (1554 s over nine runs against 1620 s), the model bench 757 to 830 s a run against 480 s, and the loop bench 1423 to 1793 s a corner against 720 s. CI's total is in the README (pending ``ci-time``, ``model-cpu``).
    * - R13
      - At ss and -40 °C the pfd and pump benches found no operating point, because the drain and source of the pump's half-size dummies are both vctrl. At ff and -40 °C the pump bench failed with en low.
      - serious
      - Every block bench and every block run inside the model and loop benches finds its operating point at every corner, both temperature ends and the crossings.
-     - The pump's dummies reach vctrl by their own one-ohm straps, and weak switches on en tie the disabled pump's floating nodes to the rails (``doc/notes/cp-cold-operating-point.rst``). The pfd bench uses the loop bench's 1 GΩ shunt. The pfd, pump, preset, ref, buf and div benches print every figure at tt, ss and ff at -40 and 125 °C, and at the crossings (datasheet, crossings). The reg and reg_cold benches find their operating points at the same six points, reg_cold after its kick was moved past the operating point (``doc/notes/reg-cold-operating-point.rst``). The model bench, which is not in the design yet, was not run at ss and -40 °C (pending ``model``).
+     - The pump's dummies reach vctrl by their own one-ohm straps, and weak switches on en tie the disabled pump's floating nodes to the rails (``doc/notes/cp-cold-operating-point.rst``). The pfd bench uses the loop bench's 1 GΩ shunt. The pfd, pump, preset, ref, buf and div benches print every figure at tt, ss and ff at -40 and 125 °C, and at the crossings (datasheet, crossings). The reg and reg_cold benches find their operating points at the same six points, reg_cold after its kick was moved past the operating point (``doc/notes/reg-cold-operating-point.rst``). All eight block decks found their operating points at tt, ss and ff at -40 and 125 °C after their last revision, and so did the model bench's own block decks at its six runs.

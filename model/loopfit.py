@@ -180,12 +180,14 @@ def fit(time, error, step, loop, fit_delay=False, tolerance=0.1):
     )
 
 
-def agreement(t_a, e_a, t_b, e_b, step, loop, fit_delay=False):
-    """Step agreement of response b against response a, as a fraction.
+def agreement_parts(t_a, e_a, t_b, e_b, step, loop, fit_delay=False):
+    """Crossover and peak differences of response b against response a, as fractions,
+    with the two fits.
 
-    The larger of |fc_b - fc_a| / fc_a for the fitted crossovers and the peak
-    difference of the two responses over their common span divided by the step.
-    Each response has its own fitted static offset removed before the comparison.
+    The crossover difference is |fc_b - fc_a| / fc_a for the fitted crossovers, the peak
+    difference the largest difference of the two responses over their common span
+    divided by the step. Each response has its own fitted static offset removed before
+    the comparison.
     """
     fit_a = fit(t_a, e_a, step, loop, fit_delay)
     fit_b = fit(t_b, e_b, step, loop, fit_delay)
@@ -198,4 +200,13 @@ def agreement(t_a, e_a, t_b, e_b, step, loop, fit_delay=False):
     b = np.interp(t_a[common], t_b, np.asarray(e_b, dtype=float)) - fit_b.offset
     peak = float(np.max(np.abs(a - b)) / abs(step))
     crossover_difference = abs(fit_b.crossover - fit_a.crossover) / fit_a.crossover
+    return crossover_difference, peak, fit_a, fit_b
+
+
+def agreement(t_a, e_a, t_b, e_b, step, loop, fit_delay=False):
+    """Step agreement of response b against response a, as a fraction.
+
+    The larger of the crossover and peak differences of agreement_parts.
+    """
+    crossover_difference, peak, _, _ = agreement_parts(t_a, e_a, t_b, e_b, step, loop, fit_delay)
     return max(crossover_difference, peak)

@@ -63,6 +63,15 @@ def lock_transient(folder, target, full=None):
         response["time_s"] * 1e9, response["phase_error_s"] * 1e12,
         marker=".", linewidth=0.8, label="settling run",
     )
+    model = folder / "step_response_model.csv"
+    if model.is_file():
+        # the model's response starts at the step, which the settling run takes at its tenth reference edge
+        stepped = np.genfromtxt(model, delimiter=",", names=True)
+        lower.plot(
+            (stepped["time_s"] + response["time_s"][10]) * 1e9, stepped["phase_error_s"] * 1e12,
+            marker=".", linewidth=0.8, label="model",
+        )
+        lower.legend(fontsize=7)
     if full is not None:
         whole = np.genfromtxt(Path(full) / "step_response_transistors.csv", delimiter=",", names=True)
         # both runs step at the tenth reference edge, so they are overlaid on that edge

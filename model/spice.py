@@ -13,7 +13,7 @@ FAILURE = re.compile(
     r"fatal|no such vector|could not find|unknown subckt|error)",
     re.IGNORECASE,
 )
-IGNORED = re.compile(r"(warning|^\s*$|reltol|trtol)", re.IGNORECASE)
+IGNORED = re.compile(r"(warning|^\s*$|reltol|trtol|^\s*\w+\s*=\s*[-+0-9.eE]+\s*$)", re.IGNORECASE)
 
 
 class SpiceError(RuntimeError):

@@ -1,7 +1,7 @@
 `timescale 1ps/1ps
 
 module sislok_ctrl #(
-  parameter int unsigned GAIN             = 345,
+  parameter int unsigned GAIN             = 382,
   parameter logic [5:0]  FALLBACK_DEFAULT = 6'd26
 ) (
   input  logic        ref_clk,

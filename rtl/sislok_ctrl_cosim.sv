@@ -1,7 +1,7 @@
 `timescale 1ps/1ps
 
 module sislok_ctrl_cosim #(
-  parameter int unsigned GAIN = 345
+  parameter int unsigned GAIN = 382
 ) (
   // verilator lint_off UNUSEDSIGNAL
   // din[15:13] are tied low by the interface

@@ -1,7 +1,7 @@
 `timescale 1ps/1ps
 
 module sislok_decoder #(
-  parameter int unsigned GAIN = 345
+  parameter int unsigned GAIN = 382
 ) (
   input  logic        ref_clk,
   input  logic        reset_n,

@@ -7,7 +7,7 @@ module sislok_ctrl_sequence_tb;
   localparam real MID_TAP       = 0.571;
   localparam real WINDOW_BOTTOM = 0.30;
   localparam real WINDOW_TOP    = VDD - 0.20;
-  localparam int  GAIN          = 345;
+  localparam int  GAIN          = 382;
   localparam int  CYCLE_LIMIT   = 1400;
   localparam int  LOCK_BUDGET   = 750;
 

@@ -1,0 +1,490 @@
+"""Behavioural loop deck built from block figures, and its runs."""
+
+import subprocess
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy as np
+
+from model import loopfit, measure, rawfile, spice
+
+OSCILLATOR = spice.ROOT / "model" / "behavioural" / "sislok_vco.va"
+PUMP = spice.ROOT / "model" / "behavioural" / "sislok_pump.va"
+RTL = spice.ROOT / "rtl"
+COSIM_TOP = "sislok_ctrl_cosim"
+
+BANDS = 8
+REFERENCE_HZ = 250e6
+TREF = 1 / REFERENCE_HZ
+LSB_A = 0.7e-6
+DIVIDES = (10, 12, 14, 16)
+EDGE_S = 0.1e-12
+GATE_S = 1e-12
+PUMP_EDGE_S = 1e-12
+THRESHOLD = 0.5
+STEP_S = 50e-12
+LOCK_ERROR_S = 30e-12
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Blocks:
+    """Block figures at one corner, each at the cold and the hot end where it moves with temperature."""
+
+    vdd: float
+    res_scale: float
+    cap_scale: float
+    controls: tuple
+    ring_cold: tuple
+    ring_hot: tuple
+    pump_controls: tuple
+    up_cold: tuple
+    up_hot: tuple
+    down_cold: tuple
+    down_hot: tuple
+    offset_cold: float = 0.0
+    offset_hot: float = 0.0
+    leak_vctrl_cold: float = 0.0
+    leak_vctrl_hot: float = 0.0
+    leak_vc1_cold: float = 0.0
+    leak_vc1_hot: float = 0.0
+    taps_cold: tuple = (0.486 * 0.7, 0.571 * 0.7, 0.629 * 0.7)
+    taps_hot: tuple = (0.486 * 0.7, 0.571 * 0.7, 0.629 * 0.7)
+    preset_ohm: float = 400.0
+    regulator_tau: float = 0.25e-9
+    regulator_tau_hot: float = None
+    divider_delays: tuple = (0.2e-9, 0.2e-9, 0.2e-9, 0.2e-9)
+    detector_delay: float = 35e-12
+    reset_pulse: float = 60e-12
+    filter_r: float = 5e3
+    filter_c1: float = 19e-12
+    filter_c2: float = 0.5e-12
+    tcold: float = -40.0
+    thot: float = 125.0
+
+    def blend(self, cold, hot, temp):
+        weight = (temp - self.tcold) / (self.thot - self.tcold)
+        return np.asarray(cold, dtype=float) + weight * (np.asarray(hot) - np.asarray(cold))
+
+    def regulator_ends(self):
+        """Regulator time constant at the cold and the hot end; regulator_tau alone holds at both."""
+        hot = self.regulator_tau if self.regulator_tau_hot is None else self.regulator_tau_hot
+        return self.regulator_tau, hot
+
+    def band_curve(self, band, temp):
+        return self.blend(self.ring_cold[band], self.ring_hot[band], temp)
+
+    def frequency(self, band, vctrl, temp):
+        """Oscillator frequency of the deck's law, quartic through the points inside the window."""
+        points = self.band_curve(band, temp)
+        controls = np.asarray(self.controls, dtype=float)
+        if vctrl < controls[0]:
+            return points[0] + (vctrl - controls[0]) * (points[1] - points[0]) / (controls[1] - controls[0])
+        if vctrl > controls[-1]:
+            return points[-1] + (vctrl - controls[-1]) * (points[-1] - points[-2]) / (controls[-1] - controls[-2])
+        total = 0.0
+        for k, value in enumerate(points):
+            others = [j for j in range(len(controls)) if j != k]
+            total += value * np.prod([(vctrl - controls[j]) / (controls[k] - controls[j]) for j in others])
+        return float(total)
+
+    def gain(self, band, vctrl, temp, delta=1e-4):
+        return (self.frequency(band, vctrl + delta, temp) - self.frequency(band, vctrl - delta, temp)) / (2 * delta)
+
+    def lock_point(self, band, target, temp, reach=0.1):
+        """vctrl at which the band runs at target, within reach of the window's ends."""
+        low, high = self.controls[0] - reach, self.controls[-1] + reach
+        f_low, f_high = self.frequency(band, low, temp), self.frequency(band, high, temp)
+        if not f_low <= target <= f_high:
+            raise ModelError(
+                f"band {band} spans {f_low / 1e9:.3f} to {f_high / 1e9:.3f} GHz, "
+                f"{target / 1e9:.3f} GHz is outside"
+            )
+        for _ in range(100):
+            middle = (low + high) / 2
+            if self.frequency(band, middle, temp) < target:
+                low = middle
+            else:
+                high = middle
+        return (low + high) / 2
+
+    def pump_lsb(self, vctrl, temp):
+        up = np.interp(vctrl, self.pump_controls, self.blend(self.up_cold, self.up_hot, temp))
+        down = np.interp(vctrl, self.pump_controls, self.blend(self.down_cold, self.down_hot, temp))
+        return float((up + down) / 2)
+
+    def static_phase(self, code, vctrl, temp):
+        """Detector error at which the pump's mean current cancels the offset, the up and down
+        mismatch over the reset pulse, and every leakage onto vctrl and vc1 (s)."""
+        up = np.interp(vctrl, self.pump_controls, self.blend(self.up_cold, self.up_hot, temp))
+        down = np.interp(vctrl, self.pump_controls, self.blend(self.down_cold, self.down_hot, temp))
+        lsb = float(up + down) / 2
+        offset = float(self.blend(self.offset_cold, self.offset_hot, temp))
+        leakage = float(self.blend(self.leak_vctrl_cold, self.leak_vctrl_hot, temp))
+        leakage += float(self.blend(self.leak_vc1_cold, self.leak_vc1_hot, temp))
+        return -(offset + float(up - down) / lsb * self.reset_pulse + leakage * TREF / (code * lsb))
+
+    def filter(self):
+        return (
+            self.filter_r * self.res_scale,
+            self.filter_c1 * self.cap_scale,
+            self.filter_c2 * self.cap_scale,
+        )
+
+
+@dataclass(frozen=True)
+class Case:
+    """One run of the deck: static band and code, or the logic through d_cosim."""
+
+    divide: int
+    temp: float
+    mode: int = 1
+    band: int = 0
+    code: int = 0
+    vctrl: float = 0.0
+    vc1: float = None
+    logic: bool = False
+    fallback_code: int = 26
+    gain_constant: int = 382
+    step: float = STEP_S
+    stop: float = 300e-9
+    max_step: float = 0.5e-12
+    release: float = 20e-9
+    restart_at: float = None
+    stop_on_failure: bool = False
+
+
+def _number(value):
+    return f"{value:.9g}"
+
+
+def oscillator_model(blocks, f0):
+    values = [f"v{k}={_number(v)}" for k, v in enumerate(blocks.controls)]
+    values += [f"tcold={_number(blocks.tcold)}", f"thot={_number(blocks.thot)}"]
+    for band in range(BANDS):
+        for k in range(len(blocks.controls)):
+            values.append(f"f{band}{k}c={_number(blocks.ring_cold[band][k])}")
+            values.append(f"f{band}{k}h={_number(blocks.ring_hot[band][k])}")
+    values += [f"f0={_number(f0)}", "phase0=-0.25", f"vdd={_number(blocks.vdd)}"]
+    lines = ["+ " + " ".join(values[start:start + 8]) for start in range(0, len(values), 8)]
+    return ".model oscillator sislok_vco\n" + "\n".join(lines)
+
+
+def pump_model(blocks):
+    values = [f"tcold={_number(blocks.tcold)}", f"thot={_number(blocks.thot)}"]
+    values += [f"w{k}={_number(v)}" for k, v in enumerate(blocks.pump_controls)]
+    for name, cold, hot in (("up", blocks.up_cold, blocks.up_hot), ("down", blocks.down_cold, blocks.down_hot)):
+        values += [f"{name}{k}c={_number(v)}" for k, v in enumerate(cold)]
+        values += [f"{name}{k}h={_number(v)}" for k, v in enumerate(hot)]
+    values += [f"offsetc={_number(blocks.offset_cold)}", f"offseth={_number(blocks.offset_hot)}"]
+    values += [f"tref={_number(TREF)}"]
+    values += [f"leakc={_number(blocks.leak_vctrl_cold)}", f"leakh={_number(blocks.leak_vctrl_hot)}"]
+    values += [f"leak1c={_number(blocks.leak_vc1_cold)}", f"leak1h={_number(blocks.leak_vc1_hot)}"]
+    for name, cold, hot in zip(("tap1", "tapm", "tap2"), blocks.taps_cold, blocks.taps_hot):
+        values += [f"{name}c={_number(cold)}", f"{name}h={_number(hot)}"]
+    values += [f"rsource={_number(blocks.preset_ohm)}"]
+    lines = ["+ " + " ".join(values[start:start + 8]) for start in range(0, len(values), 8)]
+    return ".model pump sislok_pump\n" + "\n".join(lines)
+
+
+def _static_logic(case):
+    """Constant levels in place of the logic's outputs."""
+    bits = {f"band{bit}": (case.band >> bit) & 1 for bit in range(3)}
+    bits.update({f"code{bit}": (case.code >> bit) & 1 for bit in range(6)})
+    nsel = (case.divide - 10) // 2
+    bits.update({"nsel1": nsel >> 1, "nsel0": nsel & 1})
+    bits.update({"pre_en": 0, "sel1": 0, "sel0": 0, "cp_en": 1, "en": 1})
+    bits.update({name: 0 for name in ("lock", "done", "search_fail", "cal_fail", "lock_fail", "osc_fail", "clamp")})
+    lines = ["ahigh_level high_level level_high", "alow_level low_level level_low"]
+    lines += [".model level_high d_pullup (load = 1f)", ".model level_low d_pulldown (load = 1f)"]
+    for name, value in bits.items():
+        source = "high_level" if value else "low_level"
+        lines.append(f"abuffer_{name} {source} {name} buffer")
+    lines.append(f".model buffer d_buffer (rise_delay = {GATE_S:g} fall_delay = {GATE_S:g})")
+    return "\n".join(lines)
+
+
+def _cosim_logic(case, logic_file):
+    """The control logic through d_cosim, its register levels held from reset."""
+    nsel = (case.divide - 10) // 2
+    levels = {"mode": case.mode, "nsel1": nsel >> 1, "nsel0": nsel & 1}
+    levels.update({f"fallback{bit}": (case.fallback_code >> bit) & 1 for bit in range(6)})
+    inputs = ["low_level"] * 3
+    inputs += [f"fallback{bit}_d" for bit in reversed(range(6))]
+    inputs += ["nsel1_d", "nsel0_d", "mode_d", "low_level", "rst_n", "div2", "ref_d"]
+    if case.restart_at is not None:
+        inputs[-4] = "restart_d"
+    outputs = [
+        "spare", "done", "clamp", "osc_fail", "lock_fail", "cal_fail", "search_fail", "lock",
+        "en", "cp_en", "sel1", "sel0", "pre_en", "nsel1", "nsel0",
+        "code5", "code4", "code3", "code2", "code1", "code0", "band2", "band1", "band0",
+    ]
+    lines = ["ahigh_level high_level level_high", "alow_level low_level level_low"]
+    lines += [".model level_high d_pullup (load = 1f)", ".model level_low d_pulldown (load = 1f)"]
+    for name, value in levels.items():
+        source = "high_level" if value else "low_level"
+        lines.append(f"abuffer_{name} {source} {name}_d buffer")
+    lines.append(f".model buffer d_buffer (rise_delay = {GATE_S:g} fall_delay = {GATE_S:g})")
+    lines.append(f"vrelease release 0 pwl(0 0 {_number(case.release)} 0 {_number(case.release + 10e-12)} 1)")
+    lines.append("arelease [release] [rst_n] reset_bridge")
+    lines.append(f".model reset_bridge adc_bridge (in_low = 0.5 in_high = 0.5 rise_delay = {GATE_S:g} fall_delay = {GATE_S:g})")
+    if case.restart_at is not None:
+        # the restart bit is written high for three reference cycles, as a host would
+        start, end = case.restart_at, case.restart_at + 3 * TREF
+        lines.append(
+            f"vrestart restart 0 pwl(0 0 {_number(start)} 0 {_number(start + 10e-12)} 1 "
+            f"{_number(end)} 1 {_number(end + 10e-12)} 0)"
+        )
+        lines.append("arestart [restart] [restart_d] reset_bridge")
+    lines.append(f"alogic [{' '.join(inputs)}] [{' '.join(outputs)}] logic")
+    lines.append(f'.model logic d_cosim simulation = "ivlng" sim_args = ["{logic_file}"]')
+    return "\n".join(lines)
+
+
+def _stops(case):
+    """Conditions that end a run with the logic: the lock flag, and each failure flag where asked."""
+    if not case.logic:
+        return ""
+    flags = ["lock"] + (["search_fail", "cal_fail", "lock_fail", "osc_fail"] if case.stop_on_failure else [])
+    return "\n".join(f"stop when v({flag}_a) > 0.5" for flag in flags)
+
+
+def _regulator(blocks):
+    """First-order pole from vctrl to vring, its time constant interpolated on the temperature input."""
+    cold, hot = blocks.regulator_ends()
+    if cold == hot:
+        return f"gregulator 0 vring vctrl 0 1\nrregulator vring 0 1\ncregulator vring 0 {_number(cold)}"
+    weight = f"(v(temp) - {_number(blocks.tcold)}) / {_number(blocks.thot - blocks.tcold)}"
+    return (
+        f"bregulator 0 vring i = (v(vctrl) - v(vring)) / (1 + {weight} * {_number(hot / cold - 1)})\n"
+        f"cregulator vring 0 {_number(cold)}"
+    )
+
+
+def deck(blocks, case, f0, first, logic_file=None):
+    """Deck text for one case, with the first rising reference edge at first."""
+    vdd = blocks.vdd
+    r, c1, c2 = blocks.filter()
+    vc1 = case.vctrl if case.vc1 is None else case.vc1
+    divider_lines = []
+    for index, divide in enumerate(DIVIDES):
+        nsel = ("" if index >> 1 else "~") + "nsel1", ("" if index & 1 else "~") + "nsel0"
+        divider_lines.append(f"adivide{divide} ring divided{divide} divide{divide}")
+        divider_lines.append(
+            f".model divide{divide} d_fdiv (div_factor = {divide} high_cycles = {divide // 2} "
+            f"i_count = {divide - 4} rise_delay = {_number(blocks.divider_delays[index])} "
+            f"fall_delay = {_number(blocks.divider_delays[index])})"
+        )
+        divider_lines.append(f"apick{divide} [divided{divide} {nsel[0]} {nsel[1]}] picked{divide} gate_and")
+    logic = _cosim_logic(case, logic_file) if case.logic else _static_logic(case)
+    reference_line = (
+        f"vreference reference 0 pulse(0 {vdd} {_number(first)} {EDGE_S:g} {EDGE_S:g} "
+        f"{_number(TREF / 2 - EDGE_S)} {_number(TREF)})"
+    )
+
+    return f"""sislok behavioural loop, N = {case.divide}
+
+* temperature input in degrees
+vtemp temp 0 {_number(case.temp)}
+
+* reference
+{reference_line}
+aclock [reference] [ref_d] clock_bridge
+.model clock_bridge adc_bridge (in_low = {_number(THRESHOLD * vdd)} in_high = {_number(THRESHOLD * vdd)} rise_delay = {GATE_S:g} fall_delay = {GATE_S:g})
+
+* control logic
+{logic}
+
+* logic levels into the analog blocks
+alevels [band2 band1 band0 code5 code4 code3 code2 code1 code0 pre_en sel1 sel0 cp_en lock en done search_fail cal_fail lock_fail osc_fail clamp] [band2_a band1_a band0_a code5_a code4_a code3_a code2_a code1_a code0_a pre_en_a sel1_a sel0_a cp_en_a lock_a en_a done_a search_fail_a cal_fail_a lock_fail_a osc_fail_a clamp_a] level_bridge
+.model level_bridge dac_bridge (out_low = 0 out_high = 1 out_undef = 0.5 t_rise = {PUMP_EDGE_S:g} t_fall = {PUMP_EDGE_S:g})
+bcode code 0 v = 32 * v(code5_a) + 16 * v(code4_a) + 8 * v(code3_a) + 4 * v(code2_a) + 2 * v(code1_a) + v(code0_a)
+
+* regulator pole, unity gain because the ring table holds the static gain
+{_regulator(blocks)}
+
+* oscillator
+noscillator vring band2_a band1_a band0_a temp ring_a excess oscillator
+{oscillator_model(blocks, f0)}
+aring [ring_a] [ring_raw] ring_bridge
+.model ring_bridge adc_bridge (in_low = {_number(THRESHOLD * vdd)} in_high = {_number(THRESHOLD * vdd)} rise_delay = {GATE_S:g} fall_delay = {GATE_S:g})
+aenable [ring_raw en] ring gate_and
+.model gate_and d_and (rise_delay = {GATE_S:g} fall_delay = {GATE_S:g})
+
+* dividers
+atwo ring div2 divide2
+.model divide2 d_fdiv (div_factor = 2 high_cycles = 1 i_count = 0 rise_delay = {GATE_S:g} fall_delay = {GATE_S:g})
+{chr(10).join(divider_lines)}
+apicked [picked10 picked12 picked14 picked16] feedback gate_or
+.model gate_or d_or (rise_delay = {GATE_S:g} fall_delay = {GATE_S:g})
+
+* detector
+ahigh_detector detector_high detector_pullup
+.model detector_pullup d_pullup (load = 1f)
+aup detector_high ref_d NULL reset up NULL flop
+adown detector_high feedback NULL reset down NULL flop
+areset_and [up down] reset reset_and
+.model flop d_dff (clk_delay = {_number(blocks.detector_delay)} set_delay = {GATE_S:g} reset_delay = {GATE_S:g} rise_delay = {GATE_S:g} fall_delay = {GATE_S:g})
+.model reset_and d_and (rise_delay = {_number(blocks.reset_pulse)} fall_delay = {GATE_S:g})
+
+* pump, leakage and preset taps onto both filter nodes
+aswitches [up down feedback] [up_a down_a feedback_a] level_bridge
+npump vctrl vc1 up_a down_a code5_a code4_a code3_a code2_a code1_a code0_a cp_en_a pre_en_a sel1_a sel0_a temp pump
+{pump_model(blocks)}
+
+* filter
+rfilter vctrl vc1 {_number(r)}
+cfilter1 vc1 0 {_number(c1)}
+cfilter2 vctrl 0 {_number(c2)}
+
+.ic v(vctrl) = {_number(case.vctrl)} v(vc1) = {_number(vc1)} v(vring) = {_number(case.vctrl)} v(excess) = 0
+.options method = trap reltol = 1e-4
+.tran {_number(case.max_step)} {_number(case.stop)} 0 {_number(case.max_step)} uic
+
+.control
+{_stops(case)}
+run
+write loop.raw v(reference) v(ring_a) v(feedback_a) v(vctrl) v(vc1) v(code) v(band2_a) v(band1_a) v(band0_a) v(lock_a) v(pre_en_a) v(sel1_a) v(sel0_a) v(cp_en_a) v(en_a) v(done_a) v(search_fail_a) v(cal_fail_a) v(lock_fail_a) v(osc_fail_a) v(clamp_a)
+echo loop_done = 1
+.endc
+
+.end
+"""
+
+
+def compile_logic(folder, gain_constant):
+    """The control logic's cosimulation top compiled by Icarus into the run folder."""
+    sources = sorted(str(path) for path in RTL.glob("*.sv"))
+    if not any(path.endswith(f"{COSIM_TOP}.sv") for path in sources):
+        raise ModelError(f"{RTL}/{COSIM_TOP}.sv does not exist")
+    target = Path(folder) / "logic.vvp"
+    result = subprocess.run(
+        ["iverilog", "-g2012", "-s", COSIM_TOP, "-P", f"{COSIM_TOP}.GAIN={gain_constant}",
+         "-o", str(target)] + sources,
+        stdout=subprocess.PIPE,
+        stderr=subprocess.STDOUT,
+    )
+    if result.returncode != 0 or not target.is_file():
+        raise ModelError(f"iverilog failed: {result.stdout.decode('latin-1')}")
+    return target
+
+
+def feedback_lag(blocks, divide):
+    """Delay from the oscillator crossing that clocks a divided edge to the detector's feedback edge."""
+    return 4 * GATE_S + blocks.divider_delays[DIVIDES.index(divide)]
+
+
+def simulate(blocks, case, folder, name, first, f0):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    osdi = [spice.compile_va(OSCILLATOR, folder), spice.compile_va(PUMP, folder)]
+    logic_file = None
+    if case.logic:
+        logic_file = compile_logic(folder, case.gain_constant).name
+    text = deck(blocks, case, f0, first, logic_file)
+    raw = folder / "loop.raw"
+    raw.unlink(missing_ok=True)
+    log, cpu = spice.run(text, folder, name, osdi=osdi)
+    spice.measures(log, ["loop_done"])
+    target = folder / f"{name}.raw"
+    raw.rename(target)
+    return rawfile.read(target), cpu
+
+
+def detector_errors(wave, blocks, divide):
+    """Reference edges and detector phase errors from interpolated analog crossings.
+
+    The digital feedback edge only picks the oscillator crossing that clocked it,
+    because the bridge moves every digital edge by up to one time step.
+    """
+    time = wave["time"]
+    level = THRESHOLD * blocks.vdd
+    ring = measure.crossings(time, wave["v(ring_a)"], level)
+    reference = measure.crossings(time, wave["v(reference)"], level)
+    divided = measure.crossings(time, wave["v(feedback_a)"], 0.5)
+    lag = feedback_lag(blocks, divide)
+    divided, clocking = measure.pair(divided - lag, ring)
+    slip = np.abs(divided - clocking)
+    if np.any(slip > 0.25 / REFERENCE_HZ / 16):
+        raise measure.MeasureError(f"divided edge {slip.max():.3g} s from its oscillator edge")
+    feedback = clocking + lag
+    reference = reference[reference < feedback[-1] + TREF / 2] + GATE_S
+    return reference, measure.phase_errors(reference, feedback), feedback
+
+
+def step_run(blocks, case, folder, name="step"):
+    """Phase step from the lock point with band and code held; crossover and margin fitted."""
+    target = case.divide * REFERENCE_HZ
+    vctrl = case.vctrl or blocks.lock_point(case.band, target, case.temp)
+    case = replace(case, vctrl=vctrl, logic=False)
+    # the fifth oscillator crossing clocks the first divided edge (i_count = N - 4)
+    first = 4.25 / target + feedback_lag(blocks, case.divide) - GATE_S
+
+    # the loop starts at its static error, where the pump's mean current cancels offset
+    # and leakage, because starting at zero error adds a second step that the fit reads as gain
+    static = blocks.static_phase(case.code, vctrl, case.temp) if case.code else 0.0
+    wave, cpu = simulate(blocks, case, folder, name, first - case.step - static, target)
+    reference, errors, feedback = detector_errors(wave, blocks, case.divide)
+    if abs(errors[0] - static - case.step) > 0.1 * case.step:
+        raise measure.MeasureError(
+            f"first detector error {errors[0]:.4g} s, expected {static + case.step:.4g} s"
+        )
+    r, c1, c2 = blocks.filter()
+    loop = loopfit.Loop(r=r, c1=c1, c2=c2, tref=TREF)
+    fitted = loopfit.fit(reference - reference[0], errors, case.step, loop)
+    lsb = blocks.pump_lsb(vctrl, case.temp)
+    nominal = case.code * lsb * r * blocks.gain(case.band, vctrl, case.temp) / case.divide
+    return {
+        "vctrl": vctrl,
+        "crossover": fitted.crossover,
+        "margin": fitted.margin,
+        "gain": fitted.gain,
+        "gain_nominal": nominal,
+        "crossover_nominal": loopfit.crossover(nominal, loop),
+        "residual": fitted.residual,
+        "offset": fitted.offset,
+        "static": static,
+        "locked": measure.locked(reference, feedback),
+        "cpu": cpu,
+        "time": reference - reference[0],
+        "errors": errors,
+    }
+
+
+def first_rise(time, value, after=0.0):
+    edges = measure.crossings(time, value, 0.5)
+    edges = edges[edges > after]
+    return float(edges[0]) if edges.size else None
+
+
+def level_at(wave, name, moment):
+    return float(np.interp(moment, wave["time"], wave[name]))
+
+
+def calibration_run(blocks, case, folder, name="calibration"):
+    """Reset, calibration and lock with the real logic; band, code, lock time and the state at lock."""
+    target = case.divide * REFERENCE_HZ
+    case = replace(case, logic=True, vctrl=0.0, vc1=0.0)
+    wave, cpu = simulate(blocks, case, folder, name, TREF / 2, target)
+    time = wave["time"]
+    lock = first_rise(time, wave["v(lock_a)"], case.release)
+    band = sum(round(level_at(wave, f"v(band{bit}_a)", time[-1])) << bit for bit in range(3))
+    code = round(level_at(wave, "v(code)", time[-1]))
+    flags = [name for name in ("search_fail", "cal_fail", "lock_fail", "osc_fail", "clamp")
+             if level_at(wave, f"v({name}_a)", time[-1]) > 0.5]
+    figures = {"band": band, "code": code, "lock_time": None, "locked": False, "cpu": cpu, "flags": flags,
+               "vctrl": level_at(wave, "v(vctrl)", time[-1]), "vc1": level_at(wave, "v(vc1)", time[-1])}
+    if lock is None:
+        return figures
+    reference, errors, _ = detector_errors(wave, blocks, case.divide)
+    near = np.abs(reference - lock) <= 2 * TREF
+    error_at_lock = float(np.max(np.abs(errors[near]))) if np.any(near) else float("inf")
+    figures.update({
+        "lock_time": lock - case.release,
+        "error_at_lock": error_at_lock,
+        "locked": error_at_lock < LOCK_ERROR_S and level_at(wave, "v(lock_a)", time[-1]) > 0.5,
+    })
+    return figures

@@ -19,29 +19,29 @@ The loop bandwidth is held constant by calibration. A band search picks one of e
 
 ## Results
 
-Every analog block is transistors, pre-layout, and the control logic is synthesisable SystemVerilog (`rtl/`) that Icarus, Verilator and Yosys read. The behavioural loop model with the logic, the noise budget and the startup, phases, spur and ramp benches are not in the design yet, so most rows of the specification are still open. A redesign of the ring and its supply for coverage over corners, and the behavioural model with the logic through d_cosim, were built and run but not taken, for the reasons in `signoff/pending` and `doc/notes/ring-redesign-attempts.rst`; they are kept on the branch `wip/ring-model`. The list of open items, each with its reason, is `signoff/pending`. The figures below come from the runs named beside them, all at tt (0.70 V, nominal passives) unless stated.
+Every analog block is transistors, pre-layout, and the control logic is synthesisable SystemVerilog (`rtl/`) that Icarus, Verilator and Yosys read. The behavioural loop model runs that logic through d_cosim, with its blocks measured at each corner and both temperature ends. The first ring does not cover 2.5 to 4.0 GHz at ss and ff, so the model's calibration ends in search_fail for some N there, the loop bench has no start point at ss, and the rows that rest on those runs stay open. A redesign of the ring and its supply was run three times and not taken (`doc/notes/ring-redesign-attempts.rst`, branch `wip/ring-model`). The startup, ramp, spur and phases benches and the logic's flow are not built yet. The list of open items, each with its reason, is `signoff/pending`. Each figure below names the run that made it and whether it comes from the model or the schematic; the datasheet (`doc/datasheet.rst`) has the rest.
 
 | figure | value | run | source |
 |---|---|---|---|
-| lock from preset codes after a 50 ps reference step, 4.0 GHz | locked | loop bench, tt (settling run and ten transistor cycles) | model and schematic |
-| lock, whole loop on transistors for 300 ns | locked | `make loop-full`, tt | schematic |
-| settled detector phase error | 0.21 ps | loop bench, tt (settling run) | transistors with a behavioural oscillator and divider |
-| settled detector phase error, whole loop | 3.8 ps | `make loop-full`, tt | schematic |
-| fitted crossover and phase margin after the step | 9.65 MHz, 63.0° | loop bench, tt (settling run) | transistors with a behavioural oscillator and divider |
-| fitted crossover and phase margin, whole loop | 10.05 MHz, 62.6° | `make loop-full`, tt | schematic |
+| lock from the model's calibration after a 50 ps reference step, 4.0 GHz | locked at tt and ff; no start point at ss | loop bench, tt, ff and ss (settling run and ten transistor cycles) | schematic, the settling run with a behavioural oscillator and divider |
+| settled detector phase error | 0.23 ps (tt), 4.20 ps (ff) | loop bench, tt and ff (settling run) | transistors with a behavioural oscillator and divider |
+| fitted crossover and phase margin after the step | 10.28 MHz, 61.2° (tt); 10.13 MHz, 62.0° (ff) | loop bench (settling run) | transistors with a behavioural oscillator and divider |
+| step agreement of loop and model | 2.34% (tt), 2.80% (ff) | loop bench | schematic against model |
 | supply power at 4.0 GHz, buffers and regulator included | 0.61 mW | loop bench, tt (ten transistor cycles) | schematic |
-| CPU time of the whole loop on transistors, 300 ns | 3220 s | `make loop-full`, tt | |
-| CPU time of the loop bench (band choice, trims, both runs side by side) | 1799 s | loop bench, tt | |
-| lowest and highest band edge | 1.80 GHz, 4.80 GHz | ring bench, tt 25 °C | schematic |
-| highest band edge at ss, 125 °C | 3.43 GHz (row unmet) | ring bench, ss 125 °C | schematic |
-| lowest band edge at ff, -40 °C | 2.83 GHz (row unmet) | ring bench, ff -40 °C | schematic |
-| least overlap of adjacent bands, over all nine corner and temperature runs | 14.7% | ring bench, ss 125 °C | schematic |
+| calibrated crossover at N = 10 to 16, decoder constant 382 | 9.91 to 10.25 MHz (tt, -40 °C), 10.67 to 11.08 MHz (tt, 125 °C), 8.44 to 8.62 MHz (ss, -40 °C) | model bench | model, blocks from schematic |
+| calibrated phase margin, lock time from reset | at least 63.8°, 2.49 µs, where every N locked | model bench | model |
+| fallback mode with the default code 26 | locked, at least 62.9°, where every N locked | model bench | model |
+| runs where calibration ends in search_fail for some N | ss 125 °C (N = 14, 16), ff -40 °C (N = 10, 12), ff 125 °C (N = 10) | model bench | model |
+| logic bench: failed checks, cases run, out-of-band flagged, false locks | 0, 19, 1, 0 | logic bench, 19 closed-loop cases around the model with the real logic | model, nominal blocks, 25 °C |
 | unknown outputs after reset, from an all-X start and six seeded random starts | 0 | logic bench (Icarus reset test) | RTL |
-| lock after the release of rst_n, in the sequence check with a behavioural ring and an ideal loop | 623 reference cycles (2.49 µs) | `make logic-check` | RTL, not the model |
+| lowest and highest band edge | 1.80 GHz, 4.80 GHz | ring bench, tt 25 °C | schematic |
+| highest band edge at ss, 125 °C; lowest at ff, -40 °C | 3.48 GHz, 2.83 GHz (rows unmet) | ring bench | schematic |
+| least overlap of adjacent bands over nine runs | 15.3% (ss, 125 °C) | ring bench | schematic |
+| drift at a fixed vctrl, -40 to 125 °C, over the window and bands in use | -19.5 to -23.8% | ring bench, nine runs | schematic |
+| integrated jitter 1 to 125 MHz | 3.25 ps (tt, 4.0 GHz); 3.90 ps at ss, 125 °C at 3.47 GHz, the fastest reachable point | noise bench | model estimate from the ring's impulse sensitivity and .noise |
+| pump current per code over its design value | 0.816 (ss, -40 °C) to 1.075 (ff, 125 °C) | pump bench | schematic |
 
-The loop bench and the ring bench are the `loop` and `ring` benches of `signoff/sislok.toml`, run as `signoff sim signoff/sislok.toml BENCH --corner tt` (the ring bench with `--at temp=25` and the other temperatures). The whole loop on transistors takes longer than 30 minutes a corner, so in sign-off a settling run with a behavioural oscillator and divider fitted to the ring bench, and ten reference cycles of the whole loop on transistors started in lock, stand in for it, as the specification allows. The lock transient of both is `doc/plots/lock_transient_tt.png`, and the tuning curves are `doc/plots/tuning_curves_tt.png`, made by `python3 -m model.plots` from those runs' folders.
-
-Kvco per band at tt and 25 °C, between the V1 and V2 taps, from the ring bench (schematic), in GHz/V: 4.62, 4.85, 5.16, 5.45, 5.89, 6.25, 6.73 and 7.17 for bands 0 to 7. The full figures, the block benches and the corners are in `doc/datasheet.rst`.
+The benches are those of `signoff/sislok.toml`, run as `signoff sim signoff/sislok.toml BENCH --corner C` with `--at temp=...` where a row asks for temperatures. The ring bench's figures come from its nine runs, the model bench's from its six runs with the decoder constant 382, and the loop bench's from its runs at tt, ff and ss. The whole loop on transistors takes longer than 30 minutes a corner, so a settling run with a behavioural oscillator and divider, and ten reference cycles of the whole loop on transistors started in lock, stand in for it, as the specification allows. The plots are `doc/plots/tuning_curves_tt.png`, `doc/plots/lock_transient_tt.png` (loop and model responses to the step) and `doc/plots/phase_noise_tt.png`, made by `make plots` from those benches' run folders at tt.
 
 ## Use
 
@@ -52,11 +52,13 @@ Two commands do all the work, from a clone with the tools below on the path. Bot
 | `make` | runs the closed loop at the typical corner (`signoff sim signoff/sislok.toml loop --corner tt`) and prints its figures |
 | `make check` | the test command: the measurement tests, the logic's lint and sequence checks, the open items of `signoff/pending`, then `signoff run signoff/sislok.toml` |
 
-`make bench-NAME CORNER=ss` runs one block bench (pfd, pump, preset, ref, reg, reg_cold, buf, div, pump_mismatch) or the ring bench at one corner. `make loop-full` runs the whole loop on transistors for 300 ns (about an hour of CPU). `make rtl` reads the control logic with Icarus, Verilator and Yosys and runs its sequence and lock-detector checks in Icarus.
+`make bench-NAME CORNER=ss` runs one bench at one corner: a block bench (pfd, pump, preset, ref, reg, reg_cold, buf, div, pump_mismatch), or the ring, model, noise or logic bench. `make loop-full` runs the whole loop on transistors for 300 ns (about an hour of CPU). `make rtl` reads the control logic with Icarus, Verilator and Yosys and runs its sequence and lock-detector checks in Icarus.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command of this design environment (`signoff help`). It runs the benches at the typical, slow and fast corners and holds each figure to the specification's limits, which are copied unchanged into `signoff/sislok.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+`signoff/sislok.toml` adds two rows of the project's own: band_room (the least room of a lock point to the window edges, at least 11%, from the frequency plan) and reference_started (both bias currents of the reference within 20% of VDD·2/7/Rref). Its two planted faults are patches in `tests/faults/` that `signoff run` applies to a copy: the band register left out of reset, which the reset test catches (reset_clean), and the reference's mirror to the pump at half width, which the reference bench catches (reference_started). On a patched copy the second one moved the model's calibrated crossover at tt and 125 °C from 10.67 to 6.15 MHz (model bench, run by hand), but it is judged on the reference bench, because the model bench costs about 800 s a run and a fault reruns its row at every corner.
 
 Other tools on the path: ngspice 45 with OSDI and d_cosim, OpenVAF, Icarus Verilog 13, Verilator, Yosys with read_slang, and Python 3.11 with pip.
 
@@ -69,10 +71,10 @@ Other tools on the path: ngspice 45 with OSDI and d_cosim, OpenVAF, Icarus Veril
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a block, and the wire-load includes |
-| `bench/` | ngspice decks of the block benches, and the ring, loop and mismatch command benches |
-| `model/` | measurement code, the loop fit, the settling run's oscillator, plots |
+| `bench/` | ngspice decks of the block benches, and the ring, model, loop, logic, noise and mismatch command benches |
+| `model/` | the behavioural loop (deck writer, Verilog-A oscillator and pump), the settling run's oscillator, measurement code, the loop fit, the noise budget, plots |
 | `rtl/` | the control logic, SystemVerilog, and its cosimulation top |
 | `tb/` | the Icarus reset test, sequence check and lock-detector check of the logic |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `doc/` | datasheet, design review, design notes and plots |
-| `tests/` | pytest cases, with their inputs in `tests/cases/` |
+| `tests/` | pytest cases, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
