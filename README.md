@@ -64,7 +64,7 @@ Other tools on the path: ngspice 45 with OSDI and d_cosim, OpenVAF, Icarus Veril
 
 ## CI time
 
-`.ci/run` on a fresh clone of commit c8614bc, with an empty HOME, on this 8-core machine took 31 minutes 18 seconds of wall time and 131.8 CPU-minutes (7878 s user and 32 s system, from `/usr/bin/time` around the whole script). Its `signoff run` ended SIGNOFF OPEN, with lock_typical, power, band_overlap and reset_clean met, the loop also locked at ff, and the logic fault caught. The ring bench's nine runs and the loop bench's three corners take most of it. On a 2-core machine the same CPU time would need at least 66 minutes; that was not run.
+`.ci/run` on a fresh clone of commit 88a6334, with an empty HOME, on this 8-core machine took 30 minutes 48 seconds of wall time and 163.3 CPU-minutes (9377 s user and 420 s system, from `/usr/bin/time` around the whole script). Its `signoff run` ended SIGNOFF OPEN, with band_overlap, lock_typical, power, the five logic rows, reset_clean and reference_started met, and both planted faults caught. The benches' own CPU figures in that run were: ring 131.6 to 220.3 s a run (1559 s over nine runs), model 642 to 754 s a run (4198 s over six runs), loop 1442 s at tt, 1765 s at ff and 163 s at ss, noise 252 s, logic 164 s. On a 2-core machine the same CPU time would need at least 82 minutes; that was not run.
 
 ## Layout of the project
 
