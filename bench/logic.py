@@ -3,7 +3,6 @@
 import math
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -547,12 +546,6 @@ def reset_unknowns(folder):
     return reset_figure(log)
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def step_check():
     """Two cases at the bench's time step and ten times finer, for the choice of step."""
     folder = spice.workdir("logic_step").resolve()
@@ -576,7 +569,7 @@ def main():
 
     values = figures(results)
     values["reset_unknowns"] = reset_unknowns(folder)
-    values["cpu_s"] = round(cpu_seconds(), 1)
+    values["cpu_s"] = round(spice.cpu_seconds(), 1)
     for name, value in values.items():
         print(f"{name} = {value}")
 

@@ -17,7 +17,6 @@ calibration's flags and exits 0.
 
 import argparse
 import os
-import resource
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -204,7 +203,7 @@ def simulate_transistors(make_deck, folder, name):
     edge, so a run at 3 ps that stops is repeated at 2 ps. Returns the waves, the CPU
     seconds of every try, and the step that ran.
     """
-    start = cpu_seconds()
+    start = spice.cpu_seconds()
     for step in TRANSISTOR_STEPS:
         try:
             waves, _ = simulate(make_deck(step), folder, name)
@@ -215,17 +214,11 @@ def simulate_transistors(make_deck, folder, name):
                 raise
             log.rename(Path(folder) / f"{name}_{step}.log")
             continue
-        return waves, cpu_seconds() - start, step
+        return waves, spice.cpu_seconds() - start, step
 
 
 def edges(waves, name, vdd):
     return measure.crossings(waves["time"], waves[name], vdd / 2, "rising")
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def calibration_start(corner, folder):
@@ -456,9 +449,9 @@ def behavioural_runs(corner, folder, blocks, band, code, vctrl, vc1):
     """The settling run, then the model's response to the same step at the same band and code."""
     folder = Path(folder)
     settling = settling_run(corner, folder / "settling", blocks, band, code, vctrl, vc1)
-    start = cpu_seconds()
+    start = spice.cpu_seconds()
     model = model_bench.model_step(blocks, DIVIDE, corner["temp"], band, code, folder / "model_step")
-    model["cpu_s"] = cpu_seconds() - start
+    model["cpu_s"] = spice.cpu_seconds() - start
     return settling, model
 
 
@@ -485,12 +478,12 @@ def main():
 
     # start point from the model's calibration with the real logic
     blocks, calibration = calibration_start(corner, folder / "model")
-    model_cpu = cpu_seconds()
+    model_cpu = spice.cpu_seconds()
     print_calibration(calibration)
     print(f"model_cpu_s = {model_cpu:.1f}")
     if not calibration["locked"]:
         print("locked = 0")
-        print(f"cpu_s = {cpu_seconds():.1f}")
+        print(f"cpu_s = {spice.cpu_seconds():.1f}")
         return
     band, code = calibration["band"], calibration["code"]
     print(f"band = {band}")
@@ -514,7 +507,7 @@ def main():
         print(f"phase_margin_deg = {figures['margin_deg']:.2f}")
         print(f"loop_delay_ps = {figures['delay_ps']:.1f}")
         print(f"power_mw = {figures['power_mw']:.4f}")
-        print(f"cpu_s = {cpu_seconds():.1f}")
+        print(f"cpu_s = {spice.cpu_seconds():.1f}")
         return
 
     # the settling run and the model's step on one worker, trims then ten cycles beside it
@@ -574,7 +567,7 @@ def main():
     print(f"locked = {int(settling['locked'] and right_count and right_sign)}")
     print(f"phase_error_ps = {settling['phase_error_ps']:.3f}")
     print(f"power_mw = {cycles['power_mw']:.4f}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -5,7 +5,6 @@ import json
 import math
 import os
 import re
-import resource
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -68,12 +67,6 @@ def header(temp):
     return f"{spice.header()}.temp {temp:g}\n"
 
 
-def code_lines(code, prefix="code"):
-    return "\n".join(
-        f"v{prefix}{bit} {prefix}{bit} 0 " + ("{vdd}" if (code >> bit) & 1 else "0") for bit in range(6)
-    )
-
-
 def pump_deck(temp):
     """Pump currents at code 43 over the window and its leakage with both switches off, as in the pump bench."""
     return f"""sislok model pump figures
@@ -87,7 +80,7 @@ vup up 0 0
 vupb upb 0 {{vdd}}
 vdn dn 0 0
 vdnb dnb 0 {{vdd}}
-{code_lines(PUMP_CODE)}
+{pump_mismatch.code_sources(PUMP_CODE)}
 xcp vdd 0 up upb dn dnb code5 code4 code3 code2 code1 code0 ibias en hold sislok_cp
 
 .control
@@ -747,14 +740,12 @@ def main():
     if icp is not None:
         lines.append(("static_error_calibrated_ps", static_error(blocks, temp, icp)[1] * 1e12, ".3f"))
 
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spent = {name: value for name, value in figures["cpu"].items()}
+    spent = dict(figures["cpu"])
     spent["calibration"] = sum(calibration["cpu"] for _, _, calibration, _ in results)
     spent["step"] = sum(step["cpu"] for _, _, _, step in results if step is not None)
     for name, value in spent.items():
         lines.append((f"cpu_{name}_s", value, ".1f"))
-    lines.append(("cpu_s", own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime, ".1f"))
+    lines.append(("cpu_s", spice.cpu_seconds(), ".1f"))
     for name, value, form in lines:
         print(f"{name} = {value:{form}}")
     return 0

@@ -79,6 +79,13 @@ def workdir(name):
     return folder
 
 
+def cpu_seconds():
+    """CPU seconds of this process and of every child it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def run(deck, folder, name="run", timeout=3600, osdi=()):
     """Run a deck in its folder, raise on any failure, return (log, cpu_seconds)."""
     folder = Path(folder)
