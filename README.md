@@ -64,7 +64,7 @@ Other tools on the path: ngspice 45 with OSDI and d_cosim, OpenVAF, Icarus Veril
 
 ## CI time
 
-`.ci/run` on a fresh clone of commit 88a6334, with an empty HOME, on this 8-core machine took 30 minutes 48 seconds of wall time and 163.3 CPU-minutes (9377 s user and 420 s system, from `/usr/bin/time` around the whole script). Its `signoff run` ended SIGNOFF OPEN, with band_overlap, lock_typical, power, the five logic rows, reset_clean and reference_started met, and both planted faults caught. The benches' own CPU figures in that run were: ring 131.6 to 220.3 s a run (1559 s over nine runs), model 642 to 754 s a run (4198 s over six runs), loop 1442 s at tt, 1765 s at ff and 163 s at ss, noise 252 s, logic 164 s. On a 2-core machine the same CPU time would need at least 82 minutes; that was not run.
+`.ci/run` on a fresh clone of commit ba89514, with an empty HOME, on this 8-core machine took 27 minutes 28 seconds of wall time and 151.1 CPU-minutes (8653 s user and 413 s system, from `/usr/bin/time` around the whole script). Its `signoff run` ended SIGNOFF OPEN, with band_overlap, lock_typical, power, the five logic rows, reset_clean and reference_started met, and both planted faults caught. The benches' own CPU figures in that run were: ring 151 to 233 s a run (1658 s over nine runs), model 650 to 739 s a run (4163 s over six runs), loop 1148 s at tt, 1360 s at ff and 116 s at ss, noise 242 s, logic 135 s. The CPU time of one bench varies by up to a fifth with the load beside it: the run of 88a6334, whose benches differ only in where the CPU time is summed, took 163.3 CPU-minutes and 30 minutes 48 seconds. On a 2-core machine 151 CPU-minutes would need at least 76 minutes; that was not run.
 
 ## Layout of the project
 
