@@ -8,7 +8,7 @@ export TMPDIR ?= /tmp
 # python packages the benches and tests import, installed before anything runs
 PACKAGES := build/.packages
 
-.PHONY: all loop loop-full check test rtl rtl-lint logic-check crossings signoff pending bench-% ring benches plots tools clean
+.PHONY: all loop loop-full ramp-reverse check test rtl rtl-lint logic-check crossings signoff wires-2x pending bench-% ring benches plots tools clean
 
 all: loop
 
@@ -29,6 +29,10 @@ loop: $(PACKAGES) tools
 # whole loop on transistors for 300 ns, about an hour of CPU
 loop-full: $(PACKAGES) tools
 	$(SIGNOFF) sim $(CONFIG) loop_full --corner $(CORNER)
+
+# ramp calibrated at 125 C, to -40 C and back, outside CI
+ramp-reverse: $(PACKAGES) tools
+	$(SIGNOFF) sim $(CONFIG) ramp_reverse --corner $(CORNER)
 
 ring: $(PACKAGES) tools
 	$(SIGNOFF) sim $(CONFIG) ring --corner $(CORNER)
@@ -74,6 +78,10 @@ logic-check: tools
 
 signoff: $(PACKAGES) tools
 	$(SIGNOFF) run $(CONFIG)
+
+# the whole sign-off with every wire load doubled, outside CI, into its own folder
+wires-2x: $(PACKAGES) tools
+	$(SIGNOFF) run -D wire=2x $(CONFIG) --out build/signoff/wires-2x
 
 pending:
 	@echo "open items (signoff/pending):"

@@ -717,16 +717,17 @@ def main():
     folder = spice.workdir("model").resolve()
     temp = corner["temp"]
 
-    figures, curves = measure_blocks(corner, folder / "blocks")
-    blocks = fit_blocks(corner, figures, curves)
+    # a run at one temperature blends every figure at that end alone, so the other end is not measured
+    ends = (temp,)
+    figures, curves = measure_blocks(corner, folder / "blocks", ends=ends)
+    blocks = fit_blocks(corner, figures, curves, ends=ends)
     (folder / "parameters.json").write_text(json.dumps(dataclasses.asdict(blocks), indent=1) + "\n")
     results = loop_runs(blocks, temp, folder / "loop")
 
     lines = summary(results, 1) + summary(results, 0)
-    for end in (COLD, HOT):
-        lines.append((f"pump_offset_t{end:g}_ps", pump_offset(blocks, end) * 1e12, ".4f"))
-    for end, value in zip((COLD, HOT), blocks.regulator_ends()):
-        lines.append((f"regulator_pole_t{end:g}_mhz", 1 / (2 * math.pi * value) / 1e6, ".1f"))
+    lines.append((f"pump_offset_t{temp:g}_ps", pump_offset(blocks, temp) * 1e12, ".4f"))
+    tau = blocks.blend(*blocks.regulator_ends(), temp)
+    lines.append((f"regulator_pole_t{temp:g}_mhz", 1 / (2 * math.pi * float(tau)) / 1e6, ".1f"))
     leakage = blocks.blend(blocks.leak_vctrl_cold, blocks.leak_vctrl_hot, temp)
     leakage += blocks.blend(blocks.leak_vc1_cold, blocks.leak_vc1_hot, temp)
     lines.append(("leakage_na", abs(float(leakage)) * 1e9, ".3f"))

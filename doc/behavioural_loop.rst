@@ -10,6 +10,14 @@ configuration) measures the blocks at the corner through the sign-off header
 and netlist, fits the model, and runs calibration from reset and a phase step
 at each N in calibrated and in fallback mode, at the temperature of test.
 
+Every block figure that moves with temperature is held at two temperature ends
+and interpolated linearly on the deck's temperature input. A model bench run
+holds its temperature fixed, so it measures the blocks at the temperature of
+test alone and places the two ends one degree either side of it; the blend
+then returns exactly the figures of that temperature, as a run with both ends
+measured does at either end. Where the temperature moves during a run, the
+blocks are measured at -40 and 125 °C of the same corner.
+
 Blocks
 ------
 
@@ -17,11 +25,11 @@ Blocks
 block       model                                                   fitted from
 ==========  ======================================================  =============================================
 oscillator  Verilog-A (``sislok_vco.va``), a table of frequency      ring bench runs (``ring.characterise``) of
-            at the window bottom, V1, Vmid, V2 and the window top    every band at the five window points at -40
-            per band at -40 and 125 °C, quartic through the points   and 125 °C
+            at the window bottom, V1, Vmid, V2 and the window top    every band at the five window points at
+            per band at each end, quartic through the points         each end
             and straight beyond them, interpolated linearly on the
             temperature input
-regulator   first-order pole from vctrl to the oscillator's          regulator step deck at -40 and 125 °C: time
+regulator   first-order pole from vctrl to the oscillator's          regulator step deck at each end: time
             control input, unity gain because the ring table holds   to settle within 5% after a 10 mV step at
             the regulator's static gain, its time constant           the mid tap, taken as ln 20 time constants
             interpolated on the temperature input
@@ -30,19 +38,19 @@ dividers    XSPICE d_fdiv for div2 and for N = 10, 12, 14 and 16,    divider dec
 detector    two XSPICE d_dff with an AND reset                       offset deck, copy without offsets: reference
                                                                      edge to up, and the mean of the up and down
                                                                      widths, interpolated between the ends
-pump        Verilog-A (``sislok_pump.va``), up and down current      pump deck at -40 and 125 °C: operating points
+pump        Verilog-A (``sislok_pump.va``), up and down current      pump deck at each end: operating points
             per code step at three control voltages, code from the   at code 43 at 0.30 V, 0.571·VDD and VDD − 0.20 V
             logic's bits, gated by cp_en
-offset      pump offset as a mean current of code · LSB · offset /   offset deck at -40 and 125 °C: the worst of
+offset      pump offset as a mean current of code · LSB · offset /   offset deck at each end: the worst of
             Tref onto vctrl, interpolated on the temperature input   either sign over the 30 seeds, leakage taken
                                                                      out
 leakage     constant currents onto vctrl and vc1, interpolated on    pump with both switches off, preset idle at
             the temperature input                                    the mid tap and both window ends, and the
                                                                      current that the regulator draws from vctrl,
-                                                                     each at -40 and 125 °C
+                                                                     at each end
 filter      R, C1 and C2 of ``sislok_lf`` with the corner's          cell values
             res_scale and cap_scale
-preset      taps V1, Vmid and V2 onto vctrl and vc1 through the      preset deck at -40 and 125 °C
+preset      taps V1, Vmid and V2 onto vctrl and vc1 through the      preset deck at each end
             source resistance, selected by pre_en and sel
 logic       ``sislok_ctrl_cosim`` compiled by Icarus with GAIN =     RTL
             382, with mode, nsel and the fallback code (26) held
@@ -151,10 +159,9 @@ gain_constant_10mhz_nN                decoder constant that would give 10 MHz fi
                                       from 382 by the fitted crossover, before the code is rounded
 gain_constant_centred                 decoder constant that puts the lowest and highest calibrated
                                       crossover of the run equally far from 10 MHz
-pump_offset_t-40_ps,                  untrimmed pump offset of the model at each temperature end, the
-pump_offset_t125_ps                   worst seed with the leakage taken out
-regulator_pole_t-40_mhz,              regulator pole of the model at each temperature end
-regulator_pole_t125_mhz
+pump_offset_tT_ps                     untrimmed pump offset of the model at the temperature of test T,
+                                      the worst seed with the leakage taken out
+regulator_pole_tT_mhz                 regulator pole of the model at the temperature of test T
 leakage_na                            every leakage onto vctrl and vc1 at the temperature of test
 static_current_na, static_error_ps    pump offset as a current at the smallest pump current of the
                                       architecture's budget (10.9 µA) plus every leakage, and the phase

@@ -697,6 +697,185 @@ The jitter row is stated at ss, 125 °C and 4.0 GHz, which the ring does not rea
 
 .. image:: plots/phase_noise_tt.png
 
+Reference spur
+--------------
+
+The spur bench (``signoff sim signoff/sislok.toml spur``) takes the reference spur from the ripple that the detector, pump and filter leave on vctrl in lock at N = 16, as 20·log10(Kvco·A/(2·fref)), with A the amplitude of vctrl at 250 MHz and Kvco the largest gain of the bands in use (schematic). One ring run holds every band at the centre tap, from which the logic's rule picks the bands for 2.5, 3.0, 3.5 and 4.0 GHz, and a second holds those bands at the window's five points. A target inside its band takes the local gain at its lock point. A target outside its band takes the band's largest gain between adjacent window points as a bound, at the window edge nearer the target. The pump code is the one that the decoder sets at N = 16 from the count difference at the V1 and V2 taps of the band with the largest gain.
+
+The detector, pump and reference carry the threshold offsets of the 30 mismatch seeds. The seeds with the largest and the smallest mismatch of the static up and down currents at the lock point are run in lock, and the larger ripple stands. The lock deck drives reference and feedback through the bench drivers into the detector, pump, filter, idle preset and the regulator's input. The feedback phase is moved until the net charge into the filter a cycle is under 0.5 ps of the pump current, and the ripple is read at zero net charge (``doc/notes/spur-static-phase.rst``, ``doc/notes/spur-seed-ranking.rst``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, 25 °C
+     - ss, 125 °C
+     - ff, -40 °C
+   * - band, vctrl, Kvco used
+     - 7, 0.384 V, 7.17 GHz/V
+     - 7, 0.465 V, 5.33 GHz/V (bound)
+     - 0, 0.323 V, 7.42 GHz/V
+   * - dcount, pump code
+     - 138, 44
+     - 90, 63 (clamped)
+     - 139, 44
+   * - worst seed, static phase
+     - 9, +5.5 ps
+     - 22, +28.4 ps
+     - 11, -7.9 ps
+   * - ripple at 250 MHz
+     - 0.014 mV
+     - 0.039 mV
+     - 0.009 mV
+   * - spur
+     - -73.8 dBc
+     - -67.7 dBc
+     - -77.3 dBc
+   * - CPU
+     - 137 s
+     - 108 s (161 s on a loaded machine)
+     - 229 s
+
+At ss and 125 °C the ring reaches neither 3.5 nor 4.0 GHz, so the figure there uses band 7's largest gain over the window as a bound, with the pump at the window top, where its up current is weakest, and the decoder's code clamped to 63. Calibration would end in search_fail at that point, so the figure bounds the spur rather than describing a lock that the logic reaches. The ripple is 0.039 mV against the 0.8 mV that the plan allows at 10 GHz/V. It is read on the second cycle of each run, which lies 0.45 to 0.8% under the fifth cycle's. These runs were made with ``--corner tt``, ``ss`` and ``ff`` on the bench's first revision, one simulation at a time.
+
+Phases
+------
+
+The phases bench (``signoff sim signoff/sislok.toml phases``) measures the eight buffered clocks at 4.0 GHz over the 30 fixed mismatch seeds (schematic). The reference, regulator, ring, eight phase buffers with their sampler loads, the divider path buffer and three dummies are simulated as in the top cell. Every transistor of the ring, regulator, reference and buffers carries a threshold offset of 10 mV / sqrt(nfin · L / 20 nm) sigma. The band and vctrl for 4.0 GHz come from two ring runs without mismatch. Each seed starts from the settled state of a run without mismatch at that vctrl and is measured over two whole cycles after 0.9 ns. The spacing error is the largest \|t(k) − t(0) − k·T/8\| over the rising edges at VDD/2, and the duty error the largest \|high time / T − 50%\|, each the worst over the clocks, the cycles and the seeds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, 25 °C
+     - ss, 125 °C
+     - ff, -40 °C
+   * - band, vctrl
+     - 7, 0.384 V
+     - 7, 0.465 V (window top)
+     - 2, 0.408 V
+   * - mean frequency over the seeds
+     - 4.000 GHz
+     - 3.462 GHz
+     - 4.008 GHz
+   * - spacing error, worst seed
+     - 0.873 ps (seed 5)
+     - 0.759 ps (seed 22), at 3.46 GHz
+     - 0.847 ps (seed 5)
+   * - duty error, worst seed
+     - 1.456% (seed 29)
+     - 1.069% (seed 29), at 3.46 GHz
+     - 1.243% (seed 29)
+   * - without mismatch
+     - 0.063 ps, 0.474%
+     - 0.023 ps, 0.25%
+     - 0.061 ps, 0.427%
+   * - CPU
+     - 258 s
+     - 253 s
+     - 309 s
+
+The specification's rows (2.5 ps, 50 ± 3%) are met at tt and ff. At ss and 125 °C the ring does not reach 4.0 GHz, so the bench prints the figures at the window top under other names, and the rows stay open there. The seeds run at the fixed lock vctrl, so the regulator's offsets spread their frequencies by about ±2.5%. Runs with the offsets on one group of cells at a time (tt, worst seeds) show the ring giving the spacing error (0.812 of 0.873 ps) and the buffers most of the duty error (1.283 of 1.456%). The pump, the sampler loads and the divider's clock loads carry no offsets. The runs were made with ``--corner tt,ss,ff -j 2`` on the bench's first revision, on a machine with other runs beside them.
+
+Start-up
+--------
+
+The startup bench (``signoff sim signoff/sislok.toml startup --corner tt,ss,ff --at temp=-40,125``, schematic) holds the reference, regulator, ring, filter and preset, the divider buffer with its three dummies and the divide-by-2. The eight phase buffers are merged into one input inverter of twice the width on each ring node. The logic's outputs reach the blocks through bench drivers, with pre_en and band2 high and sel and the other band bits low from reset, as the sequencer drives them. In the first case the supply ramps from zero in 20 ns with every node discharged. rst_n is taken as released when the ramp starts, the earliest release, so en rises six reference cycles later at 24 ns while the filter is still charging toward the mid tap. In the second case the ring starts in its common-mode state (0.40 V on ph0, ph2, ph4 and ph6, 0.04 V on the others), set as initial conditions with en high and the mid tap on the filter, and then receives the four kick cycles of a retry. The start-up time runs from en rising to the eighth rising edge of div2. The logic's own load on div2 is not in the bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, temperature
+     - from the supply ramp
+     - from the latched state
+     - CPU
+   * - tt, -40 °C
+     - 20.73 ns
+     - 7.93 ns
+     - 146 s
+   * - tt, 125 °C
+     - 11.87 ns
+     - 5.87 ns
+     - 133 s
+   * - ss, -40 °C
+     - 33.38 ns
+     - 9.48 ns
+     - 149 s
+   * - ss, 125 °C
+     - 17.05 ns
+     - 7.69 ns
+     - 130 s
+   * - ff, -40 °C
+     - 12.79 ns
+     - 7.40 ns
+     - 137 s
+   * - ff, 125 °C
+     - 8.31 ns
+     - 4.92 ns
+     - 113 s
+
+The row startup_time (at most 120 ns) is met at all six runs, and the worst is 33.4 ns at ss and -40 °C from the supply ramp. The activity check counts div2 edges from 80 ns after en, so the ring runs before the check begins at every run. The bench runs at a 3 ps step ceiling, because ngspice stops with "timestep too small" above it, and takes 113 to 149 s of CPU a run against the architecture's 1 minute (``doc/notes/startup-time-step.rst``). A planted slip with the ring's kick device gated from en instead of its inverse left the ring stopped and gave 125 ns at tt and 125 °C on a patched copy (startup bench, run by hand, 297 s of CPU). It is not a sign-off fault, because a ring that never starts must be simulated to 125 ns after en, about 30 minutes of CPU over the row's six runs.
+
+Temperature ramp
+----------------
+
+The ramp bench (``signoff sim signoff/sislok.toml ramp``) measures the blocks at -40 and 125 °C of the corner with the worst of the 30 pump seeds, calibrates the behavioural loop from reset at -40 °C with the real logic, then ramps its temperature input to 125 °C in 50 µs and back, at N = 10 and 16 (model, blocks from schematic). A deck of 100 µs with every oscillator edge would cost about 700 s a run, so the ramp deck takes div2, the reference and the detector's mean up and down drive of each reference cycle from the oscillator's phase, and no ring edge or divider is simulated (``doc/notes/ramp-phase-oscillator.rst``). The detector error is read from that phase at each reference edge, and ripple within a reference cycle is not included. On a ramp ten times faster, run on both decks with one block set at tt, the peak error differed by 2.0 ps (309.3 against 311.3 ps). A run whose vctrl leaves the measured window after lock counts as not held, because beyond the window the model runs on straight lines that no bench measured, and the logic's own flag is printed beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - band, code
+     - flag held
+     - vctrl from -40 to 125 °C, window top
+     - peak error
+     - tracking part
+     - static part at 125 °C
+   * - tt, N = 10
+     - 0, 33
+     - 1
+     - 0.402 to 0.512 V, 0.500 V
+     - 27.75 ps
+     - 13.55 ps
+     - 14.20 ps
+   * - tt, N = 16
+     - 6, 36
+     - 1
+     - 0.384 to 0.527 V, 0.500 V
+     - 30.55 ps
+     - 16.78 ps
+     - 13.77 ps
+   * - ss, N = 10
+     - 5, 29
+     - 1
+     - 0.360 to 0.424 V, 0.465 V
+     - 34.09 ps
+     - 14.23 ps
+     - 19.87 ps
+   * - ss, N = 16
+     - 7, 37
+     - 1
+     - 0.428 to 0.570 V, 0.465 V
+     - 50.66 ps
+     - 30.75 ps
+     - 19.91 ps
+   * - ff, N = 10
+     - search_fail
+     -
+     -
+     -
+     -
+     -
+   * - ff, N = 16
+     - 2, 40
+     - 1
+     - 0.408 to 0.597 V, 0.535 V
+     - 20.79 ps
+     - 12.27 ps
+     - 8.52 ps
+
+The logic's lock flag held and the band did not change in every run that calibrated. In the band chosen cold, vctrl passed the window top at 88 to 114 °C in every 4.0 GHz run and at tt at 2.5 GHz, because the first ring slows 12 to 20% at a fixed vctrl, so ramp_lock_held is 0 at every corner and ramp_phase_error has no figure. The oscillator gain at the hot lock point is about half the cold one, which halves the loop's bandwidth and lifts the tracking part to 12 to 31 ps against the 7 ps of the ramp's split. Calibrated at 125 °C at ss and ramped down and back (``make ramp-reverse``), N = 10 held with a peak error of 20.4 ps and vctrl 9 mV above the window bottom at -40 °C, and N = 16 ended in search_fail. These figures come from ``signoff sim signoff/sislok.toml ramp --corner tt``, ``ss`` and ``ff`` on the bench's first revision. The bench costs 503 to 667 s of CPU a corner against the architecture's 8 minutes.
+
 Blocks
 ------
 

@@ -24,12 +24,12 @@ Findings of the first review
      - Near threshold the ring at ss runs 38 to 70% faster at 125 °C than at -40 °C at the same vring, so a band calibrated cold cannot hold 4.0 GHz hot.
      - fatal
      - vring is placed near the ring's zero-temperature-coefficient point by the attenuator's bias, and the drift at fixed vctrl is a datasheet figure.
-     - Ring bench prints the drift per band (built). The ramp rows need the model (pending ``ramp-bench``).
+     - Ring bench prints the drift per band at its 25 °C runs. The ramp bench (model) at tt, ss and ff: at a fixed band the lock point passes the window top at 88 to 114 °C at tt and ff, and at ss at 4.0 GHz, so ramp_lock_held is 0 at every corner (pending rows ramp_lock_held, ramp_phase_error).
    * - O3
      - The pseudo-differential ring has an even common-mode loop with a stable latched state, so it may never start and every search count is zero.
      - serious
      - Differential start-up kick while en is low, a start-up device in the reference, and an activity check with retries and osc_fail in the sequencer.
-     - The kick is in the ring and the start-up device in the reference (built). The sequencer's activity check retries three times with en toggled and then reports osc_fail, and the sequence check ends a ring with no div2 edges in osc_fail at cycle 98 and a ring dead on its first try in lock. The startup bench is not built (pending ``startup-bench``).
+     - The kick is in the ring and the start-up device in the reference (built). The sequencer's activity check retries three times with en toggled and then reports osc_fail, and the sequence check ends a ring with no div2 edges in osc_fail at cycle 98 and a ring dead on its first try in lock. The startup bench (schematic) starts the ring from a 20 ns supply ramp with every node discharged, and from the common-mode state set as initial conditions followed by the sequencer's four kick cycles, at tt, ss and ff and -40 and 125 °C. The eighth div2 edge comes 8.3 to 33.4 ns after en from the ramp and 4.9 to 9.5 ns from the latched state, against 120 ns (row startup_time, met). With the kick device gated from en on a patched copy the ring stayed stopped and the bench gave 125 ns at tt and 125 °C (run by hand).
    * - O4
      - A lock detector that restarts each window misses a slow slip, such as a cycle every 1.3 us at N = 16 with the oscillator 0.3% low.
      - serious
@@ -89,7 +89,7 @@ Findings of the first review
      - The spur budget used the wrong gain at ss, and 1.8 mV of ripple gives -32 dBc.
      - serious
      - Ripple at most 1.2 mV with the largest Kvco of the bands in use, and leakage onto vctrl at most 0.4 uA at 125 °C.
-     - The pump bench prints ripple and leakage at any corner and temperature (built). The spur bench at ss is not built (pending ``spur-bench``).
+     - The pump bench prints ripple and leakage at any corner and temperature. The spur bench runs detector, pump and filter in lock at N = 16 with the worst of the 30 pump seeds and prints the Kvco it used beside the ripple: at ss and 125 °C 0.039 mV and -67.7 dBc with 5.33 GHz/V, a bound taken over band 7's window because 3.5 and 4.0 GHz are out of the first ring's reach there (row reference_spur, met).
 
 Cases of the second review
 --------------------------
@@ -107,12 +107,12 @@ Cases of the second review
      - The oscillator activity check runs before vctrl is preset. After a cold power-up at ss and -40 °C the filter is discharged, the attenuator lifts vctrl only by its leakage, and the ring supply sits far below its window, so the check can end in osc_fail.
      - serious
      - The sequencer connects the mid tap from reset, through the activity check and its retries, and waits for it to settle. The startup bench contains the filter and the preset, discharged, and runs at ss and -40 °C.
-     - The cold-start regulator bench (``reg_cold``) at ss and -40 °C gives a ring supply of 0.309 V and a ring at about 0.6 GHz with a 0.32 V swing at vctrl = 0 V, so the case holds in part (the ring crawls rather than stalls). The sequencer holds pre_en = 1 and sel = 00 from reset through the kick, the bias wait and the activity check with its three tries, until the pump is released (``rtl/sislok_sequencer.sv``), and the sequence check locks with a ring dead on its first try. Every logic bench case starts with the filter discharged and passes the activity check on its first try (model). The startup bench is not built (pending ``startup-bench``).
+     - The cold-start regulator bench (``reg_cold``) at ss and -40 °C gives a ring supply of 0.309 V and a ring at about 0.6 GHz with a 0.32 V swing at vctrl = 0 V, so the case holds in part (the ring crawls rather than stalls). The sequencer holds pre_en = 1 and sel = 00 from reset through the kick, the bias wait and the activity check with its three tries, until the pump is released (``rtl/sislok_sequencer.sv``), and the sequence check locks with a ring dead on its first try. Every logic bench case starts with the filter discharged and passes the activity check on its first try (model). The startup bench holds the filter and preset with the mid tap connected from reset through the bench drivers, the filter discharged at power-up, and en released while vctrl is still charging. At ss and -40 °C the eighth div2 edge comes 33.4 ns after en, before the activity check's count begins 80 ns after en (schematic, row startup_time).
    * - S2
      - The temperature ramp at ff would use pump leakage measured at -40 °C, although leakage is highest at 125 °C.
      - serious
      - Pump offset and vctrl leakage are measured at both temperature ends for each process corner and enter the model as functions of its temperature input. The leakage limit is derived from 30 ps at the smallest calibrated pump current (code 18).
-     - The pump and preset benches at ff and ss, 125 °C showed the case and more: the pump leaks about 900 times more at 125 °C than at -40 °C, and the idle preset leaked 77 nA into each filter node at ss, for a static error of 71 ps at code 18. The idle ladder is now held at the mid tap, and the preset bench gives 1.6 nA at ss and 3.1 nA at ff, 125 °C, which leaves 10.5 ps by arithmetic. The model bench takes the pump offset and every leakage onto vctrl and vc1 at both temperature ends and interpolates them on its temperature input. Its static error at ss and 125 °C is 21.6 ps against 18 ps (pending ``static-error``). The ramp bench is not built (pending ``ramp-bench``).
+     - The pump and preset benches at ff and ss, 125 °C showed the case and more: the pump leaks about 900 times more at 125 °C than at -40 °C, and the idle preset leaked 77 nA into each filter node at ss, for a static error of 71 ps at code 18. The idle ladder is now held at the mid tap, and the preset bench gives 1.6 nA at ss and 3.1 nA at ff, 125 °C, which leaves 10.5 ps by arithmetic. The model bench takes the pump offset and every leakage onto vctrl and vc1 at both temperature ends and interpolates them on its temperature input. Its static error at ss and 125 °C is 21.6 ps against 18 ps (pending ``static-error``). The ramp bench measures the blocks at both ends and ramps the temperature input, with pump offset and leakage following it (model; pending ramp rows).
    * - S3
      - The untrimmed pump offset is taken from nominal devices only, so mismatch between source and sink, worth about 30 ps at two sigma by a hand estimate, is never seen.
      - serious
@@ -142,7 +142,7 @@ The first loop on transistors was read block by block against the plan, and its 
      - At a fixed vctrl the ring slows 14% (tt) to 22% (ff) from -40 to 125 °C, so a band chosen cold for 4.0 GHz at ss leaves its range when hot.
      - serious
      - Drift at most 6% over the window and the bands in use, by a temperature coefficient in the attenuator's bias, and at least the drift plus 5% of room on each side of every lock point.
-     - The ring bench prints drift_pct, the worst over the window and the bands in use: -19.5 to -23.8% over its nine runs. The redesign attempts reached 44 to 56%. Open (pending ``ring-drift``).
+     - The ring bench prints drift_pct, the worst over the window and the bands in use: -19.5 to -23.8% over its nine runs. The redesign attempts reached 44 to 56%. The ramp bench at tt, ss and ff, both frequencies, finds 12.1 to 19.9% of drift at the mid tap in the bands chosen cold, and lock points at 125 °C of 0.512 to 0.597 V against window tops of 0.465 to 0.535 V (``doc/notes/ramp-window-drift.rst``). Open (pending ``ring-drift``, ramp rows).
    * - R3
      - The ring draws 0.14 mA, so its white noise alone gives about 3 ps outside a 10 MHz loop, and the regulator amplifier is estimated at 8 to 12 nV/√Hz against 4 nV/√Hz.
      - serious
@@ -172,17 +172,17 @@ The first loop on transistors was read block by block against the plan, and its 
      - At ss the window spans 165 mV, and the search at the off-centre mid tap can keep a band whose lock point has 11.6% of room above it, while heating needs 12%.
      - fatal
      - Search and neighbour compare at the window-centre tap (0.571·VDD), drift at most 6%, at least the drift plus 5% of room on each side of every lock point, and near-geometric band steps of at most 16%.
-     - The preset's centre tap is at 0.571 of VDD (preset bench, 0.399 V at tt), and the logic searches and compares at it. The sequence check keeps the nearer band. The ring bench prints the least room over the four targets (project row band_room, at least 11%), met at tt -40 and 25 °C only (pending band_room). Logic bench case nearer_band_room keeps the band nearer by count and locks; at the plan's limits that band keeps 10.8% of room against 11% (pending ``plan-room``).
+     - The preset's centre tap is at 0.571 of VDD (preset bench, 0.399 V at tt), and the logic searches and compares at it. The sequence check keeps the nearer band. The ring bench prints the least room over the four targets (project row band_room, at least 11%), met at tt -40 and 25 °C only (pending band_room). Logic bench case nearer_band_room keeps the band nearer by count and locks; at the plan's limits that band keeps 10.8% of room against 11% (pending ``plan-room``). The ramp bench calibrated at 125 °C at ss (``make ramp-reverse``, model): N = 10 held, 9 mV above the window bottom at -40 °C, with 20.4 ps; N = 16 ended in search_fail. Calibrated at -40 °C at ss, N = 10 stays inside the window and N = 16 reaches 0.570 V against 0.465 V.
    * - R9
      - The spur budget was set at 7 GHz/V while the plan allows 10, so 1.2 mV of ripple gives -32.4 dBc at ss.
      - serious
      - Ripple at most 0.8 mV, judged with the largest Kvco of the bands in use.
-     - Spur bench at ss printing the Kvco beside the ripple (not built, pending ``spur-bench``).
+     - The spur bench at ss prints kvco_ghz_v beside ripple_mv and spur_dbc: 5.33 GHz/V (a bound over band 7's window, since 3.5 and 4.0 GHz are out of reach), 0.039 mV and -67.7 dBc, against 0.8 mV and -35 dBc (row reference_spur, met).
    * - R10
      - The ramp's static error used the typical pump current and left nothing for tracking, so leakage alone gives 34.7 ps at ss, N = 10 and 10 GHz/V.
      - serious
      - Of the 30 ps, pump offset and every leakage onto vctrl take at most 18 ps (49 nA at ss and 125 °C), tracking 7 ps, ripple and measurement 3 ps, margin 2 ps.
-     - The model bench prints the static error of pump offset and leakage: 21.6 ps at ss and 125 °C against 18 ps (pending ``static-error``). The pump and preset benches print leakage onto vctrl at both temperature ends of every corner (pump 19 to 24 nA with en low at 125 °C). The ramp bench is not built (pending ``ramp-bench``).
+     - The model bench prints the static error of pump offset and leakage: 21.6 ps at ss and 125 °C against 18 ps (pending ``static-error``). The pump and preset benches print leakage onto vctrl at both temperature ends of every corner (pump 19 to 24 nA with en low at 125 °C). The ramp bench at ss, N = 10, band 5, code 29, with the worst seed prints a static part of 19.9 ps at 125 °C and a tracking part of 14.2 ps, a peak of 34.1 ps against 30 (model; pending ``static-error``, ramp_phase_error).
    * - R11
      - A Kvco floor of 4 GHz/V needs pump codes of 71 to 79 at N = 16, so the code clamps at 63 and the crossover falls 11 to 20% low.
      - serious

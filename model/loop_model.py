@@ -10,6 +10,7 @@ from model import loopfit, measure, rawfile, spice
 
 OSCILLATOR = spice.ROOT / "model" / "behavioural" / "sislok_vco.va"
 PUMP = spice.ROOT / "model" / "behavioural" / "sislok_pump.va"
+PHASE_OSCILLATOR = spice.ROOT / "model" / "behavioural" / "sislok_vcophase.va"
 RTL = spice.ROOT / "rtl"
 COSIM_TOP = "sislok_ctrl_cosim"
 
@@ -24,6 +25,9 @@ PUMP_EDGE_S = 1e-12
 THRESHOLD = 0.5
 STEP_S = 50e-12
 LOCK_ERROR_S = 30e-12
+FLAG_BITS = ("search_fail", "cal_fail", "lock_fail", "osc_fail", "clamp")
+PHASE_SAVED = ("div2_v", "excess", "error", "vctrl", "temp", "lock_a", "bandcode", "code", "flags", "failed", "cp_en_a")
+CYCLE_STEP = 0.9
 
 
 class ModelError(RuntimeError):
@@ -161,13 +165,19 @@ def _number(value):
     return f"{value:.9g}"
 
 
-def oscillator_model(blocks, f0):
+def _tables(blocks):
+    """Control points, temperature ends and every band's table as model parameters."""
     values = [f"v{k}={_number(v)}" for k, v in enumerate(blocks.controls)]
     values += [f"tcold={_number(blocks.tcold)}", f"thot={_number(blocks.thot)}"]
     for band in range(BANDS):
         for k in range(len(blocks.controls)):
             values.append(f"f{band}{k}c={_number(blocks.ring_cold[band][k])}")
             values.append(f"f{band}{k}h={_number(blocks.ring_hot[band][k])}")
+    return values
+
+
+def oscillator_model(blocks, f0):
+    values = _tables(blocks)
     values += [f"f0={_number(f0)}", "phase0=-0.25", f"vdd={_number(blocks.vdd)}"]
     lines = ["+ " + " ".join(values[start:start + 8]) for start in range(0, len(values), 8)]
     return ".model oscillator sislok_vco\n" + "\n".join(lines)
@@ -488,3 +498,102 @@ def calibration_run(blocks, case, folder, name="calibration"):
         "locked": error_at_lock < LOCK_ERROR_S and level_at(wave, "v(lock_a)", time[-1]) > 0.5,
     })
     return figures
+
+
+def phase_oscillator_model(blocks, f0, start, cycle_step):
+    values = _tables(blocks)
+    values += [f"f0={_number(f0)}", f"vdd={_number(blocks.vdd)}", f"tref={_number(TREF)}"]
+    values += [f"start={_number(start)}", f"reset={_number(blocks.reset_pulse)}", f"cycle_step={_number(cycle_step)}"]
+    lines = ["+ " + " ".join(values[begin:begin + 8]) for begin in range(0, len(values), 8)]
+    return ".model oscillator sislok_vcophase\n" + "\n".join(lines)
+
+
+def reference_start(blocks, divide):
+    """First rising reference crossing, placed so that the detector error is the negative excess phase."""
+    return feedback_lag(blocks, divide) - GATE_S
+
+
+def phase_deck(blocks, case, temperatures, logic_file, cycle_step=CYCLE_STEP):
+    """Deck text for calibration from reset and a temperature profile, with the oscillator's
+    div2, the reference and the detector's mean up and down levels taken from its phase.
+
+    temperatures holds (time, degrees) corners of the temperature input. No ring edge is
+    simulated, so the oscillator bounds the step to cycle_step of its own cycle, which
+    still resolves every div2 edge; the pump sees each reference cycle's mean charge, and
+    the error is read from the phase at any step.
+    """
+    vdd = blocks.vdd
+    r, c1, c2 = blocks.filter()
+    target = case.divide * REFERENCE_HZ
+    start = reference_start(blocks, case.divide)
+    profile = " ".join(f"{_number(moment)} {_number(degrees)}" for moment, degrees in temperatures)
+    flags = " + ".join(f"{1 << bit} * v({name}_a)" for bit, name in enumerate(FLAG_BITS))
+    bridge = (
+        f"adc_bridge (in_low = {_number(THRESHOLD * vdd)} in_high = {_number(THRESHOLD * vdd)} "
+        f"rise_delay = {GATE_S:g} fall_delay = {GATE_S:g})"
+    )
+    return f"""sislok behavioural loop from the oscillator phase, N = {case.divide}
+
+* temperature input in degrees
+vtemp temp 0 pwl({profile})
+
+* control logic
+{_cosim_logic(case, logic_file)}
+
+* logic levels into the analog blocks
+alevels [band2 band1 band0 code5 code4 code3 code2 code1 code0 pre_en sel1 sel0 cp_en lock en search_fail cal_fail lock_fail osc_fail clamp] [band2_a band1_a band0_a code5_a code4_a code3_a code2_a code1_a code0_a pre_en_a sel1_a sel0_a cp_en_a lock_a en_a search_fail_a cal_fail_a lock_fail_a osc_fail_a clamp_a] level_bridge
+.model level_bridge dac_bridge (out_low = 0 out_high = 1 out_undef = 0.5 t_rise = {PUMP_EDGE_S:g} t_fall = {PUMP_EDGE_S:g})
+bcode code 0 v = 32 * v(code5_a) + 16 * v(code4_a) + 8 * v(code3_a) + 4 * v(code2_a) + 2 * v(code1_a) + v(code0_a)
+bbandcode bandcode 0 v = 4 * v(band2_a) + 2 * v(band1_a) + v(band0_a)
+bflags flags 0 v = {flags}
+bfailed failed 0 v = {" + ".join(f"v({name}_a)" for name in FLAG_BITS[:4])}
+
+* regulator pole, unity gain because the ring table holds the static gain
+{_regulator(blocks)}
+
+* oscillator with div2, reference and detector from its phase
+noscillator vring band2_a band1_a band0_a temp en_a div2_v reference up_a down_a error excess slip oscillator
+{phase_oscillator_model(blocks, target, start, cycle_step)}
+adiv2 [div2_v] [div2] phase_bridge
+areference [reference] [ref_d] phase_bridge
+.model phase_bridge {bridge}
+
+* pump, leakage and preset taps onto both filter nodes
+npump vctrl vc1 up_a down_a code5_a code4_a code3_a code2_a code1_a code0_a cp_en_a pre_en_a sel1_a sel0_a temp pump
+{pump_model(blocks)}
+
+* filter
+rfilter vctrl vc1 {_number(r)}
+cfilter1 vc1 0 {_number(c1)}
+cfilter2 vctrl 0 {_number(c2)}
+
+.ic v(vctrl) = 0 v(vc1) = 0 v(vring) = 0 v(excess) = 0 v(slip) = 0
+.options method = gear reltol = 1e-4
+.save {" ".join(f"v({name})" for name in PHASE_SAVED)}
+.tran {_number(case.max_step)} {_number(case.stop)} 0 {_number(case.max_step)} uic
+
+.control
+stop when v(failed) > 0.5
+run
+write loop.raw {" ".join(f"v({name})" for name in PHASE_SAVED)}
+echo loop_done = 1
+.endc
+
+.end
+"""
+
+
+def phase_simulate(blocks, case, temperatures, folder, name, cycle_step=CYCLE_STEP):
+    """Run the phase deck with the logic; the wave and the CPU seconds."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    osdi = [spice.compile_va(PHASE_OSCILLATOR, folder), spice.compile_va(PUMP, folder)]
+    logic_file = compile_logic(folder, case.gain_constant).name
+    text = phase_deck(blocks, case, temperatures, logic_file, cycle_step)
+    raw = folder / "loop.raw"
+    raw.unlink(missing_ok=True)
+    log, cpu = spice.run(text, folder, name, osdi=osdi)
+    spice.measures(log, ["loop_done"])
+    target = folder / f"{name}.raw"
+    raw.rename(target)
+    return rawfile.read(target), cpu

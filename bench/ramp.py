@@ -1,0 +1,271 @@
+"""Temperature ramp on the behavioural loop: calibration at one end, then the other end and back."""
+
+import argparse
+import dataclasses
+import json
+import math
+import os
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from bench import model
+from model import loop_model, loopfit, measure, rawfile, spice
+
+COLD = model.COLD
+HOT = model.HOT
+JOBS = int(os.environ.get("SISLOK_RAMP_JOBS", "3"))
+DIVIDES = (10, 16)
+SETTLE_S = 3.0e-6
+RAMP_S = 50e-6
+
+# the oscillator bounds the step to a share of its own cycle, so the ceiling only
+# keeps the regulator pole and the temperature corners resolved
+MAX_STEP_S = 1e-9
+CYCLE_STEP = loop_model.CYCLE_STEP
+
+
+def profile(start, other):
+    """Temperature corners: held at start through calibration, to the other end in 50 us and back."""
+    return [
+        (0.0, start),
+        (SETTLE_S, start),
+        (SETTLE_S + RAMP_S, other),
+        (SETTLE_S + 2 * RAMP_S, start),
+    ]
+
+
+def ramp_case(divide, temp):
+    case = model.calibration_case(divide, temp, 1)
+    return dataclasses.replace(case, stop=SETTLE_S + 2 * RAMP_S, max_step=MAX_STEP_S)
+
+
+def div2_phase_slip(time, div2, excess, f0, level):
+    """div2 rising crossings seen at the time points less those of the integrated phase.
+
+    div2 rises where the oscillator phase passes an even cycle, so between its first and
+    last sampled rising crossing the phase must advance by twice the crossings between.
+    A step that skips a half cycle of div2 shows here as a negative count.
+    """
+    edges = measure.crossings(time, div2, level)
+    if edges.size < 2:
+        raise measure.MeasureError(f"{edges.size} div2 rising crossings, 2 needed")
+    phase = f0 * edges + f0 * 1e-12 * np.interp(edges, time, excess)
+    cycles = (phase[-1] - phase[0]) / 2
+    return int(edges.size - 1 - round(cycles)), int(edges.size)
+
+
+def lock_record(time, lock, stop):
+    """Time the lock flag first rose and whether it held from then to stop.
+
+    A record that ends before stop did not hold, because the run stops on a failure flag.
+    """
+    time = np.asarray(time, dtype=float)
+    lock = np.asarray(lock, dtype=float) > 0.5
+    if time.size < 2 or time.shape != lock.shape:
+        raise measure.MeasureError("lock record is empty or of unequal length")
+    if not np.any(lock):
+        return None, False
+    first = int(np.argmax(lock))
+    held = bool(np.all(lock[first:])) and time[-1] >= stop * (1 - 1e-9)
+    return float(time[first]), held
+
+
+def band_changes(time, band, after):
+    """Changes of the band code after a moment, each change counted once."""
+    time = np.asarray(time, dtype=float)
+    band = np.rint(np.asarray(band, dtype=float)).astype(int)
+    if time.size < 2 or time.shape != band.shape:
+        raise measure.MeasureError("band record is empty or of unequal length")
+    picked = band[time >= after]
+    if picked.size == 0:
+        raise measure.MeasureError(f"band record ends at {time[-1]:.4g} s, before {after:.4g} s")
+    return int(np.count_nonzero(np.diff(picked)))
+
+
+def vctrl_range(time, vctrl, after):
+    """Lowest and highest vctrl from a moment to the end of the record."""
+    time = np.asarray(time, dtype=float)
+    vctrl = np.asarray(vctrl, dtype=float)
+    if time.size < 2 or time.shape != vctrl.shape or not np.all(np.isfinite(vctrl)):
+        raise measure.MeasureError("vctrl record is empty, of unequal length or not finite")
+    picked = vctrl[time >= after]
+    if picked.size == 0:
+        raise measure.MeasureError(f"vctrl record ends at {time[-1]:.4g} s, before {after:.4g} s")
+    return float(picked.min()), float(picked.max())
+
+
+def edge_errors(time, error, first, start, stop, period=loop_model.TREF):
+    """Detector error in seconds at each reference edge from start to stop, from the error in ps."""
+    time = np.asarray(time, dtype=float)
+    error = np.asarray(error, dtype=float)
+    if time.size < 2 or time.shape != error.shape or not np.all(np.isfinite(error)):
+        raise measure.MeasureError("error record is empty, of unequal length or not finite")
+    if time[-1] < stop * (1 - 1e-9):
+        raise measure.MeasureError(f"error record ends at {time[-1]:.4g} s, before {stop:.4g} s")
+    begin = math.ceil((start - first) / period)
+    edges = first + period * np.arange(begin, math.floor((stop - first) / period) + 1)
+    if edges.size < 2:
+        raise measure.MeasureError(f"no reference edges from {start:.4g} to {stop:.4g} s")
+    return edges, np.interp(edges, time, error) * 1e-12
+
+
+def peak(errors):
+    errors = np.asarray(errors, dtype=float)
+    if errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise measure.MeasureError("no finite errors")
+    return float(np.max(np.abs(errors)))
+
+
+def flags_at(value):
+    code = int(round(value))
+    return [name for bit, name in enumerate(loop_model.FLAG_BITS) if code >> bit & 1]
+
+
+def static_trace(blocks, code, edges, wave):
+    """The model's static phase at each edge, from vctrl and the temperature input there."""
+    time = wave["time"]
+    vctrl = np.interp(edges, time, wave["v(vctrl)"])
+    temp = np.interp(edges, time, wave["v(temp)"])
+    return np.array([blocks.static_phase(code, v, t) for v, t in zip(vctrl, temp)])
+
+
+def ramp_run(job):
+    """Calibration from reset, the ramp, and its figures for one N."""
+    blocks, divide, start, other, folder = job
+    case = ramp_case(divide, start)
+    wave, cpu = loop_model.phase_simulate(blocks, case, profile(start, other), folder, "ramp", CYCLE_STEP)
+    time = wave["time"]
+    stop = case.stop
+    target = divide * loop_model.REFERENCE_HZ
+    slip, counted = div2_phase_slip(time, wave["v(div2_v)"], wave["v(excess)"], target, loop_model.THRESHOLD * blocks.vdd)
+    if slip:
+        raise measure.MeasureError(f"N = {divide}: {slip} div2 edges against the oscillator phase, step too long")
+
+    lock, held = lock_record(time, wave["v(lock_a)"], stop)
+    figures = {
+        "divide": divide, "cpu": cpu, "div2_edges": counted, "held": held,
+        "flags": flags_at(wave["v(flags)"][-1]), "lock_time": None if lock is None else lock - case.release,
+        "band": int(round(wave["v(bandcode)"][-1])), "code": int(round(wave["v(code)"][-1])),
+    }
+    if lock is None or lock > SETTLE_S:
+        figures["held"] = False
+        return figures
+
+    figures["band_changes"] = band_changes(time, wave["v(bandcode)"], lock)
+    low, high = vctrl_range(time, wave["v(vctrl)"], lock)
+    figures["vctrl_range"] = (low, high)
+
+    # the tables end at the window, so beyond it the deck runs on straight lines that
+    # no bench measured, and the model cannot show that the flag holds there
+    figures["window_left"] = low < blocks.controls[0] or high > blocks.controls[-1]
+    figures["held"] = held and not figures["window_left"]
+    figures["flag_held"] = held
+    if not held:
+        return figures
+    first = loop_model.reference_start(blocks, divide) + loop_model.GATE_S
+    edges, errors = edge_errors(time, wave["v(error)"], first, SETTLE_S, stop)
+    static = static_trace(blocks, figures["code"], edges, wave)
+    figures["phase_error"] = peak(errors)
+    figures["tracking"] = peak(errors - static)
+    figures["static_other"] = abs(float(static[np.argmin(np.abs(edges - (SETTLE_S + RAMP_S)))]))
+    figures["error_at_start"] = float(errors[0])
+    np.savetxt(
+        Path(folder) / "ramp_errors.csv",
+        np.column_stack([edges, errors, static]),
+        delimiter=",", header="time_s,phase_error_s,static_phase_s", comments="", fmt="%.6e",
+    )
+    return figures
+
+
+def side_by_side(jobs):
+    with ProcessPoolExecutor(max_workers=max(1, min(JOBS, len(jobs)))) as pool:
+        return list(pool.map(ramp_run, jobs))
+
+
+def summary(runs, other):
+    lines = []
+    for run in runs:
+        tag = f"n{run['divide']}"
+        lines.append((f"band_{tag}", run["band"], "d"))
+        lines.append((f"code_{tag}", run["code"], "d"))
+        for flag in loop_model.FLAG_BITS:
+            lines.append((f"{flag}_{tag}", int(flag in run["flags"]), "d"))
+        lines.append((f"lock_held_{tag}", int(run["held"]), "d"))
+        if "flag_held" in run:
+            lines.append((f"lock_flag_held_{tag}", int(run["flag_held"]), "d"))
+            lines.append((f"window_left_{tag}", int(run["window_left"]), "d"))
+        if run["lock_time"] is not None:
+            lines.append((f"lock_time_{tag}_us", run["lock_time"] * 1e6, ".4f"))
+        if "band_changes" in run:
+            lines.append((f"band_changes_{tag}", run["band_changes"], "d"))
+            lines.append((f"vctrl_low_{tag}_v", run["vctrl_range"][0], ".4f"))
+            lines.append((f"vctrl_high_{tag}_v", run["vctrl_range"][1], ".4f"))
+        if "phase_error" in run:
+            lines.append((f"phase_error_{tag}_ps", run["phase_error"] * 1e12, ".3f"))
+            lines.append((f"tracking_error_{tag}_ps", run["tracking"] * 1e12, ".3f"))
+            lines.append((f"static_error_t{other:g}_{tag}_ps", run["static_other"] * 1e12, ".3f"))
+            lines.append((f"error_at_start_{tag}_ps", run["error_at_start"] * 1e12, ".3f"))
+        lines.append((f"div2_edges_{tag}", run["div2_edges"], "d"))
+
+    # the summary figures need every run, because a worst over the runs that held
+    # would pass the row on the cases that worked
+    lines.append(("lock_held", int(all(run["held"] for run in runs)), "d"))
+    if all("band_changes" in run for run in runs):
+        lines.append(("band_changes", sum(run["band_changes"] for run in runs), "d"))
+    if all("phase_error" in run and run["held"] for run in runs):
+        lines.append(("phase_error_ps", max(run["phase_error"] for run in runs) * 1e12, ".3f"))
+        lines.append(("tracking_error_ps", max(run["tracking"] for run in runs) * 1e12, ".3f"))
+        lines.append((f"static_error_t{other:g}_ps", max(run["static_other"] for run in runs) * 1e12, ".3f"))
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--reverse", action="store_true", help="calibrate at 125 C and ramp to -40 C and back")
+    args = parser.parse_args(argv)
+    start, other = (HOT, COLD) if args.reverse else (COLD, HOT)
+
+    corner = spice.corner()
+    folder = spice.workdir("ramp_reverse" if args.reverse else "ramp").resolve()
+    model.JOBS = JOBS
+    os.environ["SISLOK_RING_JOBS"] = str(JOBS)
+
+    figures, curves = model.measure_blocks(corner, folder / "blocks", ends=(COLD, HOT))
+    blocks = model.fit_blocks(corner, figures, curves, ends=(COLD, HOT))
+    (folder / "parameters.json").write_text(json.dumps(dataclasses.asdict(blocks), indent=1) + "\n")
+
+    jobs = [(blocks, divide, start, other, folder / f"ramp_n{divide}") for divide in DIVIDES]
+    runs = side_by_side(jobs)
+    lines = summary(runs, other)
+
+    lines.append(("window_low_v", blocks.controls[0], ".4f"))
+    lines.append(("window_high_v", blocks.controls[-1], ".4f"))
+
+    # offset and leakage at the other end against the budget's smallest pump current
+    current, error = model.static_error(blocks, other, model.SMALLEST_ICP_A)
+    lines.append((f"static_current_t{other:g}_na", current * 1e9, ".3f"))
+    lines.append((f"static_budget_error_t{other:g}_ps", error * 1e12, ".3f"))
+    for temp in (COLD, HOT):
+        lines.append((f"pump_offset_t{temp:g}_ps", model.pump_offset(blocks, temp) * 1e12, ".4f"))
+
+    spent = dict(figures["cpu"])
+    for run in runs:
+        spent[f"ramp_n{run['divide']}"] = run["cpu"]
+    for name, value in spent.items():
+        lines.append((f"cpu_{name}_s", value, ".1f"))
+    lines.append(("cpu_s", spice.cpu_seconds(), ".1f"))
+    for name, value, form in lines:
+        print(f"{name} = {value:{form}}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SpiceError, rawfile.RawError, loop_model.ModelError, loopfit.FitError,
+            measure.MeasureError, ValueError, OSError, KeyError) as failure:
+        print(f"ramp bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)
