@@ -30,15 +30,17 @@ SEED_GROUPS = 3
 PUMP_CODE = 43
 HOLD_V = 0.39
 SMALLEST_ICP_A = 10.9e-6
-STATIC_BUDGET_A = 49e-9
 
 # edge pair timing of the offset deck: the first pair clears whatever state the
 # operating point left in the detector latches, the second is integrated
+# The pairs are 0.32 ns apart because at ss, 125 C with doubled wire loads the
+# detector's reset lets go about 0.25 ns after the first pair and misses a second
+# pair at 0.22 ns.
 EDGE_FIRST_S = 0.01e-9
-EDGE_PERIOD_S = 0.22e-9
+EDGE_PERIOD_S = 0.32e-9
 EDGE_WIDTH_S = 80e-12
-EDGE_START_S = 0.21e-9
-EDGE_STOP_S = 0.44e-9
+EDGE_START_S = 0.31e-9
+EDGE_STOP_S = 0.54e-9
 
 # the charge of one edge needs 1 ps (2 ps with trap doubles it), while the difference
 # between two copies at 2 ps with gear stays within a few percent of the one at 0.5 ps
@@ -356,11 +358,11 @@ def seed_groups():
     return [[0] + seeds[start:start + size] for start in range(0, len(seeds), size)]
 
 
-def seed_charges(nominal, differences):
+def seed_charges(nominal, differences, seeds=SEEDS):
     """Edge charge of each seed: the nominal charge at 1 ps plus the seed's difference from
     the nominal copy of its own coarse deck."""
     charges = {}
-    for seed in SEEDS:
+    for seed in seeds:
         key = f"difference_s{seed}"
         if key not in differences:
             raise measure.MeasureError(f"seed {seed} has no edge charge")
@@ -459,11 +461,32 @@ def seed_offsets(edge, icp, leak, window=EDGE_STOP_S - EDGE_START_S, seeds=SEEDS
     return offsets
 
 
-def fit_blocks(corner, figures, curves, ends=(COLD, HOT)):
+def end_offsets(corner, figures, end, seeds=SEEDS):
+    """Offset in seconds of each seed at one end (of the copy without offsets, seed 0, where
+    no seeds ran), and the up and down current per code at the hold voltage."""
+    vdd = corner["vdd"]
+    pump_controls = (ring.WINDOW_LOW, ring.TAPS[1] * vdd, vdd - ring.WINDOW_HEADROOM)
+    values = figures[("pump", end)]
+
+    def per_code(side):
+        points = [values[f"i_{side}_ua_{tag}"] * 1e-6 / PUMP_CODE for tag in ("vlo", "vmid", "vhi")]
+        return float(np.interp(HOLD_V, pump_controls, points))
+
+    up, down = per_code("up"), per_code("dn")
+    icp = PUMP_CODE * (up + down) / 2
+    leak = values["leak_off_signed_na"] * 1e-9
+    if ("seeds", end) not in figures:
+        return seed_offsets(figures[("edge", end)], icp, leak, seeds=[0]), up, down
+    charges = seed_charges(figures[("edge", end)], figures[("seeds", end)], seeds)
+    return seed_offsets(charges, icp, leak, seeds=seeds), up, down
+
+
+def fit_blocks(corner, figures, curves, ends=(COLD, HOT), seeds_at=None):
     """Model parameters from the block figures at the corner.
 
     With one end, every block is taken at that temperature alone, and without mismatch
-    seeds the pump carries only its own nominal up and down mismatch.
+    seeds the pump carries only its own nominal up and down mismatch. seeds_at names the
+    seeds that ran at an end, where not all of them did.
     """
     vdd = corner["vdd"]
     temp = corner["temp"]
@@ -488,14 +511,8 @@ def fit_blocks(corner, figures, curves, ends=(COLD, HOT)):
     reset_pulse = at_temp("edge", "reset_pulse_ps") * 1e-12
 
     def measured(end):
-        up = float(np.interp(HOLD_V, pump_controls, pump(end, "up")))
-        down = float(np.interp(HOLD_V, pump_controls, pump(end, "dn")))
-        leak = figures[("pump", end)]["leak_off_signed_na"] * 1e-9
-        if ("seeds", end) not in figures:
-            nominal = seed_offsets(figures[("edge", end)], PUMP_CODE * (up + down) / 2, leak, seeds=[0])
-            return nominal[0], up, down
-        charges = seed_charges(figures[("edge", end)], figures[("seeds", end)])
-        return worst_offset(seed_offsets(charges, PUMP_CODE * (up + down) / 2, leak)), up, down
+        offsets, up, down = end_offsets(corner, figures, end, (seeds_at or {}).get(end, SEEDS))
+        return worst_offset(offsets), up, down
 
     # the model's own up and down currents already give the nominal mismatch over its
     # reset pulse, so that part of the measured offset is not added again
@@ -702,24 +719,16 @@ def summary(results, mode):
     return lines
 
 
-def smallest_icp(blocks, results, temp):
-    """Smallest pump current that calibration set over N, at its lock point."""
-    currents = [
-        calibration["code"] * blocks.pump_lsb(calibration["vctrl"], temp)
-        for _, case, calibration, _ in results
-        if case.mode == 1 and calibration["locked"]
-    ]
-    return min(currents) if currents else None
-
-
 def main():
     corner = spice.corner()
     folder = spice.workdir("model").resolve()
     temp = corner["temp"]
 
-    # a run at one temperature blends every figure at that end alone, so the other end is not measured
+    # a run at one temperature blends every figure at that end alone, so the other end is not
+    # measured, and the pump carries the offset of its copy without mismatch, because the
+    # worst seed moves no row of this bench; the ramp bench runs the seeds
     ends = (temp,)
-    figures, curves = measure_blocks(corner, folder / "blocks", ends=ends)
+    figures, curves = measure_blocks(corner, folder / "blocks", ends=ends, seeds=False)
     blocks = fit_blocks(corner, figures, curves, ends=ends)
     (folder / "parameters.json").write_text(json.dumps(dataclasses.asdict(blocks), indent=1) + "\n")
     results = loop_runs(blocks, temp, folder / "loop")
@@ -731,15 +740,6 @@ def main():
     leakage = blocks.blend(blocks.leak_vctrl_cold, blocks.leak_vctrl_hot, temp)
     leakage += blocks.blend(blocks.leak_vc1_cold, blocks.leak_vc1_hot, temp)
     lines.append(("leakage_na", abs(float(leakage)) * 1e9, ".3f"))
-
-    # against the budget's smallest pump current, and against the smallest that calibration set
-    current, error = static_error(blocks, temp, SMALLEST_ICP_A)
-    lines.append(("static_current_na", current * 1e9, ".3f"))
-    lines.append(("static_error_ps", error * 1e12, ".3f"))
-    lines.append(("static_budget_na", STATIC_BUDGET_A * 1e9, ".1f"))
-    icp = smallest_icp(blocks, results, temp)
-    if icp is not None:
-        lines.append(("static_error_calibrated_ps", static_error(blocks, temp, icp)[1] * 1e12, ".3f"))
 
     spent = dict(figures["cpu"])
     spent["calibration"] = sum(calibration["cpu"] for _, _, calibration, _ in results)

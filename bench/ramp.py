@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bench import model
+from bench import model, ring
 from model import loop_model, loopfit, measure, rawfile, spice
 
 COLD = model.COLD
@@ -222,6 +222,27 @@ def summary(runs, other):
     return lines
 
 
+def measure_blocks(corner, folder, end):
+    """Blocks at both ends, the 30 pump seeds at end, and the seed worst there at the other end.
+
+    One seed is one chip, so the chip whose offset is worst where the ramp ends is followed
+    back to where it starts, at a tenth of the cost of every seed at both ends.
+    """
+    folder = Path(folder)
+    figures, curves = model.measure_blocks(corner, folder, ends=(COLD, HOT), seeds=False)
+    jobs = [("seeds", end, folder / f"seeds_t{end:g}_{index}", group) for index, group in enumerate(model.seed_groups())]
+    for (_, temp, _, _), (values, cpu) in zip(jobs, model.side_by_side(model.run_block, jobs)):
+        figures.setdefault(("seeds", temp), {}).update(values)
+        figures["cpu"]["seeds"] = figures["cpu"].get("seeds", 0.0) + cpu
+    offsets, _, _ = model.end_offsets(corner, figures, end)
+    worst = max(offsets, key=lambda seed: abs(offsets[seed]))
+    start = COLD if end == HOT else HOT
+    values, cpu = model.run_block(("seeds", start, folder / f"seeds_t{start:g}", [0, worst]))
+    figures[("seeds", start)] = values
+    figures["cpu"]["seeds"] += cpu
+    return figures, curves, worst
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--reverse", action="store_true", help="calibrate at 125 C and ramp to -40 C and back")
@@ -233,13 +254,23 @@ def main(argv=None):
     model.JOBS = JOBS
     os.environ["SISLOK_RING_JOBS"] = str(JOBS)
 
-    figures, curves = model.measure_blocks(corner, folder / "blocks", ends=(COLD, HOT))
-    blocks = model.fit_blocks(corner, figures, curves, ends=(COLD, HOT))
+    figures, curves, worst = measure_blocks(corner, folder / "blocks", other)
+    blocks = model.fit_blocks(corner, figures, curves, ends=(COLD, HOT), seeds_at={start: [worst]})
     (folder / "parameters.json").write_text(json.dumps(dataclasses.asdict(blocks), indent=1) + "\n")
 
     jobs = [(blocks, divide, start, other, folder / f"ramp_n{divide}") for divide in DIVIDES]
     runs = side_by_side(jobs)
     lines = summary(runs, other)
+
+    # drift at a fixed vctrl over the window, in the bands that the logic's rule picks cold
+    centre = np.array([curves[COLD][band]["f_hz"][2] for band in range(ring.BANDS)])
+    in_use = sorted({ring.chosen_band(centre, target) for target in ring.TARGETS_HZ})
+    cold = np.concatenate([curves[COLD][band]["f_hz"] for band in in_use])
+    hot = np.concatenate([curves[HOT][band]["f_hz"] for band in in_use])
+    lines.append(("drift_pct", ring.drift_pct(cold, hot), ".3f"))
+    for band in range(ring.BANDS):
+        drift = ring.drift_pct(curves[COLD][band]["f_hz"][2:3], curves[HOT][band]["f_hz"][2:3])
+        lines.append((f"drift_b{band}_pct", drift, ".3f"))
 
     lines.append(("window_low_v", blocks.controls[0], ".4f"))
     lines.append(("window_high_v", blocks.controls[-1], ".4f"))
@@ -248,6 +279,7 @@ def main(argv=None):
     current, error = model.static_error(blocks, other, model.SMALLEST_ICP_A)
     lines.append((f"static_current_t{other:g}_na", current * 1e9, ".3f"))
     lines.append((f"static_budget_error_t{other:g}_ps", error * 1e12, ".3f"))
+    lines.append(("worst_seed", worst, "d"))
     for temp in (COLD, HOT):
         lines.append((f"pump_offset_t{temp:g}_ps", model.pump_offset(blocks, temp) * 1e12, ".4f"))
 

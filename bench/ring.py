@@ -465,9 +465,8 @@ def main():
     centre = np.array([curve["f_hz"][2] for curve in curves])
     in_use = sorted({chosen_band(centre, target) for target in TARGETS_HZ})
 
-    # both temperature ends for the drift, only in a run between them: the bands in use
-    # over the window, the rest at Vmid
-    ends = [COLD, HOT] if COLD < temp < HOT else []
+    # the drift from -40 to 125 C is the ramp bench's, which measures both ends anyway
+    ends = []
     points = [(band, vctrl) for vctrl in controls for band in in_use]
     points += [(band, vmid) for band in range(BANDS) if band not in in_use]
     if ends:

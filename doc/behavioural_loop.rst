@@ -15,8 +15,16 @@ and interpolated linearly on the deck's temperature input. A model bench run
 holds its temperature fixed, so it measures the blocks at the temperature of
 test alone and places the two ends one degree either side of it; the blend
 then returns exactly the figures of that temperature, as a run with both ends
-measured does at either end. Where the temperature moves during a run, the
-blocks are measured at -40 and 125 °C of the same corner.
+measured does at either end. Its pump carries the offset of the detector and
+pump copy without mismatch, because the worst seed moves none of its rows.
+
+The ramp bench (``python3 -m bench.ramp``, bench ``ramp``) measures the same
+blocks at -40 and 125 °C of the corner, because its temperature input moves,
+and runs the 30 pump seeds at the end where the ramp turns, because its row is
+stated with the untrimmed pump offset. The seed worst there is one chip, and it
+is followed back to the end where calibration starts. It runs them on a deck of its own that takes div2, the reference
+and the detector's mean drive of each reference cycle from the oscillator's
+phase, so that 100 µs cost about 100 s of CPU (``doc/notes/ramp-phase-oscillator.rst``).
 
 Blocks
 ------
@@ -41,9 +49,11 @@ detector    two XSPICE d_dff with an AND reset                       offset deck
 pump        Verilog-A (``sislok_pump.va``), up and down current      pump deck at each end: operating points
             per code step at three control voltages, code from the   at code 43 at 0.30 V, 0.571·VDD and VDD − 0.20 V
             logic's bits, gated by cp_en
-offset      pump offset as a mean current of code · LSB · offset /   offset deck at each end: the worst of
-            Tref onto vctrl, interpolated on the temperature input   either sign over the 30 seeds, leakage taken
-                                                                     out
+offset      pump offset as a mean current of code · LSB · offset /   offset deck at each end: the copy without
+            Tref onto vctrl, interpolated on the temperature input   offsets (model bench), or the worst of either
+                                                                     sign over the 30 seeds at the turning end and
+                                                                     that seed at the other (ramp bench), leakage
+                                                                     taken out
 leakage     constant currents onto vctrl and vc1, interpolated on    pump with both switches off, preset idle at
             the temperature input                                    the mid tap and both window ends, and the
                                                                      current that the regulator draws from vctrl,
@@ -89,15 +99,16 @@ run.
 ===========  =============  =========================================================================
 deck         temperatures   content
 ===========  =============  =========================================================================
-ring         -40, 125 °C    ring bench runs, every band at the five window points
-pump         -40, 125 °C    operating points of pump and reference at code 43, no shunt
-preset       -40, 125 °C    supply ramp with no operating point, 30 ns, gear with a 20 ps ceiling
-regulator    -40, 125 °C    reference, regulator and ring at band 7, 10 mV step at the mid tap, 12 ns
+ring         each end       ring bench runs, every band at the five window points
+pump         each end       operating points of pump and reference at code 43, no shunt
+preset       each end       supply ramp with no operating point, 30 ns, gear with a 20 ps ceiling
+regulator    each end       reference, regulator and ring at band 7, 10 mV step at the mid tap, 12 ns
 divider      test           buffer, div2, div58 at N = 10 and the detector as load, 4.8 ns
-offset       -40, 125 °C    detector, pump and reference without offsets, driven through the bench
-                            drivers, two edge pairs 0.22 ns apart at 1 ps with trap, the second
-                            integrated; the same with one copy a seed and a copy without offsets in
-                            three decks of ten seeds, at 2 ps with gear, for each seed's difference
+offset       each end       detector, pump and reference without offsets, driven through the bench
+                            drivers, two edge pairs 0.32 ns apart at 1 ps with trap, the second
+                            integrated; in the ramp bench the same with one copy a seed and a copy
+                            without offsets in three decks of ten seeds, at 2 ps with gear, for each
+                            seed's difference (``doc/notes/model-offset-edge-spacing.rst``)
 ===========  =============  =========================================================================
 
 Runs
@@ -159,15 +170,10 @@ gain_constant_10mhz_nN                decoder constant that would give 10 MHz fi
                                       from 382 by the fitted crossover, before the code is rounded
 gain_constant_centred                 decoder constant that puts the lowest and highest calibrated
                                       crossover of the run equally far from 10 MHz
-pump_offset_tT_ps                     untrimmed pump offset of the model at the temperature of test T,
-                                      the worst seed with the leakage taken out
+pump_offset_tT_ps                     pump offset of the model at the temperature of test T, the copy
+                                      without offsets with the leakage taken out
 regulator_pole_tT_mhz                 regulator pole of the model at the temperature of test T
 leakage_na                            every leakage onto vctrl and vc1 at the temperature of test
-static_current_na, static_error_ps    pump offset as a current at the smallest pump current of the
-                                      architecture's budget (10.9 µA) plus every leakage, and the phase
-                                      error that it holds at that current; static_budget_na is the
-                                      budget of 49 nA (18 ps)
-static_error_calibrated_ps            the same at the smallest pump current that calibration set over N
 cpu_NAME_s, cpu_s                     CPU time of each kind of run and of the whole bench, children
                                       included
 ====================================  ======================================================================

@@ -179,18 +179,20 @@ Operating corners
    * - tt
      - tt
      - 0.700 V
-     - 25 °C (ring bench also -40 and 125 °C)
+     - 25 °C
      - nominal
    * - ss
      - ss
      - 0.665 V
-     - 125 °C (ring bench also -40 and 25 °C)
+     - 125 °C
      - +20%
    * - ff
      - ff
      - 0.735 V
-     - -40 °C (ring bench also 25 and 125 °C)
+     - -40 °C
      - -20%
+
+A row that names temperatures runs at each of them at every corner: the ring bench and the reference bench at -40, 25 and 125 °C, the model bench and the startup bench at -40 and 125 °C. The ramp bench runs once a corner and moves its own temperature input from -40 to 125 °C and back. The jitter and spur rows run at ss alone.
 
 Frequency bands
 ---------------
@@ -819,7 +821,7 @@ The row startup_time (at most 120 ns) is met at all six runs, and the worst is 3
 Temperature ramp
 ----------------
 
-The ramp bench (``signoff sim signoff/sislok.toml ramp``) measures the blocks at -40 and 125 °C of the corner with the worst of the 30 pump seeds, calibrates the behavioural loop from reset at -40 °C with the real logic, then ramps its temperature input to 125 °C in 50 µs and back, at N = 10 and 16 (model, blocks from schematic). A deck of 100 µs with every oscillator edge would cost about 700 s a run, so the ramp deck takes div2, the reference and the detector's mean up and down drive of each reference cycle from the oscillator's phase, and no ring edge or divider is simulated (``doc/notes/ramp-phase-oscillator.rst``). The detector error is read from that phase at each reference edge, and ripple within a reference cycle is not included. On a ramp ten times faster, run on both decks with one block set at tt, the peak error differed by 2.0 ps (309.3 against 311.3 ps). A run whose vctrl leaves the measured window after lock counts as not held, because beyond the window the model runs on straight lines that no bench measured, and the logic's own flag is printed beside it.
+The ramp bench (``signoff sim signoff/sislok.toml ramp``) measures the blocks at -40 and 125 °C of the corner, runs the 30 pump seeds at 125 °C and follows the seed whose offset is worst there back to -40 °C, because one seed is one chip, then calibrates the behavioural loop from reset at -40 °C with the real logic, then ramps its temperature input to 125 °C in 50 µs and back, at N = 10 and 16 (model, blocks from schematic). A deck of 100 µs with every oscillator edge would cost about 700 s a run, so the ramp deck takes div2, the reference and the detector's mean up and down drive of each reference cycle from the oscillator's phase, and no ring edge or divider is simulated (``doc/notes/ramp-phase-oscillator.rst``). The detector error is read from that phase at each reference edge, and ripple within a reference cycle is not included. On a ramp ten times faster, run on both decks with one block set at tt, the peak error differed by 2.0 ps (309.3 against 311.3 ps). A run whose vctrl leaves the measured window after lock counts as not held, because beyond the window the model runs on straight lines that no bench measured, and the logic's own flag is printed beside it.
 
 .. list-table::
    :header-rows: 1

@@ -61,3 +61,12 @@ def test_missing_run_fails():
 def test_garbled_value_fails():
     with pytest.raises(margins.MarginError):
         build(run_2x="garbled")
+
+
+def test_rerun_replaces_its_own_places_only():
+    lines = by_row(margins.table(
+        CASES / "run_1x", CASES / "run_2x", CASES / "limits.toml", CASES / "config.toml",
+        also_2x=[CASES / "rerun_2x"],
+    ))
+    assert lines["band_high_edge"][4] == "3.46 (ring, ss temp=125)"
+    assert lines["crossover"][4] == "12.2 (model, tt temp=125)"

@@ -28,6 +28,10 @@ module sislok_vcodiv(vring, out, excess);
         d = V(vring) - vcenter;
         frequency = c0 + d * (c1 + d * (c2 + d * (c3 + d * c4)));
 
+        // the quartic is held to 0.25 to 2 times f0, far outside any band's window,
+        // because the operating point search sweeps vring to where it runs wild
+        frequency = min(max(frequency, 0.25 * f0), 2.0 * f0);
+
         // ring supply current
         I(vring) <+ load * frequency / f0;
 

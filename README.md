@@ -19,7 +19,7 @@ The loop bandwidth is held constant by calibration. A band search picks one of e
 
 ## Results
 
-Every analog block is transistors, pre-layout, and the control logic is synthesisable SystemVerilog (`rtl/`) that Icarus, Verilator and Yosys read. The behavioural loop model runs that logic through d_cosim, with its blocks measured at each corner and both temperature ends. The first ring does not cover 2.5 to 4.0 GHz at ss and ff, so the model's calibration ends in search_fail for some N there, the loop bench has no start point at ss, and the rows that rest on those runs stay open. A redesign of the ring and its supply was run three times and not taken (`doc/notes/ring-redesign-attempts.rst`, branch `wip/ring-model`). The startup, ramp, spur and phases benches and the logic's flow are not built yet. The list of open items, each with its reason, is `signoff/pending`. Each figure below names the run that made it and whether it comes from the model or the schematic; the datasheet (`doc/datasheet.rst`) has the rest.
+Every analog block is transistors, pre-layout, and the control logic is synthesisable SystemVerilog (`rtl/`) that Icarus, Verilator and Yosys read. The behavioural loop model runs that logic through d_cosim, with its blocks measured at each corner and both temperature ends. The first ring does not cover 2.5 to 4.0 GHz at ss and ff, so the model's calibration ends in search_fail for some N there, the loop bench has no start point at ss, and the rows that rest on those runs stay open. A redesign of the ring and its supply was run three times and not taken (`doc/notes/ring-redesign-attempts.rst`, branch `wip/ring-model`). The ramp rows fail at every corner, because the first ring drifts 12 to 20% from -40 to 125 °C, and the logic's stock flow is not built yet. The list of open items, each with its reason, is `signoff/pending`. Each figure below names the run that made it and whether it comes from the model or the schematic; the datasheet (`doc/datasheet.rst`) has the rest.
 
 | figure | value | run | source |
 |---|---|---|---|
@@ -52,13 +52,13 @@ Two commands do all the work, from a clone with the tools below on the path. Bot
 | `make` | runs the closed loop at the typical corner (`signoff sim signoff/sislok.toml loop --corner tt`) and prints its figures |
 | `make check` | the test command: the measurement tests, the logic's lint and sequence checks, the open items of `signoff/pending`, then `signoff run signoff/sislok.toml` |
 
-`make bench-NAME CORNER=ss` runs one bench at one corner: a block bench (pfd, pump, preset, ref, reg, reg_cold, buf, div, pump_mismatch), or the ring, model, noise or logic bench. `make loop-full` runs the whole loop on transistors for 300 ns (about an hour of CPU). `make rtl` reads the control logic with Icarus, Verilator and Yosys and runs its sequence and lock-detector checks in Icarus.
+`make bench-NAME CORNER=ss` runs one bench at one corner: a block bench (pfd, pump, preset, ref, reg, reg_cold, buf, div, pump_mismatch, startup), or the ring, model, ramp, noise, spur, phases or logic bench. `make loop-full` runs the whole loop on transistors for 300 ns (about an hour of CPU). `make ramp-reverse CORNER=ss` runs the ramp calibrated at 125 °C, down to -40 °C and back. `make wires-2x` runs the whole sign-off with every wire load doubled (`spice/sislok_wire_2x.inc`) into `build/signoff/wires-2x`. `make rtl` reads the control logic with Icarus, Verilator and Yosys and runs its sequence and lock-detector checks in Icarus.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command of this design environment (`signoff help`). It runs the benches at the typical, slow and fast corners and holds each figure to the specification's limits, which are copied unchanged into `signoff/sislok.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-`signoff/sislok.toml` adds two rows of the project's own: band_room (the least room of a lock point to the window edges, at least 11%, from the frequency plan) and reference_started (both bias currents of the reference within 20% of VDD·2/7/Rref). Its two planted faults are patches in `tests/faults/` that `signoff run` applies to a copy: the band register left out of reset, which the reset test catches (reset_clean), and the reference's mirror to the pump at half width, which the reference bench catches (reference_started). On a patched copy the second one moved the model's calibrated crossover at tt and 125 °C from 10.67 to 6.15 MHz (model bench, run by hand), but it is judged on the reference bench, because the model bench costs about 800 s a run and a fault reruns its row at every corner.
+`signoff/sislok.toml` adds two rows of the project's own: band_room (the least room of a lock point to the window edges, at least 11%, from the frequency plan) and reference_started (both bias currents of the reference within 20% of VDD·2/7/Rref). Its three planted faults are patches in `tests/faults/` that `signoff run` applies to a copy: the band register left out of reset, which the reset test catches (reset_clean), the reference's mirror to the pump at half width, which the reference bench catches (reference_started), and the reference's supply divider with its two resistors swapped, which the reference bench also catches (reference_started). On a patched copy the second one moved the model's calibrated crossover at tt and 125 °C from 10.67 to 6.15 MHz (model bench, run by hand), but it is judged on the reference bench, because the model bench costs about 800 s a run and a fault reruns its row at every corner.
 
 Other tools on the path: ngspice 45 with OSDI and d_cosim, OpenVAF, Icarus Verilog 13, Verilator, Yosys with read_slang, and Python 3.11 with pip.
 
@@ -71,8 +71,8 @@ Other tools on the path: ngspice 45 with OSDI and d_cosim, OpenVAF, Icarus Veril
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a block, and the wire-load includes |
-| `bench/` | ngspice decks of the block benches, and the ring, model, loop, logic, noise and mismatch command benches |
-| `model/` | the behavioural loop (deck writer, Verilog-A oscillator and pump), the settling run's oscillator, measurement code, the loop fit, the noise budget, plots |
+| `bench/` | ngspice decks of the block and startup benches, and the ring, model, ramp, loop, logic, noise, spur, phases and mismatch command benches |
+| `model/` | the behavioural loop (deck writer, Verilog-A oscillator and pump), the ramp's phase oscillator, the settling run's oscillator, measurement code, the loop fit, the noise budget, plots and the datasheet's margin table |
 | `rtl/` | the control logic, SystemVerilog, and its cosimulation top |
 | `tb/` | the Icarus reset test, sequence check and lock-detector check of the logic |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
