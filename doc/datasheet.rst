@@ -194,10 +194,19 @@ Operating corners
 
 A row that names temperatures runs at each of them at every corner: the ring bench and the reference bench at -40, 25 and 125 °C, the model bench and the startup bench at -40 and 125 °C. The ramp bench runs once a corner and moves its own temperature input from -40 to 125 °C and back. The jitter and spur rows run at ss alone.
 
+Rows and margins
+----------------
+
+The table holds every row of the specification and of the project's own configuration, with its limit, its worst figure and the margin to the limit, in calibrated and in fallback mode, at the estimated wire loads (1x, each local net 0.15 fF and each sampler wire 5 fF) and with every wire load doubled (2x, 0.30 fF and 10 fF, ``spice/sislok_wire_2x.inc``), and how each margin moves. On ASAP7 no analog block is drawn, so the run at 2x stands in for layout parasitics. The 1x figures come from the CI run of commit d2fb4a9 (``signoff run signoff/sislok.toml``) and the 2x figures from ``make wires-2x`` on the same commit, both ended SIGNOFF OPEN with all three planted faults caught. A figure names its bench, corner and temperature and says whether it comes from the model or the schematic, and a row that a run could not measure lists the places without a figure. Fallback mode has rows of its own only for lock and phase margin; rows of benches that no pump code bears on hold for both modes, and the loop, ramp, noise and spur benches run in calibrated mode only.
+
+.. include:: margins.rst
+
+With every wire load doubled the ring slows by about 4 to 6% (the fastest band at ss and 125 °C falls from 3.48 to 3.29 GHz and the least room from -13.2 to -17.7%), so at tt and 125 °C calibration at N = 16 also ends in search_fail and the model rows lose that run. The reference spur rises by 3.9 dB to -63.8 dBc, the duty error by 0.33 points to 1.78%, the settled phase error at tt from 0.23 to 6.59 ps, the step agreement at ff from 2.85 to 4.79% and the power from 0.61 to 0.73 mW at tt. The start-up time grows by 0.7 ns. The first run at 2x, on commit e2c5144, also stopped the model and ramp benches at ss and 125 °C, whose offset deck missed its second edge pair (``doc/notes/model-offset-edge-spacing.rst``), and the loop bench at ff, whose settling run found no operating point (``doc/notes/loop-settling-operating-point.rst``). Both were mended before the runs above.
+
 Frequency bands
 ---------------
 
-The regulator maps the control window, vctrl from 0.30 V to VDD - 0.20 V, onto the ring supply. The table gives each band over the window at tt and 25 °C, from the ring bench (ring, regulator, reference and twelve buffers with their loads, schematic, in the nine-run sweep named below). Kvco is taken between the V1 and V2 taps, the curvature is the local gain at the centre tap (0.571 of VDD) against that, and the drift is the frequency change at the centre tap from -40 to 125 °C.
+The regulator maps the control window, vctrl from 0.30 V to VDD - 0.20 V, onto the ring supply. The table gives each band over the window at tt and 25 °C, from the ring bench (ring, regulator, reference and twelve buffers with their loads, schematic, in the nine-run sweep named below). Kvco is taken between the V1 and V2 taps, and the curvature is the local gain at the centre tap (0.571 of VDD) against that. The drift is the frequency change at the centre tap from -40 to 125 °C at tt, from the ramp bench, which measures every band at both temperature ends.
 
 .. list-table::
    :header-rows: 1
@@ -237,13 +246,13 @@ The regulator maps the control window, vctrl from 0.30 V to VDD - 0.20 V, onto t
      - 3.652
      - 5.89
      - -0.39
-     - -16.7
+     - -16.6
    * - 5
      - 2.708
      - 3.949
      - 6.25
      - -0.51
-     - -17.2
+     - -17.3
    * - 6
      - 3.033
      - 4.370
@@ -255,9 +264,9 @@ The regulator maps the control window, vctrl from 0.30 V to VDD - 0.20 V, onto t
      - 4.802
      - 7.13
      - -0.99
-     - -18.8
+     - -18.9
 
-Coverage over corners, from the ring bench's nine runs (``signoff sim signoff/sislok.toml ring --corner tt,ss,ff --at temp=-40,25,125``, schematic). The drift is the worst over the window's five points and the bands that the logic's rule chooses for 2.5, 3.0, 3.5 and 4.0 GHz. The room is the least, over those four targets, of the chosen band's reach beyond the target to the nearer window edge, as a share of the target, and it is negative by how far a target lies outside its band. The step is the largest between adjacent bands at the centre tap, the tuning the least in-band tuning over the window, Kvco the gain at the lock points of the targets that have one, and the power that of the ring and regulator at the 4.0 GHz lock point (at the window edge nearer 4.0 GHz where it has none).
+Coverage over corners, from the ring bench's nine runs (``signoff sim signoff/sislok.toml ring --corner tt,ss,ff --at temp=-40,25,125``, schematic). The room is the least, over the four targets 2.5, 3.0, 3.5 and 4.0 GHz, of the chosen band's reach beyond the target to the nearer window edge, as a share of the target, and it is negative by how far a target lies outside its band. The step is the largest between adjacent bands at the centre tap, the tuning the least in-band tuning over the window, Kvco the gain at the lock points of the targets that have one, and the power that of the ring and regulator at the 4.0 GHz lock point (at the window edge nearer 4.0 GHz where it has none).
 
 .. list-table::
    :header-rows: 1
@@ -266,114 +275,104 @@ Coverage over corners, from the ring bench's nine runs (``signoff sim signoff/si
      - lowest (GHz)
      - highest (GHz)
      - least overlap (%)
-     - drift (%)
      - room (%)
      - step (%)
      - tuning (%)
      - Kvco at lock (GHz/V)
      - ring power (mW)
      - CPU (s)
-   * - tt, 25 °C
-     - 1.801
-     - 4.802
-     - 29.5
-     - -22.7
-     - 12.8
-     - 11.1
-     - 34.7
-     - 4.79 to 7.15
-     - 0.32
-     - 201
    * - tt, -40 °C
      - 1.896
      - 5.469
      - 36.4
-     - -22.1
      - 17.9
      - 11.6
      - 39.9
      - 5.83 to 8.70
      - 0.31
-     - 151
+     - 94
+   * - tt, 25 °C
+     - 1.801
+     - 4.802
+     - 29.5
+     - 12.8
+     - 11.1
+     - 34.7
+     - 4.79 to 7.15
+     - 0.32
+     - 84
    * - tt, 125 °C
      - 1.774
      - 4.233
      - 21.4
-     - -22.5
      - 5.8
      - 10.5
      - 28.0
      - 4.04 to 5.06
      - 0.36
-     - 154
+     - 93
    * - ss, -40 °C
      - 1.224
      - 4.325
      - 31.5
-     - -20.2
      - 8.1
      - 16.5
      - 41.4
      - 7.14 to 8.88
      - 0.23
-     - 138
+     - 88
    * - ss, 25 °C
      - 1.196
      - 3.849
      - 23.7
-     - -20.0
      - -3.8
      - 15.9
      - 35.0
      - 5.55 to 6.64
      - 0.25
-     - 190
+     - 71
    * - ss, 125 °C
      - 1.226
      - 3.477
      - 15.3
-     - -19.5
      - -13.1
      - 14.9
      - 27.3
      - 4.67 to 5.21
      - 0.27
-     - 124
+     - 87
    * - ff, -40 °C
      - 2.830
      - 6.555
      - 38.0
-     - -23.1
      - -13.2
      - 7.8
      - 37.0
      - 7.02 to 7.45
      - 0.48
-     - 170
+     - 108
    * - ff, 25 °C
      - 2.619
      - 5.721
      - 32.3
-     - -23.6
      - -4.8
      - 7.7
      - 33.1
      - 5.55 to 6.39
      - 0.47
-     - 242
+     - 87
    * - ff, 125 °C
      - 2.481
      - 4.961
      - 25.0
-     - -23.8
      - 0.7
      - 7.2
      - 27.6
      - 4.02 to 4.67
      - 0.52
-     - 182
+     - 98
 
-At ss the fastest band stops at 3.48 GHz (125 °C) and 3.85 GHz (25 °C), short of 4.0 GHz, and at ff the slowest band starts at 2.83 GHz (-40 °C) and 2.62 GHz (25 °C), above 2.5 GHz, so the rows band_low_edge and band_high_edge stay open. The least overlap of adjacent bands is 15.3%, at ss and 125 °C, and that row is met. The room row of the project (band_room, at least 11%, the drift budget plus 5%) is met only at tt -40 and 25 °C. The bands tune 27 to 41% each, but the whole span moves with process and temperature, and at a fixed vctrl the ring slows by 19 to 24% from -40 to 125 °C over the window, against the plan's 6%. The CPU times were taken with the other cores of the machine busy. A redesign of the ring and its supply was run three times and not taken, because its drift and gain were far over their budgets and two of its nine runs found no operating point (``doc/notes/ring-redesign-attempts.rst``). How the bench settles after each vctrl step and band switch is in ``doc/notes/ring-settling.rst``, and where its CPU time goes in ``doc/notes/ring-bench-cost.rst``.
+At ss the fastest band stops at 3.48 GHz (125 °C) and 3.85 GHz (25 °C), short of 4.0 GHz, and at ff the slowest band starts at 2.83 GHz (-40 °C) and 2.62 GHz (25 °C), above 2.5 GHz, so the rows band_low_edge and band_high_edge stay open. The least overlap of adjacent bands is 15.3%, at ss and 125 °C, and that row is met. The room row of the project (band_room, at least 11%, the drift budget plus 5%) is met only at tt -40 and 25 °C. The bands tune 27 to 41% each, but the whole span moves with process and temperature. At a fixed vctrl the ring slows by 19.6% (ss) to 23.0% (ff) from -40 to 125 °C, worst over the window and the bands that the logic's rule picks at -40 °C (ramp bench drift_pct), against the plan's 6%. The figures and CPU times are those of the CI run of commit d2fb4a9, with the machine's cores shared by every bench. A redesign of the ring and its supply was run three times and not taken, because its drift and gain were far over their budgets and two of its nine runs found no operating point (``doc/notes/ring-redesign-attempts.rst``). How the bench settles after each vctrl step and band switch is in ``doc/notes/ring-settling.rst``, and where its CPU time goes in ``doc/notes/ring-bench-cost.rst``.
 
 Closed loop
 -----------
@@ -401,23 +400,23 @@ The bench reports lock only when the settling run meets the lock definition (the
      - 6.86 GHz/V, 2 at 2 ps, 0.449 V, 3.998 GHz
      -
    * - settling run: lock, settled phase error, spread over the last 20 cycles
-     - locked, 0.23 ps, 0.67 ps
+     - locked, 0.23 ps, 0.68 ps
      - locked, 4.20 ps, 1.22 ps
      -
    * - settling run: fitted crossover and phase margin
-     - 10.28 MHz, 61.2°
-     - 10.13 MHz, 62.0°
+     - 10.28 MHz, 61.1°
+     - 10.12 MHz, 62.1°
      -
    * - model's response: fitted crossover
      - 10.34 MHz
      - 10.41 MHz
      -
    * - step agreement (crossover part, peak part)
-     - 2.34% (0.62%, 2.34%)
-     - 2.80% (2.80%, 2.49%)
+     - 2.46% (0.59%, 2.46%)
+     - 2.85% (2.85%, 2.55%)
      -
    * - cycle run: divided and reference edges, first and last error, rise of vc1
-     - 10, 10, 48.4 ps, 10.5 ps, +0.30 mV (3 ps step)
+     - 10, 10, 48.5 ps, 10.6 ps, +0.31 mV (3 ps step)
      - 10, 10, 49.2 ps, 7.0 ps, +0.37 mV (2 ps step)
      -
    * - supply power at 4.0 GHz (cycle run)
@@ -425,18 +424,18 @@ The bench reports lock only when the settling run meets the lock definition (the
      - 0.86 mW
      -
    * - CPU: model calibration, trims, cycle run, settling run, whole bench
-     - 163 s, 121 s, 410 s, 697 s, 1423 s
-     - 218 s, 221 s, 587 s, 731 s, 1793 s
-     - 164 s in all
+     - 145 s, 95 s, 439 s, 731 s, 1437 s
+     - 156 s, 219 s, 649 s, 773 s, 1821 s
+     - 117 s in all
 
-These runs are ``signoff sim signoff/sislok.toml loop --corner tt`` and ``--corner ff,ss`` with two simulations at a time, on a machine with other runs beside them (schematic, the settling run transistors and model). The whole loop on transistors for 300 ns (``make loop-full``, tt, an earlier revision of the bench that set the code from the ring's Kvco) locked with 3.8 ps of settled phase error and a fitted 10.05 MHz and 62.6°, at 3220 s of CPU for the run. The power is far under the specification's 14 mW because the ring draws about 0.12 mA, which costs jitter (see the noise budget). The fitted loop delay is not quoted as a figure, because the fit trades it against the third pole.
+These figures come from the loop bench in the CI run of commit d2fb4a9 (``signoff run``, the same bench at tt, ff and ss, two simulations at a time beside the other benches; schematic, the settling run transistors and model). The whole loop on transistors for 300 ns (``make loop-full``, tt, an earlier revision of the bench that set the code from the ring's Kvco) locked with 3.8 ps of settled phase error and a fitted 10.05 MHz and 62.6°, at 3220 s of CPU for the run. The power is far under the specification's 14 mW because the ring draws about 0.12 mA, which costs jitter (see the noise budget). The fitted loop delay is not quoted as a figure, because the fit trades it against the third pole.
 
 .. image:: plots/lock_transient_tt.png
 
 Behavioural model
 -----------------
 
-The model bench (``signoff sim signoff/sislok.toml model``) measures the blocks and the ring at the corner and at both temperature ends, fits the behavioural loop and runs it with the real logic through d_cosim from reset at N = 10, 12, 14 and 16 in both modes, then fits crossover and margin to each lock's response to a 50 ps reference step. Its deck, its blocks and its full results are in ``doc/behavioural_loop.rst``. The table gives both modes side by side, over the N whose calibration passed, from its six runs with the decoder constant 382 (model, blocks from schematic). Fallback mode uses the default code 26.
+The model bench (``signoff sim signoff/sislok.toml model``) measures the blocks and the ring at the corner and the temperature of test, fits the behavioural loop and runs it with the real logic through d_cosim from reset at N = 10, 12, 14 and 16 in both modes, then fits crossover and margin to each lock's response to a 50 ps reference step. Its deck, its blocks and its full results are in ``doc/behavioural_loop.rst``. The table gives both modes side by side, over the N whose calibration passed, from its six runs in the CI run of commit d2fb4a9 with the decoder constant 382 (model, blocks from schematic). Fallback mode uses the default code 26.
 
 .. list-table::
    :header-rows: 1
@@ -444,40 +443,40 @@ The model bench (``signoff sim signoff/sislok.toml model``) measures the blocks 
    * - run
      - calibrated: crossover, least margin
      - fallback: crossover, least margin
-     - static error of offset and leakage at 10.9 µA
+     - lock time
      - CPU
    * - tt, -40 °C
-     - 9.91 to 10.25 MHz, 64.4°
-     - 7.29 to 7.96 MHz, 65.4°
-     - 10.8 ps
-     - 767 s
+     - 9.84 to 10.28 MHz, 64.4°
+     - 7.27 to 7.97 MHz, 65.4°
+     - 2.49 µs
+     - 345 s
    * - tt, 125 °C
-     - 10.67 to 11.08 MHz, 63.8°
-     - 4.74 to 6.00 MHz, 63.0°
-     - 17.7 ps
-     - 757 s
+     - 10.67 to 11.06 MHz, 63.8°
+     - 4.73 to 5.99 MHz, 63.0°
+     - 2.49 µs
+     - 323 s
    * - ss, -40 °C
-     - 8.44 to 8.62 MHz, 65.4°
-     - 5.97 to 7.79 MHz, 66.2°
-     - 16.4 ps
-     - 782 s
+     - 8.45 to 8.54 MHz, 65.4°
+     - 5.99 to 7.74 MHz, 66.2°
+     - 2.49 µs
+     - 326 s
    * - ss, 125 °C
-     - 10.31 to 10.64 MHz, 62.9°, search_fail at N = 14, 16
-     - 5.70 to 6.08 MHz, 67.2°, search_fail at N = 14, 16
-     - 21.6 ps
-     - 633 s
+     - 10.31 to 10.56 MHz, 63.0°, search_fail at N = 14, 16
+     - 5.66 to 6.05 MHz, 67.2°, search_fail at N = 14, 16
+     - 
+     - 254 s
    * - ff, -40 °C
-     - 10.45 to 10.92 MHz, 62.6°, search_fail at N = 10, 12
-     - 6.72 to 7.72 MHz, 60.1°, search_fail at N = 10, 12
-     - 7.1 ps
-     - 576 s
+     - 10.36 to 10.88 MHz, 62.6°, search_fail at N = 10, 12
+     - 6.73 to 7.70 MHz, 60.1°, search_fail at N = 10, 12
+     - 
+     - 320 s
    * - ff, 125 °C
-     - 11.21 to 11.71 MHz, 62.4°, search_fail at N = 10
-     - 5.13 to 5.77 MHz, 56.4°, search_fail at N = 10
-     - 16.0 ps
-     - 665 s
+     - 11.18 to 11.62 MHz, 62.4°, search_fail at N = 10
+     - 5.09 to 5.74 MHz, 56.3°, search_fail at N = 10
+     - 
+     - 311 s
 
-Lock from reset, calibration included, took 2.49 µs in every calibrated case that passed its search. The model rows are met at tt -40 and 125 °C and ss -40 °C. At the other three runs the first ring leaves some targets outside its bands, so calibration and fallback end in search_fail for those N, and the rows have no figure there. How the margins move when every wire load doubles has not been run.
+Lock from reset, calibration included, took 2.49 µs in every calibrated case that passed its search. The model rows are met at tt -40 and 125 °C and ss -40 °C. At the other three runs the first ring leaves some targets outside its bands, so calibration and fallback end in search_fail for those N, and the rows have no figure there. The static error of pump offset and leakage is a figure of the ramp bench, which carries the mismatch seeds (see the temperature ramp). How each margin moves when every wire load doubles is in the section on rows and margins.
 
 Control logic around the model
 ------------------------------
@@ -738,7 +737,7 @@ The detector, pump and reference carry the threshold offsets of the 30 mismatch 
      - 108 s (161 s on a loaded machine)
      - 229 s
 
-At ss and 125 °C the ring reaches neither 3.5 nor 4.0 GHz, so the figure there uses band 7's largest gain over the window as a bound, with the pump at the window top, where its up current is weakest, and the decoder's code clamped to 63. Calibration would end in search_fail at that point, so the figure bounds the spur rather than describing a lock that the logic reaches. The ripple is 0.039 mV against the 0.8 mV that the plan allows at 10 GHz/V. It is read on the second cycle of each run, which lies 0.45 to 0.8% under the fifth cycle's. These runs were made with ``--corner tt``, ``ss`` and ``ff`` on the bench's first revision, one simulation at a time.
+At ss and 125 °C the ring reaches neither 3.5 nor 4.0 GHz, so the figure there uses band 7's largest gain over the window as a bound, with the pump at the window top, where its up current is weakest, and the decoder's code clamped to 63. Calibration would end in search_fail at that point, so the figure bounds the spur rather than describing a lock that the logic reaches. The ripple is 0.039 mV against the 0.8 mV that the plan allows at 10 GHz/V. It is read on the second cycle of each run, which lies 0.45 to 0.8% under the fifth cycle's. These runs were made with ``--corner tt``, ``ss`` and ``ff`` on the bench's first revision, one simulation at a time, and the CI run of commit d2fb4a9 gave the same -67.7 dBc at ss in 155 s of CPU.
 
 Phases
 ------
@@ -777,7 +776,7 @@ The phases bench (``signoff sim signoff/sislok.toml phases``) measures the eight
      - 253 s
      - 309 s
 
-The specification's rows (2.5 ps, 50 ± 3%) are met at tt and ff. At ss and 125 °C the ring does not reach 4.0 GHz, so the bench prints the figures at the window top under other names, and the rows stay open there. The seeds run at the fixed lock vctrl, so the regulator's offsets spread their frequencies by about ±2.5%. Runs with the offsets on one group of cells at a time (tt, worst seeds) show the ring giving the spacing error (0.812 of 0.873 ps) and the buffers most of the duty error (1.283 of 1.456%). The pump, the sampler loads and the divider's clock loads carry no offsets. The runs were made with ``--corner tt,ss,ff -j 2`` on the bench's first revision, on a machine with other runs beside them.
+The specification's rows (2.5 ps, 50 ± 3%) are met at tt and ff. At ss and 125 °C the ring does not reach 4.0 GHz, so the bench prints the figures at the window top under other names, and the rows stay open there. The seeds run at the fixed lock vctrl, so the regulator's offsets spread their frequencies by about ±2.5%. Runs with the offsets on one group of cells at a time (tt, worst seeds) show the ring giving the spacing error (0.812 of 0.873 ps) and the buffers most of the duty error (1.283 of 1.456%). The pump, the sampler loads and the divider's clock loads carry no offsets. The runs were made with ``--corner tt,ss,ff -j 2`` on the bench's first revision, on a machine with other runs beside them, and the CI run of commit d2fb4a9 gave the same figures at 268 to 282 s of CPU a corner.
 
 Start-up
 --------
@@ -816,12 +815,12 @@ The startup bench (``signoff sim signoff/sislok.toml startup --corner tt,ss,ff -
      - 4.92 ns
      - 113 s
 
-The row startup_time (at most 120 ns) is met at all six runs, and the worst is 33.4 ns at ss and -40 °C from the supply ramp. The activity check counts div2 edges from 80 ns after en, so the ring runs before the check begins at every run. The bench runs at a 3 ps step ceiling, because ngspice stops with "timestep too small" above it, and takes 113 to 149 s of CPU a run against the architecture's 1 minute (``doc/notes/startup-time-step.rst``). A planted slip with the ring's kick device gated from en instead of its inverse left the ring stopped and gave 125 ns at tt and 125 °C on a patched copy (startup bench, run by hand, 297 s of CPU). It is not a sign-off fault, because a ring that never starts must be simulated to 125 ns after en, about 30 minutes of CPU over the row's six runs.
+The row startup_time (at most 120 ns) is met at all six runs, and the worst is 33.4 ns at ss and -40 °C from the supply ramp. The CI run of commit d2fb4a9 gave the same times. The activity check counts div2 edges from 80 ns after en, so the ring runs before the check begins at every run. The bench runs at a 3 ps step ceiling, because ngspice stops with "timestep too small" above it, and takes 113 to 149 s of CPU a run against the architecture's 1 minute (``doc/notes/startup-time-step.rst``). A planted slip with the ring's kick device gated from en instead of its inverse left the ring stopped and gave 125 ns at tt and 125 °C on a patched copy (startup bench, run by hand, 297 s of CPU). It is not a sign-off fault, because a ring that never starts must be simulated to 125 ns after en, about 30 minutes of CPU over the row's six runs.
 
 Temperature ramp
 ----------------
 
-The ramp bench (``signoff sim signoff/sislok.toml ramp``) measures the blocks at -40 and 125 °C of the corner, runs the 30 pump seeds at 125 °C and follows the seed whose offset is worst there back to -40 °C, because one seed is one chip, then calibrates the behavioural loop from reset at -40 °C with the real logic, then ramps its temperature input to 125 °C in 50 µs and back, at N = 10 and 16 (model, blocks from schematic). A deck of 100 µs with every oscillator edge would cost about 700 s a run, so the ramp deck takes div2, the reference and the detector's mean up and down drive of each reference cycle from the oscillator's phase, and no ring edge or divider is simulated (``doc/notes/ramp-phase-oscillator.rst``). The detector error is read from that phase at each reference edge, and ripple within a reference cycle is not included. On a ramp ten times faster, run on both decks with one block set at tt, the peak error differed by 2.0 ps (309.3 against 311.3 ps). A run whose vctrl leaves the measured window after lock counts as not held, because beyond the window the model runs on straight lines that no bench measured, and the logic's own flag is printed beside it.
+The ramp bench (``signoff sim signoff/sislok.toml ramp``) measures the blocks at -40 and 125 °C of the corner, runs the 30 pump seeds at 125 °C and follows the seed whose offset is worst there back to -40 °C, because one seed is one chip. It then calibrates the behavioural loop from reset at -40 °C with the real logic and ramps its temperature input to 125 °C in 50 µs and back, at N = 10 and 16 (model, blocks from schematic). A deck of 100 µs with every oscillator edge would cost about 700 s a run, so the ramp deck takes div2, the reference and the detector's mean up and down drive of each reference cycle from the oscillator's phase, and no ring edge or divider is simulated (``doc/notes/ramp-phase-oscillator.rst``). The detector error is read from that phase at each reference edge, and ripple within a reference cycle is not included. On a ramp ten times faster, run on both decks with one block set at tt, the peak error differed by 2.0 ps (309.3 against 311.3 ps). A run whose vctrl leaves the measured window after lock counts as not held, because beyond the window the model runs on straight lines that no bench measured, and the logic's own flag is printed beside it. The static part is the model's static phase error of pump offset and leakage at 125 °C at the code that calibration set, and the tracking part is the peak error with the static part taken out.
 
 .. list-table::
    :header-rows: 1
@@ -837,30 +836,30 @@ The ramp bench (``signoff sim signoff/sislok.toml ramp``) measures the blocks at
      - 0, 33
      - 1
      - 0.402 to 0.512 V, 0.500 V
-     - 27.75 ps
+     - 27.81 ps
      - 13.55 ps
-     - 14.20 ps
+     - 14.26 ps
    * - tt, N = 16
      - 6, 36
      - 1
      - 0.384 to 0.527 V, 0.500 V
-     - 30.55 ps
+     - 30.61 ps
      - 16.78 ps
-     - 13.77 ps
+     - 13.82 ps
    * - ss, N = 10
      - 5, 29
      - 1
      - 0.360 to 0.424 V, 0.465 V
-     - 34.09 ps
+     - 34.27 ps
      - 14.23 ps
-     - 19.87 ps
+     - 20.03 ps
    * - ss, N = 16
      - 7, 37
      - 1
      - 0.428 to 0.570 V, 0.465 V
-     - 50.66 ps
-     - 30.75 ps
-     - 19.91 ps
+     - 50.86 ps
+     - 30.78 ps
+     - 20.08 ps
    * - ff, N = 10
      - search_fail
      -
@@ -872,11 +871,35 @@ The ramp bench (``signoff sim signoff/sislok.toml ramp``) measures the blocks at
      - 2, 40
      - 1
      - 0.408 to 0.597 V, 0.535 V
-     - 20.79 ps
-     - 12.27 ps
-     - 8.52 ps
+     - 13.03 ps
+     - 11.60 ps
+     - 4.22 ps
 
-The logic's lock flag held and the band did not change in every run that calibrated. In the band chosen cold, vctrl passed the window top at 88 to 114 °C in every 4.0 GHz run and at tt at 2.5 GHz, because the first ring slows 12 to 20% at a fixed vctrl, so ramp_lock_held is 0 at every corner and ramp_phase_error has no figure. The oscillator gain at the hot lock point is about half the cold one, which halves the loop's bandwidth and lifts the tracking part to 12 to 31 ps against the 7 ps of the ramp's split. Calibrated at 125 °C at ss and ramped down and back (``make ramp-reverse``), N = 10 held with a peak error of 20.4 ps and vctrl 9 mV above the window bottom at -40 °C, and N = 16 ended in search_fail. These figures come from ``signoff sim signoff/sislok.toml ramp --corner tt``, ``ss`` and ``ff`` on the bench's first revision. The bench costs 503 to 667 s of CPU a corner against the architecture's 8 minutes.
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - drift at a fixed vctrl, -40 to 125 °C, worst over the window and the bands picked at -40 °C
+     - -21.9%
+     - -19.6%
+     - -23.0%
+   * - seed worst at 125 °C
+     - 13
+     - 13
+     - 15
+   * - pump offset and leakage at 125 °C at 10.9 µA, as a current and as a phase
+     - 48.5 nA, 17.8 ps
+     - 59.2 nA, 21.7 ps
+     - 43.7 nA, 16.0 ps
+   * - CPU
+     - 526 s
+     - 519 s
+     - 492 s
+
+The logic's lock flag held and the band did not change in every run that calibrated. In the band chosen cold, vctrl passed the window top before 125 °C in every 4.0 GHz run and at tt at 2.5 GHz, because the first ring slows 20 to 23% at a fixed vctrl, so ramp_lock_held is 0 at every corner and ramp_phase_error has no figure. The oscillator gain at the hot lock point is about half the cold one, which halves the loop's bandwidth and lifts the tracking part to 12 to 31 ps against the 7 ps of the ramp's split. At ss and 125 °C pump offset and leakage hold 21.7 ps at the budget's smallest pump current, against the 18 ps (49 nA) of the split. Calibrated at 125 °C at ss and ramped down and back (``make ramp-reverse CORNER=ss``, on the bench's first revision with the worst seed at each end), N = 10 held with a peak error of 20.4 ps and vctrl 9 mV above the window bottom at -40 °C, and N = 16 ended in search_fail. The figures of the tables come from the ramp bench in the CI run of commit d2fb4a9 (model, blocks from schematic). The bench costs 492 to 526 s of CPU a corner there, against the architecture's 8 minutes.
 
 Blocks
 ------

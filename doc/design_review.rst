@@ -24,7 +24,7 @@ Findings of the first review
      - Near threshold the ring at ss runs 38 to 70% faster at 125 °C than at -40 °C at the same vring, so a band calibrated cold cannot hold 4.0 GHz hot.
      - fatal
      - vring is placed near the ring's zero-temperature-coefficient point by the attenuator's bias, and the drift at fixed vctrl is a datasheet figure.
-     - Ring bench prints the drift per band at its 25 °C runs. The ramp bench (model) at tt, ss and ff: at a fixed band the lock point passes the window top at 88 to 114 °C at tt and ff, and at ss at 4.0 GHz, so ramp_lock_held is 0 at every corner (pending rows ramp_lock_held, ramp_phase_error).
+     - The ramp bench prints the drift per band and the worst over the window and the bands picked at -40 °C: -21.9% (tt), -19.6% (ss), -23.0% (ff) in the CI run of commit d2fb4a9. The ramp bench (model) at tt, ss and ff: at a fixed band the lock point passes the window top at 88 to 114 °C at tt and ff, and at ss at 4.0 GHz, so ramp_lock_held is 0 at every corner (pending rows ramp_lock_held, ramp_phase_error).
    * - O3
      - The pseudo-differential ring has an even common-mode loop with a stable latched state, so it may never start and every search count is zero.
      - serious
@@ -112,12 +112,12 @@ Cases of the second review
      - The temperature ramp at ff would use pump leakage measured at -40 °C, although leakage is highest at 125 °C.
      - serious
      - Pump offset and vctrl leakage are measured at both temperature ends for each process corner and enter the model as functions of its temperature input. The leakage limit is derived from 30 ps at the smallest calibrated pump current (code 18).
-     - The pump and preset benches at ff and ss, 125 °C showed the case and more: the pump leaks about 900 times more at 125 °C than at -40 °C, and the idle preset leaked 77 nA into each filter node at ss, for a static error of 71 ps at code 18. The idle ladder is now held at the mid tap, and the preset bench gives 1.6 nA at ss and 3.1 nA at ff, 125 °C, which leaves 10.5 ps by arithmetic. The model bench takes the pump offset and every leakage onto vctrl and vc1 at both temperature ends and interpolates them on its temperature input. Its static error at ss and 125 °C is 21.6 ps against 18 ps (pending ``static-error``). The ramp bench measures the blocks at both ends and ramps the temperature input, with pump offset and leakage following it (model; pending ramp rows).
+     - The pump and preset benches at ff and ss, 125 °C showed the case and more: the pump leaks about 900 times more at 125 °C than at -40 °C, and the idle preset leaked 77 nA into each filter node at ss, for a static error of 71 ps at code 18. The idle ladder is now held at the mid tap, and the preset bench gives 1.6 nA at ss and 3.1 nA at ff, 125 °C, which leaves 10.5 ps by arithmetic. The ramp bench takes the pump offset (the worst of the 30 seeds at 125 °C, that chip followed to -40 °C) and every leakage onto vctrl and vc1 at both temperature ends and interpolates them on its temperature input while the ramp moves it. At ss and 125 °C they hold 21.7 ps at the budget's smallest pump current, against 18 ps (CI run of commit d2fb4a9; pending ``static-error`` and the ramp rows). The model bench runs at a fixed temperature and takes every figure at that temperature.
    * - S3
      - The untrimmed pump offset is taken from nominal devices only, so mismatch between source and sink, worth about 30 ps at two sigma by a hand estimate, is never seen.
      - serious
      - Fixed mismatch seeds on the detector and pump at each corner, with the worst offset of either sign fed to the ramp model and the worst seed used for the spur.
-     - The mismatch run ``pump_mismatch`` (30 seeds) gives a worst offset of 2.7 ps at tt and 4.3 ps at ss, 125 °C inside the window, so the hand estimate does not hold for this pump, whose mirrors are long and wide. The model bench draws the same 30 seeds on 30 pump copies in one deck at both temperature ends and carries the worst offset of either sign (-11.9 ps at ss and 125 °C). The spur bench is not built (pending ``spur-bench``).
+     - The mismatch run ``pump_mismatch`` (30 seeds) gives a worst offset of 2.7 ps at tt and 4.3 ps at ss, 125 °C inside the window, so the hand estimate does not hold for this pump, whose mirrors are long and wide. The ramp bench draws the same 30 seeds on 30 pump copies at 125 °C, carries the worst offset of either sign, and follows that seed to -40 °C (seed 13 at ss, -12.1 ps at 125 °C and -13.0 ps at -40 °C in a run at ss). The spur bench runs the seeds of the largest and smallest static mismatch in lock at ss (row reference_spur, met).
 
 Findings of the review of the first loop
 ----------------------------------------
@@ -142,7 +142,7 @@ The first loop on transistors was read block by block against the plan, and its 
      - At a fixed vctrl the ring slows 14% (tt) to 22% (ff) from -40 to 125 °C, so a band chosen cold for 4.0 GHz at ss leaves its range when hot.
      - serious
      - Drift at most 6% over the window and the bands in use, by a temperature coefficient in the attenuator's bias, and at least the drift plus 5% of room on each side of every lock point.
-     - The ring bench prints drift_pct, the worst over the window and the bands in use: -19.5 to -23.8% over its nine runs. The redesign attempts reached 44 to 56%. The ramp bench at tt, ss and ff, both frequencies, finds 12.1 to 19.9% of drift at the mid tap in the bands chosen cold, and lock points at 125 °C of 0.512 to 0.597 V against window tops of 0.465 to 0.535 V (``doc/notes/ramp-window-drift.rst``). Open (pending ``ring-drift``, ramp rows).
+     - The ring bench printed drift_pct, the worst over the window and the bands in use, -19.5 to -23.8% over its nine runs (CI run of ba89514), and the ramp bench now prints it for the bands picked at -40 °C: -19.6 to -23.0% (CI run of d2fb4a9). The redesign attempts reached 44 to 56%. The ramp bench at tt, ss and ff, both frequencies, finds 12.1 to 19.9% of drift at the mid tap in the bands chosen cold, and lock points at 125 °C of 0.512 to 0.597 V against window tops of 0.465 to 0.535 V (``doc/notes/ramp-window-drift.rst``). Open (pending ``ring-drift``, ramp rows).
    * - R3
      - The ring draws 0.14 mA, so its white noise alone gives about 3 ps outside a 10 MHz loop, and the regulator amplifier is estimated at 8 to 12 nV/√Hz against 4 nV/√Hz.
      - serious
@@ -157,7 +157,7 @@ The first loop on transistors was read block by block against the plan, and its 
      - CI took about 40 minutes on 8 cores, and a later machine may have 2 cores, where it must still end within 120 minutes.
      - serious
      - Each bench runs its independent simulations side by side and prints its CPU time, the whole of CI is held under 180 CPU minutes, and longer sweeps are make targets with recorded results.
-     - Every command bench runs its independent simulations side by side, one thread and one folder each, and prints its CPU time. The ring bench fell from 300 to 490 s to 124 to 242 s a run, the block benches from about 600 s to 205 to 223 s a corner, and the loop bench from about 2000 s to 1423 s at tt and 1793 s at ff. The whole CI run's CPU and wall time are recorded in the README. The ring, model, loop and block benches are still over their budgets (pending ``ci-time``, ``model-cpu``, ``blocks-cpu``).
+     - Every command bench runs its independent simulations side by side, one thread and one folder each, and prints its CPU time. In the CI run of commit d2fb4a9 the ring bench took 71 to 108 s a run, the model bench 254 to 345 s, the ramp bench 492 to 526 s, the loop bench 1437 s at tt and 1821 s at ff, and the whole CI run 168.2 CPU minutes and 31 minutes 55 seconds on 8 cores (README). The loop, ramp and startup benches are still over their budgets (pending ``ci-time``).
    * - R6
      - The loop bench computed the pump code in Python from the ring bench's Kvco, so the transistor loop never ran with the code that calibration would set.
      - moderate
@@ -182,7 +182,7 @@ The first loop on transistors was read block by block against the plan, and its 
      - The ramp's static error used the typical pump current and left nothing for tracking, so leakage alone gives 34.7 ps at ss, N = 10 and 10 GHz/V.
      - serious
      - Of the 30 ps, pump offset and every leakage onto vctrl take at most 18 ps (49 nA at ss and 125 °C), tracking 7 ps, ripple and measurement 3 ps, margin 2 ps.
-     - The model bench prints the static error of pump offset and leakage: 21.6 ps at ss and 125 °C against 18 ps (pending ``static-error``). The pump and preset benches print leakage onto vctrl at both temperature ends of every corner (pump 19 to 24 nA with en low at 125 °C). The ramp bench at ss, N = 10, band 5, code 29, with the worst seed prints a static part of 19.9 ps at 125 °C and a tracking part of 14.2 ps, a peak of 34.1 ps against 30 (model; pending ``static-error``, ramp_phase_error).
+     - The ramp bench prints the static error of pump offset and leakage at the budget's smallest pump current: 21.7 ps (59.2 nA) at ss and 125 °C against 18 ps (pending ``static-error``). The pump and preset benches print leakage onto vctrl at both temperature ends of every corner (pump 19 to 24 nA with en low at 125 °C). The ramp bench at ss, N = 10, band 5, code 29, with the worst seed prints a static part of 20.0 ps at 125 °C and a tracking part of 14.2 ps, a peak of 34.3 ps against 30 (model; pending ``static-error``, ramp_phase_error).
    * - R11
      - A Kvco floor of 4 GHz/V needs pump codes of 71 to 79 at N = 16, so the code clamps at 63 and the crossover falls 11 to 20% low.
      - serious
@@ -192,7 +192,7 @@ The first loop on transistors was read block by block against the plan, and its 
      - The plan's own figures over three corners added up to 315 to 343 CPU minutes against 180, because three benches characterise the ring at both temperature ends.
      - serious
      - A CPU budget for every bench, 180 CPU minutes in all, and a cheaper ring sweep.
-     - The ring bench costs 124 to 242 s a run (1554 s over nine runs against 1620 s), the model bench 757 to 830 s a run against 480 s, and the loop bench 1423 to 1793 s a corner against 720 s. CI's total is in the README (pending ``ci-time``, ``model-cpu``).
+     - In the CI run of commit d2fb4a9 the ring bench cost 71 to 108 s a run (809 s over nine runs against 1620 s), the model bench 254 to 345 s a run against 480 s, the ramp bench 492 to 526 s against 480 s, and the loop bench 1437 and 1821 s a corner against 720 s. The whole run took 168.2 CPU minutes against 180 (README; pending ``ci-time``).
    * - R13
      - At ss and -40 °C the pfd and pump benches found no operating point, because the drain and source of the pump's half-size dummies are both vctrl. At ff and -40 °C the pump bench failed with en low.
      - serious

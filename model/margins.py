@@ -63,6 +63,55 @@ def values(run):
     return table
 
 
+def folder_place(name):
+    """A run folder's name (tt_temp_-40, ss) as the place text of the values (tt temp=-40, ss)."""
+    corner, _, temp = name.partition("_temp_")
+    return place(f"{corner} temp={temp}" if temp else corner)
+
+
+def logged(run, figure):
+    """Figures of one bench figure as the bench printed them in each run folder, and every place
+    that the bench ran, or None where the run holds no folder of that bench."""
+    if run is None:
+        return None
+    bench, name = figure.split(".", 1)
+    folder = Path(run) / "spec" / bench
+    if not folder.is_dir():
+        return None
+    pattern = re.compile(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$")
+    found, places = [], []
+    for where in sorted(path for path in folder.iterdir() if path.is_dir()):
+        places.append(folder_place(where.name))
+        value = None
+        for log in ("command.log", "run.log"):
+            path = where / log
+            if not path.is_file():
+                continue
+            for line in path.read_text(errors="replace").splitlines():
+                match = pattern.match(line.strip())
+                if match:
+                    try:
+                        value = float(match.group(1))
+                    except ValueError:
+                        raise MarginError(f"{path}: cannot read {match.group(1)!r} of {name}") from None
+        if value is not None:
+            found.append((places[-1], value))
+    return found, places
+
+
+def figures_of(row, run, table):
+    """The row's figures and the places that gave none; the bench logs where the run has them."""
+    found = logged(run, row["figure"])
+    if found is None:
+        return table.get(row["name"], []), []
+    figures, places = found
+    corners = row.get("corners")
+    if corners:
+        figures = [(where, value) for where, value in figures if where.split()[0] in corners]
+        places = [where for where in places if where.split()[0] in corners]
+    return figures, [where for where in places if where not in dict(figures)]
+
+
 def margin(row, value):
     """Distance to the nearer limit, positive inside it."""
     distances = []
@@ -102,12 +151,13 @@ def source(row):
     return {"logic": "RTL around the model", "flow": "routed logic", "loop": "model against schematic"}.get(bench, bench)
 
 
-def cell(row, entry):
+def cell(row, entry, missing=()):
+    gaps = f"; no figure at {', '.join(missing)}" if missing else ""
     if entry is None:
-        return "no figure"
+        return "no figure" + (f" at {', '.join(missing)}" if missing else "")
     where, value, room = entry
     bench = row["figure"].split(".")[0]
-    return f"{value:.4g} ({bench}, {where})"
+    return f"{value:.4g} ({bench}, {where}){gaps}"
 
 
 def room_text(entry):
@@ -121,12 +171,14 @@ def move_text(first, second):
     return "0" if math.isclose(change, 0.0, abs_tol=1e-9) else f"{change:+.4g}"
 
 
-def fallback_cells(row, by_name, table_1x, table_2x):
+def fallback_cells(row, by_name, runs):
     partner = FALLBACK.get(row["name"])
     if partner is not None:
         other = by_name[partner]
-        first, second = worst(other, table_1x.get(partner, [])), worst(other, table_2x.get(partner, []))
-        return [f"{limit_text(other)}: {cell(other, first)}", f"{cell(other, second)}", move_text(first, second)]
+        (first, gaps_1x), (second, gaps_2x) = [
+            (worst(other, figures), gaps) for figures, gaps in (figures_of(other, run, table) for run, table in runs)
+        ]
+        return [f"{limit_text(other)}: {cell(other, first, gaps_1x)}", cell(other, second, gaps_2x), move_text(first, second)]
     if row["figure"].split(".")[0] in MODE_FREE:
         return ["as calibrated", "as calibrated", ""]
     return ["not run", "not run", ""]
@@ -147,16 +199,19 @@ def table(run_1x, run_2x, limits=LIMITS, config=CONFIG, also_2x=()):
     every = rows(limits, config)
     by_name = {row["name"]: row for row in every}
     table_1x, table_2x = values(run_1x), merged([run_2x, *also_2x])
+    runs = [(run_1x, table_1x), (run_2x if not also_2x else None, table_2x)]
     lines = []
     for row in every:
         if row["name"] in FALLBACK.values():
             continue
-        first, second = worst(row, table_1x.get(row["name"], [])), worst(row, table_2x.get(row["name"], []))
+        (first, gaps_1x), (second, gaps_2x) = [
+            (worst(row, figures), gaps) for figures, gaps in (figures_of(row, run, table) for run, table in runs)
+        ]
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         lines.append([
             name, f"{limit_text(row)} {row.get('unit', '')}".strip(),
-            cell(row, first), room_text(first), cell(row, second), room_text(second), move_text(first, second),
-            *fallback_cells(row, by_name, table_1x, table_2x), source(row),
+            cell(row, first, gaps_1x), room_text(first), cell(row, second, gaps_2x), room_text(second),
+            move_text(first, second), *fallback_cells(row, by_name, runs), source(row),
         ])
     return lines
 

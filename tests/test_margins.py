@@ -70,3 +70,15 @@ def test_rerun_replaces_its_own_places_only():
     ))
     assert lines["band_high_edge"][4] == "3.46 (ring, ss temp=125)"
     assert lines["crossover"][4] == "12.2 (model, tt temp=125)"
+
+
+def test_bench_logs_give_figures_and_the_runs_without_one():
+    lines = by_row(build(run_1x="logged"))
+    assert lines["crossover"][2] == "12.2 (model, tt temp=-40); no figure at ss temp=125"
+    assert float(lines["crossover"][3]) == pytest.approx(0.3)
+    assert lines["phase_margin"][7] == "at least 40: 45 (model, tt temp=-40); no figure at ss temp=125"
+
+
+def test_garbled_log_value_fails():
+    with pytest.raises(margins.MarginError):
+        build(run_1x="garbled_log")

@@ -19,27 +19,25 @@ The loop bandwidth is held constant by calibration. A band search picks one of e
 
 ## Results
 
-Every analog block is transistors, pre-layout, and the control logic is synthesisable SystemVerilog (`rtl/`) that Icarus, Verilator and Yosys read. The behavioural loop model runs that logic through d_cosim, with its blocks measured at each corner and both temperature ends. The first ring does not cover 2.5 to 4.0 GHz at ss and ff, so the model's calibration ends in search_fail for some N there, the loop bench has no start point at ss, and the rows that rest on those runs stay open. A redesign of the ring and its supply was run three times and not taken (`doc/notes/ring-redesign-attempts.rst`, branch `wip/ring-model`). The ramp rows fail at every corner, because the first ring drifts 12 to 20% from -40 to 125 °C, and the logic's stock flow is not built yet. The list of open items, each with its reason, is `signoff/pending`. Each figure below names the run that made it and whether it comes from the model or the schematic; the datasheet (`doc/datasheet.rst`) has the rest.
+Every analog block is transistors, pre-layout, and the control logic is synthesisable SystemVerilog (`rtl/`) that Icarus, Verilator and Yosys read. The behavioural loop model runs that logic through d_cosim, with its blocks measured at each corner and temperature of test, and at both temperature ends where the ramp moves the temperature. The first ring does not cover 2.5 to 4.0 GHz at ss and ff, so the model's calibration ends in search_fail for some N there, the loop bench has no start point at ss, and the rows that rest on those runs stay open. A redesign of the ring and its supply was run three times and not taken (`doc/notes/ring-redesign-attempts.rst`, branch `wip/ring-model`). The ramp rows fail at every corner, because the first ring slows 20 to 23% from -40 to 125 °C at a fixed vctrl, and the logic's stock flow is not built yet. The list of open items, each with its reason, is `signoff/pending`. Each figure below is the worst of its bench's runs in the CI run of commit d2fb4a9 (1x) and in `make wires-2x` on the same commit (2x), taken from the datasheet's table of rows and margins, which has every row with its margin in both modes (`doc/datasheet.rst`).
 
-| figure | value | run | source |
-|---|---|---|---|
-| lock from the model's calibration after a 50 ps reference step, 4.0 GHz | locked at tt and ff; no start point at ss | loop bench, tt, ff and ss (settling run and ten transistor cycles) | schematic, the settling run with a behavioural oscillator and divider |
-| settled detector phase error | 0.23 ps (tt), 4.20 ps (ff) | loop bench, tt and ff (settling run) | transistors with a behavioural oscillator and divider |
-| fitted crossover and phase margin after the step | 10.28 MHz, 61.2° (tt); 10.13 MHz, 62.0° (ff) | loop bench (settling run) | transistors with a behavioural oscillator and divider |
-| step agreement of loop and model | 2.34% (tt), 2.80% (ff) | loop bench | schematic against model |
-| supply power at 4.0 GHz, buffers and regulator included | 0.61 mW | loop bench, tt (ten transistor cycles) | schematic |
-| calibrated crossover at N = 10 to 16, decoder constant 382 | 9.91 to 10.25 MHz (tt, -40 °C), 10.67 to 11.08 MHz (tt, 125 °C), 8.44 to 8.62 MHz (ss, -40 °C) | model bench | model, blocks from schematic |
-| calibrated phase margin, lock time from reset | at least 63.8°, 2.49 µs, where every N locked | model bench | model |
-| fallback mode with the default code 26 | locked, at least 62.9°, where every N locked | model bench | model |
-| runs where calibration ends in search_fail for some N | ss 125 °C (N = 14, 16), ff -40 °C (N = 10, 12), ff 125 °C (N = 10) | model bench | model |
-| logic bench: failed checks, cases run, out-of-band flagged, false locks | 0, 19, 1, 0 | logic bench, 19 closed-loop cases around the model with the real logic | model, nominal blocks, 25 °C |
-| unknown outputs after reset, from an all-X start and six seeded random starts | 0 | logic bench (Icarus reset test) | RTL |
-| lowest and highest band edge | 1.80 GHz, 4.80 GHz | ring bench, tt 25 °C | schematic |
-| highest band edge at ss, 125 °C; lowest at ff, -40 °C | 3.48 GHz, 2.83 GHz (rows unmet) | ring bench | schematic |
-| least overlap of adjacent bands over nine runs | 15.3% (ss, 125 °C) | ring bench | schematic |
-| drift at a fixed vctrl, -40 to 125 °C, over the window and bands in use | -19.5 to -23.8% | ring bench, nine runs | schematic |
-| integrated jitter 1 to 125 MHz | 3.25 ps (tt, 4.0 GHz); 3.90 ps at ss, 125 °C at 3.47 GHz, the fastest reachable point | noise bench | model estimate from the ring's impulse sensitivity and .noise |
-| pump current per code over its design value | 0.816 (ss, -40 °C) to 1.075 (ff, 125 °C) | pump bench | schematic |
+| figure | 1x wire loads | 2x wire loads | run | source |
+|---|---|---|---|---|
+| highest band edge at ss, 125 °C; lowest at ff, -40 °C (rows unmet) | 3.48 GHz; 2.83 GHz | 3.29 GHz; 2.83 GHz | ring bench | schematic |
+| least overlap of adjacent bands, nine runs | 15.3% | 16.7% | ring bench | schematic |
+| start-up time, supply ramp or latched ring, six runs | 33.4 ns | 34.1 ns | startup bench, ss -40 °C | schematic |
+| calibrated crossover at N = 10 to 16, where every N locked | 8.45 to 11.06 MHz (tt and ss -40 °C, tt 125 °C) | 8.47 to 10.17 MHz (tt and ss -40 °C) | model bench | model, blocks from schematic |
+| least calibrated margin; fallback margin with code 26 | 63.8°; 63.0° | 64.5°; 65.4° | model bench | model |
+| lock from reset, calibration included | 2.49 µs | 2.49 µs | model bench | model |
+| runs where calibration ends in search_fail for some N | ss 125 °C, ff -40 and 125 °C | the same and tt 125 °C | model bench | model |
+| ramp -40 to 125 °C and back: peak phase error at ss, N = 10 (row unmet) | 34.3 ps (static 20.0, tracking 14.2) | 41.7 ps | ramp bench | model |
+| reference spur at ss | -67.7 dBc | -63.8 dBc | spur bench | schematic |
+| phase spacing, duty error over 30 seeds at 4.0 GHz (tt, ff) | 0.87 ps, 1.46% | 0.82 ps, 1.78% | phases bench | schematic |
+| integrated jitter at ss, 125 °C, at 3.47 GHz (4.0 GHz out of reach) | 3.90 ps | 4.00 ps | noise bench | model estimate |
+| lock on transistors after a 50 ps step, from the model's calibration | tt and ff | tt and ff | loop bench | schematic, settling run with a behavioural oscillator |
+| settled detector phase error; step agreement, worst of tt and ff | 4.20 ps; 2.85% | 6.59 ps; 4.79% | loop bench | schematic against model |
+| supply power at 4.0 GHz, tt | 0.61 mW | 0.73 mW | loop bench | schematic |
+| logic bench: failed checks, cases, false locks | 0, 19, 0 | 0, 19, 0 | logic bench | model and RTL |
 
 The benches are those of `signoff/sislok.toml`, run as `signoff sim signoff/sislok.toml BENCH --corner C` with `--at temp=...` where a row asks for temperatures. The ring bench's figures come from its nine runs, the model bench's from its six runs with the decoder constant 382, and the loop bench's from its runs at tt, ff and ss. The whole loop on transistors takes longer than 30 minutes a corner, so a settling run with a behavioural oscillator and divider, and ten reference cycles of the whole loop on transistors started in lock, stand in for it, as the specification allows. The plots are `doc/plots/tuning_curves_tt.png`, `doc/plots/lock_transient_tt.png` (loop and model responses to the step) and `doc/plots/phase_noise_tt.png`, made by `make plots` from those benches' run folders at tt.
 
@@ -64,7 +62,7 @@ Other tools on the path: ngspice 45 with OSDI and d_cosim, OpenVAF, Icarus Veril
 
 ## CI time
 
-`.ci/run` on a fresh clone of commit ba89514, with an empty HOME, on this 8-core machine took 27 minutes 28 seconds of wall time and 151.1 CPU-minutes (8653 s user and 413 s system, from `/usr/bin/time` around the whole script). Its `signoff run` ended SIGNOFF OPEN, with band_overlap, lock_typical, power, the five logic rows, reset_clean and reference_started met, and both planted faults caught. The benches' own CPU figures in that run were: ring 151 to 233 s a run (1658 s over nine runs), model 650 to 739 s a run (4163 s over six runs), loop 1148 s at tt, 1360 s at ff and 116 s at ss, noise 242 s, logic 135 s. The CPU time of one bench varies by up to a fifth with the load beside it: the run of 88a6334, whose benches differ only in where the CPU time is summed, took 163.3 CPU-minutes and 30 minutes 48 seconds. On a 2-core machine 151 CPU-minutes would need at least 76 minutes; that was not run.
+`.ci/run` on a fresh clone of commit d2fb4a9, with an empty HOME, on this 8-core machine took 31 minutes 55 seconds of wall time and 168.2 CPU-minutes (9554 s user and 536 s system, from `/usr/bin/time` around the whole script). Its `signoff run` ended SIGNOFF OPEN, with band_overlap, startup_time, reference_spur, lock_typical, power, the five logic rows and reference_started met, and all three planted faults caught. The benches' own CPU figures in that run were: ring 71 to 108 s a run (809 s over nine runs), model 254 to 345 s a run (1878 s over six runs), ramp 492 to 526 s a corner, loop 1437 s at tt, 1821 s at ff and 117 s at ss, phases 268 to 282 s a corner, noise 235 s, spur 155 s, logic 131 s. The loop benches start last and set the wall time. On a 2-core machine 168 CPU-minutes would need at least 84 minutes; that was not run.
 
 ## Layout of the project
 
