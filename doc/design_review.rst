@@ -74,7 +74,7 @@ Findings of the first review
      - The plan's per-run figures add up to about 80 minutes of CI on 8 cores.
      - serious
      - One transient per band with vctrl stepped, merged loads, and measured times setting the budget.
-     - Every command bench prints its CPU time (ring, loop, model, logic, noise, pump_mismatch), and the CI run's totals are in the README. Some benches are still over their budgets (pending ``ci-time``, ``model-cpu``, ``blocks-cpu``).
+     - Every command bench prints its CPU time (ring, loop, model, ramp, logic, noise, spur, phases, pump_mismatch), and the CI run's totals are in the README: 168.2 CPU minutes for the CI run of commit d2fb4a9. The loop, ramp and startup benches and the block benches are still over their own budgets (pending ``ci-time``, ``ramp-cpu``, ``startup-cpu``, ``blocks-cpu``).
    * - B3
      - The fitted crossover runs 3 to 6% under the asymptotic formula, so the calibrated crossover falls to 7.38 MHz at ss.
      - serious

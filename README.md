@@ -62,7 +62,7 @@ Other tools on the path: ngspice 45 with OSDI and d_cosim, OpenVAF, Icarus Veril
 
 ## CI time
 
-`.ci/run` on a fresh clone of commit d2fb4a9, with an empty HOME, on this 8-core machine took 31 minutes 55 seconds of wall time and 168.2 CPU-minutes (9554 s user and 536 s system, from `/usr/bin/time` around the whole script). Its `signoff run` ended SIGNOFF OPEN, with band_overlap, startup_time, reference_spur, lock_typical, power, the five logic rows and reference_started met, and all three planted faults caught. The benches' own CPU figures in that run were: ring 71 to 108 s a run (809 s over nine runs), model 254 to 345 s a run (1878 s over six runs), ramp 492 to 526 s a corner, loop 1437 s at tt, 1821 s at ff and 117 s at ss, phases 268 to 282 s a corner, noise 235 s, spur 155 s, logic 131 s. The loop benches start last and set the wall time. On a 2-core machine 168 CPU-minutes would need at least 84 minutes; that was not run.
+`.ci/run` on a fresh clone of commit 8b82c49, with an empty HOME, on this 8-core machine took 31 minutes 40 seconds of wall time and 172.5 CPU-minutes (9801 s user and 550 s system, from `/usr/bin/time` around the whole script). The run of d2fb4a9, whose benches are the same, took 31 minutes 55 seconds and 168.2 CPU-minutes. Each ended SIGNOFF OPEN, with band_overlap, startup_time, reference_spur, lock_typical, power, the five logic rows and reference_started met, and all three planted faults caught. The benches' own CPU figures in the run of d2fb4a9 were: ring 71 to 108 s a run (809 s over nine runs), model 254 to 345 s a run (1878 s over six runs), ramp 492 to 526 s a corner, loop 1437 s at tt, 1821 s at ff and 117 s at ss, phases 268 to 282 s a corner, noise 235 s, spur 155 s, logic 131 s. The loop benches start last and set the wall time. On a 2-core machine 172.5 CPU-minutes would need at least 87 minutes; that was not run.
 
 ## Layout of the project
 
