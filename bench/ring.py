@@ -457,35 +457,16 @@ def main():
     temp = corner["temp"]
     vdd = corner["vdd"]
     controls = window(vdd)
-    vmid = controls[2]
 
     # every band over the window at the run's temperature
     table, cpu = characterise(corner, folder / "sweep")
     curves = [table[temp][band] for band in range(BANDS)]
     centre = np.array([curve["f_hz"][2] for curve in curves])
-    in_use = sorted({chosen_band(centre, target) for target in TARGETS_HZ})
 
     # the drift from -40 to 125 C is the ramp bench's, which measures both ends anyway
-    ends = []
-    points = [(band, vctrl) for vctrl in controls for band in in_use]
-    points += [(band, vmid) for band in range(BANDS) if band not in in_use]
-    if ends:
-        more, spent = characterise_points(corner, folder / "ends", ends, points)
-        table.update(more)
-        cpu += spent
-
-    def at_end(end, band, picked):
-        curve = table[end][band]
-        found = dict(zip(np.round(curve["vctrl"], 6), curve["f_hz"]))
-        return np.array([found[round(vctrl, 6)] for vctrl in picked])
-
     lows = [curve["f_hz"].min() for curve in curves]
     highs = [curve["f_hz"].max() for curve in curves]
     overlaps = [(highs[band] - lows[band + 1]) / lows[band + 1] * 100 for band in range(BANDS - 1)]
-    if ends:
-        centre_drifts = [drift_pct(at_end(COLD, band, [vmid]), at_end(HOT, band, [vmid])) for band in range(BANDS)]
-        cold = np.concatenate([at_end(COLD, band, controls) for band in in_use])
-        hot = np.concatenate([at_end(HOT, band, controls) for band in in_use])
 
     # a target outside its chosen band has no lock point, so its room is printed negative
     # (by how far it lies outside) and it gives no gain
@@ -516,10 +497,6 @@ def main():
         print(f"f_max_b{band}_ghz = {highs[band] / 1e9:.4f}")
         print(f"kvco_b{band}_ghz_per_v = {curve['kvco'] / 1e9:.4f}")
         print(f"curvature_b{band}_pct = {curve['curvature_pct']:.3f}")
-        if ends:
-            print(f"drift_b{band}_pct = {centre_drifts[band]:.3f}")
-    if ends:
-        print(f"drift_pct = {drift_pct(cold, hot):.3f}")
     print(f"room_pct = {min(rooms):.3f}")
     print(f"step_pct = {step_pct(centre):.3f}")
     print(f"tuning_pct = {min(tuning_pct(curve) for curve in curves):.3f}")
