@@ -37,6 +37,7 @@ STOP_S = 300e-9
 STEP_AT_CYCLE = 10
 SETTLE_CYCLES = 20
 CHECK_CYCLES = 10
+CYCLES_TAIL_S = 0.1e-9
 FILTER_R = 5e3
 FILTER_C1 = 19e-12
 FILTER_C2 = 0.5e-12
@@ -46,9 +47,42 @@ TRIM_TOLERANCE = 1e-3
 TRIMS = 4
 DIVIDER_PHASE = 1e-9
 TRANSISTOR_STEPS = ("3p", "2p")
+# With the second regulator the whole deck's operating point failed at ss with 1 GOhm, and
+# at one trim of ss with 300 but not with 200 or 400 Mohm; 300 Mohm adds about 1.4 nA onto
+# vctrl and vc1.
+SHUNTS = ("3e8", "2e8", "4e8")
 BEHAVIOURAL_STEP = "2p"
+COARSE_STEP = "20p"
+EDGE_BEFORE_S = 0.12e-9
+EDGE_AFTER_S = 0.25e-9
 MAP_STEP_V = 1e-3
 OSCILLATOR = spice.ROOT / "model" / "behavioural" / "sislok_vcodiv.va"
+PACER = """`include "disciplines.vams"
+
+// the fine step from before to after each rising and falling reference edge, the coarse one elsewhere
+module sislok_pacer(node);
+    inout node;
+    electrical node;
+    parameter real first = 0.0;
+    parameter real period = 4e-9 from (0:inf);
+    parameter real before = 0.12e-9 from [0:inf);
+    parameter real after = 0.25e-9 from [0:inf);
+    parameter real fine = 2e-12 from (0:inf);
+    parameter real coarse = 20e-12 from (0:inf);
+
+    real position;
+
+    analog begin
+        I(node) <+ 1e-6 * V(node);
+        position = $abstime - first + before;
+        position = position - period * floor(position / period);
+        if (position < before + after || (position >= period / 2 && position < period / 2 + before + after))
+            $bound_step(fine);
+        else
+            $bound_step(coarse);
+    end
+endmodule
+"""
 JOBS = int(os.environ.get("SISLOK_LOOP_JOBS", "2"))
 
 
@@ -101,7 +135,7 @@ Xdriver ref_source ref_in vbench 0 bench_driver
 """
 
 
-def transistor_deck(corner, band, code, vctrl, vc1, stop, pump_on, ref_edges, step):
+def transistor_deck(corner, band, code, vctrl, vc1, stop, pump_on, ref_edges, step, shunt):
     """The whole loop on transistors.
 
     The bias and regulator start from their operating point with en high, and the
@@ -122,8 +156,8 @@ cdiv_out div_out 0 {{wire_cap}}
 
 .ic v(xdut.vctrl)={vctrl:.6f} v(xdut.vc1)={vc1:.6f}
 .ic {ring_state}
-* a 1 GOhm shunt on every node lets the dynamic divider nodes find an operating point
-.options method=trap rshunt=1e9
+* a shunt on every node lets the dynamic divider nodes find an operating point
+.options method=trap rshunt={shunt}
 .save v(ref_in) v(div_out) v(clk0) v(xdut.vctrl) v(xdut.vc1) v(xdut.vring) i(vsupply)
 .tran {step} {stop:.6e} 0 {step}
 .control
@@ -163,9 +197,13 @@ write loop.raw v(vctrl) v(vring)
 """
 
 
-def behavioural_deck(corner, law, code, vctrl, vc1, stop, ref_edges):
+def behavioural_deck(corner, law, code, vctrl, vc1, stop, ref_edges, coarse=COARSE_STEP):
     """Detector, pump, filter, preset, reference and regulator on transistors, with a
-    behavioural oscillator and divider on the regulator's output."""
+    behavioural oscillator and divider on the regulator's output.
+
+    The step is held to BEHAVIOURAL_STEP from EDGE_BEFORE_S before to EDGE_AFTER_S after
+    each rising and falling edge of the reference's grid, and to coarse between.
+    """
     vdd = corner["vdd"]
     coefficients = " ".join(f"c{index}={value:.9e}" for index, value in enumerate(law["fit"][::-1]))
     return f"""sislok settling run with behavioural oscillator and divider
@@ -177,10 +215,14 @@ Noscillator vring div_out excess oscillator_band
 + vcenter={law['vcenter']:.6f} f0={TARGET_HZ:.9e} ndiv={DIVIDE} vdd={vdd} delay={DIVIDER_PHASE}
 + lag={law['lag']:.6e} load={law['load']:.6e}
 
+Npacer pace pacer_steps
+.model pacer_steps sislok_pacer first={ref_edges[0]:.6e} period={TREF:.6e}
++ before={EDGE_BEFORE_S:.6e} after={EDGE_AFTER_S:.6e} fine={BEHAVIOURAL_STEP} coarse={coarse}
+
 .ic v(vctrl)={vctrl:.6f} v(vc1)={vc1:.6f} v(excess)=0
 .options method=trap rshunt=1e9
 .save v(ref_in) v(div_out) v(vctrl) v(vc1) v(vring) i(vsupply)
-.tran {BEHAVIOURAL_STEP} {stop:.6e} 0 {BEHAVIOURAL_STEP}
+.tran {BEHAVIOURAL_STEP} {stop:.6e} 0 {coarse}
 .control
 run
 write loop.raw
@@ -200,21 +242,27 @@ def simulate_transistors(make_deck, folder, name):
     """A whole-deck run at the first of TRANSISTOR_STEPS, and again at the next if its time step collapses.
 
     The whole deck has stopped with "timestep too small" at 4 and 5 ps on a regenerative
-    edge, so a run at 3 ps that stops is repeated at 2 ps. Returns the waves, the CPU
-    seconds of every try, and the step that ran.
+    edge, so a run at 3 ps that stops is repeated at 2 ps. A run whose operating point
+    fails is repeated with the next of SHUNTS. Returns the waves, the CPU seconds of every
+    try, the step and the shunt that ran.
     """
     start = spice.cpu_seconds()
-    for step in TRANSISTOR_STEPS:
-        try:
-            waves, _ = simulate(make_deck(step), folder, name)
-        except spice.SpiceError:
-            log = Path(folder) / f"{name}.log"
-            collapsed = log.is_file() and "timestep too small" in log.read_text(errors="replace").lower()
-            if not collapsed or step == TRANSISTOR_STEPS[-1]:
-                raise
-            log.rename(Path(folder) / f"{name}_{step}.log")
-            continue
-        return waves, spice.cpu_seconds() - start, step
+    for shunt in SHUNTS:
+        for step in TRANSISTOR_STEPS:
+            try:
+                waves, _ = simulate(make_deck(step, shunt), folder, name)
+            except spice.SpiceError:
+                log = Path(folder) / f"{name}.log"
+                text = log.read_text(errors="replace").lower() if log.is_file() else ""
+                if "operating point could not be simulated" in text:
+                    log.rename(Path(folder) / f"{name}_{shunt}.log")
+                    break
+                if "timestep too small" not in text or step == TRANSISTOR_STEPS[-1]:
+                    raise
+                log.rename(Path(folder) / f"{name}_{step}.log")
+                continue
+            return waves, spice.cpu_seconds() - start, step, shunt
+    raise spice.SpiceError(f"{name}: no operating point with a shunt of {', '.join(SHUNTS)} ohm")
 
 
 def edges(waves, name, vdd):
@@ -237,8 +285,8 @@ def trim(corner, folder, band, vctrl, kvco):
     tried = []
     spent = 0.0
     for attempt in range(TRIMS):
-        waves, cpu, step = simulate_transistors(
-            lambda step: transistor_deck(corner, band, 0, vctrl, vctrl, TRIM_S, True, None, step),
+        waves, cpu, step, shunt = simulate_transistors(
+            lambda step, shunt: transistor_deck(corner, band, 0, vctrl, vctrl, TRIM_S, True, None, step, shunt),
             folder, f"trim{attempt}",
         )
         spent += cpu
@@ -254,6 +302,7 @@ def trim(corner, folder, band, vctrl, kvco):
                 "vring": float(np.mean(waves["v(xdut.vring)"][waves["time"] >= TRIM_FROM_S])),
                 "trims": attempt + 1,
                 "step": step,
+                "shunt": shunt,
                 "cpu_s": spent,
             }
         if len(tried) > 1:
@@ -354,9 +403,10 @@ def transistor_cycles(corner, folder, band, code, vctrl, fb_edges):
     vdd = corner["vdd"]
     start = int(np.count_nonzero(fb_edges > 0.1e-9))
     ref_edges = aligned_reference(fb_edges, start + CHECK_CYCLES, start)
-    stop = ref_edges[-1] + TREF / 2
-    waves, cpu, step = simulate_transistors(
-        lambda step: transistor_deck(corner, band, code, vctrl, vctrl, stop, True, list(ref_edges), step),
+    # the count window closes a quarter cycle after the last reference edge
+    stop = ref_edges[-1] + TREF / 4 + CYCLES_TAIL_S
+    waves, cpu, step, shunt = simulate_transistors(
+        lambda step, shunt: transistor_deck(corner, band, code, vctrl, vctrl, stop, True, list(ref_edges), step, shunt),
         folder, "cycles",
     )
 
@@ -377,6 +427,7 @@ def transistor_cycles(corner, folder, band, code, vctrl, fb_edges):
         "error_last_ps": errors[-1] * 1e12,
         "power_mw": supply_power(corner, waves, ref_edges[start], ref_edges[-1]) * 1e3,
         "step": step,
+        "shunt": shunt,
         "cpu_s": cpu,
     }
 
@@ -384,8 +435,8 @@ def transistor_cycles(corner, folder, band, code, vctrl, fb_edges):
 def full_run(corner, folder, band, code, vctrl, fb_edges):
     count = int(np.count_nonzero(fb_edges > 0.1e-9)) + int((STOP_S - fb_edges[-1]) * REFERENCE_HZ)
     ref_edges = aligned_reference(fb_edges, count, STEP_AT_CYCLE)
-    waves, cpu, _ = simulate_transistors(
-        lambda step: transistor_deck(corner, band, code, vctrl, vctrl, STOP_S, True, list(ref_edges), step),
+    waves, cpu, _, _ = simulate_transistors(
+        lambda step, shunt: transistor_deck(corner, band, code, vctrl, vctrl, STOP_S, True, list(ref_edges), step, shunt),
         folder, "closed",
     )
     figures = settle_figures(corner, waves, ref_edges)
@@ -425,12 +476,25 @@ def settling_run(corner, folder, blocks, band, code, vctrl, vc1):
     law["load"] = ring_current
 
     oscillator = spice.compile_va(OSCILLATOR, folder)
+    (folder / "sislok_pacer.va").write_text(PACER)
+    pacer = spice.compile_va(folder / "sislok_pacer.va", folder)
     # the behavioural divider rises at DIVIDER_PHASE plus its lag and every N cycles of f0 after it
     first = DIVIDER_PHASE + law["lag"]
     count = int((STOP_S - first) * REFERENCE_HZ)
     ref_edges = aligned_reference(np.array([first]), count, STEP_AT_CYCLE)
-    deck = behavioural_deck(corner, law, code, vctrl, vc1, STOP_S, list(ref_edges))
-    waves, cpu = simulate(deck, folder, "settling", osdi=[oscillator])
+    start = spice.cpu_seconds()
+    try:
+        deck = behavioural_deck(corner, law, code, vctrl, vc1, STOP_S, list(ref_edges))
+        waves, _ = simulate(deck, folder, "settling", osdi=[oscillator, pacer])
+    except spice.SpiceError:
+        # a run whose step collapses is repeated at the fine step throughout
+        log = folder / "settling.log"
+        if not (log.is_file() and "timestep too small" in log.read_text(errors="replace").lower()):
+            raise
+        log.rename(folder / f"settling_{COARSE_STEP}.log")
+        deck = behavioural_deck(corner, law, code, vctrl, vc1, STOP_S, list(ref_edges), BEHAVIOURAL_STEP)
+        waves, _ = simulate(deck, folder, "settling", osdi=[oscillator, pacer])
+    cpu = spice.cpu_seconds() - start
     figures = settle_figures(corner, waves, ref_edges)
     slope = np.gradient(vring, controls)
     figures.update({
@@ -535,6 +599,7 @@ def main():
     print(f"vring_trim_v = {trimmed['vring']:.5f}")
     print(f"trims = {trimmed['trims']}")
     print(f"trim_step_ps = {trimmed['step'][:-1]}")
+    print(f"trim_shunt_ohm = {float(trimmed['shunt']):.0e}")
     print(f"trim_cpu_s = {trimmed['cpu_s']:.1f}")
     print(f"cycles_count_ref = {cycles['count_ref']}")
     print(f"cycles_count_fb = {cycles['count_fb']}")
@@ -544,6 +609,7 @@ def main():
     print(f"cycles_right_count = {int(right_count)}")
     print(f"cycles_right_sign = {int(right_sign)}")
     print(f"cycles_step_ps = {cycles['step'][:-1]}")
+    print(f"cycles_shunt_ohm = {float(cycles['shunt']):.0e}")
     print(f"cycles_cpu_s = {cycles['cpu_s']:.1f}")
     print(f"settling_ring_f_ghz = {settling['ring_f_hz'] / 1e9:.5f}")
     print(f"settling_ring_current_ua = {settling['ring_current_a'] * 1e6:.2f}")

@@ -18,7 +18,7 @@ MAX_STEP = "3p"
 KICK_S = 0.1e-9
 NOMINAL_S = 5.0e-9
 KEEP_S = 1.5e-9
-MEASURE_S = 0.9e-9
+MEASURE_S = 2.0e-9
 # room for a seed whose offsets slow the ring
 SLOW = 1.06
 CYCLES = 2
@@ -147,8 +147,8 @@ def deck(corner, header, cells, band, vctrl, start=None, stop=NOMINAL_S):
 
     With no start it is the settling run: its operating point is found with vctrl at the
     window bottom and the ring held in a short kick, and every node is saved over its
-    last KEEP_S. With start, a file of initial conditions, it runs from there with no
-    operating point and saves the clocks.
+    last KEEP_S. With start, a file of node guesses, its operating point is found near
+    the settling run's last state and it saves the clocks.
     """
     vdd = corner["vdd"]
     bands = "\n".join(f"vband{bit} band{bit} 0 {vdd * ((band >> bit) & 1)}" for bit in range(3))
@@ -173,11 +173,14 @@ vctrl vctrl 0 pwl(0 {ring.WINDOW_LOW:.6f} {KICK_S:.3e} {vctrl:.6f})"""
         analysis = f""".options noopiter
 .tran {MAX_STEP} {stop:.4e} {stop - KEEP_S:.4e} {MAX_STEP}"""
     else:
-        controls = f"vring_en ring_en 0 {vdd}\nvctrl vctrl 0 {vctrl:.6f}"
+        # the seed's own operating point may be a latched ring, so it is kicked after it;
+        # with the kick in the operating point the guesses mislead and it fails
+        kick = f"{KICK_S:.3e} {vdd} {KICK_S + ring.EDGE_S:.3e} 0 {2 * KICK_S:.3e} 0 {2 * KICK_S + ring.EDGE_S:.3e} {vdd}"
+        controls = f"vring_en ring_en 0 pwl(0 {vdd} {kick})\nvctrl vctrl 0 {vctrl:.6f}"
         saved = " ".join(f"v(clk{index})" for index in range(8))
         analysis = f""".include {start}
 .save {saved}
-.tran {MAX_STEP} {stop:.4e} 0 {MAX_STEP} uic"""
+.tran {MAX_STEP} {stop:.4e} 0 {MAX_STEP}"""
 
     return f"""sislok phases under mismatch
 .include {header}
@@ -205,7 +208,9 @@ Np vdd in vdd vdd pmos_lvt nfin=7 l=20n
 cwire in vss {{wire_cap}}
 .ends
 
-.options method=trap rshunt=1e9 reltol=3e-3
+* vctrl is a source here, so a 100 Mohm shunt costs nothing; with 1 Gohm a seed's
+* operating point failed at ff
+.options method=trap rshunt=1e8 reltol=3e-3
 {analysis}
 .control
 run
@@ -216,7 +221,7 @@ write phases.raw
 
 
 def conditions(waves):
-    """.ic lines that hold every circuit node at its last value in the waveforms."""
+    """.nodeset lines that guess every circuit node at its last value in the waveforms."""
     lines = []
     for name, values in waves.items():
         # device-internal nodes and currents cannot be set
@@ -225,7 +230,7 @@ def conditions(waves):
         values = np.asarray(values, dtype=float)
         if values.ndim != 1 or values.size == 0 or not np.isfinite(values[-1]):
             raise measure.MeasureError(f"{name} has no final value")
-        lines.append(f".ic {name}={values[-1]:.6e}")
+        lines.append(f".nodeset {name}={values[-1]:.6e}")
     if not lines:
         raise measure.MeasureError("the waveforms hold no node voltage")
     return "\n".join(lines) + "\n"
@@ -253,13 +258,15 @@ def run_figures(path, vdd, stop, start=MEASURE_S):
 
 
 def nominal(corner, header, cells, folder, band, vctrl):
-    """Initial conditions for the seeds from a settled run without mismatch, the seeds'
-    stop time, the run's own figures and its CPU seconds.
+    """Node guesses for the seeds from a settled run without mismatch, the seeds' stop
+    time, the run's own figures and its CPU seconds.
 
     The regulator settles after the vctrl step with a time constant of up to 1 ns (ss,
-    125 C), and every seed's operating point would need that settling again. The seeds
-    start instead from this run's last point, each from the same state, so that only
-    their own offsets settle.
+    125 C), and a seed that started from the window bottom would need that settling
+    again. Each seed instead finds its own operating point at the lock vctrl, guided by
+    this run's last state. Initial conditions with uic were used before, but they cannot
+    reach the kit model's internal nodes, whose charges then start at zero; with the
+    second regulator that moved vring by 30 mV and the frequency by 8% during a seed.
     """
     folder = Path(folder)
     _, cpu = spice.run(deck(corner, header, cells, band, vctrl), folder, "nominal")

@@ -15,7 +15,10 @@ from bench import model, ring
 from model import loop_model, loopfit, measure, rawfile, spice
 
 COLD = model.COLD
+ROOM = 25.0
 HOT = model.HOT
+TEMPS = (COLD, ROOM, HOT)
+WINDOW_POINTS = len(ring.TAPS) + 2
 JOBS = int(os.environ.get("SISLOK_RAMP_JOBS", "3"))
 DIVIDES = (10, 16)
 SETTLE_S = 3.0e-6
@@ -222,14 +225,119 @@ def summary(runs, other):
     return lines
 
 
+def band_curve(curves, temp, band):
+    """A band's curve at temp, which must hold a fit through every window point."""
+    curve = curves.get(temp, {}).get(band)
+    if curve is None:
+        raise measure.MeasureError(f"band {band} has no curve at {temp:g} C")
+    frequency = np.asarray(curve["f_hz"], dtype=float)
+    if frequency.size != WINDOW_POINTS or np.shape(curve["vctrl"]) != frequency.shape or "fit" not in curve:
+        raise measure.MeasureError(f"band {band} has {frequency.size} points at {temp:g} C, {WINDOW_POINTS} needed")
+    if not np.all(np.isfinite(frequency)) or np.any(frequency <= 0):
+        raise measure.MeasureError(f"band {band} has a frequency that is not finite and positive at {temp:g} C")
+    return curve
+
+
+def band_at(curve, vctrl):
+    """Frequency and local gain of a band at vctrl, from its polynomial over the window."""
+    offset = vctrl - curve["vmid"]
+    return float(np.polyval(curve["fit"], offset)), float(np.polyval(np.polyder(curve["fit"]), offset))
+
+
+def lock_drift(curves, target_hz, temps=TEMPS):
+    """Frequency and gain over temperature at the lock point that calibration finds at the coldest.
+
+    None where the target lies outside the band that the logic picks there, which has no
+    lock point. The slope of ln f is that of the quadratic in temperature through the three.
+    """
+    temps = sorted(temps)
+    if len(temps) != 3:
+        raise measure.MeasureError(f"{len(temps)} temperatures, 3 needed for the slope")
+
+    # band as the logic picks it cold, and its curves at every temperature
+    centre = [band_curve(curves, temps[0], band)["f_hz"][2] for band in range(ring.BANDS)]
+    band = ring.chosen_band(centre, target_hz)
+    picked = [band_curve(curves, temp, band) for temp in temps]
+    for temp, curve in zip(temps, picked):
+        if not np.allclose(curve["vctrl"], picked[0]["vctrl"]):
+            raise measure.MeasureError(f"band {band} was not measured at the same vctrl at {temp:g} C")
+    if ring.room_pct(picked[0], target_hz) < 0:
+        return None
+
+    # every temperature's polynomial at the cold lock vctrl
+    vctrl, _ = ring.lock_point(picked[0], target_hz)
+    frequency, gain = np.array([band_at(curve, vctrl) for curve in picked]).T
+    if np.any(frequency <= 0):
+        raise measure.MeasureError(f"band {band} has no positive frequency at {vctrl:.4f} V")
+
+    slope = np.polyval(np.polyder(np.polyfit(temps, np.log(frequency), 2)), temps)
+    return {
+        "band": band,
+        "vctrl": vctrl,
+        "f_hz": frequency,
+        "drift_pct": ring.drift_pct(frequency[:1], frequency[-1:]),
+        "slope_pct_per_c": float(np.max(np.abs(slope)) * 100),
+        "gain_ratio": float(gain[-1] / gain[0]),
+        "kvco_per_f": gain / frequency,
+    }
+
+
+def target_tag(target_hz):
+    return f"{target_hz / 1e9:.1f}".replace(".", "g")
+
+
+def drift_summary(curves, targets=ring.TARGETS_HZ, temps=TEMPS):
+    """Per-target lines of each target with a lock point, and the worst over them."""
+    found = [(target, lock_drift(curves, target, temps)) for target in targets]
+    locked = [figures for _, figures in found if figures is not None]
+    if not locked:
+        raise measure.MeasureError(
+            f"no target of {', '.join(f'{target / 1e9:.1f}' for target in targets)} GHz has a lock point "
+            f"in the band chosen at {min(temps):g} C"
+        )
+
+    lines = []
+    for target, figures in found:
+        if figures is None:
+            continue
+        tag = target_tag(target)
+        lines.append((f"lock_band_{tag}", figures["band"], "d"))
+        lines.append((f"lock_vctrl_v_{tag}", figures["vctrl"], ".4f"))
+        lines.append((f"drift_lock_pct_{tag}", figures["drift_pct"], ".3f"))
+        lines.append((f"drift_slope_pct_per_c_{tag}", figures["slope_pct_per_c"], ".4f"))
+        lines.append((f"gain_ratio_{tag}", figures["gain_ratio"], ".4f"))
+        lines.append((f"kvco_per_f_min_{tag}", figures["kvco_per_f"].min(), ".4f"))
+        lines.append((f"kvco_per_f_max_{tag}", figures["kvco_per_f"].max(), ".4f"))
+
+    ratios = [figures["gain_ratio"] for figures in locked]
+    per_f = np.concatenate([figures["kvco_per_f"] for figures in locked])
+    lines.append(("lock_targets", len(locked), "d"))
+    lines.append(("drift_lock_pct", ring.drift_pct(
+        [figures["f_hz"][0] for figures in locked], [figures["f_hz"][-1] for figures in locked]), ".3f"))
+    lines.append(("drift_slope_pct_per_c", max(figures["slope_pct_per_c"] for figures in locked), ".4f"))
+    lines.append(("gain_ratio_min", min(ratios), ".4f"))
+    lines.append(("gain_ratio_max", max(ratios), ".4f"))
+    lines.append(("kvco_per_f_min", per_f.min(), ".4f"))
+    lines.append(("kvco_per_f_max", per_f.max(), ".4f"))
+    return lines
+
+
 def measure_blocks(corner, folder, end):
-    """Blocks at both ends, the 30 pump seeds at end, and the seed worst there at the other end.
+    """The ring at three temperatures, the other blocks at both ends, the 30 pump seeds at end,
+    and the seed worst there at the other end.
 
     One seed is one chip, so the chip whose offset is worst where the ramp ends is followed
-    back to where it starts, at a tenth of the cost of every seed at both ends.
+    back to where it starts, at a tenth of the cost of every seed at both ends. The model
+    takes the ring at both ends alone; the middle run gives the drift its curvature.
     """
     folder = Path(folder)
-    figures, curves = model.measure_blocks(corner, folder, ends=(COLD, HOT), seeds=False)
+    curves, ring_cpu = ring.characterise(corner, folder / "ring", temps=TEMPS)
+    figures = {"cpu": {"ring": ring_cpu}}
+    jobs = model.block_jobs(corner, folder, ends=(COLD, HOT), seeds=False)
+    for (name, temp, _, _), (values, cpu) in zip(jobs, model.side_by_side(model.run_block, jobs)):
+        figures.setdefault((name, temp), {}).update(values)
+        figures["cpu"][name] = figures["cpu"].get(name, 0.0) + cpu
+
     jobs = [("seeds", end, folder / f"seeds_t{end:g}_{index}", group) for index, group in enumerate(model.seed_groups())]
     for (_, temp, _, _), (values, cpu) in zip(jobs, model.side_by_side(model.run_block, jobs)):
         figures.setdefault(("seeds", temp), {}).update(values)
@@ -255,6 +363,7 @@ def main(argv=None):
     os.environ["SISLOK_RING_JOBS"] = str(JOBS)
 
     figures, curves, worst = measure_blocks(corner, folder / "blocks", other)
+    drift_lines = drift_summary(curves)
     blocks = model.fit_blocks(corner, figures, curves, ends=(COLD, HOT), seeds_at={start: [worst]})
     (folder / "parameters.json").write_text(json.dumps(dataclasses.asdict(blocks), indent=1) + "\n")
 
@@ -271,6 +380,7 @@ def main(argv=None):
     for band in range(ring.BANDS):
         drift = ring.drift_pct(curves[COLD][band]["f_hz"][2:3], curves[HOT][band]["f_hz"][2:3])
         lines.append((f"drift_b{band}_pct", drift, ".3f"))
+    lines.extend(drift_lines)
 
     lines.append(("window_low_v", blocks.controls[0], ".4f"))
     lines.append(("window_high_v", blocks.controls[-1], ".4f"))

@@ -1,7 +1,7 @@
 Sislok datasheet
 ================
 
-Sislok is an eight-phase ring PLL that synthesises 2.5, 3.0, 3.5 and 4.0 GHz from a 250 MHz reference (N = 10, 12, 14, 16) for the samplers of a four-lane serial receiver. It is designed in ASAP7 low-threshold FinFETs at 0.7 V ± 5% from -40 to 125 °C and is pre-layout. Every figure below names the run that made it and says whether it comes from the schematic (transistors, pre-layout) or from a behavioural model. A run is named by its bench and corner, as made by ``signoff sim signoff/sislok.toml BENCH --corner C`` (with ``--at temp=T`` where given) on the sources of this revision unless stated otherwise.
+Sislok is an eight-phase ring PLL that synthesises 2.5, 3.0, 3.5 and 4.0 GHz from a 250 MHz reference (N = 10, 12, 14, 16) for the samplers of a four-lane serial receiver. It is designed in ASAP7 low-threshold FinFETs at 0.7 V ± 5% from -40 to 125 °C and is pre-layout. Every figure below names the run that made it and says whether it comes from the schematic (transistors, pre-layout) or from a behavioural model. A run is named by its bench and corner, as made by ``signoff sim signoff/sislok.toml BENCH --corner C`` (with ``--at temp=T`` where given) on the sources of this revision unless stated otherwise. This revision carries the second ring and regulator (``doc/notes/ring-second-design.rst``). A figure that still comes from the first ring and regulator names the commit of its run.
 
 Ports
 -----
@@ -192,21 +192,111 @@ Operating corners
      - -40 °C
      - -20%
 
-A row that names temperatures runs at each of them at every corner: the ring bench and the reference bench at -40, 25 and 125 °C, the model bench and the startup bench at -40 and 125 °C. The ramp bench runs once a corner and moves its own temperature input from -40 to 125 °C and back. The jitter and spur rows run at ss alone.
+A row that names temperatures runs at each of them at every corner: the ring bench and the reference bench at -40, 25 and 125 °C, the model bench and the startup bench at -40 and 125 °C. The regulator's top row (regulator_top) runs at ss and 125 °C alone. The ramp bench runs once a corner, measures the ring at -40, 25 and 125 °C and the other blocks at -40 and 125 °C, and moves its own temperature input from -40 to 125 °C and back. The jitter and spur rows run at ss alone.
 
 Rows and margins
 ----------------
 
-The table holds every row of the specification and of the project's own configuration, with its limit, its worst figure and the margin to the limit, in calibrated and in fallback mode, at the estimated wire loads (1x, each local net 0.15 fF and each sampler wire 5 fF) and with every wire load doubled (2x, 0.30 fF and 10 fF, ``spice/sislok_wire_2x.inc``), and how each margin moves. On ASAP7 no analog block is drawn, so the run at 2x stands in for layout parasitics. The 1x figures come from the CI run of commit d2fb4a9 (``signoff run signoff/sislok.toml``) and the 2x figures from ``make wires-2x`` on the same commit, both ended SIGNOFF OPEN with all three planted faults caught. A figure names its bench, corner and temperature and says whether it comes from the model or the schematic, and a row that a run could not measure lists the places without a figure. Fallback mode has rows of its own only for lock and phase margin; rows of benches that no pump code bears on hold for both modes, and the loop, ramp, noise and spur benches run in calibrated mode only.
+The project's own configuration adds seven rows with the second ring and regulator. The regulator's top row holds the headroom that the fastest band needs, and six rows of the ramp bench bound the ring over temperature at the lock points that calibration finds at -40 °C. The figures below come from the regulator bench at ss and 125 °C and from the ramp bench at tt, ss and ff (this revision, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - ss
+     - ff
+     - status
+   * - regulator_top, vring at the window top with the ring at band 7
+     - at least 0.58 V
+     -
+     - 0.584 V (125 °C)
+     -
+     - met
+   * - ring_drift, worst change of f from -40 to 125 °C at the -40 °C lock points of 2.5 to 4.0 GHz
+     - -6 to +6%
+     - +0.75%
+     - -2.86%
+     - +3.71%
+     - met
+   * - ring_drift_slope, largest \|d ln f / dT\| at -40, 25 and 125 °C at those lock points
+     - at most 0.05 %/°C
+     - 0.0203 %/°C
+     - 0.0330 %/°C
+     - 0.0423 %/°C
+     - met
+   * - ring_gain_ratio_low, least ratio of the local gain at 125 °C to that at -40 °C
+     - at least 0.7
+     - 0.810
+     - 0.659
+     - 0.834
+     - missed at ss
+   * - ring_gain_ratio_high, largest ratio of the local gain at 125 °C to that at -40 °C
+     - at most 1.4
+     - 0.838
+     - 0.770
+     - 0.896
+     - met
+   * - kvco_per_f_low, least (df/dvctrl)/f at -40, 25 and 125 °C at those lock points
+     - at least 1.25 /V
+     - 1.962 /V
+     - 1.848 /V
+     - 1.664 /V
+     - met
+   * - kvco_per_f_high, largest (df/dvctrl)/f at -40, 25 and 125 °C at those lock points
+     - at most 4 /V
+     - 2.605 /V
+     - 2.857 /V
+     - 2.403 /V
+     - met
+
+At ss the gain ratio is 0.659 for 4.0 GHz, in band 6 at 0.398 V as chosen at -40 °C, and 0.75 to 0.77 for the other three targets. The regulator's gain from vctrl rises 1.30 times from -40 to 125 °C at ss while the ring's own gain halves, which is also why the room at ss and 125 °C is short (see the frequency bands).
+
+The table below holds every row of the specification and of the project's own configuration as it stood with the first ring, with its limit, its worst figure and the margin to the limit, in calibrated and in fallback mode, at the estimated wire loads (1x, each local net 0.15 fF and each sampler wire 5 fF) and with every wire load doubled (2x, 0.30 fF and 10 fF, ``spice/sislok_wire_2x.inc``), and how each margin moves. It is the first ring's table. Its 1x figures come from the CI run of commit d2fb4a9 (``signoff run signoff/sislok.toml``) and its 2x figures from ``make wires-2x`` on the same commit, both of which ended SIGNOFF OPEN with all three planted faults caught. It does not hold the seven rows above, and none of its figures describes the second ring and regulator. It is generated again when the whole sign-off and the run with doubled wire loads are made on the second ring, and neither has been made yet (``wire-loads-doubled`` in ``signoff/pending``). The figures of the second ring are those of the sections below. On ASAP7 no analog block is drawn, so the run at 2x stands in for layout parasitics. A figure names its bench, corner and temperature and says whether it comes from the model or the schematic, and a row that a run could not measure lists the places without a figure. Fallback mode has rows of its own only for lock and phase margin. Rows of benches that no pump code bears on hold for both modes, and the loop, ramp, noise and spur benches run in calibrated mode only.
 
 .. include:: margins.rst
 
-With every wire load doubled the ring slows by about 4 to 6% (the fastest band at ss and 125 °C falls from 3.48 to 3.29 GHz and the least room from -13.2 to -17.7%), so at tt and 125 °C calibration at N = 16 also ends in search_fail and the model rows lose that run. The reference spur rises by 3.9 dB to -63.8 dBc, the duty error by 0.33 points to 1.78%, the settled phase error at tt from 0.23 to 6.59 ps, the step agreement at ff from 2.85 to 4.79% and the power from 0.61 to 0.73 mW at tt. The start-up time grows by 0.7 ns. The first run at 2x, on commit e2c5144, also stopped the model and ramp benches at ss and 125 °C, whose offset deck missed its second edge pair (``doc/notes/model-offset-edge-spacing.rst``), and the loop bench at ff, whose settling run found no operating point (``doc/notes/loop-settling-operating-point.rst``). Both were mended before the runs above.
+On the first ring, with every wire load doubled, the ring slowed by about 4 to 6% (the fastest band at ss and 125 °C fell from 3.48 to 3.29 GHz and the least room from -13.2 to -17.7%), so at tt and 125 °C calibration at N = 16 also ended in search_fail and the model rows lost that run. The reference spur rose by 3.9 dB to -63.8 dBc, the duty error by 0.33 points to 1.78%, the settled phase error at tt from 0.23 to 6.59 ps, the step agreement at ff from 2.85 to 4.79% and the power from 0.61 to 0.73 mW at tt. The start-up time grew by 0.7 ns. The first run at 2x, on commit e2c5144, also stopped the model and ramp benches at ss and 125 °C, whose offset deck missed its second edge pair (``doc/notes/model-offset-edge-spacing.rst``), and the loop bench at ff, whose settling run found no operating point (``doc/notes/loop-settling-operating-point.rst``). Both were mended before the runs above. No bench has been run with doubled wire loads on the second ring.
+
+Ring and regulator
+------------------
+
+The ring has four pseudo-differential stages and a cross-coupled latch between the two halves of each stage. Each stage device is 16 fins at 40 nm, twice the minimum length against flicker noise, and each latch device is half of that. The ring draws about 240 µA at vring = 0.5 V at tt. Every capacitor on a ring node is a gate. An nmos whose channel sits at vss is inverted over the upper part of the swing, and a pmos in parallel whose channel sits at vdd is inverted over the lower part. A fixed pair of 14 fins at 100 nm on each node sets the fastest band. Binary units of 6, 12 and 24 fins at 100 nm on each node make the band bank, driven by band0, band1 and band2 through buffers inside the ring. A unit is switched off by holding its channel at the opposite rail, which leaves only its overlap capacitance. The bank therefore follows the devices over process and temperature instead of the ±20% spread of passive capacitors. Each band line and each rail reaches its units' sources by a one-ohm strap of its own, so that no device has drain and source on one net. Such a device leaves the kit model's internal nodes singular in ngspice (``doc/notes/ring-gate-bank-operating-point.rst``). The start-up kick device and its seven off copies are 24 fins at 20 nm.
+
+The regulator keeps the error amplifier, pass device, bleed and 25 pF decoupling of the first regulator. A mapping stage, which vctrl sees only as a gate, replaces the first regulator's 40 MΩ attenuator and sets the amplifier's input va. Its parts are these.
+
+* The pivot is a diode of four 40 nm fins fed 50 µA from the reference. It sits at 0.455 to 0.46 V at the window bottom over the six corner and temperature ends, near the supply at which the ring's frequency does not move with temperature, so the bottom of every band holds against process and temperature.
+* The window-bottom reference is a resistive divider at 0.652 of the pivot, about 0.30 V. Neither it nor the pivot carries VDD.
+* An nmos pair compares vctrl with the window-bottom reference. It is degenerated by 250 kΩ, and its tails of 1.25 µA each are biased by a replica of the pair.
+* A translinear gain cell in weak inversion takes the pair's currents, and its output pair steers a PTAT tail less a constant share of about 1 µA. The PTAT tail comes from an 8:1 current-density cell with 170 kΩ, so the difference current, and with it the gain, rises a little faster than absolute temperature. The PTAT cell has a start-up branch that draws current only while the cell rests at zero.
+* The output current flows into a 98 kΩ load to the pivot, so va = vpivot + g(T)·(vctrl - vbottom).
+* The amplifier's feedback divider (50 kΩ and 150 kΩ) returns to the pivot instead of vss, so vring = vpivot + (va - vpivot)/0.75. The mapping's output devices then keep about 0.13 V of headroom at the ss window top when hot.
+
+A 100 MΩ resistor pulls the pass device's gate toward its on state with under 5 nA, which the ring bench needs to find its operating point at ff and -40 °C. The regulator bench at tt, ss and ff at -40 and 125 °C, as recorded in ``doc/notes/ring-second-design.rst`` (schematic), gave a gain from vctrl, hot over cold, of 1.30 at ss, 1.39 at tt and 1.46 at ff, against the 1.5 to 1.75 that the ring needs, and an overshoot of 1 to 3% after a vctrl step. Those six runs were not repeated on the final sources of this revision. The regulator bench at ss and 125 °C on this revision gives the figures below (schematic, with the ring at band 7).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss, 125 °C
+   * - vring at vctrl 0.30 V, V1 (0.323 V), V2 (0.418 V) and the window top (0.465 V), ring at band 7
+     - 0.471, 0.492, 0.562, 0.584 V
+   * - slope beta between the window ends, current drawn from vctrl at the window top
+     - 0.682, 0.46 nA
+   * - vring, ring current and supply current at the centre tap (0.380 V), ring at band 7
+     - 0.537 V, 224 µA, 609 µA
+   * - ring frequency at that point, the ring without its buffers
+     - 4.48 GHz
+   * - overshoot and settling to 5% after a 10 mV step of vctrl at the centre tap (vring moves 6.2 mV)
+     - 1.8%, 4.70 ns
+
+The project row regulator_top asks at least 0.58 V at the ss window top and 125 °C, where the fastest band needs its highest supply, and is met with 0.584 V. The regulator bench has not been run on this revision at the other five corner and temperature ends, nor at tt and 25 °C.
 
 Frequency bands
 ---------------
 
-The regulator maps the control window, vctrl from 0.30 V to VDD - 0.20 V, onto the ring supply. The table gives each band over the window at tt and 25 °C, from the ring bench (ring, regulator, reference and twelve buffers with their loads, schematic, in the nine-run sweep named below). Kvco is taken between the V1 and V2 taps, and the curvature is the local gain at the centre tap (0.571 of VDD) against that. The drift is the frequency change at the centre tap from -40 to 125 °C at tt, from the ramp bench, which measures every band at both temperature ends.
+The regulator maps the control window, vctrl from 0.30 V to VDD - 0.20 V, onto the ring supply. The table gives each band over the window at tt and 25 °C, from the ring bench (ring, regulator, reference and twelve buffers with their loads, schematic, this revision, in the nine-run sweep named below). Kvco is taken between the V1 and V2 taps, and the curvature is the local gain at the centre tap (0.571 of VDD) against that. The drift is the frequency change at the centre tap from -40 to 125 °C at tt, from the ramp bench at tt (this revision, schematic), which measures every band at -40, 25 and 125 °C.
 
 .. list-table::
    :header-rows: 1
@@ -218,55 +308,55 @@ The regulator maps the control window, vctrl from 0.30 V to VDD - 0.20 V, onto t
      - curvature (%)
      - drift -40 to 125 °C (%)
    * - 0
-     - 1.801
-     - 2.719
-     - 4.62
-     - -0.24
-     - -14.7
+     - 1.938
+     - 3.178
+     - 6.49
+     - 1.64
+     - +0.34
    * - 1
-     - 1.917
-     - 2.883
-     - 4.85
-     - -0.34
-     - -15.1
+     - 2.082
+     - 3.408
+     - 6.94
+     - 1.51
+     - +0.35
    * - 2
-     - 2.074
-     - 3.098
-     - 5.16
-     - -0.31
-     - -15.5
+     - 2.250
+     - 3.670
+     - 7.44
+     - 1.59
+     - +0.25
    * - 3
-     - 2.229
-     - 3.312
-     - 5.46
-     - -0.27
-     - -16.0
+     - 2.448
+     - 3.981
+     - 8.02
+     - 1.48
+     - +0.23
    * - 4
-     - 2.482
-     - 3.652
-     - 5.89
-     - -0.39
-     - -16.6
+     - 2.686
+     - 4.356
+     - 8.69
+     - 1.15
+     - +0.21
    * - 5
-     - 2.708
-     - 3.949
-     - 6.25
-     - -0.51
-     - -17.3
+     - 2.972
+     - 4.793
+     - 9.51
+     - 1.20
+     - +0.06
    * - 6
-     - 3.033
-     - 4.370
-     - 6.75
-     - -0.33
-     - -18.1
+     - 3.330
+     - 5.359
+     - 10.64
+     - 0.21
+     - +0.32
    * - 7
-     - 3.374
-     - 4.802
-     - 7.13
-     - -0.99
-     - -18.9
+     - 3.783
+     - 6.077
+     - 12.12
+     - -0.01
+     - +0.49
 
-Coverage over corners, from the ring bench's nine runs (``signoff sim signoff/sislok.toml ring --corner tt,ss,ff --at temp=-40,25,125``, schematic). The room is the least, over the four targets 2.5, 3.0, 3.5 and 4.0 GHz, of the chosen band's reach beyond the target to the nearer window edge, as a share of the target, and it is negative by how far a target lies outside its band. The step is the largest between adjacent bands at the centre tap, the tuning the least in-band tuning over the window, Kvco the gain at the lock points of the targets that have one, and the power that of the ring and regulator at the 4.0 GHz lock point (at the window edge nearer 4.0 GHz where it has none).
+Coverage over corners, from the ring bench's nine runs (``signoff sim signoff/sislok.toml ring --corner tt,ss,ff --at temp=-40,25,125``, this revision, schematic). The bench shunts every node with 100 MΩ, which the second regulator needs to find its operating point at every run (``doc/notes/ring-gate-bank-operating-point.rst``). The room is the least, over the four targets 2.5, 3.0, 3.5 and 4.0 GHz, of the chosen band's reach beyond the target to the nearer window edge, as a share of the target, and it is negative by how far a target lies outside its band. The step is the largest between adjacent bands at the centre tap, the tuning the least in-band tuning over the window, Kvco the gain at the lock points of the targets, and the power that of the ring and regulator at the 4.0 GHz lock point. The CPU time is the bench's own cpu_s.
 
 .. list-table::
    :header-rows: 1
@@ -282,107 +372,111 @@ Coverage over corners, from the ring bench's nine runs (``signoff sim signoff/si
      - ring power (mW)
      - CPU (s)
    * - tt, -40 °C
-     - 1.896
-     - 5.469
-     - 36.4
-     - 17.9
-     - 11.6
-     - 39.9
-     - 5.83 to 8.70
-     - 0.31
-     - 94
+     - 1.919
+     - 6.068
+     - 42.4
+     - 20.0
+     - 13.4
+     - 46.7
+     - 6.51 to 9.65
+     - 0.48
+     - 98
    * - tt, 25 °C
-     - 1.801
-     - 4.802
-     - 29.5
-     - 12.8
-     - 11.1
-     - 34.7
-     - 4.79 to 7.15
-     - 0.32
-     - 84
+     - 1.938
+     - 6.077
+     - 41.7
+     - 19.8
+     - 13.5
+     - 46.0
+     - 6.53 to 9.64
+     - 0.52
+     - 80
    * - tt, 125 °C
-     - 1.774
-     - 4.233
-     - 21.4
-     - 5.8
-     - 10.5
-     - 28.0
-     - 4.04 to 5.06
-     - 0.36
-     - 93
+     - 2.017
+     - 5.704
+     - 28.8
+     - 12.9
+     - 13.6
+     - 36.0
+     - 5.46 to 7.79
+     - 0.58
+     - 77
    * - ss, -40 °C
-     - 1.224
-     - 4.325
-     - 31.5
-     - 8.1
-     - 16.5
-     - 41.4
-     - 7.14 to 8.88
-     - 0.23
+     - 1.835
+     - 5.245
+     - 40.1
+     - 17.3
+     - 12.5
+     - 44.4
+     - 7.14 to 10.98
+     - 0.36
      - 88
    * - ss, 25 °C
-     - 1.196
-     - 3.849
-     - 23.7
-     - -3.8
-     - 15.9
-     - 35.0
-     - 5.55 to 6.64
-     - 0.25
-     - 71
+     - 1.824
+     - 5.183
+     - 39.0
+     - 16.1
+     - 12.1
+     - 43.1
+     - 7.10 to 10.26
+     - 0.37
+     - 80
    * - ss, 125 °C
-     - 1.226
-     - 3.477
-     - 15.3
-     - -13.1
-     - 14.9
-     - 27.3
-     - 4.67 to 5.21
-     - 0.27
-     - 87
+     - 1.871
+     - 4.805
+     - 25.4
+     - 7.6
+     - 12.0
+     - 32.4
+     - 5.44 to 7.17
+     - 0.43
+     - 73
    * - ff, -40 °C
-     - 2.830
-     - 6.555
-     - 38.0
-     - -13.2
-     - 7.8
-     - 37.0
-     - 7.02 to 7.45
-     - 0.48
-     - 108
-   * - ff, 25 °C
-     - 2.619
-     - 5.721
-     - 32.3
-     - -4.8
-     - 7.7
-     - 33.1
-     - 5.55 to 6.39
-     - 0.47
-     - 87
-   * - ff, 125 °C
-     - 2.481
-     - 4.961
-     - 25.0
-     - 0.7
-     - 7.2
-     - 27.6
-     - 4.02 to 4.67
-     - 0.52
+     - 1.957
+     - 6.789
+     - 41.6
+     - 16.7
+     - 15.5
+     - 47.5
+     - 5.99 to 8.06
+     - 0.70
      - 98
+   * - ff, 25 °C
+     - 1.996
+     - 6.836
+     - 41.8
+     - 18.1
+     - 15.5
+     - 46.9
+     - 6.11 to 8.31
+     - 0.74
+     - 88
+   * - ff, 125 °C
+     - 2.095
+     - 6.479
+     - 30.0
+     - 12.6
+     - 15.2
+     - 37.9
+     - 5.40 to 6.85
+     - 0.83
+     - 72
 
-At ss the fastest band stops at 3.48 GHz (125 °C) and 3.85 GHz (25 °C), short of 4.0 GHz, and at ff the slowest band starts at 2.83 GHz (-40 °C) and 2.62 GHz (25 °C), above 2.5 GHz, so the rows band_low_edge and band_high_edge stay open. The least overlap of adjacent bands is 15.3%, at ss and 125 °C, and that row is met. The room row of the project (band_room, at least 11%, the drift budget plus 5%) is met only at tt -40 and 25 °C. The bands tune 27 to 41% each, but the whole span moves with process and temperature. At a fixed vctrl the ring slows by 19.6% (ss) to 23.0% (ff) from -40 to 125 °C, worst over the window and the bands that the logic's rule picks at -40 °C (ramp bench drift_pct), against the plan's 6%. The figures and CPU times are those of the CI run of commit d2fb4a9, with the machine's cores shared by every bench. A redesign of the ring and its supply was run three times and not taken, because its drift and gain were far over their budgets and two of its nine runs found no operating point (``doc/notes/ring-redesign-attempts.rst``). How the bench settles after each vctrl step and band switch is in ``doc/notes/ring-settling.rst``, and where its CPU time goes in ``doc/notes/ring-bench-cost.rst``.
+The slowest band starts at 2.095 GHz or lower and the fastest band reaches 4.805 GHz or higher at every run, so the rows band_low_edge (at most 2.5 GHz) and band_high_edge (at least 4.0 GHz) are met. The least overlap of adjacent bands is 25.4%, at ss and 125 °C, and that row is met. The room row of the project (band_room, at least 11%, the drift budget plus 5%) is met at eight runs and missed at ss and 125 °C with 7.6%. There the centre-tap frequencies of bands 6 and 7 are 3.775 and 4.227 GHz, nearly equally far from 4.0 GHz, and the ring bench's rule picks band 6, whose top at 4.305 GHz leaves 7.6%. The model, phases, spur and noise benches pick band 7 there from their own ring runs. The in-band tuning there is 32% against the plan's 40%, because the regulator's gain from vctrl rises only 1.30 times from -40 to 125 °C at ss while the ring's own gain halves. Three attempts on that room are recorded in ``doc/notes/ring-second-design.rst``. Swept on an ideal supply, the ring's frequency at a fixed vring spreads by a factor of about 1.14 between ff and ss at one temperature, against 1.25 for the first ring (``doc/notes/ring-second-design.rst``).
+
+At the lock points that calibration finds at -40 °C, the ramp bench (this revision, schematic) gives a frequency change from -40 to 125 °C of +0.75% at tt, -2.86% at ss and +3.71% at ff (row ring_drift, met). Over the whole window of the bands picked at -40 °C, and not only at the lock points, the largest change is -5.9% at tt, -9.0% at ss and +7.1% at ff (ramp bench drift_pct). The project's drift row is stated at the lock points. The largest gain at a lock point is 10.98 GHz/V, at ss and -40 °C, above the 10 GHz/V that the loop budget takes as its highest. An earlier redesign of the first ring and its supply was run three times and not taken (``doc/notes/ring-redesign-attempts.rst``). How the bench settles after each vctrl step and band switch is in ``doc/notes/ring-settling.rst``, and where its CPU time goes in ``doc/notes/ring-bench-cost.rst``, both written on the first ring.
 
 Closed loop
 -----------
 
 The loop bench (``signoff sim signoff/sislok.toml loop``) starts from the band, pump code and preset (vctrl, vc1) that the model's calibration with the real logic chose at N = 16 and the corner's temperature, with the model's blocks and ring measured at that temperature alone and without mismatch seeds, as in the transistor deck. It trims vctrl on the whole transistor deck with the pump enabled at code 0 (6 ns runs at a 3 ps step, 2 ps where 3 ps stops), and then applies a 50 ps reference step. The whole loop on transistors at a 2 ps step costs more than 30 minutes of CPU a corner, so two runs stand in for it as the specification allows, side by side with the model's own response to the same step:
 
-* the settling run: detector, pump, filter, preset, reference and regulator on transistors, with a Verilog-A oscillator and divider that read vring behind the transistor regulator and follow the ring bench's f(vring) at the corner, 300 ns at a 2 ps step with the step at 40 ns (transistors and model);
-* the cycle run: the whole loop on transistors, started in lock, with the reference moved 50 ps earlier for ten reference cycles (schematic).
+* the settling run: detector, pump, filter, preset, reference and regulator on transistors, with a Verilog-A oscillator and divider that read vring behind the transistor regulator and follow the ring bench's f(vring) at the corner, 300 ns with the step at 40 ns, at a 2 ps step from 0.12 ns before to 0.25 ns after each reference edge and at 20 ps between (transistors and model, ``doc/notes/loop-bench-cpu.rst``);
+* the cycle run: the whole loop on transistors, started in lock, with the reference moved 50 ps earlier for ten reference cycles and stopped 0.1 ns after the count window closes (schematic).
 
-The bench reports lock only when the settling run meets the lock definition (the last 20 reference cycles count alike and the detector phase error moves by less than 2 ps) and the cycle run shows ten divided edges for ten reference edges and a correction of the right sign (vc1 rises and the phase error falls). The step agreement is the larger of the relative difference of the crossovers fitted to the settling run's and the model's responses, and their largest difference normalised to the step. Where the model's calibration ends without a band, the loop has no start point and the bench prints locked = 0.
+The bench reports lock only when the settling run meets the lock definition (the last 20 reference cycles count alike and the detector phase error moves by less than 2 ps) and the cycle run shows ten divided edges for ten reference edges and a correction of the right sign (vc1 rises and the phase error falls). The step agreement is the larger of the relative difference of the crossovers fitted to the settling run's and the model's responses, and their largest difference normalised to the step. Where the model's calibration ends without a band, the loop has no start point and the bench prints locked = 0. The transistor decks shunt every node with 300 MΩ, which adds about 1.4 nA onto vctrl and vc1, and a deck whose operating point fails is run again with 200 and then 400 MΩ, because with the second regulator 1 GΩ left the trims' operating point unsolved at ss, and one trim there failed at 300 MΩ alone. The shunt a run used is printed.
+
+The table gives the loop bench at each corner on this revision (``signoff sim signoff/sislok.toml loop --corner tt,ff`` and ``--corner ss``, two simulations at a time each, beside other runs; schematic, the settling run transistors and model).
 
 .. list-table::
    :header-rows: 1
@@ -392,91 +486,93 @@ The bench reports lock only when the settling run meets the lock definition (the
      - ff, -40 °C
      - ss, 125 °C
    * - model calibration at N = 16: band, code, vctrl
-     - 7, 44, 0.384 V
-     - 1, 42, 0.439 V
-     - search_fail (4.0 GHz above band 7)
+     - 5, 33, 0.408 V
+     - 4, 36, 0.443 V
+     - 7, 37, 0.356 V
    * - Kvco at the lock point, trims, trimmed vctrl, frequency
-     - 7.15 GHz/V, 2 at 3 ps, 0.400 V, 3.997 GHz
-     - 6.86 GHz/V, 2 at 2 ps, 0.449 V, 3.998 GHz
-     -
+     - 9.64 GHz/V, 2 at 3 ps, 0.407 V, 4.000 GHz
+     - 8.06 GHz/V, 2 at 2 ps, 0.449 V, 3.997 GHz
+     - 9.88 GHz/V, 2 at 3 ps (200 MΩ), 0.356 V, 4.003 GHz
    * - settling run: lock, settled phase error, spread over the last 20 cycles
-     - locked, 0.23 ps, 0.68 ps
-     - locked, 4.20 ps, 1.22 ps
-     -
+     - locked, 3.53 ps, 0.81 ps
+     - locked, 5.18 ps, 0.35 ps
+     - locked, 5.68 ps, 1.28 ps
    * - settling run: fitted crossover and phase margin
-     - 10.28 MHz, 61.1°
-     - 10.12 MHz, 62.1°
-     -
+     - 10.16 MHz, 56.7°
+     - 10.06 MHz, 57.8°
+     - 11.28 MHz, 51.2°
    * - model's response: fitted crossover
-     - 10.34 MHz
-     - 10.41 MHz
-     -
+     - 10.55 MHz
+     - 10.60 MHz
+     - 11.21 MHz
    * - step agreement (crossover part, peak part)
-     - 2.46% (0.59%, 2.46%)
-     - 2.85% (2.85%, 2.55%)
-     -
+     - 3.85% (3.85%, 2.91%)
+     - 5.32% (5.32%, 3.38%)
+     - 7.07% (0.55%, 7.07%)
    * - cycle run: divided and reference edges, first and last error, rise of vc1
-     - 10, 10, 48.5 ps, 10.6 ps, +0.31 mV (3 ps step)
-     - 10, 10, 49.2 ps, 7.0 ps, +0.37 mV (2 ps step)
-     -
+     - 10, 10, 43.5 ps, -12.8 ps, +0.008 mV (3 ps step)
+     - 10, 10, 49.6 ps, 10.9 ps, +0.33 mV (2 ps step)
+     - 10, 10, 402 ps, -29.5 ps, +1.63 mV (3 ps step, 200 MΩ)
    * - supply power at 4.0 GHz (cycle run)
-     - 0.61 mW
-     - 0.86 mW
-     -
+     - 0.78 mW
+     - 1.05 mW
+     - 0.63 mW
    * - CPU: model calibration, trims, cycle run, settling run, whole bench
-     - 145 s, 95 s, 439 s, 731 s, 1437 s
-     - 156 s, 219 s, 649 s, 773 s, 1821 s
-     - 117 s in all
+     - 149 s, 99 s, 280 s, 134 s, 690 s
+     - 170 s, 125 s, 384 s, 124 s, 836 s
+     - 106 s, 91 s, 253 s, 107 s, 571 s
 
-These figures come from the loop bench in the CI run of commit d2fb4a9 (``signoff run``, the same bench at tt, ff and ss, two simulations at a time beside the other benches; schematic, the settling run transistors and model). The whole loop on transistors for 300 ns (``make loop-full``, tt, an earlier revision of the bench that set the code from the ring's Kvco) locked with 3.8 ps of settled phase error and a fitted 10.05 MHz and 62.6°, at 3220 s of CPU for the run. The power is far under the specification's 14 mW because the ring draws about 0.12 mA, which costs jitter (see the noise budget). The fitted loop delay is not quoted as a figure, because the fit trades it against the third pole.
+Lock is met at every corner (rows lock_typical and lock_every_corner), and so are the settled phase error, the power and the step agreement. At tt the rise of vc1 over the ten cycles is only 8 µV, so the correction's sign rests on a small margin there. At ss the cycle run's first error was 402 ps, far above the 50 ps step, with both the last trim and the cycle run at 200 MΩ; the cause has not been traced. The run still counted ten for ten and corrected with the right sign. The settling runs took the 20 ps step between edges without a repeat at every corner. The fitted loop delay is not quoted as a figure, because the fit trades it against the third pole.
+
+The whole loop on transistors for 300 ns (``make loop-full``, tt) was last run on the first ring, with an earlier revision of the bench that set the code from the ring's Kvco, and locked with 3.8 ps of settled phase error and a fitted 10.05 MHz and 62.6°, at 3220 s of CPU; it has not been run on the second ring. The plot below is the first ring's lock transient at tt, from the CI run of commit d2fb4a9.
 
 .. image:: plots/lock_transient_tt.png
 
 Behavioural model
 -----------------
 
-The model bench (``signoff sim signoff/sislok.toml model``) measures the blocks and the ring at the corner and the temperature of test, fits the behavioural loop and runs it with the real logic through d_cosim from reset at N = 10, 12, 14 and 16 in both modes, then fits crossover and margin to each lock's response to a 50 ps reference step. Its deck, its blocks and its full results are in ``doc/behavioural_loop.rst``. The table gives both modes side by side, over the N whose calibration passed, from its six runs in the CI run of commit d2fb4a9 with the decoder constant 382 (model, blocks from schematic). Fallback mode uses the default code 26.
+The model bench (``signoff sim signoff/sislok.toml model``) measures the blocks and the ring at the corner and the temperature of test, fits the behavioural loop and runs it with the real logic through d_cosim from reset at N = 10, 12, 14 and 16 in both modes, then fits crossover and margin to each lock's response to a 50 ps reference step. Its deck, its blocks and its full results are in ``doc/behavioural_loop.rst``. The table gives both modes side by side over the four N, from its six runs (``signoff sim signoff/sislok.toml model --corner tt,ss,ff --at temp=-40,125``, this revision, model, blocks from schematic) with the decoder constant 382. Fallback mode uses the default code 26. The band column gives the bands that calibration chose for N = 10, 12, 14 and 16.
 
 .. list-table::
    :header-rows: 1
 
    * - run
+     - bands
      - calibrated: crossover, least margin
      - fallback: crossover, least margin
-     - lock time
      - CPU
    * - tt, -40 °C
-     - 9.84 to 10.28 MHz, 64.4°
-     - 7.27 to 7.97 MHz, 65.4°
-     - 2.49 µs
-     - 345 s
+     - 0, 2, 4, 5
+     - 9.87 to 10.13 MHz, 64.5°
+     - 8.16 to 8.67 MHz, 65.3°
+     - 283 s
    * - tt, 125 °C
-     - 10.67 to 11.06 MHz, 63.8°
-     - 4.73 to 5.99 MHz, 63.0°
-     - 2.49 µs
-     - 323 s
+     - 0, 2, 4, 5
+     - 10.80 to 11.10 MHz, 63.8°
+     - 7.11 to 7.90 MHz, 65.4°
+     - 255 s
    * - ss, -40 °C
-     - 8.45 to 8.54 MHz, 65.4°
-     - 5.99 to 7.74 MHz, 66.2°
-     - 2.49 µs
-     - 326 s
+     - 1, 3, 5, 6
+     - 8.46 to 8.96 MHz, 65.0°
+     - 7.42 to 7.63 MHz, 66.3°
+     - 256 s
    * - ss, 125 °C
-     - 10.31 to 10.56 MHz, 63.0°, search_fail at N = 14, 16
-     - 5.66 to 6.05 MHz, 67.2°, search_fail at N = 14, 16
-     - 
-     - 254 s
+     - 1, 4, 5, 7
+     - 9.81 to 10.99 MHz, 62.4°
+     - 6.61 to 7.90 MHz, 66.1°
+     - 246 s
    * - ff, -40 °C
-     - 10.36 to 10.88 MHz, 62.6°, search_fail at N = 10, 12
-     - 6.73 to 7.70 MHz, 60.1°, search_fail at N = 10, 12
-     - 
-     - 320 s
+     - 0, 1, 3, 4
+     - 10.38 to 10.71 MHz, 62.6°
+     - 7.74 to 8.94 MHz, 61.4°
+     - 261 s
    * - ff, 125 °C
-     - 11.18 to 11.62 MHz, 62.4°, search_fail at N = 10
-     - 5.09 to 5.74 MHz, 56.3°, search_fail at N = 10
-     - 
-     - 311 s
+     - 0, 1, 3, 4
+     - 11.03 to 11.86 MHz, 62.4°
+     - 7.02 to 8.60 MHz, 60.6°
+     - 242 s
 
-Lock from reset, calibration included, took 2.49 µs in every calibrated case that passed its search. The model rows are met at tt -40 and 125 °C and ss -40 °C. At the other three runs the first ring leaves some targets outside its bands, so calibration and fallback end in search_fail for those N, and the rows have no figure there. The static error of pump offset and leakage is a figure of the ramp bench, which carries the mismatch seeds (see the temperature ramp). How each margin moves when every wire load doubles is in the section on rows and margins.
+Calibration and lock succeeded at every N in both modes at all six runs, with no clamped code. Lock from reset, calibration included, took 2.491 µs in calibrated mode and 2.443 µs in fallback mode at every N and run. The calibrated crossovers span 8.46 to 11.86 MHz, inside the row's 7.5 to 12.5 MHz, and the least calibrated margin is 62.4°, so the rows crossover, phase_margin, calibrated_lock, lock_time, fallback_lock and fallback_margin (least 60.6°) are met at every run. The stretch row (8.5 to 11.5 MHz) is missed at ss and -40 °C with 8.46 MHz and at ff and 125 °C with 11.86 MHz. The spread follows the pump's current per code (``pump-gain`` in ``signoff/pending``). The static error of pump offset and leakage is a figure of the ramp bench, which carries the mismatch seeds (see the temperature ramp). The margins with doubled wire loads have not been run on the second ring.
 
 Control logic around the model
 ------------------------------
@@ -652,49 +748,43 @@ The bench printed failures = 0, cases = 19, out_of_band_flagged = 1, false_locks
 Noise budget
 ------------
 
-The noise bench (``signoff sim signoff/sislok.toml noise``) estimates the jitter from 1 to 125 MHz by source. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure here is an estimate from simulated sensitivities and device noise (model). The ring's impulse sensitivity comes from 25 charge kicks of 100 aC on one ring node in one transient of the ring with its regulator, reference and buffers (five kicks at 200 aC check that it is linear, five on another node that the nodes are alike), and its device noise from ``.noise`` at 16 bias points along the cycle, combined in the form of "A General Theory of Phase Noise in Electrical Oscillators" with the noise modulated through the sensitivity. The regulator's noise referred to vctrl and the pump's output noise come from ``.noise`` at the lock point. Each source passes through the loop's transfer function (5 kΩ, 19 pF, 0.5 pF, N = 16, 250 MHz). The phase buffers, the detector and the reference are not in the budget.
+The noise bench (``signoff sim signoff/sislok.toml noise``) estimates the jitter from 1 to 125 MHz by source. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure here is an estimate from simulated sensitivities and device noise (model). The ring's impulse sensitivity comes from 25 charge kicks of 100 aC on one ring node in one transient of the ring with its regulator, reference and buffers (five kicks at 200 aC check that it is linear, five on another node that the nodes are alike), and its device noise from ``.noise`` at 16 bias points along the cycle, combined in the form of "A General Theory of Phase Noise in Electrical Oscillators" with the noise modulated through the sensitivity. The regulator's noise referred to vctrl and the pump's output noise come from ``.noise`` at the lock point. Each source passes through the loop's transfer function (5 kΩ, 19 pF, 0.5 pF, N = 16, 250 MHz). The phase buffers, the detector and the reference are not in the budget. The figures come from the noise bench at ss (``signoff sim signoff/sislok.toml noise --corner ss``, this revision, model estimate from schematic sensitivities). The bench has not been run at tt on the second ring. The ring's and the regulator's budgets are those of the Sislok design review (findings of the review of the calibrated loop, R16 and R17).
 
 .. list-table::
    :header-rows: 1
 
    * - term
-     - tt, 25 °C, 4.0 GHz
-     - ss, 125 °C, 3.47 GHz (fastest reachable)
+     - ss, 125 °C, 4.06 GHz
      - budget
-   * - ring (white; flicker corner under 0.5 MHz)
-     - 2.26 ps
-     - 2.66 ps
-     - 2.5 ps
+   * - ring (white part 4.14 ps)
+     - 4.15 ps
+     - 2.0 ps
    * - regulator, largest noise referred to vctrl from 1 to 125 MHz
-     - 2.00 ps, 29.2 nV/√Hz
-     - 2.47 ps, 33.8 nV/√Hz
-     - 2.0 ps, 4 nV/√Hz
-   * - pump (reset pulse 53 and 72 ps)
-     - 0.50 ps
-     - 0.86 ps
+     - 61.19 ps, 373 nV/√Hz
+     - 1.5 ps, 6 nV/√Hz
+   * - pump (reset pulse 72 ps)
+     - 0.72 ps
      - 1.5 ps
    * - filter resistor
-     - 1.08 ps
-     - 1.11 ps
+     - 1.85 ps
      - 1.0 ps
    * - total
-     - 3.25 ps
-     - 3.90 ps
+     - 61.36 ps
      - 5 ps (stretch 4 ps)
-   * - carrier, band, Kvco, pump code, crossover
-     - 4.00 GHz, 7, 7.19 GHz/V, 42, 10.26 MHz
-     - 3.47 GHz, 7, 5.07 GHz/V, 62, 9.96 MHz
+   * - carrier, band, vctrl, Kvco, pump code, crossover
+     - 4.062 GHz, 7, 0.355 V, 9.85 GHz/V, 32, 9.99 MHz
      -
-   * - ring current, figure of merit
-     - 118 µA, -165.2 dB
-     - 105 µA, -164.3 dB
+   * - ring current
+     - 201 µA
+     -
+   * - linearity check of the impulse sensitivity fit
+     - 36%
      -
    * - CPU
-     - 236 s
-     - 196 s
+     - 164 s
      - 5 min
 
-The jitter row is stated at ss, 125 °C and 4.0 GHz, which the ring does not reach, so the bench prints no jitter figure there and the row stays open. At 1 MHz the attenuator's resistors give 59% of the regulator's noise, and from 10 MHz on the amplifier's four devices give 92% (``doc/notes/noise-regulator-amplifier.rst``). The ring term at ss is set by white noise, and meeting 2.5 ps needs about 14% more ring current there (``doc/notes/noise-ring-budget.rst``). Phase noise by source at tt, 25 °C and 4.0 GHz:
+The second ring reaches 4.0 GHz at ss and 125 °C, so the jitter row now has a figure there. It is 61.4 ps against 5 ps, and neither the row nor its 4 ps stretch is met. The regulator's noise referred to vctrl is 373 nV/√Hz, eleven times the first regulator's 33.8 nV/√Hz. It comes from the mapping stage, whose weak-inversion branches run under a microampere and whose resistors are 98 to 250 kΩ. They are sized for the mapping's transfer and not yet for noise (``noise-budget`` in ``signoff/pending``). The ring draws 201 µA there, and its term is 4.15 ps against 2.0 ps. The linearity check of its impulse-sensitivity fit reads 36%, which has not been examined (``ring-power``). The filter resistor's term is 1.85 ps against 1.0 ps, and it follows Kvco, which is 9.85 GHz/V at this lock point against 5.07 GHz/V for the first ring at 3.47 GHz. The bench does not yet print the ring's figure of merit. The notes on the first regulator's amplifier noise and the first ring's budget (``doc/notes/noise-regulator-amplifier.rst``, ``doc/notes/noise-ring-budget.rst``) describe the first ring and regulator. The plot below is the first ring's phase noise by source at tt, 25 °C and 4.0 GHz, from the CI run of commit d2fb4a9, and has not been made for the second ring.
 
 .. image:: plots/phase_noise_tt.png
 
@@ -703,46 +793,36 @@ Reference spur
 
 The spur bench (``signoff sim signoff/sislok.toml spur``) takes the reference spur from the ripple that the detector, pump and filter leave on vctrl in lock at N = 16, as 20·log10(Kvco·A/(2·fref)), with A the amplitude of vctrl at 250 MHz and Kvco the largest gain of the bands in use (schematic). One ring run holds every band at the centre tap, from which the logic's rule picks the bands for 2.5, 3.0, 3.5 and 4.0 GHz, and a second holds those bands at the window's five points. A target inside its band takes the local gain at its lock point. A target outside its band takes the band's largest gain between adjacent window points as a bound, at the window edge nearer the target. The pump code is the one that the decoder sets at N = 16 from the count difference at the V1 and V2 taps of the band with the largest gain.
 
-The detector, pump and reference carry the threshold offsets of the 30 mismatch seeds. The seeds with the largest and the smallest mismatch of the static up and down currents at the lock point are run in lock, and the larger ripple stands. The lock deck drives reference and feedback through the bench drivers into the detector, pump, filter, idle preset and the regulator's input. The feedback phase is moved until the net charge into the filter a cycle is under 0.5 ps of the pump current, and the ripple is read at zero net charge (``doc/notes/spur-static-phase.rst``, ``doc/notes/spur-seed-ranking.rst``).
+The detector, pump and reference carry the threshold offsets of the 30 mismatch seeds. The seeds with the largest and the smallest mismatch of the static up and down currents at the lock point are run in lock, and the larger ripple stands. The lock deck drives reference and feedback through the bench drivers into the detector, pump, filter, idle preset and the regulator's input. The feedback phase is moved until the net charge into the filter a cycle is under 0.5 ps of the pump current, and the ripple is read at zero net charge (``doc/notes/spur-static-phase.rst``, ``doc/notes/spur-seed-ranking.rst``). The figures come from the spur bench at ss (``signoff sim signoff/sislok.toml spur --corner ss``, this revision, schematic), where the row is stated. The bench has not been run at tt and ff on the second ring.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - tt, 25 °C
      - ss, 125 °C
-     - ff, -40 °C
+   * - bands for 2.5, 3.0, 3.5 and 4.0 GHz, and their gain at the lock point
+     - 1, 4, 6, 7 at 5.00, 6.20, 7.36, 8.31 GHz/V
    * - band, vctrl, Kvco used
-     - 7, 0.384 V, 7.17 GHz/V
-     - 7, 0.465 V, 5.33 GHz/V (bound)
-     - 0, 0.323 V, 7.42 GHz/V
+     - 7, 0.364 V, 8.31 GHz/V
    * - dcount, pump code
-     - 138, 44
-     - 90, 63 (clamped)
-     - 139, 44
-   * - worst seed, static phase
-     - 9, +5.5 ps
-     - 22, +28.4 ps
-     - 11, -7.9 ps
+     - 150, 41
+   * - seeds of the largest and smallest static mismatch, and their ripple at 250 MHz
+     - 28 (+2.90%), 0.035 mV; 9 (-3.70%), 0.022 mV
+   * - worst seed, static phase, pump up and down current
+     - 28, -2.7 ps, 21.38 and 20.77 µA
    * - ripple at 250 MHz
-     - 0.014 mV
-     - 0.039 mV
-     - 0.009 mV
+     - 0.035 mV
    * - spur
-     - -73.8 dBc
-     - -67.7 dBc
-     - -77.3 dBc
+     - -64.7 dBc
    * - CPU
-     - 137 s
-     - 108 s (161 s on a loaded machine)
-     - 229 s
+     - 79 s
 
-At ss and 125 °C the ring reaches neither 3.5 nor 4.0 GHz, so the figure there uses band 7's largest gain over the window as a bound, with the pump at the window top, where its up current is weakest, and the decoder's code clamped to 63. Calibration would end in search_fail at that point, so the figure bounds the spur rather than describing a lock that the logic reaches. The ripple is 0.039 mV against the 0.8 mV that the plan allows at 10 GHz/V. It is read on the second cycle of each run, which lies 0.45 to 0.8% under the fifth cycle's. These runs were made with ``--corner tt``, ``ss`` and ``ff`` on the bench's first revision, one simulation at a time, and the CI run of commit d2fb4a9 gave the same -67.7 dBc at ss in 155 s of CPU.
+Every target lies inside its band at ss and 125 °C, so the figure describes a lock at 4.0 GHz, with the decoder's code unclamped. The spur is -64.7 dBc against the row's -35 dBc, and the row is met. On the first ring the bench had to bound the spur at ss with band 7's largest gain at the window top, and gave -67.7 dBc in the CI run of commit d2fb4a9. The gain used is now 8.31 GHz/V against 5.33 GHz/V, and the ripple 0.035 mV against 0.039 mV. The ripple is read on the second cycle of each run.
 
 Phases
 ------
 
-The phases bench (``signoff sim signoff/sislok.toml phases``) measures the eight buffered clocks at 4.0 GHz over the 30 fixed mismatch seeds (schematic). The reference, regulator, ring, eight phase buffers with their sampler loads, the divider path buffer and three dummies are simulated as in the top cell. Every transistor of the ring, regulator, reference and buffers carries a threshold offset of 10 mV / sqrt(nfin · L / 20 nm) sigma. The band and vctrl for 4.0 GHz come from two ring runs without mismatch. Each seed starts from the settled state of a run without mismatch at that vctrl and is measured over two whole cycles after 0.9 ns. The spacing error is the largest \|t(k) − t(0) − k·T/8\| over the rising edges at VDD/2, and the duty error the largest \|high time / T − 50%\|, each the worst over the clocks, the cycles and the seeds.
+The phases bench (``signoff sim signoff/sislok.toml phases``) measures the eight buffered clocks at 4.0 GHz over the 30 fixed mismatch seeds (schematic). The reference, regulator, ring, eight phase buffers with their sampler loads, the divider path buffer and three dummies are simulated as in the top cell. Every transistor of the ring, regulator, reference and buffers carries a threshold offset of 10 mV / sqrt(nfin · L / 20 nm) sigma. The band and vctrl for 4.0 GHz come from two ring runs without mismatch, the first comparing the bands at the centre tap and the second sweeping the chosen band over the window. Each seed finds its own operating point at that vctrl, with the settled state of a run without mismatch as node guesses, is kicked 0.1 ns later, and is measured over two whole cycles after 2.0 ns (``doc/notes/phases-seed-start.rst``). The bench shunts every node with 100 MΩ. The spacing error is the largest \|t(k) − t(0) − k·T/8\| over the rising edges at VDD/2, and the duty error the largest \|high time / T − 50%\|, each the worst over the clocks, the cycles and the seeds. The figures come from ``signoff sim signoff/sislok.toml phases`` at tt and ff in one run and at ss in another (this revision, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -752,36 +832,44 @@ The phases bench (``signoff sim signoff/sislok.toml phases``) measures the eight
      - ss, 125 °C
      - ff, -40 °C
    * - band, vctrl
-     - 7, 0.384 V
-     - 7, 0.465 V (window top)
-     - 2, 0.408 V
-   * - mean frequency over the seeds
-     - 4.000 GHz
-     - 3.462 GHz
-     - 4.008 GHz
+     - 5, 0.419 V
+     - 7, 0.368 V
+     - 5, 0.399 V
+   * - frequency without mismatch
+     - 4.058 GHz
+     - 4.067 GHz
+     - 4.044 GHz
+   * - frequency over the seeds, least, mean and largest
+     - 3.85, 4.25, 4.77 GHz
+     - 4.04, 4.22, 4.47 GHz
+     - 3.61, 4.19, 4.99 GHz
    * - spacing error, worst seed
-     - 0.873 ps (seed 5)
-     - 0.759 ps (seed 22), at 3.46 GHz
-     - 0.847 ps (seed 5)
+     - 0.881 ps (seed 22)
+     - 0.848 ps (seed 22)
+     - 1.038 ps (seed 22)
    * - duty error, worst seed
-     - 1.456% (seed 29)
-     - 1.069% (seed 29), at 3.46 GHz
-     - 1.243% (seed 29)
+     - 1.372% (seed 19)
+     - 1.518% (seed 19)
+     - 1.724% (seed 19)
    * - without mismatch
-     - 0.063 ps, 0.474%
-     - 0.023 ps, 0.25%
-     - 0.061 ps, 0.427%
+     - 0.054 ps, 0.343%
+     - 0.040 ps, 0.326%
+     - 0.076 ps, 0.622%
+   * - period drift within a seed's run
+     - 0.067%
+     - 0.032%
+     - 0.055%
    * - CPU
-     - 258 s
-     - 253 s
-     - 309 s
+     - 440 s
+     - 296 s
+     - 464 s
 
-The specification's rows (2.5 ps, 50 ± 3%) are met at tt and ff. At ss and 125 °C the ring does not reach 4.0 GHz, so the bench prints the figures at the window top under other names, and the rows stay open there. The seeds run at the fixed lock vctrl, so the regulator's offsets spread their frequencies by about ±2.5%. Runs with the offsets on one group of cells at a time (tt, worst seeds) show the ring giving the spacing error (0.812 of 0.873 ps) and the buffers most of the duty error (1.283 of 1.456%). The pump, the sampler loads and the divider's clock loads carry no offsets. The runs were made with ``--corner tt,ss,ff -j 2`` on the bench's first revision, on a machine with other runs beside them, and the CI run of commit d2fb4a9 gave the same figures at 268 to 282 s of CPU a corner.
+The specification's rows (2.5 ps, 50 ± 3%) are met at tt, ss and ff. The second ring reaches 4.0 GHz at ss and 125 °C, so the rows have a figure there. The seeds run at the fixed lock vctrl, and with the second regulator their frequencies spread by -5.1 to +17.5% at tt, -0.7 to +9.9% at ss and -10.7 to +23.5% at ff about the frequency without mismatch. The mapping stage's weak-inversion translinear and PTAT branches turn millivolts of threshold offset into tens of millivolts of vring. The loop takes such an offset up in vctrl, but it spends window room and moves each chip's drift, and no row bounds it yet (``mapping-mismatch`` in ``signoff/pending``). The spacing and duty errors are taken once each seed has settled. The pump, the sampler loads and the divider's clock loads carry no offsets. Which group of cells gives the errors was measured on the first ring alone (tt, worst seeds, the ring giving 0.812 of 0.873 ps of spacing error and the buffers 1.283 of 1.456% of duty error) and has not been measured on the second.
 
 Start-up
 --------
 
-The startup bench (``signoff sim signoff/sislok.toml startup --corner tt,ss,ff --at temp=-40,125``, schematic) holds the reference, regulator, ring, filter and preset, the divider buffer with its three dummies and the divide-by-2. The eight phase buffers are merged into one input inverter of twice the width on each ring node. The logic's outputs reach the blocks through bench drivers, with pre_en and band2 high and sel and the other band bits low from reset, as the sequencer drives them. In the first case the supply ramps from zero in 20 ns with every node discharged. rst_n is taken as released when the ramp starts, the earliest release, so en rises six reference cycles later at 24 ns while the filter is still charging toward the mid tap. In the second case the ring starts in its common-mode state (0.40 V on ph0, ph2, ph4 and ph6, 0.04 V on the others), set as initial conditions with en high and the mid tap on the filter, and then receives the four kick cycles of a retry. The start-up time runs from en rising to the eighth rising edge of div2. The logic's own load on div2 is not in the bench.
+The startup bench (``signoff sim signoff/sislok.toml startup --corner tt,ss,ff --at temp=-40,125``, this revision, schematic) holds the reference, regulator, ring, filter and preset, the divider buffer with its three dummies and the divide-by-2. The eight phase buffers are merged into one input inverter of twice the width on each ring node. The logic's outputs reach the blocks through bench drivers, with pre_en and band2 high and sel and the other band bits low from reset, as the sequencer drives them. In the first case the supply ramps from zero in 20 ns with every node discharged. rst_n is taken as released when the ramp starts, the earliest release, so en rises six reference cycles later at 24 ns while the filter is still charging toward the mid tap. In the second case the ring starts in its common-mode state (0.40 V on ph0, ph2, ph4 and ph6, 0.04 V on the others), set as initial conditions with en high and the mid tap on the filter, and then receives the four kick cycles of a retry. The start-up time runs from en rising to the eighth rising edge of div2. The logic's own load on div2 is not in the bench.
 
 .. list-table::
    :header-rows: 1
@@ -789,38 +877,31 @@ The startup bench (``signoff sim signoff/sislok.toml startup --corner tt,ss,ff -
    * - corner, temperature
      - from the supply ramp
      - from the latched state
-     - CPU
    * - tt, -40 °C
-     - 20.73 ns
-     - 7.93 ns
-     - 146 s
+     - 31.40 ns
+     - 14.65 ns
    * - tt, 125 °C
-     - 11.87 ns
-     - 5.87 ns
-     - 133 s
+     - 14.36 ns
+     - 7.80 ns
    * - ss, -40 °C
-     - 33.38 ns
-     - 9.48 ns
-     - 149 s
+     - 64.21 ns
+     - 11.06 ns
    * - ss, 125 °C
-     - 17.05 ns
-     - 7.69 ns
-     - 130 s
+     - 21.69 ns
+     - 8.75 ns
    * - ff, -40 °C
-     - 12.79 ns
-     - 7.40 ns
-     - 137 s
+     - 17.15 ns
+     - 14.02 ns
    * - ff, 125 °C
-     - 8.31 ns
-     - 4.92 ns
-     - 113 s
+     - 9.98 ns
+     - 6.97 ns
 
-The row startup_time (at most 120 ns) is met at all six runs, and the worst is 33.4 ns at ss and -40 °C from the supply ramp. The CI run of commit d2fb4a9 gave the same times. The activity check counts div2 edges from 80 ns after en, so the ring runs before the check begins at every run. The bench runs at a 3 ps step ceiling, because ngspice stops with "timestep too small" above it, and takes 113 to 149 s of CPU a run against the architecture's 1 minute (``doc/notes/startup-time-step.rst``). A planted slip with the ring's kick device gated from en instead of its inverse left the ring stopped and gave 125 ns at tt and 125 °C on a patched copy (startup bench, run by hand, 297 s of CPU). It is not a sign-off fault, because a ring that never starts must be simulated to 125 ns after en, about 30 minutes of CPU over the row's six runs.
+The row startup_time (at most 120 ns) is met at all six runs, and the worst is 64.2 ns at ss and -40 °C from the supply ramp, against 33.4 ns with the first ring and regulator. The ring started in both cases at every run. The activity check counts div2 edges from 80 ns after en, so the ring runs before the check begins at every run, with 15.8 ns to spare at ss and -40 °C. The bench runs at a 3 ps step ceiling, because ngspice stops with "timestep too small" above it (``doc/notes/startup-time-step.rst``). The bench's CPU time was not recorded in these runs. On the first ring it took 113 to 149 s of CPU a run against the architecture's 1 minute (``startup-cpu`` in ``signoff/pending``). A planted slip with the ring's kick device gated from en instead of its inverse left the first ring stopped and gave 125 ns at tt and 125 °C on a patched copy (startup bench, run by hand, 297 s of CPU). It is not a sign-off fault, because a ring that never starts must be simulated to 125 ns after en, about 30 minutes of CPU over the row's six runs. The slip has not been run on the second ring.
 
 Temperature ramp
 ----------------
 
-The ramp bench (``signoff sim signoff/sislok.toml ramp``) measures the blocks at -40 and 125 °C of the corner, runs the 30 pump seeds at 125 °C and follows the seed whose offset is worst there back to -40 °C, because one seed is one chip. It then calibrates the behavioural loop from reset at -40 °C with the real logic and ramps its temperature input to 125 °C in 50 µs and back, at N = 10 and 16 (model, blocks from schematic). A deck of 100 µs with every oscillator edge would cost about 700 s a run, so the ramp deck takes div2, the reference and the detector's mean up and down drive of each reference cycle from the oscillator's phase, and no ring edge or divider is simulated (``doc/notes/ramp-phase-oscillator.rst``). The detector error is read from that phase at each reference edge, and ripple within a reference cycle is not included. On a ramp ten times faster, run on both decks with one block set at tt, the peak error differed by 2.0 ps (309.3 against 311.3 ps). A run whose vctrl leaves the measured window after lock counts as not held, because beyond the window the model runs on straight lines that no bench measured, and the logic's own flag is printed beside it. The static part is the model's static phase error of pump offset and leakage at 125 °C at the code that calibration set, and the tracking part is the peak error with the static part taken out.
+The ramp bench (``signoff sim signoff/sislok.toml ramp``) measures the ring at -40, 25 and 125 °C and the other blocks at -40 and 125 °C of the corner, runs the 30 pump seeds at 125 °C and follows the seed whose offset is worst there back to -40 °C, because one seed is one chip. It then calibrates the behavioural loop from reset at -40 °C with the real logic and ramps its temperature input to 125 °C in 50 µs and back, at N = 10 and 16 (model, blocks from schematic). A deck of 100 µs with every oscillator edge would cost about 700 s a run, so the ramp deck takes div2, the reference and the detector's mean up and down drive of each reference cycle from the oscillator's phase, and no ring edge or divider is simulated (``doc/notes/ramp-phase-oscillator.rst``). The detector error is read from that phase at each reference edge, and ripple within a reference cycle is not included. On a ramp ten times faster, run on both decks with one block set at tt, the peak error differed by 2.0 ps (309.3 against 311.3 ps). A run whose vctrl leaves the measured window after lock counts as not held, because beyond the window the model runs on straight lines that no bench measured, and the logic's own flag is printed beside it. The static part is the model's static phase error of pump offset and leakage at 125 °C at the code that calibration set, and the tracking part is the peak error with the static part taken out. The ring's runs at the three temperatures also give the drift rows at the lock points that calibration finds at -40 °C (see the rows and margins). The figures come from the ramp bench at tt in one run and at ss and ff in another (this revision, model, blocks from schematic).
 
 .. list-table::
    :header-rows: 1
@@ -828,52 +909,52 @@ The ramp bench (``signoff sim signoff/sislok.toml ramp``) measures the blocks at
    * - run
      - band, code
      - flag held
-     - vctrl from -40 to 125 °C, window top
+     - vctrl over the ramp, window top
      - peak error
      - tracking part
      - static part at 125 °C
    * - tt, N = 10
-     - 0, 33
+     - 0, 30
      - 1
-     - 0.402 to 0.512 V, 0.500 V
-     - 27.81 ps
-     - 13.55 ps
-     - 14.26 ps
+     - 0.387 to 0.391 V, 0.500 V
+     - 11.96 ps
+     - 0.36 ps
+     - 11.63 ps
    * - tt, N = 16
-     - 6, 36
+     - 5, 33
      - 1
-     - 0.384 to 0.527 V, 0.500 V
-     - 30.61 ps
-     - 16.78 ps
-     - 13.82 ps
+     - 0.410 to 0.412 V, 0.500 V
+     - 11.77 ps
+     - 0.27 ps
+     - 11.51 ps
    * - ss, N = 10
-     - 5, 29
+     - 1, 29
      - 1
-     - 0.360 to 0.424 V, 0.465 V
-     - 34.27 ps
-     - 14.23 ps
-     - 20.03 ps
+     - 0.377 to 0.387 V, 0.465 V
+     - 19.80 ps
+     - 1.79 ps
+     - 18.01 ps
    * - ss, N = 16
-     - 7, 37
+     - 6, 32
      - 1
-     - 0.428 to 0.570 V, 0.465 V
-     - 50.86 ps
-     - 30.78 ps
-     - 20.08 ps
+     - 0.398 to 0.410 V, 0.465 V
+     - 20.80 ps
+     - 2.52 ps
+     - 18.28 ps
    * - ff, N = 10
-     - search_fail
-     -
-     -
-     -
-     -
-     -
-   * - ff, N = 16
-     - 2, 40
+     - 0, 31
      - 1
-     - 0.408 to 0.597 V, 0.535 V
-     - 13.03 ps
-     - 11.60 ps
-     - 4.22 ps
+     - 0.373 to 0.390 V, 0.535 V
+     - 7.74 ps
+     - 0.81 ps
+     - 6.98 ps
+   * - ff, N = 16
+     - 4, 36
+     - 1
+     - 0.437 to 0.443 V, 0.535 V
+     - 6.13 ps
+     - 0.31 ps
+     - 5.93 ps
 
 .. list-table::
    :header-rows: 1
@@ -882,29 +963,33 @@ The ramp bench (``signoff sim signoff/sislok.toml ramp``) measures the blocks at
      - tt
      - ss
      - ff
+   * - drift at a fixed vctrl, -40 to 125 °C, worst over the lock points of 2.5 to 4.0 GHz found at -40 °C (ring_drift)
+     - +0.75%
+     - -2.86%
+     - +3.71%
    * - drift at a fixed vctrl, -40 to 125 °C, worst over the window and the bands picked at -40 °C
-     - -21.9%
-     - -19.6%
-     - -23.0%
+     - -5.9%
+     - -9.0%
+     - +7.1%
    * - seed worst at 125 °C
      - 13
      - 13
      - 15
    * - pump offset and leakage at 125 °C at 10.9 µA, as a current and as a phase
-     - 48.5 nA, 17.8 ps
-     - 59.2 nA, 21.7 ps
-     - 43.7 nA, 16.0 ps
+     - 45.3 nA, 16.6 ps
+     - 56.5 nA, 20.7 ps
+     - 39.5 nA, 14.5 ps
    * - CPU
-     - 526 s
-     - 519 s
-     - 492 s
+     - 507 s
+     - 405 s
+     - 432 s
 
-The logic's lock flag held and the band did not change in every run that calibrated. In the band chosen cold, vctrl passed the window top before 125 °C in every 4.0 GHz run and at tt at 2.5 GHz, because the first ring slows 20 to 23% at a fixed vctrl, so ramp_lock_held is 0 at every corner and ramp_phase_error has no figure. The oscillator gain at the hot lock point is about half the cold one, which halves the loop's bandwidth and lifts the tracking part to 12 to 31 ps against the 7 ps of the ramp's split. At ss and 125 °C pump offset and leakage hold 21.7 ps at the budget's smallest pump current, against the 18 ps (49 nA) of the split. Calibrated at 125 °C at ss and ramped down and back (``make ramp-reverse CORNER=ss``, on the bench's first revision with the worst seed at each end), N = 10 held with a peak error of 20.4 ps and vctrl 9 mV above the window bottom at -40 °C, and N = 16 ended in search_fail. The figures of the tables come from the ramp bench in the CI run of commit d2fb4a9 (model, blocks from schematic). The bench costs 492 to 526 s of CPU a corner there, against the architecture's 8 minutes.
+Every run calibrated at -40 °C and locked. The logic's lock flag held, the band did not change and vctrl stayed inside the window all through the ramp in every run, so the rows ramp_lock_held, ramp_band_held and ramp_phase_error are met at tt, ss and ff, with the largest peak error 20.8 ps at ss against 30 ps. The control voltage moves by at most 17 mV over the ramp, because the second regulator holds the ring's frequency at the lock points within 3.7% from -40 to 125 °C, and the tracking part is 0.3 to 2.5 ps against the 7 ps of the ramp's split. The static part is most of the peak error. At ss and 125 °C pump offset and leakage hold 20.7 ps (56.5 nA) at the budget's smallest pump current, against the 18 ps (49 nA) of the split, so the split is not met there (``static-error`` in ``signoff/pending``). The ramp calibrated at 125 °C and run down and back (``make ramp-reverse``) was run on the first ring alone and has not been run on the second. The bench took 405 to 507 s of CPU a corner in these runs, against the architecture's 8 minutes, which the run at tt exceeds.
 
 Blocks
 ------
 
-Figures of the block benches at tt and 25 °C (schematic). Each bench loads its block with the next stage and feeds clocks through driver inverters.
+Figures of the block benches at tt and 25 °C (schematic). Each bench loads its block with the next stage and feeds clocks through driver inverters. The regulator's figures are in the section on the ring and regulator, because the regulator bench has been run on the second regulator at ss and 125 °C alone.
 
 .. list-table::
    :header-rows: 1
@@ -961,18 +1046,6 @@ Figures of the block benches at tt and 25 °C (schematic). Each bench loads its 
      - start-up from a 20 ns VDD ramp
      - 32.8 ns
      - ref
-   * - reg
-     - vring at vctrl 0.30, V1, Vmid, V2, VDD - 0.20 V
-     - 0.480, 0.501, 0.526, 0.552, 0.583 V
-     - reg
-   * - reg
-     - slope beta, current drawn from vctrl
-     - 0.514, 4.4 nA
-     - reg
-   * - reg
-     - overshoot and settling after a 10 mV vctrl step
-     - 1.7%, 0.68 ns
-     - reg
    * - buf
      - rise and fall delay, duty, 20-80% rise
      - 25.8 ps, 26.0 ps, 49.87%, 9.0 ps
@@ -1120,7 +1193,7 @@ The same benches at both temperature ends of each corner, from ``signoff sim sig
      - 16.001
      - 16.001
 
-CPU time of the block benches, one ngspice thread a run, measured with ``/usr/bin/time`` around ``signoff sim signoff/sislok.toml BENCH --corner C -j 1`` at each corner's own temperature, the decks before and after their last revision run back to back (schematic). The machine ran other simulations on its eight cores at the same time, and the same run varied by up to two times in CPU. The architecture budgets 120 s a corner for the block benches together. The pump bench now sweeps its DC cases in one ``.dc`` of a case number and lets the step follow the error of its pulses, the regulator bench starts each level from its own operating point, and the divider bench measures every N in one run (``doc/notes/cp-bench-step.rst``, ``doc/notes/reg-bench-levels.rst``, ``doc/notes/div-bench-single-run.rst``). No printed figure moved by more than about 0.2%, except the pump's code-60 currents, which the earlier deck took at code 62, and its offset at ff and -40 °C, which the earlier 1 ps grid overstated. The sum is still over the budget, mainly through div, whose 2 ps step and two periods at each N it needs.
+CPU time of the block benches, one ngspice thread a run, measured with ``/usr/bin/time`` around ``signoff sim signoff/sislok.toml BENCH --corner C -j 1`` at each corner's own temperature, the decks before and after their last revision run back to back (schematic). The machine ran other simulations on its eight cores at the same time, and the same run varied by up to two times in CPU. The architecture budgets 120 s a corner for the block benches together. The pump bench now sweeps its DC cases in one ``.dc`` of a case number and lets the step follow the error of its pulses, the regulator bench starts each level from its own operating point, and the divider bench measures every N in one run (``doc/notes/cp-bench-step.rst``, ``doc/notes/reg-bench-levels.rst``, ``doc/notes/div-bench-single-run.rst``). No printed figure moved by more than about 0.2%, except the pump's code-60 currents, which the earlier deck took at code 62, and its offset at ff and -40 °C, which the earlier 1 ps grid overstated. The sum is still over the budget, mainly through div, whose 2 ps step and two periods at each N it needs. The reg and reg_cold times are those of the first regulator and ring. The CPU time of the reg bench on the second was not recorded, and the reg_cold bench has not been run on it.
 
 .. list-table::
    :header-rows: 1
@@ -1216,12 +1289,12 @@ In lock the pump must cancel every DC current into vctrl and vc1, so the total m
      - 0.029 nA
      - 0.0085 nA
      - pump bench at that corner and temperature
-   * - regulator attenuator at 0.39 V
-     - 4.6 nA
-     - 2.4 nA
+   * - regulator input, a gate, at the window top
+     - not run
+     - 0.46 nA
      -
      -
-     - from its resistors, not simulated
+     - regulator bench at ss and 125 °C, this revision
    * - preset, into each of vctrl and vc1, worst over the window
      - 3.08 nA
      - 1.55 nA
@@ -1229,13 +1302,13 @@ In lock the pump must cancel every DC current into vctrl and vc1, so the total m
      - 0.14 nA
      - preset bench at that corner and temperature
    * - static phase error at code 18, by arithmetic
-     - 8 ps
-     - 10.4 ps
+     - 7.2 ps without the regulator
+     - 9.6 ps
      -
      -
      -
 
-The pump and preset figures come from ``signoff sim signoff/sislok.toml pump preset --corner tt,ss,ff --at temp=-40,125`` on the schematic, with the disabled pump's floating nodes tied to the rails (see the note on operating points of the detector and pump at -40 °C). The static phase error adds the pump with its switches off, the attenuator and the preset on both nodes. No closed-loop run at 125 °C has been made. The preset leaked 39 and 77 nA into each node at these corners before its idle ladder was held at the mid tap.
+The pump and preset figures come from ``signoff sim signoff/sislok.toml pump preset --corner tt,ss,ff --at temp=-40,125`` on the schematic, with the disabled pump's floating nodes tied to the rails (see the note on operating points of the detector and pump at -40 °C). The static phase error adds the pump with its switches off, the regulator's input and the preset on both nodes. The second regulator's mapping stage replaces the first regulator's 40 MΩ attenuator, which drew 2.4 nA at ss and 4.6 nA at ff from vctrl at 0.39 V, so vctrl now sees only a gate. The model bench sums its leakage to 23.5 nA at ss and 32.3 nA at ff at 125 °C (leakage_na, this revision, model, blocks from schematic), and the ramp bench adds the worst pump seed's offset to it (see the temperature ramp). The preset leaked 39 and 77 nA into each node at these corners before its idle ladder was held at the mid tap.
 
 Pump offset over mismatch
 -------------------------
@@ -1274,6 +1347,8 @@ The side-by-side wall time with more than one worker was not measured. ff at 125
 
 Crossings
 ---------
+
+This section holds the crossings of the first ring and regulator. ``make crossings`` has not been run on the second ring and regulator (``crossings-second-ring`` in ``signoff/pending``), so the reg, reg_cold and ring figures below describe the first, and the block figures were taken beside the first ring.
 
 Each block's shortest bench was run once at the crossings that the specification's ranges allow: (a) slow devices at -40 °C and 0.665 V with passives +20%, (b) fast devices at 125 °C and 0.665 V with passives -20%, (c) fast devices at 0.735 V and -40 °C with passives +20%, and (d) slow devices at 0.665 V and 125 °C with passives -20%. Crossings (a) and (b) ran through ``signoff sim`` (``make crossings``). ``signoff sim`` refuses ``--at res_scale`` and ``--at cap_scale`` for a deck whose passives are all inside the cells, so (c) and (d) ran with ngspice on the deck that ``signoff sim`` writes for ff and ss, with the process, temperature, supply and passive scales rewritten. The runs used the pump with its output ties at minimum length, before they were lengthened (``doc/notes/cp-cold-operating-point.rst``). All figures are schematic.
 
@@ -1323,7 +1398,7 @@ After the block decks and the ring bench were revised for their CPU time, crossi
 Cold start
 ----------
 
-``bench/reg_cold.sp`` holds vctrl at 0 V, as after power-up with the filter discharged, and then at the mid tap, with the reference, regulator and ring at ss and -40 °C (0.665 V, passives +20%, schematic, run from a header written for that corner). With vctrl at 0 V the ring supply sits at 0.309 V and the ring runs at about 0.6 GHz with a 0.32 V swing; at the mid tap (0.571 of VDD) it sits at 0.503 V and runs at about 4.1 GHz. The bench finds its operating point with the ring's kick off and then holds en low to 3 ns, and it runs at tt, ss and ff at -40 and 125 °C (``doc/notes/reg-cold-operating-point.rst``). The buffers and div2 were not run at that swing. The start-up sequence must therefore connect the mid tap from reset, through the oscillator activity check and its retries, and wait for it to settle before the check counts div2 edges.
+``bench/reg_cold.sp`` holds vctrl at 0 V, as after power-up with the filter discharged, and then at the mid tap, with the reference, regulator and ring at ss and -40 °C (0.665 V, passives +20%, schematic, run from a header written for that corner). The bench finds its operating point with the ring's kick off and then holds en low to 3 ns, and it runs at tt, ss and ff at -40 and 125 °C (``doc/notes/reg-cold-operating-point.rst``). It has not been run on the second ring and regulator. With the first, at vctrl = 0 V the ring supply sat at 0.309 V and the ring ran at about 0.6 GHz with a 0.32 V swing, and at the mid tap (0.571 of VDD) the supply sat at 0.503 V and the ring ran at about 4.1 GHz. The ring supply of the second regulator with vctrl at 0 V has not been simulated. The startup bench, which starts the second ring and regulator from a discharged supply and filter at every corner and temperature end, found the ring running at all six runs (see the start-up). The buffers and div2 were not run at the cold-start swing. The start-up sequence must therefore connect the mid tap from reset, through the oscillator activity check and its retries, and wait for it to settle before the check counts div2 edges.
 
 Calibration sequence
 --------------------
@@ -1402,7 +1477,7 @@ The band search and neighbour compare leave the band whose count at the mid tap 
 
 and must lie between 0.461 and 0.689. The control window, 0.30 V to VDD − 0.20 V, spans 0.451 to 0.699 of VDD at 0.665 V, where it is narrowest, so these fractions hold from 0.665 to 0.735 V. The margin of 0.010 of VDD on each side covers the extrapolation from the taps to the lock point (8% Kvco curvature over at most 0.07 of VDD) and one count of quantisation. The comparison is made by multiplying through by dcount, so no division is needed. Fallback mode runs the same search, gain counts and range check, and only its code differs.
 
-In calibrated mode the pump code is round(k·N/dcount). A 96-cycle count of div2 gives Kvco = dcount / (192 ns · 0.143 · VDD), and with Icp = 1 µA · code · VDD / 1 V and R = 5 kΩ the asymptotic crossover Icp·R·Kvco/(2π·N) is fc = code · dcount · (5 mV/V) / (2π · N · 192 ns · 0.143), so k = 2π · fc · 192 ns · 0.143 / (5 mV/V) = 345 for an asymptotic fc of 10 MHz. k is the parameter GAIN of ``sislok_ctrl`` and ``sislok_ctrl_cosim``, set against the crossover fitted by the model: with 345 the model's crossovers over its six runs spanned 7.52 to 10.56 MHz, and 382 puts their ends equally far from 10 MHz, so GAIN is 382. The quotient is clamped to 1 to 63, and a clamped code sets the clamp status bit. The loop is released with the clamped code.
+In calibrated mode the pump code is round(k·N/dcount). A 96-cycle count of div2 gives Kvco = dcount / (192 ns · 0.143 · VDD), and with Icp = 1 µA · code · VDD / 1 V and R = 5 kΩ the asymptotic crossover Icp·R·Kvco/(2π·N) is fc = code · dcount · (5 mV/V) / (2π · N · 192 ns · 0.143), so k = 2π · fc · 192 ns · 0.143 / (5 mV/V) = 345 for an asymptotic fc of 10 MHz. k is the parameter GAIN of ``sislok_ctrl`` and ``sislok_ctrl_cosim``, set against the crossover fitted by the model: with 345 the model's crossovers over its six runs on the first ring spanned 7.52 to 10.56 MHz, and 382 puts their ends equally far from 10 MHz, so GAIN is 382. With the second ring the same constant gives 8.46 to 11.86 MHz over the model bench's six runs. The quotient is clamped to 1 to 63, and a clamped code sets the clamp status bit. The loop is released with the clamped code.
 
 After release the lock detector waits 48 cycles and then accumulates, every cycle, the div2 count less N/2. The lock flag is set when this error has stayed within ±1 for 144 consecutive cycles. A miss before lock restarts the comparison. Once lock is set, the comparison is never restarted, so any drift that accumulates to two counts, and every slipped cycle (N/2 counts), clears lock and sets lock_fail. Because a restart falls just after a count step, a loop that is off by r counts a cycle can pass for up to 2/r cycles. With 144 cycles a frequency error of 0.28% at N = 10 (0.18% at N = 16) or more never sets lock.
 

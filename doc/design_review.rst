@@ -24,7 +24,7 @@ Findings of the first review
      - Near threshold the ring at ss runs 38 to 70% faster at 125 °C than at -40 °C at the same vring, so a band calibrated cold cannot hold 4.0 GHz hot.
      - fatal
      - vring is placed near the ring's zero-temperature-coefficient point by the attenuator's bias, and the drift at fixed vctrl is a datasheet figure.
-     - The ramp bench prints the drift per band and the worst over the window and the bands picked at -40 °C: -21.9% (tt), -19.6% (ss), -23.0% (ff) in the CI run of commit d2fb4a9. The ramp bench (model) at tt, ss and ff: at a fixed band the lock point passes the window top at 88 to 114 °C at tt and ff, and at ss at 4.0 GHz, so ramp_lock_held is 0 at every corner (pending rows ramp_lock_held, ramp_phase_error).
+     - With the first ring the ramp bench printed -19.6 to -23.0% over the window and the bands picked at -40 °C (CI run of commit d2fb4a9), and ramp_lock_held was 0 at every corner. With the second ring and its temperature-compensating regulator (finding R14) the ramp bench gives -2.9 to +3.7% at the lock points of 2.5 to 4.0 GHz over tt, ss and ff (project row ring_drift, met), -9.0 to +7.1% over the whole window, and the ramp rows are met at every corner (model, peak error 20.8 ps at ss).
    * - O3
      - The pseudo-differential ring has an even common-mode loop with a stable latched state, so it may never start and every search count is zero.
      - serious
@@ -137,12 +137,12 @@ The first loop on transistors was read block by block against the plan, and its 
      - The bands do not cover 2.5 to 4.0 GHz over corners. The span moves by a factor of 2.4 between ff at -40 °C and ss at 125 °C, so band 7 stops at 3.43 GHz at ss and 125 °C and band 0 starts at 2.83 GHz at ff and -40 °C.
      - fatal
      - Ring and supply redesigned so that the fastest band reaches at least 4.2 GHz at the window top and the slowest at most 2.38 GHz at the window bottom, at every corner and temperature.
-     - Ring bench at three corners and three temperatures (rows band_low_edge, band_high_edge, band_overlap). The first ring still misses the edges at ss and ff (3.48 GHz at ss and 125 °C, 2.83 GHz at ff and -40 °C, after the bench's settling was mended, ``doc/notes/ring-settling.rst``). Three recorded redesign attempts (``doc/notes/ring-redesign-attempts.rst``) met the edges on six of nine runs, but lost drift, gain and operating points, and were not taken. Open (pending rows band_low_edge, band_high_edge, band_room).
+     - Ring bench at three corners and three temperatures (rows band_low_edge, band_high_edge, band_overlap). The first ring missed the edges at ss and ff (3.48 GHz at ss and 125 °C, 2.83 GHz at ff and -40 °C), and three recorded redesigns held to the first plan were not taken (``doc/notes/ring-redesign-attempts.rst``). The second ring (finding R14) gives a slowest band of at most 2.095 GHz and a fastest of at least 4.805 GHz over the nine runs, and overlap of at least 25.4% (all three rows met). The model's calibration then locks at every N at all six model runs.
    * - R2
      - At a fixed vctrl the ring slows 14% (tt) to 22% (ff) from -40 to 125 °C, so a band chosen cold for 4.0 GHz at ss leaves its range when hot.
      - serious
      - Drift at most 6% over the window and the bands in use, by a temperature coefficient in the attenuator's bias, and at least the drift plus 5% of room on each side of every lock point.
-     - The ring bench printed drift_pct, the worst over the window and the bands in use, -19.5 to -23.8% over its nine runs (CI run of ba89514), and the ramp bench now prints it for the bands picked at -40 °C: -19.6 to -23.0% (CI run of d2fb4a9). The redesign attempts reached 44 to 56%. The ramp bench at tt, ss and ff, both frequencies, finds 12.1 to 19.9% of drift at the mid tap in the bands chosen cold, and lock points at 125 °C of 0.512 to 0.597 V against window tops of 0.465 to 0.535 V (``doc/notes/ramp-window-drift.rst``). Open (pending ``ring-drift``, ramp rows).
+     - The first ring drifted -19.5 to -23.8% over the window (CI runs of ba89514 and d2fb4a9). The second ring's regulator raises vring with temperature about a pivot (finding R14). The ramp bench at tt, ss and ff gives -2.9 to +3.7% at the lock points (row ring_drift, met) and lock points that stay inside the window over the ramp at every corner (ramp rows met). The least room at ss and 125 °C is 7.6% against 11% (pending band_room).
    * - R3
      - The ring draws 0.14 mA, so its white noise alone gives about 3 ps outside a 10 MHz loop, and the regulator amplifier is estimated at 8 to 12 nV/√Hz against 4 nV/√Hz.
      - serious
@@ -172,12 +172,12 @@ The first loop on transistors was read block by block against the plan, and its 
      - At ss the window spans 165 mV, and the search at the off-centre mid tap can keep a band whose lock point has 11.6% of room above it, while heating needs 12%.
      - fatal
      - Search and neighbour compare at the window-centre tap (0.571·VDD), drift at most 6%, at least the drift plus 5% of room on each side of every lock point, and near-geometric band steps of at most 16%.
-     - The preset's centre tap is at 0.571 of VDD (preset bench, 0.399 V at tt), and the logic searches and compares at it. The sequence check keeps the nearer band. The ring bench prints the least room over the four targets (project row band_room, at least 11%), met at tt -40 and 25 °C only (pending band_room). Logic bench case nearer_band_room keeps the band nearer by count and locks; at the plan's limits that band keeps 10.8% of room against 11% (pending ``plan-room``). The ramp bench calibrated at 125 °C at ss (``make ramp-reverse``, model): N = 10 held, 9 mV above the window bottom at -40 °C, with 20.4 ps; N = 16 ended in search_fail. Calibrated at -40 °C at ss, N = 10 stays inside the window and N = 16 reaches 0.570 V against 0.465 V.
+     - The preset's centre tap is at 0.571 of VDD (preset bench, 0.399 V at tt), and the logic searches and compares at it. The sequence check keeps the nearer band. The ring bench prints the least room over the four targets (project row band_room, at least 11%). With the first ring it was met at tt -40 and 25 °C only; with the second ring it is met at eight of nine runs and is 7.6% at ss and 125 °C (pending band_room). Logic bench case nearer_band_room keeps the band nearer by count and locks; at the plan's limits that band keeps 10.8% of room against 11% (pending ``plan-room``). The ramp bench calibrated at 125 °C at ss (``make ramp-reverse``, model): N = 10 held, 9 mV above the window bottom at -40 °C, with 20.4 ps; N = 16 ended in search_fail. Calibrated at -40 °C at ss, N = 10 stays inside the window and N = 16 reaches 0.570 V against 0.465 V.
    * - R9
      - The spur budget was set at 7 GHz/V while the plan allows 10, so 1.2 mV of ripple gives -32.4 dBc at ss.
      - serious
      - Ripple at most 0.8 mV, judged with the largest Kvco of the bands in use.
-     - The spur bench at ss prints kvco_ghz_v beside ripple_mv and spur_dbc: 5.33 GHz/V (a bound over band 7's window, since 3.5 and 4.0 GHz are out of reach), 0.039 mV and -67.7 dBc, against 0.8 mV and -35 dBc (row reference_spur, met).
+     - The spur bench at ss prints kvco_ghz_v beside ripple_mv and spur_dbc. With the second ring every target is reached at ss and 125 °C and the largest gain of the bands in use is 8.31 GHz/V (band 7 at 4.0 GHz), with 0.035 mV of ripple on the worst pump seed and -64.7 dBc against -35 (row reference_spur, met). The first ring gave -67.7 dBc with a bound of 5.33 GHz/V.
    * - R10
      - The ramp's static error used the typical pump current and left nothing for tracking, so leakage alone gives 34.7 ps at ss, N = 10 and 10 GHz/V.
      - serious
@@ -198,3 +198,88 @@ The first loop on transistors was read block by block against the plan, and its 
      - serious
      - Every block bench and every block run inside the model and loop benches finds its operating point at every corner, both temperature ends and the crossings.
      - The pump's dummies reach vctrl by their own one-ohm straps, and weak switches on en tie the disabled pump's floating nodes to the rails (``doc/notes/cp-cold-operating-point.rst``). The pfd bench uses the loop bench's 1 GΩ shunt. The pfd, pump, preset, ref, buf and div benches print every figure at tt, ss and ff at -40 and 125 °C, and at the crossings (datasheet, crossings). The reg and reg_cold benches find their operating points at the same six points, reg_cold after its kick was moved past the operating point (``doc/notes/reg-cold-operating-point.rst``). All eight block decks found their operating points at tt, ss and ff at -40 and 125 °C after their last revision, and so did the model bench's own block decks at its six runs.
+
+Findings of the review of the calibrated loop
+---------------------------------------------
+
+The calibrated loop (logic, model with the real logic, a bench for every row, doubled wire loads) was read against the plan, its CI was run whole, and the first ring and its buffers were swept on an ideal supply at every corner and temperature end. These findings rewrote the frequency plan (Sislok architecture, frequency plan) and led to the second ring and regulator (``doc/notes/ring-second-design.rst``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, status
+   * - R14
+     - Above its zero-temperature-coefficient supply the first ring slows more the higher vring is (-10% at 0.45 V, -25% at 0.60 V from -40 to 125 °C) and its gain halves hot, so coverage, drift and gain could not be met together.
+     - fatal
+     - A mapping from vctrl to vring whose offset and gain rise with temperature about a pivot near the ring's zero-temperature-coefficient supply, with drift, drift slope, gain ratio and Kvco/f budgeted at the lock points.
+     - Second ring with a gate-capacitor bank, regulator with a translinear gain cell on a PTAT tail and a pivot diode near its zero-temperature-coefficient point. Ring bench at nine runs: band edges, overlap and steps met everywhere. Ramp bench (project rows ring_drift, ring_drift_slope, ring_gain_ratio_low and _high, kvco_per_f_low and _high) at tt, ss and ff: drift at the lock points -2.9 to +3.7%, slope at most 0.042 %/°C, Kvco/f 1.66 to 2.86 per volt, gain ratio 0.81 to 0.90 at tt and ff and 0.66 at ss for 4.0 GHz (pending ring_gain_ratio_low). The ramp rows are met at every corner (peak error 20.8 ps at ss).
+   * - R15
+     - The first mapping, vring = 0.5·vctrl + 0.465·VDD, moves vring with VDD in the direction that widens the spread.
+     - serious
+     - No VDD term in the mapping's offset; vring reaches 0.58 V at the ss window top.
+     - The pivot is a diode at the reference current and the window-bottom reference a fraction of the pivot, so neither carries VDD. Project row regulator_top on the regulator bench at ss and 125 °C, with the ring at band 7: 0.584 V against at least 0.58 (met).
+   * - R16
+     - The first regulator's noise referred to vctrl is 14 to 34 nV/√Hz against 4, 2.47 ps at ss.
+     - serious
+     - At most 6 nV/√Hz from 10 to 125 MHz at 10 GHz/V, term at most 1.5 ps.
+     - Not met. The second regulator's mapping stage runs sub-microampere weak-inversion branches and 98 to 250 kΩ resistors, and the noise bench gives 373 nV/√Hz and 61.2 ps at ss, 125 °C, 4.06 GHz (pending jitter, ``noise-budget``).
+   * - R17
+     - The first ring draws 105 to 140 µA and its term is 2.66 ps.
+     - serious
+     - The ring spends its power budget; term at most 2.0 ps.
+     - The second ring draws about 240 µA at vring = 0.5 V at tt and 200 µA at ss, 125 °C, 4.06 GHz. The noise bench puts its term at 4.15 ps there, with an impulse-sensitivity fit whose linearity check reads 36% (pending ``ring-power``, ``noise-budget``).
+   * - R18
+     - Both circuit faults are caught on the reference bench's row; none moves a row of the model.
+     - serious
+     - One circuit fault judged on a project row of the model at one corner.
+     - Not built.
+   * - R19
+     - CI's CPU does not close once every row runs; the loop bench takes 1437 to 1821 s a corner against 12 minutes.
+     - serious
+     - CPU table re-based on measured times; loop bench at 12 minutes a corner.
+     - The settling run now takes its 2 ps step only around the reference's edges and 20 ps between, and the ten transistor cycles stop when their count window closes (``doc/notes/loop-bench-cpu.rst``): 611.8 s against 928.1 s at tt on the first ring with every figure unchanged but the fitted loop delay (0.1 ps). With the second ring the loop also runs whole at ss.
+   * - R20
+     - The README and a design note pointed at a branch that never reached main.
+     - moderate
+     - Docs point only at what is on main; an attempt keeps its sizes and figures in its note.
+     - The pointers are removed, and the second ring's attempts keep their sizes and figures in ``doc/notes/ring-second-design.rst``.
+   * - R21
+     - The passives-against-transistors crossings left out the reg, reg_cold and ring benches.
+     - moderate
+     - The project's own check runs them.
+     - Not run on the second ring (pending ``crossings-second-ring``, ``crossings-passives``).
+   * - R22
+     - The pump's current per code is 0.816 to 1.075 of nominal against 3%.
+     - serious
+     - Mirror headroom at the cold, slow end; a pump bench row.
+     - Not built (pending ``pump-gain``, ``block-rows``). With the second ring the model's crossovers span 8.46 to 11.86 MHz over its six runs.
+   * - R23
+     - No block bench runs in CI, and the disabled pump's pull on vctrl is not measured.
+     - moderate
+     - A project row on each block bench's budget.
+     - The regulator bench runs in CI through regulator_top. The other block rows are not built (pending ``block-rows``, ``cp-disabled-pull``).
+   * - R24
+     - The filter resistor's jitter grows with Kvco/f, and 4 per volt would put the total on the 5 ps row.
+     - serious
+     - Kvco/f at most 2.7 per volt at the jitter row's lock point.
+     - The noise bench at ss, 125 °C, 4.06 GHz uses 9.85 GHz/V (2.42 per volt), filter resistor term 1.85 ps. The ramp bench's kvco_per_f_high row holds Kvco/f at most 4 per volt at every lock point (met, 2.86 at most).
+   * - R25
+     - The ramp's tracking error follows the steepest part of a curved drift, not its ends.
+     - serious
+     - \|d ln f/dT\| at most 0.05 %/°C at every temperature; the model's tables at -40, 25 and 125 °C.
+     - The ramp bench characterises the ring at -40, 25 and 125 °C and prints the slope at the lock points (row ring_drift_slope, at most 0.042 %/°C, met). The model is still fitted from the two ends alone, quadratic fitting is not built.
+   * - R26
+     - The crossover budget left out the count quantisation, the preset's tap ratio at the crossings and the pump's error.
+     - serious
+     - Count and code ±4.3%, tap ratio ±2%, curvature ±6%, pump ±3%.
+     - The model's crossover rows are met at all six runs (8.46 to 11.86 MHz). The preset's tap ratio row is not built (pending ``preset-crossing-taps``, ``block-rows``).
+   * - R27
+     - Room of 11% needs the fastest band at 4.44 GHz or more at the window top and the slowest at 2.225 GHz or less, and the first regulator tops out at 0.506 V under 1.4 mA at ss.
+     - serious
+     - Those band edges; vring at least 0.58 V at the ss window top under the ring's full current.
+     - Ring bench: slowest band at most 2.095 GHz, fastest at least 4.805 GHz over the nine runs. regulator_top met (0.584 V). band_room met at eight runs, 7.6% at ss and 125 °C (pending band_room).

@@ -142,16 +142,17 @@ def fake_runs(monkeypatch, tmp_path, logs):
 
 def test_collapsed_step_is_run_again_at_the_smaller_step(monkeypatch, tmp_path):
     steps = fake_runs(monkeypatch, tmp_path, ["doAnalyses: TRAN:  Timestep too small; time = 4e-08", ""])
-    _, _, step = loop.simulate_transistors(lambda step: step, tmp_path, "cycles")
+    _, _, step, shunt = loop.simulate_transistors(lambda step, shunt: step, tmp_path, "cycles")
     assert steps == list(loop.TRANSISTOR_STEPS)
     assert step == loop.TRANSISTOR_STEPS[-1]
+    assert shunt == loop.SHUNTS[0]
     assert "too small" in (tmp_path / f"cycles_{loop.TRANSISTOR_STEPS[0]}.log").read_text()
 
 
 def test_other_failures_are_not_run_again(monkeypatch, tmp_path):
     steps = fake_runs(monkeypatch, tmp_path, ["Error: unknown subckt sislok_top", ""])
     with pytest.raises(spice.SpiceError):
-        loop.simulate_transistors(lambda step: step, tmp_path, "cycles")
+        loop.simulate_transistors(lambda step, shunt: step, tmp_path, "cycles")
     assert steps == [loop.TRANSISTOR_STEPS[0]]
 
 
@@ -159,4 +160,26 @@ def test_collapse_at_the_last_step_fails(monkeypatch, tmp_path):
     collapsed = "doAnalyses: TRAN:  Timestep too small"
     fake_runs(monkeypatch, tmp_path, [collapsed] * len(loop.TRANSISTOR_STEPS))
     with pytest.raises(spice.SpiceError):
-        loop.simulate_transistors(lambda step: step, tmp_path, "cycles")
+        loop.simulate_transistors(lambda step, shunt: step, tmp_path, "cycles")
+
+
+NO_OPERATING_POINT = (
+    "Error: Transient op failed, timestep too small\n"
+    "Error: The operating point could not be simulated successfully.\n"
+    'doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "xdut.xpfd.fbb"\n'
+)
+
+
+def test_failed_operating_point_is_run_again_with_the_next_shunt(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, tmp_path, [NO_OPERATING_POINT, ""])
+    _, _, step, shunt = loop.simulate_transistors(lambda step, shunt: (step, shunt), tmp_path, "trim1")
+    assert decks == [(loop.TRANSISTOR_STEPS[0], loop.SHUNTS[0]), (loop.TRANSISTOR_STEPS[0], loop.SHUNTS[1])]
+    assert (step, shunt) == (loop.TRANSISTOR_STEPS[0], loop.SHUNTS[1])
+    assert "operating point" in (tmp_path / f"trim1_{loop.SHUNTS[0]}.log").read_text()
+
+
+def test_no_operating_point_with_any_shunt_fails(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, tmp_path, [NO_OPERATING_POINT] * len(loop.SHUNTS))
+    with pytest.raises(spice.SpiceError, match="no operating point"):
+        loop.simulate_transistors(lambda step, shunt: (step, shunt), tmp_path, "trim1")
+    assert [shunt for _, shunt in decks] == list(loop.SHUNTS)

@@ -5,7 +5,7 @@ from bench import phases
 from model import measure, rawfile, spice
 
 PERIOD = 250e-12
-STOP = 1.8e-9
+STOP = phases.MEASURE_S + 0.9e-9
 
 
 def edges(skew=None, highs=None, count=7, period=PERIOD, start=0.1e-9):
@@ -60,7 +60,7 @@ def test_skew_of_clk0_moves_every_other_phase():
     skew = np.zeros(8)
     skew[0] = 1.5e-12
     spacing = phases.clock_errors(*edges(skew), 0.0, 1.0e-9)[0]
-    assert spacing[0][0] == 0.0
+    assert spacing[0][0] == pytest.approx(0.0, abs=1e-16)
     assert spacing[0][1:] == pytest.approx(np.full(7, -1.5e-12), abs=1e-16)
 
 
@@ -206,7 +206,7 @@ def test_slow_clocks_without_two_cycles_after_the_start_fail(tmp_path):
         phases.run_figures(tmp_path / "clocks.raw", 0.7, STOP)
 
 
-def test_initial_conditions_from_the_last_point():
+def test_node_guesses_from_the_last_point():
     waves = {
         "time": np.array([0.0, 1e-9, 2e-9]),
         "v(vring)": np.array([0.3, 0.5, 0.512]),
@@ -215,8 +215,8 @@ def test_initial_conditions_from_the_last_point():
         "i(vsupply)": np.array([0.0, -1e-4, -9e-4]),
     }
     assert phases.conditions(waves).splitlines() == [
-        ".ic v(vring)=5.120000e-01",
-        ".ic v(xbuf0.xa)=6.998000e-01",
+        ".nodeset v(vring)=5.120000e-01",
+        ".nodeset v(xbuf0.xa)=6.998000e-01",
     ]
 
 

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bench import ramp
+from bench import ramp, ring
 from model import measure
 
 CASES = Path(__file__).parent / "cases"
@@ -157,3 +157,165 @@ def test_summary_of_a_run_that_left_the_window_or_lost_lock_has_no_phase_error()
     assert printed["lock_held"] == 0
     assert printed["search_fail_n16"] == 1
     assert "band_changes" not in printed and "phase_error_ps" not in printed
+
+
+CONTROLS = [0.30, 0.34, 0.40, 0.44, 0.50]
+LOCKS_V = (0.40, 0.42, 0.38, 0.44, 0.37, 0.40, 0.40, 0.40)
+COLD_GAIN = 5e9
+RISE = ramp.HOT - ramp.COLD
+
+
+def ring_table(linear=-1e-3, square=-2e-6, ratio=0.8, temps=ramp.TEMPS):
+    """Band b is centred near 2.0 + 0.5 b GHz, and its frequency at its cold lock point goes
+    as exp(linear*(T+40) + square*(T+40)^2); its gain moves linearly to ratio times the cold
+    gain at 125 C. linear, square and ratio are one for all bands or one a band."""
+    linear, square, ratio = (np.broadcast_to(value, 8) for value in (linear, square, ratio))
+    table = {}
+    for temp in temps:
+        rise = temp - ramp.COLD
+        curves = {}
+        for band in range(8):
+            scale = np.exp(linear[band] * rise + square[band] * rise**2)
+            gain = COLD_GAIN * (1 + (ratio[band] - 1) * rise / RISE)
+            frequency = (2.0e9 + 0.5e9 * band) * scale + gain * (np.array(CONTROLS) - LOCKS_V[band])
+            curves[band] = ring.gain_figures(band, CONTROLS, frequency, np.zeros(5), 0.0)
+        table[temp] = curves
+    return table
+
+
+def test_lock_drift_of_a_known_band():
+    # 3.0 GHz locks cold at 0.38 V in band 2, whose centre tap is 3.1 GHz
+    figures = ramp.lock_drift(ring_table(), 3.0e9)
+    assert figures["band"] == 2
+    assert figures["vctrl"] == pytest.approx(0.38, abs=1e-6)
+    assert figures["drift_pct"] == pytest.approx((np.exp(-1e-3 * RISE - 2e-6 * RISE**2) - 1) * 100, rel=1e-6)
+    assert figures["drift_pct"] == pytest.approx(-19.704, abs=1e-3)
+    # d ln f / dT is largest at 125 C: 1e-3 + 2 * 2e-6 * 165 per C
+    assert figures["slope_pct_per_c"] == pytest.approx(0.166, rel=1e-6)
+    assert figures["gain_ratio"] == pytest.approx(0.8, rel=1e-6)
+    rises = np.array(ramp.TEMPS) - ramp.COLD
+    gains = COLD_GAIN * (1 - 0.2 * rises / RISE)
+    frequencies = 3.0e9 * np.exp(-1e-3 * rises - 2e-6 * rises**2)
+    assert figures["kvco_per_f"] == pytest.approx(gains / frequencies, rel=1e-6)
+    assert figures["kvco_per_f"][0] == pytest.approx(5 / 3, rel=1e-6)
+
+
+def test_lock_drift_of_a_rising_band_keeps_its_sign():
+    figures = ramp.lock_drift(ring_table(linear=0.5e-3, square=0.0, ratio=1.25), 2.5e9)
+    assert figures["band"] == 1
+    assert figures["vctrl"] == pytest.approx(0.42, abs=1e-6)
+    assert figures["drift_pct"] == pytest.approx((np.exp(0.5e-3 * RISE) - 1) * 100, rel=1e-6)
+    assert figures["slope_pct_per_c"] == pytest.approx(0.05, rel=1e-6)
+    assert figures["gain_ratio"] == pytest.approx(1.25, rel=1e-6)
+
+
+def test_lock_drift_takes_the_temperatures_in_any_order():
+    table = ring_table()
+    given = ramp.lock_drift(table, 3.5e9, temps=(ramp.HOT, ramp.COLD, ramp.ROOM))
+    assert given["drift_pct"] == pytest.approx(ramp.lock_drift(table, 3.5e9)["drift_pct"])
+    assert given["drift_pct"] < 0 and given["gain_ratio"] < 1
+
+
+def test_drift_summary_takes_the_worst_target_in_both_orders():
+    # targets 2.5, 3.0, 3.5 and 4.0 GHz lock in bands 1 to 4
+    linear = [0, 0.2e-3, -0.3e-3, -0.1e-3, 0.05e-3, 0, 0, 0]
+    square = [0, 0, 0, 0, 2e-6, 0, 0, 0]
+    ratio = [1, 1.1, 0.75, 0.9, 1.3, 1, 1, 1]
+    table = ring_table(linear, square, ratio)
+    expected_slope = (0.05e-3 + 4e-6 * RISE) * 100
+    for targets in (ring.TARGETS_HZ, ring.TARGETS_HZ[::-1]):
+        printed = figures(ramp.drift_summary(table, targets))
+        assert printed["lock_targets"] == 4
+        assert printed["drift_lock_pct"] == pytest.approx((np.exp(0.05e-3 * RISE + 2e-6 * RISE**2) - 1) * 100)
+        assert printed["drift_lock_pct_2g5"] == pytest.approx((np.exp(0.2e-3 * RISE) - 1) * 100)
+        assert printed["drift_lock_pct_3g0"] == pytest.approx((np.exp(-0.3e-3 * RISE) - 1) * 100)
+        assert printed["drift_slope_pct_per_c"] == pytest.approx(expected_slope)
+        assert printed["drift_slope_pct_per_c_3g0"] == pytest.approx(0.03)
+        assert printed["gain_ratio_min"] == pytest.approx(0.75)
+        assert printed["gain_ratio_max"] == pytest.approx(1.3)
+        assert printed["gain_ratio_3g5"] == pytest.approx(0.9)
+        assert printed["lock_band_4g0"] == 4
+
+    # the most negative drift is the worst where it is the larger in size
+    linear[2] = -0.6e-3
+    for targets in (ring.TARGETS_HZ, ring.TARGETS_HZ[::-1]):
+        printed = figures(ramp.drift_summary(ring_table(linear, square, ratio), targets))
+        assert printed["drift_lock_pct"] == pytest.approx((np.exp(-0.6e-3 * RISE) - 1) * 100)
+
+
+def test_kvco_per_f_spans_the_targets_and_temperatures():
+    # 6 GHz/V over 2.5 GHz at 125 C is the highest, 5 GHz/V over 4.0 GHz at -40 C the lowest
+    table = ring_table(linear=0.0, square=0.0, ratio=1.2)
+    for targets in (ring.TARGETS_HZ, ring.TARGETS_HZ[::-1]):
+        printed = figures(ramp.drift_summary(table, targets))
+        assert printed["kvco_per_f_max"] == pytest.approx(2.4)
+        assert printed["kvco_per_f_min"] == pytest.approx(1.25)
+        assert printed["kvco_per_f_max_4g0"] == pytest.approx(1.5)
+        assert printed["kvco_per_f_min_4g0"] == pytest.approx(1.25)
+        assert printed["drift_lock_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_a_target_outside_its_band_prints_nothing_of_its_own():
+    # 6.2 GHz is above band 7, which ends at 6.0 GHz
+    printed = figures(ramp.drift_summary(ring_table(), (2.5e9, 6.2e9)))
+    assert printed["lock_targets"] == 1
+    assert "drift_lock_pct_2g5" in printed
+    assert not [name for name in printed if name.endswith("_6g2")]
+    assert printed["drift_lock_pct"] == pytest.approx(printed["drift_lock_pct_2g5"])
+
+
+def test_no_target_with_a_lock_point_fails():
+    with pytest.raises(measure.MeasureError, match="no target"):
+        ramp.drift_summary(ring_table(), (1.0e9, 6.2e9))
+
+
+def test_garbled_ring_table_fails():
+    table = ring_table()
+    short = table[ramp.HOT][2]
+    table[ramp.HOT][2] = ring.gain_figures(2, CONTROLS[:3], short["f_hz"][:3], np.zeros(3), 0.0)
+    with pytest.raises(measure.MeasureError, match="points"):
+        ramp.drift_summary(table)
+
+    table = ring_table()
+    del table[ramp.ROOM][3]
+    with pytest.raises(measure.MeasureError, match="no curve"):
+        ramp.drift_summary(table)
+
+    table = ring_table()
+    del table[ramp.ROOM]
+    with pytest.raises(measure.MeasureError):
+        ramp.lock_drift(table, 3.0e9, temps=(ramp.COLD, ramp.HOT))
+
+    table = ring_table()
+    table[ramp.COLD][5]["f_hz"] = table[ramp.COLD][5]["f_hz"].copy()
+    table[ramp.COLD][5]["f_hz"][1] = np.nan
+    with pytest.raises(measure.MeasureError):
+        ramp.drift_summary(table)
+
+    table = ring_table()
+    table[ramp.HOT][4]["vctrl"] = np.array(CONTROLS) + 0.01
+    with pytest.raises(measure.MeasureError, match="same vctrl"):
+        ramp.drift_summary(table)
+
+
+def test_blocks_take_the_ring_at_three_temperatures_and_the_rest_at_both_ends(monkeypatch, tmp_path):
+    asked, ran = [], []
+
+    def characterise(corner, folder, temps=None):
+        asked.extend(temps)
+        return {temp: {} for temp in temps}, 3.0
+
+    def side_by_side(function, jobs):
+        ran.extend(jobs)
+        return [({}, 1.0) for _ in jobs]
+
+    monkeypatch.setattr(ring, "characterise", characterise)
+    monkeypatch.setattr(ramp.model, "side_by_side", side_by_side)
+    monkeypatch.setattr(ramp.model, "end_offsets", lambda corner, figures, end: ({1: 2e-12, 2: -3e-12}, 0.0, 0.0))
+    monkeypatch.setattr(ramp.model, "run_block", lambda job: ({}, 1.0))
+    measured, curves, worst = ramp.measure_blocks({"temp": 25.0, "vdd": 0.7}, tmp_path, ramp.HOT)
+    assert asked == [-40.0, 25.0, 125.0]
+    assert sorted(curves) == [-40.0, 25.0, 125.0]
+    assert {temp for name, temp, _, _ in ran if name != "divider"} == {-40.0, 125.0}
+    assert worst == 2
+    assert measured["cpu"]["ring"] == pytest.approx(3.0)

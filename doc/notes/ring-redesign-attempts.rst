@@ -1,7 +1,7 @@
 Ring and supply redesign attempts
 =================================
 
-The first ring misses the band rows at two corners (design review, finding R1). Its fastest band stops at 3.43 GHz at ss and 125 °C, and its slowest band starts at 2.83 GHz at ff and -40 °C. At a fixed vctrl it slows by 14 to 22% from -40 to 125 °C (R2). A redesign of the ring, its band bank and the regulator's mapping was made and run, but it is not taken into the design, because it lost more than it gained. It is kept on the branch ``wip/ring-model`` with its bench and notes.
+The first ring misses the band rows at two corners (design review, finding R1). Its fastest band stops at 3.43 GHz at ss and 125 °C, and its slowest band starts at 2.83 GHz at ff and -40 °C. At a fixed vctrl it slows by 14 to 22% from -40 to 125 °C (R2). A redesign of the ring, its band bank and the regulator's mapping was made and run, but it is not taken into the design, because it lost more than it gained. Its sizes and figures are kept below.
 
 Causes in the first ring
 ------------------------

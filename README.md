@@ -6,8 +6,8 @@ The loop bandwidth is held constant by calibration. A band search picks one of e
 
 ```
             +-----+ up/upb  +--------+         +--------------------+ vring +--------------------+ 8x +-----+
- ref_in --->| PFD |-------->|   CP   |--vctrl--| attenuator, error  |------>| ring, 4 stages,    |--->| buf |--> clk[7:0]
-       +--->|     | dn/dnb  | 6-bit  |    |    | amp, PMOS pass dev.|       | latches, 3-bit band|    +-----+
+ ref_in --->| PFD |-------->|   CP   |--vctrl--| PTAT-gain mapping, |------>| ring, 4 stages,    |--->| buf |--> clk[7:0]
+       +--->|     | dn/dnb  | 6-bit  |    |    | amp, PMOS pass dev.|       | latches, gate bank |    +-----+
        |    +-----+         +--------+    |    +--------------------+       +--------------------+
        |                        ^ ibias  LF (R, C1, C2) and preset ladder             | divider buffer, 3 dummies
        |                   +---------+                                                v
@@ -19,27 +19,33 @@ The loop bandwidth is held constant by calibration. A band search picks one of e
 
 ## Results
 
-Every analog block is transistors, pre-layout, and the control logic is synthesisable SystemVerilog (`rtl/`) that Icarus, Verilator and Yosys read. The behavioural loop model runs that logic through d_cosim, with its blocks measured at each corner and temperature of test, and at both temperature ends where the ramp moves the temperature. The first ring does not cover 2.5 to 4.0 GHz at ss and ff, so the model's calibration ends in search_fail for some N there, the loop bench has no start point at ss, and the rows that rest on those runs stay open. A redesign of the ring and its supply was run three times and not taken (`doc/notes/ring-redesign-attempts.rst`, branch `wip/ring-model`). The ramp rows fail at every corner, because the first ring slows 20 to 23% from -40 to 125 °C at a fixed vctrl, and the logic's stock flow is not built yet. The list of open items, each with its reason, is `signoff/pending`. Each figure below is the worst of its bench's runs in the CI run of commit d2fb4a9 (1x) and in `make wires-2x` on the same commit (2x), taken from the datasheet's table of rows and margins, which has every row with its margin in both modes (`doc/datasheet.rst`).
+Every analog block is transistors, pre-layout, and the control logic is synthesisable SystemVerilog (`rtl/`) that Icarus, Verilator and Yosys read. The behavioural loop model runs that logic through d_cosim, with its blocks measured at each corner and temperature of test, and at both temperature ends where the ramp moves the temperature.
 
-| figure | 1x wire loads | 2x wire loads | run | source |
-|---|---|---|---|---|
-| highest band edge at ss, 125 °C; lowest at ff, -40 °C (rows unmet) | 3.48 GHz; 2.83 GHz | 3.29 GHz; 2.83 GHz | ring bench | schematic |
-| least overlap of adjacent bands, nine runs | 15.3% | 16.7% | ring bench | schematic |
-| start-up time, supply ramp or latched ring, six runs | 33.4 ns | 34.1 ns | startup bench, ss -40 °C | schematic |
-| calibrated crossover at N = 10 to 16, where every N locked | 8.45 to 11.06 MHz (tt and ss -40 °C, tt 125 °C) | 8.47 to 10.17 MHz (tt and ss -40 °C) | model bench | model, blocks from schematic |
-| least calibrated margin; fallback margin with code 26 | 63.8°; 63.0° | 64.5°; 65.4° | model bench | model |
-| lock from reset, calibration included | 2.49 µs | 2.49 µs | model bench | model |
-| runs where calibration ends in search_fail for some N | ss 125 °C, ff -40 and 125 °C | the same and tt 125 °C | model bench | model |
-| ramp -40 to 125 °C and back: peak phase error at ss, N = 10 (row unmet) | 34.3 ps (static 20.0, tracking 14.2) | 41.7 ps | ramp bench | model |
-| reference spur at ss | -67.7 dBc | -63.8 dBc | spur bench | schematic |
-| phase spacing, duty error over 30 seeds at 4.0 GHz (tt, ff) | 0.87 ps, 1.46% | 0.82 ps, 1.78% | phases bench | schematic |
-| integrated jitter at ss, 125 °C, at 3.47 GHz (4.0 GHz out of reach) | 3.90 ps | 4.00 ps | noise bench | model estimate |
-| lock on transistors after a 50 ps step, from the model's calibration | tt and ff | tt and ff | loop bench | schematic, settling run with a behavioural oscillator |
-| settled detector phase error; step agreement, worst of tt and ff | 4.20 ps; 2.85% | 6.59 ps; 4.79% | loop bench | schematic against model |
-| supply power at 4.0 GHz, tt | 0.61 mW | 0.73 mW | loop bench | schematic |
-| logic bench: failed checks, cases, false locks | 0, 19, 0 | 0, 19, 0 | logic bench | model and RTL |
+The ring and its regulator are the second design (`doc/notes/ring-second-design.rst`). Every capacitor on a ring node is a gate, so the bands follow the devices rather than the passive spread, and the regulator maps vctrl onto vring about a pivot near the ring's zero-temperature-coefficient supply, with a gain that a translinear cell on a PTAT tail raises with temperature. The bands now cover 2.5 to 4.0 GHz at every corner and temperature, the model calibrates and locks at every N in all six of its runs, and the temperature ramp holds lock and band at every corner. Still open are the room of 11% and the gain ratio at ss and 125 °C, where the regulator's gain rises 1.30 times against the ring's need of about 1.6, the jitter (61 ps), which the mapping stage's sub-microampere branches dominate, the block benches' rows, the logic's stock flow and the fault on a model row. The list of open items, each with its reason, is `signoff/pending`.
 
-The benches are those of `signoff/sislok.toml`, run as `signoff sim signoff/sislok.toml BENCH --corner C` with `--at temp=...` where a row asks for temperatures. The ring bench's figures come from its nine runs, the model bench's from its six runs with the decoder constant 382, and the loop bench's from its runs at tt, ff and ss. The whole loop on transistors takes longer than 30 minutes a corner, so a settling run with a behavioural oscillator and divider, and ten reference cycles of the whole loop on transistors started in lock, stand in for it, as the specification allows. The plots are `doc/plots/tuning_curves_tt.png`, `doc/plots/lock_transient_tt.png` (loop and model responses to the step) and `doc/plots/phase_noise_tt.png`, made by `make plots` from those benches' run folders at tt.
+Each figure below is the worst of its bench's runs in the CI run of commit COMMIT, at the estimated wire loads. The run with every wire load doubled was made on the first ring (commit d2fb4a9, `doc/margins.rst`) and not yet on the second (pending wire-loads-doubled).
+
+| figure | value | run | source |
+|---|---|---|---|
+| slowest band at the window bottom; fastest at the window top, nine runs | at most 2.095 GHz (ff, 125 °C); at least 4.805 GHz (ss, 125 °C) | ring bench | schematic |
+| least overlap of adjacent bands; largest band step | 25.4%; 15.5% | ring bench | schematic |
+| least room of a lock point to the window edges (row unmet at one run) | 7.6% at ss, 125 °C; at least 12.6% at the other eight runs | ring bench | schematic |
+| vring at the ss window top, 125 °C, ring at band 7 | 0.584 V | regulator bench | schematic |
+| start-up time, supply ramp or latched ring, six runs | 64.2 ns (ss, -40 °C) | startup bench | schematic |
+| calibrated crossover at N = 10 to 16, six runs | 8.46 to 11.86 MHz | model bench | model, blocks from schematic |
+| least calibrated margin; least fallback margin | 62.4°; 60.6° | model bench | model |
+| lock from reset, calibration included | 2.49 µs | model bench | model |
+| ramp -40 to 125 °C and back: peak phase error | 20.8 ps at ss (static 18.3, tracking 2.5) | ramp bench | model |
+| drift at the lock points; largest slope; gain ratio 125 over -40 °C (unmet at ss) | -2.9 to +3.7%; 0.042 %/°C; 0.66 to 0.90 | ramp bench | schematic |
+| reference spur at ss | -64.7 dBc | spur bench | schematic |
+| phase spacing, duty error over 30 seeds at 4.0 GHz | 1.04 ps, 1.72% (ff) | phases bench | schematic |
+| integrated jitter at ss, 125 °C, 4.06 GHz (row unmet) | 61.4 ps, regulator 61.2 ps | noise bench | model estimate |
+| lock on transistors after a 50 ps step, from the model's calibration | LOOPCORNERS | loop bench | schematic, settling run with a behavioural oscillator |
+| settled detector phase error; step agreement | LOOPERR | loop bench | schematic against model |
+| supply power at 4.0 GHz, tt | 0.78 mW | loop bench | schematic |
+| logic bench: failed checks, cases, false locks | 0, 19, 0 | logic bench | model and RTL |
+
+The benches are those of `signoff/sislok.toml`, run as `signoff sim signoff/sislok.toml BENCH --corner C` with `--at temp=...` where a row asks for temperatures. The ring bench's figures come from its nine runs, the model bench's from its six runs with the decoder constant 382, and the loop bench's from its runs at tt, ss and ff. The whole loop on transistors takes longer than 30 minutes a corner, so a settling run with a behavioural oscillator and divider, and ten reference cycles of the whole loop on transistors started in lock, stand in for it, as the specification allows. The plots in `doc/plots/` were made by `make plots` on the first ring and have not been made again.
 
 ## Use
 
@@ -56,7 +62,7 @@ Two commands do all the work, from a clone with the tools below on the path. Bot
 
 The project needs `signoff`, the sign-off command of this design environment (`signoff help`). It runs the benches at the typical, slow and fast corners and holds each figure to the specification's limits, which are copied unchanged into `signoff/sislok.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-`signoff/sislok.toml` adds two rows of the project's own: band_room (the least room of a lock point to the window edges, at least 11%, from the frequency plan) and reference_started (both bias currents of the reference within 20% of VDD·2/7/Rref). Its three planted faults are patches in `tests/faults/` that `signoff run` applies to a copy: the band register left out of reset, which the reset test catches (reset_clean), the reference's mirror to the pump at half width, which the reference bench catches (reference_started), and the reference's supply divider with its two resistors swapped, which the reference bench also catches (reference_started). On a patched copy the second one moved the model's calibrated crossover at tt and 125 °C from 10.67 to 6.15 MHz (model bench, run by hand), but it is judged on the reference bench, because the model bench costs about 800 s a run and a fault reruns its row at every corner.
+`signoff/sislok.toml` adds rows of the project's own from the frequency plan: band_room (the least room of a lock point to the window edges, at least 11%), regulator_top (vring of at least 0.58 V at the ss window top at 125 °C under the ring's full current), reference_started (both bias currents of the reference within 20% of VDD·2/7/Rref), and on the ramp bench's ring runs at -40, 25 and 125 °C ring_drift (at most 6% either way at the lock points chosen at -40 °C), ring_drift_slope (at most 0.05 %/°C), ring_gain_ratio_low and _high (0.7 to 1.4) and kvco_per_f_low and _high (1.25 to 4 per volt). Its three planted faults are patches in `tests/faults/` that `signoff run` applies to a copy: the band register left out of reset, which the reset test catches (reset_clean), the reference's mirror to the pump at half width, which the reference bench catches (reference_started), and the reference's supply divider with its two resistors swapped, which the reference bench also catches (reference_started). On a patched copy the second one moved the model's calibrated crossover at tt and 125 °C from 10.67 to 6.15 MHz (model bench, run by hand), but it is judged on the reference bench, because a fault reruns its row at every corner, and no project row on a model figure at one corner is built yet for a fault to aim at (pending fault-model-row).
 
 Other tools on the path: ngspice 45 with OSDI and d_cosim, OpenVAF, Icarus Verilog 13, Verilator, Yosys with read_slang, and Python 3.11 with pip.
 
