@@ -273,7 +273,7 @@ The regulator keeps the error amplifier, pass device, bleed and 25 pF decoupling
 * The output current flows into a 98 kΩ load to the pivot, so va = vpivot + g(T)·(vctrl - vbottom).
 * The amplifier's feedback divider (50 kΩ and 150 kΩ) returns to the pivot instead of vss, so vring = vpivot + (va - vpivot)/0.75. The mapping's output devices then keep about 0.13 V of headroom at the ss window top when hot.
 
-A 100 MΩ resistor pulls the pass device's gate toward its on state with under 5 nA, which the ring bench needs to find its operating point at ff and -40 °C. The regulator bench at tt, ss and ff at -40 and 125 °C, as recorded in ``doc/notes/ring-second-design.rst`` (schematic), gave a gain from vctrl, hot over cold, of 1.30 at ss, 1.39 at tt and 1.46 at ff, against the 1.5 to 1.75 that the ring needs, and an overshoot of 1 to 3% after a vctrl step. Those six runs were not repeated on the final sources of this revision. The regulator bench at ss and 125 °C on this revision gives the figures below (schematic, with the ring at band 7).
+A 100 MΩ resistor pulls the pass device's gate toward its on state with under 5 nA, which the ring bench needs to find its operating point at ff and -40 °C. The regulator bench at tt, ss and ff at -40 and 125 °C, as recorded in ``doc/notes/ring-second-design.rst`` (schematic), gave a gain from vctrl, hot over cold, of 1.30 at ss, 1.39 at tt and 1.46 at ff, against the 1.5 to 1.75 that the ring needs, and an overshoot of 1 to 3% after a vctrl step. On the final sources of this revision (``signoff sim signoff/sislok.toml reg --corner tt,ss,ff --at temp=-40,125``) five of those six runs give the same figures to the printed digits, and the run at tt and -40 °C finds no operating point with the bench's 1 GΩ shunt (pending reg-bench-cold). The regulator bench at ss and 125 °C on this revision gives the figures below (schematic, with the ring at band 7).
 
 .. list-table::
    :header-rows: 1
@@ -291,7 +291,7 @@ A 100 MΩ resistor pulls the pass device's gate toward its on state with under 5
    * - overshoot and settling to 5% after a 10 mV step of vctrl at the centre tap (vring moves 6.2 mV)
      - 1.8%, 4.70 ns
 
-The project row regulator_top asks at least 0.58 V at the ss window top and 125 °C, where the fastest band needs its highest supply, and is met with 0.584 V. The regulator bench has not been run on this revision at the other five corner and temperature ends, nor at tt and 25 °C.
+The project row regulator_top asks at least 0.58 V at the ss window top and 125 °C, where the fastest band needs its highest supply, and is met with 0.584 V. The regulator bench has not been run on this revision at tt and 25 °C.
 
 Frequency bands
 ---------------
@@ -524,7 +524,7 @@ The table gives the loop bench at each corner on this revision (``signoff sim si
 
 Lock is met at every corner (rows lock_typical and lock_every_corner), and so are the settled phase error, the power and the step agreement. At tt the rise of vc1 over the ten cycles is only 8 µV, so the correction's sign rests on a small margin there. At ss the cycle run's first error was 402 ps, far above the 50 ps step, with both the last trim and the cycle run at 200 MΩ; the cause has not been traced. The run still counted ten for ten and corrected with the right sign. The settling runs took the 20 ps step between edges without a repeat at every corner. The fitted loop delay is not quoted as a figure, because the fit trades it against the third pole.
 
-The whole loop on transistors for 300 ns (``make loop-full``, tt) was last run on the first ring, with an earlier revision of the bench that set the code from the ring's Kvco, and locked with 3.8 ps of settled phase error and a fitted 10.05 MHz and 62.6°, at 3220 s of CPU; it has not been run on the second ring. The plot below is the first ring's lock transient at tt, from the CI run of commit d2fb4a9.
+The whole loop on transistors for 300 ns (``make loop-full``, tt) was last run on the first ring, with an earlier revision of the bench that set the code from the ring's Kvco, and locked with 3.8 ps of settled phase error and a fitted 10.05 MHz and 62.6°, at 3220 s of CPU; it has not been run on the second ring. The plot below is the lock transient of the second ring at tt, the settling run's vctrl, vc1 and detector phase error beside the model's response to the same step (``python3 -m model.plots`` on the ring bench's run at tt and 25 °C and the loop bench's run at tt named above).
 
 .. image:: plots/lock_transient_tt.png
 

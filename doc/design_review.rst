@@ -157,17 +157,17 @@ The first loop on transistors was read block by block against the plan, and its 
      - CI took about 40 minutes on 8 cores, and a later machine may have 2 cores, where it must still end within 120 minutes.
      - serious
      - Each bench runs its independent simulations side by side and prints its CPU time, the whole of CI is held under 180 CPU minutes, and longer sweeps are make targets with recorded results.
-     - Every command bench runs its independent simulations side by side, one thread and one folder each, and prints its CPU time. In the CI run of commit d2fb4a9 the ring bench took 71 to 108 s a run, the model bench 254 to 345 s, the ramp bench 492 to 526 s, the loop bench 1437 s at tt and 1821 s at ff, and the whole CI run 168.2 CPU minutes and 31 minutes 55 seconds on 8 cores (README). The loop, ramp and startup benches are still over their budgets (pending ``ci-time``).
+     - Every command bench runs its independent simulations side by side, one thread and one folder each, and prints its CPU time. In the CI run of commit 533040d the ring bench took 61 to 85 s a run, the model bench 228 to 250 s, the ramp bench 413 to 473 s, the loop bench 697 to 909 s a corner, the phases bench 345 to 398 s, and the whole CI run 137.5 CPU minutes and 23 minutes 44 seconds on 8 cores (README). The loop and phases benches are still over their budgets (pending ``ci-time``).
    * - R6
      - The loop bench computed the pump code in Python from the ring bench's Kvco, so the transistor loop never ran with the code that calibration would set.
      - moderate
      - One script serves the model bench and the loop bench, and the loop bench starts its transistor deck from the band, code and preset of the model's calibration with the real logic.
-     - The loop bench starts from the band, pump code and preset (vctrl, vc1) of the model's calibration with the real logic at N = 16, with the blocks measured at the corner's own temperature, and prints model_band and model_code beside band and code (tt band 7, code 44; ff band 1, code 42). At ss the calibration ends in search_fail and the bench prints locked = 0 (pending lock_every_corner).
+     - The loop bench starts from the band, pump code and preset (vctrl, vc1) of the model's calibration with the real logic at N = 16, with the blocks measured at the corner's own temperature, and prints model_band and model_code beside band and code. With the second ring the calibration succeeds at every corner (tt band 5, code 33; ss band 7, code 37; ff band 4, code 36) and the loop locks at all three (rows lock_typical and lock_every_corner, met).
    * - R7
      - The settling run's oscillator read vctrl, so the regulator's dynamics sat outside its loop.
      - moderate
      - The model's oscillator reads vctrl through the regulator's measured gain and pole.
-     - The settling run's oscillator reads vring behind the transistor regulator (``doc/notes/loop-regulator-in-settling-run.rst``), and the model carries the regulator's pole measured at both temperature ends (175 to 719 MHz) on its temperature input. Step agreement of loop and model is 2.34% at tt and 2.80% at ff (row step_agreement).
+     - The settling run's oscillator reads vring behind the transistor regulator (``doc/notes/loop-regulator-in-settling-run.rst``), and the model carries the regulator's pole measured at both temperature ends on its temperature input. With the second ring the step agreement of loop and model is 3.85% at tt, 5.32% at ff and 7.07% at ss (row step_agreement, met).
    * - R8
      - At ss the window spans 165 mV, and the search at the off-centre mid tap can keep a band whose lock point has 11.6% of room above it, while heating needs 12%.
      - fatal
@@ -187,12 +187,12 @@ The first loop on transistors was read block by block against the plan, and its 
      - A Kvco floor of 4 GHz/V needs pump codes of 71 to 79 at N = 16, so the code clamps at 63 and the crossover falls 11 to 20% low.
      - serious
      - Kvco of 5 to 10 GHz/V at the lock points keeps the code inside 18 to 63. The decoder still clamps to 1 to 63 and reports the clamp.
-     - The decoder clamps to 1 to 63 and reports the clamp (sequence check: 4 GHz/V at N = 16 and 0.665 V gives dcount 74, code 63, clamp set, lock). Logic bench case gain_clamp_n16 sets code 63 with clamp and locks (model). Kvco at the lock points of the first ring is 4.0 to 8.9 GHz/V over the nine ring runs, under 5 at 125 °C at tt and ff, where the model's calibrated code at N = 16 reaches 62. At ff and -40 °C the model's calibration ends in search_fail at N = 10 and 12 (ring coverage, pending calibrated_lock).
+     - The decoder clamps to 1 to 63 and reports the clamp (sequence check: 4 GHz/V at N = 16 and 0.665 V gives dcount 74, code 63, clamp set, lock). Logic bench case gain_clamp_n16 sets code 63 with clamp and locks (model). With the second ring Kvco at the lock points is 5.4 to 11.0 GHz/V over the nine ring runs, Kvco/f 1.66 to 2.86 per volt at the ramp bench's lock points (rows kvco_per_f_low and _high, met), and the model's codes at N = 16 are 32 to 43 over its six runs, none clamped.
    * - R12
      - The plan's own figures over three corners added up to 315 to 343 CPU minutes against 180, because three benches characterise the ring at both temperature ends.
      - serious
      - A CPU budget for every bench, 180 CPU minutes in all, and a cheaper ring sweep.
-     - In the CI run of commit d2fb4a9 the ring bench cost 71 to 108 s a run (809 s over nine runs against 1620 s), the model bench 254 to 345 s a run against 480 s, the ramp bench 492 to 526 s against 480 s, and the loop bench 1437 and 1821 s a corner against 720 s. The whole run took 168.2 CPU minutes against 180 (README; pending ``ci-time``).
+     - In the CI run of commit 533040d the ring bench cost 647 s over its nine runs, the model bench 1431 s over six against 1800 s, the ramp bench 413 to 473 s a corner against 480 s, and the loop bench 697, 797 and 909 s at tt, ss and ff against 720 s. The whole run took 137.5 CPU minutes against 180 (README; pending ``ci-time``).
    * - R13
      - At ss and -40 °C the pfd and pump benches found no operating point, because the drain and source of the pump's half-size dummies are both vctrl. At ff and -40 °C the pump bench failed with en low.
      - serious
@@ -242,7 +242,7 @@ The calibrated loop (logic, model with the real logic, a bench for every row, do
      - CI's CPU does not close once every row runs; the loop bench takes 1437 to 1821 s a corner against 12 minutes.
      - serious
      - CPU table re-based on measured times; loop bench at 12 minutes a corner.
-     - The settling run now takes its 2 ps step only around the reference's edges and 20 ps between, and the ten transistor cycles stop when their count window closes (``doc/notes/loop-bench-cpu.rst``): 611.8 s against 928.1 s at tt on the first ring with every figure unchanged but the fitted loop delay (0.1 ps). With the second ring the loop also runs whole at ss.
+     - The settling run now takes its 2 ps step only around the reference's edges and 20 ps between, and the ten transistor cycles stop when their count window closes (``doc/notes/loop-bench-cpu.rst``): 611.8 s against 928.1 s at tt on the first ring with every figure unchanged but the fitted loop delay (0.1 ps). In the CI run of commit 533040d, with the loop running whole at ss for the first time, the loop bench took 697 s at tt, 797 s at ss and 909 s at ff, and the whole CI run 137.5 CPU minutes (pending ``ci-time`` for ss and ff).
    * - R20
      - The README and a design note pointed at a branch that never reached main.
      - moderate

@@ -23,7 +23,7 @@ Every analog block is transistors, pre-layout, and the control logic is synthesi
 
 The ring and its regulator are the second design (`doc/notes/ring-second-design.rst`). Every capacitor on a ring node is a gate, so the bands follow the devices rather than the passive spread, and the regulator maps vctrl onto vring about a pivot near the ring's zero-temperature-coefficient supply, with a gain that a translinear cell on a PTAT tail raises with temperature. The bands now cover 2.5 to 4.0 GHz at every corner and temperature, the model calibrates and locks at every N in all six of its runs, and the temperature ramp holds lock and band at every corner. Still open are the room of 11% and the gain ratio at ss and 125 °C, where the regulator's gain rises 1.30 times against the ring's need of about 1.6, the jitter (61 ps), which the mapping stage's sub-microampere branches dominate, the block benches' rows, the logic's stock flow and the fault on a model row. The list of open items, each with its reason, is `signoff/pending`.
 
-Each figure below is the worst of its bench's runs in the CI run of commit COMMIT, at the estimated wire loads. The run with every wire load doubled was made on the first ring (commit d2fb4a9, `doc/margins.rst`) and not yet on the second (pending wire-loads-doubled).
+Each figure below is the worst of its bench's runs in the CI run of commit 533040d, at the estimated wire loads. The run with every wire load doubled was made on the first ring (commit d2fb4a9, `doc/margins.rst`) and not yet on the second (pending wire-loads-doubled).
 
 | figure | value | run | source |
 |---|---|---|---|
@@ -40,12 +40,12 @@ Each figure below is the worst of its bench's runs in the CI run of commit COMMI
 | reference spur at ss | -64.7 dBc | spur bench | schematic |
 | phase spacing, duty error over 30 seeds at 4.0 GHz | 1.04 ps, 1.72% (ff) | phases bench | schematic |
 | integrated jitter at ss, 125 °C, 4.06 GHz (row unmet) | 61.4 ps, regulator 61.2 ps | noise bench | model estimate |
-| lock on transistors after a 50 ps step, from the model's calibration | LOOPCORNERS | loop bench | schematic, settling run with a behavioural oscillator |
-| settled detector phase error; step agreement | LOOPERR | loop bench | schematic against model |
+| lock on transistors after a 50 ps step, from the model's calibration | tt, ss and ff | loop bench | schematic, settling run with a behavioural oscillator |
+| settled detector phase error; step agreement | 5.68 ps (ss); 7.07% (ss) | loop bench | schematic against model |
 | supply power at 4.0 GHz, tt | 0.78 mW | loop bench | schematic |
 | logic bench: failed checks, cases, false locks | 0, 19, 0 | logic bench | model and RTL |
 
-The benches are those of `signoff/sislok.toml`, run as `signoff sim signoff/sislok.toml BENCH --corner C` with `--at temp=...` where a row asks for temperatures. The ring bench's figures come from its nine runs, the model bench's from its six runs with the decoder constant 382, and the loop bench's from its runs at tt, ss and ff. The whole loop on transistors takes longer than 30 minutes a corner, so a settling run with a behavioural oscillator and divider, and ten reference cycles of the whole loop on transistors started in lock, stand in for it, as the specification allows. The plots in `doc/plots/` were made by `make plots` on the first ring and have not been made again.
+The benches are those of `signoff/sislok.toml`, run as `signoff sim signoff/sislok.toml BENCH --corner C` with `--at temp=...` where a row asks for temperatures. The ring bench's figures come from its nine runs, the model bench's from its six runs with the decoder constant 382, and the loop bench's from its runs at tt, ss and ff. The whole loop on transistors takes longer than 30 minutes a corner, so a settling run with a behavioural oscillator and divider, and ten reference cycles of the whole loop on transistors started in lock, stand in for it, as the specification allows. The plots `doc/plots/tuning_curves_tt.png` and `doc/plots/lock_transient_tt.png` (loop and model responses to the step) were made by `python3 -m model.plots` from this revision's ring run at tt and 25 °C and loop run at tt. `doc/plots/phase_noise_tt.png` is the first ring's, from the noise bench at tt in the CI run of commit d2fb4a9, and has not been made for the second ring.
 
 ## Use
 
@@ -68,7 +68,7 @@ Other tools on the path: ngspice 45 with OSDI and d_cosim, OpenVAF, Icarus Veril
 
 ## CI time
 
-`.ci/run` on a fresh clone of commit 8b82c49, with an empty HOME, on this 8-core machine took 31 minutes 40 seconds of wall time and 172.5 CPU-minutes (9801 s user and 550 s system, from `/usr/bin/time` around the whole script). The run of d2fb4a9, whose benches are the same, took 31 minutes 55 seconds and 168.2 CPU-minutes. Each ended SIGNOFF OPEN, with band_overlap, startup_time, reference_spur, lock_typical, power, the five logic rows and reference_started met, and all three planted faults caught. The benches' own CPU figures in the run of d2fb4a9 were: ring 71 to 108 s a run (809 s over nine runs), model 254 to 345 s a run (1878 s over six runs), ramp 492 to 526 s a corner, loop 1437 s at tt, 1821 s at ff and 117 s at ss, phases 268 to 282 s a corner, noise 235 s, spur 155 s, logic 131 s. The loop benches start last and set the wall time. On a 2-core machine 172.5 CPU-minutes would need at least 87 minutes; that was not run.
+`.ci/run` on a fresh clone of commit 533040d, with an empty HOME and a read-only copy of the shared documents beside it, on this 8-core machine took 23 minutes 44 seconds of wall time and 137.5 CPU-minutes (7776 s user and 476 s system, from `/usr/bin/time` around the whole script). It ended SIGNOFF OPEN with 33 of 40 rows met, every unmet row listed in `signoff/pending`, and all three planted faults caught. The benches' own CPU figures in that run were: ring 61 to 85 s a run (647 s over nine runs), model 228 to 250 s a run (1431 s over six runs), ramp 413 to 473 s a corner, loop 697 s at tt, 797 s at ss and 909 s at ff, phases 345 to 398 s a corner, noise 171 s, spur 79 s, logic 103 s. On a 2-core machine 137.5 CPU-minutes would need at least 69 minutes; that was not run.
 
 ## Layout of the project
 
