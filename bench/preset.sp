@@ -86,9 +86,13 @@ if leak_vc1_na gt leak_na
   let leak_na = leak_vc1_na
 end
 
+* span of the gain taps over vdd, against the plan's 0.629 - 0.486
+let supply = v(vdd)[length(v(vdd)) - 1]
+let tap_span_ratio = (v2_v - v1_v)/supply/0.143
 echo v1_v = $&v1_v
 echo vmid_v = $&vmid_v
 echo v2_v = $&v2_v
+echo tap_span_ratio = $&tap_span_ratio
 echo settle_ns = $&settle_ns
 echo vc1_error_mv = $&vc1_error_mv
 echo r_source_ohm = $&r_source_ohm

@@ -197,7 +197,7 @@ A row that names temperatures runs at each of them at every corner: the ring ben
 Rows and margins
 ----------------
 
-The project's own configuration adds seven rows with the second ring and regulator. The regulator's top row holds the headroom that the fastest band needs, and six rows of the ramp bench bound the ring over temperature at the lock points that calibration finds at -40 °C. The figures below come from the regulator bench at ss and 125 °C and from the ramp bench at tt, ss and ff (this revision, schematic).
+The project's own configuration adds nine rows with the second ring and regulator. The regulator's top row holds the headroom that the fastest band needs, six rows of the ramp bench bound the ring over temperature at the lock points that calibration finds at -40 °C, and two rows of the pump bench hold its current per code. The figures below come from the regulator bench at ss and 125 °C, the ramp bench at tt, ss and ff, and the pump bench at tt, ss and ff at -40 and 125 °C (this revision, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -250,6 +250,18 @@ The project's own configuration adds seven rows with the second ring and regulat
      - 2.857 /V
      - 2.403 /V
      - met
+   * - pump_current_up, source current per code at code 43 over 0.7 µA·VDD/0.7 V/res_scale, -40 and 125 °C
+     - 0.97 to 1.03
+     - 0.959, 1.027
+     - 0.815, 0.969
+     - 0.996, 1.070
+     - missed at tt, ss and ff
+   * - pump_current_down, sink current per code at code 43, -40 and 125 °C
+     - 0.97 to 1.03
+     - 0.961, 1.039
+     - 0.816, 0.983
+     - 0.998, 1.081
+     - missed at tt, ss and ff
 
 At ss the gain ratio is 0.659 for 4.0 GHz, in band 6 at 0.398 V as chosen at -40 °C, and 0.75 to 0.77 for the other three targets. The regulator's gain from vctrl rises 1.30 times from -40 to 125 °C at ss while the ring's own gain halves, which is also why the room at ss and 125 °C is short (see the frequency bands).
 

@@ -257,12 +257,12 @@ The calibrated loop (logic, model with the real logic, a bench for every row, do
      - The pump's current per code is 0.816 to 1.075 of nominal against 3%.
      - serious
      - Mirror headroom at the cold, slow end; a pump bench row.
-     - Not built (pending ``pump-gain``, ``block-rows``). With the second ring the model's crossovers span 8.46 to 11.86 MHz over its six runs.
+     - Project rows pump_current_up and pump_current_down on the pump bench at every corner and temperature end: 0.815 to 1.070 (source) and 0.816 to 1.081 (sink) of nominal against 3% (pending both rows). The mirrors' headroom is not mended. With the second ring the model's crossovers span 8.46 to 11.86 MHz over its six runs.
    * - R23
      - No block bench runs in CI, and the disabled pump's pull on vctrl is not measured.
      - moderate
      - A project row on each block bench's budget.
-     - The regulator bench runs in CI through regulator_top. The other block rows are not built (pending ``block-rows``, ``cp-disabled-pull``).
+     - The regulator bench runs in CI through regulator_top and the pump bench through pump_current_up and pump_current_down. The preset, divider and regulator-margin rows and the disabled pump's pull are not built (pending ``block-rows``, ``cp-disabled-pull``).
    * - R24
      - The filter resistor's jitter grows with Kvco/f, and 4 per volt would put the total on the 5 ps row.
      - serious

@@ -21,7 +21,7 @@ The loop bandwidth is held constant by calibration. A band search picks one of e
 
 Every analog block is transistors, pre-layout, and the control logic is synthesisable SystemVerilog (`rtl/`) that Icarus, Verilator and Yosys read. The behavioural loop model runs that logic through d_cosim, with its blocks measured at each corner and temperature of test, and at both temperature ends where the ramp moves the temperature.
 
-The ring and its regulator are the second design (`doc/notes/ring-second-design.rst`). Every capacitor on a ring node is a gate, so the bands follow the devices rather than the passive spread, and the regulator maps vctrl onto vring about a pivot near the ring's zero-temperature-coefficient supply, with a gain that a translinear cell on a PTAT tail raises with temperature. The bands now cover 2.5 to 4.0 GHz at every corner and temperature, the model calibrates and locks at every N in all six of its runs, and the temperature ramp holds lock and band at every corner. Still open are the room of 11% and the gain ratio at ss and 125 °C, where the regulator's gain rises 1.30 times against the ring's need of about 1.6, the jitter (61 ps), which the mapping stage's sub-microampere branches dominate, the block benches' rows, the logic's stock flow and the fault on a model row. The list of open items, each with its reason, is `signoff/pending`.
+The ring and its regulator are the second design (`doc/notes/ring-second-design.rst`). Every capacitor on a ring node is a gate, so the bands follow the devices rather than the passive spread, and the regulator maps vctrl onto vring about a pivot near the ring's zero-temperature-coefficient supply, with a gain that a translinear cell on a PTAT tail raises with temperature. The bands now cover 2.5 to 4.0 GHz at every corner and temperature, the model calibrates and locks at every N in all six of its runs, and the temperature ramp holds lock and band at every corner. Still open are the room of 11% and the gain ratio at ss and 125 °C, where the regulator's gain rises 1.30 times against the ring's need of about 1.6, the jitter (61 ps), which the mapping stage's sub-microampere branches dominate, the pump's current per code (0.82 of nominal at ss and -40 °C), most of the block benches' rows, the logic's stock flow and the fault on a model row. The list of open items, each with its reason, is `signoff/pending`.
 
 Each figure below is the worst of its bench's runs in the CI run of commit 533040d, at the estimated wire loads. The run with every wire load doubled was made on the first ring (commit d2fb4a9, `doc/margins.rst`) and not yet on the second (pending wire-loads-doubled).
 
@@ -62,7 +62,7 @@ Two commands do all the work, from a clone with the tools below on the path. Bot
 
 The project needs `signoff`, the sign-off command of this design environment (`signoff help`). It runs the benches at the typical, slow and fast corners and holds each figure to the specification's limits, which are copied unchanged into `signoff/sislok.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-`signoff/sislok.toml` adds rows of the project's own from the frequency plan: band_room (the least room of a lock point to the window edges, at least 11%), regulator_top (vring of at least 0.58 V at the ss window top at 125 °C under the ring's full current), reference_started (both bias currents of the reference within 20% of VDD·2/7/Rref), and on the ramp bench's ring runs at -40, 25 and 125 °C ring_drift (at most 6% either way at the lock points chosen at -40 °C), ring_drift_slope (at most 0.05 %/°C), ring_gain_ratio_low and _high (0.7 to 1.4) and kvco_per_f_low and _high (1.25 to 4 per volt). Its three planted faults are patches in `tests/faults/` that `signoff run` applies to a copy: the band register left out of reset, which the reset test catches (reset_clean), the reference's mirror to the pump at half width, which the reference bench catches (reference_started), and the reference's supply divider with its two resistors swapped, which the reference bench also catches (reference_started). On a patched copy the second one moved the model's calibrated crossover at tt and 125 °C from 10.67 to 6.15 MHz (model bench, run by hand), but it is judged on the reference bench, because a fault reruns its row at every corner, and no project row on a model figure at one corner is built yet for a fault to aim at (pending fault-model-row).
+`signoff/sislok.toml` adds rows of the project's own from the frequency plan: band_room (the least room of a lock point to the window edges, at least 11%), regulator_top (vring of at least 0.58 V at the ss window top at 125 °C under the ring's full current), pump_current_up and pump_current_down (the pump's current per code within 3% of VDD·k/R at every corner and temperature end), reference_started (both bias currents of the reference within 20% of VDD·2/7/Rref), and on the ramp bench's ring runs at -40, 25 and 125 °C ring_drift (at most 6% either way at the lock points chosen at -40 °C), ring_drift_slope (at most 0.05 %/°C), ring_gain_ratio_low and _high (0.7 to 1.4) and kvco_per_f_low and _high (1.25 to 4 per volt). Its three planted faults are patches in `tests/faults/` that `signoff run` applies to a copy: the band register left out of reset, which the reset test catches (reset_clean), the reference's mirror to the pump at half width, which the reference bench catches (reference_started), and the reference's supply divider with its two resistors swapped, which the reference bench also catches (reference_started). On a patched copy the second one moved the model's calibrated crossover at tt and 125 °C from 10.67 to 6.15 MHz (model bench, run by hand), but it is judged on the reference bench, because a fault reruns its row at every corner, and no project row on a model figure at one corner is built yet for a fault to aim at (pending fault-model-row).
 
 Other tools on the path: ngspice 45 with OSDI and d_cosim, OpenVAF, Icarus Verilog 13, Verilator, Yosys with read_slang, and Python 3.11 with pip.
 
