@@ -23,7 +23,7 @@ Every analog block is transistors, pre-layout, and the control logic is synthesi
 
 The ring and its regulator are the second design (`doc/notes/ring-second-design.rst`). Every capacitor on a ring node is a gate, so the bands follow the devices rather than the passive spread, and the regulator maps vctrl onto vring about a pivot near the ring's zero-temperature-coefficient supply, with a gain that a translinear cell on a PTAT tail raises with temperature. The bands now cover 2.5 to 4.0 GHz at every corner and temperature, the model calibrates and locks at every N in all six of its runs, and the temperature ramp holds lock and band at every corner. Still open are the room of 11% and the gain ratio at ss and 125 °C, where the regulator's gain rises 1.30 times against the ring's need of about 1.6, the jitter (61 ps), which the mapping stage's sub-microampere branches dominate, the pump's current per code (0.82 of nominal at ss and -40 °C), most of the block benches' rows, the logic's stock flow and the fault on a model row. The list of open items, each with its reason, is `signoff/pending`.
 
-Each figure below is the worst of its bench's runs in the CI run of commit 533040d, at the estimated wire loads. The run with every wire load doubled was made on the first ring (commit d2fb4a9, `doc/margins.rst`) and not yet on the second (pending wire-loads-doubled).
+Each figure below is the worst of its bench's runs in the CI run of commit 5428214 (the run of 533040d gave the same figures), at the estimated wire loads. The run with every wire load doubled was made on the first ring (commit d2fb4a9, `doc/margins.rst`) and not yet on the second (pending wire-loads-doubled).
 
 | figure | value | run | source |
 |---|---|---|---|
@@ -68,7 +68,7 @@ Other tools on the path: ngspice 45 with OSDI and d_cosim, OpenVAF, Icarus Veril
 
 ## CI time
 
-`.ci/run` on a fresh clone of commit 533040d, with an empty HOME and a read-only copy of the shared documents beside it, on this 8-core machine took 23 minutes 44 seconds of wall time and 137.5 CPU-minutes (7776 s user and 476 s system, from `/usr/bin/time` around the whole script). It ended SIGNOFF OPEN with 33 of 40 rows met, every unmet row listed in `signoff/pending`, and all three planted faults caught. The benches' own CPU figures in that run were: ring 61 to 85 s a run (647 s over nine runs), model 228 to 250 s a run (1431 s over six runs), ramp 413 to 473 s a corner, loop 697 s at tt, 797 s at ss and 909 s at ff, phases 345 to 398 s a corner, noise 171 s, spur 79 s, logic 103 s. On a 2-core machine 137.5 CPU-minutes would need at least 69 minutes; that was not run.
+`.ci/run` on a fresh clone of commit 5428214, with an empty HOME and a read-only copy of the shared documents beside it, on this 8-core machine took 25 minutes 30 seconds of wall time and 152.8 CPU-minutes (8667 s user and 500 s system, from `/usr/bin/time` around the whole script). It ended SIGNOFF OPEN with 33 of 42 rows met, every unmet row listed in `signoff/pending`, and all three planted faults caught. The benches' own CPU figures in that run were: ring 85 to 117 s a run (905 s over nine runs), model 222 to 285 s a run (1516 s over six runs), ramp 501 to 549 s a corner, loop 704 s at tt, 783 s at ss and 909 s at ff, phases 349 to 432 s a corner, noise 203 s, spur 117 s, logic 82 s. The run of 533040d, which had no pump rows, took 23 minutes 44 seconds and 137.5 CPU-minutes, with the same benches 10 to 25% cheaper, so the CPU of one bench varies that much with the load on the others. On a 2-core machine 152.8 CPU-minutes would need at least 77 minutes; that was not run.
 
 ## Layout of the project
 
