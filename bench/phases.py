@@ -208,8 +208,9 @@ Np vdd in vdd vdd pmos_lvt nfin=7 l=20n
 cwire in vss {{wire_cap}}
 .ends
 
-* vctrl is a source here, so a 100 Mohm shunt costs nothing; with 1 Gohm a seed's
-* operating point failed at ff
+* With 1 Gohm a seed's operating point failed at ff. vctrl is a source here, so the
+* 100 Mohm shunt draws nothing from the loop, but it moves the regulator's weak-inversion
+* branches by about 1%, so these figures compare only with runs at the same shunt.
 .options method=trap rshunt=1e8 reltol=3e-3
 {analysis}
 .control

@@ -163,8 +163,9 @@ cwire in vss {{wire_cap}}
 .ends
 
 * reltol of 3e-3 moves no frequency by more than 0.03% against 1e-3 and saves a tenth of the CPU
-* vctrl is a source here, so a 100 Mohm shunt costs nothing; with 1 Gohm the operating
-* point failed at tt, -40 C and ff, 25 C
+* With 1 Gohm the operating point failed at tt, -40 C and ff, 25 C. vctrl is a source
+* here, so the 100 Mohm shunt draws nothing from the loop, but it moves the regulator's
+* weak-inversion branches: the least room at ss, 125 C read 10.7% with 1 Gohm and 7.6%.
 .options method=trap rshunt=1e8 reltol=3e-3
 .save {" ".join(f"v(clk{index})" for index in range(8))} v(vring) i(vsense) i(vsense_supply)
 .tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP}

@@ -54,7 +54,7 @@ Nsense kick ptatg vss vss nmos_lvt nfin=32 l=100n  $ 2x the ptat diode, overpowe
 Nstart ptatm kick ptatg vss nmos_lvt nfin=1 l=100n  $ off in operation, kick near vss
 
 * output into the load to the pivot
-Noutd oset oset vdd vdd pmos_lvt nfin=16 l=200n  $ long for matching, Nout has 0.1 V hot
+Noutd oset oset vdd vdd pmos_lvt nfin=16 l=200n  $ long for matching, Nout keeps about 0.13 V at the ss window top hot
 Nout va oset vdd vdd pmos_lvt nfin=16 l=200n  $ 1:1 with its diode
 rload va vpivot {98k*res_scale}
 

@@ -73,8 +73,8 @@ rstrapn1 bandn1 bandn1s {1*res_scale}
 rstrapn2 bandn2 bandn2s {1*res_scale}
 
 * fixed load, sets the fastest band
-Nfn0 vss ph0 vsss vss nmos_lvt nfin=14 l=100n  $ with the bank's off overlap, places band 7 at 4.4 GHz near vring 0.54 V at ss
-Nfp0 vdd ph0 vdds vdd pmos_lvt nfin=14 l=100n  $ with the bank's off overlap, places band 7 at 4.4 GHz near vring 0.54 V at ss
+Nfn0 vss ph0 vsss vss nmos_lvt nfin=14 l=100n  $ with the bank's off overlap, places band 7 at 4.4 GHz near vring 0.54 V at ss, 125 C
+Nfp0 vdd ph0 vdds vdd pmos_lvt nfin=14 l=100n  $ with the bank's off overlap, places band 7 at 4.4 GHz near vring 0.54 V at ss, 125 C
 Nfn1 vss ph1 vsss vss nmos_lvt nfin=14 l=100n  $ same as ph0
 Nfp1 vdd ph1 vdds vdd pmos_lvt nfin=14 l=100n  $ same as ph0
 Nfn2 vss ph2 vsss vss nmos_lvt nfin=14 l=100n  $ same as ph0
@@ -91,8 +91,8 @@ Nfn7 vss ph7 vsss vss nmos_lvt nfin=14 l=100n  $ same as ph0
 Nfp7 vdd ph7 vdds vdd pmos_lvt nfin=14 l=100n  $ same as ph0
 
 * band bank, binary weighted
-Ncn00 bandb0 ph0 bandb0s vss nmos_lvt nfin=6 l=100n  $ unit, about 7% of the fast-end load, steps near 14% at most
-Ncp00 bandn0 ph0 bandn0s vdd pmos_lvt nfin=6 l=100n  $ unit, about 7% of the fast-end load, steps near 14% at most
+Ncn00 bandb0 ph0 bandb0s vss nmos_lvt nfin=6 l=100n  $ unit, about 7% of the fast-end load; steps of 12 to 16% over the corners
+Ncp00 bandn0 ph0 bandn0s vdd pmos_lvt nfin=6 l=100n  $ unit, about 7% of the fast-end load; steps of 12 to 16% over the corners
 Ncn01 bandb1 ph0 bandb1s vss nmos_lvt nfin=12 l=100n  $ twice the unit
 Ncp01 bandn1 ph0 bandn1s vdd pmos_lvt nfin=12 l=100n  $ twice the unit
 Ncn02 bandb2 ph0 bandb2s vss nmos_lvt nfin=24 l=100n  $ four units, span of about 1.9 over the bank
