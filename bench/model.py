@@ -207,7 +207,8 @@ Npump ibias_cp ibias_cp vdd vdd pmos_lvt nfin=8 l=40n
 xreg vdd 0 vctrl ibias_amp en vring sislok_reg
 xring vdd 0 vring ring_en band band band ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sislok_ring
 
-.options method=trap
+* with no shunt the operating point failed at ss and -40 C
+.options method=trap rshunt=1e9
 .tran 2p {stop:.4e}
 
 .control

@@ -21,7 +21,8 @@ vload vring vring_load 0
 xring vdd 0 vring_load ring_en band band band ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sislok_ring
 
 * A 4 ps step ceiling gives 50 steps a cycle at 5 GHz and 40 at the 6.2 GHz of ff.
-.option method=trap rshunt=1e9
+* The gate-capacitor bank left the operating point singular at tt, -40 C with a 1 GOhm shunt.
+.option method=trap rshunt=5e8
 .tran 2p 4.5n 0 4p
 
 .control

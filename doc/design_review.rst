@@ -39,7 +39,7 @@ Findings of the first review
      - Taps written as fractions of 0.70·VDD land at 0.17 to 0.22 V, below the window.
      - fatal if built as written
      - Taps are 0.486, 0.557 and 0.629 of VDD, and the centre tap later moved to 0.571 of VDD (R8).
-     - Preset bench prints the three tap voltages, 0.339, 0.399 and 0.440 V at tt (built).
+     - Preset bench prints the three tap voltages, 0.340, 0.400 and 0.440 V at tt (built).
    * - L1
      - Same root as O1 seen from the decoder. A count difference near 360 gives codes of 5 to 6 and a crossover error sum of 28%.
      - fatal
@@ -84,7 +84,7 @@ Findings of the first review
      - A divider retimed on div2 waits 0.8 ns at 2.5 GHz and costs 4° of margin.
      - serious
      - div_out is retimed on the ring clock, and the measured divider delay is carried into the model.
-     - Divider bench prints its delay, 8.1 ps at tt (built). The model carries the measured delay, and its phase margin is at least 63.8° wherever calibration passed at every N.
+     - Divider bench prints the delay from the rising clk edge that launches div_out to div_out at the detector's input, worst over N = 10 to 16: 7.2 to 11.8 ps at tt, ss and ff at -40 and 125 °C (row divider_delay, met; ``doc/notes/div-retime-delay.rst``). The model carries the measured delay, and its phase margin is at least 63.8° wherever calibration passed at every N.
    * - B5
      - The spur budget used the wrong gain at ss, and 1.8 mV of ripple gives -32 dBc.
      - serious
@@ -147,7 +147,7 @@ The first loop on transistors was read block by block against the plan, and its 
      - The ring draws 0.14 mA, so its white noise alone gives about 3 ps outside a 10 MHz loop, and the regulator amplifier is estimated at 8 to 12 nV/√Hz against 4 nV/√Hz.
      - serious
      - The ring and regulator spend their 4 mW budget on noise, and the ring's ISF term and the amplifier's input noise are computed for the redesign.
-     - The noise bench computes the ring's term from its impulse sensitivity (25 charge kicks in one transient) and device noise from .noise at 16 bias points of the cycle, and the regulator's and pump's noise from .noise (datasheet, noise budget). At ss and 125 °C, at 3.47 GHz because 4.0 GHz is out of reach, the ring term is 2.66 ps against 2.5 and the regulator's noise 33.8 nV/√Hz against 4. Open (pending ``noise-budget``, ``ring-power``, jitter).
+     - The noise bench computes the ring's term from its impulse sensitivity (25 charge kicks in one transient, each fitted on the edges between its neighbours) and device noise from .noise at 16 bias points of the cycle, the regulator's, pump's and reference's noise from .noise by device, and the buffers' and detector's edge jitter from .noise of their drivers along each transition (datasheet, noise budget; ``doc/notes/noise-isf-fit.rst``, ``doc/notes/noise-edge-terms.rst``). At ss and 125 °C and 4.00 GHz the ring term is 1.71 ps against 2.0 and the regulator's noise 81.5 nV/√Hz against 6, the loop draws 1.08 mW and its figure of merit is -218.9 dB against the -232 dB aim. Open (pending ``noise-budget``, jitter).
    * - R4
      - On a new machine the README's ``make`` stopped with "No module named 'scipy'", because only the CI script installed the Python packages.
      - serious
@@ -217,7 +217,7 @@ The calibrated loop (logic, model with the real logic, a bench for every row, do
      - Above its zero-temperature-coefficient supply the first ring slows more the higher vring is (-10% at 0.45 V, -25% at 0.60 V from -40 to 125 °C) and its gain halves hot, so coverage, drift and gain could not be met together.
      - fatal
      - A mapping from vctrl to vring whose offset and gain rise with temperature about a pivot near the ring's zero-temperature-coefficient supply, with drift, drift slope, gain ratio and Kvco/f budgeted at the lock points.
-     - Second ring with a gate-capacitor bank, regulator with a translinear gain cell on a PTAT tail and a pivot diode near its zero-temperature-coefficient point. Ring bench at nine runs: band edges, overlap and steps met everywhere. Ramp bench (project rows ring_drift, ring_drift_slope, ring_gain_ratio_low and _high, kvco_per_f_low and _high) at tt, ss and ff: drift at the lock points -2.9 to +3.7%, slope at most 0.042 %/°C, Kvco/f 1.66 to 2.86 per volt, gain ratio 0.81 to 0.90 at tt and ff and 0.66 at ss for 4.0 GHz (pending ring_gain_ratio_low). The ramp rows are met at every corner (peak error 20.8 ps at ss).
+     - Second ring with a gate-capacitor bank, regulator with a translinear gain cell on a PTAT tail and a pivot diode near its zero-temperature-coefficient point. Ring bench at nine runs: band edges, overlap and steps met everywhere. Ramp bench (project rows ring_drift, ring_drift_slope, ring_gain_ratio_low and _high, kvco_per_f_low and _high) at tt, ss and ff, all met: drift at the lock points -3.8 to +3.9%, slope at most 0.0446 %/°C, Kvco/f 1.63 to 2.96 per volt, gain ratio 0.73 to 0.91. The gain ratio at ss rose from 0.66 once the mapping stage ran at thirty times its current, which also made it less sensitive to the benches' shunt, and the ff slope is held by the gain cell's constant share (``doc/notes/reg-mapping-noise.rst``). The ramp rows are met at every corner (peak error 20.6 ps at ss).
    * - R15
      - The first mapping, vring = 0.5·vctrl + 0.465·VDD, moves vring with VDD in the direction that widens the spread.
      - serious
@@ -227,12 +227,12 @@ The calibrated loop (logic, model with the real logic, a bench for every row, do
      - The first regulator's noise referred to vctrl is 14 to 34 nV/√Hz against 4, 2.47 ps at ss.
      - serious
      - At most 6 nV/√Hz from 10 to 125 MHz at 10 GHz/V, term at most 1.5 ps.
-     - Not met. The second regulator's mapping stage runs sub-microampere weak-inversion branches and 98 to 250 kΩ resistors, and the noise bench gives 373 nV/√Hz and 61.2 ps at ss, 125 °C, 4.06 GHz (pending jitter, ``noise-budget``).
+     - Not met. The second regulator's mapping stage first ran sub-microampere weak-inversion branches and 98 to 250 kΩ resistors (373 nV/√Hz, 61.1 ps). After three recorded attempts it runs thirty times the current with a pivot at 500 µA and no feedback capacitor, and the noise bench gives 81.5 nV/√Hz and 10.01 ps at ss, 125 °C, 4.00 GHz, with the reference adding 3.79 ps through the pmos reference (``doc/notes/reg-mapping-noise.rst``, which also gives why this structure cannot reach 6 nV/√Hz; pending jitter, ``noise-budget``).
    * - R17
      - The first ring draws 105 to 140 µA and its term is 2.66 ps.
      - serious
      - The ring spends its power budget; term at most 2.0 ps.
-     - The second ring draws about 240 µA at vring = 0.5 V at tt and 200 µA at ss, 125 °C, 4.06 GHz. The noise bench puts its term at 4.15 ps there, with an impulse-sensitivity fit whose linearity check reads 36% (pending ``ring-power``, ``noise-budget``).
+     - The second ring draws about 240 µA at vring = 0.5 V at tt and 241 µA at ss, 125 °C, 4.00 GHz. The noise bench's impulse-sensitivity fit first could not follow the regulator's settling and read 4.15 ps with a linearity check of 36%. Each kick is now fitted on the edges between its neighbours, and the bench gives 1.71 ps against 2.0 with checks of 8.1 and 9.1% (``doc/notes/noise-isf-fit.rst``, met).
    * - R18
      - Both circuit faults are caught on the reference bench's row; none moves a row of the model.
      - serious
@@ -257,12 +257,12 @@ The calibrated loop (logic, model with the real logic, a bench for every row, do
      - The pump's current per code is 0.816 to 1.075 of nominal against 3%.
      - serious
      - Mirror headroom at the cold, slow end; a pump bench row.
-     - Project rows pump_current_up and pump_current_down on the pump bench at every corner and temperature end: 0.815 to 1.070 (source) and 0.816 to 1.081 (sink) of nominal against 3% (pending both rows). The mirrors' headroom is not mended. With the second ring the model's crossovers span 8.46 to 11.86 MHz over its six runs.
+     - Project rows pump_current_up and pump_current_down on the pump bench at every corner and temperature end. The master is now held at the sink diode's voltage by an amplifier, so the mirrors keep their headroom at ss and -40 °C (``doc/notes/cp-regulated-master.rst``), and the current per code is 0.967 to 1.060 (source) and 0.968 to 1.063 (sink) of nominal against 3%, from 0.815 to 1.081 before. The pump passes 0.984 to 1.008 of its input, and the reference's own current spans 0.972 to 1.035 (pending both rows). The model's crossovers span 9.20 to 12.44 MHz over its six runs.
    * - R23
      - No block bench runs in CI, and the disabled pump's pull on vctrl is not measured.
      - moderate
      - A project row on each block bench's budget.
-     - The regulator bench runs in CI through regulator_top and the pump bench through pump_current_up and pump_current_down. The preset, divider and regulator-margin rows and the disabled pump's pull are not built (pending ``block-rows``, ``cp-disabled-pull``).
+     - The regulator bench runs in CI through regulator_top, the pump bench through pump_current_up and pump_current_down, the preset bench through preset_tap_ratio and preset_source_impedance, the divider bench through divider_delay, and the reg_loop bench through regulator_phase_margin and regulator_bandwidth (``doc/notes/reg-loop-port-margin.rst``). The regulator's phase margin is at least 52.6° at every band, control voltage and run, and its unity-gain frequency is 282 to 771 MHz at -40 °C but 11 to 52 MHz at 125 °C, lowest at the window top where the pass device leaves its saturation (pending regulator_bandwidth). The disabled pump's output ties are now released while their own switch conducts, and the pump_pull bench holds their pull on a preset tap to 27 to 40 µV against 100 µV (row pump_disabled_pull, met; ``doc/notes/cp-disabled-pull.rst``). The preset's pre_en input now carries about 0.2 pF (pending ``preset-enable-drive``).
    * - R24
      - The filter resistor's jitter grows with Kvco/f, and 4 per volt would put the total on the 5 ps row.
      - serious
@@ -277,9 +277,9 @@ The calibrated loop (logic, model with the real logic, a bench for every row, do
      - The crossover budget left out the count quantisation, the preset's tap ratio at the crossings and the pump's error.
      - serious
      - Count and code ±4.3%, tap ratio ±2%, curvature ±6%, pump ±3%.
-     - The model's crossover rows are met at all six runs (8.46 to 11.86 MHz). The preset's tap ratio row is not built (pending ``preset-crossing-taps``, ``block-rows``).
+     - The model's crossover rows are met at all six runs (8.46 to 11.86 MHz). The preset's span is 0.997 to 1.001 of its fraction over tt, ss and ff at -40 and 125 °C (row preset_tap_ratio, met) and 0.990 to 1.004 at both passive crossings (ngspice on the bench's decks with the passives rewritten), with the switches cut to about 1% of the ladder (``doc/notes/preset-switch-share.rst``). The pump's master is regulated, and its current per code is 0.967 to 1.060 of nominal over the six runs against ±3%; the rest is mostly the reference's own error (pending pump_current_up and pump_current_down, ``doc/notes/cp-regulated-master.rst``).
    * - R27
      - Room of 11% needs the fastest band at 4.44 GHz or more at the window top and the slowest at 2.225 GHz or less, and the first regulator tops out at 0.506 V under 1.4 mA at ss.
      - serious
      - Those band edges; vring at least 0.58 V at the ss window top under the ring's full current.
-     - Ring bench: slowest band at most 2.095 GHz, fastest at least 4.805 GHz over the nine runs. regulator_top met (0.584 V). band_room met at eight runs, 7.6% at ss and 125 °C (pending band_room).
+     - Ring bench: slowest band at most 2.105 GHz, fastest at least 4.887 GHz over the nine runs. regulator_top met (0.585 V). band_room met at eight runs, 9.45% at ss and 125 °C (pending band_room).

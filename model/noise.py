@@ -180,6 +180,59 @@ def pump_phase_noise(f, density, loop):
     return referred * np.abs(loop.low_pass(f)) ** 2
 
 
+def trapezoid_weights(times):
+    """Weights that turn samples at the given times into the trapezoid integral over their span."""
+    times = _finite("sample times", times)
+    if times.size < 2 or np.any(np.diff(times) <= 0):
+        raise NoiseError("a transition needs at least two sample times in rising order")
+    gaps = np.diff(times)
+    weights = np.zeros_like(times)
+    weights[:-1] += gaps / 2
+    weights[1:] += gaps / 2
+    return weights
+
+
+def edge_jitter(white, flicker, span):
+    """Edge jitter of a transition from its weighted noise, sum of w S(t)/I^2 over its bias points.
+
+    A white current of single-sided density W on a node charged by a current I moves the
+    crossing by a variance of W t / (2 I^2) over the time t it acts, so the white part of
+    the sum, halved, is the variance (s^2). Flicker noise is slow and adds in amplitude
+    over a transition, which the sum of squares cannot give, so the flicker coefficient
+    (s^2, of a jitter density K/f) is bounded by the sum times the longest span.
+    """
+    for name, value in (("white", white), ("flicker", flicker), ("span", span)):
+        if not (np.isfinite(value) and value >= 0):
+            raise NoiseError(f"edge {name} must be finite and not negative, not {value}")
+    return white / 2, flicker * span
+
+
+def edge_phase_noise(f, white, flicker, carrier, rate):
+    """Phase noise S_phi (rad^2/Hz) at the carrier of edges that come at the given rate, each with
+    a white jitter variance (s^2) and a slow jitter of density flicker/f (s^2/Hz).
+
+    White jitter sampled once an edge spreads evenly up to half the rate, so it holds
+    only below that.
+    """
+    f = _finite("offset frequencies", f)
+    if not (carrier > 0 and rate > 0) or white < 0 or flicker < 0:
+        raise NoiseError("edge noise needs a positive carrier and rate and no negative jitter")
+    return (2 * np.pi * carrier) ** 2 * (2 * white / rate + flicker / f)
+
+
+def detector_phase_noise(f, s_phi, loop):
+    """Output phase noise of a detector-referred phase noise, low-passed by the loop."""
+    f = _finite("offset frequencies", f)
+    return np.asarray(s_phi, dtype=float) * np.abs(loop.low_pass(f)) ** 2
+
+
+def figure_of_merit(jitter_s, power_w):
+    """10 log10((jitter/1 s)^2 (power/1 mW)) in dB, the benchmark of the loop's jitter against its power."""
+    if not (np.isfinite(jitter_s) and jitter_s > 0 and np.isfinite(power_w) and power_w > 0):
+        raise NoiseError(f"a figure of merit needs a positive jitter and power, not {jitter_s} s and {power_w} W")
+    return float(10 * np.log10(jitter_s ** 2 * power_w / 1e-3))
+
+
 def closed(f, open_noise, loop):
     """Output phase noise of a source inside the ring, high-passed by the loop."""
     return np.asarray(open_noise, dtype=float) * np.abs(loop.high_pass(f)) ** 2

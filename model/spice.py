@@ -119,6 +119,26 @@ def run(deck, folder, name="run", timeout=3600, osdi=()):
     return log, cpu
 
 
+def run_shunts(make_deck, folder, name, shunts, osdi=()):
+    """Run the deck with the first of shunts (ohm, as text) whose operating point converges.
+
+    Returns (log, cpu_seconds of every try, shunt). Any other failure is raised at once.
+    """
+    start = cpu_seconds()
+    for shunt in shunts:
+        try:
+            log, _ = run(make_deck(shunt), folder, name, osdi=osdi)
+        except SpiceError:
+            path = Path(folder) / f"{name}.log"
+            text = path.read_text(errors="replace").lower() if path.is_file() else ""
+            if "operating point could not be simulated" not in text:
+                raise
+            path.rename(Path(folder) / f"{name}_{shunt}.log")
+            continue
+        return log, cpu_seconds() - start, shunt
+    raise SpiceError(f"{name}: no operating point with a shunt of {', '.join(shunts)} ohm")
+
+
 def measures(log, names):
     """Values that the deck echoed as 'name = number'; a missing one is an error."""
     found = {}

@@ -6,20 +6,37 @@ Nenbn enb en vss vss nmos_lvt nfin=2 l=20n  $ logic only
 cenb enb vss {wire_cap}
 
 * master and sink bias
-Nmaster ibias ibias vdd vdd pmos_lvt nfin=10 l=200n  $ 10 fins for 1 ua per fin, 10x min length for matching
-Nmirror pmirror ibias vdd vdd pmos_lvt nfin=7 l=200n  $ 7 ua into the sink diode
-Nmirroren pmirror en nbias vss nmos_lvt nfin=2 l=20n  $ series switch, no current when off
+* The master is not a diode. Its amplifier holds ibias at nbias, so the master and its
+* mirror into the sink diode see the same drain voltage. A diode master left the mirror
+* in triode at ss and -40 C, where the pump lost 15% of its current.
+Nmaster ibias pmaster vdd vdd pmos_lvt nfin=10 l=200n  $ 10 fins for 1 ua per fin, 10x min length for matching
+Nmirror nbias pmaster vdd vdd pmos_lvt nfin=7 l=200n  $ 7 ua into the sink diode
 Nsinkdiode nbias nbias vss vss nmos_lvt nfin=10 l=200n  $ 0.7 ua per fin, same length as the sinks
 Nsinkoff nbias enb vss vss nmos_lvt nfin=1 l=20n  $ pulls the sinks off
+Nmasteroff pmaster en vdd vdd pmos_lvt nfin=1 l=20n  $ pulls the master off
 csink nbias vss {0.5p*cap_scale}
-cpmirror pmirror vss {wire_cap}
+rmaster ibias pmaster {10meg*res_scale}  $ a diode while the amplifier has no current, 0.02% of the master's
+cpmaster pmaster vss {1p*cap_scale}
+
+* master amplifier
+Nmastertail mastertail en vss vss nmos_lvt nfin=1 l=200n  $ biased from en, so the loop needs no current of its own to start
+Ninmaster masterload ibias mastertail vss nmos_lvt nfin=2 l=40n  $ 2x min length for offset
+Ninnbias pmaster nbias mastertail vss nmos_lvt nfin=2 l=40n  $ 2x min length for offset
+Nmasterloaddiode masterload masterload vdd vdd pmos_lvt nfin=2 l=40n  $ 2x min length for offset
+Nmasterloadmirror pmaster masterload vdd vdd pmos_lvt nfin=2 l=40n  $ 2x min length for offset
+Nmastertailoff mastertail enb vss vss nmos_lvt nfin=1 l=20n  $ holds the tail while the inputs are off
+Nmasterloadoff masterload en vdd vdd pmos_lvt nfin=1 l=20n  $ holds the load while the inputs are off
+cmastertail mastertail vss {wire_cap}
+cmasterload masterload vss {wire_cap}
 
 * source bias by replica feedback
 * The amplifier holds the replica's middle node at vctrl, so the sources match the
 * sinks over the whole window despite their poor output resistance.
 Nrepsource repsource pbias vdd vdd pmos_lvt nfin=10 l=200n  $ 10 units, 7 ua
-Nrepupswitch repsource vss replica vdd pmos_lvt nfin=2 l=20n  $ always on, same drop as the up switch at code 40
-Nrepdnswitch replica vdd repsink vss nmos_lvt nfin=2 l=20n  $ always on, same drop as the dn switch at code 40
+Nrepupselect repsource vss repupnode vdd pmos_lvt nfin=5 l=20n  $ always on, same drop as the code switches at 1.4 ua per fin
+Nrepupswitch repupnode vss replica vdd pmos_lvt nfin=2 l=20n  $ always on, same drop as the up switch at code 40
+Nrepdnswitch replica vdd repdnnode vss nmos_lvt nfin=2 l=20n  $ always on, same drop as the dn switch at code 40
+Nrepdnselect repdnnode vdd repsink vss nmos_lvt nfin=5 l=20n  $ always on, same drop as the code switches at 1.4 ua per fin
 Nrepsink repsink nbias vss vss nmos_lvt nfin=10 l=200n  $ 10 units, 7 ua
 Ntail tail nbias vss vss nmos_lvt nfin=2 l=200n  $ 1.4 ua tail
 Ninreplica load replica tail vss nmos_lvt nfin=2 l=40n  $ 2x min length for offset
@@ -31,6 +48,8 @@ csource pbias vss {2p*cap_scale}
 crepsource repsource vss {wire_cap}
 creplica replica vss {wire_cap}
 crepsink repsink vss {wire_cap}
+crepupnode repupnode vss {wire_cap}
+crepdnnode repdnnode vss {wire_cap}
 ctail tail vss {wire_cap}
 cload load vss {wire_cap}
 
@@ -100,12 +119,25 @@ cdnnode dnnode vss {wire_cap}
 * With en low the sources and sinks are cut off, and the output nodes and the
 * replica branch would reach the rails only through off devices. At -40 C the
 * operating point then fails, so each of them is tied to a rail here. The
-* detector keeps switching while the pump is disabled, so the output ties are
-* ten times the minimum length to weaken their pull on vctrl.
-Nupnodeoff upnode en vdd vdd pmos_lvt nfin=1 l=200n  $ off when enabled, 10x min length weakens its pull on vctrl
-Ndnnodeoff dnnode enb vss vss nmos_lvt nfin=1 l=200n  $ off when enabled, 10x min length weakens its pull on vctrl
+* detector keeps switching while the pump is disabled, so each output tie is
+* released while its own switch conducts and never pulls vctrl through it.
+Ntieupp0 tieupb enb vdd vdd pmos_lvt nfin=1 l=20n  $ logic only
+Ntieupp1 tieupb upb vdd vdd pmos_lvt nfin=1 l=20n  $ logic only
+Ntieupn0 tieupb upb tieups vss nmos_lvt nfin=1 l=20n  $ logic only
+Ntieupn1 tieups enb vss vss nmos_lvt nfin=1 l=20n  $ logic only
+Ntiednp0 tiednp dn vdd vdd pmos_lvt nfin=1 l=20n  $ logic only
+Ntiednp1 tiedn en tiednp vdd pmos_lvt nfin=1 l=20n  $ logic only
+Ntiednn0 tiedn en vss vss nmos_lvt nfin=1 l=20n  $ logic only
+Ntiednn1 tiedn dn vss vss nmos_lvt nfin=1 l=20n  $ logic only
+ctieupb tieupb vss {wire_cap}
+ctieups tieups vss {wire_cap}
+ctiedn tiedn vss {wire_cap}
+ctiednp tiednp vss {wire_cap}
+Nupnodeoff upnode tieupb vdd vdd pmos_lvt nfin=1 l=200n  $ on only while disabled with the up switch open
+Ndnnodeoff dnnode tiedn vss vss nmos_lvt nfin=1 l=200n  $ on only while disabled with the dn switch open
 Nreplicaoff replica enb vss vss nmos_lvt nfin=1 l=20n  $ 1 fin, its leakage is under 0.1% of the replica's 7 ua
 Nrepsourceoff repsource enb vss vss nmos_lvt nfin=1 l=20n  $ 1 fin, the replica up switch alone would leave it open
+Nrepupnodeoff repupnode enb vss vss nmos_lvt nfin=1 l=20n  $ 1 fin, between two off switches
 
 * output switches and half-size dummies
 * A dummy with drain and source on one node leaves the kit model's internal

@@ -1,8 +1,8 @@
 .subckt sislok_preset vdd vss vctrl vc1 pre_en sel1 sel0
 
 * select decode
-Nenablep pre_enb pre_en vdd vdd pmos_lvt nfin=1 l=20n  $ logic only
-Nenablen pre_enb pre_en vss vss nmos_lvt nfin=1 l=20n  $ logic only
+Nenablep pre_enb pre_en vdd vdd pmos_lvt nfin=1 l=20n  $ slow onto the 1536-fin switch gate, well inside a 64 ns preset
+Nenablen pre_enb pre_en vss vss nmos_lvt nfin=1 l=20n  $ slow onto the 1536-fin switch gate, well inside a 64 ns preset
 Nsel1invp sel1b sel1 vdd vdd pmos_lvt nfin=1 l=20n  $ logic only
 Nsel1invn sel1b sel1 vss vss nmos_lvt nfin=1 l=20n  $ logic only
 Nsel0invp sel0b sel0 vdd vdd pmos_lvt nfin=1 l=20n  $ logic only
@@ -33,38 +33,39 @@ Nmiddrivep mid midb vdd vdd pmos_lvt nfin=4 l=20n  $ drives two gate banks
 Nmiddriven mid midb vss vss nmos_lvt nfin=4 l=20n  $ drives two gate banks
 
 * ladder, switched at both ends
-* The end resistors are short by the switch resistance, so the taps
-* are exact at typical.
-Nladderon ladtop pre_enb vdd vdd pmos_lvt nfin=128 l=20n  $ wide, its resistance is taken out of the end resistor
-rtop ladtop tap2 {237*res_scale}
-rupper tap2 tapmid {46.4*res_scale}
-rlower tapmid tap1 {68.0*res_scale}
-rbottom tap1 ladbot {342*res_scale}
-Nladderoff ladbot pre_en vss vss nmos_lvt nfin=128 l=20n  $ wide, its resistance is taken out of the end resistor
+* The switches are about 1% of the 580 ohm ladder, so the tap span holds its
+* fraction of VDD when the resistors and the devices spread apart. Their
+* resistance at typical is taken out of the end resistors.
+Nladderon ladtop pre_enb vdd vdd pmos_lvt nfin=1536 l=20n  $ 4.7 ohm, 0.8% of the ladder
+rtop ladtop tap2 {210.5*res_scale}
+rupper tap2 tapmid {33.64*res_scale}
+rlower tapmid tap1 {49.30*res_scale}
+rbottom tap1 ladbot {280.2*res_scale}
+Nladderoff ladbot pre_en vss vss nmos_lvt nfin=3072 l=20n  $ 1.7 ohm, twice the pmos fins to match its leakage when idle
 
 * idle hold
 * The cut-off ladder would float toward a rail, and one half of every
 * tap gate would then leak at full strength onto vctrl and vc1. This
-* weak divider holds the taps near the mid tap, where both halves stay
+* divider holds the taps near the mid tap, where both halves stay
 * well below threshold. Its ratio is the mid tap's, so it loads the
 * running ladder with no current.
-rholdtop vdd tapmid {172k*res_scale}
-rholdbot tapmid vss {229k*res_scale}
-* 1.75 uA, stiff enough against the end switches' leakage
+rholdtop vdd tapmid {17.5k*res_scale}
+rholdbot tapmid vss {23.3k*res_scale}
+* 17 uA, 10 kohm against the difference of the end switches' leakage at 125 c
 
 * tap gates onto vctrl and vc1
-Nlowvctrln tap1 low vctrl vss nmos_lvt nfin=48 l=20n  $ about 180 ohm with its pmos
-Nlowvctrlp tap1 lowb vctrl vdd pmos_lvt nfin=48 l=20n  $ about 180 ohm with its nmos
-Nlowvc1n tap1 low vc1 vss nmos_lvt nfin=48 l=20n  $ about 180 ohm with its pmos
-Nlowvc1p tap1 lowb vc1 vdd pmos_lvt nfin=48 l=20n  $ about 180 ohm with its nmos
-Nmidvctrln tapmid mid vctrl vss nmos_lvt nfin=48 l=20n  $ about 180 ohm with its pmos
-Nmidvctrlp tapmid midb vctrl vdd pmos_lvt nfin=48 l=20n  $ about 180 ohm with its nmos
-Nmidvc1n tapmid mid vc1 vss nmos_lvt nfin=48 l=20n  $ about 180 ohm with its pmos
-Nmidvc1p tapmid midb vc1 vdd pmos_lvt nfin=48 l=20n  $ about 180 ohm with its nmos
-Nhighvctrln tap2 high vctrl vss nmos_lvt nfin=48 l=20n  $ about 180 ohm with its pmos
-Nhighvctrlp tap2 highb vctrl vdd pmos_lvt nfin=48 l=20n  $ about 180 ohm with its nmos
-Nhighvc1n tap2 high vc1 vss nmos_lvt nfin=48 l=20n  $ about 180 ohm with its pmos
-Nhighvc1p tap2 highb vc1 vdd pmos_lvt nfin=48 l=20n  $ about 180 ohm with its nmos
+Nlowvctrln tap1 low vctrl vss nmos_lvt nfin=72 l=20n  $ 200 ohm with its pmos at ss and -40 c, the worst end
+Nlowvctrlp tap1 lowb vctrl vdd pmos_lvt nfin=72 l=20n  $ 200 ohm with its nmos at ss and -40 c, the worst end
+Nlowvc1n tap1 low vc1 vss nmos_lvt nfin=72 l=20n  $ 200 ohm with its pmos at ss and -40 c, the worst end
+Nlowvc1p tap1 lowb vc1 vdd pmos_lvt nfin=72 l=20n  $ 200 ohm with its nmos at ss and -40 c, the worst end
+Nmidvctrln tapmid mid vctrl vss nmos_lvt nfin=72 l=20n  $ 200 ohm with its pmos at ss and -40 c, the worst end
+Nmidvctrlp tapmid midb vctrl vdd pmos_lvt nfin=72 l=20n  $ 200 ohm with its nmos at ss and -40 c, the worst end
+Nmidvc1n tapmid mid vc1 vss nmos_lvt nfin=72 l=20n  $ 200 ohm with its pmos at ss and -40 c, the worst end
+Nmidvc1p tapmid midb vc1 vdd pmos_lvt nfin=72 l=20n  $ 200 ohm with its nmos at ss and -40 c, the worst end
+Nhighvctrln tap2 high vctrl vss nmos_lvt nfin=72 l=20n  $ 200 ohm with its pmos at ss and -40 c, the worst end
+Nhighvctrlp tap2 highb vctrl vdd pmos_lvt nfin=72 l=20n  $ 200 ohm with its nmos at ss and -40 c, the worst end
+Nhighvc1n tap2 high vc1 vss nmos_lvt nfin=72 l=20n  $ 200 ohm with its pmos at ss and -40 c, the worst end
+Nhighvc1p tap2 highb vc1 vdd pmos_lvt nfin=72 l=20n  $ 200 ohm with its nmos at ss and -40 c, the worst end
 
 * wire loads
 chigh high vss {wire_cap}

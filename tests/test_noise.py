@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from bench import noise as bench
-from model import measure, noise
+from model import measure, noise, rawfile
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -165,3 +165,145 @@ def test_phase_noise_table_reads_back_and_a_garbled_one_fails(tmp_path):
         noise.read_terms(path)
     with pytest.raises(noise.NoiseError):
         noise.read_terms(tmp_path / "missing.csv")
+
+
+def test_kick_fit_follows_a_slow_settling_of_the_period():
+    # the period falls by 3% with a 7 ns time constant, as the regulator's tail does at ss, 125 C
+    base = 246e-12
+    kicks = [3e-9 + index * 0.65e-9 for index in range(12)]
+    shifts = [0.4e-12, -0.1e-12, 0.05e-12, 0.3e-12, -0.45e-12, 0.0, 0.2e-12, -0.3e-12, 0.1e-12, 0.0, 0.35e-12, -0.2e-12]
+    rows = []
+    for column in (0, 1):
+        at, count = 2.5e-9 + column * base * 0.56, 0
+        while at < 11.5e-9:
+            moved = at + sum(shift for kick, shift in zip(kicks, shifts) if kick < at)
+            rows.append((moved, count / 8, column))
+            at += base * (1 + 0.03 * np.exp(-(at - 2.5e-9) / 7e-9)) / 8
+            count += 1
+    fitted, _, residual = bench.kick_shifts(np.array(rows), kicks, base, base)
+    assert fitted == pytest.approx(shifts, abs=2e-15)
+    assert residual < 1e-15
+
+
+def test_trapezoid_weights_add_up_to_the_span():
+    weights = noise.trapezoid_weights([0.0, 1e-12, 3e-12, 4e-12])
+    assert weights == pytest.approx([0.5e-12, 1.5e-12, 1.5e-12, 0.5e-12])
+    assert np.sum(weights) == pytest.approx(4e-12)
+    with pytest.raises(noise.NoiseError):
+        noise.trapezoid_weights([1e-12, 0.0])
+
+
+def test_white_edge_jitter_integrates_to_its_share_of_the_band():
+    f = np.logspace(5, 9, 481)
+    sigma = 100e-15
+    white, flicker = noise.edge_jitter(2 * sigma ** 2, 0.0, 10e-12)
+    s_phi = noise.edge_phase_noise(f, white, flicker, 4e9, 4e9)
+    low, high = noise.BAND_HZ
+    assert noise.jitter(f, s_phi, 4e9) == pytest.approx(sigma * np.sqrt(2 * (high - low) / 4e9), rel=1e-3)
+    with pytest.raises(noise.NoiseError):
+        noise.edge_jitter(-1.0, 0.0, 1e-12)
+
+
+def test_flicker_edge_jitter_is_bounded_by_the_longest_transition():
+    white, flicker = noise.edge_jitter(0.0, 3e-24, 20e-12)
+    assert white == 0.0
+    assert flicker == pytest.approx(6e-35)
+
+
+def test_detector_edges_reach_the_output_times_the_divide_ratio_in_band():
+    model = loop()
+    s_phi = noise.detector_phase_noise([1e5], 1e-14, model)
+    assert s_phi[0] == pytest.approx(1e-14 * 256, rel=0.02)
+
+
+def test_figure_of_merit_of_one_picosecond_at_one_milliwatt():
+    assert noise.figure_of_merit(1e-12, 1e-3) == pytest.approx(-240.0)
+    assert noise.figure_of_merit(2e-12, 0.5e-3) == pytest.approx(-240 + 20 * np.log10(2) - 10 * np.log10(2))
+    with pytest.raises(noise.NoiseError):
+        noise.figure_of_merit(1e-12, 0.0)
+
+
+def test_noise_by_device_splits_off_one_instance_and_must_add_up():
+    waves = rawfile.read(CASES / "noise_devices_raw.txt")
+    picked, rest = bench.device_parts(waves, ".xref.")
+    assert picked[0] == pytest.approx(np.sqrt(2) * 2.303115533784269e-09)
+    assert rest[0] == pytest.approx(1.628548611794932e-09)
+    with pytest.raises(measure.MeasureError):
+        bench.device_parts(rawfile.read(CASES / "noise_devices_unbalanced_raw.txt"), ".xref.")
+    with pytest.raises(measure.MeasureError):
+        bench.device_parts({"onoise_spectrum": np.ones(3), "frequency": np.ones(3)}, ".xref.")
+
+
+def ramp(time, at, direction, vdd=0.7, width=5e-12):
+    wave = vdd / 2 * (1 + np.tanh((time - at) / width))
+    return wave if direction == "rising" else vdd - wave
+
+
+def chain_waves(vdd=0.7):
+    time = np.linspace(0, 200e-12, 4001)
+    return {
+        "time": time,
+        "v(vdd)": np.full(time.size, vdd),
+        "v(a)": ramp(time, 40e-12, "rising"),
+        "v(b)": ramp(time, 60e-12, "rising"),
+        "v(xc.x)": ramp(time, 75e-12, "falling"),
+        "v(xc.mid)": ramp(time, 70e-12, "falling", vdd=0.2),
+        "v(xc.y)": ramp(time, 90e-12, "falling"),
+        "v(out)": ramp(time, 110e-12, "rising"),
+    }
+
+
+def test_edge_trace_follows_the_last_input_through_stack_and_pass_gate(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "noise_edge_chain.sp"))
+    placed = bench.Placed("chain", "xc", ["vdd", "0", "a", "b", "out"], 0.7, chain_waves())
+    assert placed.stacks == {"mid"}
+    assert bench.joined_nets(placed.devices, "y") == {"x", "y"}
+    drivers = bench.driver_devices(placed.devices, {"x", "y"}, placed.stacks)
+    assert [name for name, _, _ in drivers] == ["Npa", "Npb", "Nna", "Nnb"]
+    chain = bench.trace(placed, "out", "rising", 110e-12, ("a", "b"))
+    assert [(net, direction) for net, direction, _ in chain] == [("out", "rising"), ("y", "falling")]
+    assert [at for _, _, at in chain] == pytest.approx([110e-12, 90e-12], abs=1e-14)
+
+    copies, weights = bench.transition_copies(placed, chain)
+    assert len(copies) == 2 * bench.TRANSITION_POINTS
+    devices, nodes, values = copies[bench.TRANSITION_POINTS]
+    assert nodes == ("y", "x") and "mid" not in values and "x" not in values and values["b"] > 0.6
+    assert "Npass" not in [name for name, _, _ in devices]
+    # a tanh edge leaves the tenth of its swing atanh(0.8) widths before its crossing
+    assert np.sum(weights[:bench.TRANSITION_POINTS]) == pytest.approx(5e-12 * np.arctanh(0.8), rel=0.01)
+
+
+def test_edge_trace_fails_where_no_input_switched(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "noise_edge_chain.sp"))
+    waves = chain_waves()
+    waves["v(b)"] = np.zeros_like(waves["time"])
+    waves["v(a)"] = np.zeros_like(waves["time"])
+    placed = bench.Placed("chain", "xc", ["vdd", "0", "a", "b", "out"], 0.7, waves)
+    with pytest.raises(measure.MeasureError):
+        bench.trace(placed, "out", "rising", 110e-12, ("a", "b"))
+
+
+def test_supply_current_at_the_reference_rate_scales_only_the_switching_charge():
+    time = np.linspace(0, bench.DETECTOR_STOP_S, 15001)
+    current = np.full(time.size, 10e-6)
+    pulse = (time > 0.9e-9) & (time < 0.95e-9)
+    current[pulse] += 200e-6
+    charge = np.trapezoid(current - 10e-6, time)
+    assert bench.cycle_current(time, current, 250e6) == pytest.approx(10e-6 + charge * 250e6, rel=1e-6)
+    with pytest.raises(measure.MeasureError):
+        bench.cycle_current(time[time < 1.0e-9], current[time < 1.0e-9], 250e6)
+
+
+def test_detector_transitions_on_both_pulse_ends_cancel_unless_they_also_start_a_pulse():
+    reset = [("reset", "rising", 900e-12), ("setfb", "rising", 850e-12)]
+    up_start = [("upb", "falling", 866e-12), ("setref", "rising", 832e-12)]
+    down_start = [("dn", "rising", 870e-12), ("setfb", "rising", 850e-12)]
+    up_end = [("upb", "rising", 938e-12)] + reset
+    down_end = [("dn", "falling", 942e-12)] + reset
+    chain, factors, dropped = bench.signed_transitions([(-1, up_start), (1, up_end), (1, down_start), (-1, down_end)])
+    assert dropped == 1
+    assert ("reset", "rising", 900e-12) not in chain
+    assert ("setfb", "rising", 850e-12) in chain
+    assert len(chain) == len(factors) == 6 and set(factors) == {1}
+    chain, factors, _ = bench.signed_transitions([(1, up_end), (1, down_start)])
+    assert factors[chain.index(("setfb", "rising", 850e-12))] == 4

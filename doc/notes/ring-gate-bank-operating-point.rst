@@ -12,3 +12,5 @@ Three changes were needed, each found on the decks that the ring bench wrote at 
 After these, the ring bench still failed at tt and -40 °C and at ff and 25 °C on one revision of the mapping stage, and passed on another, with trouble reported at the reference. The ring bench's shunt on every node was lowered from 1 GΩ to 100 MΩ, which is harmless there because vctrl is a source. All nine runs then found their operating points. The shunt moves the mapping stage's weak-inversion currents by up to about 1%, and the bench's figures moved with it (least room at ss and 125 °C 7.6% against 10.7% with 1 GΩ), so the benches that carry the regulator keep a shunt of one value each, and figures are compared only between runs of one bench.
 
 The loop bench's transistor decks met the same trouble. With 1 GΩ the trims found no operating point at ss, and with 100 MΩ the regulator's weak-inversion branches moved the trimmed vctrl by 5 mV at tt, which turned the ten cycles' small vc1 rise negative. The decks now use 300 MΩ and, where an operating point fails, run again with 200 and then 400 MΩ; at ss one trim failed at 300 MΩ and passed at both others. The phases bench's seeds found no operating point at ff with 1 GΩ and use 100 MΩ (Phases bench seed start).
+
+The regulator bench met it last. With 1 GΩ it found no operating point at tt and -40 °C for its third level (the upper tap), and ngspice named the internal nodes of the bank's pmos units as singular. Its shunt is now 500 MΩ. The six runs (tt, ss and ff at -40 and 125 °C, signoff sim of the reg bench, schematic) then all give their figures, and the row's figure at ss and 125 °C is unchanged at 0.584 V.
