@@ -1,7 +1,7 @@
 Sislok datasheet
 ================
 
-Sislok is an eight-phase ring PLL that synthesises 2.5, 3.0, 3.5 and 4.0 GHz from a 250 MHz reference (N = 10, 12, 14, 16) for the samplers of a four-lane serial receiver. It is designed in ASAP7 low-threshold FinFETs at 0.7 V ± 5% from -40 to 125 °C and is pre-layout. Every figure below names the run that made it and says whether it comes from the schematic (transistors, pre-layout) or from a behavioural model. A run is named by its bench and corner, as made by ``signoff sim signoff/sislok.toml BENCH --corner C`` (with ``--at temp=T`` where given) on the sources of this revision unless stated otherwise. This revision carries the second ring and regulator (``doc/notes/ring-second-design.rst``). A figure that still comes from the first ring and regulator names the commit of its run.
+Sislok is an eight-phase ring PLL that synthesises 2.5, 3.0, 3.5 and 4.0 GHz from a 250 MHz reference (N = 10, 12, 14, 16) for the samplers of a four-lane serial receiver. It is designed in ASAP7 low-threshold FinFETs at 0.7 V ± 5% from -40 to 125 °C and is pre-layout. Every figure below names the run that made it and says whether it comes from the schematic (transistors, pre-layout) or from a behavioural model. A run is named by its bench and corner, as made by ``signoff sim signoff/sislok.toml BENCH --corner C`` (with ``--at temp=T`` where given) on the sources of this revision unless stated otherwise. This revision carries the second ring and regulator (``doc/notes/ring-second-design.rst``), with the regulator's mapping stage reworked for noise, a pump with a regulated master, and the preset's switches cut to about 1% of its ladder (commit 592b49c). The rows table, the ring and regulator, the coverage over corners, the noise budget and the blocks give the figures of that commit's CI run. The sections on the bands at tt, the closed loop, the behavioural model, the reference spur, the phases, the start-up, the temperature ramp, the leakage and the pump offset still give those of commit 5428214, the revision before, and name it. The README's results table gives this revision's worst figure of every bench. A figure that still comes from the first ring and regulator names the commit of its run.
 
 Ports
 -----
@@ -197,7 +197,7 @@ A row that names temperatures runs at each of them at every corner: the ring ben
 Rows and margins
 ----------------
 
-The project's own configuration adds nine rows with the second ring and regulator. The regulator's top row holds the headroom that the fastest band needs, six rows of the ramp bench bound the ring over temperature at the lock points that calibration finds at -40 °C, and two rows of the pump bench hold its current per code. The figures below come from the regulator bench at ss and 125 °C, the ramp bench at tt, ss and ff, and the pump bench at tt, ss and ff at -40 and 125 °C (this revision, schematic).
+The project's own configuration adds sixteen rows with the second ring and regulator and their blocks. The regulator's top row holds the headroom that the fastest band needs, the room row the reach of every target's band, six rows of the ramp bench bound the ring over temperature at the lock points that calibration finds at -40 °C, and the block rows hold the pump's current per code and its pull while disabled, the preset's tap span and drive, the divider's delay and the regulator's loop with the ring as its load. The figures below come from the CI run of commit 592b49c (``signoff run signoff/sislok.toml``, schematic), each the worst of its runs at that corner, with the temperatures listed in the row.
 
 .. list-table::
    :header-rows: 1
@@ -210,62 +210,105 @@ The project's own configuration adds nine rows with the second ring and regulato
      - status
    * - regulator_top, vring at the window top with the ring at band 7
      - at least 0.58 V
-     -
-     - 0.584 V (125 °C)
-     -
+     - 
+     - 0.585 V (125 °C)
+     - 
      - met
    * - ring_drift, worst change of f from -40 to 125 °C at the -40 °C lock points of 2.5 to 4.0 GHz
      - -6 to +6%
-     - +0.75%
-     - -2.86%
-     - +3.71%
+     - +1.14%
+     - -3.80%
+     - +3.94%
      - met
    * - ring_drift_slope, largest \|d ln f / dT\| at -40, 25 and 125 °C at those lock points
      - at most 0.05 %/°C
-     - 0.0203 %/°C
-     - 0.0330 %/°C
-     - 0.0423 %/°C
+     - 0.0183 %/°C
+     - 0.0446 %/°C
+     - 0.0435 %/°C
      - met
    * - ring_gain_ratio_low, least ratio of the local gain at 125 °C to that at -40 °C
      - at least 0.7
-     - 0.810
-     - 0.659
-     - 0.834
-     - missed at ss
+     - 0.817
+     - 0.734
+     - 0.826
+     - met
    * - ring_gain_ratio_high, largest ratio of the local gain at 125 °C to that at -40 °C
      - at most 1.4
-     - 0.838
-     - 0.770
-     - 0.896
+     - 0.852
+     - 0.774
+     - 0.912
      - met
    * - kvco_per_f_low, least (df/dvctrl)/f at -40, 25 and 125 °C at those lock points
      - at least 1.25 /V
-     - 1.962 /V
-     - 1.848 /V
-     - 1.664 /V
+     - 1.989 /V
+     - 2.072 /V
+     - 1.628 /V
      - met
    * - kvco_per_f_high, largest (df/dvctrl)/f at -40, 25 and 125 °C at those lock points
      - at most 4 /V
-     - 2.605 /V
-     - 2.857 /V
-     - 2.403 /V
+     - 2.750 /V
+     - 2.958 /V
+     - 2.514 /V
      - met
    * - pump_current_up, source current per code at code 43 over 0.7 µA·VDD/0.7 V/res_scale, -40 and 125 °C
      - 0.97 to 1.03
-     - 0.959, 1.027
-     - 0.815, 0.969
-     - 0.996, 1.070
+     - 0.989, 1.038
+     - 0.967, 1.012
+     - 1.004, 1.060
      - missed at tt, ss and ff
    * - pump_current_down, sink current per code at code 43, -40 and 125 °C
      - 0.97 to 1.03
-     - 0.961, 1.039
-     - 0.816, 0.983
-     - 0.998, 1.081
+     - 0.990, 1.042
+     - 0.968, 1.017
+     - 1.005, 1.063
      - missed at tt, ss and ff
+   * - pump_disabled_pull, pull of the disabled pump on a held tap while the detector switches, -40 and 125 °C
+     - at most 100 µV
+     - 33.7 µV, 28.4 µV
+     - 28.6 µV, 27.4 µV
+     - 40.4 µV, 31.5 µV
+     - met
+   * - preset_tap_ratio, (V2 - V1)/VDD over its fraction, -40 and 125 °C
+     - 0.98 to 1.02
+     - 1.0012, 0.9982
+     - 1.0003, 0.9968
+     - 1.0012, 0.9985
+     - met
+   * - preset_source_impedance, worst tap onto vctrl, -40 and 125 °C
+     - at most 400 ohm
+     - 267 ohm, 266 ohm
+     - 366 ohm, 354 ohm
+     - 196 ohm, 200 ohm
+     - met
+   * - divider_delay, launching clk edge to div_out at the detector, worst over N, -40 and 125 °C
+     - at most 0.3 ns
+     - 8.6 ps, 9.7 ps
+     - 10.5 ps, 11.8 ps
+     - 7.2 ps, 8.2 ps
+     - met
+   * - regulator_phase_margin, least over every band at the centre tap and bands 0 and 7 at the window ends, -40 and 125 °C
+     - at least 45°
+     - 57.6°, 81.1°
+     - 62.2°, 83.6°
+     - 52.6°, 77.6°
+     - met
+   * - regulator_bandwidth, least unity-gain frequency over the same points, -40 and 125 °C
+     - at least 200 MHz
+     - 473.4 MHz, 24.1 MHz
+     - 281.6 MHz, 11.3 MHz
+     - 770.6 MHz, 52.4 MHz
+     - missed at 125 °C
+   * - band_room, least room of a lock point to the window edges, -40, 25 and 125 °C
+     - at least 11%
+     - 22.6%, 16.7%, 14.3%
+     - 21.3%, 18.8%, 9.5%
+     - 18.5%, 19.7%, 13.5%
+     - missed at ss, 125 °C
 
-At ss the gain ratio is 0.659 for 4.0 GHz, in band 6 at 0.398 V as chosen at -40 °C, and 0.75 to 0.77 for the other three targets. The regulator's gain from vctrl rises 1.30 times from -40 to 125 °C at ss while the ring's own gain halves, which is also why the room at ss and 125 °C is short (see the frequency bands).
 
-The table below holds every row of the specification and of the project's own configuration as it stood with the first ring, with its limit, its worst figure and the margin to the limit, in calibrated and in fallback mode, at the estimated wire loads (1x, each local net 0.15 fF and each sampler wire 5 fF) and with every wire load doubled (2x, 0.30 fF and 10 fF, ``spice/sislok_wire_2x.inc``), and how each margin moves. It is the first ring's table. Its 1x figures come from the CI run of commit d2fb4a9 (``signoff run signoff/sislok.toml``) and its 2x figures from ``make wires-2x`` on the same commit, both of which ended SIGNOFF OPEN with all three planted faults caught. It does not hold the seven rows above, and none of its figures describes the second ring and regulator. It is generated again when the whole sign-off and the run with doubled wire loads are made on the second ring, and neither has been made yet (``wire-loads-doubled`` in ``signoff/pending``). The figures of the second ring are those of the sections below. On ASAP7 no analog block is drawn, so the run at 2x stands in for layout parasitics. A figure names its bench, corner and temperature and says whether it comes from the model or the schematic, and a row that a run could not measure lists the places without a figure. Fallback mode has rows of its own only for lock and phase margin. Rows of benches that no pump code bears on hold for both modes, and the loop, ramp, noise and spur benches run in calibrated mode only.
+At ss the least gain ratio is 0.734, for 4.0 GHz. It was 0.659 before the mapping stage ran at thirty times its current (``doc/notes/reg-mapping-noise.rst``). The regulator's bandwidth falls at 125 °C, most at the window top, where the pass device has under 0.1 V across it (``doc/notes/reg-loop-port-margin.rst``). The pump's current per code follows the reference's own current, which spans 0.972 to 1.035 of nominal over the corners (``doc/notes/cp-regulated-master.rst``).
+
+The table below holds every row of the specification and of the project's own configuration as it stood with the first ring, with its limit, its worst figure and the margin to the limit, in calibrated and in fallback mode, at the estimated wire loads (1x, each local net 0.15 fF and each sampler wire 5 fF) and with every wire load doubled (2x, 0.30 fF and 10 fF, ``spice/sislok_wire_2x.inc``), and how each margin moves. It is the first ring's table. Its 1x figures come from the CI run of commit d2fb4a9 (``signoff run signoff/sislok.toml``) and its 2x figures from ``make wires-2x`` on the same commit, both of which ended SIGNOFF OPEN with all three planted faults caught. It does not hold the sixteen rows above, and none of its figures describes the second ring and regulator. It is generated again when the whole sign-off and the run with doubled wire loads are made on the second ring, and neither has been made yet (``wire-loads-doubled`` in ``signoff/pending``). The figures of the second ring are those of the sections below. On ASAP7 no analog block is drawn, so the run at 2x stands in for layout parasitics. A figure names its bench, corner and temperature and says whether it comes from the model or the schematic, and a row that a run could not measure lists the places without a figure. Fallback mode has rows of its own only for lock and phase margin. Rows of benches that no pump code bears on hold for both modes, and the loop, ramp, noise and spur benches run in calibrated mode only.
 
 .. include:: margins.rst
 
@@ -310,7 +353,7 @@ The project row regulator_top asks at least 0.58 V at the ss window top and 125 
 Frequency bands
 ---------------
 
-The regulator maps the control window, vctrl from 0.30 V to VDD - 0.20 V, onto the ring supply. The table gives each band over the window at tt and 25 °C, from the ring bench (ring, regulator, reference and twelve buffers with their loads, schematic, this revision, in the nine-run sweep named below). Kvco is taken between the V1 and V2 taps, and the curvature is the local gain at the centre tap (0.571 of VDD) against that. The drift is the frequency change at the centre tap from -40 to 125 °C at tt, from the ramp bench at tt (this revision, schematic), which measures every band at -40, 25 and 125 °C.
+The regulator maps the control window, vctrl from 0.30 V to VDD - 0.20 V, onto the ring supply. The table gives each band over the window at tt and 25 °C, from the ring bench (ring, regulator, reference and twelve buffers with their loads, schematic, commit 5428214, in the nine-run sweep named below). Kvco is taken between the V1 and V2 taps, and the curvature is the local gain at the centre tap (0.571 of VDD) against that. The drift is the frequency change at the centre tap from -40 to 125 °C at tt, from the ramp bench at tt (commit 5428214, schematic), which measures every band at -40, 25 and 125 °C.
 
 .. list-table::
    :header-rows: 1
@@ -370,7 +413,7 @@ The regulator maps the control window, vctrl from 0.30 V to VDD - 0.20 V, onto t
      - -0.01
      - +0.49
 
-Coverage over corners, from the ring bench's nine runs (``signoff sim signoff/sislok.toml ring --corner tt,ss,ff --at temp=-40,25,125``, this revision, schematic). The bench shunts every node with 100 MΩ, which the second regulator needs to find its operating point at every run (``doc/notes/ring-gate-bank-operating-point.rst``). The room is the least, over the four targets 2.5, 3.0, 3.5 and 4.0 GHz, of the chosen band's reach beyond the target to the nearer window edge, as a share of the target, and it is negative by how far a target lies outside its band. The step is the largest between adjacent bands at the centre tap, the tuning the least in-band tuning over the window, Kvco the gain at the lock points of the targets, and the power that of the ring and regulator at the 4.0 GHz lock point. The CPU time is the bench's own cpu_s.
+Coverage over corners, from the ring bench's nine runs in the CI run of commit 592b49c (``signoff sim signoff/sislok.toml ring --corner tt,ss,ff --at temp=-40,25,125``, schematic). The bench shunts every node with 100 MΩ, which the second regulator needs to find its operating point at every run (``doc/notes/ring-gate-bank-operating-point.rst``). The room is the least, over the four targets 2.5, 3.0, 3.5 and 4.0 GHz, of the chosen band's reach beyond the target to the nearer window edge, as a share of the target, and it is negative by how far a target lies outside its band. The step is the largest between adjacent bands at the centre tap, the tuning the least in-band tuning over the window, Kvco the gain at the lock points of the targets, and the power that of the ring and regulator at the 4.0 GHz lock point. The CPU time is the bench's own cpu_s.
 
 .. list-table::
    :header-rows: 1
@@ -386,99 +429,99 @@ Coverage over corners, from the ring bench's nine runs (``signoff sim signoff/si
      - ring power (mW)
      - CPU (s)
    * - tt, -40 °C
-     - 1.919
-     - 6.068
-     - 42.4
-     - 20.0
-     - 13.4
-     - 46.7
-     - 6.51 to 9.65
-     - 0.48
-     - 98
-   * - tt, 25 °C
-     - 1.938
-     - 6.077
-     - 41.7
-     - 19.8
+     - 1.936
+     - 6.207
+     - 44.6
+     - 22.6
      - 13.5
-     - 46.0
-     - 6.53 to 9.64
-     - 0.52
-     - 80
+     - 47.5
+     - 6.82 to 9.75
+     - 0.97
+     - 83
+   * - tt, 25 °C
+     - 1.950
+     - 6.220
+     - 44.3
+     - 16.7
+     - 13.9
+     - 46.9
+     - 6.96 to 9.86
+     - 1.03
+     - 78
    * - tt, 125 °C
-     - 2.017
-     - 5.704
-     - 28.8
-     - 12.9
+     - 2.028
+     - 5.769
+     - 29.8
+     - 14.3
      - 13.6
-     - 36.0
-     - 5.46 to 7.79
-     - 0.58
-     - 77
+     - 35.9
+     - 5.89 to 7.98
+     - 1.17
+     - 74
    * - ss, -40 °C
-     - 1.835
-     - 5.245
-     - 40.1
-     - 17.3
-     - 12.5
-     - 44.4
-     - 7.14 to 10.98
-     - 0.36
-     - 88
+     - 1.854
+     - 5.442
+     - 44.2
+     - 21.3
+     - 11.7
+     - 46.4
+     - 7.13 to 10.97
+     - 0.69
+     - 71
    * - ss, 25 °C
-     - 1.824
-     - 5.183
-     - 39.0
-     - 16.1
-     - 12.1
-     - 43.1
-     - 7.10 to 10.26
-     - 0.37
-     - 80
+     - 1.840
+     - 5.338
+     - 42.1
+     - 18.8
+     - 12.6
+     - 44.1
+     - 7.02 to 11.00
+     - 0.74
+     - 76
    * - ss, 125 °C
-     - 1.871
-     - 4.805
-     - 25.4
-     - 7.6
-     - 12.0
-     - 32.4
-     - 5.44 to 7.17
-     - 0.43
+     - 1.884
+     - 4.887
+     - 26.6
+     - 9.5
+     - 12.1
+     - 32.7
+     - 5.89 to 7.65
+     - 0.87
      - 73
    * - ff, -40 °C
-     - 1.957
-     - 6.789
-     - 41.6
-     - 16.7
-     - 15.5
-     - 47.5
-     - 5.99 to 8.06
-     - 0.70
-     - 98
-   * - ff, 25 °C
-     - 1.996
-     - 6.836
-     - 41.8
-     - 18.1
-     - 15.5
-     - 46.9
-     - 6.11 to 8.31
-     - 0.74
+     - 1.972
+     - 6.881
+     - 42.9
+     - 18.5
+     - 15.3
+     - 47.7
+     - 6.20 to 7.99
+     - 1.41
      - 88
+   * - ff, 25 °C
+     - 2.007
+     - 6.942
+     - 43.1
+     - 19.7
+     - 15.4
+     - 47.4
+     - 6.48 to 8.27
+     - 1.50
+     - 80
    * - ff, 125 °C
-     - 2.095
-     - 6.479
-     - 30.0
-     - 12.6
-     - 15.2
+     - 2.105
+     - 6.538
+     - 30.5
+     - 13.5
+     - 15.4
      - 37.9
-     - 5.40 to 6.85
-     - 0.83
-     - 72
+     - 5.58 to 6.83
+     - 1.69
+     - 58
 
-The slowest band starts at 2.095 GHz or lower and the fastest band reaches 4.805 GHz or higher at every run, so the rows band_low_edge (at most 2.5 GHz) and band_high_edge (at least 4.0 GHz) are met. The least overlap of adjacent bands is 25.4%, at ss and 125 °C, and that row is met. The room row of the project (band_room, at least 11%, the drift budget plus 5%) is met at eight runs and missed at ss and 125 °C with 7.6%. There the centre-tap frequencies of bands 6 and 7 are 3.775 and 4.227 GHz, nearly equally far from 4.0 GHz, and the ring bench's rule picks band 6, whose top at 4.305 GHz leaves 7.6%. The model, phases, spur and noise benches pick band 7 there from their own ring runs. The in-band tuning there is 32% against the plan's 40%, because the regulator's gain from vctrl rises only 1.30 times from -40 to 125 °C at ss while the ring's own gain halves. Three attempts on that room are recorded in ``doc/notes/ring-second-design.rst``. Swept on an ideal supply, the ring's frequency at a fixed vring spreads by a factor of about 1.14 between ff and ss at one temperature, against 1.25 for the first ring (``doc/notes/ring-second-design.rst``).
+The slowest band starts at 2.105 GHz or lower and the fastest band reaches 4.887 GHz or higher at every run, so the rows band_low_edge (at most 2.5 GHz) and band_high_edge (at least 4.0 GHz) are met. The least overlap of adjacent bands is 26.6%, at ss and 125 °C, and that row is met. The room row of the project (band_room, at least 11%, the drift budget plus 5%) is met at eight runs, with 13.5% or more, and missed at ss and 125 °C with 9.45%, where the ring bench's rule picks band 6 for 4.0 GHz near its top. The in-band tuning there is 33% against the plan's 40%, because the regulator's gain from vctrl rises 1.26 times from -40 to 125 °C at ss while the ring's own gain halves. Three attempts on that room are recorded in ``doc/notes/ring-second-design.rst``, and the mapping stage's rework in ``doc/notes/reg-mapping-noise.rst``, whose feedback capacitor had made the ring bench read each level before the regulator settled. Swept on an ideal supply, the ring's frequency at a fixed vring spreads by a factor of about 1.14 between ff and ss at one temperature, against 1.25 for the first ring (``doc/notes/ring-second-design.rst``).
 
-At the lock points that calibration finds at -40 °C, the ramp bench (this revision, schematic) gives a frequency change from -40 to 125 °C of +0.75% at tt, -2.86% at ss and +3.71% at ff (row ring_drift, met). Over the whole window of the bands picked at -40 °C, and not only at the lock points, the largest change is -5.9% at tt, -9.0% at ss and +7.1% at ff (ramp bench drift_pct). The project's drift row is stated at the lock points. The largest gain at a lock point is 10.98 GHz/V, at ss and -40 °C, above the 10 GHz/V that the loop budget takes as its highest. An earlier redesign of the first ring and its supply was run three times and not taken (``doc/notes/ring-redesign-attempts.rst``). How the bench settles after each vctrl step and band switch is in ``doc/notes/ring-settling.rst``, and where its CPU time goes in ``doc/notes/ring-bench-cost.rst``, both written on the first ring.
+At the lock points that calibration finds at -40 °C, the ramp bench (commit 5428214, schematic) gives a frequency change from -40 to 125 °C of +0.75% at tt, -2.86% at ss and +3.71% at ff (row ring_drift, met). Over the whole window of the bands picked at -40 °C, and not only at the lock points, the largest change is -5.9% at tt, -9.0% at ss and +7.1% at ff (ramp bench drift_pct). The project's drift row is stated at the lock points. The largest gain at a lock point is 10.98 GHz/V, at ss and -40 °C, above the 10 GHz/V that the loop budget takes as its highest. An earlier redesign of the first ring and its supply was run three times and not taken (``doc/notes/ring-redesign-attempts.rst``). How the bench settles after each vctrl step and band switch is in ``doc/notes/ring-settling.rst``, and where its CPU time goes in ``doc/notes/ring-bench-cost.rst``, both written on the first ring.
 
 Closed loop
 -----------
@@ -490,7 +533,7 @@ The loop bench (``signoff sim signoff/sislok.toml loop``) starts from the band, 
 
 The bench reports lock only when the settling run meets the lock definition (the last 20 reference cycles count alike and the detector phase error moves by less than 2 ps) and the cycle run shows ten divided edges for ten reference edges and a correction of the right sign (vc1 rises and the phase error falls). The step agreement is the larger of the relative difference of the crossovers fitted to the settling run's and the model's responses, and their largest difference normalised to the step. Where the model's calibration ends without a band, the loop has no start point and the bench prints locked = 0. The transistor decks shunt every node with 300 MΩ, which adds about 1.4 nA onto vctrl and vc1, and a deck whose operating point fails is run again with 200 and then 400 MΩ, because with the second regulator 1 GΩ left the trims' operating point unsolved at ss, and one trim there failed at 300 MΩ alone. The shunt a run used is printed.
 
-The table gives the loop bench at each corner on this revision (``signoff sim signoff/sislok.toml loop --corner tt,ff`` and ``--corner ss``, two simulations at a time each, beside other runs; schematic, the settling run transistors and model).
+The table gives the loop bench at each corner on commit 5428214 (``signoff sim signoff/sislok.toml loop --corner tt,ff`` and ``--corner ss``, two simulations at a time each, beside other runs; schematic, the settling run transistors and model).
 
 .. list-table::
    :header-rows: 1
@@ -540,12 +583,14 @@ Lock is met at every corner (rows lock_typical and lock_every_corner), and so ar
 
 The whole loop on transistors for 300 ns (``make loop-full``, tt) was last run on the first ring, with an earlier revision of the bench that set the code from the ring's Kvco, and locked with 3.8 ps of settled phase error and a fitted 10.05 MHz and 62.6°, at 3220 s of CPU; it has not been run on the second ring. The plot below is the lock transient of the second ring at tt, the settling run's vctrl, vc1 and detector phase error beside the model's response to the same step (``python3 -m model.plots`` on the ring bench's run at tt and 25 °C and the loop bench's run at tt named above).
 
+The plot below, the loop's and the model's responses to the step, comes from the loop run at tt in the CI run of commit 592b49c (``python3 -m model.plots``, schematic against model).
+
 .. image:: plots/lock_transient_tt.png
 
 Behavioural model
 -----------------
 
-The model bench (``signoff sim signoff/sislok.toml model``) measures the blocks and the ring at the corner and the temperature of test, fits the behavioural loop and runs it with the real logic through d_cosim from reset at N = 10, 12, 14 and 16 in both modes, then fits crossover and margin to each lock's response to a 50 ps reference step. Its deck, its blocks and its full results are in ``doc/behavioural_loop.rst``. The table gives both modes side by side over the four N, from its six runs (``signoff sim signoff/sislok.toml model --corner tt,ss,ff --at temp=-40,125``, this revision, model, blocks from schematic) with the decoder constant 382. Fallback mode uses the default code 26. The band column gives the bands that calibration chose for N = 10, 12, 14 and 16.
+The model bench (``signoff sim signoff/sislok.toml model``) measures the blocks and the ring at the corner and the temperature of test, fits the behavioural loop and runs it with the real logic through d_cosim from reset at N = 10, 12, 14 and 16 in both modes, then fits crossover and margin to each lock's response to a 50 ps reference step. Its deck, its blocks and its full results are in ``doc/behavioural_loop.rst``. The table gives both modes side by side over the four N, from its six runs (``signoff sim signoff/sislok.toml model --corner tt,ss,ff --at temp=-40,125``, commit 5428214, model, blocks from schematic) with the decoder constant 382. Fallback mode uses the default code 26. The band column gives the bands that calibration chose for N = 10, 12, 14 and 16.
 
 .. list-table::
    :header-rows: 1
@@ -762,7 +807,7 @@ The bench printed failures = 0, cases = 19, out_of_band_flagged = 1, false_locks
 Noise budget
 ------------
 
-The noise bench (``signoff sim signoff/sislok.toml noise``) estimates the jitter from 1 to 125 MHz by source. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure here is an estimate from simulated sensitivities and device noise (model). The ring's impulse sensitivity comes from 25 charge kicks of 100 aC on one ring node in one transient of the ring with its regulator, reference and buffers, each kick fitted on the edges between it and its neighbours (five kicks at 200 aC check that it is linear, five on another node that the nodes are alike). The ring's device noise comes from ``.noise`` at 16 bias points along the cycle, gate-connected devices included, combined in the form of "A General Theory of Phase Noise in Electrical Oscillators" with the noise modulated through the sensitivity. The regulator's noise referred to vctrl, the pump's output noise and the reference's share of both come from ``.noise`` by device at the lock point. The phase buffer's and the detector's edge jitter come from ``.noise`` of the devices that drive each transition, at five points along it. Each source passes through the loop's transfer function (5 kΩ, 19 pF, 0.5 pF, N = 16, 250 MHz). The reference clock itself is an ideal source in every bench and adds nothing. The power is the supply current of every simulated block at the lock point, the divider excepted. The figures come from the noise bench at ss and 125 °C (the CI run of this revision, whose commit the README names, model estimate from schematic sensitivities), with the budgets of the Sislok architecture (noise, spur and power budgets).
+The noise bench (``signoff sim signoff/sislok.toml noise``) estimates the jitter from 1 to 125 MHz by source. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure here is an estimate from simulated sensitivities and device noise (model). The ring's impulse sensitivity comes from 25 charge kicks of 100 aC on one ring node in one transient of the ring with its regulator, reference and buffers, each kick fitted on the edges between it and its neighbours (five kicks at 200 aC check that it is linear, five on another node that the nodes are alike). The ring's device noise comes from ``.noise`` at 16 bias points along the cycle, gate-connected devices included, combined in the form of "A General Theory of Phase Noise in Electrical Oscillators" with the noise modulated through the sensitivity. The regulator's noise referred to vctrl, the pump's output noise and the reference's share of both come from ``.noise`` by device at the lock point. The phase buffer's and the detector's edge jitter come from ``.noise`` of the devices that drive each transition, at five points along it. Each source passes through the loop's transfer function (5 kΩ, 19 pF, 0.5 pF, N = 16, 250 MHz). The reference clock itself is an ideal source in every bench and adds nothing. The power is the supply current of every simulated block at the lock point, the divider excepted. The figures come from the noise bench at ss and 125 °C (the CI run of commit 592b49c, model estimate from schematic sensitivities), with the budgets of the Sislok architecture (noise, spur and power budgets).
 
 .. list-table::
    :header-rows: 1
@@ -819,7 +864,7 @@ Reference spur
 
 The spur bench (``signoff sim signoff/sislok.toml spur``) takes the reference spur from the ripple that the detector, pump and filter leave on vctrl in lock at N = 16, as 20·log10(Kvco·A/(2·fref)), with A the amplitude of vctrl at 250 MHz and Kvco the largest gain of the bands in use (schematic). One ring run holds every band at the centre tap, from which the logic's rule picks the bands for 2.5, 3.0, 3.5 and 4.0 GHz, and a second holds those bands at the window's five points. A target inside its band takes the local gain at its lock point. A target outside its band takes the band's largest gain between adjacent window points as a bound, at the window edge nearer the target. The pump code is the one that the decoder sets at N = 16 from the count difference at the V1 and V2 taps of the band with the largest gain.
 
-The detector, pump and reference carry the threshold offsets of the 30 mismatch seeds. The seeds with the largest and the smallest mismatch of the static up and down currents at the lock point are run in lock, and the larger ripple stands. The lock deck drives reference and feedback through the bench drivers into the detector, pump, filter, idle preset and the regulator's input. The feedback phase is moved until the net charge into the filter a cycle is under 0.5 ps of the pump current, and the ripple is read at zero net charge (``doc/notes/spur-static-phase.rst``, ``doc/notes/spur-seed-ranking.rst``). The figures come from the spur bench at ss (``signoff sim signoff/sislok.toml spur --corner ss``, this revision, schematic), where the row is stated. The bench has not been run at tt and ff on the second ring.
+The detector, pump and reference carry the threshold offsets of the 30 mismatch seeds. The seeds with the largest and the smallest mismatch of the static up and down currents at the lock point are run in lock, and the larger ripple stands. The lock deck drives reference and feedback through the bench drivers into the detector, pump, filter, idle preset and the regulator's input. The feedback phase is moved until the net charge into the filter a cycle is under 0.5 ps of the pump current, and the ripple is read at zero net charge (``doc/notes/spur-static-phase.rst``, ``doc/notes/spur-seed-ranking.rst``). The figures come from the spur bench at ss (``signoff sim signoff/sislok.toml spur --corner ss``, commit 5428214, schematic), where the row is stated. The bench has not been run at tt and ff on the second ring.
 
 .. list-table::
    :header-rows: 1
@@ -848,7 +893,7 @@ Every target lies inside its band at ss and 125 °C, so the figure describes a l
 Phases
 ------
 
-The phases bench (``signoff sim signoff/sislok.toml phases``) measures the eight buffered clocks at 4.0 GHz over the 30 fixed mismatch seeds (schematic). The reference, regulator, ring, eight phase buffers with their sampler loads, the divider path buffer and three dummies are simulated as in the top cell. Every transistor of the ring, regulator, reference and buffers carries a threshold offset of 10 mV / sqrt(nfin · L / 20 nm) sigma. The band and vctrl for 4.0 GHz come from two ring runs without mismatch, the first comparing the bands at the centre tap and the second sweeping the chosen band over the window. Each seed finds its own operating point at that vctrl, with the settled state of a run without mismatch as node guesses, is kicked 0.1 ns later, and is measured over two whole cycles after 2.0 ns (``doc/notes/phases-seed-start.rst``). The bench shunts every node with 100 MΩ. The spacing error is the largest \|t(k) − t(0) − k·T/8\| over the rising edges at VDD/2, and the duty error the largest \|high time / T − 50%\|, each the worst over the clocks, the cycles and the seeds. The figures come from ``signoff sim signoff/sislok.toml phases`` at tt and ff in one run and at ss in another (this revision, schematic).
+The phases bench (``signoff sim signoff/sislok.toml phases``) measures the eight buffered clocks at 4.0 GHz over the 30 fixed mismatch seeds (schematic). The reference, regulator, ring, eight phase buffers with their sampler loads, the divider path buffer and three dummies are simulated as in the top cell. Every transistor of the ring, regulator, reference and buffers carries a threshold offset of 10 mV / sqrt(nfin · L / 20 nm) sigma. The band and vctrl for 4.0 GHz come from two ring runs without mismatch, the first comparing the bands at the centre tap and the second sweeping the chosen band over the window. Each seed finds its own operating point at that vctrl, with the settled state of a run without mismatch as node guesses, is kicked 0.1 ns later, and is measured over two whole cycles after 2.0 ns (``doc/notes/phases-seed-start.rst``). The bench shunts every node with 100 MΩ. The spacing error is the largest \|t(k) − t(0) − k·T/8\| over the rising edges at VDD/2, and the duty error the largest \|high time / T − 50%\|, each the worst over the clocks, the cycles and the seeds. The figures come from ``signoff sim signoff/sislok.toml phases`` at tt and ff in one run and at ss in another (commit 5428214, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -895,7 +940,7 @@ The specification's rows (2.5 ps, 50 ± 3%) are met at tt, ss and ff. The second
 Start-up
 --------
 
-The startup bench (``signoff sim signoff/sislok.toml startup --corner tt,ss,ff --at temp=-40,125``, this revision, schematic) holds the reference, regulator, ring, filter and preset, the divider buffer with its three dummies and the divide-by-2. The eight phase buffers are merged into one input inverter of twice the width on each ring node. The logic's outputs reach the blocks through bench drivers, with pre_en and band2 high and sel and the other band bits low from reset, as the sequencer drives them. In the first case the supply ramps from zero in 20 ns with every node discharged. rst_n is taken as released when the ramp starts, the earliest release, so en rises six reference cycles later at 24 ns while the filter is still charging toward the mid tap. In the second case the ring starts in its common-mode state (0.40 V on ph0, ph2, ph4 and ph6, 0.04 V on the others), set as initial conditions with en high and the mid tap on the filter, and then receives the four kick cycles of a retry. The start-up time runs from en rising to the eighth rising edge of div2. The logic's own load on div2 is not in the bench.
+The startup bench (``signoff sim signoff/sislok.toml startup --corner tt,ss,ff --at temp=-40,125``, commit 5428214, schematic) holds the reference, regulator, ring, filter and preset, the divider buffer with its three dummies and the divide-by-2. The eight phase buffers are merged into one input inverter of twice the width on each ring node. The logic's outputs reach the blocks through bench drivers, with pre_en and band2 high and sel and the other band bits low from reset, as the sequencer drives them. In the first case the supply ramps from zero in 20 ns with every node discharged. rst_n is taken as released when the ramp starts, the earliest release, so en rises six reference cycles later at 24 ns while the filter is still charging toward the mid tap. In the second case the ring starts in its common-mode state (0.40 V on ph0, ph2, ph4 and ph6, 0.04 V on the others), set as initial conditions with en high and the mid tap on the filter, and then receives the four kick cycles of a retry. The start-up time runs from en rising to the eighth rising edge of div2. The logic's own load on div2 is not in the bench.
 
 .. list-table::
    :header-rows: 1
@@ -927,7 +972,7 @@ The row startup_time (at most 120 ns) is met at all six runs, and the worst is 6
 Temperature ramp
 ----------------
 
-The ramp bench (``signoff sim signoff/sislok.toml ramp``) measures the ring at -40, 25 and 125 °C and the other blocks at -40 and 125 °C of the corner, runs the 30 pump seeds at 125 °C and follows the seed whose offset is worst there back to -40 °C, because one seed is one chip. It then calibrates the behavioural loop from reset at -40 °C with the real logic and ramps its temperature input to 125 °C in 50 µs and back, at N = 10 and 16 (model, blocks from schematic). A deck of 100 µs with every oscillator edge would cost about 700 s a run, so the ramp deck takes div2, the reference and the detector's mean up and down drive of each reference cycle from the oscillator's phase, and no ring edge or divider is simulated (``doc/notes/ramp-phase-oscillator.rst``). The detector error is read from that phase at each reference edge, and ripple within a reference cycle is not included. On a ramp ten times faster, run on both decks with one block set at tt, the peak error differed by 2.0 ps (309.3 against 311.3 ps). A run whose vctrl leaves the measured window after lock counts as not held, because beyond the window the model runs on straight lines that no bench measured, and the logic's own flag is printed beside it. The static part is the model's static phase error of pump offset and leakage at 125 °C at the code that calibration set, and the tracking part is the peak error with the static part taken out. The ring's runs at the three temperatures also give the drift rows at the lock points that calibration finds at -40 °C (see the rows and margins). The figures come from the ramp bench at tt in one run and at ss and ff in another (this revision, model, blocks from schematic).
+The ramp bench (``signoff sim signoff/sislok.toml ramp``) measures the ring at -40, 25 and 125 °C and the other blocks at -40 and 125 °C of the corner, runs the 30 pump seeds at 125 °C and follows the seed whose offset is worst there back to -40 °C, because one seed is one chip. It then calibrates the behavioural loop from reset at -40 °C with the real logic and ramps its temperature input to 125 °C in 50 µs and back, at N = 10 and 16 (model, blocks from schematic). A deck of 100 µs with every oscillator edge would cost about 700 s a run, so the ramp deck takes div2, the reference and the detector's mean up and down drive of each reference cycle from the oscillator's phase, and no ring edge or divider is simulated (``doc/notes/ramp-phase-oscillator.rst``). The detector error is read from that phase at each reference edge, and ripple within a reference cycle is not included. On a ramp ten times faster, run on both decks with one block set at tt, the peak error differed by 2.0 ps (309.3 against 311.3 ps). A run whose vctrl leaves the measured window after lock counts as not held, because beyond the window the model runs on straight lines that no bench measured, and the logic's own flag is printed beside it. The static part is the model's static phase error of pump offset and leakage at 125 °C at the code that calibration set, and the tracking part is the peak error with the static part taken out. The ring's runs at the three temperatures also give the drift rows at the lock points that calibration finds at -40 °C (see the rows and margins). The figures come from the ramp bench at tt in one run and at ss and ff in another (commit 5428214, model, blocks from schematic).
 
 .. list-table::
    :header-rows: 1
@@ -1015,7 +1060,7 @@ Every run calibrated at -40 °C and locked. The logic's lock flag held, the band
 Blocks
 ------
 
-Figures of the block benches at tt and 25 °C (schematic). Each bench loads its block with the next stage and feeds clocks through driver inverters. The regulator's figures are in the section on the ring and regulator, because the regulator bench has been run on the second regulator at ss and 125 °C alone.
+Figures of the block benches at tt and 25 °C, from ``signoff sim signoff/sislok.toml pfd pump pump_pull preset ref buf div --corner tt --at temp=25`` on commit 592b49c (schematic). Each bench loads its block with the next stage and feeds clocks through driver inverters. The regulator's figures are in the section on the ring and regulator.
 
 .. list-table::
    :header-rows: 1
@@ -1025,67 +1070,79 @@ Figures of the block benches at tt and 25 °C (schematic). Each bench loads its 
      - value
      - bench
    * - pfd
-     - reset pulse, ref and fb aligned
-     - 53.2 ps
+     - reset pulse, ref and fb aligned (ps)
+     - 53.2
      - pfd
    * - pfd
-     - ref to up delay
-     - 37.5 ps
+     - ref to up delay (ps)
+     - 37.5
      - pfd
    * - pfd
-     - up minus dn width, fb 20 ps late and early
-     - +18.1 ps, -22.4 ps
+     - up minus dn width, fb 20 ps late / early (ps)
+     - 18.0 / -22.4
      - pfd
-   * - cp
-     - up and dn current at code 43, 0.30 V / mid tap (0.40 V) / VDD - 0.20 V
-     - 28.79/28.89, 29.42/29.57, 29.15/29.79 uA
+   * - pump
+     - up / dn current at code 43 and the mid tap (µA)
+     - 30.15 / 30.21
      - pump
-   * - cp
-     - up and dn current at code 18 and 60, 0.39 V
-     - 12.44/12.45, 40.66/40.99 uA
+   * - pump
+     - current per code at code 43 over nominal, up / dn
+     - 1.002 / 1.004
      - pump
-   * - cp
-     - leakage onto vctrl, switches off and en low
-     - 0.051 nA, 0.051 nA
+   * - pump
+     - up / dn current at code 18, 0.39 V (µA)
+     - 12.75 / 12.72
      - pump
-   * - cp
-     - offset and ripple at 250 MHz in a locked-like run at code 43
-     - -4.19 ps, 0.074 mV (0.80 mV peak to peak)
+   * - pump
+     - leakage onto vctrl, switches off / en low (nA)
+     - 0.0515 / 0.0508
      - pump
+   * - pump
+     - offset in a locked-like run (ps)
+     - -3.87
+     - pump
+   * - pump
+     - ripple, peak to peak / at 250 MHz (mV)
+     - 0.793 / 0.070
+     - pump
+   * - pump_pull
+     - pull of the disabled pump on a held tap, worst of up and dn (µV)
+     - 32.6
+     - pump_pull
    * - preset
-     - taps V1, Vmid, V2 (0.486, 0.571, 0.629 of VDD)
-     - 0.339, 0.399, 0.440 V
+     - taps V1, Vmid, V2 (V)
+     - 0.340, 0.400, 0.440
      - preset
    * - preset
-     - source impedance, settling to 1 mV
-     - 370 ohm, 28.6 ns
+     - tap span (V2 - V1)/VDD over its fraction
+     - 1.0000
      - preset
    * - preset
-     - leakage onto vctrl and vc1 with pre_en low, worst over the window
-     - 0.27 nA
+     - source impedance, worst tap (ohm), settling to 1 mV (ns)
+     - 268, 21.9
+     - preset
+   * - preset
+     - leakage onto vctrl / vc1, idle, worst over the window (nA)
+     - 0.41 / 0.41
      - preset
    * - ref
-     - master current into the pump, amplifier bias current
-     - 10.22 uA, 10.44 uA
-     - ref
-   * - ref
-     - start-up from a 20 ns VDD ramp
-     - 32.8 ns
+     - master current into the pump (µA), start-up (ns)
+     - 10.22, 32.8
      - ref
    * - buf
-     - rise and fall delay, duty, 20-80% rise
-     - 25.8 ps, 26.0 ps, 49.87%, 9.0 ps
+     - rise / fall delay (ps), duty (%)
+     - 25.8 / 26.0, 49.87
      - buf
    * - div
-     - ratio at N = 10, 12, 14, 16
-     - 10.001, 12.001, 14.001, 16.001
+     - launching clk edge to div_out, worst over N = 10 to 16 (ps)
+     - 9.2
      - div
    * - div
-     - clk edge to div_out (loop delay)
-     - 8.07 ps
+     - ratio at N = 16
+     - 16.001
      - div
 
-The same benches at both temperature ends of each corner, from ``signoff sim signoff/sislok.toml pfd pump --corner tt,ss,ff --at temp=-40,125`` and ``signoff sim signoff/sislok.toml preset ref buf div --corner tt,ss,ff --at temp=-40,125`` (schematic). Each corner keeps its supply and passives (tt 0.70 V, ss 0.665 V with passives +20%, ff 0.735 V with passives -20%). The taps are absolute voltages. At ss and 125 °C they sit 0.6 to 1.4% of VDD under their fractions, because the switch resistance does not follow res_scale. At ss the preset's source impedance of 515 to 534 ohm exceeds the plan's 400 ohm.
+The same benches at both temperature ends of each corner, the pump, pump_pull, preset, ref and div benches from the CI run of commit 592b49c and the pfd and buf benches from ``signoff sim signoff/sislok.toml pfd buf --corner tt,ss,ff --at temp=-40,125`` on the same commit (schematic). Each corner keeps its supply and passives (tt 0.70 V, ss 0.665 V with passives +20%, ff 0.735 V with passives -20%). The taps are absolute voltages, and their span holds its fraction of VDD within 0.4% at every run (``doc/notes/preset-switch-share.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -1101,115 +1158,139 @@ The same benches at both temperature ends of each corner, from ``signoff sim sig
    * - pfd
      - reset pulse, ref and fb aligned (ps)
      - 48.5
-     - 58.6
-     - 60.4
-     - 72.8
-     - 40.4
+     - 58.5
+     - 60.3
+     - 72.7
+     - 40.3
      - 48.8
    * - pfd
      - ref to up delay (ps)
      - 34.6
      - 40.9
-     - 42.6
+     - 42.5
      - 49.8
      - 29.4
      - 34.5
    * - pfd
      - up minus dn width, fb 20 ps late / early (ps)
-     - 18.3 / -21.8
-     - 17.8 / -22.4
+     - 18.2 / -21.8
+     - 17.8 / -22.5
      - 17.9 / -22.5
      - 17.5 / -22.9
-     - 18.5 / -22.1
+     - 18.4 / -22.0
      - 18.2 / -22.4
    * - pump
      - up / dn current at code 43 and the mid tap (µA)
-     - 28.87 / 28.92
-     - 30.91 / 31.28
-     - 19.43 / 19.45
-     - 23.09 / 23.43
-     - 39.34 / 39.41
-     - 42.26 / 42.69
+     - 29.78 / 29.81
+     - 31.25 / 31.36
+     - 23.03 / 23.06
+     - 24.11 / 24.23
+     - 39.67 / 39.71
+     - 41.88 / 42.00
+   * - pump
+     - current per code at code 43 over nominal, up / dn
+     - 0.989 / 0.990
+     - 1.038 / 1.042
+     - 0.967 / 0.968
+     - 1.012 / 1.017
+     - 1.004 / 1.005
+     - 1.060 / 1.063
    * - pump
      - up / dn current at code 18, 0.39 V (µA)
-     - 12.17 / 12.17
-     - 13.29 / 13.21
-     - 8.204 / 8.211
-     - 10.01 / 9.933
-     - 16.5 / 16.51
-     - 18.04 / 17.95
+     - 12.56 / 12.55
+     - 13.42 / 13.24
+     - 9.75 / 9.74
+     - 10.48 / 10.27
+     - 16.64 / 16.64
+     - 17.84 / 17.65
    * - pump
      - leakage onto vctrl, switches off / en low (nA)
-     - 0.0161 / 0.0158
+     - 0.0161 / 0.0159
      - 22.9 / 21.3
-     - 0.00864 / 0.00849
-     - 20.4 / 19.0
-     - 0.0294 / 0.0289
+     - 0.00858 / 0.00838
+     - 20.4 / 19
+     - 0.0292 / 0.0289
      - 26.1 / 24.5
    * - pump
      - offset in a locked-like run (ps)
-     - -5.03
-     - -0.378
-     - -9.27
-     - -4.98
-     - -2.44
-     - 2.53
+     - -4.81
+     - 0.12
+     - -7.87
+     - -4.04
+     - -1.96
+     - 3.24
    * - pump
      - ripple, peak to peak / at 250 MHz (mV)
-     - 0.857 / 0.087
-     - 0.748 / 0.064
-     - 0.632 / 0.091
-     - 0.66 / 0.1
-     - 1.15 / 0.06
-     - 1.07 / 0.0098
+     - 0.863 / 0.086
+     - 0.726 / 0.054
+     - 0.649 / 0.091
+     - 0.640 / 0.092
+     - 1.227 / 0.056
+     - 1.097 / 0.021
+   * - pump_pull
+     - pull of the disabled pump on a held tap, worst of up and dn (µV)
+     - 33.7
+     - 28.4
+     - 28.6
+     - 27.4
+     - 40.4
+     - 31.5
    * - preset
      - taps V1, Vmid, V2 (V)
-     - 0.34, 0.401, 0.442
-     - 0.337, 0.396, 0.436
+     - 0.340, 0.400, 0.441
+     - 0.340, 0.399, 0.440
+     - 0.323, 0.380, 0.418
      - 0.323, 0.379, 0.417
-     - 0.319, 0.373, 0.409
-     - 0.358, 0.422, 0.466
-     - 0.356, 0.418, 0.46
+     - 0.358, 0.420, 0.463
+     - 0.357, 0.419, 0.462
    * - preset
-     - source impedance (ohm), settling to 1 mV (ns)
-     - 365, 28.6
-     - 375, 28.5
-     - 534, 39.2
-     - 515, 36.6
-     - 263, 18.3
-     - 280, 19.1
+     - tap span (V2 - V1)/VDD over its fraction
+     - 1.0012
+     - 0.9982
+     - 1.0003
+     - 0.9968
+     - 1.0012
+     - 0.9985
+   * - preset
+     - source impedance, worst tap (ohm), settling to 1 mV (ns)
+     - 267, 21.8
+     - 266, 21.7
+     - 366, 32.0
+     - 354, 30.3
+     - 196, 13.9
+     - 200, 14.4
    * - preset
      - leakage onto vctrl / vc1, idle, worst over the window (nA)
-     - 0.25 / 0.25
-     - 2.3 / 2.3
-     - 0.14 / 0.14
-     - 1.5 / 1.5
-     - 0.46 / 0.46
-     - 3.1 / 3.1
+     - 0.38 / 0.38
+     - 3.73 / 3.73
+     - 0.21 / 0.21
+     - 2.66 / 2.66
+     - 0.69 / 0.69
+     - 4.99 / 4.99
    * - ref
      - master current into the pump (µA), start-up (ns)
-     - 10.03, 43.6
-     - 10.73, 24.1
-     - 7.756, 78.2
-     - 8.304, 32.3
+     - 10.03, 43.7
+     - 10.73, 24.2
+     - 7.76, 78.2
+     - 8.30, 32.3
      - 13.37, 28.8
-     - 14.36, 19
+     - 14.36, 19.0
    * - buf
      - rise / fall delay (ps), duty (%)
-     - 23.8 / 24.3, 49.91
-     - 28 / 27.8, 49.85
+     - 23.8 / 24.3, 49.90
+     - 28.0 / 27.8, 49.85
      - 28.8 / 28.9, 49.78
-     - 33.9 / 33.2, 49.69
+     - 33.9 / 33.2, 49.68
      - 20.3 / 21.1, 49.98
      - 23.8 / 23.9, 49.98
    * - div
-     - clk edge to div_out at N = 16 (ps)
-     - 7.61
-     - 8.55
-     - 9.13
-     - 10.3
-     - 6.61
-     - 7.43
+     - launching clk edge to div_out, worst over N = 10 to 16 (ps)
+     - 8.6
+     - 9.7
+     - 10.5
+     - 11.8
+     - 7.2
+     - 8.2
    * - div
      - ratio at N = 16
      - 16.001
@@ -1219,7 +1300,7 @@ The same benches at both temperature ends of each corner, from ``signoff sim sig
      - 16.001
      - 16.001
 
-CPU time of the block benches, one ngspice thread a run, measured with ``/usr/bin/time`` around ``signoff sim signoff/sislok.toml BENCH --corner C -j 1`` at each corner's own temperature, the decks before and after their last revision run back to back (schematic). The machine ran other simulations on its eight cores at the same time, and the same run varied by up to two times in CPU. The architecture budgets 120 s a corner for the block benches together. The pump bench now sweeps its DC cases in one ``.dc`` of a case number and lets the step follow the error of its pulses, the regulator bench starts each level from its own operating point, and the divider bench measures every N in one run (``doc/notes/cp-bench-step.rst``, ``doc/notes/reg-bench-levels.rst``, ``doc/notes/div-bench-single-run.rst``). No printed figure moved by more than about 0.2%, except the pump's code-60 currents, which the earlier deck took at code 62, and its offset at ff and -40 °C, which the earlier 1 ps grid overstated. The sum is still over the budget, mainly through div, whose 2 ps step and two periods at each N it needs. The reg and reg_cold times are those of the first regulator and ring. The CPU time of the reg bench on the second was not recorded, and the reg_cold bench has not been run on it.
+The CPU table below was measured on an earlier revision of the block benches, before the pump, preset and divider benches of commit 592b49c and the pump_pull and reg_loop benches, and has not been measured again in this form. The CPU of this revision's block benches in its CI run is given in ``blocks-cpu`` in ``signoff/pending``. CPU time of the block benches, one ngspice thread a run, measured with ``/usr/bin/time`` around ``signoff sim signoff/sislok.toml BENCH --corner C -j 1`` at each corner's own temperature, the decks before and after their last revision run back to back (schematic). The machine ran other simulations on its eight cores at the same time, and the same run varied by up to two times in CPU. The architecture budgets 120 s a corner for the block benches together. The pump bench now sweeps its DC cases in one ``.dc`` of a case number and lets the step follow the error of its pulses, the regulator bench starts each level from its own operating point, and the divider bench measures every N in one run (``doc/notes/cp-bench-step.rst``, ``doc/notes/reg-bench-levels.rst``, ``doc/notes/div-bench-single-run.rst``). No printed figure moved by more than about 0.2%, except the pump's code-60 currents, which the earlier deck took at code 62, and its offset at ff and -40 °C, which the earlier 1 ps grid overstated. The sum is still over the budget, mainly through div, whose 2 ps step and two periods at each N it needs. The reg and reg_cold times are those of the first regulator and ring. The CPU time of the reg bench on the second was not recorded, and the reg_cold bench has not been run on it.
 
 .. list-table::
    :header-rows: 1
@@ -1265,7 +1346,7 @@ CPU time of the block benches, one ngspice thread a run, measured with ``/usr/bi
      - 568 s to 205 s
      - 604 s to 223 s
 
-The pump's current per code at code 43 and the centre tap, over the 0.7 µA · (VDD / 0.7 V) / res_scale on which the constant-bandwidth scheme rests (pump bench figure lsb_ratio, mean of up and down, schematic, ``signoff sim ... pump --corner C --at temp=-40,125`` and each corner's own temperature):
+The pump's current per code at code 43 and the centre tap, over the 0.7 µA · (VDD / 0.7 V) / res_scale on which the constant-bandwidth scheme rests (pump bench figure lsb_ratio, mean of up and down, schematic, the CI run of commit 592b49c at -40 and 125 °C and ``signoff sim ... pump --corner tt --at temp=25`` on the same commit):
 
 .. list-table::
    :header-rows: 1
@@ -1275,19 +1356,19 @@ The pump's current per code at code 43 and the centre tap, over the 0.7 µA · (
      - 25 °C
      - 125 °C
    * - tt
-     - 0.960
-     - 0.980
-     - 1.033
+     - 0.990
+     - 1.003
+     - 1.040
    * - ss
-     - 0.816
+     - 0.967
      -
-     - 0.976
+     - 1.014
    * - ff
-     - 0.997
+     - 1.005
      -
-     - 1.075
+     - 1.062
 
-The loop budget allows 3% for mirrors and reference. It holds at tt 25 °C, ss 125 °C and ff -40 °C only. At ss and -40 °C the reference is 2% low and most of the 18% loss is in the pump's own mirrors, and the model's crossover there is the lowest of all its runs. This is an open item (``pump-gain``).
+The loop budget allows 3% for mirrors and reference. The pump's master is now held at the sink diode's voltage by an amplifier, so its mirrors keep their headroom at ss and -40 °C, where the pump lost 18% before (``doc/notes/cp-regulated-master.rst``). The pump passes 0.984 to 1.008 of the current that it receives, and the rest is the reference's own current through rref, 0.972 of nominal at ss and -40 °C, 1.022 at tt and 125 °C and 1.035 at ff and 125 °C, from its amplifier's systematic offset and its output mirror. The rows pump_current_up and pump_current_down stay open until the reference is mended.
 
 Leakage onto the filter at 125 °C
 ---------------------------------
@@ -1320,7 +1401,7 @@ In lock the pump must cancel every DC current into vctrl and vc1, so the total m
      - 0.46 nA
      -
      -
-     - regulator bench at ss and 125 °C, this revision
+     - regulator bench at ss and 125 °C, commit 5428214
    * - preset, into each of vctrl and vc1, worst over the window
      - 3.08 nA
      - 1.55 nA
@@ -1334,7 +1415,7 @@ In lock the pump must cancel every DC current into vctrl and vc1, so the total m
      -
      -
 
-The pump and preset figures come from ``signoff sim signoff/sislok.toml pump preset --corner tt,ss,ff --at temp=-40,125`` on the schematic, with the disabled pump's floating nodes tied to the rails (see the note on operating points of the detector and pump at -40 °C). The static phase error adds the pump with its switches off, the regulator's input and the preset on both nodes. The second regulator's mapping stage replaces the first regulator's 40 MΩ attenuator, which drew 2.4 nA at ss and 4.6 nA at ff from vctrl at 0.39 V, so vctrl now sees only a gate. The model bench sums its leakage to 23.5 nA at ss and 32.3 nA at ff at 125 °C (leakage_na, this revision, model, blocks from schematic), and the ramp bench adds the worst pump seed's offset to it (see the temperature ramp). The preset leaked 39 and 77 nA into each node at these corners before its idle ladder was held at the mid tap.
+The pump and preset figures come from ``signoff sim signoff/sislok.toml pump preset --corner tt,ss,ff --at temp=-40,125`` on the schematic, with the disabled pump's floating nodes tied to the rails (see the note on operating points of the detector and pump at -40 °C). The static phase error adds the pump with its switches off, the regulator's input and the preset on both nodes. The second regulator's mapping stage replaces the first regulator's 40 MΩ attenuator, which drew 2.4 nA at ss and 4.6 nA at ff from vctrl at 0.39 V, so vctrl now sees only a gate. The model bench sums its leakage to 23.5 nA at ss and 32.3 nA at ff at 125 °C (leakage_na, commit 5428214, model, blocks from schematic), and the ramp bench adds the worst pump seed's offset to it (see the temperature ramp). The preset leaked 39 and 77 nA into each node at these corners before its idle ladder was held at the mid tap.
 
 Pump offset over mismatch
 -------------------------

@@ -192,12 +192,12 @@ The first loop on transistors was read block by block against the plan, and its 
      - The plan's own figures over three corners added up to 315 to 343 CPU minutes against 180, because three benches characterise the ring at both temperature ends.
      - serious
      - A CPU budget for every bench, 180 CPU minutes in all, and a cheaper ring sweep.
-     - In the CI run of commit 533040d the ring bench cost 647 s over its nine runs, the model bench 1431 s over six against 1800 s, the ramp bench 413 to 473 s a corner against 480 s, and the loop bench 697, 797 and 909 s at tt, ss and ff against 720 s. The whole run took 137.5 CPU minutes against 180 (README; pending ``ci-time``).
+     - In the CI run of commit 533040d the ring bench cost 647 s over its nine runs, the model bench 1431 s over six against 1800 s, the ramp bench 413 to 473 s a corner against 480 s, and the loop bench 697, 797 and 909 s at tt, ss and ff against 720 s. The whole run took 137.5 CPU minutes against 180 (README; pending ``ci-time``). The CI run of commit 592b49c, with the reg_loop and pump_pull benches added, took 202.1 CPU minutes and 32:17, over the budget, with the loop bench at 895 to 1119 s a corner and the phases bench at 448 to 693 s (README, pending ``ci-time``).
    * - R13
      - At ss and -40 °C the pfd and pump benches found no operating point, because the drain and source of the pump's half-size dummies are both vctrl. At ff and -40 °C the pump bench failed with en low.
      - serious
      - Every block bench and every block run inside the model and loop benches finds its operating point at every corner, both temperature ends and the crossings.
-     - The pump's dummies reach vctrl by their own one-ohm straps, and weak switches on en tie the disabled pump's floating nodes to the rails (``doc/notes/cp-cold-operating-point.rst``). The pfd bench uses the loop bench's 1 GΩ shunt. The pfd, pump, preset, ref, buf and div benches print every figure at tt, ss and ff at -40 and 125 °C, and at the crossings (datasheet, crossings). The reg and reg_cold benches find their operating points at the same six points, reg_cold after its kick was moved past the operating point (``doc/notes/reg-cold-operating-point.rst``). All eight block decks found their operating points at tt, ss and ff at -40 and 125 °C after their last revision, and so did the model bench's own block decks at its six runs.
+     - The pump's dummies reach vctrl by their own one-ohm straps, and weak switches on en tie the disabled pump's floating nodes to the rails (``doc/notes/cp-cold-operating-point.rst``). The pfd bench uses the loop bench's 1 GΩ shunt. The pfd, pump, preset, ref, buf and div benches print every figure at tt, ss and ff at -40 and 125 °C, and at the crossings (datasheet, crossings). The reg and reg_cold benches find their operating points at the same six points, reg_cold after its kick was moved past the operating point (``doc/notes/reg-cold-operating-point.rst``). All eight block decks found their operating points at tt, ss and ff at -40 and 125 °C after their last revision, and so did the model bench's own block decks at its six runs. With the second regulator the reg bench found none at tt and -40 °C with a 1 GΩ shunt and uses 500 MΩ, the model bench's regulator deck found none at ss and -40 °C with no shunt and uses 1 GΩ, and a phases seed whose operating point fails runs again at 200 MΩ and then 50 MΩ (five of the 30 seeds at ff in the CI run of commit 592b49c; ``doc/notes/ring-gate-bank-operating-point.rst``).
 
 Findings of the review of the calibrated loop
 ---------------------------------------------
