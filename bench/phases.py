@@ -193,11 +193,7 @@ vbias_en bias_en 0 {vdd}
 {controls}
 {bands}
 
-* pump side of the master current
-Npump_diode ibias_cp ibias_cp vdd vdd pmos_lvt nfin=16 l=80n
-cibias_cp ibias_cp 0 {{wire_cap}}
-cibias_amp ibias_amp 0 {{wire_cap}}
-Xref vdd 0 bias_en ibias_cp ibias_amp sislok_ref
+{ring.REFERENCE}
 Xreg vdd 0 vctrl ibias_amp bias_en vring sislok_reg
 Xring vdd 0 vring ring_en band2 band1 band0 {phases} sislok_ring
 

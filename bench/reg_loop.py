@@ -8,18 +8,14 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
+from bench import ring
 from model import measure, rawfile, spice
 
 BANDS = 8
-CENTRE_TAP = 0.571
-WINDOW_LOW = 0.30
-WINDOW_HEADROOM = 0.20
 END_BANDS = (0, 7)
 
 # a small signal against the 130 to 610 uA that the ring draws over the runs
 STEP_A = 50e-6
-EDGE_S = 20e-12
-KICK_S = 0.2e-9
 # After the ring starts, and more so after vctrl leaves the window bottom, the mapping
 # drifts for several nanoseconds (1.5 mV/ns at 6 ns at ff, -40 C and the window top).
 FIRST_STEP_S = 6.0e-9
@@ -51,10 +47,11 @@ JOBS = max(1, int(os.environ.get("SISLOK_REG_LOOP_JOBS", "3")))
 
 def points(vdd):
     """(name, vctrl, bands) of each transient run: all bands at the centre tap, two at each window end."""
+    low, _, centre, _, high = ring.window(vdd)
     return [
-        ("centre", CENTRE_TAP * vdd, tuple(range(BANDS))),
-        ("low", WINDOW_LOW, END_BANDS),
-        ("high", vdd - WINDOW_HEADROOM, END_BANDS),
+        ("centre", centre, tuple(range(BANDS))),
+        ("low", low, END_BANDS),
+        ("high", high, END_BANDS),
     ]
 
 
@@ -69,7 +66,7 @@ def schedule(count, first=FIRST_STEP_S):
     return spans
 
 
-def hold_pwl(values, times, edge=EDGE_S):
+def hold_pwl(values, times, edge=ring.EDGE_S):
     """PWL text that holds each value from its time, with a short edge before it."""
     pairs = [(0.0, values[0])]
     for index in range(1, len(values)):
@@ -84,7 +81,7 @@ def step_levels(count):
 
 
 def first_step(vctrl):
-    return FIRST_STEP_S if vctrl == WINDOW_LOW else FIRST_STEP_MOVED_S
+    return FIRST_STEP_S if vctrl == ring.WINDOW_LOW else FIRST_STEP_MOVED_S
 
 
 def ring_deck(corner, vctrl, bands):
@@ -96,7 +93,7 @@ def ring_deck(corner, vctrl, bands):
 
     # the operating point is found at the window bottom, as in the ring bench, and vctrl
     # moves to its value during the kick
-    sources = [f"vctrl vctrl 0 pwl(0 {WINDOW_LOW:.6f} {KICK_S:.3e} {vctrl:.6f})"]
+    sources = [f"vctrl vctrl 0 pwl(0 {ring.WINDOW_LOW:.6f} {ring.KICK_S:.3e} {vctrl:.6f})"]
     for bit in range(3):
         levels = [vdd * ((band >> bit) & 1) for band in bands]
         sources.append(f"vband{bit} band{bit} 0 pwl({hold_pwl(levels, switches)})")
@@ -107,14 +104,10 @@ def ring_deck(corner, vctrl, bands):
 {spice.header()}
 vsupply vdd 0 {vdd}
 vbias_en bias_en 0 {vdd}
-vring_en ring_en 0 pwl(0 0 {KICK_S:.3e} 0 {KICK_S + EDGE_S:.3e} {vdd})
+vring_en ring_en 0 pwl(0 0 {ring.KICK_S:.3e} 0 {ring.KICK_S + ring.EDGE_S:.3e} {vdd})
 {chr(10).join(sources)}
 
-* pump side of the master current
-Npump_diode ibias_cp ibias_cp vdd vdd pmos_lvt nfin=16 l=80n
-cibias_cp ibias_cp 0 {{wire_cap}}
-cibias_amp ibias_amp 0 {{wire_cap}}
-Xref vdd 0 bias_en ibias_cp ibias_amp sislok_ref
+{ring.REFERENCE}
 
 Xreg vdd 0 vctrl ibias_amp bias_en vring sislok_reg
 * The phase buffers hang on vdd and add a few percent to each ring node, so the ring runs
@@ -139,18 +132,14 @@ def linear_deck(corner, vctrl, load):
     vdd = corner["vdd"]
     offset = load["i_a"] - load["g_s"] * load["v_v"]
     before, after = load["drawn_before_a"], load["drawn_after_a"]
-    step = f"pwl(0 {before:.3e} {LINEAR_STEP_AT_S:.3e} {before:.3e} {LINEAR_STEP_AT_S + EDGE_S:.3e} {after:.3e})"
+    step = f"pwl(0 {before:.3e} {LINEAR_STEP_AT_S:.3e} {before:.3e} {LINEAR_STEP_AT_S + ring.EDGE_S:.3e} {after:.3e})"
     return f"""sislok regulator loop, ring as a linear load
 {spice.header()}
 vsupply vdd 0 {vdd}
 vbias_en bias_en 0 {vdd}
 vctrl vctrl 0 {vctrl:.6f}
 
-* pump side of the master current
-Npump_diode ibias_cp ibias_cp vdd vdd pmos_lvt nfin=16 l=80n
-cibias_cp ibias_cp 0 {{wire_cap}}
-cibias_amp ibias_amp 0 {{wire_cap}}
-Xref vdd 0 bias_en ibias_cp ibias_amp sislok_ref
+{ring.REFERENCE}
 
 Xreg vdd 0 vctrl ibias_amp bias_en vring sislok_reg
 gring vring 0 vring 0 {load['g_s']:.6e}

@@ -31,6 +31,13 @@ HOLD_SLOW_S = 0.35e-9
 SLOW_BANDS = 4
 MIN_EDGES = 3
 
+# the reference, with the pump side of its master current on a diode
+REFERENCE = """* pump side of the master current
+Npump_diode ibias_cp ibias_cp vdd vdd pmos_lvt nfin=16 l=80n
+cibias_cp ibias_cp 0 {wire_cap}
+cibias_amp ibias_amp 0 {wire_cap}
+Xref vdd 0 bias_en ibias_cp ibias_amp sislok_ref"""
+
 # under one vctrl the bands go in this order, which opens a bank switch twice
 ORDER = (7, 6, 4, 5, 1, 0, 3, 2)
 
@@ -138,11 +145,7 @@ vbias_en bias_en 0 {vdd}
 vring_en ring_en 0 pwl(0 0 {KICK_S:.3e} 0 {KICK_S + EDGE_S:.3e} {vdd})
 {chr(10).join(sources)}
 
-* pump side of the master current
-Npump_diode ibias_cp ibias_cp vdd vdd pmos_lvt nfin=16 l=80n
-cibias_cp ibias_cp 0 {{wire_cap}}
-cibias_amp ibias_amp 0 {{wire_cap}}
-Xref vdd 0 bias_en ibias_cp ibias_amp sislok_ref
+{REFERENCE}
 
 * regulator and ring on their own supply branch, so that their current is read alone
 vsense_supply vdd vdd_ring 0
