@@ -3,6 +3,8 @@
 * select decode
 Nenablep pre_enb pre_en vdd vdd pmos_lvt nfin=1 l=20n  $ slow onto the 1536-fin switch gate, well inside a 64 ns preset
 Nenablen pre_enb pre_en vss vss nmos_lvt nfin=1 l=20n  $ slow onto the 1536-fin switch gate, well inside a 64 ns preset
+Nenabledrivep pre_on pre_enb vdd vdd pmos_lvt nfin=8 l=20n  $ about 1 ns onto the 3072-fin switch gate
+Nenabledriven pre_on pre_enb vss vss nmos_lvt nfin=8 l=20n  $ about 1 ns onto the 3072-fin switch gate
 Nsel1invp sel1b sel1 vdd vdd pmos_lvt nfin=1 l=20n  $ logic only
 Nsel1invn sel1b sel1 vss vss nmos_lvt nfin=1 l=20n  $ logic only
 Nsel0invp sel0b sel0 vdd vdd pmos_lvt nfin=1 l=20n  $ logic only
@@ -41,7 +43,7 @@ rtop ladtop tap2 {210.5*res_scale}
 rupper tap2 tapmid {33.64*res_scale}
 rlower tapmid tap1 {49.30*res_scale}
 rbottom tap1 ladbot {280.2*res_scale}
-Nladderoff ladbot pre_en vss vss nmos_lvt nfin=3072 l=20n  $ 1.7 ohm, twice the pmos fins to match its leakage when idle
+Nladderoff ladbot pre_on vss vss nmos_lvt nfin=3072 l=20n  $ 1.7 ohm, twice the pmos fins to match its leakage when idle
 
 * idle hold
 * The cut-off ladder would float toward a rail, and one half of every
@@ -83,6 +85,7 @@ cmidb midb vss {wire_cap}
 cmidsels0 midsels0 vss {wire_cap}
 cmidsels1 midsels1 vss {wire_cap}
 cpre_enb pre_enb vss {wire_cap}
+cpre_on pre_on vss {wire_cap}
 csel0b sel0b vss {wire_cap}
 csel1b sel1b vss {wire_cap}
 ctap1 tap1 vss {wire_cap}
