@@ -9,8 +9,8 @@ vkick ring_en 0 pwl(0 {vdd} 20p {vdd} 40p 0 0.5n 0 0.52n {vdd})
 vband band 0 {vdd}
 
 * one run from the operating point at each level, the mid tap with a 10 mv step at 5 ns
-* At ss the ring supply settles with a time constant of about 1.2 ns, so a level reached
-* from the one before it needs about 7 ns; from its own operating point it needs 3 ns.
+* At ss the ring supply settles to 5% in about 2 ns, so a level reached from the one
+* before it needs several nanoseconds; from its own operating point it needs 3 ns.
 .param level=0.30 step=0
 vctl vctrl 0 pwl(0 {level} 5n {level} 5.02n {level+step})
 

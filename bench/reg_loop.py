@@ -16,10 +16,9 @@ END_BANDS = (0, 7)
 
 # a small signal against the 130 to 610 uA that the ring draws over the runs
 STEP_A = 50e-6
-# After the ring starts, and more so after vctrl leaves the window bottom, the mapping
-# drifts for several nanoseconds (1.5 mV/ns at 6 ns at ff, -40 C and the window top).
+# After the ring starts and vctrl leaves the window bottom, vring settles within about
+# 5 ns and then drifts by at most 0.1 mV/ns (ff, -40 C, window top).
 FIRST_STEP_S = 6.0e-9
-FIRST_STEP_MOVED_S = 9.5e-9
 SETTLE_S = 1.5e-9
 OBSERVE_S = 2.0e-9
 BEFORE_S = 0.5e-9
@@ -80,13 +79,9 @@ def step_levels(count):
     return [STEP_A * ((index + 1) % 2) for index in range(count)]
 
 
-def first_step(vctrl):
-    return FIRST_STEP_S if vctrl == ring.WINDOW_LOW else FIRST_STEP_MOVED_S
-
-
 def ring_deck(corner, vctrl, bands):
     vdd = corner["vdd"]
-    spans = schedule(len(bands), first_step(vctrl))
+    spans = schedule(len(bands))
     switches = [switch for switch, _, _ in spans]
     steps = [step for _, step, _ in spans]
     stop = spans[-1][2]
@@ -297,7 +292,7 @@ def measure_run(corner, folder, name, vctrl, bands):
     spice.run(ring_deck(corner, vctrl, bands), folder, name)
     waves = rawfile.read(folder / "loop.raw")
     time = waves["time"]
-    spans = schedule(len(bands), first_step(vctrl))
+    spans = schedule(len(bands))
     if time[-1] < spans[-1][2] * (1 - 1e-6):
         raise measure.MeasureError(f"{name}: run stopped at {time[-1]:.3e} s")
     node = waves["v(ph0)"]

@@ -262,7 +262,7 @@ The calibrated loop (logic, model with the real logic, a bench for every row, do
      - No block bench runs in CI, and the disabled pump's pull on vctrl is not measured.
      - moderate
      - A project row on each block bench's budget.
-     - The regulator bench runs in CI through regulator_top, the pump bench through pump_current_up and pump_current_down, the preset bench through preset_tap_ratio and preset_source_impedance, the divider bench through divider_delay, and the reg_loop bench through regulator_phase_margin and regulator_bandwidth (``doc/notes/reg-loop-port-margin.rst``). The regulator's phase margin is at least 52.6° at every band, control voltage and run, and its unity-gain frequency is 282 to 771 MHz at -40 °C but 11 to 52 MHz at 125 °C, lowest at the window top where the pass device leaves its saturation (pending regulator_bandwidth). The disabled pump's output ties are now released while their own switch conducts, and the pump_pull bench holds their pull on a preset tap to 27 to 40 µV against 100 µV (row pump_disabled_pull, met; ``doc/notes/cp-disabled-pull.rst``). The preset's pre_en input carried the 3072-fin switch gate, about 0.2 pF, and now carries eight fins of logic inputs, with an 8-fin inverter inside the cell onto the switch; the preset bench at ss -40 °C, ff 125 °C and tt at both ends and the model bench's preset decks at all six runs gave the same figures (``doc/notes/preset-enable-drive.rst``).
+     - The regulator bench runs in CI through regulator_top, the pump bench through pump_current_up and pump_current_down, the preset bench through preset_tap_ratio and preset_source_impedance, the divider bench through divider_delay, and the reg_loop bench through regulator_phase_margin and regulator_bandwidth (``doc/notes/reg-loop-port-margin.rst``). The regulator's unity-gain frequency first fell to 11 to 52 MHz at 125 °C, lowest at the window top where the pass device left its saturation. With a gate decoupling that follows the devices, a pass device of 960 fins and the amplifier at four times its current, the reg_loop bench gives a phase margin of at least 51.9° (ss, -40 °C) and a unity-gain frequency of at least 248 MHz (ss, 125 °C, window top) at every band, control voltage and run (rows met, ``doc/notes/reg-loop-bandwidth.rst``, runs by hand at all six runs). The disabled pump's output ties are now released while their own switch conducts, and the pump_pull bench holds their pull on a preset tap to 27 to 40 µV against 100 µV (row pump_disabled_pull, met; ``doc/notes/cp-disabled-pull.rst``). The preset's pre_en input carried the 3072-fin switch gate, about 0.2 pF, and now carries eight fins of logic inputs, with an 8-fin inverter inside the cell onto the switch; the preset bench at ss -40 °C, ff 125 °C and tt at both ends and the model bench's preset decks at all six runs gave the same figures (``doc/notes/preset-enable-drive.rst``).
    * - R24
      - The filter resistor's jitter grows with Kvco/f, and 4 per volt would put the total on the 5 ps row.
      - serious
@@ -282,4 +282,4 @@ The calibrated loop (logic, model with the real logic, a bench for every row, do
      - Room of 11% needs the fastest band at 4.44 GHz or more at the window top and the slowest at 2.225 GHz or less, and the first regulator tops out at 0.506 V under 1.4 mA at ss.
      - serious
      - Those band edges; vring at least 0.58 V at the ss window top under the ring's full current.
-     - Ring bench: slowest band at most 2.105 GHz, fastest at least 4.887 GHz over the nine runs. regulator_top met (0.585 V). band_room met at eight runs, 9.45% at ss and 125 °C (pending band_room).
+     - Ring bench: slowest band at most 2.107 GHz, fastest at least 5.030 GHz over the nine runs. regulator_top met (0.592 V). band_room was 9.45% at ss and 125 °C with the first pass device and decoupling, and is now met at every run, least 12.65% at ss and 125 °C, where the in-band tuning is 36.2% (ring bench by hand at all nine runs, ``doc/notes/reg-loop-bandwidth.rst``).

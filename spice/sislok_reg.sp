@@ -60,14 +60,14 @@ Nout va oset vdd vdd pmos_lvt nfin=480 l=200n  $ 1:1 with its diode
 rload va vpivot {3.27k*res_scale}
 
 * tail bias
-Ntail tail ibias_amp sw vss nmos_lvt nfin=64 l=40n  $ 160 uA, sets the gate pole above crossover
-Nsw sw en vss vss nmos_lvt nfin=64 l=20n  $ series switch, small drop
+Ntail tail ibias_amp sw vss nmos_lvt nfin=256 l=40n  $ 0.5 mA at tt, puts the wide pass gate's pole above crossover
+Nsw sw en vss vss nmos_lvt nfin=256 l=20n  $ series switch, small drop
 
 * error amplifier
-Nfb da fb tail vss nmos_lvt nfin=16 l=40n  $ 2x length against offset
-Nin gate va tail vss nmos_lvt nfin=16 l=40n  $ 2x length against offset
-Nlda da da vdd vdd pmos_lvt nfin=16 l=20n  $ short, keeps the gate pole above crossover
-Nldb gate da vdd vdd pmos_lvt nfin=16 l=20n  $ short, keeps the gate pole above crossover
+Nfb da fb tail vss nmos_lvt nfin=64 l=40n  $ 2x length against offset, width to carry the tail at its old density
+Nin gate va tail vss nmos_lvt nfin=64 l=40n  $ matches Nfb
+Nlda da da vdd vdd pmos_lvt nfin=192 l=20n  $ keeps its density ratio to the pass device, so the gate rests near da
+Nldb gate da vdd vdd pmos_lvt nfin=192 l=20n  $ matches Nlda
 
 * feedback about the pivot, vring = vpivot + (va - vpivot)/0.75, so that the mapping's
 * output devices keep 0.13 V of headroom at the ss window top when hot
@@ -75,14 +75,17 @@ rfbtop vring fb {5k*res_scale}
 rfbbot fb vpivot {15k*res_scale}
 
 * pass device and decoupling
-Npass vring gate vdd vdd pmos_lvt nfin=240 l=20n  $ 1 mA at 0.12 v drop, ss cold
+Npass vring gate vdd vdd pmos_lvt nfin=960 l=20n  $ near weak inversion, so 80 mV at the ss window top hot leaves it gain
 Noff gate en vdd vdd pmos_lvt nfin=2 l=20n  $ holds the pass device off
 * Weak pull toward the pass device's on state, under 5 nA. Without it the operating point
 * of the ring bench at ff, -40 C did not converge.
 rgate gate vss {100meg*res_scale}
 Nbleed vring ibias_amp vss vss nmos_lvt nfin=80 l=40n  $ 200 uA, holds the pass gm at light ring load
-* output pole is the dominant one, so the decoupling sets the crossover
-cdec vring vss {25p*cap_scale}
+* The output pole is the dominant one, so the decoupling sets the crossover. It is a gate,
+* whose capacitance rises with the devices' speed (23 pF at ss, 125 C, 43 pF at ff, -40 C),
+* which holds the crossover against process. As one device its contact resistance showed
+* 7.9 mS of loss at 32 GHz, which the reg_loop bench reads as load, so it is split in 100.
+Ndec vss vring vss vss nmos_lvt nfin=1400 l=100n m=100  $ 23 pF at ss, 125 C
 
 * bias decoupling against noise. A capacitor on pref as well doubled the start-up time at
 * ss, -40 C, so pref is left bare.

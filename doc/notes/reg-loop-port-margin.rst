@@ -22,7 +22,7 @@ Cross-check on the running ring
 
 The same 50 µA steps, on the running ring and on the linear load, are each fitted to one pole pair with a drift. The pair's damping gives a margin through the two-pole loop's relation PM = atan(2ζ / √(√(1 + 4ζ⁴) − 2ζ²)). The difference between the two fits shows how far the running ring departs from its linear model. The fit needs a response that rings, so it is made only at points whose port margin is under 65°.
 
-After the ring starts, and more after vctrl leaves the window bottom where the operating point is found, the mapping drifts for several nanoseconds (1.5 mV/ns at 6 ns at ff, −40 °C and the window top). That drift is of the order of the step's response, so the first step comes at 6 ns in the run at the window bottom and at 9.5 ns in the others.
+After the ring starts, and more after vctrl leaves the window bottom where the operating point is found, vring drifts for several nanoseconds. With the regulator of this note the drift was 1.5 mV/ns at 6 ns at ff, −40 °C and the window top, of the order of the step's response, so the first step came at 6 ns in the run at the window bottom and at 9.5 ns in the others. With the regulator of ``reg-loop-bandwidth.rst`` vring settles within about 5 ns of the kick and then drifts by 0.1 mV/ns at most at ff, −40 °C (0.02 mV/ns at ss), so every run now takes its first step at 6 ns (``reg-loop-bandwidth.rst``, bench cost).
 
 Against a break inside the cell
 -------------------------------
@@ -64,7 +64,7 @@ Where the pass device is saturated, the port's margin lies within −2.2° and +
 Figures
 -------
 
-The figures come from ``signoff sim signoff/sislok.toml reg_loop --corner C --at temp=-40,125 -j 1`` at tt, ss and ff, with SISLOK_REG_LOOP_JOBS=1 so that one ngspice ran at a time (schematic). The cross-check columns give the least over the points that ring. The regulator is the working tree's under redesign, with the mapping stage's currents about thirty times those of the second regulator, and the figures move with it.
+The figures come from ``signoff sim signoff/sislok.toml reg_loop --corner C --at temp=-40,125 -j 1`` at tt, ss and ff, with SISLOK_REG_LOOP_JOBS=1 so that one ngspice ran at a time (schematic). The cross-check columns give the least over the points that ring. The regulator is the one before its pass device, amplifier and decoupling were resized for the window top when hot. The figures of the present regulator are in ``reg-loop-bandwidth.rst``.
 
 .. list-table::
    :header-rows: 1
