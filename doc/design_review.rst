@@ -227,7 +227,7 @@ The calibrated loop (logic, model with the real logic, a bench for every row, do
      - The first regulator's noise referred to vctrl is 14 to 34 nV/√Hz against 4, 2.47 ps at ss.
      - serious
      - At most 6 nV/√Hz from 10 to 125 MHz at 10 GHz/V, term at most 1.5 ps.
-     - Not met. The second regulator's mapping stage first ran sub-microampere weak-inversion branches and 98 to 250 kΩ resistors (373 nV/√Hz, 61.1 ps). After three recorded attempts it runs thirty times the current with a pivot at 500 µA and no feedback capacitor, and the noise bench gives 81.5 nV/√Hz and 10.01 ps at ss, 125 °C, 4.00 GHz, with the reference adding 3.79 ps through the pmos reference (``doc/notes/reg-mapping-noise.rst``, which also gives why this structure cannot reach 6 nV/√Hz; pending jitter, ``noise-budget``).
+     - Not met. The second regulator's mapping stage first ran sub-microampere weak-inversion branches and 98 to 250 kΩ resistors (373 nV/√Hz, 61.1 ps). After three recorded attempts it runs thirty times the current with a pivot at 500 µA and no feedback capacitor, and the noise bench gave 81.5 nV/√Hz and 10.01 ps at ss, 125 °C, 4.00 GHz, with the reference adding 3.79 ps through the pmos reference. The regulator that meets the bandwidth row gives 79.1 nV/√Hz, but the lock point's gain rose from 7.09 to 8.46 GHz/V, so its term is 11.83 ps and the reference's 4.03 ps (noise bench at ss by hand) (``doc/notes/reg-mapping-noise.rst``, which also gives why this structure cannot reach 6 nV/√Hz; pending jitter, ``noise-budget``).
    * - R17
      - The first ring draws 105 to 140 µA and its term is 2.66 ps.
      - serious
