@@ -1,6 +1,7 @@
 """Phase spacing and duty cycle of the eight buffered clocks at 4.0 GHz over fixed mismatch seeds."""
 
 import os
+import re
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -20,10 +21,14 @@ MAX_STEP = "3p"
 KICK_S = 0.1e-9
 NOMINAL_S = 5.0e-9
 KEEP_S = 1.5e-9
-MEASURE_S = 2.0e-9
+MEASURE_S = 0.5e-9
 # room for a seed whose offsets slow the ring
 SLOW = 1.06
 CYCLES = 2
+
+# nets and instances of the ring and the buffers, held at the start state in a seed's
+# operating point; the regulator and reference find their own
+HELD = re.compile(r"v\((ph\d|clk\d|divclk|dummy\d|xring\.|xbuf|xdummy)")
 
 
 def clock_edges(time, waves, level):
@@ -149,8 +154,9 @@ def deck(corner, header, cells, band, vctrl, start=None, stop=NOMINAL_S, shunt=S
 
     With no start it is the settling run: its operating point is found with vctrl at the
     window bottom and the ring held in a short kick, and every node is saved over its
-    last KEEP_S. With start, a file of node guesses, its operating point is found near
-    the settling run's last state and it saves the clocks.
+    last KEEP_S. With start, a file of initial conditions and node guesses from one point
+    of the settling run's last cycle, the ring runs on from that point and the deck saves
+    the clocks.
     """
     vdd = corner["vdd"]
     bands = "\n".join(f"vband{bit} band{bit} 0 {vdd * ((band >> bit) & 1)}" for bit in range(3))
@@ -175,10 +181,7 @@ vctrl vctrl 0 pwl(0 {ring.WINDOW_LOW:.6f} {KICK_S:.3e} {vctrl:.6f})"""
         analysis = f""".options noopiter
 .tran {MAX_STEP} {stop:.4e} {stop - KEEP_S:.4e} {MAX_STEP}"""
     else:
-        # the seed's own operating point may be a latched ring, so it is kicked after it;
-        # with the kick in the operating point the guesses mislead and it fails
-        kick = f"{KICK_S:.3e} {vdd} {KICK_S + ring.EDGE_S:.3e} 0 {2 * KICK_S:.3e} 0 {2 * KICK_S + ring.EDGE_S:.3e} {vdd}"
-        controls = f"vring_en ring_en 0 pwl(0 {vdd} {kick})\nvctrl vctrl 0 {vctrl:.6f}"
+        controls = f"vring_en ring_en 0 {vdd}\nvctrl vctrl 0 {vctrl:.6f}"
         saved = " ".join(f"v(clk{index})" for index in range(8))
         analysis = f""".include {start}
 .save {saved}
@@ -195,7 +198,9 @@ vbias_en bias_en 0 {vdd}
 
 {ring.REFERENCE}
 Xreg vdd 0 vctrl ibias_amp bias_en vring sislok_reg
-Xring vdd 0 vring ring_en band2 band1 band0 {phases} sislok_ring
+* ring current alone, for the start state
+vsense vring vring_ring 0
+Xring vdd 0 vring_ring ring_en band2 band1 band0 {phases} sislok_ring
 
 {chr(10).join(buffers)}
 
@@ -218,17 +223,42 @@ write phases.raw
 """
 
 
-def conditions(waves):
-    """.nodeset lines that guess every circuit node at its last value in the waveforms."""
+def start_point(waves, vdd):
+    """Index of the time point in the last whole cycle of clk0 at which the ring draws
+    nearest its mean current over that cycle.
+
+    A seed's regulator finds its operating point under the ring current of that point,
+    and the current swings by about a quarter over a cycle (181.6 to 233.6 uA at ss,
+    125 C), so the point is chosen where it equals the mean.
+    """
+    time = np.asarray(waves["time"], dtype=float)
+    for name in ("v(clk0)", "i(vsense)"):
+        if name not in waves:
+            raise measure.MeasureError(f"{name} is not in the waveforms")
+    rising = measure.crossings(time, waves["v(clk0)"], vdd / 2, "rising")
+    if rising.size < 2:
+        raise measure.MeasureError("no whole cycle of clk0 to take the start state from")
+    inside = np.flatnonzero((time >= rising[-2]) & (time <= rising[-1]))
+    if inside.size < 2:
+        raise measure.MeasureError("the last cycle of clk0 holds fewer than two time points")
+    current = np.asarray(waves["i(vsense)"], dtype=float)[inside]
+    mean = np.trapezoid(current, time[inside]) / (time[inside[-1]] - time[inside[0]])
+    return int(inside[np.argmin(np.abs(current - mean))])
+
+
+def conditions(waves, index=-1):
+    """Initial conditions for the ring and buffer nodes and guesses for every other circuit
+    node, each at its value at the time point index."""
     lines = []
     for name, values in waves.items():
         # device-internal nodes and currents cannot be set
         if not (name.startswith("v(") and name.endswith(")")) or "#" in name:
             continue
         values = np.asarray(values, dtype=float)
-        if values.ndim != 1 or values.size == 0 or not np.isfinite(values[-1]):
-            raise measure.MeasureError(f"{name} has no final value")
-        lines.append(f".nodeset {name}={values[-1]:.6e}")
+        if values.ndim != 1 or values.size == 0 or not np.isfinite(values[index]):
+            raise measure.MeasureError(f"{name} has no value at the start point")
+        card = ".ic" if HELD.match(name) else ".nodeset"
+        lines.append(f"{card} {name}={values[index]:.6e}")
     if not lines:
         raise measure.MeasureError("the waveforms hold no node voltage")
     return "\n".join(lines) + "\n"
@@ -256,15 +286,17 @@ def run_figures(path, vdd, stop, start=MEASURE_S):
 
 
 def nominal(corner, header, cells, folder, band, vctrl):
-    """Node guesses for the seeds from a settled run without mismatch, the seeds' stop
+    """Start state for the seeds from a settled run without mismatch, the seeds' stop
     time, the run's own figures and its CPU seconds.
 
     The regulator settles after the vctrl step with a time constant of up to 1 ns (ss,
     125 C), and a seed that started from the window bottom would need that settling
-    again. Each seed instead finds its own operating point at the lock vctrl, guided by
-    this run's last state. Initial conditions with uic were used before, but they cannot
-    reach the kit model's internal nodes, whose charges then start at zero; with the
-    second regulator that moved vring by 30 mV and the frequency by 8% during a seed.
+    again. In a seed's operating point the ring and buffer nodes are held at one point of
+    this run's last cycle, so the ring runs on from there, while the regulator and
+    reference find their own point under the seed's offsets and the ring's mean current,
+    with this run's values as guesses. Without uic the kit model's internal nodes start
+    consistent with the held nodes; with uic they started at zero, which moved vring by
+    30 mV and the frequency by 8% during a seed.
     """
     folder = Path(folder)
     _, cpu = spice.run(deck(corner, header, cells, band, vctrl), folder, "nominal")
@@ -272,7 +304,7 @@ def nominal(corner, header, cells, folder, band, vctrl):
     waves = rawfile.read(raw)
     figures = waves_figures(waves, corner["vdd"], NOMINAL_S, NOMINAL_S - KEEP_S)
     path = folder / "initial.spice"
-    path.write_text(conditions(waves))
+    path.write_text(conditions(waves, start_point(waves, corner["vdd"])))
     # every node is saved here, so the raw file is not kept
     raw.unlink()
 

@@ -74,7 +74,7 @@ Findings of the first review
      - The plan's per-run figures add up to about 80 minutes of CI on 8 cores.
      - serious
      - One transient per band with vctrl stepped, merged loads, and measured times setting the budget.
-     - Every command bench prints its CPU time (ring, loop, model, ramp, logic, noise, spur, phases, pump_mismatch), and the CI run's totals are in the README: 168.2 CPU minutes for the CI run of commit d2fb4a9. The loop, ramp and startup benches and the block benches are still over their own budgets (pending ``ci-time``, ``ramp-cpu``, ``startup-cpu``, ``blocks-cpu``).
+     - Every command bench prints its CPU time (ring, loop, model, ramp, logic, noise, spur, phases, pump_mismatch), and the CI run's totals are in the README: 168.2 CPU minutes for the CI run of commit d2fb4a9. The phases bench starts each seed from the run without mismatch with its ring held in that run's operating point, and took 177 to 212 s a corner by hand (``doc/notes/phases-seed-cpu.rst``). The startup deck holds its 3 ps step only where the ring may switch, took 47 to 99 s a run by hand and logs each run's analysis time (``doc/notes/startup-pacer.rst``). The loop and ramp benches and the block benches are still over their own budgets (pending ``ci-time``, ``ramp-cpu``, ``blocks-cpu``).
    * - B3
      - The fitted crossover runs 3 to 6% under the asymptotic formula, so the calibrated crossover falls to 7.38 MHz at ss.
      - serious
@@ -197,7 +197,7 @@ The first loop on transistors was read block by block against the plan, and its 
      - At ss and -40 °C the pfd and pump benches found no operating point, because the drain and source of the pump's half-size dummies are both vctrl. At ff and -40 °C the pump bench failed with en low.
      - serious
      - Every block bench and every block run inside the model and loop benches finds its operating point at every corner, both temperature ends and the crossings.
-     - The pump's dummies reach vctrl by their own one-ohm straps, and weak switches on en tie the disabled pump's floating nodes to the rails (``doc/notes/cp-cold-operating-point.rst``). The pfd bench uses the loop bench's 1 GΩ shunt. The pfd, pump, preset, ref, buf and div benches print every figure at tt, ss and ff at -40 and 125 °C, and at the crossings (datasheet, crossings). The reg and reg_cold benches find their operating points at the same six points, reg_cold after its kick was moved past the operating point (``doc/notes/reg-cold-operating-point.rst``). All eight block decks found their operating points at tt, ss and ff at -40 and 125 °C after their last revision, and so did the model bench's own block decks at its six runs. With the second regulator the reg bench found none at tt and -40 °C with a 1 GΩ shunt and uses 500 MΩ, the model bench's regulator deck found none at ss and -40 °C with no shunt and uses 1 GΩ, and a phases seed whose operating point fails runs again at 200 MΩ and then 50 MΩ (five of the 30 seeds at ff in the CI run of commit 592b49c; ``doc/notes/ring-gate-bank-operating-point.rst``).
+     - The pump's dummies reach vctrl by their own one-ohm straps, and weak switches on en tie the disabled pump's floating nodes to the rails (``doc/notes/cp-cold-operating-point.rst``). The pfd bench uses the loop bench's 1 GΩ shunt. The pfd, pump, preset, ref, buf and div benches print every figure at tt, ss and ff at -40 and 125 °C, and at the crossings (datasheet, crossings). The reg and reg_cold benches find their operating points at the same six points, reg_cold after its kick was moved past the operating point (``doc/notes/reg-cold-operating-point.rst``). All eight block decks found their operating points at tt, ss and ff at -40 and 125 °C after their last revision, and so did the model bench's own block decks at its six runs. With the second regulator the reg bench found none at tt and -40 °C with a 1 GΩ shunt and uses 500 MΩ, the model bench's regulator deck found none at ss and -40 °C with no shunt and uses 1 GΩ, and a phases seed whose operating point fails runs again at 200 MΩ and then 50 MΩ (five of the 30 seeds at ff in the CI run of commit 592b49c; ``doc/notes/ring-gate-bank-operating-point.rst``). A phases seed now holds its ring and buffers at a point of the run without mismatch in its operating point, and no seed has needed the second shunt since at tt, ss or ff (by hand, ``doc/notes/phases-seed-cpu.rst``).
 
 Findings of the review of the calibrated loop
 ---------------------------------------------

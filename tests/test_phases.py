@@ -206,22 +206,56 @@ def test_slow_clocks_without_two_cycles_after_the_start_fail(tmp_path):
         phases.run_figures(tmp_path / "clocks.raw", 0.7, STOP)
 
 
-def test_node_guesses_from_the_last_point():
+def test_start_state_from_the_last_point():
     waves = {
         "time": np.array([0.0, 1e-9, 2e-9]),
         "v(vring)": np.array([0.3, 0.5, 0.512]),
         "v(xbuf0.xa)": np.array([0.7, 0.0, 0.6998]),
+        "v(ph3)": np.array([0.1, 0.4, 0.25]),
+        "v(xring.bandn1s)": np.array([0.0, 0.0, 0.01]),
+        "v(xreg.gate)": np.array([0.2, 0.3, 0.31]),
         "v(n.xbuf0.nd1n#di)": np.array([0.0, 0.1, 0.2]),
         "i(vsupply)": np.array([0.0, -1e-4, -9e-4]),
     }
     assert phases.conditions(waves).splitlines() == [
         ".nodeset v(vring)=5.120000e-01",
-        ".nodeset v(xbuf0.xa)=6.998000e-01",
+        ".ic v(xbuf0.xa)=6.998000e-01",
+        ".ic v(ph3)=2.500000e-01",
+        ".ic v(xring.bandn1s)=1.000000e-02",
+        ".nodeset v(xreg.gate)=3.100000e-01",
     ]
 
 
+def test_start_state_at_a_chosen_point():
+    waves = {"time": np.array([0.0, 1e-9, 2e-9]), "v(ph0)": np.array([0.1, 0.2, 0.3])}
+    assert phases.conditions(waves, 1) == ".ic v(ph0)=2.000000e-01\n"
+
+
+def test_start_point_where_the_ring_draws_its_mean_current():
+    # the current ramps up through each 250 ps cycle, at its mean halfway, after a start at
+    # twice the mean; the last whole cycle of clk0 runs from 0.5 to 0.75 ns
+    time = np.arange(0.0, 1.0e-9, 1e-12)
+    phase = 2 * np.pi * time / PERIOD
+    current = 200e-6 + 40e-6 * ((time / PERIOD) % 1 - 0.5)
+    current[time < 0.2e-9] = 400e-6
+    found = {"time": time, "v(clk0)": 0.35 * (1 + np.sin(phase)), "i(vsense)": current}
+    index = phases.start_point(found, 0.7)
+    assert time[index] == pytest.approx(0.625e-9, abs=1.5e-12)
+
+
+def test_start_point_without_a_whole_cycle_fails():
+    time = np.arange(0.0, 0.3e-9, 1e-12)
+    found = {"time": time, "v(clk0)": 0.35 * (1 + np.sin(2 * np.pi * time / PERIOD)),
+             "i(vsense)": np.full(time.size, 2e-4)}
+    with pytest.raises(measure.MeasureError, match="whole cycle"):
+        phases.start_point(found, 0.7)
+    del found["i(vsense)"]
+    with pytest.raises(measure.MeasureError, match="vsense"):
+        phases.start_point(found, 0.7)
+
+
 def test_garbled_final_point_fails():
-    with pytest.raises(measure.MeasureError, match="no final value"):
+    with pytest.raises(measure.MeasureError, match="no value at the start point"):
         phases.conditions({"time": np.array([0.0, 1e-9]), "v(vring)": np.array([0.3, np.nan])})
     with pytest.raises(measure.MeasureError, match="no node voltage"):
         phases.conditions({"time": np.array([0.0, 1e-9]), "i(vsupply)": np.array([0.0, 1e-3])})

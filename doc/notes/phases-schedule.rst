@@ -14,13 +14,13 @@ Steps
    * - lock point
      - all eight bands at the centre tap in one transient of the ring bench, then the band nearest 4.0 GHz there at the window bottom, the centre tap and the window top in a second; vctrl for 4.0 GHz from the quadratic through the three points
    * - start state
-     - one run without mismatch, 5 ns from its operating point at the window bottom with a 0.1 ns kick, every node saved over its last 1.5 ns
+     - one run without mismatch, 5 ns from its operating point at the window bottom with a 0.1 ns kick, every node saved over its last 1.5 ns; the time point of its last cycle at which the ring draws its mean current
    * - seeds
-     - one run a seed from the start state's last point, side by side (``SISLOK_PHASES_JOBS``, 2 by default)
+     - one run a seed from the start state, its ring and buffer nodes held there in the operating point, side by side (``SISLOK_PHASES_JOBS``, 2 by default)
 
 Where 4.0 GHz lies above the chosen band, the lock point is the window top, the fastest point the ring reaches, and its figures are printed under other names (``spacing_error_fastest_ps``, ``duty_error_fastest_pct``, ``f_fastest_mean_ghz``), so the rows get no figure there.
 
-A seed's run ends 0.9 ns plus three periods of the start state times 1.06 after its start, and the figures come from the last two whole cycles of clk0, which must begin after 0.9 ns. The period is the local slope of a quadratic through the three clk0 edges, so that what is left of the regulator's settling does not enter the errors. The duty of each clock is taken from its high pulse that ends within the cycle, so that no edge after the last clk0 edge is needed.
+A seed's run ends 0.5 ns plus three periods of the start state times 1.06 after its start, and the figures come from the last two whole cycles of clk0, which must begin after 0.5 ns (note "Phases bench seed runs and CPU time"). The period is the local slope of a quadratic through the three clk0 edges, so that what is left of the regulator's settling does not enter the errors. The duty of each clock is taken from its high pulse that ends within the cycle, so that no edge after the last clk0 edge is needed.
 
 What failed
 -----------

@@ -8,3 +8,5 @@ Each seed started from the settled state of the run without mismatch, given as i
 Each seed now finds its own operating point at the lock vctrl, with the settled state as node guesses, and is kicked 0.1 ns after it, because its own operating point can be a latched ring (a seed at tt ended with clk5 stopped). A kick inside the operating point made the guesses mislead and failed at tt and ff. The seeds are measured over two whole cycles after 2.0 ns instead of 0.9 ns. The bench's shunt on every node is 100 MΩ, because a seed's operating point failed at ff with 1 GΩ, and vctrl is a source here.
 
 The same seed without offsets then gives 0.07 ps and 0.59%, with no drift, from 2 ns on. The bench at tt, ss and ff is inside both rows (datasheet, phases). A seed costs about 14 s of CPU instead of 5 s, so the bench takes about 440 to 465 s a corner.
+
+This start was replaced by a held ring in each seed's operating point (note "Phases bench seed runs and CPU time").
