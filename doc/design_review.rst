@@ -182,7 +182,7 @@ The first loop on transistors was read block by block against the plan, and its 
      - The ramp's static error used the typical pump current and left nothing for tracking, so leakage alone gives 34.7 ps at ss, N = 10 and 10 GHz/V.
      - serious
      - Of the 30 ps, pump offset and every leakage onto vctrl take at most 18 ps (49 nA at ss and 125 °C), tracking 7 ps, ripple and measurement 3 ps, margin 2 ps.
-     - The ramp bench prints the static error of pump offset and leakage at the budget's smallest pump current: 21.7 ps (59.2 nA) at ss and 125 °C against 18 ps (pending ``static-error``). The pump and preset benches print leakage onto vctrl at both temperature ends of every corner (pump 19 to 24 nA with en low at 125 °C). The ramp bench at ss, N = 10, band 5, code 29, with the worst seed prints a static part of 20.0 ps at 125 °C and a tracking part of 14.2 ps, a peak of 34.3 ps against 30 (model; pending ``static-error``, ramp_phase_error).
+     - The ramp bench prints the static error of pump offset and leakage at the budget's smallest pump current: 21.7 ps (59.2 nA) at ss and 125 °C against 18 ps (pending ``static-error``). The pump and preset benches print leakage onto vctrl at both temperature ends of every corner (pump 19 to 24 nA with en low at 125 °C). The ramp bench at ss, N = 10, band 5, code 29, with the worst seed prints a static part of 20.0 ps at 125 °C and a tracking part of 14.2 ps, a peak of 34.3 ps against 30 (model; pending ``static-error``, ramp_phase_error). With the second ring the figure was 19.96 ps (54.4 nA) in the CI run of commit 592b49c. A 0.4 fF trim on the pump's upnode halves its systematic edge offset at ss and 125 °C, and with the mended reference the ramp bench at ss gives 16.5 ps (45.0 nA) against 18 ps (49 nA), met (by hand, ``doc/notes/cp-static-error.rst``).
    * - R11
      - A Kvco floor of 4 GHz/V needs pump codes of 71 to 79 at N = 16, so the code clamps at 63 and the crossover falls 11 to 20% low.
      - serious
@@ -257,7 +257,7 @@ The calibrated loop (logic, model with the real logic, a bench for every row, do
      - The pump's current per code is 0.816 to 1.075 of nominal against 3%.
      - serious
      - Mirror headroom at the cold, slow end; a pump bench row.
-     - Project rows pump_current_up and pump_current_down on the pump bench at every corner and temperature end. The master is now held at the sink diode's voltage by an amplifier, so the mirrors keep their headroom at ss and -40 °C (``doc/notes/cp-regulated-master.rst``), and the current per code is 0.967 to 1.060 (source) and 0.968 to 1.063 (sink) of nominal against 3%, from 0.815 to 1.081 before. The pump passes 0.984 to 1.008 of its input, and the reference's own current spans 0.972 to 1.035 (pending both rows). The model's crossovers span 9.20 to 12.44 MHz over its six runs.
+     - Project rows pump_current_up and pump_current_down on the pump bench at every corner and temperature end. The master is held at the sink diode's voltage by an amplifier, so the mirrors keep their headroom at ss and -40 °C (``doc/notes/cp-regulated-master.rst``), which took the current per code from 0.815 to 1.081 to 0.967 to 1.063 of nominal. The rest was the reference's own error. Its amplifier now drives a buffer at its loads' current per fin, so it has no systematic offset, and its master is 160 nm long, near the pump's sink diode (``doc/notes/ref-amplifier-offset.rst``). The current through rref is within 0.2% of VDD·2/7/Rref, and the pump bench gives 0.9865 to 1.0153 (source) and 0.9875 to 1.0176 (sink) of nominal against 3% (both rows met, pump bench by hand at all six runs).
    * - R23
      - No block bench runs in CI, and the disabled pump's pull on vctrl is not measured.
      - moderate
@@ -277,7 +277,7 @@ The calibrated loop (logic, model with the real logic, a bench for every row, do
      - The crossover budget left out the count quantisation, the preset's tap ratio at the crossings and the pump's error.
      - serious
      - Count and code ±4.3%, tap ratio ±2%, curvature ±6%, pump ±3%.
-     - The model's crossover rows are met at all six runs (8.46 to 11.86 MHz). The preset's span is 0.997 to 1.001 of its fraction over tt, ss and ff at -40 and 125 °C (row preset_tap_ratio, met) and 0.990 to 1.004 at both passive crossings (ngspice on the bench's decks with the passives rewritten), with the switches cut to about 1% of the ladder (``doc/notes/preset-switch-share.rst``). The pump's master is regulated, and its current per code is 0.967 to 1.060 of nominal over the six runs against ±3%; the rest is mostly the reference's own error (pending pump_current_up and pump_current_down, ``doc/notes/cp-regulated-master.rst``).
+     - The model's crossover rows are met at all six runs (8.46 to 11.86 MHz). The preset's span is 0.997 to 1.001 of its fraction over tt, ss and ff at -40 and 125 °C (row preset_tap_ratio, met) and 0.990 to 1.004 at both passive crossings (ngspice on the bench's decks with the passives rewritten), with the switches cut to about 1% of the ladder (``doc/notes/preset-switch-share.rst``). The pump's master is regulated and the reference's amplifier has no systematic offset, and the current per code is 0.9865 to 1.0176 of nominal over the six runs against ±3% (rows pump_current_up and pump_current_down, met, ``doc/notes/ref-amplifier-offset.rst``).
    * - R27
      - Room of 11% needs the fastest band at 4.44 GHz or more at the window top and the slowest at 2.225 GHz or less, and the first regulator tops out at 0.506 V under 1.4 mA at ss.
      - serious

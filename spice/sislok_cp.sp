@@ -93,6 +93,11 @@ csource3 source3 vss {wire_cap}
 csource4 source4 vss {wire_cap}
 csource5 source5 vss {wire_cap}
 cupnode upnode vss {wire_cap}
+* Between pulses upnode rests at vdd and dnnode at ground, and each shares its charge
+* with vctrl when its switch closes. dnnode swings further, so the pump gave net down
+* charge on every edge, -6.6 ps at ss and 125 C. The trim on upnode halves that at ss and
+* leaves ff at 125 C, where the swings are nearest equal, at +3.4 ps.
+cuptrim upnode vss {0.4f*cap_scale}
 
 * binary sinks
 Nsink0 sink0 nbias vss vss nmos_lvt nfin=1 l=200n  $ unit, 0.7 ua

@@ -72,6 +72,8 @@ Results
 
 The last two columns come from a DC deck of the reference and the pump alone at the same points (ngspice, code 43, vctrl at 0.571·VDD, up switch closed, schematic). The pump's output over its input, up or down, now stays within -1.6% and +0.8%. The rows are met at tt and -40 °C, ss and 125 °C and ff and -40 °C. At tt and 125 °C and at ff and 125 °C the reference alone is 2.2% and 3.5% high, and its mirror adds about 1.8% because ibias now sits 50 mV above the reference's master, so those rows stay open. At ss and -40 °C the sink diode works at 0.35 V against 0.29 V on the sinks and takes 1.6% off. The spread of the reference's current over the six runs is 6.3% by itself, wider than the rows' 6%, so no pump gain meets both rows everywhere without a change to the reference. On a copy of the reference with its amplifier loads at 200 nm in place of 40 nm the current through rref ran from 0.958 at ss and -40 °C to 1.017 at ff and 125 °C, still a spread of 5.9%, so longer loads alone do not close the rows.
 
+The reference has since been mended (``doc/notes/ref-amplifier-offset.rst``). Its current through rref is now within 0.2% of its design value at the six runs and ibias within 0.8%, and the pump bench gives 0.9865 to 1.0153 (up) and 0.9875 to 1.0176 (down), so both rows are met with the pump's mirrors as they were.
+
 Operating points
 ----------------
 
