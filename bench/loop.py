@@ -53,20 +53,25 @@ TRANSISTOR_STEPS = ("3p", "2p")
 SHUNTS = ("3e8", "2e8", "4e8")
 BEHAVIOURAL_STEP = "2p"
 COARSE_STEP = "20p"
-EDGE_BEFORE_S = 0.12e-9
-EDGE_AFTER_S = 0.25e-9
+EDGE_BEFORE_S = 0.1e-9
+EDGE_AFTER_S = 0.2e-9
+# no pump charge moves at a falling reference edge, but the reference driver stops the
+# run there with "timestep too small" at 5 ps (ff) and at the coarse step (tt), so that
+# edge keeps the fine step over a shorter span
+FALL_AFTER_S = 0.1e-9
 MAP_STEP_V = 1e-3
 OSCILLATOR = spice.ROOT / "model" / "behavioural" / "sislok_vcodiv.va"
 PACER = """`include "disciplines.vams"
 
-// the fine step from before to after each rising and falling reference edge, the coarse one elsewhere
+// the fine step around each rising and falling reference edge, the coarse one elsewhere
 module sislok_pacer(node);
     inout node;
     electrical node;
     parameter real first = 0.0;
     parameter real period = 4e-9 from (0:inf);
-    parameter real before = 0.12e-9 from [0:inf);
-    parameter real after = 0.25e-9 from [0:inf);
+    parameter real before = 0.1e-9 from [0:inf);
+    parameter real after = 0.2e-9 from [0:inf);
+    parameter real fall_after = 0.1e-9 from [0:inf);
     parameter real fine = 2e-12 from (0:inf);
     parameter real coarse = 20e-12 from (0:inf);
 
@@ -76,7 +81,7 @@ module sislok_pacer(node);
         I(node) <+ 1e-6 * V(node);
         position = $abstime - first + before;
         position = position - period * floor(position / period);
-        if (position < before + after || (position >= period / 2 && position < period / 2 + before + after))
+        if (position < before + after || (position >= period / 2 && position < period / 2 + before + fall_after))
             $bound_step(fine);
         else
             $bound_step(coarse);
@@ -202,7 +207,8 @@ def behavioural_deck(corner, law, code, vctrl, vc1, stop, ref_edges, coarse=COAR
     behavioural oscillator and divider on the regulator's output.
 
     The step is held to BEHAVIOURAL_STEP from EDGE_BEFORE_S before to EDGE_AFTER_S after
-    each rising and falling edge of the reference's grid, and to coarse between.
+    each rising edge of the reference's grid and to FALL_AFTER_S after each falling edge,
+    and to coarse between.
     """
     vdd = corner["vdd"]
     coefficients = " ".join(f"c{index}={value:.9e}" for index, value in enumerate(law["fit"][::-1]))
@@ -217,7 +223,8 @@ Noscillator vring div_out excess oscillator_band
 
 Npacer pace pacer_steps
 .model pacer_steps sislok_pacer first={ref_edges[0]:.6e} period={TREF:.6e}
-+ before={EDGE_BEFORE_S:.6e} after={EDGE_AFTER_S:.6e} fine={BEHAVIOURAL_STEP} coarse={coarse}
++ before={EDGE_BEFORE_S:.6e} after={EDGE_AFTER_S:.6e} fall_after={FALL_AFTER_S:.6e}
++ fine={BEHAVIOURAL_STEP} coarse={coarse}
 
 .ic v(vctrl)={vctrl:.6f} v(vc1)={vc1:.6f} v(excess)=0
 .options method=trap rshunt=1e9
@@ -238,17 +245,17 @@ def simulate(deck, folder, name, osdi=()):
     return rawfile.read(raw), cpu
 
 
-def simulate_transistors(make_deck, folder, name):
-    """A whole-deck run at the first of TRANSISTOR_STEPS, and again at the next if its time step collapses.
+def simulate_transistors(make_deck, folder, name, shunts=SHUNTS, steps=TRANSISTOR_STEPS):
+    """A whole-deck run at the first of steps, and again at the next if its time step collapses.
 
     The whole deck has stopped with "timestep too small" at 4 and 5 ps on a regenerative
     edge, so a run at 3 ps that stops is repeated at 2 ps. A run whose operating point
-    fails is repeated with the next of SHUNTS. Returns the waves, the CPU seconds of every
+    fails is repeated with the next of shunts. Returns the waves, the CPU seconds of every
     try, the step and the shunt that ran.
     """
     start = spice.cpu_seconds()
-    for shunt in SHUNTS:
-        for step in TRANSISTOR_STEPS:
+    for shunt in shunts:
+        for step in steps:
             try:
                 waves, _ = simulate(make_deck(step, shunt), folder, name)
             except spice.SpiceError:
@@ -257,12 +264,23 @@ def simulate_transistors(make_deck, folder, name):
                 if "operating point could not be simulated" in text:
                     log.rename(Path(folder) / f"{name}_{shunt}.log")
                     break
-                if "timestep too small" not in text or step == TRANSISTOR_STEPS[-1]:
+                if "timestep too small" not in text or step == steps[-1]:
                     raise
                 log.rename(Path(folder) / f"{name}_{step}.log")
                 continue
             return waves, spice.cpu_seconds() - start, step, shunt
-    raise spice.SpiceError(f"{name}: no operating point with a shunt of {', '.join(SHUNTS)} ohm")
+    raise spice.SpiceError(f"{name}: no operating point with a shunt of {', '.join(shunts)} ohm")
+
+
+def onward(options, chosen):
+    """The options from the one that a corner's last whole-deck run took.
+
+    Every whole-deck run of a corner has the same devices, so a later run starts from
+    the shunt and the step that the last one ran with. A failed operating point costs
+    half a minute at ss, and the trims and the cycles must share one step for the
+    trimmed frequency to hold in the cycles.
+    """
+    return options[options.index(chosen):]
 
 
 def edges(waves, name, vdd):
@@ -284,12 +302,14 @@ def trim(corner, folder, band, vctrl, kvco):
     """
     tried = []
     spent = 0.0
+    shunts, steps = SHUNTS, TRANSISTOR_STEPS
     for attempt in range(TRIMS):
         waves, cpu, step, shunt = simulate_transistors(
             lambda step, shunt: transistor_deck(corner, band, 0, vctrl, vctrl, TRIM_S, True, None, step, shunt),
-            folder, f"trim{attempt}",
+            folder, f"trim{attempt}", shunts, steps,
         )
         spent += cpu
+        shunts, steps = onward(SHUNTS, shunt), onward(TRANSISTOR_STEPS, step)
         frequency = measure.frequency(
             waves["time"], waves["v(clk0)"], corner["vdd"] / 2, TRIM_FROM_S, TRIM_S
         )
@@ -394,7 +414,7 @@ def step_agreement(settling, model, step, loop):
     }
 
 
-def transistor_cycles(corner, folder, band, code, vctrl, fb_edges):
+def transistor_cycles(corner, folder, band, code, vctrl, fb_edges, shunt=SHUNTS[0], step=TRANSISTOR_STEPS[0]):
     """Ten reference cycles of the whole loop on transistors, started in lock.
 
     The reference follows the free-running feedback edges and is then moved 50 ps
@@ -407,7 +427,7 @@ def transistor_cycles(corner, folder, band, code, vctrl, fb_edges):
     stop = ref_edges[-1] + TREF / 4 + CYCLES_TAIL_S
     waves, cpu, step, shunt = simulate_transistors(
         lambda step, shunt: transistor_deck(corner, band, code, vctrl, vctrl, stop, True, list(ref_edges), step, shunt),
-        folder, "cycles",
+        folder, "cycles", onward(SHUNTS, shunt), onward(TRANSISTOR_STEPS, step),
     )
 
     time = waves["time"]
@@ -432,12 +452,12 @@ def transistor_cycles(corner, folder, band, code, vctrl, fb_edges):
     }
 
 
-def full_run(corner, folder, band, code, vctrl, fb_edges):
+def full_run(corner, folder, band, code, vctrl, fb_edges, shunt=SHUNTS[0], step=TRANSISTOR_STEPS[0]):
     count = int(np.count_nonzero(fb_edges > 0.1e-9)) + int((STOP_S - fb_edges[-1]) * REFERENCE_HZ)
     ref_edges = aligned_reference(fb_edges, count, STEP_AT_CYCLE)
     waves, cpu, _, _ = simulate_transistors(
         lambda step, shunt: transistor_deck(corner, band, code, vctrl, vctrl, STOP_S, True, list(ref_edges), step, shunt),
-        folder, "closed",
+        folder, "closed", onward(SHUNTS, shunt), onward(TRANSISTOR_STEPS, step),
     )
     figures = settle_figures(corner, waves, ref_edges)
     ref = figures["response"][0]
@@ -561,7 +581,10 @@ def main():
         print(f"vctrl_trim_v = {trimmed['vctrl']:.5f}")
         print(f"f_trim_ghz = {trimmed['frequency'] / 1e9:.5f}")
         print(f"trims = {trimmed['trims']}")
-        figures = full_run(corner, folder / "closed", band, code, trimmed["vctrl"], trimmed["fb_edges"])
+        figures = full_run(
+            corner, folder / "closed", band, code, trimmed["vctrl"], trimmed["fb_edges"],
+            trimmed["shunt"], trimmed["step"],
+        )
         write_response(folder, "step_response_transistors", *figures["response"])
         print(f"full_cpu_s = {figures['cpu_s']:.1f}")
         print(f"locked = {int(figures['locked'])}")
@@ -581,7 +604,9 @@ def main():
         )
         trimmed = trim(corner, folder / "trim", band, calibration["vctrl"], kvco)
         cycles_job = pool.submit(
-            transistor_cycles, corner, folder / "cycles", band, code, trimmed["vctrl"], trimmed["fb_edges"]
+            transistor_cycles,
+            corner, folder / "cycles", band, code, trimmed["vctrl"], trimmed["fb_edges"],
+            trimmed["shunt"], trimmed["step"],
         )
         settling, model = behavioural_job.result()
         cycles = cycles_job.result()

@@ -528,10 +528,10 @@ Closed loop
 
 The loop bench (``signoff sim signoff/sislok.toml loop``) starts from the band, pump code and preset (vctrl, vc1) that the model's calibration with the real logic chose at N = 16 and the corner's temperature, with the model's blocks and ring measured at that temperature alone and without mismatch seeds, as in the transistor deck. It trims vctrl on the whole transistor deck with the pump enabled at code 0 (6 ns runs at a 3 ps step, 2 ps where 3 ps stops), and then applies a 50 ps reference step. The whole loop on transistors at a 2 ps step costs more than 30 minutes of CPU a corner, so two runs stand in for it as the specification allows, side by side with the model's own response to the same step:
 
-* the settling run: detector, pump, filter, preset, reference and regulator on transistors, with a Verilog-A oscillator and divider that read vring behind the transistor regulator and follow the ring bench's f(vring) at the corner, 300 ns with the step at 40 ns, at a 2 ps step from 0.12 ns before to 0.25 ns after each reference edge and at 20 ps between (transistors and model, ``doc/notes/loop-bench-cpu.rst``);
+* the settling run: detector, pump, filter, preset, reference and regulator on transistors, with a Verilog-A oscillator and divider that read vring behind the transistor regulator and follow the ring bench's f(vring) at the corner, 300 ns with the step at 40 ns, at a 2 ps step from 0.1 ns before to 0.2 ns after each rising reference edge and to 0.1 ns after each falling one, and at 20 ps between (transistors and model, ``doc/notes/loop-bench-cpu.rst``);
 * the cycle run: the whole loop on transistors, started in lock, with the reference moved 50 ps earlier for ten reference cycles and stopped 0.1 ns after the count window closes (schematic).
 
-The bench reports lock only when the settling run meets the lock definition (the last 20 reference cycles count alike and the detector phase error moves by less than 2 ps) and the cycle run shows ten divided edges for ten reference edges and a correction of the right sign (vc1 rises and the phase error falls). The step agreement is the larger of the relative difference of the crossovers fitted to the settling run's and the model's responses, and their largest difference normalised to the step. Where the model's calibration ends without a band, the loop has no start point and the bench prints locked = 0. The transistor decks shunt every node with 300 MΩ, which adds about 1.4 nA onto vctrl and vc1, and a deck whose operating point fails is run again with 200 and then 400 MΩ, because with the second regulator 1 GΩ left the trims' operating point unsolved at ss, and one trim there failed at 300 MΩ alone. The shunt a run used is printed.
+The bench reports lock only when the settling run meets the lock definition (the last 20 reference cycles count alike and the detector phase error moves by less than 2 ps) and the cycle run shows ten divided edges for ten reference edges and a correction of the right sign (vc1 rises and the phase error falls). The step agreement is the larger of the relative difference of the crossovers fitted to the settling run's and the model's responses, and their largest difference normalised to the step. Where the model's calibration ends without a band, the loop has no start point and the bench prints locked = 0. The transistor decks shunt every node with 300 MΩ, which adds about 1.4 nA onto vctrl and vc1, and a deck whose operating point fails is run again with 200 and then 400 MΩ, because with the second regulator 1 GΩ left the trims' operating point unsolved at ss, and one trim there failed at 300 MΩ alone. The later whole-deck runs of a corner start from the shunt and the step that the last one took. The shunt a run used is printed.
 
 The table gives the loop bench at each corner on commit 5428214 (``signoff sim signoff/sislok.toml loop --corner tt,ff`` and ``--corner ss``, two simulations at a time each, beside other runs; schematic, the settling run transistors and model).
 

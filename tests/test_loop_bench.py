@@ -183,3 +183,44 @@ def test_no_operating_point_with_any_shunt_fails(monkeypatch, tmp_path):
     with pytest.raises(spice.SpiceError, match="no operating point"):
         loop.simulate_transistors(lambda step, shunt: (step, shunt), tmp_path, "trim1")
     assert [shunt for _, shunt in decks] == list(loop.SHUNTS)
+
+
+def clock_waves(frequency, vdd=0.7):
+    time = np.linspace(0, loop.TRIM_S, 6001)
+    return {
+        "time": time,
+        "v(clk0)": vdd / 2 * (1 + np.sin(2 * np.pi * frequency * time)),
+        "v(div_out)": vdd / 2 * (1 + np.sin(2 * np.pi * frequency / loop.DIVIDE * time)),
+        "v(xdut.vring)": np.full(time.size, 0.53),
+    }
+
+
+def test_later_trims_start_from_the_shunt_and_step_that_ran(monkeypatch, tmp_path):
+    offered = []
+    frequencies = iter([3.9e9, 4.0e9])
+
+    def simulate_transistors(make_deck, folder, name, shunts=loop.SHUNTS, steps=loop.TRANSISTOR_STEPS):
+        offered.append((tuple(shunts), tuple(steps)))
+        return clock_waves(next(frequencies)), 1.0, loop.TRANSISTOR_STEPS[1], loop.SHUNTS[1]
+
+    monkeypatch.setattr(loop, "simulate_transistors", simulate_transistors)
+    trimmed = loop.trim({"vdd": 0.7}, tmp_path, 5, 0.40, 8e9)
+    assert trimmed["trims"] == 2
+    assert offered == [(loop.SHUNTS, loop.TRANSISTOR_STEPS), (loop.SHUNTS[1:], loop.TRANSISTOR_STEPS[1:])]
+    assert (trimmed["shunt"], trimmed["step"]) == (loop.SHUNTS[1], loop.TRANSISTOR_STEPS[1])
+
+
+def test_given_shunts_and_steps_are_tried_in_order(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, tmp_path, [NO_OPERATING_POINT, ""])
+    _, _, step, shunt = loop.simulate_transistors(
+        lambda step, shunt: (step, shunt), tmp_path, "cycles",
+        loop.onward(loop.SHUNTS, loop.SHUNTS[1]), loop.onward(loop.TRANSISTOR_STEPS, loop.TRANSISTOR_STEPS[1]),
+    )
+    assert decks == [(loop.TRANSISTOR_STEPS[1], loop.SHUNTS[1]), (loop.TRANSISTOR_STEPS[1], loop.SHUNTS[2])]
+    assert (step, shunt) == (loop.TRANSISTOR_STEPS[1], loop.SHUNTS[2])
+
+
+def test_collapse_at_a_carried_step_fails(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, tmp_path, ["doAnalyses: TRAN:  Timestep too small", ""])
+    with pytest.raises(spice.SpiceError):
+        loop.simulate_transistors(lambda step, shunt: step, tmp_path, "cycles", steps=loop.TRANSISTOR_STEPS[1:])

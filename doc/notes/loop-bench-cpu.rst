@@ -25,6 +25,8 @@ none, 2 ps throughout  2 ps    150 896     438.4 s (in the bench)
 
 Every form gave the same settled error (0.226 ps), spread (0.676 ps), crossover (10.279 MHz), margin (61.11°) and step agreement (2.46%). The fitted loop delay was 890.9 ps at 2 ps throughout, 890.8 ps in the form taken and 890.7 ps at 50 ps. In the form taken the detector error of each of the 74 reference cycles was within 0.0006 ps of the 2 ps run's, and vctrl was within 0.82 µV. At 50 ps there were fewer points, but each took more iterations, so the bench uses 20 ps.
 
+The windows were later narrowed (Loop bench CPU time at three corners, Settling run windows).
+
 Ten cycles on transistors
 -------------------------
 
