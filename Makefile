@@ -8,7 +8,7 @@ export TMPDIR ?= /tmp
 # python packages the benches and tests import, installed before anything runs
 PACKAGES := build/.packages
 
-.PHONY: all loop loop-full ramp-reverse check test rtl rtl-lint logic-check crossings signoff wires-2x pending bench-% ring benches plots tools clean
+.PHONY: all loop loop-full ramp-reverse check test rtl rtl-lint logic-check crossings signoff wires-2x pending bench-% ring benches plots tools clean flow
 
 all: loop
 
@@ -75,6 +75,10 @@ logic-check: tools
 	vvp -n build/rtl/sequence.vvp
 	iverilog -g2012 -o build/rtl/lock.vvp -s sislok_lock_detect_tb tb/sislok_lock_detect_tb.sv rtl/sislok_lock_detect.sv
 	vvp -n build/rtl/lock.vvp
+
+# the control logic through the stock OpenROAD flow, timed at the kit's slow and fast corners
+flow: $(PACKAGES) tools
+	$(SIGNOFF) sim $(CONFIG) flow
 
 signoff: $(PACKAGES) tools
 	$(SIGNOFF) run $(CONFIG)

@@ -157,7 +157,7 @@ The first loop on transistors was read block by block against the plan, and its 
      - CI took about 40 minutes on 8 cores, and a later machine may have 2 cores, where it must still end within 120 minutes.
      - serious
      - Each bench runs its independent simulations side by side and prints its CPU time, the whole of CI is held under 180 CPU minutes, and longer sweeps are make targets with recorded results.
-     - Every command bench runs its independent simulations side by side, one thread and one folder each, and prints its CPU time. In the CI run of commit 533040d the ring bench took 61 to 85 s a run, the model bench 228 to 250 s, the ramp bench 413 to 473 s, the loop bench 697 to 909 s a corner, the phases bench 345 to 398 s, and the whole CI run 137.5 CPU minutes and 23 minutes 44 seconds on 8 cores (README). The loop and phases benches are still over their budgets (pending ``ci-time``).
+     - Every command bench runs its independent simulations side by side, one thread and one folder each, and prints its CPU time. In the CI run of commit 533040d the ring bench took 61 to 85 s a run, the model bench 228 to 250 s, the ramp bench 413 to 473 s, the loop bench 697 to 909 s a corner, the phases bench 345 to 398 s, and the whole CI run 137.5 CPU minutes and 23 minutes 44 seconds on 8 cores (README). The loop and phases benches are still over their budgets (pending ``ci-time``). The flow bench runs the control logic through the stock OpenROAD flow on one thread and times it at the slow and fast corners with a 5% derate. All four flow rows are met (setup 7.6 ps, hold 16.1 ps, no router or antenna violations), and it took 639.7 s of CPU against 10 minutes by hand (pending ``flow-cpu``, ``doc/notes/flow-control-logic.rst``).
    * - R6
      - The loop bench computed the pump code in Python from the ring bench's Kvco, so the transistor loop never ran with the code that calibration would set.
      - moderate
