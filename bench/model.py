@@ -296,6 +296,15 @@ def edge_copies(netlist, seeds):
     return "".join(texts)
 
 
+# KLU found no operating point for the pump's regulated master in the single copy at tt and
+# 125 C (singular matrix at its amplifier's nodes), where the default solver finds one and
+# both agree to five figures at the other runs, so only the many-copy seed decks take KLU.
+EDGE_OPTIONS = {
+    False: ".options rshunt=1e9 method=trap",
+    True: ".options rshunt=1e9 method=gear klu",
+}
+
+
 def edge_deck(temp, netlist, seeds, coarse=False):
     """One aligned edge pair through detector and pump at code 43, one copy a seed.
 
@@ -333,7 +342,7 @@ echo delay_ps = $&delay_ps
     return f"""sislok model pump offset under mismatch
 {header(temp)}.include {driver}
 {edge_copies(netlist, seeds)}
-.options rshunt=1e9 method={"gear" if coarse else "trap"} klu
+{EDGE_OPTIONS[coarse]}
 
 vsupply vdd 0 {{vdd}}
 ven en 0 {{vdd}}
