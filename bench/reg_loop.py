@@ -42,6 +42,9 @@ FIT_RMS_SHARE = 0.1
 RINGING_MARGIN_DEG = 65.0
 
 JOBS = max(1, int(os.environ.get("SISLOK_REG_LOOP_JOBS", "3")))
+# A run whose operating point fails with the ring bench's 100 Mohm shunt is repeated with the
+# next: at ss, -40 C one window-bottom run failed with 100 Mohm and converges with 200 or 50 Mohm.
+SHUNTS = ("1e8", "2e8", "5e7")
 
 
 def points(vdd):
@@ -79,7 +82,7 @@ def step_levels(count):
     return [STEP_A * ((index + 1) % 2) for index in range(count)]
 
 
-def ring_deck(corner, vctrl, bands):
+def ring_deck(corner, vctrl, bands, shunt=None):
     vdd = corner["vdd"]
     spans = schedule(len(bands))
     switches = [switch for switch, _, _ in spans]
@@ -111,7 +114,7 @@ vsense vring vring_ring 0
 Xring vdd 0 vring_ring ring_en band2 band1 band0 {phases} sislok_ring
 
 * shunt and tolerance as in the ring bench, whose operating point needs the 100 Mohm
-.options method=trap rshunt=1e8 reltol=3e-3
+.options method=trap rshunt={shunt or SHUNTS[0]} reltol=3e-3
 .save v(vring) i(vsense) v(ph0)
 .tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP}
 .control
@@ -289,7 +292,7 @@ def loop_estimate(frequency, impedance, conductance):
 def measure_run(corner, folder, name, vctrl, bands):
     """Ring run of one vctrl: the ring's load and its averaged step response at each band."""
     folder = Path(folder) / name
-    spice.run(ring_deck(corner, vctrl, bands), folder, name)
+    _, _, shunt = spice.run_shunts(lambda value: ring_deck(corner, vctrl, bands, value), folder, name, SHUNTS)
     waves = rawfile.read(folder / "loop.raw")
     time = waves["time"]
     spans = schedule(len(bands))
@@ -326,6 +329,7 @@ def measure_run(corner, folder, name, vctrl, bands):
             "swing_v": float(np.ptp(vring[~before])),
             "drawn_before_a": drawn[index],
             "drawn_after_a": drawn[index + 1],
+            "shunt": shunt,
         })
     return results
 
@@ -402,6 +406,7 @@ def main():
         print(f"pm_{label}_deg = {row['pm_ac_deg']:.2f}")
         print(f"fc_{label}_mhz = {row['fc_hz'] / 1e6:.1f}")
         print(f"g_ring_{label}_ms = {row['g_s'] * 1e3:.4f}")
+    print(f"runs_second_shunt = {sum(loads[0]['shunt'] != SHUNTS[0] for loads in measured)}")
     print(f"pm_deg = {min(row['pm_ac_deg'] for row in rows):.2f}")
     print(f"fc_mhz = {min(row['fc_hz'] for row in rows) / 1e6:.1f}")
     print(f"fc_max_mhz = {max(row['fc_hz'] for row in rows) / 1e6:.1f}")

@@ -282,3 +282,8 @@ The ramp bench at ss and ff (``signoff sim signoff/sislok.toml ramp --corner C``
    * - CPU
      - 538 s
      - 552 s
+
+Operating point at ss, -40 °C
+-----------------------------
+
+With the reference's buffer stage, the running-ring deck at the window bottom found no operating point at ss and -40 °C with the 100 MΩ shunt (CI run of commit 1970679, singular matrix at the ring's internal nodes), and converged with 200 MΩ or 50 MΩ or with KLU (ngspice on that deck, operating point only). A running-ring deck whose operating point fails is now repeated at 200 MΩ and then 50 MΩ, and the bench prints how many runs needed it (runs_second_shunt). ``signoff sim signoff/sislok.toml reg_loop --corner ss --at temp=-40`` then gave a least margin of 52.07° and a least unity-gain frequency of 582.6 MHz, with three of its four runs at 200 MΩ (schematic).

@@ -60,3 +60,8 @@ all six        824 s       414 s
 =============  ==========  ==========  ==================  ==================
 
 The six runs took 824 and 414 s of CPU in all from ``/usr/bin/time`` around each command. Every start-up time moved by 21 ps or less. The run at ss and -40 °C, the longest start, takes 99 s against the 2 minutes a run.
+
+Coarse step with the mended reference
+-------------------------------------
+
+In the CI run of commit 1970679, with the regulator's gate decoupling and the reference's buffer stage, the supply-ramp run stopped with "timestep too small" at 9.87 ns (node xpath.vring) at tt and ff, -40 °C, at the 50 ps coarse step. At 20 ps both finished, with start-up times of 4.06 and 3.66 ns from the ramp (ngspice on the decks of that run). The coarse step is now 20 ps, and ``signoff sim signoff/sislok.toml startup --corner tt,ss,ff --at temp=-40,125`` met the row at all six runs with 3.66 to 5.54 ns (schematic). The start-up is now this short because the mended reference is up about 14 to 17 ns after the supply starts to rise, before en rises at 24 ns, where the first reference took up to 78 ns.
