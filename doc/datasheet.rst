@@ -1,7 +1,7 @@
 Sislok datasheet
 ================
 
-Sislok is an eight-phase ring PLL that synthesises 2.5, 3.0, 3.5 and 4.0 GHz from a 250 MHz reference (N = 10, 12, 14, 16) for the samplers of a four-lane serial receiver. It is designed in ASAP7 low-threshold FinFETs at 0.7 V ± 5% from -40 to 125 °C and is pre-layout. Every figure below names the run that made it and says whether it comes from the schematic (transistors, pre-layout) or from a behavioural model. A run is named by its bench and corner, as made by ``signoff sim signoff/sislok.toml BENCH --corner C`` (with ``--at temp=T`` where given) on the sources of this revision unless stated otherwise. This revision carries the second ring and regulator (``doc/notes/ring-second-design.rst``), with the regulator's mapping stage reworked for noise, a pump with a regulated master, and the preset's switches cut to about 1% of its ladder (commit 592b49c). The rows table, the ring and regulator, the coverage over corners, the noise budget and the blocks give the figures of that commit's CI run. The sections on the bands at tt, the closed loop, the behavioural model, the reference spur, the phases, the start-up, the temperature ramp, the leakage and the pump offset still give those of commit 5428214, the revision before, and name it. The README's results table gives this revision's worst figure of every bench. A figure that still comes from the first ring and regulator names the commit of its run.
+Sislok is an eight-phase ring PLL that synthesises 2.5, 3.0, 3.5 and 4.0 GHz from a 250 MHz reference (N = 10, 12, 14, 16) for the samplers of a four-lane serial receiver. It is designed in ASAP7 low-threshold FinFETs at 0.7 V ± 5% from -40 to 125 °C and is pre-layout. Every figure below names the run that made it and says whether it comes from the schematic (transistors, pre-layout) or from a behavioural model. A run is named by its bench and corner, as made by ``signoff sim signoff/sislok.toml BENCH --corner C`` (with ``--at temp=T`` where given) on the sources of this revision unless stated otherwise. This revision carries the second ring and regulator (``doc/notes/ring-second-design.rst``), with the regulator's mapping stage reworked for noise and its loop for bandwidth, a reference whose amplifier has no systematic offset, a pump with a regulated master, the preset's switches cut to about 1% of its ladder, and the control logic through the stock OpenROAD flow. The rows table, the coverage over corners, the closed loop, the behavioural model, the control logic's implementation, the noise budget, the reference spur, the phases, the start-up and the temperature ramp give the figures of the CI run of commit 972db1d. The bands at tt (commit 5428214), the block tables (commit 592b49c), the block CPU table (commit 2e78198), the leakage, the pump offset and the crossings give those of earlier commits, named in each, and the blocks that changed since are named there.
 
 Ports
 -----
@@ -197,7 +197,7 @@ A row that names temperatures runs at each of them at every corner: the ring ben
 Rows and margins
 ----------------
 
-The project's own configuration adds sixteen rows with the second ring and regulator and their blocks. The regulator's top row holds the headroom that the fastest band needs, the room row the reach of every target's band, six rows of the ramp bench bound the ring over temperature at the lock points that calibration finds at -40 °C, and the block rows hold the pump's current per code and its pull while disabled, the preset's tap span and drive, the divider's delay and the regulator's loop with the ring as its load. The figures below come from the CI run of commit 592b49c (``signoff run signoff/sislok.toml``, schematic), each the worst of its runs at that corner, with the temperatures listed in the row.
+The project's own configuration adds sixteen rows with the second ring and regulator and their blocks. The regulator's top row holds the headroom that the fastest band needs, the room row the reach of every target's band, six rows of the ramp bench bound the ring over temperature at the lock points that calibration finds at -40 °C, and the block rows hold the pump's current per code and its pull while disabled, the preset's tap span and drive, the divider's delay and the regulator's loop with the ring as its load. The figures below come from the CI run of commit 972db1d (``signoff run signoff/sislok.toml``, schematic), each the worst of its runs at that corner, with the temperatures listed in the row.
 
 .. list-table::
    :header-rows: 1
@@ -211,62 +211,62 @@ The project's own configuration adds sixteen rows with the second ring and regul
    * - regulator_top, vring at the window top with the ring at band 7
      - at least 0.58 V
      - 
-     - 0.585 V (125 °C)
+     - 0.593 V (125 °C)
      - 
      - met
    * - ring_drift, worst change of f from -40 to 125 °C at the -40 °C lock points of 2.5 to 4.0 GHz
      - -6 to +6%
-     - +1.14%
-     - -3.80%
-     - +3.94%
+     - +0.99%
+     - -3.16%
+     - +3.75%
      - met
    * - ring_drift_slope, largest \|d ln f / dT\| at -40, 25 and 125 °C at those lock points
      - at most 0.05 %/°C
-     - 0.0183 %/°C
-     - 0.0446 %/°C
-     - 0.0435 %/°C
+     - 0.0128 %/°C
+     - 0.0273 %/°C
+     - 0.0413 %/°C
      - met
    * - ring_gain_ratio_low, least ratio of the local gain at 125 °C to that at -40 °C
      - at least 0.7
-     - 0.817
-     - 0.734
-     - 0.826
+     - 0.867
+     - 0.808
+     - 0.886
      - met
    * - ring_gain_ratio_high, largest ratio of the local gain at 125 °C to that at -40 °C
      - at most 1.4
-     - 0.852
-     - 0.774
-     - 0.912
+     - 0.892
+     - 0.842
+     - 0.950
      - met
    * - kvco_per_f_low, least (df/dvctrl)/f at -40, 25 and 125 °C at those lock points
      - at least 1.25 /V
-     - 1.989 /V
-     - 2.072 /V
-     - 1.628 /V
+     - 2.090 /V
+     - 2.256 /V
+     - 1.735 /V
      - met
    * - kvco_per_f_high, largest (df/dvctrl)/f at -40, 25 and 125 °C at those lock points
      - at most 4 /V
-     - 2.750 /V
-     - 2.958 /V
-     - 2.514 /V
+     - 2.752 /V
+     - 2.941 /V
+     - 2.534 /V
      - met
    * - pump_current_up, source current per code at code 43 over 0.7 µA·VDD/0.7 V/res_scale, -40 and 125 °C
      - 0.97 to 1.03
-     - 0.989, 1.038
-     - 0.967, 1.012
-     - 1.004, 1.060
-     - missed at tt, ss and ff
+     - 0.9986, 1.0065
+     - 0.9865, 0.9928
+     - 1.0073, 1.0153
+     - met
    * - pump_current_down, sink current per code at code 43, -40 and 125 °C
      - 0.97 to 1.03
-     - 0.990, 1.042
-     - 0.968, 1.017
-     - 1.005, 1.063
-     - missed at tt, ss and ff
+     - 0.9995, 1.0095
+     - 0.9875, 0.9974
+     - 1.0082, 1.0176
+     - met
    * - pump_disabled_pull, pull of the disabled pump on a held tap while the detector switches, -40 and 125 °C
      - at most 100 µV
-     - 33.7 µV, 28.4 µV
-     - 28.6 µV, 27.4 µV
-     - 40.4 µV, 31.5 µV
+     - 22.3 µV, 19.0 µV
+     - 15.8 µV, 18.9 µV
+     - 31.0 µV, 22.6 µV
      - met
    * - preset_tap_ratio, (V2 - V1)/VDD over its fraction, -40 and 125 °C
      - 0.98 to 1.02
@@ -288,25 +288,26 @@ The project's own configuration adds sixteen rows with the second ring and regul
      - met
    * - regulator_phase_margin, least over every band at the centre tap and bands 0 and 7 at the window ends, -40 and 125 °C
      - at least 45°
-     - 57.6°, 81.1°
-     - 62.2°, 83.6°
-     - 52.6°, 77.6°
+     - 56.8°, 77.7°
+     - 52.1°, 76.3°
+     - 62.0°, 79.5°
      - met
    * - regulator_bandwidth, least unity-gain frequency over the same points, -40 and 125 °C
      - at least 200 MHz
-     - 473.4 MHz, 24.1 MHz
-     - 281.6 MHz, 11.3 MHz
-     - 770.6 MHz, 52.4 MHz
-     - missed at 125 °C
+     - 594.9 MHz, 258.3 MHz
+     - 582.6 MHz, 248.4 MHz
+     - 581.9 MHz, 254.7 MHz
+     - met
    * - band_room, least room of a lock point to the window edges, -40, 25 and 125 °C
      - at least 11%
-     - 22.6%, 16.7%, 14.3%
-     - 21.3%, 18.8%, 9.5%
-     - 18.5%, 19.7%, 13.5%
-     - missed at ss, 125 °C
+     - 22.2%, 17.1%, 17.5%
+     - 20.9%, 19.4%, 12.8%
+     - 18.6%, 19.9%, 16.5%
+     - met
 
 
-At ss the least gain ratio is 0.734, for 4.0 GHz. It was 0.659 before the mapping stage ran at thirty times its current (``doc/notes/reg-mapping-noise.rst``). The regulator's bandwidth falls at 125 °C, most at the window top, where the pass device has under 0.1 V across it (``doc/notes/reg-loop-port-margin.rst``). The pump's current per code follows the reference's own current, which spans 0.972 to 1.035 of nominal over the corners (``doc/notes/cp-regulated-master.rst``).
+
+The table comes from the CI run of commit 972db1d (schematic), and every row in it is met. At ss the least gain ratio is 0.808. It was 0.659 before the mapping stage ran at thirty times its current (``doc/notes/reg-mapping-noise.rst``). The regulator's bandwidth fell to 11 MHz at ss and 125 °C at the window top, where the first pass device had under 0.1 V across it, and the wider pass device, faster amplifier and gate decoupling hold it at 248 MHz or more (``doc/notes/reg-loop-bandwidth.rst``). The pump's current per code followed the reference's own current, which spanned 0.972 to 1.035 of nominal over the corners before the reference's amplifier got its buffer stage (``doc/notes/ref-amplifier-offset.rst``).
 
 The table below holds every row of the specification and of the project's own configuration as it stood with the first ring, with its limit, its worst figure and the margin to the limit, in calibrated and in fallback mode, at the estimated wire loads (1x, each local net 0.15 fF and each sampler wire 5 fF) and with every wire load doubled (2x, 0.30 fF and 10 fF, ``spice/sislok_wire_2x.inc``), and how each margin moves. It is the first ring's table. Its 1x figures come from the CI run of commit d2fb4a9 (``signoff run signoff/sislok.toml``) and its 2x figures from ``make wires-2x`` on the same commit, both of which ended SIGNOFF OPEN with all three planted faults caught. It does not hold the sixteen rows above, and none of its figures describes the second ring and regulator. It is generated again when the whole sign-off and the run with doubled wire loads are made on the second ring, and neither has been made yet (``wire-loads-doubled`` in ``signoff/pending``). The figures of the second ring are those of the sections below. On ASAP7 no analog block is drawn, so the run at 2x stands in for layout parasitics. A figure names its bench, corner and temperature and says whether it comes from the model or the schematic, and a row that a run could not measure lists the places without a figure. Fallback mode has rows of its own only for lock and phase margin. Rows of benches that no pump code bears on hold for both modes, and the loop, ramp, noise and spur benches run in calibrated mode only.
 
@@ -319,7 +320,7 @@ Ring and regulator
 
 The ring has four pseudo-differential stages and a cross-coupled latch between the two halves of each stage. Each stage device is 16 fins at 40 nm, twice the minimum length against flicker noise, and each latch device is half of that. The ring draws about 240 µA at vring = 0.5 V at tt. Every capacitor on a ring node is a gate. An nmos whose channel sits at vss is inverted over the upper part of the swing, and a pmos in parallel whose channel sits at vdd is inverted over the lower part. A fixed pair of 14 fins at 100 nm on each node sets the fastest band. Binary units of 6, 12 and 24 fins at 100 nm on each node make the band bank, driven by band0, band1 and band2 through buffers inside the ring. A unit is switched off by holding its channel at the opposite rail, which leaves only its overlap capacitance. The bank therefore follows the devices over process and temperature instead of the ±20% spread of passive capacitors. Each band line and each rail reaches its units' sources by a one-ohm strap of its own, so that no device has drain and source on one net. Such a device leaves the kit model's internal nodes singular in ngspice (``doc/notes/ring-gate-bank-operating-point.rst``). The start-up kick device and its seven off copies are 24 fins at 20 nm.
 
-The regulator keeps the error amplifier, pass device, bleed and 25 pF decoupling of the first regulator. A mapping stage, which vctrl sees only as a gate, replaces the first regulator's 40 MΩ attenuator and sets the amplifier's input va. Its parts are these.
+The regulator's error amplifier, a five-transistor stage, drives a pmos pass device of 960 fins, which keeps its gain with about 80 mV across it at the ss window top when hot. The amplifier's tail is 256 fins, about 0.5 mA at tt, so the pass device's gate pole stays above the loop's crossover. The decoupling on vring is a gate of 140,000 fins (100 devices of 1400 fins at 100 nm), about 23 pF at ss and 125 °C and 43 pF at ff and -40 °C, so that it grows where the loop is fastest and holds the crossover against process, where a passive capacitor spreads the other way. The reg_loop bench gives a unity-gain frequency of at least 248 MHz and a phase margin of at least 52.1° with the running ring at every band, in the CI run of commit 972db1d (``doc/notes/reg-loop-bandwidth.rst``). A mapping stage, which vctrl sees only as a gate, replaces the first regulator's 40 MΩ attenuator and sets the amplifier's input va. Its parts are these.
 
 * The pivot is a diode of forty 40 nm fins fed 500 µA from the reference. It sits at 0.455 to 0.46 V at the window bottom over the six corner and temperature ends, near the supply at which the ring's frequency does not move with temperature, so the bottom of every band holds against process and temperature. Its current keeps it within about 3 mV while the load's current flows into it.
 * The window-bottom reference is a resistive divider at 0.652 of the pivot, about 0.30 V, decoupled by 2 pF. Neither it nor the pivot carries VDD.
@@ -330,7 +331,7 @@ The regulator keeps the error amplifier, pass device, bleed and 25 pF decoupling
 
 The mapping stage's branches run at tens of microamperes and its resistors are a few kilohms, thirty times the currents and a thirtieth of the resistances of its first form, which set the same voltages. Its first form ran under a microampere a branch and its noise referred to vctrl was 373 nV/√Hz at ss and 125 °C. Its bias nodes are decoupled so that only the signal path's own devices reach vring above 1 MHz. The attempts on its noise, and why this structure cannot reach the 6 nV/√Hz budget, are in ``doc/notes/reg-mapping-noise.rst``.
 
-A 100 MΩ resistor pulls the pass device's gate toward its on state with under 5 nA, which the ring bench needs to find its operating point at ff and -40 °C. The regulator bench at tt, ss and ff at -40 and 125 °C (``signoff sim signoff/sislok.toml reg --corner tt,ss,ff --at temp=-40,125``, this revision, schematic) gives a gain from vctrl, hot over cold, of 1.26 at ss, 1.34 at tt and 1.41 at ff, against the 1.5 to 1.75 that the ring needs at a fixed vring, an overshoot of 0.1 to 1.6% after a vctrl step and a settling time of 0.8 to 4.2 ns. Its shunt is 500 MΩ, because with 1 GΩ the run at tt and -40 °C found no operating point (``doc/notes/ring-gate-bank-operating-point.rst``). The regulator bench at ss and 125 °C gives the figures below (schematic, with the ring at band 7).
+A 100 MΩ resistor pulls the pass device's gate toward its on state with under 5 nA, which the ring bench needs to find its operating point at ff and -40 °C. The regulator bench at tt, ss and ff at -40 and 125 °C (``signoff sim signoff/sislok.toml reg --corner tt,ss,ff --at temp=-40,125``, run by hand on this regulator with the reference before its buffer stage, schematic) gives a gain from vctrl, hot over cold, of 1.34 at ss, 1.43 at tt and 1.49 at ff, against the 1.5 to 1.75 that the ring needs at a fixed vring, an overshoot of at most 2.9% after a vctrl step and a settling time to 5% of 0.92 to 1.92 ns. Its shunt is 500 MΩ, because with 1 GΩ the run at tt and -40 °C found no operating point (``doc/notes/ring-gate-bank-operating-point.rst``). The regulator bench at ss and 125 °C in the CI run of commit 972db1d gives the figures below (schematic, with the ring at band 7).
 
 .. list-table::
    :header-rows: 1
@@ -338,17 +339,17 @@ A 100 MΩ resistor pulls the pass device's gate toward its on state with under 5
    * - figure
      - ss, 125 °C
    * - vring at vctrl 0.30 V, V1 (0.323 V), V2 (0.418 V) and the window top (0.465 V), ring at band 7
-     - 0.472, 0.492, 0.564, 0.585 V
+     - 0.471, 0.491, 0.565, 0.593 V
    * - slope beta between the window ends, current drawn from vctrl at the window top
-     - 0.684, 0.90 nA
+     - 0.740, 0.89 nA
    * - vring, ring current and supply current at the centre tap (0.380 V), ring at band 7
-     - 0.538 V, 226 µA, 1273 µA
+     - 0.538 V, 225 µA, 1569 µA
    * - ring frequency at that point, the ring without its buffers
      - 4.50 GHz
-   * - overshoot and settling to 5% after a 10 mV step of vctrl at the centre tap (vring moves 7.5 mV)
-     - 0.4%, 4.21 ns
+   * - overshoot and settling to 5% after a 10 mV step of vctrl at the centre tap (vring moves 7.8 mV)
+     - 0.07%, 1.92 ns
 
-The project row regulator_top asks at least 0.58 V at the ss window top and 125 °C, where the fastest band needs its highest supply, and is met with 0.585 V. The regulator bench has not been run on this revision at tt and 25 °C.
+The project row regulator_top asks at least 0.58 V at the ss window top and 125 °C, where the fastest band needs its highest supply, and is met with 0.593 V. The regulator bench has not been run on this revision at tt and 25 °C.
 
 Frequency bands
 ---------------
@@ -413,7 +414,7 @@ The regulator maps the control window, vctrl from 0.30 V to VDD - 0.20 V, onto t
      - -0.01
      - +0.49
 
-Coverage over corners, from the ring bench's nine runs in the CI run of commit 592b49c (``signoff sim signoff/sislok.toml ring --corner tt,ss,ff --at temp=-40,25,125``, schematic). The bench shunts every node with 100 MΩ, which the second regulator needs to find its operating point at every run (``doc/notes/ring-gate-bank-operating-point.rst``). The room is the least, over the four targets 2.5, 3.0, 3.5 and 4.0 GHz, of the chosen band's reach beyond the target to the nearer window edge, as a share of the target, and it is negative by how far a target lies outside its band. The step is the largest between adjacent bands at the centre tap, the tuning the least in-band tuning over the window, Kvco the gain at the lock points of the targets, and the power that of the ring and regulator at the 4.0 GHz lock point. The CPU time is the bench's own cpu_s.
+Coverage over corners, from the ring bench's nine runs in the CI run of commit 972db1d (``signoff sim signoff/sislok.toml ring --corner tt,ss,ff --at temp=-40,25,125``, schematic). The bench shunts every node with 100 MΩ, which the second regulator needs to find its operating point at every run (``doc/notes/ring-gate-bank-operating-point.rst``). The room is the least, over the four targets 2.5, 3.0, 3.5 and 4.0 GHz, of the chosen band's reach beyond the target to the nearer window edge, as a share of the target, and it is negative by how far a target lies outside its band. The step is the largest between adjacent bands at the centre tap, the tuning the least in-band tuning over the window, Kvco the gain at the lock points of the targets, and the power that of the ring and regulator at the 4.0 GHz lock point. The CPU time is the bench's own cpu_s.
 
 .. list-table::
    :header-rows: 1
@@ -429,99 +430,99 @@ Coverage over corners, from the ring bench's nine runs in the CI run of commit 5
      - ring power (mW)
      - CPU (s)
    * - tt, -40 °C
-     - 1.936
-     - 6.207
-     - 44.6
-     - 22.6
-     - 13.5
-     - 47.5
-     - 6.82 to 9.75
-     - 0.97
-     - 83
-   * - tt, 25 °C
-     - 1.950
-     - 6.220
-     - 44.3
-     - 16.7
-     - 13.9
-     - 46.9
-     - 6.96 to 9.86
-     - 1.03
-     - 78
-   * - tt, 125 °C
-     - 2.028
-     - 5.769
-     - 29.8
-     - 14.3
-     - 13.6
-     - 35.9
-     - 5.89 to 7.98
-     - 1.17
+     - 1.944
+     - 6.195
+     - 43.8
+     - 22.2
+     - 13.0
+     - 47.1
+     - 6.75 to 9.65
+     - 1.23
      - 74
+   * - tt, 25 °C
+     - 1.947
+     - 6.205
+     - 44.4
+     - 17.1
+     - 13.4
+     - 47.0
+     - 6.94 to 9.86
+     - 1.30
+     - 65
+   * - tt, 125 °C
+     - 2.017
+     - 5.943
+     - 34.0
+     - 17.5
+     - 13.6
+     - 39.8
+     - 6.08 to 8.39
+     - 1.43
+     - 67
    * - ss, -40 °C
-     - 1.854
-     - 5.442
-     - 44.2
-     - 21.3
-     - 11.7
-     - 46.4
-     - 7.13 to 10.97
-     - 0.69
-     - 71
-   * - ss, 25 °C
-     - 1.840
-     - 5.338
+     - 1.867
+     - 5.394
      - 42.1
-     - 18.8
-     - 12.6
-     - 44.1
-     - 7.02 to 11.00
-     - 0.74
-     - 76
+     - 20.9
+     - 11.1
+     - 45.1
+     - 6.99 to 10.86
+     - 0.89
+     - 68
+   * - ss, 25 °C
+     - 1.839
+     - 5.352
+     - 42.0
+     - 19.4
+     - 11.5
+     - 45.1
+     - 6.97 to 10.80
+     - 0.94
+     - 64
    * - ss, 125 °C
-     - 1.884
-     - 4.887
-     - 26.6
-     - 9.5
-     - 12.1
-     - 32.7
-     - 5.89 to 7.65
-     - 0.87
-     - 73
-   * - ff, -40 °C
-     - 1.972
-     - 6.881
-     - 42.9
-     - 18.5
-     - 15.3
-     - 47.7
-     - 6.20 to 7.99
-     - 1.41
-     - 88
-   * - ff, 25 °C
-     - 2.007
-     - 6.942
-     - 43.1
-     - 19.7
-     - 15.4
-     - 47.4
-     - 6.48 to 8.27
-     - 1.50
-     - 80
-   * - ff, 125 °C
-     - 2.105
-     - 6.538
-     - 30.5
-     - 13.5
-     - 15.4
-     - 37.9
-     - 5.58 to 6.83
-     - 1.69
+     - 1.876
+     - 5.048
+     - 31.0
+     - 12.8
+     - 12.3
+     - 36.7
+     - 6.32 to 8.46
+     - 1.03
      - 58
+   * - ff, -40 °C
+     - 1.976
+     - 6.884
+     - 42.6
+     - 18.6
+     - 15.3
+     - 47.6
+     - 6.20 to 7.97
+     - 1.77
+     - 77
+   * - ff, 25 °C
+     - 2.002
+     - 6.953
+     - 44.0
+     - 19.9
+     - 15.3
+     - 47.8
+     - 6.51 to 8.34
+     - 1.86
+     - 72
+   * - ff, 125 °C
+     - 2.087
+     - 6.703
+     - 34.9
+     - 16.5
+     - 15.4
+     - 41.3
+     - 5.88 to 7.27
+     - 2.05
+     - 75
 
-The slowest band starts at 2.105 GHz or lower and the fastest band reaches 4.887 GHz or higher at every run, so the rows band_low_edge (at most 2.5 GHz) and band_high_edge (at least 4.0 GHz) are met. The least overlap of adjacent bands is 26.6%, at ss and 125 °C, and that row is met. The room row of the project (band_room, at least 11%, the drift budget plus 5%) is met at eight runs, with 13.5% or more, and missed at ss and 125 °C with 9.45%, where the ring bench's rule picks band 6 for 4.0 GHz near its top. The in-band tuning there is 33% against the plan's 40%, because the regulator's gain from vctrl rises 1.26 times from -40 to 125 °C at ss while the ring's own gain halves. Three attempts on that room are recorded in ``doc/notes/ring-second-design.rst``, and the mapping stage's rework in ``doc/notes/reg-mapping-noise.rst``, whose feedback capacitor had made the ring bench read each level before the regulator settled. Swept on an ideal supply, the ring's frequency at a fixed vring spreads by a factor of about 1.14 between ff and ss at one temperature, against 1.25 for the first ring (``doc/notes/ring-second-design.rst``).
+The slowest band starts at 2.087 GHz or lower and the fastest band reaches 5.048 GHz or higher at every run, so the rows band_low_edge (at most 2.5 GHz) and band_high_edge (at least 4.0 GHz) are met. The least overlap of adjacent bands is 31.0%, at ss and 125 °C, and that row is met. The room row of the project (band_room, at least 11%, the drift budget plus 5%) is met at all nine runs, least 12.75% at ss and 125 °C. It was 9.45% there with the first pass device and decoupling, whose loop lost its gain at the hot window top. The in-band tuning at ss and 125 °C is 36.7%, against the plan's 40% (``plan-room`` in ``signoff/pending``), because the regulator's gain from vctrl rises from -40 to 125 °C at ss while the ring's own gain halves. The attempts on the room are recorded in ``doc/notes/ring-second-design.rst`` and ``doc/notes/reg-loop-bandwidth.rst``. Swept on an ideal supply, the ring's frequency at a fixed vring spreads by a factor of about 1.14 between ff and ss at one temperature, against 1.25 for the first ring (``doc/notes/ring-second-design.rst``).
 
-At the lock points that calibration finds at -40 °C, the ramp bench (commit 5428214, schematic) gives a frequency change from -40 to 125 °C of +0.75% at tt, -2.86% at ss and +3.71% at ff (row ring_drift, met). Over the whole window of the bands picked at -40 °C, and not only at the lock points, the largest change is -5.9% at tt, -9.0% at ss and +7.1% at ff (ramp bench drift_pct). The project's drift row is stated at the lock points. The largest gain at a lock point is 10.98 GHz/V, at ss and -40 °C, above the 10 GHz/V that the loop budget takes as its highest. An earlier redesign of the first ring and its supply was run three times and not taken (``doc/notes/ring-redesign-attempts.rst``). How the bench settles after each vctrl step and band switch is in ``doc/notes/ring-settling.rst``, and where its CPU time goes in ``doc/notes/ring-bench-cost.rst``, both written on the first ring.
+The ring's drift at the lock points that calibration finds at -40 °C, and over the whole window of the bands picked there, is given under the temperature ramp. An earlier redesign of the first ring and its supply was run three times and not taken (``doc/notes/ring-redesign-attempts.rst``). How the bench settles after each vctrl step and band switch is in ``doc/notes/ring-settling.rst``, and where its CPU time goes in ``doc/notes/ring-bench-cost.rst``, both written on the first ring.
 
 Closed loop
 -----------
@@ -533,64 +534,64 @@ The loop bench (``signoff sim signoff/sislok.toml loop``) starts from the band, 
 
 The bench reports lock only when the settling run meets the lock definition (the last 20 reference cycles count alike and the detector phase error moves by less than 2 ps) and the cycle run shows ten divided edges for ten reference edges and a correction of the right sign (vc1 rises and the phase error falls). The step agreement is the larger of the relative difference of the crossovers fitted to the settling run's and the model's responses, and their largest difference normalised to the step. Where the model's calibration ends without a band, the loop has no start point and the bench prints locked = 0. The transistor decks shunt every node with 300 MΩ, which adds about 1.4 nA onto vctrl and vc1, and a deck whose operating point fails is run again with 200 and then 400 MΩ, because with the second regulator 1 GΩ left the trims' operating point unsolved at ss, and one trim there failed at 300 MΩ alone. The later whole-deck runs of a corner start from the shunt and the step that the last one took. The shunt a run used is printed.
 
-The table gives the loop bench at each corner on commit 5428214 (``signoff sim signoff/sislok.toml loop --corner tt,ff`` and ``--corner ss``, two simulations at a time each, beside other runs; schematic, the settling run transistors and model).
+The table gives the loop bench at each corner in the CI run of commit 972db1d (schematic, the settling run transistors and model).
 
 .. list-table::
    :header-rows: 1
 
    * - figure
      - tt, 25 °C
-     - ff, -40 °C
      - ss, 125 °C
+     - ff, -40 °C
    * - model calibration at N = 16: band, code, vctrl
-     - 5, 33, 0.408 V
-     - 4, 36, 0.443 V
-     - 7, 37, 0.356 V
+     - 5, 32, 0.396 V
+     - 6, 36, 0.392 V
+     - 4, 37, 0.434 V
    * - Kvco at the lock point, trims, trimmed vctrl, frequency
-     - 9.64 GHz/V, 2 at 3 ps, 0.407 V, 4.000 GHz
-     - 8.06 GHz/V, 2 at 2 ps, 0.449 V, 3.997 GHz
-     - 9.88 GHz/V, 2 at 3 ps (200 MΩ), 0.356 V, 4.003 GHz
+     - 9.86 GHz/V, 2 at 3 ps (300 MΩ), 0.403 V, 3.997 GHz
+     - 8.46 GHz/V, 3 at 3 ps (200 MΩ), 0.403 V, 4.000 GHz
+     - 7.96 GHz/V, 2 at 2 ps (300 MΩ), 0.441 V, 3.999 GHz
    * - settling run: lock, settled phase error, spread over the last 20 cycles
-     - locked, 3.53 ps, 0.81 ps
-     - locked, 5.18 ps, 0.35 ps
-     - locked, 5.68 ps, 1.28 ps
+     - locked, 3.16 ps, 0.82 ps
+     - locked, 4.72 ps, 0.67 ps
+     - locked, 2.05 ps, 0.99 ps
    * - settling run: fitted crossover and phase margin
-     - 10.16 MHz, 56.7°
-     - 10.06 MHz, 57.8°
-     - 11.28 MHz, 51.2°
+     - 10.98 MHz, 60.3°
+     - 9.51 MHz, 59.6°
+     - 10.65 MHz, 61.5°
    * - model's response: fitted crossover
-     - 10.55 MHz
-     - 10.60 MHz
-     - 11.21 MHz
+     - 10.57 MHz
+     - 9.60 MHz
+     - 10.74 MHz
    * - step agreement (crossover part, peak part)
-     - 3.85% (3.85%, 2.91%)
-     - 5.32% (5.32%, 3.38%)
-     - 7.07% (0.55%, 7.07%)
+     - 3.71% (3.71%, 1.70%)
+     - 2.99% (0.95%, 2.99%)
+     - 2.52% (0.80%, 2.52%)
    * - cycle run: divided and reference edges, first and last error, rise of vc1
-     - 10, 10, 43.5 ps, -12.8 ps, +0.008 mV (3 ps step)
-     - 10, 10, 49.6 ps, 10.9 ps, +0.33 mV (2 ps step)
-     - 10, 10, 402 ps, -29.5 ps, +1.63 mV (3 ps step, 200 MΩ)
+     - 10, 10, 44.9 ps, 1.1 ps, +0.152 mV (3 ps step, 300 MΩ)
+     - 10, 10, 431.2 ps, 51.9 ps, +1.611 mV (3 ps step, 200 MΩ)
+     - 10, 10, 47.4 ps, 2.4 ps, +0.234 mV (2 ps step, 300 MΩ)
    * - supply power at 4.0 GHz (cycle run)
-     - 0.78 mW
-     - 1.05 mW
-     - 0.63 mW
+     - 1.60 mW
+     - 1.31 mW
+     - 2.15 mW
    * - CPU: model calibration, trims, cycle run, settling run, whole bench
-     - 149 s, 99 s, 280 s, 134 s, 690 s
-     - 170 s, 125 s, 384 s, 124 s, 836 s
-     - 106 s, 91 s, 253 s, 107 s, 571 s
+     - 128 s, 94 s, 312 s, 150 s, 704 s
+     - 116 s, 243 s, 316 s, 168 s, 861 s
+     - 134 s, 152 s, 458 s, 161 s, 931 s
 
-Lock is met at every corner (rows lock_typical and lock_every_corner), and so are the settled phase error, the power and the step agreement. At tt the rise of vc1 over the ten cycles is only 8 µV, so the correction's sign rests on a small margin there. At ss the cycle run's first error was 402 ps, far above the 50 ps step, with both the last trim and the cycle run at 200 MΩ; the cause has not been traced. The run still counted ten for ten and corrected with the right sign. The settling runs took the 20 ps step between edges without a repeat at every corner. The fitted loop delay is not quoted as a figure, because the fit trades it against the third pole.
+Lock is met at every corner (rows lock_typical and lock_every_corner), and so are the settled phase error, the power and the step agreement. At ss the cycle run's first error was 431 ps, far above the 50 ps step, as in earlier runs at ss with a 200 MΩ shunt; the cause has not been traced. The run still counted ten for ten and corrected with the right sign. The later whole-deck runs of a corner start from the shunt and step that the last one took (``doc/notes/loop-bench-cpu-corners.rst``). The bench took 704, 861 and 931 s of CPU at tt, ss and ff, over the architecture's 12 minutes at ss and ff (``loop-cpu`` in ``signoff/pending``). The fitted loop delay is not quoted as a figure, because the fit trades it against the third pole.
 
 The whole loop on transistors for 300 ns (``make loop-full``, tt) was last run on the first ring, with an earlier revision of the bench that set the code from the ring's Kvco, and locked with 3.8 ps of settled phase error and a fitted 10.05 MHz and 62.6°, at 3220 s of CPU; it has not been run on the second ring. The plot below is the lock transient of the second ring at tt, the settling run's vctrl, vc1 and detector phase error beside the model's response to the same step (``python3 -m model.plots`` on the ring bench's run at tt and 25 °C and the loop bench's run at tt named above).
 
-The plot below, the loop's and the model's responses to the step, comes from the loop run at tt in the CI run of commit 592b49c (``python3 -m model.plots``, schematic against model).
+The plot below, the loop's and the model's responses to the step, comes from the loop run at tt in the CI run of commit 972db1d (``python3 -m model.plots``, schematic against model).
 
 .. image:: plots/lock_transient_tt.png
 
 Behavioural model
 -----------------
 
-The model bench (``signoff sim signoff/sislok.toml model``) measures the blocks and the ring at the corner and the temperature of test, fits the behavioural loop and runs it with the real logic through d_cosim from reset at N = 10, 12, 14 and 16 in both modes, then fits crossover and margin to each lock's response to a 50 ps reference step. Its deck, its blocks and its full results are in ``doc/behavioural_loop.rst``. The table gives both modes side by side over the four N, from its six runs (``signoff sim signoff/sislok.toml model --corner tt,ss,ff --at temp=-40,125``, commit 5428214, model, blocks from schematic) with the decoder constant 382. Fallback mode uses the default code 26. The band column gives the bands that calibration chose for N = 10, 12, 14 and 16.
+The model bench (``signoff sim signoff/sislok.toml model``) measures the blocks and the ring at the corner and the temperature of test, fits the behavioural loop and runs it with the real logic through d_cosim from reset at N = 10, 12, 14 and 16 in both modes, then fits crossover and margin to each lock's response to a 50 ps reference step. Its deck, its blocks and its full results are in ``doc/behavioural_loop.rst``. The table gives both modes side by side over the four N, from its six runs in the CI run of commit 972db1d (``signoff sim signoff/sislok.toml model --corner tt,ss,ff --at temp=-40,125``, model, blocks from schematic) with the decoder constant 382. Fallback mode uses the default code 26. The band column gives the bands that calibration chose for N = 10, 12, 14 and 16.
 
 .. list-table::
    :header-rows: 1
@@ -602,36 +603,36 @@ The model bench (``signoff sim signoff/sislok.toml model``) measures the blocks 
      - CPU
    * - tt, -40 °C
      - 0, 2, 4, 5
-     - 9.87 to 10.13 MHz, 64.5°
-     - 8.16 to 8.67 MHz, 65.3°
-     - 283 s
+     - 10.62 to 10.72 MHz, 64.1°
+     - 8.50 to 9.42 MHz, 64.9°
+     - 204 s
    * - tt, 125 °C
      - 0, 2, 4, 5
-     - 10.80 to 11.10 MHz, 63.8°
-     - 7.11 to 7.90 MHz, 65.4°
-     - 255 s
+     - 10.32 to 10.97 MHz, 63.9°
+     - 7.41 to 8.47 MHz, 65.3°
+     - 197 s
    * - ss, -40 °C
-     - 1, 3, 5, 6
-     - 8.46 to 8.96 MHz, 65.0°
-     - 7.42 to 7.63 MHz, 66.3°
-     - 256 s
+     - 0, 3, 5, 6
+     - 10.06 to 10.46 MHz, 63.1°
+     - 8.76 to 9.36 MHz, 64.5°
+     - 204 s
    * - ss, 125 °C
-     - 1, 4, 5, 7
-     - 9.81 to 10.99 MHz, 62.4°
-     - 6.61 to 7.90 MHz, 66.1°
-     - 246 s
+     - 1, 3, 5, 6
+     - 9.53 to 10.64 MHz, 62.9°
+     - 7.03 to 8.32 MHz, 65.7°
+     - 186 s
    * - ff, -40 °C
      - 0, 1, 3, 4
-     - 10.38 to 10.71 MHz, 62.6°
-     - 7.74 to 8.94 MHz, 61.4°
-     - 261 s
+     - 10.65 to 11.32 MHz, 62.5°
+     - 7.72 to 9.36 MHz, 61.4°
+     - 213 s
    * - ff, 125 °C
      - 0, 1, 3, 4
-     - 11.03 to 11.86 MHz, 62.4°
-     - 7.02 to 8.60 MHz, 60.6°
-     - 242 s
+     - 10.40 to 11.67 MHz, 62.4°
+     - 7.06 to 9.10 MHz, 60.6°
+     - 208 s
 
-Calibration and lock succeeded at every N in both modes at all six runs, with no clamped code. Lock from reset, calibration included, took 2.491 µs in calibrated mode and 2.443 µs in fallback mode at every N and run. The calibrated crossovers span 8.46 to 11.86 MHz, inside the row's 7.5 to 12.5 MHz, and the least calibrated margin is 62.4°, so the rows crossover, phase_margin, calibrated_lock, lock_time, fallback_lock and fallback_margin (least 60.6°) are met at every run. The stretch row (8.5 to 11.5 MHz) is missed at ss and -40 °C with 8.46 MHz and at ff and 125 °C with 11.86 MHz. The spread follows the pump's current per code (``pump-gain`` in ``signoff/pending``). The static error of pump offset and leakage is a figure of the ramp bench, which carries the mismatch seeds (see the temperature ramp). The margins with doubled wire loads have not been run on the second ring.
+Calibration and lock succeeded at every N in both modes at all six runs, with no clamped code. Lock from reset, calibration included, took 2.491 µs in calibrated mode and 2.443 µs in fallback mode at every N and run. The calibrated crossovers span 9.53 to 11.67 MHz, inside the row's 7.5 to 12.5 MHz, and the least calibrated margin is 62.4°, so the rows crossover, phase_margin, calibrated_lock, lock_time, fallback_lock and fallback_margin (least 60.6°) are met at every run. The stretch row (8.5 to 11.5 MHz) is missed at ff and 125 °C alone, with 11.67 MHz. The decoder constant that would centre each run's crossovers on 10 MHz is 346 to 379 over the six runs, against the 382 in use. The static error of pump offset and leakage is a figure of the ramp bench, which carries the mismatch seeds (see the temperature ramp). The margins with doubled wire loads have not been run on the second ring.
 
 Control logic around the model
 ------------------------------
@@ -804,67 +805,109 @@ The logic bench (``signoff sim signoff/sislok.toml logic``) runs the Icarus rese
 
 The bench printed failures = 0, cases = 19, out_of_band_flagged = 1, false_locks = 0 and reset_unknowns = 0, so the rows logic_failures, logic_cases, search_failure_reported, no_false_lock and reset_clean are met. The held cases move the oscillator 0.3% low at N = 16 and 1% high at N = 10 once the pump runs, so their final vctrl lies outside the window by design. The case nearer_band_room keeps the band nearer by count at the centre tap, as the architecture asks, and that band keeps 10.8% of room against the 11% of the room budget (``doc/notes/logic-nearer-band-room.rst``). The bench's time step and its check against a ten times finer step are in ``doc/notes/logic-time-step.rst``.
 
+Control logic implementation
+----------------------------
+
+The control logic (``sislok_ctrl``, every file of ``rtl/`` but the co-simulation top) goes through the ASAP7 platform of the kit's stock OpenROAD flow scripts by one script, ``flow/run.py``, with ``flow/config.mk`` and the constraints ``flow/sislok_ctrl.sdc``. The flow bench (``signoff sim signoff/sislok.toml flow``) runs it on one thread and times the routed block again in a session of its own at the slow and fast corners with the flow's extraction (``doc/notes/flow-control-logic.rst``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - value
+   * - cells
+     - low-threshold, synthesis at the slow corner, repair at the slow and fast corners together
+   * - ref_clk
+     - 4000 ps (250 MHz)
+   * - div2
+     - 300 ps, from the fastest band at ff and -40 °C (6.55 GHz)
+   * - Gray count into ref_clk
+     - two-flop synchroniser, its first stage bounded by one div2 period from the div2 clock with no hold check
+   * - rst_n
+     - bounded by one div2 period, no hold check
+   * - register bus and outputs
+     - 20% of the ref_clk period outside, 5 fF loads
+   * - derate
+     - 5% early and late on cell and net delays
+   * - floorplan
+     - square core at 45% utilisation, signals on M2 to M5
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow corner
+     - fast corner
+   * - worst setup slack
+     - 7.6 ps
+     - 142.4 ps
+   * - worst hold slack
+     - 38.5 ps
+     - 16.1 ps
+
+The flow routed the block with no router or antenna violation, and its timing session found no unconstrained endpoint. The four rows flow_setup_slack, flow_hold_slack, flow_derate and flow_route_violations are met, from the flow bench in the CI run of commit 972db1d (2424 cells at 47.3% utilisation, routed block with the flow's extraction). The worst setup path is the div2 counter's ripple, timed at the 300 ps period that the fastest band at ff and -40 °C gives div2. The bench took 603.5 s of CPU on one thread in that run, 3.5 s over the architecture's 10 minutes (``flow-cpu`` in ``signoff/pending``).
+
 Noise budget
 ------------
 
-The noise bench (``signoff sim signoff/sislok.toml noise``) estimates the jitter from 1 to 125 MHz by source. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure here is an estimate from simulated sensitivities and device noise (model). The ring's impulse sensitivity comes from 25 charge kicks of 100 aC on one ring node in one transient of the ring with its regulator, reference and buffers, each kick fitted on the edges between it and its neighbours (five kicks at 200 aC check that it is linear, five on another node that the nodes are alike). The ring's device noise comes from ``.noise`` at 16 bias points along the cycle, gate-connected devices included, combined in the form of "A General Theory of Phase Noise in Electrical Oscillators" with the noise modulated through the sensitivity. The regulator's noise referred to vctrl, the pump's output noise and the reference's share of both come from ``.noise`` by device at the lock point. The phase buffer's and the detector's edge jitter come from ``.noise`` of the devices that drive each transition, at five points along it. Each source passes through the loop's transfer function (5 kΩ, 19 pF, 0.5 pF, N = 16, 250 MHz). The reference clock itself is an ideal source in every bench and adds nothing. The power is the supply current of every simulated block at the lock point, the divider excepted. The figures come from the noise bench at ss and 125 °C (the CI run of commit 592b49c, model estimate from schematic sensitivities), with the budgets of the Sislok architecture (noise, spur and power budgets).
+The noise bench (``signoff sim signoff/sislok.toml noise``) estimates the jitter from 1 to 125 MHz by source. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure here is an estimate from simulated sensitivities and device noise (model). The ring's impulse sensitivity comes from 25 charge kicks of 100 aC on one ring node in one transient of the ring with its regulator, reference and buffers, each kick fitted on the edges between it and its neighbours (five kicks at 200 aC check that it is linear, five on another node that the nodes are alike). The ring's device noise comes from ``.noise`` at 16 bias points along the cycle, gate-connected devices included, combined in the form of "A General Theory of Phase Noise in Electrical Oscillators" with the noise modulated through the sensitivity. The regulator's noise referred to vctrl, the pump's output noise and the reference's share of both come from ``.noise`` by device at the lock point. The phase buffer's and the detector's edge jitter come from ``.noise`` of the devices that drive each transition, at five points along it. Each source passes through the loop's transfer function (5 kΩ, 19 pF, 0.5 pF, N = 16, 250 MHz). The reference clock itself is an ideal source in every bench and adds nothing. The power is the supply current of every simulated block at the lock point, the divider excepted. The figures come from the noise bench at ss and 125 °C (the CI run of commit 972db1d, model estimate from schematic sensitivities), with the budgets of the Sislok architecture (noise, spur and power budgets).
 
 .. list-table::
    :header-rows: 1
 
    * - term
-     - ss, 125 °C, 4.00 GHz
+     - ss, 125 °C, 3.99 GHz
      - budget
    * - ring
-     - 1.71 ps
+     - 1.73 ps
      - 2.0 ps
    * - regulator, its own devices, largest noise referred to vctrl from 10 to 125 MHz
-     - 10.01 ps, 81.5 nV/√Hz
+     - 11.75 ps, 78.6 nV/√Hz
      - 1.5 ps, 6 nV/√Hz
    * - reference, through the regulator and the pump
-     - 3.79 ps
+     - 4.05 ps
      - 1.5 ps with the pump and the detector
    * - pump (reset pulse 72 ps)
-     - 0.62 ps
+     - 0.63 ps
      -
    * - detector, edges of the up and down pulses
      - 0.17 ps
      -
    * - phase buffer at ph0 and the divider's buffer
-     - 0.17 ps
+     - 0.16 ps
      -
    * - filter resistor
-     - 1.36 ps
+     - 1.62 ps
      - 1.0 ps
    * - total
-     - 10.94 ps
+     - 12.67 ps
      - 5 ps (stretch 4 ps)
-   * - loop power (ring and regulator 0.85 mW, buffers 0.20 mW, reference, detector and pump 0.04 mW)
-     - 1.08 mW
+   * - loop power (ring and regulator 1.03 mW, buffers 0.20 mW, reference, detector and pump 0.04 mW)
+     - 1.27 mW
      -
    * - figure of merit, 10·log10((σ/1 s)²·(P/1 mW))
-     - -218.9 dB
+     - -216.9 dB
      - -232 dB aim
    * - carrier, band, vctrl, Kvco, pump code, crossover
-     - 4.001 GHz, 6, 0.393 V, 7.09 GHz/V, 44, 9.89 MHz
+     - 3.994 GHz, 6, 0.392 V, 8.43 GHz/V, 37, 9.89 MHz
      -
    * - ring current, checks of the impulse-sensitivity fit (linearity, symmetry)
-     - 241 µA, 8.1%, 9.1%
+     - 241 µA, 13.5%, 8.7%
      -
    * - CPU
-     - 218 s
+     - 163 s
      - 4 min
 
-The jitter row is not met, 10.94 ps against 5 ps. The regulator's mapping stage gives most of it. Its branches run at tens of microamperes and its noise referred to vctrl is 81.5 nV/√Hz, against 373 nV/√Hz for its first form. Three recorded attempts and the reason this structure cannot reach the budget are in ``doc/notes/reg-mapping-noise.rst``. The reference's noise reaches vring through the pmos reference that feeds the pivot and the mapping's tails (``noise-budget`` in ``signoff/pending``). The ring's term is 1.71 ps against 2.0 ps. Its earlier figure of 4.15 ps came from a fit that could not follow the regulator's settling (``doc/notes/noise-isf-fit.rst``). How the buffer, detector and reference terms are taken is in ``doc/notes/noise-edge-terms.rst`` and the power and figure of merit in ``doc/notes/noise-figure-of-merit.rst``. The plot below is the first ring's phase noise by source at tt, 25 °C and 4.0 GHz, from the CI run of commit d2fb4a9, and has not been made for the second ring.
+The jitter row is not met, 12.67 ps against 5 ps. The regulator's mapping stage gives most of it, 78.6 nV/√Hz referred to vctrl, against 373 nV/√Hz for its first form. Three recorded attempts and the reason this structure cannot reach the budget are in ``doc/notes/reg-mapping-noise.rst``. The regulator that meets its bandwidth row raised the gain at the lock point (8.43 GHz/V against 7.09 GHz/V in the CI run of commit 592b49c), and the regulator's and the reference's terms rose with it, although neither block became noisier (``doc/notes/reg-loop-bandwidth.rst``, ``doc/notes/ref-amplifier-offset.rst``). The reference's noise reaches vring through the pmos reference that feeds the pivot and the mapping's tails (``noise-budget`` in ``signoff/pending``). How the ring's impulse sensitivity is fitted is in ``doc/notes/noise-isf-fit.rst``, the buffer, detector and reference terms in ``doc/notes/noise-edge-terms.rst`` and the power and figure of merit in ``doc/notes/noise-figure-of-merit.rst``. The plot below is the phase noise by source at ss, 125 °C and 4.0 GHz, from the noise bench's run in the CI run of commit 972db1d (``python3 -m model.noise`` on its folder, model estimate).
 
-.. image:: plots/phase_noise_tt.png
+.. image:: plots/phase_noise_ss.png
 
 Reference spur
 --------------
 
 The spur bench (``signoff sim signoff/sislok.toml spur``) takes the reference spur from the ripple that the detector, pump and filter leave on vctrl in lock at N = 16, as 20·log10(Kvco·A/(2·fref)), with A the amplitude of vctrl at 250 MHz and Kvco the largest gain of the bands in use (schematic). One ring run holds every band at the centre tap, from which the logic's rule picks the bands for 2.5, 3.0, 3.5 and 4.0 GHz, and a second holds those bands at the window's five points. A target inside its band takes the local gain at its lock point. A target outside its band takes the band's largest gain between adjacent window points as a bound, at the window edge nearer the target. The pump code is the one that the decoder sets at N = 16 from the count difference at the V1 and V2 taps of the band with the largest gain.
 
-The detector, pump and reference carry the threshold offsets of the 30 mismatch seeds. The seeds with the largest and the smallest mismatch of the static up and down currents at the lock point are run in lock, and the larger ripple stands. The lock deck drives reference and feedback through the bench drivers into the detector, pump, filter, idle preset and the regulator's input. The feedback phase is moved until the net charge into the filter a cycle is under 0.5 ps of the pump current, and the ripple is read at zero net charge (``doc/notes/spur-static-phase.rst``, ``doc/notes/spur-seed-ranking.rst``). The figures come from the spur bench at ss (``signoff sim signoff/sislok.toml spur --corner ss``, commit 5428214, schematic), where the row is stated. The bench has not been run at tt and ff on the second ring.
+The detector, pump and reference carry the threshold offsets of the 30 mismatch seeds. The seeds with the largest and the smallest mismatch of the static up and down currents at the lock point are run in lock, and the larger ripple stands. The lock deck drives reference and feedback through the bench drivers into the detector, pump, filter, idle preset and the regulator's input. The feedback phase is moved until the net charge into the filter a cycle is under 0.5 ps of the pump current, and the ripple is read at zero net charge (``doc/notes/spur-static-phase.rst``, ``doc/notes/spur-seed-ranking.rst``). The figures come from the spur bench at ss in the CI run of commit 972db1d (``signoff sim signoff/sislok.toml spur --corner ss``, schematic), where the row is stated. The bench has not been run at tt and ff on the second ring.
 
 .. list-table::
    :header-rows: 1
@@ -872,28 +915,28 @@ The detector, pump and reference carry the threshold offsets of the 30 mismatch 
    * - figure
      - ss, 125 °C
    * - bands for 2.5, 3.0, 3.5 and 4.0 GHz, and their gain at the lock point
-     - 1, 4, 6, 7 at 5.00, 6.20, 7.36, 8.31 GHz/V
+     - 1, 3, 5, 7 at 6.29, 6.87, 8.29, 11.24 GHz/V
    * - band, vctrl, Kvco used
-     - 7, 0.364 V, 8.31 GHz/V
+     - 7, 0.347 V, 11.24 GHz/V
    * - dcount, pump code
-     - 150, 41
+     - 186, 33
    * - seeds of the largest and smallest static mismatch, and their ripple at 250 MHz
-     - 28 (+2.90%), 0.035 mV; 9 (-3.70%), 0.022 mV
+     - 6 (+5.01%), 0.031 mV; 2 (-2.76%), 0.014 mV
    * - worst seed, static phase, pump up and down current
-     - 28, -2.7 ps, 21.38 and 20.77 µA
+     - 6, -11.4 ps, 19.25 and 18.31 µA
    * - ripple at 250 MHz
-     - 0.035 mV
+     - 0.031 mV
    * - spur
-     - -64.7 dBc
+     - -63.1 dBc
    * - CPU
-     - 79 s
+     - 131 s
 
-Every target lies inside its band at ss and 125 °C, so the figure describes a lock at 4.0 GHz, with the decoder's code unclamped. The spur is -64.7 dBc against the row's -35 dBc, and the row is met. On the first ring the bench had to bound the spur at ss with band 7's largest gain at the window top, and gave -67.7 dBc in the CI run of commit d2fb4a9. The gain used is now 8.31 GHz/V against 5.33 GHz/V, and the ripple 0.035 mV against 0.039 mV. The ripple is read on the second cycle of each run.
+Every target lies inside its band at ss and 125 °C, so the figure describes a lock at 4.0 GHz, with the decoder's code unclamped. The spur is -63.1 dBc against the row's -35 dBc, and the row is met. The ripple is read on the second cycle of each run.
 
 Phases
 ------
 
-The phases bench (``signoff sim signoff/sislok.toml phases``) measures the eight buffered clocks at 4.0 GHz over the 30 fixed mismatch seeds (schematic). The reference, regulator, ring, eight phase buffers with their sampler loads, the divider path buffer and three dummies are simulated as in the top cell. Every transistor of the ring, regulator, reference and buffers carries a threshold offset of 10 mV / sqrt(nfin · L / 20 nm) sigma. The band and vctrl for 4.0 GHz come from two ring runs without mismatch, the first comparing the bands at the centre tap and the second sweeping the chosen band over the window. Each seed finds its own operating point at that vctrl, with the settled state of a run without mismatch as node guesses, is kicked 0.1 ns later, and is measured over two whole cycles after 2.0 ns (``doc/notes/phases-seed-start.rst``). The bench shunts every node with 100 MΩ. The spacing error is the largest \|t(k) − t(0) − k·T/8\| over the rising edges at VDD/2, and the duty error the largest \|high time / T − 50%\|, each the worst over the clocks, the cycles and the seeds. The figures come from ``signoff sim signoff/sislok.toml phases`` at tt and ff in one run and at ss in another (commit 5428214, schematic).
+The phases bench (``signoff sim signoff/sislok.toml phases``) measures the eight buffered clocks at 4.0 GHz over the 30 fixed mismatch seeds (schematic). The reference, regulator, ring, eight phase buffers with their sampler loads, the divider path buffer and three dummies are simulated as in the top cell. Every transistor of the ring, regulator, reference and buffers carries a threshold offset of 10 mV / sqrt(nfin · L / 20 nm) sigma. The band and vctrl for 4.0 GHz come from two ring runs without mismatch, the first comparing the bands at the centre tap and the second sweeping the chosen band over the window. Each seed finds its own operating point at that vctrl, with the settled state of a run without mismatch as node guesses, is kicked 0.1 ns later, and is measured over two whole cycles after 2.0 ns (``doc/notes/phases-seed-start.rst``). The bench shunts every node with 100 MΩ. The spacing error is the largest \|t(k) − t(0) − k·T/8\| over the rising edges at VDD/2, and the duty error the largest \|high time / T − 50%\|, each the worst over the clocks, the cycles and the seeds. The figures come from ``signoff sim signoff/sislok.toml phases`` in the CI run of commit 972db1d (schematic). Each seed starts with the ring and buffers held at a point of the run without mismatch (``doc/notes/phases-seed-cpu.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -903,44 +946,48 @@ The phases bench (``signoff sim signoff/sislok.toml phases``) measures the eight
      - ss, 125 °C
      - ff, -40 °C
    * - band, vctrl
-     - 5, 0.419 V
-     - 7, 0.368 V
-     - 5, 0.399 V
+     - 5, 0.396 V
+     - 7, 0.347 V
+     - 4, 0.433 V
    * - frequency without mismatch
-     - 4.058 GHz
-     - 4.067 GHz
-     - 4.044 GHz
+     - 4.001 GHz
+     - 3.997 GHz
+     - 3.999 GHz
    * - frequency over the seeds, least, mean and largest
-     - 3.85, 4.25, 4.77 GHz
-     - 4.04, 4.22, 4.47 GHz
-     - 3.61, 4.19, 4.99 GHz
+     - 3.89, 3.99, 4.12 GHz
+     - 3.92, 3.98, 4.07 GHz
+     - 3.85, 4.00, 4.18 GHz
    * - spacing error, worst seed
-     - 0.881 ps (seed 22)
-     - 0.848 ps (seed 22)
-     - 1.038 ps (seed 22)
+     - 0.946 ps (seed 22)
+     - 0.917 ps (seed 22)
+     - 0.962 ps (seed 22)
    * - duty error, worst seed
-     - 1.372% (seed 19)
-     - 1.518% (seed 19)
-     - 1.724% (seed 19)
+     - 1.791% (seed 4)
+     - 2.041% (seed 4)
+     - 1.816% (seed 4)
    * - without mismatch
-     - 0.054 ps, 0.343%
-     - 0.040 ps, 0.326%
-     - 0.076 ps, 0.622%
+     - 0.047 ps, 0.345%
+     - 0.035 ps, 0.351%
+     - 0.063 ps, 0.457%
    * - period drift within a seed's run
-     - 0.067%
-     - 0.032%
-     - 0.055%
+     - 0.056%
+     - 0.042%
+     - 0.061%
+   * - seeds run again at a second shunt
+     - 0
+     - 0
+     - 0
    * - CPU
-     - 440 s
-     - 296 s
-     - 464 s
+     - 180 s
+     - 167 s
+     - 211 s
 
-The specification's rows (2.5 ps, 50 ± 3%) are met at tt, ss and ff. The second ring reaches 4.0 GHz at ss and 125 °C, so the rows have a figure there. The seeds run at the fixed lock vctrl, and with the second regulator their frequencies spread by -5.1 to +17.5% at tt, -0.7 to +9.9% at ss and -10.7 to +23.5% at ff about the frequency without mismatch. The mapping stage's weak-inversion translinear and PTAT branches turn millivolts of threshold offset into tens of millivolts of vring. The loop takes such an offset up in vctrl, but it spends window room and moves each chip's drift, and no row bounds it yet (``mapping-mismatch`` in ``signoff/pending``). The spacing and duty errors are taken once each seed has settled. The pump, the sampler loads and the divider's clock loads carry no offsets. Which group of cells gives the errors was measured on the first ring alone (tt, worst seeds, the ring giving 0.812 of 0.873 ps of spacing error and the buffers 1.283 of 1.456% of duty error) and has not been measured on the second.
+The specification's rows (2.5 ps, 50 ± 3%) are met at tt, ss and ff. The second ring reaches 4.0 GHz at ss and 125 °C, so the rows have a figure there. The seeds run at the fixed lock vctrl, so their frequencies spread about the frequency without mismatch as the table gives. The mapping stage's weak-inversion translinear and PTAT branches turn millivolts of threshold offset into tens of millivolts of vring. The loop takes such an offset up in vctrl, but it spends window room and moves each chip's drift, and no row bounds it yet (``mapping-mismatch`` in ``signoff/pending``). The spacing and duty errors are taken once each seed has settled. The pump, the sampler loads and the divider's clock loads carry no offsets. Which group of cells gives the errors was measured on the first ring alone (tt, worst seeds, the ring giving 0.812 of 0.873 ps of spacing error and the buffers 1.283 of 1.456% of duty error) and has not been measured on the second.
 
 Start-up
 --------
 
-The startup bench (``signoff sim signoff/sislok.toml startup --corner tt,ss,ff --at temp=-40,125``, commit 5428214, schematic) holds the reference, regulator, ring, filter and preset, the divider buffer with its three dummies and the divide-by-2. The eight phase buffers are merged into one input inverter of twice the width on each ring node. The logic's outputs reach the blocks through bench drivers, with pre_en and band2 high and sel and the other band bits low from reset, as the sequencer drives them. In the first case the supply ramps from zero in 20 ns with every node discharged. rst_n is taken as released when the ramp starts, the earliest release, so en rises six reference cycles later at 24 ns while the filter is still charging toward the mid tap. In the second case the ring starts in its common-mode state (0.40 V on ph0, ph2, ph4 and ph6, 0.04 V on the others), set as initial conditions with en high and the mid tap on the filter, and then receives the four kick cycles of a retry. The start-up time runs from en rising to the eighth rising edge of div2. The logic's own load on div2 is not in the bench.
+The startup bench (``signoff sim signoff/sislok.toml startup --corner tt,ss,ff --at temp=-40,125``, schematic) holds the reference, regulator, ring, filter and preset, the divider buffer with its three dummies and the divide-by-2. The eight phase buffers are merged into one input inverter of twice the width on each ring node. The logic's outputs reach the blocks through bench drivers, with pre_en and band2 high and sel and the other band bits low from reset, as the sequencer drives them. In the first case the supply ramps from zero in 20 ns with every node discharged. rst_n is taken as released when the ramp starts, the earliest release, so en rises six reference cycles later at 24 ns while the filter is still charging toward the mid tap. In the second case the ring starts in its common-mode state (0.40 V on ph0, ph2, ph4 and ph6, 0.04 V on the others), set as initial conditions with en high and the mid tap on the filter, and then receives the four kick cycles of a retry. The start-up time runs from en rising to the eighth rising edge of div2. The logic's own load on div2 is not in the bench.
 
 .. list-table::
    :header-rows: 1
@@ -949,30 +996,30 @@ The startup bench (``signoff sim signoff/sislok.toml startup --corner tt,ss,ff -
      - from the supply ramp
      - from the latched state
    * - tt, -40 °C
-     - 31.40 ns
-     - 14.65 ns
+     - 4.06 ns
+     - 4.01 ns
    * - tt, 125 °C
-     - 14.36 ns
-     - 7.80 ns
+     - 4.84 ns
+     - 4.48 ns
    * - ss, -40 °C
-     - 64.21 ns
-     - 11.06 ns
+     - 5.01 ns
+     - 4.61 ns
    * - ss, 125 °C
-     - 21.69 ns
-     - 8.75 ns
+     - 5.54 ns
+     - 5.16 ns
    * - ff, -40 °C
-     - 17.15 ns
-     - 14.02 ns
+     - 3.66 ns
+     - 3.59 ns
    * - ff, 125 °C
-     - 9.98 ns
-     - 6.97 ns
+     - 4.01 ns
+     - 4.03 ns
 
-The row startup_time (at most 120 ns) is met at all six runs, and the worst is 64.2 ns at ss and -40 °C from the supply ramp, against 33.4 ns with the first ring and regulator. The ring started in both cases at every run. The activity check counts div2 edges from 80 ns after en, so the ring runs before the check begins at every run, with 15.8 ns to spare at ss and -40 °C. The bench runs at a 3 ps step ceiling, because ngspice stops with "timestep too small" above it (``doc/notes/startup-time-step.rst``). The bench's CPU time was not recorded in these runs. On the first ring it took 113 to 149 s of CPU a run against the architecture's 1 minute (``startup-cpu`` in ``signoff/pending``). A planted slip with the ring's kick device gated from en instead of its inverse left the first ring stopped and gave 125 ns at tt and 125 °C on a patched copy (startup bench, run by hand, 297 s of CPU). It is not a sign-off fault, because a ring that never starts must be simulated to 125 ns after en, about 30 minutes of CPU over the row's six runs. The slip has not been run on the second ring.
+The row startup_time (at most 120 ns) is met at all six runs. The figures come from the CI run of commit 972db1d. The worst is 5.54 ns at ss, 125 °C, against 64.2 ns with the first reference (commit 5428214). The mended reference is up 14 to 17 ns after the supply starts to rise, before en rises at 24 ns, where the first reference took up to 78 ns, so the regulator and ring are running when en rises. The ring started in both cases at every run, and the activity check, which counts div2 edges from 80 ns after en, begins long after. The bench holds a 3 ps step where the ring may switch and lets it grow to 20 ps elsewhere (``doc/notes/startup-pacer.rst``), and ngspice logs each run's analysis time, 33 to 39 s of analysis time a run in that CI run against the architecture's 2 minutes. A planted slip with the ring's kick device gated from en instead of its inverse left the first ring stopped and gave 125 ns at tt and 125 °C on a patched copy (startup bench, run by hand, 297 s of CPU). It is not a sign-off fault, because a ring that never starts must be simulated to 125 ns after en over the row's six runs. The slip has not been run on the second ring.
 
 Temperature ramp
 ----------------
 
-The ramp bench (``signoff sim signoff/sislok.toml ramp``) measures the ring at -40, 25 and 125 °C and the other blocks at -40 and 125 °C of the corner, runs the 30 pump seeds at 125 °C and follows the seed whose offset is worst there back to -40 °C, because one seed is one chip. It then calibrates the behavioural loop from reset at -40 °C with the real logic and ramps its temperature input to 125 °C in 50 µs and back, at N = 10 and 16 (model, blocks from schematic). A deck of 100 µs with every oscillator edge would cost about 700 s a run, so the ramp deck takes div2, the reference and the detector's mean up and down drive of each reference cycle from the oscillator's phase, and no ring edge or divider is simulated (``doc/notes/ramp-phase-oscillator.rst``). The detector error is read from that phase at each reference edge, and ripple within a reference cycle is not included. On a ramp ten times faster, run on both decks with one block set at tt, the peak error differed by 2.0 ps (309.3 against 311.3 ps). A run whose vctrl leaves the measured window after lock counts as not held, because beyond the window the model runs on straight lines that no bench measured, and the logic's own flag is printed beside it. The static part is the model's static phase error of pump offset and leakage at 125 °C at the code that calibration set, and the tracking part is the peak error with the static part taken out. The ring's runs at the three temperatures also give the drift rows at the lock points that calibration finds at -40 °C (see the rows and margins). The figures come from the ramp bench at tt in one run and at ss and ff in another (commit 5428214, model, blocks from schematic).
+The ramp bench (``signoff sim signoff/sislok.toml ramp``) measures the ring at -40, 25 and 125 °C and the other blocks at -40 and 125 °C of the corner, runs the 30 pump seeds at 125 °C and follows the seed whose offset is worst there back to -40 °C, because one seed is one chip. It then calibrates the behavioural loop from reset at -40 °C with the real logic and ramps its temperature input to 125 °C in 50 µs and back, at N = 10 and 16 (model, blocks from schematic). A deck of 100 µs with every oscillator edge would cost about 700 s a run, so the ramp deck takes div2, the reference and the detector's mean up and down drive of each reference cycle from the oscillator's phase, and no ring edge or divider is simulated (``doc/notes/ramp-phase-oscillator.rst``). The detector error is read from that phase at each reference edge, and ripple within a reference cycle is not included. On a ramp ten times faster, run on both decks with one block set at tt, the peak error differed by 2.0 ps (309.3 against 311.3 ps). A run whose vctrl leaves the measured window after lock counts as not held, because beyond the window the model runs on straight lines that no bench measured, and the logic's own flag is printed beside it. The static part is the model's static phase error of pump offset and leakage at 125 °C at the code that calibration set, and the tracking part is the peak error with the static part taken out. The ring's runs at the three temperatures also give the drift rows at the lock points that calibration finds at -40 °C (see the rows and margins). The figures come from the ramp bench in the CI run of commit 972db1d (model, blocks from schematic).
 
 .. list-table::
    :header-rows: 1
@@ -987,45 +1034,45 @@ The ramp bench (``signoff sim signoff/sislok.toml ramp``) measures the ring at -
    * - tt, N = 10
      - 0, 30
      - 1
-     - 0.387 to 0.391 V, 0.500 V
-     - 11.96 ps
-     - 0.36 ps
-     - 11.63 ps
+     - 0.374 to 0.378 V, 0.500 V
+     - 9.32 ps
+     - 0.34 ps
+     - 9.00 ps
    * - tt, N = 16
-     - 5, 33
+     - 5, 32
      - 1
-     - 0.410 to 0.412 V, 0.500 V
-     - 11.77 ps
-     - 0.27 ps
-     - 11.51 ps
+     - 0.397 to 0.398 V, 0.500 V
+     - 8.62 ps
+     - 0.08 ps
+     - 8.57 ps
    * - ss, N = 10
-     - 1, 29
+     - 0, 29
      - 1
-     - 0.377 to 0.387 V, 0.465 V
-     - 19.80 ps
-     - 1.79 ps
-     - 18.01 ps
+     - 0.385 to 0.400 V, 0.465 V
+     - 15.86 ps
+     - 2.28 ps
+     - 13.58 ps
    * - ss, N = 16
-     - 6, 32
+     - 6, 30
      - 1
-     - 0.398 to 0.410 V, 0.465 V
-     - 20.80 ps
-     - 2.52 ps
-     - 18.28 ps
+     - 0.383 to 0.392 V, 0.465 V
+     - 14.54 ps
+     - 1.37 ps
+     - 13.17 ps
    * - ff, N = 10
      - 0, 31
      - 1
-     - 0.373 to 0.390 V, 0.535 V
-     - 7.74 ps
-     - 0.81 ps
-     - 6.98 ps
+     - 0.365 to 0.381 V, 0.535 V
+     - 11.58 ps
+     - 0.71 ps
+     - 10.88 ps
    * - ff, N = 16
-     - 4, 36
+     - 4, 37
      - 1
-     - 0.437 to 0.443 V, 0.535 V
-     - 6.13 ps
-     - 0.31 ps
-     - 5.93 ps
+     - 0.424 to 0.434 V, 0.535 V
+     - 10.27 ps
+     - 0.40 ps
+     - 9.90 ps
 
 .. list-table::
    :header-rows: 1
@@ -1035,32 +1082,44 @@ The ramp bench (``signoff sim signoff/sislok.toml ramp``) measures the ring at -
      - ss
      - ff
    * - drift at a fixed vctrl, -40 to 125 °C, worst over the lock points of 2.5 to 4.0 GHz found at -40 °C (ring_drift)
-     - +0.75%
-     - -2.86%
-     - +3.71%
+     - +0.99%
+     - -3.16%
+     - +3.75%
+   * - largest \|d ln f / dT\| at the lock points (ring_drift_slope)
+     - 0.0128 %/°C
+     - 0.0273 %/°C
+     - 0.0413 %/°C
+   * - gain at 125 °C over -40 °C, least and largest (ring_gain_ratio_low, ring_gain_ratio_high)
+     - 0.867, 0.892
+     - 0.808, 0.842
+     - 0.886, 0.950
+   * - Kvco/f, least and largest (kvco_per_f_low, kvco_per_f_high)
+     - 2.09, 2.75 /V
+     - 2.26, 2.94 /V
+     - 1.73, 2.53 /V
    * - drift at a fixed vctrl, -40 to 125 °C, worst over the window and the bands picked at -40 °C
-     - -5.9%
-     - -9.0%
-     - +7.1%
+     - -4.3%
+     - -7.7%
+     - +5.6%
    * - seed worst at 125 °C
+     - 21
      - 13
-     - 13
-     - 15
-   * - pump offset and leakage at 125 °C at 10.9 µA, as a current and as a phase
-     - 45.3 nA, 16.6 ps
-     - 56.5 nA, 20.7 ps
-     - 39.5 nA, 14.5 ps
+     - 26
+   * - pump offset and leakage at 125 °C at the budget's smallest pump current, as a current and as a phase
+     - 39.1 nA, 14.4 ps
+     - 44.7 nA, 16.4 ps
+     - 51.9 nA, 19.1 ps
    * - CPU
-     - 507 s
      - 405 s
-     - 432 s
+     - 406 s
+     - 469 s
 
-Every run calibrated at -40 °C and locked. The logic's lock flag held, the band did not change and vctrl stayed inside the window all through the ramp in every run, so the rows ramp_lock_held, ramp_band_held and ramp_phase_error are met at tt, ss and ff, with the largest peak error 20.8 ps at ss against 30 ps. The control voltage moves by at most 17 mV over the ramp, because the second regulator holds the ring's frequency at the lock points within 3.7% from -40 to 125 °C, and the tracking part is 0.3 to 2.5 ps against the 7 ps of the ramp's split. The static part is most of the peak error. At ss and 125 °C pump offset and leakage hold 20.7 ps (56.5 nA) at the budget's smallest pump current, against the 18 ps (49 nA) of the split, so the split is not met there (``static-error`` in ``signoff/pending``). The ramp calibrated at 125 °C and run down and back (``make ramp-reverse``) was run on the first ring alone and has not been run on the second. The bench took 405 to 507 s of CPU a corner in these runs, against the architecture's 8 minutes, which the run at tt exceeds.
+Every run calibrated at -40 °C and locked. The logic's lock flag held, the band did not change and vctrl stayed inside the window all through the ramp in every run, so the rows ramp_lock_held, ramp_band_held and ramp_phase_error are met at tt, ss and ff, with the largest peak error 15.9 ps at ss against 30 ps. The tracking part stays a small share of the peak, because the regulator holds the ring's frequency at the lock points within the drift row from -40 to 125 °C, and the static part is most of it. At ss and 125 °C pump offset and leakage hold 16.40 ps (44.7 nA) at the budget's smallest pump current, against the 18 ps (49 nA) of the ramp's split. At ff and 125 °C they hold 19.05 ps (51.9 nA), above the 49 nA that the split states at ss (``static-error-ff`` in ``signoff/pending``), and at tt 14.36 ps (39.1 nA). With the first reference and no trim on the pump's upnode it was 19.96 ps (54.4 nA) in the CI run of commit 592b49c (``doc/notes/cp-static-error.rst``). The ramp calibrated at 125 °C and run down and back (``make ramp-reverse``) was run on the first ring alone and has not been run on the second. The bench took 405 to 469 s of CPU a corner in that CI run, against the architecture's 8 minutes (``ramp-cpu`` in ``signoff/pending``, ``doc/notes/ramp-bench-cpu.rst``).
 
 Blocks
 ------
 
-Figures of the block benches at tt and 25 °C, from ``signoff sim signoff/sislok.toml pfd pump pump_pull preset ref buf div --corner tt --at temp=25`` on commit 592b49c (schematic). Each bench loads its block with the next stage and feeds clocks through driver inverters. The regulator's figures are in the section on the ring and regulator.
+Figures of the block benches at tt and 25 °C, from ``signoff sim signoff/sislok.toml pfd pump pump_pull preset ref buf div --corner tt --at temp=25`` on commit 592b49c (schematic). Since that commit the reference's amplifier drives a buffer stage (``doc/notes/ref-amplifier-offset.rst``), the pump has a 0.4 fF trim on its upnode (``doc/notes/cp-static-error.rst``), the regulator has its wider pass device, faster amplifier and gate decoupling (``doc/notes/reg-loop-bandwidth.rst``) and the preset an inverter onto its ground switch (``doc/notes/preset-enable-drive.rst``). The block tables below have not been regenerated for those changes. The rows of those benches, from the CI run of commit 972db1d, are in the table of the project's rows. Each bench loads its block with the next stage and feeds clocks through driver inverters. The regulator's figures are in the section on the ring and regulator.
 
 .. list-table::
    :header-rows: 1
@@ -1300,51 +1359,60 @@ The same benches at both temperature ends of each corner, the pump, pump_pull, p
      - 16.001
      - 16.001
 
-The CPU table below was measured on an earlier revision of the block benches, before the pump, preset and divider benches of commit 592b49c and the pump_pull and reg_loop benches, and has not been measured again in this form. The CPU of this revision's block benches in its CI run is given in ``blocks-cpu`` in ``signoff/pending``. CPU time of the block benches, one ngspice thread a run, measured with ``/usr/bin/time`` around ``signoff sim signoff/sislok.toml BENCH --corner C -j 1`` at each corner's own temperature, the decks before and after their last revision run back to back (schematic). The machine ran other simulations on its eight cores at the same time, and the same run varied by up to two times in CPU. The architecture budgets 120 s a corner for the block benches together. The pump bench now sweeps its DC cases in one ``.dc`` of a case number and lets the step follow the error of its pulses, the regulator bench starts each level from its own operating point, and the divider bench measures every N in one run (``doc/notes/cp-bench-step.rst``, ``doc/notes/reg-bench-levels.rst``, ``doc/notes/div-bench-single-run.rst``). No printed figure moved by more than about 0.2%, except the pump's code-60 currents, which the earlier deck took at code 62, and its offset at ff and -40 °C, which the earlier 1 ps grid overstated. The sum is still over the budget, mainly through div, whose 2 ps step and two periods at each N it needs. The reg and reg_cold times are those of the first regulator and ring. The CPU time of the reg bench on the second was not recorded, and the reg_cold bench has not been run on it.
+The table gives the CPU time of each block bench at one corner, the user and system time of ``signoff sim signoff/sislok.toml BENCH --corner C`` from ``/usr/bin/time``, run one bench at a time on commit 2e78198 while other simulations ran beside them (schematic). A bench runs at both temperature ends where its rows ask for them (pump, pump_pull, preset, div) and at -40, 25 and 125 °C for the reference, and once at 25 °C otherwise; reg runs its levels at the corner's own temperature. The regulator, reference and pump have changed since, and the benches were not timed again. The deck benches print no CPU figure of their own, and the startup deck logs only its analysis time (``blocks-cpu`` in ``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
 
    * - bench
-     - tt, 25 °C
-     - ss, 125 °C
-     - ff, -40 °C
+     - tt
+     - ss
+     - ff
    * - pfd
-     - 20.0 s to 14.4 s
-     - 19.1 s to 14.1 s
-     - 19.8 s to 14.6 s
+     - 9 s
+     - 9 s
+     - 12 s
    * - pump
-     - 92.0 s to 27.9 s
-     - 100.4 s to 32.5 s
-     - 86.3 s to 35.2 s
+     - 54 s
+     - 64 s
+     - 59 s
+   * - pump_pull
+     - 30 s
+     - 31 s
+     - 31 s
    * - preset
-     - 42.3 s to 11.1 s
-     - 36.5 s to 8.2 s
-     - 39.0 s to 8.5 s
+     - 23 s
+     - 22 s
+     - 23 s
    * - ref
-     - 9.4 s to 2.7 s
-     - 7.2 s to 2.6 s
-     - 9.2 s to 2.4 s
+     - 3 s
+     - 3 s
+     - 3 s
    * - reg
-     - 157.5 s to 38.3 s
-     - 138.0 s to 31.1 s
-     - 148.8 s to 34.3 s
+     - 39 s
+     - 39 s
+     - 47 s
    * - reg_cold
-     - 106.7 s to 21.0 s
-     - 90.9 s to 15.5 s
-     - 111.6 s to 19.9 s
+     - 15 s
+     - 15 s
+     - 19 s
    * - buf
-     - 3.8 s to 3.8 s
-     - 3.4 s to 3.6 s
-     - 3.7 s to 3.5 s
+     - 2 s
+     - 2 s
+     - 2 s
    * - div
-     - 188.4 s to 102.8 s
-     - 172.2 s to 97.0 s
-     - 185.3 s to 104.1 s
-   * - all eight
-     - 620 s to 222 s
-     - 568 s to 205 s
-     - 604 s to 223 s
+     - 54 s
+     - 79 s
+     - 61 s
+   * - the six with rows in CI (pump, pump_pull, preset, ref, reg, div)
+     - 203 s
+     - 237 s
+     - 223 s
+   * - all nine
+     - 229 s
+     - 264 s
+     - 256 s
+
 
 The pump's current per code at code 43 and the centre tap, over the 0.7 µA · (VDD / 0.7 V) / res_scale on which the constant-bandwidth scheme rests (pump bench figure lsb_ratio, mean of up and down, schematic, the CI run of commit 592b49c at -40 and 125 °C and ``signoff sim ... pump --corner tt --at temp=25`` on the same commit):
 

@@ -74,7 +74,7 @@ Findings of the first review
      - The plan's per-run figures add up to about 80 minutes of CI on 8 cores.
      - serious
      - One transient per band with vctrl stepped, merged loads, and measured times setting the budget.
-     - Every command bench prints its CPU time (ring, loop, model, ramp, logic, noise, spur, phases, pump_mismatch), and the CI run's totals are in the README: 168.2 CPU minutes for the CI run of commit d2fb4a9. The phases bench starts each seed from the run without mismatch with its ring held in that run's operating point, and took 177 to 212 s a corner by hand (``doc/notes/phases-seed-cpu.rst``). The startup deck holds its 3 ps step only where the ring may switch, took 47 to 99 s a run by hand and logs each run's analysis time (``doc/notes/startup-pacer.rst``). The loop and ramp benches and the block benches are still over their own budgets (pending ``ci-time``, ``ramp-cpu``, ``blocks-cpu``).
+     - Every command bench prints its CPU time (ring, loop, model, ramp, logic, noise, spur, phases, pump_mismatch), and the CI run's totals are in the README: 168.2 CPU minutes for the CI run of commit d2fb4a9. The phases bench starts each seed from the run without mismatch with its ring held in that run's operating point, and took 177 to 212 s a corner by hand (``doc/notes/phases-seed-cpu.rst``). The startup deck holds its 3 ps step only where the ring may switch, took 47 to 99 s a run by hand and logs each run's analysis time (``doc/notes/startup-pacer.rst``). The loop and ramp benches and the block benches are still over their own budgets (pending ``ci-time``, ``ramp-cpu``, ``blocks-cpu``). In the CI run of commit 972db1d the whole of CI took 145.6 CPU minutes and 23:28 on 8 cores, inside the 180-minute budget, and ``ci-time`` is closed; the loop bench (704 to 931 s a corner) and the flow bench (604 s) are still over their own budgets (pending ``loop-cpu``, ``flow-cpu``).
    * - B3
      - The fitted crossover runs 3 to 6% under the asymptotic formula, so the calibrated crossover falls to 7.38 MHz at ss.
      - serious
@@ -112,7 +112,7 @@ Cases of the second review
      - The temperature ramp at ff would use pump leakage measured at -40 °C, although leakage is highest at 125 °C.
      - serious
      - Pump offset and vctrl leakage are measured at both temperature ends for each process corner and enter the model as functions of its temperature input. The leakage limit is derived from 30 ps at the smallest calibrated pump current (code 18).
-     - The pump and preset benches at ff and ss, 125 °C showed the case and more: the pump leaks about 900 times more at 125 °C than at -40 °C, and the idle preset leaked 77 nA into each filter node at ss, for a static error of 71 ps at code 18. The idle ladder is now held at the mid tap, and the preset bench gives 1.6 nA at ss and 3.1 nA at ff, 125 °C, which leaves 10.5 ps by arithmetic. The ramp bench takes the pump offset (the worst of the 30 seeds at 125 °C, that chip followed to -40 °C) and every leakage onto vctrl and vc1 at both temperature ends and interpolates them on its temperature input while the ramp moves it. At ss and 125 °C they hold 21.7 ps at the budget's smallest pump current, against 18 ps (CI run of commit d2fb4a9; pending ``static-error`` and the ramp rows). The model bench runs at a fixed temperature and takes every figure at that temperature.
+     - The pump and preset benches at ff and ss, 125 °C showed the case and more: the pump leaks about 900 times more at 125 °C than at -40 °C, and the idle preset leaked 77 nA into each filter node at ss, for a static error of 71 ps at code 18. The idle ladder is now held at the mid tap, and the preset bench gives 1.6 nA at ss and 3.1 nA at ff, 125 °C, which leaves 10.5 ps by arithmetic. The ramp bench takes the pump offset (the worst of the 30 seeds at 125 °C, that chip followed to -40 °C) and every leakage onto vctrl and vc1 at both temperature ends and interpolates them on its temperature input while the ramp moves it. At ss and 125 °C they hold 21.7 ps at the budget's smallest pump current, against 18 ps (CI run of commit d2fb4a9; pending ``static-error`` and the ramp rows). The model bench runs at a fixed temperature and takes every figure at that temperature. The static error at ss and 125 °C is inside its split in the CI run of commit 972db1d (44.7 nA against 49 nA).
    * - S3
      - The untrimmed pump offset is taken from nominal devices only, so mismatch between source and sink, worth about 30 ps at two sigma by a hand estimate, is never seen.
      - serious
@@ -142,7 +142,7 @@ The first loop on transistors was read block by block against the plan, and its 
      - At a fixed vctrl the ring slows 14% (tt) to 22% (ff) from -40 to 125 °C, so a band chosen cold for 4.0 GHz at ss leaves its range when hot.
      - serious
      - Drift at most 6% over the window and the bands in use, by a temperature coefficient in the attenuator's bias, and at least the drift plus 5% of room on each side of every lock point.
-     - The first ring drifted -19.5 to -23.8% over the window (CI runs of ba89514 and d2fb4a9). The second ring's regulator raises vring with temperature about a pivot (finding R14). The ramp bench at tt, ss and ff gives -2.9 to +3.7% at the lock points (row ring_drift, met) and lock points that stay inside the window over the ramp at every corner (ramp rows met). The least room at ss and 125 °C is 7.6% against 11% (pending band_room).
+     - The first ring drifted -19.5 to -23.8% over the window (CI runs of ba89514 and d2fb4a9). The second ring's regulator raises vring with temperature about a pivot (finding R14). The ramp bench at tt, ss and ff gives -2.9 to +3.7% at the lock points (row ring_drift, met) and lock points that stay inside the window over the ramp at every corner (ramp rows met). The least room at ss and 125 °C is 7.6% against 11% (pending band_room). With the regulator's wider pass device and gate decoupling the room is met at every run in the CI run of commit 972db1d, least 12.75% at ss and 125 °C.
    * - R3
      - The ring draws 0.14 mA, so its white noise alone gives about 3 ps outside a 10 MHz loop, and the regulator amplifier is estimated at 8 to 12 nV/√Hz against 4 nV/√Hz.
      - serious
@@ -157,7 +157,7 @@ The first loop on transistors was read block by block against the plan, and its 
      - CI took about 40 minutes on 8 cores, and a later machine may have 2 cores, where it must still end within 120 minutes.
      - serious
      - Each bench runs its independent simulations side by side and prints its CPU time, the whole of CI is held under 180 CPU minutes, and longer sweeps are make targets with recorded results.
-     - Every command bench runs its independent simulations side by side, one thread and one folder each, and prints its CPU time. In the CI run of commit 533040d the ring bench took 61 to 85 s a run, the model bench 228 to 250 s, the ramp bench 413 to 473 s, the loop bench 697 to 909 s a corner, the phases bench 345 to 398 s, and the whole CI run 137.5 CPU minutes and 23 minutes 44 seconds on 8 cores (README). The loop and phases benches are still over their budgets (pending ``ci-time``). The flow bench runs the control logic through the stock OpenROAD flow on one thread and times it at the slow and fast corners with a 5% derate. All four flow rows are met (setup 7.6 ps, hold 16.1 ps, no router or antenna violations), and it took 639.7 s of CPU against 10 minutes by hand (pending ``flow-cpu``, ``doc/notes/flow-control-logic.rst``).
+     - Every command bench runs its independent simulations side by side, one thread and one folder each, and prints its CPU time. In the CI run of commit 533040d the ring bench took 61 to 85 s a run, the model bench 228 to 250 s, the ramp bench 413 to 473 s, the loop bench 697 to 909 s a corner, the phases bench 345 to 398 s, and the whole CI run 137.5 CPU minutes and 23 minutes 44 seconds on 8 cores (README). The loop and phases benches are still over their budgets (pending ``ci-time``). The flow bench runs the control logic through the stock OpenROAD flow on one thread and times it at the slow and fast corners with a 5% derate. All four flow rows are met (setup 7.6 ps, hold 16.1 ps, no router or antenna violations), and it took 639.7 s of CPU against 10 minutes by hand (pending ``flow-cpu``, ``doc/notes/flow-control-logic.rst``). In the CI run of commit 972db1d the whole of CI took 145.6 CPU minutes and 23:28 on 8 cores, inside the 180-minute budget, and ``ci-time`` is closed; the loop bench (704 to 931 s a corner) and the flow bench (604 s) are still over their own budgets (pending ``loop-cpu``, ``flow-cpu``).
    * - R6
      - The loop bench computed the pump code in Python from the ring bench's Kvco, so the transistor loop never ran with the code that calibration would set.
      - moderate
@@ -182,7 +182,7 @@ The first loop on transistors was read block by block against the plan, and its 
      - The ramp's static error used the typical pump current and left nothing for tracking, so leakage alone gives 34.7 ps at ss, N = 10 and 10 GHz/V.
      - serious
      - Of the 30 ps, pump offset and every leakage onto vctrl take at most 18 ps (49 nA at ss and 125 °C), tracking 7 ps, ripple and measurement 3 ps, margin 2 ps.
-     - The ramp bench prints the static error of pump offset and leakage at the budget's smallest pump current: 21.7 ps (59.2 nA) at ss and 125 °C against 18 ps (pending ``static-error``). The pump and preset benches print leakage onto vctrl at both temperature ends of every corner (pump 19 to 24 nA with en low at 125 °C). The ramp bench at ss, N = 10, band 5, code 29, with the worst seed prints a static part of 20.0 ps at 125 °C and a tracking part of 14.2 ps, a peak of 34.3 ps against 30 (model; pending ``static-error``, ramp_phase_error). With the second ring the figure was 19.96 ps (54.4 nA) in the CI run of commit 592b49c. A 0.4 fF trim on the pump's upnode halves its systematic edge offset at ss and 125 °C, and with the mended reference the ramp bench at ss gives 16.5 ps (45.0 nA) against 18 ps (49 nA), met (by hand, ``doc/notes/cp-static-error.rst``).
+     - The ramp bench prints the static error of pump offset and leakage at the budget's smallest pump current: 21.7 ps (59.2 nA) at ss and 125 °C against 18 ps (pending ``static-error``). The pump and preset benches print leakage onto vctrl at both temperature ends of every corner (pump 19 to 24 nA with en low at 125 °C). The ramp bench at ss, N = 10, band 5, code 29, with the worst seed prints a static part of 20.0 ps at 125 °C and a tracking part of 14.2 ps, a peak of 34.3 ps against 30 (model; pending ``static-error``, ramp_phase_error). With the second ring the figure was 19.96 ps (54.4 nA) in the CI run of commit 592b49c. A 0.4 fF trim on the pump's upnode halves its systematic edge offset at ss and 125 °C, and with the mended reference the ramp bench at ss gives 16.5 ps (45.0 nA) against 18 ps (49 nA), met (by hand, ``doc/notes/cp-static-error.rst``). In the CI run of commit 972db1d the ramp bench gives 16.40 ps (44.7 nA) at ss and 125 °C, inside the split, and 19.05 ps (51.9 nA) at ff, above the 49 nA stated at ss (pending ``static-error-ff``).
    * - R11
      - A Kvco floor of 4 GHz/V needs pump codes of 71 to 79 at N = 16, so the code clamps at 63 and the crossover falls 11 to 20% low.
      - serious
@@ -192,7 +192,7 @@ The first loop on transistors was read block by block against the plan, and its 
      - The plan's own figures over three corners added up to 315 to 343 CPU minutes against 180, because three benches characterise the ring at both temperature ends.
      - serious
      - A CPU budget for every bench, 180 CPU minutes in all, and a cheaper ring sweep.
-     - In the CI run of commit 533040d the ring bench cost 647 s over its nine runs, the model bench 1431 s over six against 1800 s, the ramp bench 413 to 473 s a corner against 480 s, and the loop bench 697, 797 and 909 s at tt, ss and ff against 720 s. The whole run took 137.5 CPU minutes against 180 (README; pending ``ci-time``). The CI run of commit 592b49c, with the reg_loop and pump_pull benches added, took 202.1 CPU minutes and 32:17, over the budget, with the loop bench at 895 to 1119 s a corner and the phases bench at 448 to 693 s (README, pending ``ci-time``).
+     - In the CI run of commit 533040d the ring bench cost 647 s over its nine runs, the model bench 1431 s over six against 1800 s, the ramp bench 413 to 473 s a corner against 480 s, and the loop bench 697, 797 and 909 s at tt, ss and ff against 720 s. The whole run took 137.5 CPU minutes against 180 (README; pending ``ci-time``). The CI run of commit 592b49c, with the reg_loop and pump_pull benches added, took 202.1 CPU minutes and 32:17, over the budget, with the loop bench at 895 to 1119 s a corner and the phases bench at 448 to 693 s (README, pending ``ci-time``). In the CI run of commit 972db1d the whole of CI took 145.6 CPU minutes and 23:28 on 8 cores, inside the 180-minute budget, and ``ci-time`` is closed; the loop bench (704 to 931 s a corner) and the flow bench (604 s) are still over their own budgets (pending ``loop-cpu``, ``flow-cpu``).
    * - R13
      - At ss and -40 °C the pfd and pump benches found no operating point, because the drain and source of the pump's half-size dummies are both vctrl. At ff and -40 °C the pump bench failed with en low.
      - serious
@@ -217,7 +217,7 @@ The calibrated loop (logic, model with the real logic, a bench for every row, do
      - Above its zero-temperature-coefficient supply the first ring slows more the higher vring is (-10% at 0.45 V, -25% at 0.60 V from -40 to 125 °C) and its gain halves hot, so coverage, drift and gain could not be met together.
      - fatal
      - A mapping from vctrl to vring whose offset and gain rise with temperature about a pivot near the ring's zero-temperature-coefficient supply, with drift, drift slope, gain ratio and Kvco/f budgeted at the lock points.
-     - Second ring with a gate-capacitor bank, regulator with a translinear gain cell on a PTAT tail and a pivot diode near its zero-temperature-coefficient point. Ring bench at nine runs: band edges, overlap and steps met everywhere. Ramp bench (project rows ring_drift, ring_drift_slope, ring_gain_ratio_low and _high, kvco_per_f_low and _high) at tt, ss and ff, all met: drift at the lock points -3.8 to +3.9%, slope at most 0.0446 %/°C, Kvco/f 1.63 to 2.96 per volt, gain ratio 0.73 to 0.91. The gain ratio at ss rose from 0.66 once the mapping stage ran at thirty times its current, which also made it less sensitive to the benches' shunt, and the ff slope is held by the gain cell's constant share (``doc/notes/reg-mapping-noise.rst``). The ramp rows are met at every corner (peak error 20.6 ps at ss).
+     - Second ring with a gate-capacitor bank, regulator with a translinear gain cell on a PTAT tail and a pivot diode near its zero-temperature-coefficient point. Ring bench at nine runs: band edges, overlap and steps met everywhere. Ramp bench (project rows ring_drift, ring_drift_slope, ring_gain_ratio_low and _high, kvco_per_f_low and _high) at tt, ss and ff, all met in the CI run of commit 972db1d: drift at the lock points -3.16 to +3.75%, slope at most 0.0413 %/°C, Kvco/f 1.73 to 2.94 per volt, gain ratio 0.81 to 0.95. The gain ratio at ss rose from 0.66 once the mapping stage ran at thirty times its current, which also made it less sensitive to the benches' shunt, and the ff slope is held by the gain cell's constant share (``doc/notes/reg-mapping-noise.rst``). The ramp rows are met at every corner (peak error 15.9 ps at ss).
    * - R15
      - The first mapping, vring = 0.5·vctrl + 0.465·VDD, moves vring with VDD in the direction that widens the spread.
      - serious
@@ -227,12 +227,12 @@ The calibrated loop (logic, model with the real logic, a bench for every row, do
      - The first regulator's noise referred to vctrl is 14 to 34 nV/√Hz against 4, 2.47 ps at ss.
      - serious
      - At most 6 nV/√Hz from 10 to 125 MHz at 10 GHz/V, term at most 1.5 ps.
-     - Not met. The second regulator's mapping stage first ran sub-microampere weak-inversion branches and 98 to 250 kΩ resistors (373 nV/√Hz, 61.1 ps). After three recorded attempts it runs thirty times the current with a pivot at 500 µA and no feedback capacitor, and the noise bench gave 81.5 nV/√Hz and 10.01 ps at ss, 125 °C, 4.00 GHz, with the reference adding 3.79 ps through the pmos reference. The regulator that meets the bandwidth row gives 79.1 nV/√Hz, but the lock point's gain rose from 7.09 to 8.46 GHz/V, so its term is 11.83 ps and the reference's 4.03 ps (noise bench at ss by hand) (``doc/notes/reg-mapping-noise.rst``, which also gives why this structure cannot reach 6 nV/√Hz; pending jitter, ``noise-budget``).
+     - Not met. The second regulator's mapping stage first ran sub-microampere weak-inversion branches and 98 to 250 kΩ resistors (373 nV/√Hz, 61.1 ps). After three recorded attempts it runs thirty times the current with a pivot at 500 µA and no feedback capacitor, and the noise bench gave 81.5 nV/√Hz and 10.01 ps at ss, 125 °C, 4.00 GHz, with the reference adding 3.79 ps through the pmos reference. The regulator that meets the bandwidth row gives 78.6 nV/√Hz, but the lock point's gain rose from 7.09 to 8.43 GHz/V, so its term is 11.75 ps and the reference's 4.05 ps, and the jitter 12.67 ps (noise bench at ss, CI run of commit 972db1d) (``doc/notes/reg-mapping-noise.rst``, which also gives why this structure cannot reach 6 nV/√Hz; pending jitter, ``noise-budget``).
    * - R17
      - The first ring draws 105 to 140 µA and its term is 2.66 ps.
      - serious
      - The ring spends its power budget; term at most 2.0 ps.
-     - The second ring draws about 240 µA at vring = 0.5 V at tt and 241 µA at ss, 125 °C, 4.00 GHz. The noise bench's impulse-sensitivity fit first could not follow the regulator's settling and read 4.15 ps with a linearity check of 36%. Each kick is now fitted on the edges between its neighbours, and the bench gives 1.71 ps against 2.0 with checks of 8.1 and 9.1% (``doc/notes/noise-isf-fit.rst``, met).
+     - The second ring draws about 240 µA at vring = 0.5 V at tt and 241 µA at ss, 125 °C, 4.00 GHz. The noise bench's impulse-sensitivity fit first could not follow the regulator's settling and read 4.15 ps with a linearity check of 36%. Each kick is now fitted on the edges between its neighbours, and the bench gives 1.71 ps against 2.0 with checks of 8.1 and 9.1% (1.73 ps, with checks of 13.5 and 8.7%, in the CI run of commit 972db1d) (``doc/notes/noise-isf-fit.rst``, met).
    * - R18
      - Both circuit faults are caught on the reference bench's row; none moves a row of the model.
      - serious
@@ -242,7 +242,7 @@ The calibrated loop (logic, model with the real logic, a bench for every row, do
      - CI's CPU does not close once every row runs; the loop bench takes 1437 to 1821 s a corner against 12 minutes.
      - serious
      - CPU table re-based on measured times; loop bench at 12 minutes a corner.
-     - The settling run now takes its 2 ps step only around the reference's edges and 20 ps between, and the ten transistor cycles stop when their count window closes (``doc/notes/loop-bench-cpu.rst``): 611.8 s against 928.1 s at tt on the first ring with every figure unchanged but the fitted loop delay (0.1 ps). In the CI run of commit 533040d, with the loop running whole at ss for the first time, the loop bench took 697 s at tt, 797 s at ss and 909 s at ff, and the whole CI run 137.5 CPU minutes (pending ``ci-time`` for ss and ff). A later whole-deck run of a corner now starts from the shunt and step the last one took, and the settling run's 2 ps windows are narrower, 0.1 ns before to 0.2 ns after each rising reference edge and to 0.1 ns after each falling one, with every printed figure at tt, ss and ff unchanged (``doc/notes/loop-bench-cpu-corners.rst``). On the second ring the bench still took 723, 794 and 1004 s at tt, ss and ff by hand on a loaded machine, over its 12 minutes. At ff the whole-deck runs stay at 2 ps, because every start at 3 ps there collapsed (pending ``loop-cpu``).
+     - The settling run now takes its 2 ps step only around the reference's edges and 20 ps between, and the ten transistor cycles stop when their count window closes (``doc/notes/loop-bench-cpu.rst``): 611.8 s against 928.1 s at tt on the first ring with every figure unchanged but the fitted loop delay (0.1 ps). In the CI run of commit 533040d, with the loop running whole at ss for the first time, the loop bench took 697 s at tt, 797 s at ss and 909 s at ff, and the whole CI run 137.5 CPU minutes (pending ``ci-time`` for ss and ff). A later whole-deck run of a corner now starts from the shunt and step the last one took, and the settling run's 2 ps windows are narrower, 0.1 ns before to 0.2 ns after each rising reference edge and to 0.1 ns after each falling one, with every printed figure at tt, ss and ff unchanged (``doc/notes/loop-bench-cpu-corners.rst``). On the second ring the bench still took 723, 794 and 1004 s at tt, ss and ff by hand on a loaded machine, over its 12 minutes. At ff the whole-deck runs stay at 2 ps, because every start at 3 ps there collapsed (pending ``loop-cpu``). In the CI run of commit 972db1d the whole of CI took 145.6 CPU minutes and 23:28 on 8 cores, inside the 180-minute budget, and ``ci-time`` is closed; the loop bench (704 to 931 s a corner) and the flow bench (604 s) are still over their own budgets (pending ``loop-cpu``, ``flow-cpu``).
    * - R20
      - The README and a design note pointed at a branch that never reached main.
      - moderate

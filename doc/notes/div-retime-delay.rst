@@ -25,11 +25,10 @@ From ``signoff sim signoff/sislok.toml div --corner X --at temp=T`` at each corn
 =================  =======  =======  =======  =======  =======  =======
 figure             tt -40   tt 125   ss -40   ss 125   ff -40   ff 125
 =================  =======  =======  =======  =======  =======  =======
-ratio_n10 to n16   10.001 to 16.001 in every run
 delay_ps, N = 10   8.59     9.66     10.51    11.80    7.23     8.19
 delay_ps, N = 16   8.51     9.66     10.46    11.80    7.22     8.19
 delay_ns, worst    0.0086   0.0097   0.0105   0.0118   0.0072   0.0082
 setup_ps           121.1    120.2    120.3    119.0    121.6    120.9
 =================  =======  =======  =======  =======  =======  =======
 
-The worst delay is 11.8 ps at ss and 125 °C, against 0.3 ns. The delay runs from clk at the divider, so the divider's phase buffer in front of it is not included. That buffer is measured by the buffer bench. The project row divider_delay holds delay_ns at both temperature ends of every corner.
+ratio_n10 to ratio_n16 read 10.001 to 16.001 in every run. The worst delay is 11.8 ps at ss and 125 °C, against 0.3 ns. The delay runs from clk at the divider, so the divider's phase buffer in front of it is not included. That buffer is measured by the buffer bench. The project row divider_delay holds delay_ns at both temperature ends of every corner.

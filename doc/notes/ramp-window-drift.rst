@@ -1,5 +1,5 @@
 Ramp lock points beyond the window and tracking error
-====================================================
+=====================================================
 
 The ramp bench (``signoff sim signoff/sislok.toml ramp --corner tt``, model with
 blocks on schematic) calibrated at -40 °C and held the lock flag through the
@@ -49,4 +49,4 @@ Fix
 None in this bench. The drift has to come down to the design review's 12%
 (R2) with room above the cold lock point of at least the drift plus 5% (R8),
 which would also keep the gain from falling by half, and the static part at ss
-has to come under 18 ps (the pending static-error item).
+has to come under 18 ps. It did so once the reference's amplifier got its buffer stage and the pump its upnode trim (``doc/notes/cp-static-error.rst``).

@@ -21,34 +21,36 @@ The loop bandwidth is held constant by calibration. A band search picks one of e
 
 Every analog block is transistors, pre-layout, and the control logic is synthesisable SystemVerilog (`rtl/`) that Icarus, Verilator and Yosys read. The behavioural loop model runs that logic through d_cosim, with its blocks measured at each corner and temperature of test, and at both temperature ends where the ramp moves the temperature.
 
-The ring and its regulator are the second design (`doc/notes/ring-second-design.rst`). Every capacitor on a ring node is a gate, so the bands follow the devices rather than the passive spread, and the regulator maps vctrl onto vring about a pivot near the ring's zero-temperature-coefficient supply, with a gain that a translinear cell on a PTAT tail raises with temperature. Its mapping stage now runs at thirty times its first current, which cut its noise referred to vctrl from 373 to 81.5 nV/√Hz (`doc/notes/reg-mapping-noise.rst`). The bands cover 2.5 to 4.0 GHz at every corner and temperature, the model calibrates and locks at every N in all six of its runs, the temperature ramp holds lock and band at every corner, and the ring's drift, slope, gain ratio and Kvco/f rows are met at every corner. Still open are the room of 11% at ss and 125 °C (9.45%), the jitter (10.9 ps against 5 ps, most of it the mapping stage), the regulator's bandwidth at 125 °C, the pump's current per code (0.967 to 1.060 of nominal, set by the reference's own error), the logic's stock flow and the fault on a model row. The list of open items, each with its reason, is `signoff/pending`.
+The ring and its regulator are the second design (`doc/notes/ring-second-design.rst`). Every capacitor on a ring node is a gate, so the bands follow the devices rather than the passive spread, and the regulator maps vctrl onto vring about a pivot near the ring's zero-temperature-coefficient supply, with a gain that a translinear cell on a PTAT tail raises with temperature. Its loop has a wide pass device, a fast amplifier and a gate decoupling that grows where the loop is fastest, so it crosses over at 248 MHz or more with the running ring as its load (`doc/notes/reg-loop-bandwidth.rst`). The reference's amplifier drives a buffer stage and has no systematic offset, so the pump's current per code is within 1.8% of VDD·k/R at every corner (`doc/notes/ref-amplifier-offset.rst`). The control logic goes through the kit's stock OpenROAD flow with no violation and no negative slack at the slow and fast corners with a 5% derate (`doc/notes/flow-control-logic.rst`). In the CI run of commit 972db1d every row of the specification and of the project's own configuration is met but the jitter, 12.7 ps against 5 ps, most of it the regulator's mapping stage, whose structure cannot reach its noise budget after three recorded attempts (`doc/notes/reg-mapping-noise.rst`). Still open beside it are the doubled wire loads and the crossings on the second ring, the fault on a model row, and the CPU of the loop and flow benches. The list of open items, each with its reason, is `signoff/pending`.
 
-Each figure below is the worst of its bench's runs in the CI run of commit 592b49c, at the estimated wire loads. The run with every wire load doubled was made on the first ring (commit d2fb4a9, `doc/margins.rst`) and not yet on the second (pending wire-loads-doubled).
+Each figure below is the worst of its bench's runs in the CI run of commit 972db1d, at the estimated wire loads. The run with every wire load doubled was made on the first ring (commit d2fb4a9, `doc/margins.rst`) and not yet on the second (pending wire-loads-doubled).
 
 | figure | value | run | source |
 |---|---|---|---|
-| slowest band at the window bottom; fastest at the window top, nine runs | at most 2.105 GHz (ff, 125 °C); at least 4.887 GHz (ss, 125 °C) | ring bench | schematic |
-| least overlap of adjacent bands; largest band step | 26.6%; 15.4% | ring bench | schematic |
-| least room of a lock point to the window edges (row unmet at one run) | 9.45% at ss, 125 °C; at least 13.5% at the other eight runs | ring bench | schematic |
-| vring at the ss window top, 125 °C, ring at band 7 | 0.585 V | regulator bench | schematic |
-| regulator loop with the ring at every band: least phase margin; unity-gain frequency (row unmet hot) | 52.6° (ff, -40 °C); 11.3 MHz at ss, 125 °C, 282 MHz or more at -40 °C | reg_loop bench | schematic |
-| pump current per code at code 43 over nominal (rows unmet); disabled pump's pull on a held tap | 0.967 to 1.063; 40.4 µV at most | pump and pump_pull benches | schematic |
+| slowest band at the window bottom; fastest at the window top, nine runs | at most 2.087 GHz (ff, 125 °C); at least 5.048 GHz (ss, 125 °C) | ring bench | schematic |
+| least overlap of adjacent bands; largest band step | 31.0%; 15.4% | ring bench | schematic |
+| least room of a lock point to the window edges | 12.75% at ss, 125 °C | ring bench | schematic |
+| vring at the ss window top, 125 °C, ring at band 7 | 0.593 V | regulator bench | schematic |
+| regulator loop with the ring at every band: least phase margin; least unity-gain frequency | 52.1° (ss, -40 °C); 248 MHz (ss, 125 °C) | reg_loop bench | schematic |
+| pump current per code at code 43 over nominal; disabled pump's pull on a held tap | 0.9865 to 1.0176; 31.0 µV at most | pump and pump_pull benches | schematic |
 | preset tap span over its fraction; worst source impedance; divider delay from its launching edge | 0.997 to 1.001; 366 ohm; 11.8 ps | preset and div benches | schematic |
-| start-up time, supply ramp or latched ring, six runs | 60.3 ns (ss, -40 °C) | startup bench | schematic |
-| calibrated crossover at N = 10 to 16, six runs | 9.20 to 12.44 MHz | model bench | model, blocks from schematic |
-| least calibrated margin; least fallback margin | 62.2°; 60.4° | model bench | model |
+| start-up time, supply ramp or latched ring, six runs | 5.54 ns (ss, 125 °C) | startup bench | schematic |
+| calibrated crossover at N = 10 to 16, six runs | 9.53 to 11.67 MHz | model bench | model, blocks from schematic |
+| least calibrated margin; least fallback margin | 62.4°; 60.6° | model bench | model |
 | lock from reset, calibration included | 2.49 µs | model bench | model |
-| ramp -40 to 125 °C and back: peak phase error | 20.6 ps at ss (static 17.1, tracking 3.4) | ramp bench | model |
-| drift at the lock points; largest slope; gain ratio 125 over -40 °C | -3.8 to +3.9%; 0.0446 %/°C; 0.73 to 0.91 | ramp bench | schematic |
-| reference spur at ss | -65.3 dBc | spur bench | schematic |
-| phase spacing, duty error over 30 seeds at 4.0 GHz | 0.95 ps (tt), 1.64% (ss) | phases bench | schematic |
-| integrated jitter at ss, 125 °C, 4.00 GHz (row unmet); figure of merit | 10.94 ps, regulator 10.01 ps, reference 3.79 ps, ring 1.71 ps; -218.9 dB at 1.08 mW | noise bench | model estimate |
+| ramp -40 to 125 °C and back: peak phase error | 15.9 ps at ss (static 13.6, tracking 2.3) | ramp bench | model |
+| drift at the lock points; largest slope; gain ratio 125 over -40 °C | -3.16 to +3.75%; 0.0413 %/°C; 0.81 to 0.95 | ramp bench | schematic |
+| pump offset and leakage at 125 °C at the budget's smallest pump current | 44.7 nA at ss, 51.9 nA at ff | ramp bench | model, blocks from schematic |
+| reference spur at ss | -63.1 dBc | spur bench | schematic |
+| phase spacing, duty error over 30 seeds at 4.0 GHz | 0.96 ps (ff), 2.04% (ss) | phases bench | schematic |
+| integrated jitter at ss, 125 °C, 4.00 GHz (row unmet); figure of merit | 12.67 ps, regulator 11.75 ps, reference 4.05 ps, ring 1.73 ps; -216.9 dB at 1.27 mW | noise bench | model estimate |
 | lock on transistors after a 50 ps step, from the model's calibration | tt, ss and ff | loop bench | schematic, settling run with a behavioural oscillator |
-| settled detector phase error; step agreement | 3.62 ps (ff); 9.97% (ss) | loop bench | schematic against model |
-| supply power at 4.0 GHz, tt | 1.34 mW | loop bench | schematic |
+| settled detector phase error; step agreement | 4.72 ps (ss); 3.71% (tt) | loop bench | schematic against model |
+| supply power at 4.0 GHz, tt | 1.60 mW | loop bench | schematic |
 | logic bench: failed checks, cases, false locks | 0, 19, 0 | logic bench | model and RTL |
+| logic through the stock flow: setup and hold slack; router violations | 7.6 ps (slow), 16.1 ps (fast); 0 | flow bench | routed block, flow's extraction |
 
-The benches are those of `signoff/sislok.toml`, run as `signoff sim signoff/sislok.toml BENCH --corner C` with `--at temp=...` where a row asks for temperatures. The ring bench's figures come from its nine runs, the model bench's from its six runs with the decoder constant 382, and the loop bench's from its runs at tt, ss and ff. The whole loop on transistors takes longer than 30 minutes a corner, so a settling run with a behavioural oscillator and divider, and ten reference cycles of the whole loop on transistors started in lock, stand in for it, as the specification allows. The plots `doc/plots/tuning_curves_tt.png` and `doc/plots/lock_transient_tt.png` (loop and model responses to the step) were made by `python3 -m model.plots` from the ring run at tt and 25 °C and the loop run at tt of the CI run of commit 592b49c. `doc/plots/phase_noise_tt.png` is the first ring's, from the noise bench at tt in the CI run of commit d2fb4a9, and has not been made for the second ring.
+The benches are those of `signoff/sislok.toml`, run as `signoff sim signoff/sislok.toml BENCH --corner C` with `--at temp=...` where a row asks for temperatures. The ring bench's figures come from its nine runs, the model bench's from its six runs with the decoder constant 382, and the loop bench's from its runs at tt, ss and ff. The whole loop on transistors takes longer than 30 minutes a corner, so a settling run with a behavioural oscillator and divider, and ten reference cycles of the whole loop on transistors started in lock, stand in for it, as the specification allows. The plots `doc/plots/tuning_curves_tt.png` and `doc/plots/lock_transient_tt.png` (loop and model responses to the step) were made by `python3 -m model.plots` from the ring run at tt and 25 °C and the loop run at tt of the CI run of commit 972db1d, and `doc/plots/phase_noise_ss.png` by `python3 -m model.noise` from that run's noise bench at ss (model estimate).
 
 ## Use
 
@@ -71,7 +73,7 @@ Other tools on the path: ngspice 45 with OSDI and d_cosim, OpenVAF, Icarus Veril
 
 ## CI time
 
-`.ci/run` on a fresh clone of commit 592b49c, with an empty HOME and a read-only copy of the shared documents beside it, on this 8-core machine took 32 minutes 17 seconds of wall time and 202.1 CPU-minutes (11589 s user and 536 s system, from `/usr/bin/time` around the whole script). It ended SIGNOFF OPEN with 39 of 48 rows met, every unmet row listed in `signoff/pending`, and all three planted faults caught. That is over the budget of 180 CPU-minutes (pending ci-time). The same sources' `signoff run`, alone earlier the same day, took 173.2 CPU-minutes and 27:41, so the CPU of one run varies by about 15% with the machine's load. The benches' own CPU figures in the CI run were: ring 72 to 108 s a run (765 s over nine runs), model 276 to 323 s a run (1771 s over six runs), ramp 540 to 621 s a corner, loop 895 s at tt, 993 s at ss and 1119 s at ff, phases 448 to 693 s a corner, reg_loop 109 to 152 s a run (775 s over six runs), noise 224 s, spur 132 s, logic 103 s. The deck benches print no CPU. The CI run of commit 5428214 took 152.8 CPU-minutes, before the reg_loop and pump_pull benches and the rework of the regulator, pump and preset. On a 2-core machine 202.1 CPU-minutes would need at least 101 minutes; that was not run.
+`.ci/run` on a fresh clone of commit 972db1d, with an empty HOME and a read-only copy of the shared documents beside it, on this 8-core machine took 23 minutes 28 seconds of wall time and 145.6 CPU-minutes (8285 s user and 453 s system, from `/usr/bin/time` around the whole script). It ended SIGNOFF OPEN with 47 of 48 rows met, the jitter listed in `signoff/pending`, and all three planted faults caught. That is inside the budget of 180 CPU-minutes. The benches' own CPU figures in that run were: ring 58 to 77 s a run (620 s over nine runs), model 186 to 213 s a run (1212 s over six runs), ramp 405 to 469 s a corner, loop 704 s at tt, 861 s at ss and 931 s at ff, phases 167 to 211 s a corner, reg_loop 90 to 133 s a run (653 s over six runs), flow 604 s, noise 163 s, spur 131 s, logic 95 s. The deck benches print no CPU. The CPU of one run varies with the machine's load: the CI run of commit 592b49c took 202.1 CPU-minutes and 32:17, and its sources' `signoff run` alone 173.2. On a 2-core machine 145.6 CPU-minutes would need at least 73 minutes, inside the 120-minute limit; that was not run.
 
 ## Layout of the project
 
