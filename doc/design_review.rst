@@ -222,7 +222,7 @@ The calibrated loop (logic, model with the real logic, a bench for every row, do
      - The first mapping, vring = 0.5·vctrl + 0.465·VDD, moves vring with VDD in the direction that widens the spread.
      - serious
      - No VDD term in the mapping's offset; vring reaches 0.58 V at the ss window top.
-     - The pivot is a diode at the reference current and the window-bottom reference a fraction of the pivot, so neither carries VDD. Project row regulator_top on the regulator bench at ss and 125 °C, with the ring at band 7: 0.584 V against at least 0.58 (met).
+     - The pivot is a diode at the reference current and the window-bottom reference a fraction of the pivot, so neither carries VDD. Project row regulator_top on the regulator bench at ss and 125 °C, with the ring at band 7: 0.593 V against at least 0.58 in the CI run of commit 972db1d (met).
    * - R16
      - The first regulator's noise referred to vctrl is 14 to 34 nV/√Hz against 4, 2.47 ps at ss.
      - serious
@@ -262,7 +262,7 @@ The calibrated loop (logic, model with the real logic, a bench for every row, do
      - No block bench runs in CI, and the disabled pump's pull on vctrl is not measured.
      - moderate
      - A project row on each block bench's budget.
-     - The regulator bench runs in CI through regulator_top, the pump bench through pump_current_up and pump_current_down, the preset bench through preset_tap_ratio and preset_source_impedance, the divider bench through divider_delay, and the reg_loop bench through regulator_phase_margin and regulator_bandwidth (``doc/notes/reg-loop-port-margin.rst``). The regulator's unity-gain frequency first fell to 11 to 52 MHz at 125 °C, lowest at the window top where the pass device left its saturation. With a gate decoupling that follows the devices, a pass device of 960 fins and the amplifier at four times its current, the reg_loop bench gives a phase margin of at least 51.9° (ss, -40 °C) and a unity-gain frequency of at least 248 MHz (ss, 125 °C, window top) at every band, control voltage and run (rows met, ``doc/notes/reg-loop-bandwidth.rst``, runs by hand at all six runs). The disabled pump's output ties are now released while their own switch conducts, and the pump_pull bench holds their pull on a preset tap to 27 to 40 µV against 100 µV (row pump_disabled_pull, met; ``doc/notes/cp-disabled-pull.rst``). The preset's pre_en input carried the 3072-fin switch gate, about 0.2 pF, and now carries eight fins of logic inputs, with an 8-fin inverter inside the cell onto the switch; the preset bench at ss -40 °C, ff 125 °C and tt at both ends and the model bench's preset decks at all six runs gave the same figures (``doc/notes/preset-enable-drive.rst``).
+     - The regulator bench runs in CI through regulator_top, the pump bench through pump_current_up and pump_current_down, the preset bench through preset_tap_ratio and preset_source_impedance, the divider bench through divider_delay, and the reg_loop bench through regulator_phase_margin and regulator_bandwidth (``doc/notes/reg-loop-port-margin.rst``). The regulator's unity-gain frequency first fell to 11 to 52 MHz at 125 °C, lowest at the window top where the pass device left its saturation. With a gate decoupling that follows the devices, a pass device of 960 fins and the amplifier at four times its current, the reg_loop bench gives a phase margin of at least 51.9° (ss, -40 °C) and a unity-gain frequency of at least 248 MHz (ss, 125 °C, window top) at every band, control voltage and run (rows met, ``doc/notes/reg-loop-bandwidth.rst``, runs by hand at all six runs). The disabled pump's output ties are now released while their own switch conducts, and the pump_pull bench holds their pull on a preset tap to 15.8 to 31.0 µV against 100 µV in the CI run of commit 972db1d (row pump_disabled_pull, met; ``doc/notes/cp-disabled-pull.rst``). The preset's pre_en input carried the 3072-fin switch gate, about 0.2 pF, and now carries eight fins of logic inputs, with an 8-fin inverter inside the cell onto the switch; the preset bench at ss -40 °C, ff 125 °C and tt at both ends and the model bench's preset decks at all six runs gave the same figures (``doc/notes/preset-enable-drive.rst``).
    * - R24
      - The filter resistor's jitter grows with Kvco/f, and 4 per volt would put the total on the 5 ps row.
      - serious
