@@ -1114,7 +1114,7 @@ The ramp bench (``signoff sim signoff/sislok.toml ramp``) measures the ring at -
      - 406 s
      - 469 s
 
-Every run calibrated at -40 °C and locked. The logic's lock flag held, the band did not change and vctrl stayed inside the window all through the ramp in every run, so the rows ramp_lock_held, ramp_band_held and ramp_phase_error are met at tt, ss and ff, with the largest peak error 15.9 ps at ss against 30 ps. The tracking part stays a small share of the peak, because the regulator holds the ring's frequency at the lock points within the drift row from -40 to 125 °C, and the static part is most of it. At ss and 125 °C pump offset and leakage hold 16.40 ps (44.7 nA) at the budget's smallest pump current, against the 18 ps (49 nA) of the ramp's split. At ff and 125 °C they hold 19.05 ps (51.9 nA), above the 49 nA that the split states at ss (``static-error-ff`` in ``signoff/pending``), and at tt 14.36 ps (39.1 nA). With the first reference and no trim on the pump's upnode it was 19.96 ps (54.4 nA) in the CI run of commit 592b49c (``doc/notes/cp-static-error.rst``). The ramp calibrated at 125 °C and run down and back (``make ramp-reverse``) was run on the first ring alone and has not been run on the second. The bench took 405 to 469 s of CPU a corner in that CI run, against the architecture's 8 minutes (``ramp-cpu`` in ``signoff/pending``, ``doc/notes/ramp-bench-cpu.rst``).
+Every run calibrated at -40 °C and locked. The logic's lock flag held, the band did not change and vctrl stayed inside the window all through the ramp in every run, so the rows ramp_lock_held, ramp_band_held and ramp_phase_error are met at tt, ss and ff, with the largest peak error 15.9 ps at ss against 30 ps. The tracking part stays a small share of the peak, because the regulator holds the ring's frequency at the lock points within the drift row from -40 to 125 °C, and the static part is most of it. At ss and 125 °C pump offset and leakage hold 16.40 ps (44.7 nA) at the budget's smallest pump current, against the 18 ps (49 nA) of the ramp's split. At ff and 125 °C they hold 19.05 ps (51.9 nA), above the 49 nA that the split states at ss (``static-error-ff`` in ``signoff/pending``), and at tt 14.36 ps (39.1 nA). With the first reference and no trim on the pump's upnode it was 19.96 ps (54.4 nA) in the CI run of commit 592b49c (``doc/notes/cp-static-error.rst``). The ramp calibrated at 125 °C and run down and back (``make ramp-reverse``) was run on the first ring alone and has not been run on the second. The bench took 405 to 469 s of CPU a corner in that CI run and 602 to 618 s in the CI run of commit 4a1aae1 on the same sources, against the architecture's 8 minutes (``ramp-cpu`` in ``signoff/pending``, ``doc/notes/ramp-bench-cpu.rst``).
 
 Blocks
 ------

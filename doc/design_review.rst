@@ -74,7 +74,7 @@ Findings of the first review
      - The plan's per-run figures add up to about 80 minutes of CI on 8 cores.
      - serious
      - One transient per band with vctrl stepped, merged loads, and measured times setting the budget.
-     - Every command bench prints its CPU time (ring, loop, model, ramp, logic, noise, spur, phases, pump_mismatch), and the CI run's totals are in the README: 168.2 CPU minutes for the CI run of commit d2fb4a9. The phases bench starts each seed from the run without mismatch with its ring held in that run's operating point, and took 177 to 212 s a corner by hand (``doc/notes/phases-seed-cpu.rst``). The startup deck holds its 3 ps step only where the ring may switch, took 47 to 99 s a run by hand and logs each run's analysis time (``doc/notes/startup-pacer.rst``). The loop and ramp benches and the block benches are still over their own budgets (pending ``ci-time``, ``ramp-cpu``, ``blocks-cpu``). In the CI run of commit 972db1d the whole of CI took 145.6 CPU minutes and 23:28 on 8 cores, inside the 180-minute budget, and ``ci-time`` is closed; the loop bench (704 to 931 s a corner) and the flow bench (604 s) are still over their own budgets (pending ``loop-cpu``, ``flow-cpu``).
+     - Every command bench prints its CPU time (ring, loop, model, ramp, logic, noise, spur, phases, pump_mismatch), and the CI run's totals are in the README: 168.2 CPU minutes for the CI run of commit d2fb4a9. The phases bench starts each seed from the run without mismatch with its ring held in that run's operating point, and took 177 to 212 s a corner by hand (``doc/notes/phases-seed-cpu.rst``). The startup deck holds its 3 ps step only where the ring may switch, took 47 to 99 s a run by hand and logs each run's analysis time (``doc/notes/startup-pacer.rst``). The loop and ramp benches and the block benches are still over their own budgets (pending ``ci-time``, ``ramp-cpu``, ``blocks-cpu``). In the CI run of commit 972db1d the whole of CI took 145.6 CPU minutes and 23:28 on 8 cores, and in a second one on the same sources (commit 4a1aae1) 174.8 CPU minutes and 26:45, both inside the 180-minute budget, so ``ci-time`` is closed; the loop bench (704 to 931 s a corner), the ramp bench (405 to 618 s) and the flow bench (604 s) are still over their own budgets in one run or both (pending ``loop-cpu``, ``ramp-cpu``, ``flow-cpu``).
    * - B3
      - The fitted crossover runs 3 to 6% under the asymptotic formula, so the calibrated crossover falls to 7.38 MHz at ss.
      - serious
@@ -157,7 +157,7 @@ The first loop on transistors was read block by block against the plan, and its 
      - CI took about 40 minutes on 8 cores, and a later machine may have 2 cores, where it must still end within 120 minutes.
      - serious
      - Each bench runs its independent simulations side by side and prints its CPU time, the whole of CI is held under 180 CPU minutes, and longer sweeps are make targets with recorded results.
-     - Every command bench runs its independent simulations side by side, one thread and one folder each, and prints its CPU time. In the CI run of commit 533040d the ring bench took 61 to 85 s a run, the model bench 228 to 250 s, the ramp bench 413 to 473 s, the loop bench 697 to 909 s a corner, the phases bench 345 to 398 s, and the whole CI run 137.5 CPU minutes and 23 minutes 44 seconds on 8 cores (README). The loop and phases benches are still over their budgets (pending ``ci-time``). The flow bench runs the control logic through the stock OpenROAD flow on one thread and times it at the slow and fast corners with a 5% derate. All four flow rows are met (setup 7.6 ps, hold 16.1 ps, no router or antenna violations), and it took 639.7 s of CPU against 10 minutes by hand (pending ``flow-cpu``, ``doc/notes/flow-control-logic.rst``). In the CI run of commit 972db1d the whole of CI took 145.6 CPU minutes and 23:28 on 8 cores, inside the 180-minute budget, and ``ci-time`` is closed; the loop bench (704 to 931 s a corner) and the flow bench (604 s) are still over their own budgets (pending ``loop-cpu``, ``flow-cpu``).
+     - Every command bench runs its independent simulations side by side, one thread and one folder each, and prints its CPU time. In the CI run of commit 533040d the ring bench took 61 to 85 s a run, the model bench 228 to 250 s, the ramp bench 413 to 473 s, the loop bench 697 to 909 s a corner, the phases bench 345 to 398 s, and the whole CI run 137.5 CPU minutes and 23 minutes 44 seconds on 8 cores (README). The loop and phases benches are still over their budgets (pending ``ci-time``). The flow bench runs the control logic through the stock OpenROAD flow on one thread and times it at the slow and fast corners with a 5% derate. All four flow rows are met (setup 7.6 ps, hold 16.1 ps, no router or antenna violations), and it took 639.7 s of CPU against 10 minutes by hand (pending ``flow-cpu``, ``doc/notes/flow-control-logic.rst``). In the CI run of commit 972db1d the whole of CI took 145.6 CPU minutes and 23:28 on 8 cores, and in a second one on the same sources (commit 4a1aae1) 174.8 CPU minutes and 26:45, both inside the 180-minute budget, so ``ci-time`` is closed; the loop bench (704 to 931 s a corner), the ramp bench (405 to 618 s) and the flow bench (604 s) are still over their own budgets in one run or both (pending ``loop-cpu``, ``ramp-cpu``, ``flow-cpu``).
    * - R6
      - The loop bench computed the pump code in Python from the ring bench's Kvco, so the transistor loop never ran with the code that calibration would set.
      - moderate
@@ -192,7 +192,7 @@ The first loop on transistors was read block by block against the plan, and its 
      - The plan's own figures over three corners added up to 315 to 343 CPU minutes against 180, because three benches characterise the ring at both temperature ends.
      - serious
      - A CPU budget for every bench, 180 CPU minutes in all, and a cheaper ring sweep.
-     - In the CI run of commit 533040d the ring bench cost 647 s over its nine runs, the model bench 1431 s over six against 1800 s, the ramp bench 413 to 473 s a corner against 480 s, and the loop bench 697, 797 and 909 s at tt, ss and ff against 720 s. The whole run took 137.5 CPU minutes against 180 (README; pending ``ci-time``). The CI run of commit 592b49c, with the reg_loop and pump_pull benches added, took 202.1 CPU minutes and 32:17, over the budget, with the loop bench at 895 to 1119 s a corner and the phases bench at 448 to 693 s (README, pending ``ci-time``). In the CI run of commit 972db1d the whole of CI took 145.6 CPU minutes and 23:28 on 8 cores, inside the 180-minute budget, and ``ci-time`` is closed; the loop bench (704 to 931 s a corner) and the flow bench (604 s) are still over their own budgets (pending ``loop-cpu``, ``flow-cpu``).
+     - In the CI run of commit 533040d the ring bench cost 647 s over its nine runs, the model bench 1431 s over six against 1800 s, the ramp bench 413 to 473 s a corner against 480 s, and the loop bench 697, 797 and 909 s at tt, ss and ff against 720 s. The whole run took 137.5 CPU minutes against 180 (README; pending ``ci-time``). The CI run of commit 592b49c, with the reg_loop and pump_pull benches added, took 202.1 CPU minutes and 32:17, over the budget, with the loop bench at 895 to 1119 s a corner and the phases bench at 448 to 693 s (README, pending ``ci-time``). In the CI run of commit 972db1d the whole of CI took 145.6 CPU minutes and 23:28 on 8 cores, and in a second one on the same sources (commit 4a1aae1) 174.8 CPU minutes and 26:45, both inside the 180-minute budget, so ``ci-time`` is closed; the loop bench (704 to 931 s a corner), the ramp bench (405 to 618 s) and the flow bench (604 s) are still over their own budgets in one run or both (pending ``loop-cpu``, ``ramp-cpu``, ``flow-cpu``).
    * - R13
      - At ss and -40 °C the pfd and pump benches found no operating point, because the drain and source of the pump's half-size dummies are both vctrl. At ff and -40 °C the pump bench failed with en low.
      - serious
@@ -242,7 +242,7 @@ The calibrated loop (logic, model with the real logic, a bench for every row, do
      - CI's CPU does not close once every row runs; the loop bench takes 1437 to 1821 s a corner against 12 minutes.
      - serious
      - CPU table re-based on measured times; loop bench at 12 minutes a corner.
-     - The settling run now takes its 2 ps step only around the reference's edges and 20 ps between, and the ten transistor cycles stop when their count window closes (``doc/notes/loop-bench-cpu.rst``): 611.8 s against 928.1 s at tt on the first ring with every figure unchanged but the fitted loop delay (0.1 ps). In the CI run of commit 533040d, with the loop running whole at ss for the first time, the loop bench took 697 s at tt, 797 s at ss and 909 s at ff, and the whole CI run 137.5 CPU minutes (pending ``ci-time`` for ss and ff). A later whole-deck run of a corner now starts from the shunt and step the last one took, and the settling run's 2 ps windows are narrower, 0.1 ns before to 0.2 ns after each rising reference edge and to 0.1 ns after each falling one, with every printed figure at tt, ss and ff unchanged (``doc/notes/loop-bench-cpu-corners.rst``). On the second ring the bench still took 723, 794 and 1004 s at tt, ss and ff by hand on a loaded machine, over its 12 minutes. At ff the whole-deck runs stay at 2 ps, because every start at 3 ps there collapsed (pending ``loop-cpu``). In the CI run of commit 972db1d the whole of CI took 145.6 CPU minutes and 23:28 on 8 cores, inside the 180-minute budget, and ``ci-time`` is closed; the loop bench (704 to 931 s a corner) and the flow bench (604 s) are still over their own budgets (pending ``loop-cpu``, ``flow-cpu``).
+     - The settling run now takes its 2 ps step only around the reference's edges and 20 ps between, and the ten transistor cycles stop when their count window closes (``doc/notes/loop-bench-cpu.rst``): 611.8 s against 928.1 s at tt on the first ring with every figure unchanged but the fitted loop delay (0.1 ps). In the CI run of commit 533040d, with the loop running whole at ss for the first time, the loop bench took 697 s at tt, 797 s at ss and 909 s at ff, and the whole CI run 137.5 CPU minutes (pending ``ci-time`` for ss and ff). A later whole-deck run of a corner now starts from the shunt and step the last one took, and the settling run's 2 ps windows are narrower, 0.1 ns before to 0.2 ns after each rising reference edge and to 0.1 ns after each falling one, with every printed figure at tt, ss and ff unchanged (``doc/notes/loop-bench-cpu-corners.rst``). On the second ring the bench still took 723, 794 and 1004 s at tt, ss and ff by hand on a loaded machine, over its 12 minutes. At ff the whole-deck runs stay at 2 ps, because every start at 3 ps there collapsed (pending ``loop-cpu``). In the CI run of commit 972db1d the whole of CI took 145.6 CPU minutes and 23:28 on 8 cores, and in a second one on the same sources (commit 4a1aae1) 174.8 CPU minutes and 26:45, both inside the 180-minute budget, so ``ci-time`` is closed; the loop bench (704 to 931 s a corner), the ramp bench (405 to 618 s) and the flow bench (604 s) are still over their own budgets in one run or both (pending ``loop-cpu``, ``ramp-cpu``, ``flow-cpu``).
    * - R20
      - The README and a design note pointed at a branch that never reached main.
      - moderate

@@ -73,7 +73,7 @@ Other tools on the path: ngspice 45 with OSDI and d_cosim, OpenVAF, Icarus Veril
 
 ## CI time
 
-`.ci/run` on a fresh clone of commit 972db1d, with an empty HOME and a read-only copy of the shared documents beside it, on this 8-core machine took 23 minutes 28 seconds of wall time and 145.6 CPU-minutes (8285 s user and 453 s system, from `/usr/bin/time` around the whole script). It ended SIGNOFF OPEN with 47 of 48 rows met, the jitter listed in `signoff/pending`, and all three planted faults caught. That is inside the budget of 180 CPU-minutes. The benches' own CPU figures in that run were: ring 58 to 77 s a run (620 s over nine runs), model 186 to 213 s a run (1212 s over six runs), ramp 405 to 469 s a corner, loop 704 s at tt, 861 s at ss and 931 s at ff, phases 167 to 211 s a corner, reg_loop 90 to 133 s a run (653 s over six runs), flow 604 s, noise 163 s, spur 131 s, logic 95 s. The deck benches print no CPU. The CPU of one run varies with the machine's load: the CI run of commit 592b49c took 202.1 CPU-minutes and 32:17, and its sources' `signoff run` alone 173.2. On a 2-core machine 145.6 CPU-minutes would need at least 73 minutes, inside the 120-minute limit; that was not run.
+`.ci/run` on a fresh clone of commit 972db1d, with an empty HOME and a read-only copy of the shared documents beside it, on this 8-core machine took 23 minutes 28 seconds of wall time and 145.6 CPU-minutes (8285 s user and 453 s system, from `/usr/bin/time` around the whole script). It ended SIGNOFF OPEN with 47 of 48 rows met, the jitter listed in `signoff/pending`, and all three planted faults caught. That is inside the budget of 180 CPU-minutes. The benches' own CPU figures in that run were: ring 58 to 77 s a run (620 s over nine runs), model 186 to 213 s a run (1212 s over six runs), ramp 405 to 469 s a corner, loop 704 s at tt, 861 s at ss and 931 s at ff, phases 167 to 211 s a corner, reg_loop 90 to 133 s a run (653 s over six runs), flow 604 s, noise 163 s, spur 131 s, logic 95 s. The deck benches print no CPU. A second fresh-clone run of `.ci/run`, on commit 4a1aae1, whose sources differ from 972db1d only in documents and the reasons in `signoff/pending`, took 26 minutes 45 seconds and 174.8 CPU-minutes (9925 s user and 565 s system), with the same verdict, the same 47 of 48 rows and all three faults caught. In that run the benches took: ring 66 to 91 s a run, model 296 to 322 s a run, ramp 602 to 618 s a corner, loop 731 to 905 s a corner, phases 223 to 282 s a corner, reg_loop 94 to 157 s a run, flow 604 s, noise 220 s, spur 176 s, logic 113 s. The CPU of the same work therefore varies by a fifth with the machine's load, and the budget held in both runs with 5 CPU-minutes to spare in the second. The CI run of commit 592b49c took 202.1 CPU-minutes. On a 2-core machine 145.6 to 174.8 CPU-minutes would need at least 73 to 88 minutes, inside the 120-minute limit; that was not run.
 
 ## Layout of the project
 
