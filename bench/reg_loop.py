@@ -82,7 +82,7 @@ def step_levels(count):
     return [STEP_A * ((index + 1) % 2) for index in range(count)]
 
 
-def ring_deck(corner, vctrl, bands, shunt=None):
+def ring_deck(corner, vctrl, bands, shunt=SHUNTS[0]):
     vdd = corner["vdd"]
     spans = schedule(len(bands))
     switches = [switch for switch, _, _ in spans]
@@ -114,7 +114,7 @@ vsense vring vring_ring 0
 Xring vdd 0 vring_ring ring_en band2 band1 band0 {phases} sislok_ring
 
 * shunt and tolerance as in the ring bench, whose operating point needs the 100 Mohm
-.options method=trap rshunt={shunt or SHUNTS[0]} reltol=3e-3
+.options method=trap rshunt={shunt} reltol=3e-3
 .save v(vring) i(vsense) v(ph0)
 .tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP}
 .control
