@@ -66,7 +66,8 @@ meas tran ref_rise when v(ref)=half rise=2
 meas tran upb_fall when v(upb0)=half fall=2
 let up_width_ps = 1e12*(up_fall - up_rise)
 let dn_width_ps = 1e12*(dn_fall - dn_rise)
-let reset_pulse_ps = (up_width_ps + dn_width_ps)/2
+* the longer of the two pulses, in one expression so that a failed measure leaves it unset
+let reset_pulse_ps = (up_width_ps + dn_width_ps)/2 + abs(up_width_ps - dn_width_ps)/2
 let delay_ps = 1e12*(up_rise - ref_rise)
 let up_skew_ps = 1e12*(upb_fall - up_rise)
 
@@ -82,6 +83,12 @@ meas tran early_dn_rise when v(dnearly)=half rise=2
 meas tran early_dn_fall when v(dnearly)=half fall=2
 let early_diff_ps = 1e12*((early_up_fall - early_up_rise) - (early_dn_fall - early_dn_rise))
 
+* gain through zero, over the 40 ps between the two errors
+let gain_through_zero = (late_diff_ps - early_diff_ps)/40
+
+* analysis CPU seconds of this run
+rusage time
+
 echo up_width_ps = $&up_width_ps
 echo dn_width_ps = $&dn_width_ps
 echo reset_pulse_ps = $&reset_pulse_ps
@@ -89,5 +96,6 @@ echo delay_ps = $&delay_ps
 echo up_skew_ps = $&up_skew_ps
 echo diff_fb_late_20ps_ps = $&late_diff_ps
 echo diff_fb_early_20ps_ps = $&early_diff_ps
+echo gain_through_zero = $&gain_through_zero
 .endc
 .end

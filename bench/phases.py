@@ -123,6 +123,22 @@ def worst(table, name):
     return float(values[index]), seeds[index]
 
 
+def spread(frequencies, nominal):
+    """Lowest and highest frequency over the seeds as a change from the nominal, in percent."""
+    try:
+        values = np.asarray(frequencies, dtype=float)
+        nominal = float(nominal)
+    except (TypeError, ValueError):
+        raise measure.MeasureError("seed and nominal frequencies must be numbers")
+    if values.ndim != 1 or values.size == 0:
+        raise measure.MeasureError("no seed frequencies to spread")
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise measure.MeasureError("seed frequencies must be finite and positive")
+    if not np.isfinite(nominal) or nominal <= 0:
+        raise measure.MeasureError(f"nominal frequency {nominal} is not finite and positive")
+    return float(100 * (values.min() / nominal - 1)), float(100 * (values.max() / nominal - 1))
+
+
 def lock(corner, folder):
     """Band and vctrl for 4.0 GHz, or the window edge nearest it where no band reaches it.
 
@@ -353,6 +369,7 @@ def main():
     duty, duty_seed = worst(table, "duty")
     drift = max(abs(figures["drift"]) for figures in table.values())
     frequencies = [figures["f_hz"] for figures in table.values()]
+    low, high = spread(frequencies, start["figures"]["f_hz"])
 
     # where no band reaches 4.0 GHz the rows get no figure, and the nearest point is printed apart
     suffix = "" if point["edge"] is None else f"_{point['edge']}"
@@ -371,6 +388,8 @@ def main():
     print(f"duty_worst{suffix}_seed = {duty_seed}")
     print(f"duty_error{suffix}_nominal_pct = {start['figures']['duty'] * 100:.3f}")
     print(f"f{suffix}_nominal_ghz = {start['figures']['f_hz'] / 1e9:.4f}")
+    print(f"f_spread{suffix}_low_pct = {low:.3f}")
+    print(f"f_spread{suffix}_high_pct = {high:.3f}")
     print(f"period_drift_pct = {drift * 100:.3f}")
     print(f"seeds_second_shunt = {sum(figures['shunt'] != SHUNTS[0] for figures in table.values())}")
     print(f"cpu_lock_s = {point['cpu_s'] + start['cpu_s']:.1f}")

@@ -259,3 +259,39 @@ def test_garbled_final_point_fails():
         phases.conditions({"time": np.array([0.0, 1e-9]), "v(vring)": np.array([0.3, np.nan])})
     with pytest.raises(measure.MeasureError, match="no node voltage"):
         phases.conditions({"time": np.array([0.0, 1e-9]), "i(vsupply)": np.array([0.0, 1e-3])})
+
+
+def test_spread_of_known_seeds():
+    # 3.85 to 4.18 GHz about 4.00 GHz
+    low, high = phases.spread([4.02e9, 3.85e9, 4.18e9, 3.97e9], 4.0e9)
+    assert low == pytest.approx(-3.75, abs=1e-9)
+    assert high == pytest.approx(4.5, abs=1e-9)
+
+
+def test_spread_in_both_orders():
+    frequencies = [3.96e9, 4.07e9, 3.92e9, 4.01e9]
+    forward = phases.spread(frequencies, 4.0e9)
+    backward = phases.spread(frequencies[::-1], 4.0e9)
+    assert forward == pytest.approx((-2.0, 1.75), abs=1e-9)
+    assert backward == pytest.approx(forward, abs=1e-12)
+
+
+def test_spread_with_every_seed_above_the_nominal():
+    low, high = phases.spread([4.10e9, 4.20e9], 4.0e9)
+    assert low == pytest.approx(2.5, abs=1e-9)
+    assert high == pytest.approx(5.0, abs=1e-9)
+
+
+def test_spread_rejects_garbled_input():
+    with pytest.raises(measure.MeasureError):
+        phases.spread([], 4.0e9)
+    with pytest.raises(measure.MeasureError):
+        phases.spread([4.0e9, np.nan], 4.0e9)
+    with pytest.raises(measure.MeasureError):
+        phases.spread([4.0e9, -1.0], 4.0e9)
+    with pytest.raises(measure.MeasureError):
+        phases.spread([4.0e9, 4.1e9], 0.0)
+    with pytest.raises(measure.MeasureError):
+        phases.spread([4.0e9, 4.1e9], None)
+    with pytest.raises(measure.MeasureError):
+        phases.spread(["fast", 4.1e9], 4.0e9)
