@@ -283,3 +283,28 @@ The calibrated loop (logic, model with the real logic, a bench for every row, do
      - serious
      - Those band edges; vring at least 0.58 V at the ss window top under the ring's full current.
      - Ring bench: slowest band at most 2.107 GHz, fastest at least 5.030 GHz over the nine runs. regulator_top met (0.592 V). band_room was 9.45% at ss and 125 °C with the first pass device and decoupling, and is now met at every run, least 12.65% at ss and 125 °C, where the in-band tuning is 36.2% (ring bench by hand at all nine runs, ``doc/notes/reg-loop-bandwidth.rst``).
+
+Findings of the review of the second ring
+-----------------------------------------
+
+The second ring and regulator were read against the plan, a fresh clone's CI was run whole, and the regulator's noise was measured on its own. The findings whose fix is a bench figure with a project row are listed below. R28 to R30 and R33 to R39 are not listed here yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, status
+   * - R31
+     - The threshold offsets of the ring, regulator, reference and buffers move f at the fixed 4.0 GHz vctrl from 3.85 to 4.18 GHz at ff over the 30 seeds (about -3.8 to +4.5%), and no row bounded it. The loop takes the offset up in vctrl, which spends the room that the plan gives to the drift.
+     - moderate
+     - A project row on that spread, at most ±3% at every corner.
+     - The phases bench prints f_spread_low_pct and f_spread_high_pct, the lowest and highest seed frequency as a change from the run without mismatch at the same band and vctrl. Rows mismatch_spread_low (at least -3%) and mismatch_spread_high (at most +3%) judge them at tt, ss and ff, each at its own temperature. At tt they are -2.765 and +2.945% (3.890 and 4.119 GHz against 4.001 GHz, ``signoff sim signoff/sislok.toml phases --corner tt`` at commit c740069, schematic, 200.4 s of CPU), both met. ss and ff were not run on that commit. In the CI run of commit 972db1d, on the same circuits, the seeds gave 3.92 to 4.07 GHz at ss (met) and 3.85 to 4.18 GHz at ff, so both rows are pending at ff (``mismatch_spread_low``, ``mismatch_spread_high``) until the mapping stage is rebuilt.
+   * - R32
+     - The pfd bench had no project row, so CI never ran it, against R23. Its figures by hand were a reset pulse of 40.3 to 72.7 ps and a width difference for a 20 ps error of 17.5 to 18.4 ps late and -21.8 to -22.9 ps early over six runs.
+     - moderate
+     - Rows on the detector's gain through zero, (late - early)/40 ps within 0.9 to 1.1, and on the reset pulse, at most 100 ps, at every corner and temperature end.
+     - The pfd deck prints gain_through_zero from the up-minus-down width differences for a feedback edge 20 ps late and 20 ps early, and reset_pulse_ps, the longer of the up and down pulses with the edges aligned. Each figure is a single expression of its measures, so a measure that finds nothing leaves it unset and voids the run. Rows detector_gain and detector_reset_pulse run at tt, ss and ff at -40 and 125 °C. The gain is 1.000 to 1.014 (17.45 to 18.41 ps late, -21.75 to -22.91 ps early) and the reset pulse 41.2 to 74.1 ps, longest at ss and 125 °C, so both rows are met at all six runs (``signoff sim signoff/sislok.toml pfd --corner C --at temp=-40,125 -j 2`` for tt, ss and ff at commit c740069, schematic). A corner's two runs took 20.4 to 21.9 s of CPU side by side on a shared machine, 9.2 to 10.4 s of it analysis time in the deck's log.
