@@ -237,7 +237,7 @@ The calibrated loop (logic, model with the real logic, a bench for every row, do
      - Both circuit faults are caught on the reference bench's row; none moves a row of the model.
      - serious
      - One circuit fault judged on a project row of the model at one corner.
-     - Not built.
+     - Project row crossover_n16 holds the calibrated crossover at N = 16 within 7.5 to 12.5 MHz at tt and 125 °C alone, and the reference's pump mirror fault (``tests/faults/ref_pump_mirror.patch``) is judged on it. On the sources of commit 77d4851 the model bench at tt and 125 °C (``signoff sim signoff/sislok.toml model --corner tt --at temp=125``, model, blocks from schematic) gave 10.32 MHz on the product (met, 281.2 s of CPU) and 5.44 MHz on a patched copy (missed, 286.9 s of CPU). The bands and codes were the same at every N, because calibration measures the oscillator's gain and not the pump current. In ``signoff run signoff/sislok.toml --only faults`` on the same sources the fault's rerun gave 5.44 MHz again (269.5 s of CPU) and the band reset fault gave reset_clean 9 against 0. That run was stopped in its pass on the clean copy, which ran every row, so it gave no verdict on the faults check, and the divider swap, still on reference_started, was not rerun. The whole sign-off has not been run with the new row.
    * - R19
      - CI's CPU does not close once every row runs; the loop bench takes 1437 to 1821 s a corner against 12 minutes.
      - serious
@@ -283,3 +283,23 @@ The calibrated loop (logic, model with the real logic, a bench for every row, do
      - serious
      - Those band edges; vring at least 0.58 V at the ss window top under the ring's full current.
      - Ring bench: slowest band at most 2.107 GHz, fastest at least 5.030 GHz over the nine runs. regulator_top met (0.592 V). band_room was 9.45% at ss and 125 °C with the first pass device and decoupling, and is now met at every run, least 12.65% at ss and 125 °C, where the in-band tuning is 36.2% (ring bench by hand at all nine runs, ``doc/notes/reg-loop-bandwidth.rst``).
+
+Findings of the review of the second ring
+-----------------------------------------
+
+The second ring and regulator were read against the plan, a fresh clone's CI was run whole, and the regulator's noise was measured on its own (Design review of the architecture, review of the second ring, R28 to R39). Of those findings only R33 is listed here so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, status
+   * - R33
+     - R18 was still open. Both circuit faults were caught on the reference bench's row, and no project row on a model figure existed.
+     - serious
+     - As R18.
+     - Closed with R18 by the project row crossover_n16 and the pump mirror fault judged on it. The model bench at tt and 125 °C gave 10.32 MHz on the sources of commit 77d4851 and 5.44 MHz on a patched copy (model, blocks from schematic).

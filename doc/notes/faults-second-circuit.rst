@@ -33,6 +33,7 @@ reference's supply divider (``tests/faults/ref_divider_swap.patch``). On a
 patched copy the reference bench printed both bias currents 112 to 119% above
 their design value at ff and 125 °C and started = 0 at all six runs of tt,
 ss and ff at -40 and 125 °C, so reference_started is missed with a figure.
-Its row is the same as that of the reference mirror fault, because the
-reference bench is the shortest bench with a met row that a circuit slip can
-move.
+It was kept on the reference bench because that is the shortest bench with a
+met row that a circuit slip can move. The reference mirror fault was judged
+on the same row until the project row crossover_n16 gave it a model row at
+one run (tt, 125 °C).
