@@ -50,6 +50,11 @@ DETECTOR_STOP_S = 1.5e-9
 STATIC_WINDOW_S = (0.62e-9, 0.78e-9)
 CYCLE_START_S = 0.78e-9
 
+REFERENCE = "xref"
+REGULATOR = "xreg"
+REGULATOR_PARTS = ("amplifier", "feedback", "mapping", "bias")
+PART_NAMES = (("amplifier", "amp"), ("feedback", "fb"), ("mapping", "map"))
+
 RING_PORTS = ("vdd", "vss", "vring", "en", "band2", "band1", "band0") + tuple(f"ph{index}" for index in range(8))
 RING_NETS = ("vdd_ring", "0", "vring_ring", "ring_en", "band2", "band1", "band0") + tuple(f"ph{index}" for index in range(8))
 
@@ -720,20 +725,68 @@ echo pulse_ps = $&pulse_ps
 """
 
 
-def device_parts(waves, prefix):
-    """Output noise density of the devices whose names hold the prefix, and of all others, from .noise by device.
-
-    A device's total is the vector whose name starts every one of its parts.
-    """
+def device_totals(waves):
+    """Vectors of .noise by device that hold a device's total: each is the name that starts every one of its parts."""
     names = [name for name in waves if name.startswith("onoise_") and name != "onoise_spectrum"]
     totals = [name for name in names if any(other.startswith(name + "_") for other in names)]
     if not totals or "onoise_spectrum" not in waves:
         raise measure.MeasureError("the noise run holds no contribution by device")
+    return totals
+
+
+def device_parts(waves, prefix):
+    """Output noise density of the devices whose names hold the prefix, and of all others, from .noise by device."""
+    totals = device_totals(waves)
     picked = sum((waves[name] ** 2 for name in totals if prefix in name), np.zeros_like(waves["onoise_spectrum"]))
     rest = sum((waves[name] ** 2 for name in totals if prefix not in name), np.zeros_like(waves["onoise_spectrum"]))
     if not np.allclose(np.sqrt(picked + rest), waves["onoise_spectrum"], rtol=0.01, atol=0.0):
         raise measure.MeasureError("the devices' noise does not add up to the output noise")
     return np.sqrt(picked), np.sqrt(rest)
+
+
+def device_path(vector):
+    """Instance path and own name of the device of a noise vector, in lower case.
+
+    ngspice names a device inside a subcircuit by its element letter, the instances and
+    its own name (onoise_r.xreg.rfbtop), and one at the top by its own name alone.
+    """
+    fields = vector.removeprefix("onoise_").lower().split(".")
+    if len(fields) == 1:
+        path, name = (), fields[0]
+    else:
+        letter, *path, name = fields
+        if len(letter) != 1 or not name.startswith(letter) or not all(path):
+            raise measure.MeasureError(f"{vector} is not a device's noise vector")
+    if len(name) < 2:
+        raise measure.MeasureError(f"{vector} is not a device's noise vector")
+    return tuple(path), name
+
+
+def regulator_parts(waves, regulator=REGULATOR, reference=REFERENCE):
+    """Output noise density of the reference and of each part of the regulator, from .noise by device.
+
+    A regulator device's part is set by its own name after the element letter, so that a
+    device inside a subcircuit of the regulator is placed by its own name too. Devices
+    outside both instances (the pump's, in the loop deck) are kept apart as other.
+    """
+    totals = device_totals(waves)
+    zero = np.zeros_like(waves["onoise_spectrum"])
+    powers = {name: zero.copy() for name in ("reference", *REGULATOR_PARTS, "other")}
+    paths = {vector: device_path(vector) for vector in totals}
+    for instance in (reference, regulator):
+        if not any(path[:1] == (instance,) for path, _ in paths.values()):
+            raise measure.MeasureError(f"the noise run holds no device of {instance}")
+    for vector, (path, name) in paths.items():
+        if path[:1] == (reference,):
+            part = "reference"
+        elif path[:1] == (regulator,):
+            part = next((part for part, start in PART_NAMES if name[1:].startswith(start)), "bias")
+        else:
+            part = "other"
+        powers[part] = powers[part] + waves[vector] ** 2
+    if not np.allclose(np.sqrt(sum(powers.values())), waves["onoise_spectrum"], rtol=0.01, atol=0.0):
+        raise measure.MeasureError("the parts' noise does not add up to the output noise")
+    return {part: np.sqrt(power) for part, power in powers.items()}
 
 
 def run_blocks(corner, lock, code, folder):
@@ -742,10 +795,13 @@ def run_blocks(corner, lock, code, folder):
     vring = spice.measures(log, ["vring_v"])["vring_v"]
     regulator = rawfile.read(folder / "regulator.raw")
     pump = rawfile.read(folder / "pump.raw")
-    reference, own = device_parts(regulator, ".xref.")
+    parts = regulator_parts(regulator)
+    reference = parts.pop("reference")
+    own = np.sqrt(sum(density ** 2 for density in parts.values()))
     pump_reference, pump_own = device_parts(pump, ".xref.")
     return {"f": regulator["frequency"], "vring_noise": regulator["onoise_spectrum"],
             "referred": regulator["inoise_spectrum"], "vring_own": own, "vring_reference": reference,
+            "vring_parts": parts,
             "vring_v": vring, "pump_f": pump["frequency"], "pump": pump_own, "pump_reference": pump_reference,
             "cpu_s": cpu}
 
@@ -870,10 +926,11 @@ def main():
     ring_open = noise.ring_phase_noise(f, sensitivity["sensitivity"], white_grid, flicker_grid, nodes=8)
     # vring noise is referred to vctrl at 100 kHz, because Kvco is measured on vctrl at DC
     regulator_gain = blocks["vring_noise"][0] / blocks["referred"][0]
-    regulator_open = noise.control_phase_noise(f, on_grid(f, blocks["f"], blocks["vring_own"]) / regulator_gain ** 2,
-                                               lock["kvco"])
-    reference_open = noise.control_phase_noise(f, on_grid(f, blocks["f"], blocks["vring_reference"]) / regulator_gain ** 2,
-                                               lock["kvco"])
+
+    def through_regulator(density):
+        referred = on_grid(f, blocks["f"], density) / regulator_gain ** 2
+        return noise.closed(f, noise.control_phase_noise(f, referred, lock["kvco"]), loop)
+
     # the pump conducts only for the reset pulse, so its noise is scaled by the pulse's duty,
     # which overstates its flicker part (that scales with the duty squared)
     duty = blocks["pulse_s"] * FREF_HZ
@@ -885,12 +942,12 @@ def main():
     detector_edges = noise.edge_phase_noise(f, *edges["detector"][:2], FREF_HZ, FREF_HZ)
     terms = {
         "ring": noise.closed(f, ring_open, loop),
-        "regulator": noise.closed(f, regulator_open, loop),
+        "regulator": through_regulator(blocks["vring_own"]),
         "pump": noise.pump_phase_noise(f, pump_density, loop),
         "filter resistor": noise.closed(f, resistor_open, loop),
         "buffer": clock_buffer + noise.detector_phase_noise(f, divider_buffer, loop),
         "detector": noise.detector_phase_noise(f, detector_edges, loop),
-        "reference": noise.closed(f, reference_open, loop) + noise.pump_phase_noise(f, reference_pump, loop),
+        "reference": through_regulator(blocks["vring_reference"]) + noise.pump_phase_noise(f, reference_pump, loop),
     }
     jitters = {name: noise.jitter(f, s_phi, carrier) * 1e12 for name, s_phi in terms.items()}
     white_only = noise.ring_phase_noise(f, sensitivity["sensitivity"], white_grid, 0 * flicker_grid, nodes=8)
@@ -898,6 +955,12 @@ def main():
     total = float(np.sqrt(sum(value ** 2 for value in jitters.values())))
     own_referred = blocks["vring_own"] / blocks["vring_noise"] * blocks["referred"]
     referred = in_band(blocks["f"], own_referred)
+
+    # the regulator's term by part, kept out of the terms so that the total counts it once
+    parts = {}
+    for name, density in blocks["vring_parts"].items():
+        part_referred = in_band(blocks["f"], density / blocks["vring_noise"] * blocks["referred"])
+        parts[name] = (noise.jitter(f, through_regulator(density), carrier) * 1e12, float(np.max(part_referred)))
 
     # power of the simulated blocks at the lock point
     powers = {name: currents[name] * vdd for name in ("ring and regulator", "buffers", "reference", "detector", "pump")}
@@ -923,6 +986,9 @@ def main():
     print(f"{prefix}ring_white_jitter_ps = {ring_white:.4f}")
     print(f"{prefix}regulator_noise_nv = {np.max(referred) * 1e9:.3f}")
     print(f"{prefix}regulator_jitter_ps = {jitters['regulator']:.4f}")
+    for name, (part_jitter, part_noise) in parts.items():
+        print(f"{prefix}regulator_{name}_noise_nv = {part_noise * 1e9:.3f}")
+        print(f"{prefix}regulator_{name}_jitter_ps = {part_jitter:.4f}")
     print(f"{prefix}pump_jitter_ps = {jitters['pump']:.4f}")
     print(f"{prefix}resistor_jitter_ps = {jitters['filter resistor']:.4f}")
     print(f"{prefix}buffer_edge_fs = {np.sqrt(edges['buffer'][0]) * 1e15:.2f}")

@@ -234,6 +234,45 @@ def test_noise_by_device_splits_off_one_instance_and_must_add_up():
         bench.device_parts({"onoise_spectrum": np.ones(3), "frequency": np.ones(3)}, ".xref.")
 
 
+def test_regulator_noise_is_split_by_the_devices_own_names():
+    waves = rawfile.read(CASES / "noise_regulator_parts_raw.txt")
+    parts = bench.regulator_parts(waves)
+    assert parts["reference"] == pytest.approx([3e-9, 1e-9, 0.5e-9])
+    assert parts["amplifier"] == pytest.approx([5e-9, np.sqrt(8) * 1e-9, np.sqrt(2) * 1e-9])
+    assert parts["feedback"] == pytest.approx([10e-9, 1e-9, 5e-9])
+    assert parts["mapping"] == pytest.approx([12e-9, 5e-9, 2e-9])
+    # nload sits in an instance named xamp and rbiasmap holds map past its start, and both are biases
+    assert parts["bias"] == pytest.approx([2e-9, 1e-9, 0.0], abs=1e-15)
+    # nampmir and nampload begin like the amplifier but lie outside the regulator
+    assert parts["other"] == pytest.approx([1.3e-9, 0.0, 0.0], abs=1e-15)
+
+
+def test_device_path_reads_the_instances_and_the_own_name():
+    assert bench.device_path("onoise_n.xreg.xamp.Nload") == (("xreg", "xamp"), "nload")
+    assert bench.device_path("onoise_rload") == ((), "rload")
+    with pytest.raises(measure.MeasureError):
+        bench.device_path("onoise_q.xreg.nampin")
+    with pytest.raises(measure.MeasureError):
+        bench.device_path("onoise_n..nampin")
+
+
+def test_regulator_parts_fail_when_unbalanced_missing_or_garbled():
+    waves = rawfile.read(CASES / "noise_regulator_parts_raw.txt")
+    unbalanced = dict(waves, onoise_spectrum=waves["onoise_spectrum"] * 1.05)
+    with pytest.raises(measure.MeasureError):
+        bench.regulator_parts(unbalanced)
+    missing = {name: values for name, values in waves.items() if name != "onoise_r.xreg.rmap"}
+    with pytest.raises(measure.MeasureError):
+        bench.regulator_parts(missing)
+    with pytest.raises(measure.MeasureError):
+        bench.regulator_parts({"onoise_spectrum": np.ones(3), "frequency": np.ones(3)})
+    with pytest.raises(measure.MeasureError):
+        bench.regulator_parts(waves, regulator="xregulator")
+    garbled = {name.replace("onoise_n.xreg.nampin", "onoise_q.xreg.nampin"): values for name, values in waves.items()}
+    with pytest.raises(measure.MeasureError):
+        bench.regulator_parts(garbled)
+
+
 def ramp(time, at, direction, vdd=0.7, width=5e-12):
     wave = vdd / 2 * (1 + np.tanh((time - at) / width))
     return wave if direction == "rising" else vdd - wave
