@@ -1,7 +1,7 @@
 Sislok datasheet
 ================
 
-Sislok is an eight-phase ring PLL that synthesises 2.5, 3.0, 3.5 and 4.0 GHz from a 250 MHz reference (N = 10, 12, 14, 16) for the samplers of a four-lane serial receiver. It is designed in ASAP7 low-threshold FinFETs at 0.7 V ± 5% from -40 to 125 °C and is pre-layout. Every figure below names the run that made it and says whether it comes from the schematic (transistors, pre-layout) or from a behavioural model. A run is named by its bench and corner, as made by ``signoff sim signoff/sislok.toml BENCH --corner C`` (with ``--at temp=T`` where given) on the sources of this revision unless stated otherwise. This revision carries the second ring and regulator (``doc/notes/ring-second-design.rst``), with the regulator's mapping stage reworked for noise and its loop for bandwidth, a reference whose amplifier has no systematic offset, a pump with a regulated master, the preset's switches cut to about 1% of its ladder, and the control logic through the stock OpenROAD flow. The rows table, the coverage over corners, the closed loop, the behavioural model, the control logic's implementation, the noise budget, the reference spur, the phases, the start-up and the temperature ramp give the figures of the CI run of commit 972db1d. The bands at tt (commit 5428214), the block tables (commit 592b49c), the block CPU table (commit 2e78198), the leakage, the pump offset and the crossings give those of earlier commits, named in each, and the blocks that changed since are named there.
+Sislok is an eight-phase ring PLL that synthesises 2.5, 3.0, 3.5 and 4.0 GHz from a 250 MHz reference (N = 10, 12, 14, 16) for the samplers of a four-lane serial receiver. It is designed in ASAP7 low-threshold FinFETs at 0.7 V ± 5% from -40 to 125 °C and is pre-layout. Every figure below names the run that made it and says whether it comes from the schematic (transistors, pre-layout) or from a behavioural model. A run is named by its bench and corner, as made by ``signoff sim signoff/sislok.toml BENCH --corner C`` (with ``--at temp=T`` where given) on the sources of this revision unless stated otherwise. This revision carries the second ring (``doc/notes/ring-second-design.rst``) with the third regulator, whose quiet mapping meets the jitter row (design note on the quiet mapping of the regulator), a reference whose amplifier has no systematic offset, a pump with a regulated master, the preset's switches cut to about 1% of its ladder, and the control logic through the stock OpenROAD flow. The rows table, the regulator, the noise budget and the phases' mismatch spread give the figures of the CI run of commit 10a2a6f. The coverage over corners, the closed loop, the behavioural model, the control logic's implementation, the reference spur, the start-up and the temperature ramp give those of the CI run of commit 972db1d, made with the second regulator, and have not been rewritten from the later run, whose figures for them are in its report. The bands at tt (commit 5428214), the block tables (commit 592b49c), the block CPU table (commit 2e78198), the leakage, the pump offset and the crossings give those of earlier commits, named in each, and the blocks that changed since are named there.
 
 Ports
 -----
@@ -320,18 +320,14 @@ Ring and regulator
 
 The ring has four pseudo-differential stages and a cross-coupled latch between the two halves of each stage. Each stage device is 16 fins at 40 nm, twice the minimum length against flicker noise, and each latch device is half of that. The ring draws about 240 µA at vring = 0.5 V at tt. Every capacitor on a ring node is a gate. An nmos whose channel sits at vss is inverted over the upper part of the swing, and a pmos in parallel whose channel sits at vdd is inverted over the lower part. A fixed pair of 14 fins at 100 nm on each node sets the fastest band. Binary units of 6, 12 and 24 fins at 100 nm on each node make the band bank, driven by band0, band1 and band2 through buffers inside the ring. A unit is switched off by holding its channel at the opposite rail, which leaves only its overlap capacitance. The bank therefore follows the devices over process and temperature instead of the ±20% spread of passive capacitors. Each band line and each rail reaches its units' sources by a one-ohm strap of its own, so that no device has drain and source on one net. Such a device leaves the kit model's internal nodes singular in ngspice (``doc/notes/ring-gate-bank-operating-point.rst``). The start-up kick device and its seven off copies are 24 fins at 20 nm.
 
-The regulator's error amplifier, a five-transistor stage, drives a pmos pass device of 960 fins, which keeps its gain with about 80 mV across it at the ss window top when hot. The amplifier's tail is 256 fins, about 0.5 mA at tt, so the pass device's gate pole stays above the loop's crossover. The decoupling on vring is a gate of 140,000 fins (100 devices of 1400 fins at 100 nm), about 23 pF at ss and 125 °C and 43 pF at ff and -40 °C, so that it grows where the loop is fastest and holds the crossover against process, where a passive capacitor spreads the other way. The reg_loop bench gives a unity-gain frequency of at least 248 MHz and a phase margin of at least 52.1° with the running ring at every band, in the CI run of commit 972db1d (``doc/notes/reg-loop-bandwidth.rst``). A mapping stage, which vctrl sees only as a gate, replaces the first regulator's 40 MΩ attenuator and sets the amplifier's input va. Its parts are these.
+The regulator's error amplifier, a five-transistor stage with a 1 mA tail and 128-fin inputs, drives a pmos pass device of 960 fins, which keeps its gain with about 80 mV across it at the ss window top when hot. The decoupling on vring is a gate of 462,000 fins (100 devices of 4620 fins at 100 nm), about 77 pF at ss and 125 °C, so that it grows where the loop is fastest and holds the crossover against process, where a passive capacitor spreads the other way. vctrl sees only the gate of the mapping's converter. The mapping's fast path is the converter, the summing node's load and the amplifier (design note on the quiet mapping of the regulator).
 
-* The pivot is a diode of forty 40 nm fins fed 500 µA from the reference. It sits at 0.455 to 0.46 V at the window bottom over the six corner and temperature ends, near the supply at which the ring's frequency does not move with temperature, so the bottom of every band holds against process and temperature. Its current keeps it within about 3 mV while the load's current flows into it.
-* The window-bottom reference is a resistive divider at 0.652 of the pivot, about 0.30 V, decoupled by 2 pF. Neither it nor the pivot carries VDD.
-* An nmos pair of 1920 fins a side compares vctrl with the window-bottom reference. It is degenerated by 8.33 kΩ, and its tails of 37 µA each are biased by a replica of the pair.
-* A translinear gain cell in weak inversion (1920-fin devices at 60 to 120 µA) takes the pair's currents, and its output pair steers a PTAT tail less a constant share of about 28 µA. The PTAT tail comes from an 8:1 current-density cell with 5.67 kΩ, so the difference current, and with it the gain, rises a little faster than absolute temperature. The PTAT cell has a start-up branch that draws current only while the cell rests at zero.
-* The output current flows into a 3.27 kΩ load to the pivot, so va = vpivot + g(T)·(vctrl - vbottom).
-* The amplifier's feedback divider (5 kΩ and 15 kΩ) returns to the pivot instead of vss, so vring = vpivot + (va - vpivot)/0.75. The mapping's output devices then keep about 0.13 V of headroom at the ss window top when hot.
+* The amplifier holds its inverting input, the summing node fb, at the filtered pivot vpf, so fb is the low-impedance copy of the pivot that carries the load's signal current. vpf is a diode of fifty 40 nm fins fed 500 µA from the reference, about 0.44 V, filtered by 20 kΩ and 32 pF.
+* The converter's amplifier (1 mA, 256-fin inputs) forces the source of a 2000-fin pmos follower to vctrl, so the follower's gate vsn sits one source-gate voltage vb below vctrl, and rmap (300 Ω) carries (vctrl - vb)/rmap through a 256-fin nmos from fb. A replica of the follower at an eighth of its size, held by a pmos-input amplifier at a source-gate voltage of 0.28 V taken from two taps of the pivot, sets both followers' bias through 100 kΩ and 20 pF.
+* The load from vring to fb is 85 Ω in series with a 546-fin pmos at 100 nm in triode. A replica of the load at 24 fins carries 10 µA against rlaw (4.73 kΩ), which carries the ptat current less a constant, and a two-stage amplifier sets both triode gates through 20 pF and then 100 kΩ and 10 pF, so the load's resistance, and with it the gain, rises with temperature.
+* So vring = vpf + (vctrl - vb)·R(T)/rmap. The gain from vctrl between the window ends is 0.426 at -40 °C, 0.510 at 25 °C and 0.623 at 125 °C at tt, 0.449 to 0.633 at ss and 0.410 to 0.597 at ff (.dc of the reference and regulator with a 2.6 kΩ load).
 
-The mapping stage's branches run at tens of microamperes and its resistors are a few kilohms, thirty times the currents and a thirtieth of the resistances of its first form, which set the same voltages. Its first form ran under a microampere a branch and its noise referred to vctrl was 373 nV/√Hz at ss and 125 °C. Its bias nodes are decoupled so that only the signal path's own devices reach vring above 1 MHz. The attempts on its noise, and why this structure cannot reach the 6 nV/√Hz budget, are in ``doc/notes/reg-mapping-noise.rst``.
-
-A 100 MΩ resistor pulls the pass device's gate toward its on state with under 5 nA, which the ring bench needs to find its operating point at ff and -40 °C. The regulator bench at tt, ss and ff at -40 and 125 °C (``signoff sim signoff/sislok.toml reg --corner tt,ss,ff --at temp=-40,125``, run by hand on this regulator with the reference before its buffer stage, schematic) gives a gain from vctrl, hot over cold, of 1.34 at ss, 1.43 at tt and 1.49 at ff, against the 1.5 to 1.75 that the ring needs at a fixed vring, an overshoot of at most 2.9% after a vctrl step and a settling time to 5% of 0.92 to 1.92 ns. Its shunt is 500 MΩ, because with 1 GΩ the run at tt and -40 °C found no operating point (``doc/notes/ring-gate-bank-operating-point.rst``). The regulator bench at ss and 125 °C in the CI run of commit 972db1d gives the figures below (schematic, with the ring at band 7).
+A 300 ns one-shot from en closes a switch across each filter resistor, so the filtered nodes start with their sources after the supply ramp. The law loop holds its replica only between about 0 and 100 °C, and at the temperature ends the gain is the triode's own (``reg-law-range`` in ``signoff/pending``). A 100 MΩ resistor pulls the pass device's gate toward its on state with under 5 nA, and 1 MΩ holds the triode's gate, which the ring bench needs to find its operating point at ff and -40 °C. The reg_loop bench gives a unity-gain frequency of at least {rl_fc} MHz and a phase margin of at least {rl_pm}° with the running ring at every band, in the CI run of commit 10a2a6f. The regulator bench at ss and 125 °C in that run gives the figures below (schematic, with the ring at band 7).
 
 .. list-table::
    :header-rows: 1
@@ -339,17 +335,17 @@ A 100 MΩ resistor pulls the pass device's gate toward its on state with under 5
    * - figure
      - ss, 125 °C
    * - vring at vctrl 0.30 V, V1 (0.323 V), V2 (0.418 V) and the window top (0.465 V), ring at band 7
-     - 0.471, 0.491, 0.565, 0.593 V
+     - {reg_levels} V
    * - slope beta between the window ends, current drawn from vctrl at the window top
-     - 0.740, 0.89 nA
+     - {reg_beta}, {reg_ivctrl} nA
    * - vring, ring current and supply current at the centre tap (0.380 V), ring at band 7
-     - 0.538 V, 225 µA, 1569 µA
+     - {reg_mid} V, {reg_iring} µA, {reg_isup} µA
    * - ring frequency at that point, the ring without its buffers
-     - 4.50 GHz
-   * - overshoot and settling to 5% after a 10 mV step of vctrl at the centre tap (vring moves 7.8 mV)
-     - 0.07%, 1.92 ns
+     - {reg_f} GHz
+   * - overshoot and settling to 5% after a 10 mV step of vctrl at the centre tap (vring moves {reg_step} mV)
+     - {reg_os}%, {reg_settle} ns
 
-The project row regulator_top asks at least 0.58 V at the ss window top and 125 °C, where the fastest band needs its highest supply, and is met with 0.593 V. The regulator bench has not been run on this revision at tt and 25 °C.
+The project row regulator_top asks at least 0.58 V at the ss window top and 125 °C, where the fastest band needs its highest supply, and is met with {reg_top} V. The regulator draws 3.76 mA at tt and 25 °C with a 2.6 kΩ load in place of the ring, 1.93 mA more than the second regulator (.dc of the reference and regulator), so it spends 1.35 mW more, inside the 2.5 mW that the plan allows. The second regulator's translinear mapping stage, its attempts on noise and the floor of that structure are in ``doc/notes/reg-mapping-noise.rst``.
 
 Frequency bands
 ---------------
@@ -850,55 +846,67 @@ The flow routed the block with no router or antenna violation, and its timing se
 Noise budget
 ------------
 
-The noise bench (``signoff sim signoff/sislok.toml noise``) estimates the jitter from 1 to 125 MHz by source. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure here is an estimate from simulated sensitivities and device noise (model). The ring's impulse sensitivity comes from 25 charge kicks of 100 aC on one ring node in one transient of the ring with its regulator, reference and buffers, each kick fitted on the edges between it and its neighbours (five kicks at 200 aC check that it is linear, five on another node that the nodes are alike). The ring's device noise comes from ``.noise`` at 16 bias points along the cycle, gate-connected devices included, combined in the form of "A General Theory of Phase Noise in Electrical Oscillators" with the noise modulated through the sensitivity. The regulator's noise referred to vctrl, the pump's output noise and the reference's share of both come from ``.noise`` by device at the lock point. The phase buffer's and the detector's edge jitter come from ``.noise`` of the devices that drive each transition, at five points along it. Each source passes through the loop's transfer function (5 kΩ, 19 pF, 0.5 pF, N = 16, 250 MHz). The reference clock itself is an ideal source in every bench and adds nothing. The power is the supply current of every simulated block at the lock point, the divider excepted. The figures come from the noise bench at ss and 125 °C (the CI run of commit 972db1d, model estimate from schematic sensitivities), with the budgets of the Sislok architecture (noise, spur and power budgets).
+The noise bench (``signoff sim signoff/sislok.toml noise``) estimates the jitter from 1 to 125 MHz by source. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure here is an estimate from simulated sensitivities and device noise (model). The ring's impulse sensitivity comes from 25 charge kicks of 100 aC on one ring node in one transient of the ring with its regulator, reference and buffers, each kick fitted on the edges between it and its neighbours (five kicks at 200 aC check that it is linear, five on another node that the nodes are alike). The ring's device noise comes from ``.noise`` at 16 bias points along the cycle, gate-connected devices included, combined in the form of "A General Theory of Phase Noise in Electrical Oscillators" with the noise modulated through the sensitivity. The regulator's noise referred to vctrl, the pump's output noise and the reference's share of both come from ``.noise`` by device at the lock point. The phase buffer's and the detector's edge jitter come from ``.noise`` of the devices that drive each transition, at five points along it. Each source passes through the loop's transfer function (5 kΩ, 19 pF, 0.5 pF, N = 16, 250 MHz). The reference clock itself is an ideal source in every bench and adds nothing. The power is the supply current of every simulated block at the lock point, the divider excepted. The regulator's term is split by part from the same ``.noise`` run, by the names of the regulator's devices: the error amplifier and pass device, the feedback (the summing node's load, which is also the pivot's fast copy), the mapping's signal path (the converter and rmap), and the filtered references and biases. The figures come from the noise bench at ss and 125 °C (the CI run of commit 10a2a6f, model estimate from schematic sensitivities), with the budgets of the Sislok architecture (noise, spur and power budgets, and the regulator's noise).
 
 .. list-table::
    :header-rows: 1
 
    * - term
-     - ss, 125 °C, 3.99 GHz
+     - ss, 125 °C, 4.00 GHz
      - budget
    * - ring
-     - 1.73 ps
+     - 1.77 ps
      - 2.0 ps
-   * - regulator, its own devices, largest noise referred to vctrl from 10 to 125 MHz
-     - 11.75 ps, 78.6 nV/√Hz
-     - 1.5 ps, 6 nV/√Hz
-   * - reference, through the regulator and the pump
-     - 4.05 ps
-     - 1.5 ps with the pump and the detector
-   * - pump (reset pulse 72 ps)
-     - 0.63 ps
+   * - regulator, its own devices (largest density referred to vctrl from 1 to 125 MHz)
+     - 0.919 ps (9.68 nV/√Hz)
+     - 1.2 ps
+   * - of which the error amplifier and pass device
+     - 0.530 ps (4.18 nV/√Hz)
+     - 0.6 ps
+   * - of which the feedback and pivot copy
+     - 0.468 ps (3.42 nV/√Hz)
+     - 0.5 ps
+   * - of which the mapping's signal path
+     - 0.571 ps (4.30 nV/√Hz)
+     - 0.9 ps
+   * - of which the filtered references and biases
+     - 0.138 ps (6.78 nV/√Hz, most of it below 1 MHz)
      -
+   * - reference, through the regulator and the pump
+     - 0.504 ps
+     - 0.5 ps
+   * - pump (reset pulse 72 ps)
+     - 0.62 ps
+     - 1.0 ps with the detector
    * - detector, edges of the up and down pulses
      - 0.17 ps
      -
    * - phase buffer at ph0 and the divider's buffer
      - 0.16 ps
-     -
-   * - filter resistor
-     - 1.62 ps
      - 1.0 ps
+   * - filter resistor
+     - 1.42 ps
+     - 1.7 ps
    * - total
-     - 12.67 ps
+     - 2.58 ps
      - 5 ps (stretch 4 ps)
-   * - loop power (ring and regulator 1.03 mW, buffers 0.20 mW, reference, detector and pump 0.04 mW)
-     - 1.27 mW
+   * - loop power (ring and regulator 2.67 mW, buffers 0.20 mW, reference, detector and pump 0.04 mW)
+     - 2.90 mW
      -
    * - figure of merit, 10·log10((σ/1 s)²·(P/1 mW))
-     - -216.9 dB
-     - -232 dB aim
+     - -227.1 dB
+     - -225 dB aim
    * - carrier, band, vctrl, Kvco, pump code, crossover
-     - 3.994 GHz, 6, 0.392 V, 8.43 GHz/V, 37, 9.89 MHz
+     - 4.001 GHz, 6, 0.381 V, 7.41 GHz/V, 42, 9.87 MHz
      -
    * - ring current, checks of the impulse-sensitivity fit (linearity, symmetry)
-     - 241 µA, 13.5%, 8.7%
+     - 241 µA, 3.3%, 5.2%
      -
    * - CPU
-     - 163 s
+     - 122 s
      - 4 min
 
-The jitter row is not met, 12.67 ps against 5 ps. The regulator's mapping stage gives most of it, 78.6 nV/√Hz referred to vctrl, against 373 nV/√Hz for its first form. Three recorded attempts and the reason this structure cannot reach the budget are in ``doc/notes/reg-mapping-noise.rst``. The regulator that meets its bandwidth row raised the gain at the lock point (8.43 GHz/V against 7.09 GHz/V in the CI run of commit 592b49c), and the regulator's and the reference's terms rose with it, although neither block became noisier (``doc/notes/reg-loop-bandwidth.rst``, ``doc/notes/ref-amplifier-offset.rst``). The reference's noise reaches vring through the pmos reference that feeds the pivot and the mapping's tails (``noise-budget`` in ``signoff/pending``). How the ring's impulse sensitivity is fitted is in ``doc/notes/noise-isf-fit.rst``, the buffer, detector and reference terms in ``doc/notes/noise-edge-terms.rst`` and the power and figure of merit in ``doc/notes/noise-figure-of-merit.rst``. The plot below is the phase noise by source at ss, 125 °C and 4.0 GHz, from the noise bench's run in the CI run of commit 972db1d (``python3 -m model.noise`` on its folder, model estimate).
+The jitter row and its 4 ps stretch row are met, and so is the project row regulator_jitter. The project row reference_jitter is not met, 0.504 ps against 0.5 ps. Through the regulator the reference gives under 1.9 nV/√Hz at 1 MHz and under 0.9 nV/√Hz from 3 to 30 MHz referred to vctrl, so most of the term comes through the pump's bias, which is not filtered (``reference_jitter`` in ``signoff/pending``). With the second regulator the jitter was 12.67 ps, 11.75 ps of it the regulator's own and 4.05 ps the reference's, and the figure of merit -216.9 dB at 1.27 mW (CI run of commit 972db1d). The third regulator spends 1.4 mW more in the noise bench and lowers the regulator's term twelvefold, so the figure of merit is 10 dB lower. The quiet mapping and its attempts are in the design note on the quiet mapping of the regulator. How the ring's impulse sensitivity is fitted is in ``doc/notes/noise-isf-fit.rst``, the buffer, detector and reference terms in ``doc/notes/noise-edge-terms.rst``, the split by part in ``doc/notes/noise-regulator-parts.rst`` and the power and figure of merit in ``doc/notes/noise-figure-of-merit.rst``. The plot below is the phase noise by source at ss, 125 °C and 4.0 GHz, from the noise bench's run in the CI run of commit 10a2a6f (``python3 -m model.noise`` on its folder, model estimate).
 
 .. image:: plots/phase_noise_ss.png
 

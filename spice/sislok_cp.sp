@@ -16,7 +16,9 @@ Nsinkoff nbias enb vss vss nmos_lvt nfin=1 l=20n  $ pulls the sinks off
 Nmasteroff pmaster en vdd vdd pmos_lvt nfin=1 l=20n  $ pulls the master off
 csink nbias vss {0.5p*cap_scale}
 rmaster ibias pmaster {10meg*res_scale}  $ a diode while the amplifier has no current, 0.02% of the master's
-cpmaster pmaster vss {1p*cap_scale}
+* The master's loop peaked near 10 MHz and carried the reference's noise into the pump's
+* current there, so its gate is slowed.
+cpmaster pmaster vss {10p*cap_scale}
 
 * master amplifier
 Nmastertail mastertail en vss vss nmos_lvt nfin=1 l=200n  $ biased from en, so the loop needs no current of its own to start

@@ -18,7 +18,7 @@ Nbybufn byp bynb vss vss nmos_lvt nfin=2 l=20n  $ drives the three bypass gates
 Npivsrc vpivot pref vdd vdd pmos_lvt nfin=400 l=80n  $ 500 uA, 40x the reference
 Npivot vpivot vpivot vss vss nmos_lvt nfin=50 l=40n  $ 10 uA a fin, sets the pivot near 0.44 V
 rpivf vpivot vpf {20k*res_scale}
-cpivf vpf vss {100p*cap_scale}  $ the reference's path to vring below 0.5 MHz
+cpivf vpf vss {32p*cap_scale}  $ the reference's path to vring below 0.5 MHz, and charged by the pivot within the bypass
 Nbypiv vpivot byp vpf vdd pmos_lvt nfin=64 l=20n  $ bypass switch, settles cpivf in about 15 ns
 rbot1 vpivot vbot {22.63k*res_scale}
 rbot2 vbot shgr {296.8k*res_scale}
@@ -69,8 +69,9 @@ Noff gate en vdd vdd pmos_lvt nfin=2 l=20n  $ holds the pass device off
 rgate gate vss {100meg*res_scale}
 Nbleed vring ibias_amp vss vss nmos_lvt nfin=80 l=40n  $ 200 uA, holds the pass gm at light ring load
 * The output pole is the dominant one. The decoupling is a gate, whose capacitance rises
-* with the devices' speed, and it is split in 100 against its contact resistance.
-Ndec vss vring vss vss nmos_lvt nfin=1400 l=100n m=250  $ 58 pF at ss, 125 C
+* with the devices' speed, split in 100 against its contact resistance. As 250 or 330
+* devices of 1400 fins the loop bench's settling deck found no operating point at tt or ff.
+Ndec vss vring vss vss nmos_lvt nfin=4620 l=100n m=100  $ 77 pF at ss, 125 C
 
 * temperature law, a replica of the load against rlaw, both returned to the pivot
 Nlawsrc lawt pref vdd vdd pmos_lvt nfin=8 l=80n  $ 10 uA, 1:1 with the reference

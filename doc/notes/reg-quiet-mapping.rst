@@ -18,7 +18,7 @@ Three slow loops set the law, and each drives only gates:
      - filter
    * - pivot vpf, about 0.44 V
      - an nmos diode at 10 µA a fin (0.436 V at -40 °C and 0.447 V at 125 °C, tt)
-     - 20 kΩ and 100 pF
+     - 20 kΩ and 32 pF
    * - window bottom vb, about 0.28 V
      - a replica of the follower at an eighth of its size, whose source-gate voltage a pmos-input amplifier holds at a fraction of the pivot (rbot1 to rbot3); the amplifier sets both followers' bias gate shg
      - 100 kΩ and 20 pF on shg
@@ -65,11 +65,18 @@ The law amplifier first drove the triode's gate from its own output. Its tail sa
 
 With that second stage the ring bench found no operating point at ff and -40 °C (gmin and source stepping failed, the transient operating point stopped at the reference's ibias_cp). Runs on copies of the deck with one change each showed that holding the triode's gate with an ideal source, or holding the converter's amplifier output, let it converge, and so did a 1 MΩ path from the gate to vss, which draws under 0.1 µA there. rgtdc is that resistor.
 
-The amplifier at 1 mA and the converter's current on vring doubled the regulator loop's crossover. The reg_loop bench gave 1.09 GHz and a phase margin of 36.5° at ss and 125 °C against 45°. The decoupling gate went from 100 to 250 devices of 1400 fins (58 pF at ss and 125 °C), which gives 335 MHz and 57.7° there and 553 MHz and 52.7° at ff and -40 °C.
+The amplifier at 1 mA and the converter's current on vring doubled the regulator loop's crossover. The reg_loop bench gave 1.09 GHz and a phase margin of 36.5° at ss and 125 °C against 45°. The decoupling gate went from 100 to 250 devices of 1400 fins (58 pF at ss and 125 °C), which gave 335 MHz and 57.7° there and 553 MHz and 52.7° at ff and -40 °C, but a fresh clone's CI run of commit 10a2a6f then found 41.88° at ss and -40 °C, at the window top, where the loop crosses over at 977 MHz, and the loop bench's settling deck at tt found no operating point (a singular matrix at the decoupling's internal drain node). With 350 devices the reg_loop bench gave 49.8° at ss and -40 °C and 204.7 MHz at ff and 125 °C against 200 MHz, so the decoupling holds 462,000 fins, about 77 pF at ss and 125 °C. As 330 devices of 1400 fins, in one instance or two, the settling deck found no operating point at ff or at tt, and as 100 devices of 4620 fins it converges at tt, ss and ff (the settling decks of those runs with only this change, first 0.2 ns). The reg_loop bench then gives 48.46° at ss and -40 °C and 214.4 MHz at ff and 125 °C.
 
-The pivot filter at 16 pF left the reference's term at 0.572 ps against 0.5. At 100 pF the reference reaches vring through the regulator with under 1.9 nV/√Hz at 1 MHz and under 0.9 nV/√Hz from 3 to 30 MHz referred to vctrl (.noise at block level), and the term is 0.504 ps, most of it through the pump's bias, which the regulator does not filter.
+The pivot filter at 16 pF left the reference's term at 0.572 ps against 0.5. At 100 pF the reference reaches vring through the regulator with under 1.9 nV/√Hz at 1 MHz and under 0.9 nV/√Hz from 3 to 30 MHz referred to vctrl (.noise at block level), and the term was 0.504 ps, most of it through the pump. The pump's reference noise peaked at 6.0 pA/√Hz near 10 MHz, where its regulated master's loop rings, against 1.1 pA/√Hz at 1 MHz. With 10 pF instead of 1 pF on the master's gate it is 2.4 pA/√Hz at 10 MHz and 0.6 pA/√Hz at 30 MHz (.noise of the noise bench's block deck), and the term is 0.250 ps (noise bench at ss), with the pump's current per code unchanged at ss (pump bench at -40 and 125 °C).
+
+With 100 pF on the pivot the startup bench took 113.7 ns at ss and -40 °C against the 120 ns row (113.95 ns in the CI run of commit 10a2a6f), because the pivot's 500 µA charges the filter capacitor while the bypass holds it to the diode, and 0.44 V on 120 pF takes over 100 ns. With the pump's master slowed the reference's term no longer needs that much filtering, and 32 pF (a corner of 173 kHz at ss) gives 46.6 ns there and a reference term of 0.312 ps (startup and noise benches at ss, schematic and model estimate).
 
 Limits of the kept stage
 ------------------------
 
 The law loop holds its replica only between about 0 and 100 °C. At -40 °C the triode's gate rests within 17 mV of vss (0.000 V at ff, 0.004 V at tt, 0.017 V at ss), and at 125 °C the second stage's output stops near 0.15 V with the replica 6 to 11 mV short of rlaw's drop. At both ends the gain is therefore the triode's own at those gate voltages, and the rows above were met with that. A wider replica with a stronger second stage would keep the loop in range at both ends, but it changes the transfer and needs the rows fitted and run again. This is listed in ``signoff/pending`` as ``reg-law-range``.
+
+Mismatch
+--------
+
+The phases bench at ff gives a spread of -4.908 to +6.328% over its 30 seeds at the fixed 4.0 GHz vctrl, against about -3.8 to +4.5% with the second regulator. A threshold offset of one sigma on one device at a time, at ff and -40 °C with vctrl at 0.40 V (.op of the reference and regulator, schematic), moves vring by 4.56 mV for Nturn, 3.11 mV for Nbias and 1.89 mV for Npref, and by under 0.9 mV for every other device of the regulator (6.13 mV in root sum of squares). Those three set the pivot's 500 µA, and the pivot diode at 10 µA a fin moves by about 0.1 V for each doubling of its current. Four times the fins on the three and on every mirror of them moved the figures only to 4.06, 3.76 and 1.68 mV, because the mirrors went from moderate into weak inversion, where each millivolt of offset moves more of the current. A pivot whose voltage does not rest on that current, or a mirror chain long enough to match at the pivot's density, is the next step, and neither is built.

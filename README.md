@@ -6,7 +6,7 @@ The loop bandwidth is held constant by calibration. A band search picks one of e
 
 ```
             +-----+ up/upb  +--------+         +--------------------+ vring +--------------------+ 8x +-----+
- ref_in --->| PFD |-------->|   CP   |--vctrl--| PTAT-gain mapping, |------>| ring, 4 stages,    |--->| buf |--> clk[7:0]
+ ref_in --->| PFD |-------->|   CP   |--vctrl--| quiet mapping,     |------>| ring, 4 stages,    |--->| buf |--> clk[7:0]
        +--->|     | dn/dnb  | 6-bit  |    |    | amp, PMOS pass dev.|       | latches, gate bank |    +-----+
        |    +-----+         +--------+    |    +--------------------+       +--------------------+
        |                        ^ ibias  LF (R, C1, C2) and preset ladder             | divider buffer, 3 dummies
@@ -21,7 +21,7 @@ The loop bandwidth is held constant by calibration. A band search picks one of e
 
 Every analog block is transistors, pre-layout, and the control logic is synthesisable SystemVerilog (`rtl/`) that Icarus, Verilator and Yosys read. The behavioural loop model runs that logic through d_cosim, with its blocks measured at each corner and temperature of test, and at both temperature ends where the ramp moves the temperature.
 
-The ring and its regulator are the second design (`doc/notes/ring-second-design.rst`). Every capacitor on a ring node is a gate, so the bands follow the devices rather than the passive spread, and the regulator maps vctrl onto vring about a pivot near the ring's zero-temperature-coefficient supply, with a gain that a translinear cell on a PTAT tail raises with temperature. Its loop has a wide pass device, a fast amplifier and a gate decoupling that grows where the loop is fastest, so it crosses over at 248 MHz or more with the running ring as its load (`doc/notes/reg-loop-bandwidth.rst`). The reference's amplifier drives a buffer stage and has no systematic offset, so the pump's current per code is within 1.8% of VDD·k/R at every corner (`doc/notes/ref-amplifier-offset.rst`). The control logic goes through the kit's stock OpenROAD flow with no violation and no negative slack at the slow and fast corners with a 5% derate (`doc/notes/flow-control-logic.rst`). In the CI run of commit 972db1d every row of the specification and of the project's own configuration is met but the jitter, 12.7 ps against 5 ps, most of it the regulator's mapping stage, whose structure cannot reach its noise budget after three recorded attempts (`doc/notes/reg-mapping-noise.rst`). Still open beside it are the doubled wire loads and the crossings on the second ring, the fault on a model row, and the CPU of the loop and flow benches. The list of open items, each with its reason, is `signoff/pending`.
+The ring is the second design (`doc/notes/ring-second-design.rst`) and its regulator the third (`doc/notes/reg-quiet-mapping.rst`). Every capacitor on a ring node is a gate, so the bands follow the devices rather than the passive spread. The regulator maps vctrl onto vring about a pivot near the ring's zero-temperature-coefficient supply with a gain that rises with temperature. Its fast path is a converter that forces vctrl, less a window bottom, across 300 Ω and draws that current from the error amplifier's summing node, whose load to vring is a resistor and a long triode pmos. The pivot, the window bottom and the triode's gate come from slow loops and filters that only gates see, shorted for 300 ns after en so that start-up sees settled biases. Its loop crosses over at 335 MHz or more with the running ring as its load. The reference's amplifier drives a buffer stage and has no systematic offset, so the pump's current per code is within 1.8% of VDD·k/R at every corner (`doc/notes/ref-amplifier-offset.rst`). The control logic goes through the kit's stock OpenROAD flow with no violation and no negative slack at the slow and fast corners with a 5% derate (`doc/notes/flow-control-logic.rst`). In the CI run of commit 10a2a6f every row of the specification is met, the jitter with 2.58 ps against 5 ps. Of the project's own rows the reference's jitter term (0.504 ps against 0.5 ps) and the mapping's mismatch spread at ff are not met. Still open beside them are the doubled wire loads and the crossings on the second ring, the law loop's range at the temperature ends, and the CPU of the loop and flow benches. The list of open items, each with its reason, is `signoff/pending`.
 
 Each figure below is the worst of its bench's runs in the CI run of commit 972db1d, at the estimated wire loads. The run with every wire load doubled was made on the first ring (commit d2fb4a9, `doc/margins.rst`) and not yet on the second (pending wire-loads-doubled).
 
@@ -67,7 +67,7 @@ Two commands do all the work, from a clone with the tools below on the path. Bot
 
 The project needs `signoff`, the sign-off command of this design environment (`signoff help`). It runs the benches at the typical, slow and fast corners and holds each figure to the specification's limits, which are copied unchanged into `signoff/sislok.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-`signoff/sislok.toml` adds rows of the project's own from the frequency plan and the block budgets: band_room (the least room of a lock point to the window edges, at least 11%), regulator_top (vring of at least 0.58 V at the ss window top at 125 °C under the ring's full current), regulator_phase_margin and regulator_bandwidth (at least 45° and 200 MHz with the running ring as the load, reg_loop bench), pump_current_up and pump_current_down (the pump's current per code within 3% of VDD·k/R at every corner and temperature end), pump_disabled_pull (the disabled pump's pull on a held preset tap, at most 100 µV), preset_tap_ratio and preset_source_impedance (the tap span within 2% of its fraction of VDD, at most 400 ohm), divider_delay (at most 0.3 ns), reference_started (both bias currents of the reference within 20% of VDD·2/7/Rref), and on the ramp bench's ring runs at -40, 25 and 125 °C ring_drift (at most 6% either way at the lock points chosen at -40 °C), ring_drift_slope (at most 0.05 %/°C), ring_gain_ratio_low and _high (0.7 to 1.4) and kvco_per_f_low and _high (1.25 to 4 per volt). Its three planted faults are patches in `tests/faults/` that `signoff run` applies to a copy: the band register left out of reset, which the reset test catches (reset_clean), the reference's mirror to the pump at half width, which the reference bench catches (reference_started), and the reference's supply divider with its two resistors swapped, which the reference bench also catches (reference_started). On a patched copy the second one moved the model's calibrated crossover at tt and 125 °C from 10.67 to 6.15 MHz (model bench, run by hand), but it is judged on the reference bench, because a fault reruns its row at every corner, and no project row on a model figure at one corner is built yet for a fault to aim at (pending fault-model-row). The specification also asks for a fault in the layout where there is one. No analog block of Sislok is drawn, every figure is pre-layout, and the control logic's routed block from the flow bench is timed but is not part of a layout of the PLL, so no layout fault applies.
+`signoff/sislok.toml` adds rows of the project's own from the frequency plan and the block budgets: band_room (the least room of a lock point to the window edges, at least 11%), regulator_top (vring of at least 0.58 V at the ss window top at 125 °C under the ring's full current), regulator_phase_margin and regulator_bandwidth (at least 45° and 200 MHz with the running ring as the load, reg_loop bench), pump_current_up and pump_current_down (the pump's current per code within 3% of VDD·k/R at every corner and temperature end), pump_disabled_pull (the disabled pump's pull on a held preset tap, at most 100 µV), preset_tap_ratio and preset_source_impedance (the tap span within 2% of its fraction of VDD, at most 400 ohm), divider_delay (at most 0.3 ns), detector_gain and detector_reset_pulse (the detector's gain through zero within 0.9 to 1.1, its reset pulse at most 100 ps), reference_started (both bias currents of the reference within 20% of VDD·2/7/Rref), regulator_jitter and reference_jitter on the noise bench (the regulator's own jitter term at most 1.2 ps, the reference's at most 0.5 ps), mismatch_spread_low and _high on the phases bench (f at the fixed 4.0 GHz vctrl within ±3% over the 30 seeds), crossover_n16 on the model bench at tt and 125 °C (the calibrated crossover at N = 16 within 7.5 to 12.5 MHz), and on the ramp bench's ring runs at -40, 25 and 125 °C ring_drift (at most 6% either way at the lock points chosen at -40 °C), ring_drift_slope (at most 0.05 %/°C), ring_gain_ratio_low and _high (0.7 to 1.4) and kvco_per_f_low and _high (1.25 to 4 per volt). Its three planted faults are patches in `tests/faults/` that `signoff run` applies to a copy: the band register left out of reset, which the reset test catches (reset_clean), the reference's mirror to the pump at half width, which moves the model's calibrated crossover at N = 16 out of its row (crossover_n16, 10.32 against 5.44 MHz at tt and 125 °C on the sources of commit 77d4851, model), and the reference's supply divider with its two resistors swapped, which the reference bench catches (reference_started). The specification also asks for a fault in the layout where there is one. No analog block of Sislok is drawn, every figure is pre-layout, and the control logic's routed block from the flow bench is timed but is not part of a layout of the PLL, so no layout fault applies.
 
 Other tools on the path: ngspice 45 with OSDI and d_cosim, OpenVAF, Icarus Verilog 13, Verilator, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, and Python 3.11 with pip.
 
