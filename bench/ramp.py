@@ -46,18 +46,21 @@ def ramp_case(divide, temp):
 
 
 def div2_phase_slip(time, div2, excess, f0, level):
-    """div2 rising crossings seen at the time points less those of the integrated phase.
+    """div2 rising crossings that the integrated oscillator phase does not account for.
 
-    div2 rises where the oscillator phase passes an even cycle, so between its first and
-    last sampled rising crossing the phase must advance by twice the crossings between.
-    A step that skips a half cycle of div2 shows here as a negative count.
+    div2 rises where the oscillator phase passes an even cycle, so from one sampled rising
+    crossing to the next the phase advances by two cycles. The crossing's lag behind the
+    even phase drifts with the frequency by up to half a cycle over a run, so the count is
+    taken from the jumps between neighbouring crossings, where a step that skips a half
+    cycle of div2 shows as a jump of one cycle (negative: a crossing missed). The first
+    crossing, where div2 leaves its initial state, matches no even phase and is left out.
     """
     edges = measure.crossings(time, div2, level)
-    if edges.size < 2:
-        raise measure.MeasureError(f"{edges.size} div2 rising crossings, 2 needed")
-    phase = f0 * edges + f0 * 1e-12 * np.interp(edges, time, excess)
-    cycles = (phase[-1] - phase[0]) / 2
-    return int(edges.size - 1 - round(cycles)), int(edges.size)
+    if edges.size < 3:
+        raise measure.MeasureError(f"{edges.size} div2 rising crossings, 3 needed")
+    phase = f0 * edges[1:] + f0 * 1e-12 * np.interp(edges[1:], time, excess)
+    jumps = np.diff(phase) / 2 - 1
+    return int(-np.sum(np.round(jumps))), int(edges.size)
 
 
 def lock_record(time, lock, stop):

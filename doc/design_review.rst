@@ -317,7 +317,7 @@ The second ring and regulator were read against the plan, a fresh clone's CI was
      - The threshold offsets of the ring, regulator, reference and buffers move f at the fixed 4.0 GHz vctrl from 3.85 to 4.18 GHz at ff over the 30 seeds (about -3.8 to +4.5%), and no row bounded it. The loop takes the offset up in vctrl, which spends the room that the plan gives to the drift.
      - moderate
      - A project row on that spread, at most ±3% at every corner.
-     - The phases bench prints f_spread_low_pct and f_spread_high_pct, the lowest and highest seed frequency as a change from the run without mismatch at the same band and vctrl. Rows mismatch_spread_low (at least -3%) and mismatch_spread_high (at most +3%) judge them at tt, ss and ff, each at its own temperature. At tt they are -2.765 and +2.945% (3.890 and 4.119 GHz against 4.001 GHz, ``signoff sim signoff/sislok.toml phases --corner tt`` at commit c740069, schematic, 200.4 s of CPU), both met. ss and ff were not run on that commit. In the CI run of commit 972db1d, on the same circuits, the seeds gave 3.92 to 4.07 GHz at ss (met) and 3.85 to 4.18 GHz at ff, so both rows are pending at ff (``mismatch_spread_low``, ``mismatch_spread_high``) until the mapping stage is rebuilt.
+     - The phases bench prints f_spread_low_pct and f_spread_high_pct, the lowest and highest seed frequency as a change from the run without mismatch at the same band and vctrl. Rows mismatch_spread_low (at least -3%) and mismatch_spread_high (at most +3%) judge them at tt, ss and ff, each at its own temperature. With the third regulator they are -3.603 and +4.916% at tt, -2.511 and +4.299% at ss and -4.908 and +6.328% at ff (phases bench, CI run of commit {CI}, schematic), so both rows are unmet and pending. One sigma on one device at a time at ff and -40 °C moves vring by 4.56, 3.11 and 1.89 mV for the bias mirror Nturn, Nbias and Npref that sets the pivot's current, and by under 0.9 mV for every other regulator device (.op of the reference and regulator, design note on the quiet mapping of the regulator). With the second regulator the spread at ff was about -3.8 to +4.5% (CI run of commit 972db1d).
    * - R32
      - The pfd bench had no project row, so CI never ran it, against R23. Its figures by hand were a reset pulse of 40.3 to 72.7 ps and a width difference for a 20 ps error of 17.5 to 18.4 ps late and -21.8 to -22.9 ps early over six runs.
      - moderate

@@ -108,6 +108,31 @@ def test_div2_count_misses_edges_at_a_long_step():
     assert slip < 0
 
 
+def test_div2_count_ignores_a_drifting_lag_and_the_first_crossing():
+    # the model's excess phase misses a slow lag of up to 0.6 cycle, and div2 starts with a
+    # crossing that no even phase matches; neither is a skipped edge
+    f0 = 4e9
+    time = np.arange(0, 40e-9, 20e-12) + 1e-12
+    lag = 0.6 * time / 40e-9
+    wave = square(time, f0, 1e12 * lag / f0)
+    wave[:3] = 0.0
+    wave[3:8] = 0.7
+    slip, _ = ramp.div2_phase_slip(time, wave, np.zeros(time.size), f0, 0.35)
+    assert slip == 0
+
+
+def test_div2_count_finds_one_dropped_edge():
+    f0 = 4e9
+    time = np.arange(0, 20e-9, 20e-12) + 1e-12
+    excess = np.zeros(time.size)
+    wave = square(time, f0, excess)
+    gap = (time > 10.45e-9) & (time < 10.8e-9)
+    wave[gap] = 0.0
+    slip, counted = ramp.div2_phase_slip(time, wave, excess, f0, 0.35)
+    assert slip == -1
+    assert counted == 39
+
+
 def test_div2_count_of_a_flat_record_fails():
     time = np.linspace(0, 1e-9, 11)
     with pytest.raises(measure.MeasureError):
