@@ -1,7 +1,7 @@
 Sislok datasheet
 ================
 
-Sislok is an eight-phase ring PLL that synthesises 2.5, 3.0, 3.5 and 4.0 GHz from a 250 MHz reference (N = 10, 12, 14, 16) for the samplers of a four-lane serial receiver. It is designed in ASAP7 low-threshold FinFETs at 0.7 V ± 5% from -40 to 125 °C and is pre-layout. Every figure below names the run that made it and says whether it comes from the schematic (transistors, pre-layout) or from a behavioural model. A run is named by its bench and corner, as made by ``signoff sim signoff/sislok.toml BENCH --corner C`` (with ``--at temp=T`` where given) on the sources of this revision unless stated otherwise. This revision carries the second ring (``doc/notes/ring-second-design.rst``) with the third regulator, whose quiet mapping meets the jitter row (design note on the quiet mapping of the regulator), a reference whose amplifier has no systematic offset, a pump with a regulated master, the preset's switches cut to about 1% of its ladder, and the control logic through the stock OpenROAD flow. The rows table, the regulator, the noise budget and the phases' mismatch spread give the figures of the CI run of commit 10a2a6f. The coverage over corners, the closed loop, the behavioural model, the control logic's implementation, the reference spur, the start-up and the temperature ramp give those of the CI run of commit 972db1d, made with the second regulator, and have not been rewritten from the later run, whose figures for them are in its report. The bands at tt (commit 5428214), the block tables (commit 592b49c), the block CPU table (commit 2e78198), the leakage, the pump offset and the crossings give those of earlier commits, named in each, and the blocks that changed since are named there.
+Sislok is an eight-phase ring PLL that synthesises 2.5, 3.0, 3.5 and 4.0 GHz from a 250 MHz reference (N = 10, 12, 14, 16) for the samplers of a four-lane serial receiver. It is designed in ASAP7 low-threshold FinFETs at 0.7 V ± 5% from -40 to 125 °C and is pre-layout. Every figure below names the run that made it and says whether it comes from the schematic (transistors, pre-layout) or from a behavioural model. A run is named by its bench and corner, as made by ``signoff sim signoff/sislok.toml BENCH --corner C`` (with ``--at temp=T`` where given) on the sources of this revision unless stated otherwise. This revision carries the second ring (``doc/notes/ring-second-design.rst``) with the third regulator, whose quiet mapping meets the jitter row (design note on the quiet mapping of the regulator), a reference whose amplifier has no systematic offset, a pump with a regulated master, the preset's switches cut to about 1% of its ladder, and the control logic through the stock OpenROAD flow. The rows table, the regulator, the noise budget and the phases' mismatch spread give the figures of the CI run of commit d2f0fd8. The coverage over corners, the closed loop, the behavioural model, the control logic's implementation, the reference spur, the start-up and the temperature ramp give those of the CI run of commit 972db1d, made with the second regulator, and have not been rewritten from the later run, whose figures for them are in its report. The bands at tt (commit 5428214), the block tables (commit 592b49c), the block CPU table (commit 2e78198), the leakage, the pump offset and the crossings give those of earlier commits, named in each, and the blocks that changed since are named there.
 
 Ports
 -----
@@ -197,7 +197,7 @@ A row that names temperatures runs at each of them at every corner: the ring ben
 Rows and margins
 ----------------
 
-The project's own configuration adds sixteen rows with the second ring and regulator and their blocks. The regulator's top row holds the headroom that the fastest band needs, the room row the reach of every target's band, six rows of the ramp bench bound the ring over temperature at the lock points that calibration finds at -40 °C, and the block rows hold the pump's current per code and its pull while disabled, the preset's tap span and drive, the divider's delay and the regulator's loop with the ring as its load. The figures below come from the CI run of commit 972db1d (``signoff run signoff/sislok.toml``, schematic), each the worst of its runs at that corner, with the temperatures listed in the row.
+The project's own configuration adds the rows below to the specification's. The regulator's top row holds the headroom that the fastest band needs, the room row the reach of every target's band, six rows of the ramp bench bound the ring over temperature at the lock points that calibration finds at -40 °C, and the block rows hold the pump's current per code and its pull while disabled, the preset's tap span and drive, the divider's delay, the detector's gain and reset pulse and the regulator's loop with the ring as its load. The noise bench's rows hold the regulator's and the reference's jitter terms, the phases bench's rows the spread of the frequency over the mismatch seeds, and one model row at tt and 125 °C gives a circuit fault a short rerun. The figures below come from the CI run of commit d2f0fd8 (``signoff run signoff/sislok.toml``, schematic unless the row says model), each the worst of its runs at that corner, with the temperature in parentheses where the row has several.
 
 .. list-table::
    :header-rows: 1
@@ -211,105 +211,145 @@ The project's own configuration adds sixteen rows with the second ring and regul
    * - regulator_top, vring at the window top with the ring at band 7
      - at least 0.58 V
      - 
-     - 0.593 V (125 °C)
+     - 0.5988 V
      - 
      - met
    * - ring_drift, worst change of f from -40 to 125 °C at the -40 °C lock points of 2.5 to 4.0 GHz
      - -6 to +6%
-     - +0.99%
-     - -3.16%
-     - +3.75%
+     - 3.366%
+     - 0.995%
+     - 5.309%
      - met
    * - ring_drift_slope, largest \|d ln f / dT\| at -40, 25 and 125 °C at those lock points
      - at most 0.05 %/°C
-     - 0.0128 %/°C
-     - 0.0273 %/°C
-     - 0.0413 %/°C
+     - 0.0223 %/°C
+     - 0.009 %/°C
+     - 0.0432 %/°C
      - met
    * - ring_gain_ratio_low, least ratio of the local gain at 125 °C to that at -40 °C
      - at least 0.7
-     - 0.867
-     - 0.808
-     - 0.886
+     - 0.8194
+     - 0.8052
+     - 0.8159
      - met
    * - ring_gain_ratio_high, largest ratio of the local gain at 125 °C to that at -40 °C
      - at most 1.4
-     - 0.892
-     - 0.842
-     - 0.950
+     - 0.8424
+     - 0.823
+     - 0.8531
      - met
    * - kvco_per_f_low, least (df/dvctrl)/f at -40, 25 and 125 °C at those lock points
-     - at least 1.25 /V
-     - 2.090 /V
-     - 2.256 /V
-     - 1.735 /V
+     - at least 1.25 per volt
+     - 1.641 per volt
+     - 1.821 per volt
+     - 1.468 per volt
      - met
    * - kvco_per_f_high, largest (df/dvctrl)/f at -40, 25 and 125 °C at those lock points
-     - at most 4 /V
-     - 2.752 /V
-     - 2.941 /V
-     - 2.534 /V
+     - at most 4 per volt
+     - 2.276 per volt
+     - 2.412 per volt
+     - 2.127 per volt
      - met
    * - pump_current_up, source current per code at code 43 over 0.7 µA·VDD/0.7 V/res_scale, -40 and 125 °C
      - 0.97 to 1.03
-     - 0.9986, 1.0065
-     - 0.9865, 0.9928
-     - 1.0073, 1.0153
+     - 0.9986 to 1.006
+     - 0.9865 to 0.9928
+     - 1.007 to 1.015
      - met
    * - pump_current_down, sink current per code at code 43, -40 and 125 °C
      - 0.97 to 1.03
-     - 0.9995, 1.0095
-     - 0.9875, 0.9974
-     - 1.0082, 1.0176
+     - 0.9995 to 1.01
+     - 0.9875 to 0.9974
+     - 1.008 to 1.018
      - met
    * - pump_disabled_pull, pull of the disabled pump on a held tap while the detector switches, -40 and 125 °C
      - at most 100 µV
-     - 22.3 µV, 19.0 µV
-     - 15.8 µV, 18.9 µV
-     - 31.0 µV, 22.6 µV
+     - 22.27 µV (-40 °C)
+     - 18.92 µV (125 °C)
+     - 31.02 µV (-40 °C)
      - met
    * - preset_tap_ratio, (V2 - V1)/VDD over its fraction, -40 and 125 °C
      - 0.98 to 1.02
-     - 1.0012, 0.9982
-     - 1.0003, 0.9968
-     - 1.0012, 0.9985
+     - 0.9982 to 1.001
+     - 0.9968 to 1
+     - 0.9985 to 1.001
      - met
    * - preset_source_impedance, worst tap onto vctrl, -40 and 125 °C
-     - at most 400 ohm
-     - 267 ohm, 266 ohm
-     - 366 ohm, 354 ohm
-     - 196 ohm, 200 ohm
+     - at most 400 Ω
+     - 267.2 Ω (-40 °C)
+     - 365.5 Ω (-40 °C)
+     - 200.1 Ω (125 °C)
      - met
    * - divider_delay, launching clk edge to div_out at the detector, worst over N, -40 and 125 °C
      - at most 0.3 ns
-     - 8.6 ps, 9.7 ps
-     - 10.5 ps, 11.8 ps
-     - 7.2 ps, 8.2 ps
+     - 9.7 ps (125 °C)
+     - 11.8 ps (125 °C)
+     - 8.2 ps (125 °C)
+     - met
+   * - detector_gain, (late - early)/40 ps for a 20 ps error either way, -40 and 125 °C
+     - 0.9 to 1.1
+     - 1 to 1.007
+     - 1.009 to 1.011
+     - 1.01 to 1.014
+     - met
+   * - detector_reset_pulse, longer of the up and down pulses with aligned edges, -40 and 125 °C
+     - at most 100 ps
+     - 59.8 ps (125 °C)
+     - 74.11 ps (125 °C)
+     - 49.84 ps (125 °C)
      - met
    * - regulator_phase_margin, least over every band at the centre tap and bands 0 and 7 at the window ends, -40 and 125 °C
      - at least 45°
-     - 56.8°, 77.7°
-     - 52.1°, 76.3°
-     - 62.0°, 79.5°
+     - 53.16° (-40 °C)
+     - 48.46° (-40 °C)
+     - 59.45° (-40 °C)
      - met
    * - regulator_bandwidth, least unity-gain frequency over the same points, -40 and 125 °C
      - at least 200 MHz
-     - 594.9 MHz, 258.3 MHz
-     - 582.6 MHz, 248.4 MHz
-     - 581.9 MHz, 254.7 MHz
+     - 243.4 MHz (125 °C)
+     - 254.9 MHz (125 °C)
+     - 214.4 MHz (125 °C)
      - met
    * - band_room, least room of a lock point to the window edges, -40, 25 and 125 °C
      - at least 11%
-     - 22.2%, 17.1%, 17.5%
-     - 20.9%, 19.4%, 12.8%
-     - 18.6%, 19.9%, 16.5%
+     - 14.45% (125 °C)
+     - 12.46% (125 °C)
+     - 11.44% (125 °C)
+     - met
+   * - regulator_jitter, the regulator's own jitter term at 4.0 GHz (model)
+     - at most 1.2 ps
+     - 
+     - 0.9308 ps
+     - 
+     - met
+   * - reference_jitter, the reference's jitter term through the regulator and the pump (model)
+     - at most 0.5 ps
+     - 
+     - 0.3115 ps
+     - 
+     - met
+   * - mismatch_spread_low, lowest f over 30 seeds at the fixed 4.0 GHz vctrl, from the run without mismatch
+     - at least -3%
+     - -3.602%
+     - -2.501%
+     - -4.907%
+     - unmet, pending
+   * - mismatch_spread_high, highest f over 30 seeds at the fixed 4.0 GHz vctrl, from the run without mismatch
+     - at most +3%
+     - 4.913%
+     - 4.315%
+     - 6.321%
+     - unmet, pending
+   * - crossover_n16, calibrated crossover at N = 16 (model)
+     - 7.5 to 12.5 MHz
+     - 10.54 MHz
+     - 
+     - 
      - met
 
+Every row in the table is met but the two rows on the mismatch spread, which are listed in ``signoff/pending`` with their reason. With the second regulator (CI run of commit 972db1d) the least room was 12.75% at ss and 125 °C, the drift -3.16 to +3.75%, the least gain ratio 0.808 and the regulator's least margin and crossover 52.1° and 248 MHz. The third regulator's room is least at ff and 125 °C, 11.44%, and its drift is largest there, 5.31%, because its transfer was fitted to the rows rather than to the second regulator's (design note on the quiet mapping of the regulator).
 
-
-The table comes from the CI run of commit 972db1d (schematic), and every row in it is met. At ss the least gain ratio is 0.808. It was 0.659 before the mapping stage ran at thirty times its current (``doc/notes/reg-mapping-noise.rst``). The regulator's bandwidth fell to 11 MHz at ss and 125 °C at the window top, where the first pass device had under 0.1 V across it, and the wider pass device, faster amplifier and gate decoupling hold it at 248 MHz or more (``doc/notes/reg-loop-bandwidth.rst``). The pump's current per code followed the reference's own current, which spanned 0.972 to 1.035 of nominal over the corners before the reference's amplifier got its buffer stage (``doc/notes/ref-amplifier-offset.rst``).
-
-The table below holds every row of the specification and of the project's own configuration as it stood with the first ring, with its limit, its worst figure and the margin to the limit, in calibrated and in fallback mode, at the estimated wire loads (1x, each local net 0.15 fF and each sampler wire 5 fF) and with every wire load doubled (2x, 0.30 fF and 10 fF, ``spice/sislok_wire_2x.inc``), and how each margin moves. It is the first ring's table. Its 1x figures come from the CI run of commit d2fb4a9 (``signoff run signoff/sislok.toml``) and its 2x figures from ``make wires-2x`` on the same commit, both of which ended SIGNOFF OPEN with all three planted faults caught. It does not hold the sixteen rows above, and none of its figures describes the second ring and regulator. It is generated again when the whole sign-off and the run with doubled wire loads are made on the second ring, and neither has been made yet (``wire-loads-doubled`` in ``signoff/pending``). The figures of the second ring are those of the sections below. On ASAP7 no analog block is drawn, so the run at 2x stands in for layout parasitics. A figure names its bench, corner and temperature and says whether it comes from the model or the schematic, and a row that a run could not measure lists the places without a figure. Fallback mode has rows of its own only for lock and phase margin. Rows of benches that no pump code bears on hold for both modes, and the loop, ramp, noise and spur benches run in calibrated mode only.
+The table below holds every row of the specification and of the project's own configuration as it stood with the first ring, with its limit, its worst figure and the margin to the limit, in calibrated and in fallback mode, at the estimated wire loads (1x, each local net 0.15 fF and each sampler wire 5 fF) and with every wire load doubled (2x, 0.30 fF and 10 fF, ``spice/sislok_wire_2x.inc``), and how each margin moves. It is the first ring's table. Its 1x figures come from the CI run of commit d2fb4a9 (``signoff run signoff/sislok.toml``) and its 2x figures from ``make wires-2x`` on the same commit, both of which ended SIGNOFF OPEN with all three planted faults caught. It does not hold the rows above, and none of its figures describes the second ring or its regulators. It is generated again when the whole sign-off and the run with doubled wire loads are made on the second ring, and neither has been made yet (``wire-loads-doubled`` in ``signoff/pending``). The figures of the second ring are those of the sections below. On ASAP7 no analog block is drawn, so the run at 2x stands in for layout parasitics. A figure names its bench, corner and temperature and says whether it comes from the model or the schematic, and a row that a run could not measure lists the places without a figure. Fallback mode has rows of its own only for lock and phase margin. Rows of benches that no pump code bears on hold for both modes, and the loop, ramp, noise and spur benches run in calibrated mode only.
 
 .. include:: margins.rst
 
@@ -327,7 +367,7 @@ The regulator's error amplifier, a five-transistor stage with a 1 mA tail and 12
 * The load from vring to fb is 85 Ω in series with a 546-fin pmos at 100 nm in triode. A replica of the load at 24 fins carries 10 µA against rlaw (4.73 kΩ), which carries the ptat current less a constant, and a two-stage amplifier sets both triode gates through 20 pF and then 100 kΩ and 10 pF, so the load's resistance, and with it the gain, rises with temperature.
 * So vring = vpf + (vctrl - vb)·R(T)/rmap. The gain from vctrl between the window ends is 0.426 at -40 °C, 0.510 at 25 °C and 0.623 at 125 °C at tt, 0.449 to 0.633 at ss and 0.410 to 0.597 at ff (.dc of the reference and regulator with a 2.6 kΩ load).
 
-A 300 ns one-shot from en closes a switch across each filter resistor, so the filtered nodes start with their sources after the supply ramp. The law loop holds its replica only between about 0 and 100 °C, and at the temperature ends the gain is the triode's own (``reg-law-range`` in ``signoff/pending``). A 100 MΩ resistor pulls the pass device's gate toward its on state with under 5 nA, and 1 MΩ holds the triode's gate, which the ring bench needs to find its operating point at ff and -40 °C. The reg_loop bench gives a unity-gain frequency of at least {rl_fc} MHz and a phase margin of at least {rl_pm}° with the running ring at every band, in the CI run of commit 10a2a6f. The regulator bench at ss and 125 °C in that run gives the figures below (schematic, with the ring at band 7).
+A 300 ns one-shot from en closes a switch across each filter resistor, so the filtered nodes start with their sources after the supply ramp. The law loop holds its replica only between about 0 and 100 °C, and at the temperature ends the gain is the triode's own (``reg-law-range`` in ``signoff/pending``). A 100 MΩ resistor pulls the pass device's gate toward its on state with under 5 nA, and 1 MΩ holds the triode's gate, which the ring bench needs to find its operating point at ff and -40 °C. The reg_loop bench gives a unity-gain frequency of at least 214.4 MHz and a phase margin of at least 48.46° with the running ring at every band, in the CI run of commit d2f0fd8. The regulator bench at ss and 125 °C in that run gives the figures below (schematic, with the ring at band 7).
 
 .. list-table::
    :header-rows: 1
@@ -335,17 +375,17 @@ A 300 ns one-shot from en closes a switch across each filter resistor, so the fi
    * - figure
      - ss, 125 °C
    * - vring at vctrl 0.30 V, V1 (0.323 V), V2 (0.418 V) and the window top (0.465 V), ring at band 7
-     - {reg_levels} V
+     - 0.495, 0.511, 0.574, 0.599 V
    * - slope beta between the window ends, current drawn from vctrl at the window top
-     - {reg_beta}, {reg_ivctrl} nA
+     - 0.631, 0.94 nA
    * - vring, ring current and supply current at the centre tap (0.380 V), ring at band 7
-     - {reg_mid} V, {reg_iring} µA, {reg_isup} µA
+     - 0.550 V, 239 µA, 4041 µA
    * - ring frequency at that point, the ring without its buffers
-     - {reg_f} GHz
-   * - overshoot and settling to 5% after a 10 mV step of vctrl at the centre tap (vring moves {reg_step} mV)
-     - {reg_os}%, {reg_settle} ns
+     - 4.65 GHz
+   * - overshoot and settling to 5% after a 10 mV step of vctrl at the centre tap (vring moves 6.4 mV)
+     - 7.1%, 0.99 ns
 
-The project row regulator_top asks at least 0.58 V at the ss window top and 125 °C, where the fastest band needs its highest supply, and is met with {reg_top} V. The regulator draws 3.76 mA at tt and 25 °C with a 2.6 kΩ load in place of the ring, 1.93 mA more than the second regulator (.dc of the reference and regulator), so it spends 1.35 mW more, inside the 2.5 mW that the plan allows. The second regulator's translinear mapping stage, its attempts on noise and the floor of that structure are in ``doc/notes/reg-mapping-noise.rst``.
+The project row regulator_top asks at least 0.58 V at the ss window top and 125 °C, where the fastest band needs its highest supply, and is met with 0.599 V. The regulator draws 3.76 mA at tt and 25 °C with a 2.6 kΩ load in place of the ring, 1.93 mA more than the second regulator (.dc of the reference and regulator), so it spends 1.35 mW more, inside the 2.5 mW that the plan allows. The second regulator's translinear mapping stage, its attempts on noise and the floor of that structure are in ``doc/notes/reg-mapping-noise.rst``.
 
 Frequency bands
 ---------------
@@ -846,7 +886,7 @@ The flow routed the block with no router or antenna violation, and its timing se
 Noise budget
 ------------
 
-The noise bench (``signoff sim signoff/sislok.toml noise``) estimates the jitter from 1 to 125 MHz by source. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure here is an estimate from simulated sensitivities and device noise (model). The ring's impulse sensitivity comes from 25 charge kicks of 100 aC on one ring node in one transient of the ring with its regulator, reference and buffers, each kick fitted on the edges between it and its neighbours (five kicks at 200 aC check that it is linear, five on another node that the nodes are alike). The ring's device noise comes from ``.noise`` at 16 bias points along the cycle, gate-connected devices included, combined in the form of "A General Theory of Phase Noise in Electrical Oscillators" with the noise modulated through the sensitivity. The regulator's noise referred to vctrl, the pump's output noise and the reference's share of both come from ``.noise`` by device at the lock point. The phase buffer's and the detector's edge jitter come from ``.noise`` of the devices that drive each transition, at five points along it. Each source passes through the loop's transfer function (5 kΩ, 19 pF, 0.5 pF, N = 16, 250 MHz). The reference clock itself is an ideal source in every bench and adds nothing. The power is the supply current of every simulated block at the lock point, the divider excepted. The regulator's term is split by part from the same ``.noise`` run, by the names of the regulator's devices: the error amplifier and pass device, the feedback (the summing node's load, which is also the pivot's fast copy), the mapping's signal path (the converter and rmap), and the filtered references and biases. The figures come from the noise bench at ss and 125 °C (the CI run of commit 10a2a6f, model estimate from schematic sensitivities), with the budgets of the Sislok architecture (noise, spur and power budgets, and the regulator's noise).
+The noise bench (``signoff sim signoff/sislok.toml noise``) estimates the jitter from 1 to 125 MHz by source. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure here is an estimate from simulated sensitivities and device noise (model). The ring's impulse sensitivity comes from 25 charge kicks of 100 aC on one ring node in one transient of the ring with its regulator, reference and buffers, each kick fitted on the edges between it and its neighbours (five kicks at 200 aC check that it is linear, five on another node that the nodes are alike). The ring's device noise comes from ``.noise`` at 16 bias points along the cycle, gate-connected devices included, combined in the form of "A General Theory of Phase Noise in Electrical Oscillators" with the noise modulated through the sensitivity. The regulator's noise referred to vctrl, the pump's output noise and the reference's share of both come from ``.noise`` by device at the lock point. The phase buffer's and the detector's edge jitter come from ``.noise`` of the devices that drive each transition, at five points along it. Each source passes through the loop's transfer function (5 kΩ, 19 pF, 0.5 pF, N = 16, 250 MHz). The reference clock itself is an ideal source in every bench and adds nothing. The power is the supply current of every simulated block at the lock point, the divider excepted. The regulator's term is split by part from the same ``.noise`` run, by the names of the regulator's devices: the error amplifier and pass device, the feedback (the summing node's load, which is also the pivot's fast copy), the mapping's signal path (the converter and rmap), and the filtered references and biases. The figures come from the noise bench at ss and 125 °C (the CI run of commit d2f0fd8, model estimate from schematic sensitivities), with the budgets of the Sislok architecture (noise, spur and power budgets, and the regulator's noise).
 
 .. list-table::
    :header-rows: 1
@@ -855,10 +895,10 @@ The noise bench (``signoff sim signoff/sislok.toml noise``) estimates the jitter
      - ss, 125 °C, 4.00 GHz
      - budget
    * - ring
-     - 1.77 ps
+     - 1.74 ps
      - 2.0 ps
    * - regulator, its own devices (largest density referred to vctrl from 1 to 125 MHz)
-     - 0.919 ps (9.68 nV/√Hz)
+     - 0.931 ps (11.09 nV/√Hz)
      - 1.2 ps
    * - of which the error amplifier and pass device
      - 0.530 ps (4.18 nV/√Hz)
@@ -870,13 +910,13 @@ The noise bench (``signoff sim signoff/sislok.toml noise``) estimates the jitter
      - 0.571 ps (4.30 nV/√Hz)
      - 0.9 ps
    * - of which the filtered references and biases
-     - 0.138 ps (6.78 nV/√Hz, most of it below 1 MHz)
+     - 0.203 ps (8.67 nV/√Hz, most of it below 1 MHz)
      -
    * - reference, through the regulator and the pump
-     - 0.504 ps
+     - 0.312 ps
      - 0.5 ps
    * - pump (reset pulse 72 ps)
-     - 0.62 ps
+     - 0.59 ps
      - 1.0 ps with the detector
    * - detector, edges of the up and down pulses
      - 0.17 ps
@@ -888,25 +928,25 @@ The noise bench (``signoff sim signoff/sislok.toml noise``) estimates the jitter
      - 1.42 ps
      - 1.7 ps
    * - total
-     - 2.58 ps
+     - 2.53 ps
      - 5 ps (stretch 4 ps)
    * - loop power (ring and regulator 2.67 mW, buffers 0.20 mW, reference, detector and pump 0.04 mW)
      - 2.90 mW
      -
    * - figure of merit, 10·log10((σ/1 s)²·(P/1 mW))
-     - -227.1 dB
+     - -227.3 dB
      - -225 dB aim
    * - carrier, band, vctrl, Kvco, pump code, crossover
-     - 4.001 GHz, 6, 0.381 V, 7.41 GHz/V, 42, 9.87 MHz
+     - 4.000 GHz, 6, 0.381 V, 7.40 GHz/V, 42, 9.86 MHz
      -
    * - ring current, checks of the impulse-sensitivity fit (linearity, symmetry)
-     - 241 µA, 3.3%, 5.2%
+     - 241 µA, 10.3%, 10.4%
      -
    * - CPU
-     - 122 s
+     - 130 s
      - 4 min
 
-The jitter row and its 4 ps stretch row are met, and so is the project row regulator_jitter. The project row reference_jitter is not met, 0.504 ps against 0.5 ps. Through the regulator the reference gives under 1.9 nV/√Hz at 1 MHz and under 0.9 nV/√Hz from 3 to 30 MHz referred to vctrl, so most of the term comes through the pump's bias, which is not filtered (``reference_jitter`` in ``signoff/pending``). With the second regulator the jitter was 12.67 ps, 11.75 ps of it the regulator's own and 4.05 ps the reference's, and the figure of merit -216.9 dB at 1.27 mW (CI run of commit 972db1d). The third regulator spends 1.4 mW more in the noise bench and lowers the regulator's term twelvefold, so the figure of merit is 10 dB lower. The quiet mapping and its attempts are in the design note on the quiet mapping of the regulator. How the ring's impulse sensitivity is fitted is in ``doc/notes/noise-isf-fit.rst``, the buffer, detector and reference terms in ``doc/notes/noise-edge-terms.rst``, the split by part in ``doc/notes/noise-regulator-parts.rst`` and the power and figure of merit in ``doc/notes/noise-figure-of-merit.rst``. The plot below is the phase noise by source at ss, 125 °C and 4.0 GHz, from the noise bench's run in the CI run of commit 10a2a6f (``python3 -m model.noise`` on its folder, model estimate).
+The jitter row and its 4 ps stretch row are met, and so are the project rows regulator_jitter and reference_jitter. Through the regulator the reference gives under 1.9 nV/√Hz at 1 MHz and under 0.9 nV/√Hz from 3 to 30 MHz referred to vctrl, and its path through the pump fell when the pump's master stopped ringing near 10 MHz (``doc/notes/cp-master-noise.rst``). With the second regulator the jitter was 12.67 ps, 11.75 ps of it the regulator's own and 4.05 ps the reference's, and the figure of merit -216.9 dB at 1.27 mW (CI run of commit 972db1d). The third regulator spends 1.6 mW more in the noise bench and lowers the regulator's term twelvefold, so the figure of merit is 10.4 dB lower. The quiet mapping and its attempts are in the design note on the quiet mapping of the regulator. How the ring's impulse sensitivity is fitted is in ``doc/notes/noise-isf-fit.rst``, the buffer, detector and reference terms in ``doc/notes/noise-edge-terms.rst``, the split by part in ``doc/notes/noise-regulator-parts.rst`` and the power and figure of merit in ``doc/notes/noise-figure-of-merit.rst``. The plot below is the phase noise by source at ss, 125 °C and 4.0 GHz, from the noise bench's run in the CI run of commit d2f0fd8 (``python3 -m model.noise`` on its folder, model estimate).
 
 .. image:: plots/phase_noise_ss.png
 
@@ -990,7 +1030,7 @@ The phases bench (``signoff sim signoff/sislok.toml phases``) measures the eight
      - 167 s
      - 211 s
 
-The specification's rows (2.5 ps, 50 ± 3%) are met at tt, ss and ff. The second ring reaches 4.0 GHz at ss and 125 °C, so the rows have a figure there. The seeds run at the fixed lock vctrl, so their frequencies spread about the frequency without mismatch as the table gives. The mapping stage's weak-inversion translinear and PTAT branches turn millivolts of threshold offset into tens of millivolts of vring. The loop takes such an offset up in vctrl, but it spends window room and moves each chip's drift, and no row bounds it yet (``mapping-mismatch`` in ``signoff/pending``). The spacing and duty errors are taken once each seed has settled. The pump, the sampler loads and the divider's clock loads carry no offsets. Which group of cells gives the errors was measured on the first ring alone (tt, worst seeds, the ring giving 0.812 of 0.873 ps of spacing error and the buffers 1.283 of 1.456% of duty error) and has not been measured on the second.
+The specification's rows (2.5 ps, 50 ± 3%) are met at tt, ss and ff. The second ring reaches 4.0 GHz at ss and 125 °C, so the rows have a figure there. The seeds run at the fixed lock vctrl, so their frequencies spread about the frequency without mismatch as the table gives. The table gives the second regulator's figures (CI run of commit 972db1d). With the third regulator the frequency at the fixed lock vctrl spreads over the seeds by -3.60 to +4.91% at tt, -2.50 to +4.32% at ss and -4.91 to +6.32% at ff from the run without mismatch, against the project's ±3% (rows mismatch_spread_low and mismatch_spread_high, unmet and pending, CI run of commit d2f0fd8), and the spacing and duty errors are 0.953, 0.808 and 0.973 ps and 1.379, 1.151 and 1.684% at tt, ss and ff, met. Most of the regulator's share comes from the bias mirror that sets the pivot's current (design note on the quiet mapping of the regulator). The loop takes such an offset up in vctrl, but it spends window room and moves each chip's drift. The spacing and duty errors are taken once each seed has settled. The pump, the sampler loads and the divider's clock loads carry no offsets. Which group of cells gives the errors was measured on the first ring alone (tt, worst seeds, the ring giving 0.812 of 0.873 ps of spacing error and the buffers 1.283 of 1.456% of duty error) and has not been measured on the second.
 
 Start-up
 --------

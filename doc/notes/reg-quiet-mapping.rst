@@ -31,7 +31,7 @@ A 300 ns one-shot from en closes a pmos switch across each filter resistor, so t
 Design
 ------
 
-The second regulator's vctrl-to-vring transfer was first taken as the target. Its slope at ss and 125 °C falls from 0.92 at the window bottom to 0.52 at the top, and a structure that is linear by design could not follow it: a fit of ten sizes left ±24 mV common to the three temperatures and 7 to 8 mV between them, against ±5 mV and ±0.8 mV. The rows were therefore used as the judge, as the plan allows. The ring and its buffers were run on an ideal supply from 0.40 to 0.68 V at the nine corner and temperature runs, and the ring bench's band, room and drift figures were computed for any transfer by putting the ring's curves behind it (scripts for this work, not kept). A transfer linear in vctrl about a pivot near (0.30 V, 0.46 V), with a gain of 0.47 to 0.52 at -40 °C rising to 0.88 to 0.95 at 125 °C, gives room of at least 18%, drift within ±0.3% and a slope under 0.01 %/°C at every corner. The sizes were then fitted to the rows, each candidate run with .dc of the reference and regulator at the nine runs, and the fitted stage was run in the ring, ramp, reg, reg_loop, startup and noise benches (signoff sim, schematic, runs named below).
+The second regulator's vctrl-to-vring transfer was first taken as the target. Its slope at ss and 125 °C falls from 0.92 at the window bottom to 0.52 at the top, and a structure that is linear by design could not follow it: a fit of ten sizes left ±24 mV common to the three temperatures and 7 to 8 mV between them, against ±5 mV and ±0.8 mV. The rows were therefore used as the judge, as the plan allows. The ring and its buffers were run on an ideal supply from 0.40 to 0.68 V at the nine corner and temperature runs, and the ring bench's band, room and drift figures were computed for any transfer by putting the ring's curves behind it (scripts for this work, not kept). A transfer linear in vctrl about a pivot near (0.30 V, 0.46 V), with a gain of 0.47 to 0.52 at -40 °C rising to 0.88 to 0.95 at 125 °C, gives room of at least 18%, drift within ±0.3% and a slope under 0.01 %/°C at every corner. The sizes were then fitted to the rows, each candidate run with .dc of the reference and regulator at the nine runs, and the fitted stage was run in the ring, ramp, reg, reg_loop, startup and noise benches one corner at a time, then in the whole sign-off (runs named below).
 
 The transfer that the rows accepted differs from the second regulator's by -22.7 to +16.2 mV common to the three temperatures and by -7.5 to +8.2 mV between them (.dc at the nine runs with a 2.6 kΩ load). The regulator draws 3.76 mA at tt and 25 °C with that load, against 1.83 mA, so it spends 1.35 mW more, inside the 2.5 mW allowed.
 
@@ -55,8 +55,8 @@ Attempts
      - Fitted to the second regulator's transfer: ±24 mV common, 7 to 8 mV between temperatures, and the window bottom still clipped. Not kept.
    * - 3
      - The window-bottom replica loop, the law's replica returned to the pivot, a second stage on the law amplifier, rfbser in series with the triode, sizes fitted to the ring's rows.
-     - Noise bench with a 16 pF pivot filter: jitter 2.76 ps, regulator 1.008 ps, reference 0.572 ps. With the kept sizes (100 pF, the stronger window-bottom amplifier and the decoupling below): jitter 2.58 ps, regulator 0.919 ps (amplifier 0.530, feedback 0.468, mapping 0.571, biases 0.138), reference 0.504 ps, 14.1 nV/√Hz largest referred density from 1 to 125 MHz (``signoff sim signoff/sislok.toml noise --corner ss`` on these sources, model estimate from schematic sensitivities).
-     - Rows met in the ring bench at ff (-40, 25, 125 °C; least room 11.42% at 125 °C), the ramp bench at tt, ss and ff (drift 5.30% at ff, least gain ratio 0.808, slope at most 0.0434 %/°C), regulator_top 0.599 V, reg_loop at ss 125 °C and ff -40 °C, startup at ss -40 °C. Kept.
+     - Noise bench with a 16 pF pivot filter: jitter 2.76 ps, regulator 1.008 ps, reference 0.572 ps. With the kept sizes (a 32 pF pivot filter, the pump's master slowed and the decoupling below): jitter 2.53 ps, regulator 0.931 ps (amplifier 0.530, feedback 0.468, mapping 0.571, biases 0.203), reference 0.312 ps, 11.1 nV/√Hz largest referred density from 1 to 125 MHz, figure of merit -227.3 dB at 2.90 mW (noise bench at ss in the CI run of commit d2f0fd8, model estimate from schematic sensitivities).
+     - Every row of the specification met in the CI run of commit d2f0fd8, with the project's rows on the ring and regulator: least room 11.44% (ff, 125 °C), drift 5.31% at ff, least gain ratio 0.805, slope at most 0.0432 %/°C, regulator_top 0.599 V, regulator margin at least 48.46° and crossover at least 214.4 MHz, start-up at most 46.6 ns. The mismatch spread rows are not met. The regulator draws 3.76 mA at tt and 25 °C with a 2.6 kΩ load in place of the ring, against 1.83 mA. Kept.
 
 Failures on the way
 -------------------

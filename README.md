@@ -21,36 +21,38 @@ The loop bandwidth is held constant by calibration. A band search picks one of e
 
 Every analog block is transistors, pre-layout, and the control logic is synthesisable SystemVerilog (`rtl/`) that Icarus, Verilator and Yosys read. The behavioural loop model runs that logic through d_cosim, with its blocks measured at each corner and temperature of test, and at both temperature ends where the ramp moves the temperature.
 
-The ring is the second design (`doc/notes/ring-second-design.rst`) and its regulator the third (`doc/notes/reg-quiet-mapping.rst`). Every capacitor on a ring node is a gate, so the bands follow the devices rather than the passive spread. The regulator maps vctrl onto vring about a pivot near the ring's zero-temperature-coefficient supply with a gain that rises with temperature. Its fast path is a converter that forces vctrl, less a window bottom, across 300 Ω and draws that current from the error amplifier's summing node, whose load to vring is a resistor and a long triode pmos. The pivot, the window bottom and the triode's gate come from slow loops and filters that only gates see, shorted for 300 ns after en so that start-up sees settled biases. Its loop crosses over at 335 MHz or more with the running ring as its load. The reference's amplifier drives a buffer stage and has no systematic offset, so the pump's current per code is within 1.8% of VDD·k/R at every corner (`doc/notes/ref-amplifier-offset.rst`). The control logic goes through the kit's stock OpenROAD flow with no violation and no negative slack at the slow and fast corners with a 5% derate (`doc/notes/flow-control-logic.rst`). In the CI run of commit 10a2a6f every row of the specification is met, the jitter with 2.58 ps against 5 ps. Of the project's own rows the reference's jitter term (0.504 ps against 0.5 ps) and the mapping's mismatch spread at ff are not met. Still open beside them are the doubled wire loads and the crossings on the second ring, the law loop's range at the temperature ends, and the CPU of the loop and flow benches. The list of open items, each with its reason, is `signoff/pending`.
+The ring is the second design (`doc/notes/ring-second-design.rst`) and its regulator the third (`doc/notes/reg-quiet-mapping.rst`). Every capacitor on a ring node is a gate, so the bands follow the devices rather than the passive spread. The regulator maps vctrl onto vring about a pivot near the ring's zero-temperature-coefficient supply with a gain that rises with temperature. Its fast path is a converter that forces vctrl, less a window bottom, across 300 Ω and draws that current from the error amplifier's summing node, whose load to vring is a resistor and a long triode pmos. The pivot, the window bottom and the triode's gate come from slow loops and filters that only gates see, shorted for 300 ns after en so that start-up sees settled biases. Its loop crosses over at 214 MHz or more with a phase margin of at least 48.5° with the running ring as its load. The reference's amplifier drives a buffer stage and has no systematic offset, so the pump's current per code is within 1.8% of VDD·k/R at every corner (`doc/notes/ref-amplifier-offset.rst`). The control logic goes through the kit's stock OpenROAD flow with no violation and no negative slack at the slow and fast corners with a 5% derate (`doc/notes/flow-control-logic.rst`). In the CI run of commit d2f0fd8 every row of the specification is met, the jitter with 2.53 ps against 5 ps. Of the project's own rows only the spread of the frequency over the mismatch seeds is not met, at tt, ss and ff. Still open beside them are the doubled wire loads and the crossings on the second ring, the law loop's range at the temperature ends, and the CPU of the loop and flow benches. The list of open items, each with its reason, is `signoff/pending`.
 
-Each figure below is the worst of its bench's runs in the CI run of commit 972db1d, at the estimated wire loads. The run with every wire load doubled was made on the first ring (commit d2fb4a9, `doc/margins.rst`) and not yet on the second (pending wire-loads-doubled).
+Each figure below is the worst of its bench's runs in the CI run of commit d2f0fd8, at the estimated wire loads. The run with every wire load doubled was made on the first ring (commit d2fb4a9, `doc/margins.rst`) and not yet on the second (pending wire-loads-doubled).
 
 | figure | value | run | source |
 |---|---|---|---|
-| slowest band at the window bottom; fastest at the window top, nine runs | at most 2.087 GHz (ff, 125 °C); at least 5.048 GHz (ss, 125 °C) | ring bench | schematic |
-| least overlap of adjacent bands; largest band step | 31.0%; 15.4% | ring bench | schematic |
-| least room of a lock point to the window edges | 12.75% at ss, 125 °C | ring bench | schematic |
-| vring at the ss window top, 125 °C, ring at band 7 | 0.593 V | regulator bench | schematic |
-| regulator loop with the ring at every band: least phase margin; least unity-gain frequency | 52.1° (ss, -40 °C); 248 MHz (ss, 125 °C) | reg_loop bench | schematic |
+| slowest band at the window bottom; fastest at the window top, nine runs | at most 2.167 GHz (ff, 125 °C); at least 5.054 GHz (ss, 125 °C) | ring bench | schematic |
+| least overlap of adjacent bands; largest band step | 20.9%; 15.5% | ring bench | schematic |
+| least room of a lock point to the window edges | 11.44% at ff, 125 °C | ring bench | schematic |
+| vring at the ss window top, 125 °C, ring at band 7 | 0.599 V | regulator bench | schematic |
+| regulator loop with the ring at every band: least phase margin; least unity-gain frequency | 48.5° (ss, -40 °C); 214 MHz (ff, 125 °C) | reg_loop bench | schematic |
 | pump current per code at code 43 over nominal; disabled pump's pull on a held tap | 0.9865 to 1.0176; 31.0 µV at most | pump and pump_pull benches | schematic |
 | preset tap span over its fraction; worst source impedance; divider delay from its launching edge | 0.997 to 1.001; 366 ohm; 11.8 ps | preset and div benches | schematic |
-| start-up time, supply ramp or latched ring, six runs | 5.54 ns (ss, 125 °C) | startup bench | schematic |
-| calibrated crossover at N = 10 to 16, six runs | 9.53 to 11.67 MHz | model bench | model, blocks from schematic |
-| least calibrated margin; least fallback margin | 62.4°; 60.6° | model bench | model |
+| detector gain through zero; reset pulse | 1.000 to 1.014; 74.1 ps at most (ss, 125 °C) | pfd bench | schematic |
+| start-up time, supply ramp or latched ring, six runs | 46.6 ns (ss, -40 °C) | startup bench | schematic |
+| calibrated crossover at N = 10 to 16, six runs | 10.03 to 11.40 MHz | model bench | model, blocks from schematic |
+| least calibrated margin; least fallback margin | 62.5°; 58.4° | model bench | model |
 | lock from reset, calibration included | 2.49 µs | model bench | model |
-| ramp -40 to 125 °C and back: peak phase error | 15.9 ps at ss (static 13.6, tracking 2.3) | ramp bench | model |
-| drift at the lock points; largest slope; gain ratio 125 over -40 °C | -3.16 to +3.75%; 0.0413 %/°C; 0.81 to 0.95 | ramp bench | schematic |
-| pump offset and leakage at 125 °C at the budget's smallest pump current | 44.7 nA at ss, 51.9 nA at ff | ramp bench | model, blocks from schematic |
-| reference spur at ss | -63.1 dBc | spur bench | schematic |
-| phase spacing, duty error over 30 seeds at 4.0 GHz | 0.96 ps (ff), 2.04% (ss) | phases bench | schematic |
-| integrated jitter at ss, 125 °C, 4.00 GHz (row unmet); figure of merit | 12.67 ps, regulator 11.75 ps, reference 4.05 ps, ring 1.73 ps; -216.9 dB at 1.27 mW | noise bench | model estimate |
+| ramp -40 to 125 °C and back: peak phase error | 12.4 ps at ss (static 12.2, tracking 0.3) | ramp bench | model |
+| drift at the lock points; largest slope; gain ratio 125 over -40 °C | +1.0 to +5.31%; 0.0432 %/°C; 0.81 to 0.85 | ramp bench | schematic |
+| pump offset and leakage at 125 °C at the budget's smallest pump current | 44.6 nA at ss, 52.3 nA at ff | ramp bench | model, blocks from schematic |
+| reference spur at ss | -66.6 dBc | spur bench | schematic |
+| phase spacing, duty error over 30 seeds at 4.0 GHz | 0.97 ps (ff), 1.68% (ff) | phases bench | schematic |
+| spread of f at the fixed 4.0 GHz vctrl over 30 seeds (rows unmet) | -3.60 to +4.91% (tt), -2.50 to +4.32% (ss), -4.91 to +6.32% (ff) | phases bench | schematic |
+| integrated jitter at ss, 125 °C, 4.00 GHz; figure of merit | 2.53 ps: ring 1.74, filter resistor 1.42, regulator 0.93, pump 0.59, reference 0.31 ps; -227.3 dB at 2.90 mW | noise bench | model estimate |
 | lock on transistors after a 50 ps step, from the model's calibration | tt, ss and ff | loop bench | schematic, settling run with a behavioural oscillator |
-| settled detector phase error; step agreement | 4.72 ps (ss); 3.71% (tt) | loop bench | schematic against model |
-| supply power at 4.0 GHz, tt | 1.60 mW | loop bench | schematic |
+| settled detector phase error; step agreement | 3.02 ps (ss); 2.74% (ff) | loop bench | schematic against model |
+| supply power at 4.0 GHz, tt | 3.00 mW | loop bench | schematic |
 | logic bench: failed checks, cases, false locks | 0, 19, 0 | logic bench | model and RTL |
 | logic through the stock flow: setup and hold slack; router violations | 7.6 ps (slow), 16.1 ps (fast); 0 | flow bench | routed block, flow's extraction |
 
-The benches are those of `signoff/sislok.toml`, run as `signoff sim signoff/sislok.toml BENCH --corner C` with `--at temp=...` where a row asks for temperatures. The ring bench's figures come from its nine runs, the model bench's from its six runs with the decoder constant 382, and the loop bench's from its runs at tt, ss and ff. The whole loop on transistors takes longer than 30 minutes a corner, so a settling run with a behavioural oscillator and divider, and ten reference cycles of the whole loop on transistors started in lock, stand in for it, as the specification allows. The plots `doc/plots/tuning_curves_tt.png` and `doc/plots/lock_transient_tt.png` (loop and model responses to the step) were made by `python3 -m model.plots` from the ring run at tt and 25 °C and the loop run at tt of the CI run of commit 972db1d, and `doc/plots/phase_noise_ss.png` by `python3 -m model.noise` from that run's noise bench at ss (model estimate).
+The benches are those of `signoff/sislok.toml`, run as `signoff sim signoff/sislok.toml BENCH --corner C` with `--at temp=...` where a row asks for temperatures. The ring bench's figures come from its nine runs, the model bench's from its six runs with the decoder constant 382, and the loop bench's from its runs at tt, ss and ff. The whole loop on transistors takes longer than 30 minutes a corner, so a settling run with a behavioural oscillator and divider, and ten reference cycles of the whole loop on transistors started in lock, stand in for it, as the specification allows. The plots `doc/plots/tuning_curves_tt.png` and `doc/plots/lock_transient_tt.png` (loop and model responses to the step) were made by `python3 -m model.plots` from the ring run at tt and 25 °C and the loop run at tt of the CI run of commit d2f0fd8, and `doc/plots/phase_noise_ss.png` by `python3 -m model.noise` from that run's noise bench at ss (model estimate).
 
 ## Use
 
@@ -73,7 +75,7 @@ Other tools on the path: ngspice 45 with OSDI and d_cosim, OpenVAF, Icarus Veril
 
 ## CI time
 
-`.ci/run` on a fresh clone of commit 972db1d, with an empty HOME and a read-only copy of the shared documents beside it, on this 8-core machine took 23 minutes 28 seconds of wall time and 145.6 CPU-minutes (8285 s user and 453 s system, from `/usr/bin/time` around the whole script). It ended SIGNOFF OPEN with 47 of 48 rows met, the jitter listed in `signoff/pending`, and all three planted faults caught. That is inside the budget of 180 CPU-minutes. The benches' own CPU figures in that run were: ring 58 to 77 s a run (620 s over nine runs), model 186 to 213 s a run (1212 s over six runs), ramp 405 to 469 s a corner, loop 704 s at tt, 861 s at ss and 931 s at ff, phases 167 to 211 s a corner, reg_loop 90 to 133 s a run (653 s over six runs), flow 604 s, noise 163 s, spur 131 s, logic 95 s. The deck benches print no CPU. A second fresh-clone run of `.ci/run`, on commit 4a1aae1, whose sources differ from 972db1d only in documents and the reasons in `signoff/pending`, took 26 minutes 45 seconds and 174.8 CPU-minutes (9925 s user and 565 s system), with the same verdict, the same 47 of 48 rows and all three faults caught. In that run the benches took: ring 66 to 91 s a run, model 296 to 322 s a run, ramp 602 to 618 s a corner, loop 731 to 905 s a corner, phases 223 to 282 s a corner, reg_loop 94 to 157 s a run, flow 604 s, noise 220 s, spur 176 s, logic 113 s. The CPU of the same work therefore varies by a fifth with the machine's load, and the budget held in both runs with 5 CPU-minutes to spare in the second. The CI run of commit 592b49c took 202.1 CPU-minutes. On a 2-core machine 145.6 to 174.8 CPU-minutes would need at least 73 to 88 minutes, inside the 120-minute limit; that was not run.
+`.ci/run` on a fresh clone of commit d2f0fd8, with an empty HOME and a read-only copy of the shared documents beside it, on this 8-core machine took 18 minutes 18 seconds of wall time and 113.4 CPU-minutes (6364 s user and 442 s system, from `/usr/bin/time` around the whole script). It ended SIGNOFF OPEN with 53 of 55 rows met, the two rows on the mismatch spread listed in `signoff/pending`, and all three planted faults caught. That is inside the budget of 180 CPU-minutes. The benches' own CPU figures in that run were: ring 45 to 56 s a run (445 s over nine runs), model 178 to 196 s a run (1112 s over six runs), ramp 344 to 366 s a corner, loop 466 s at tt, 501 s at ss and 581 s at ff, phases 126 to 167 s a corner, reg_loop 72 to 103 s a run (525 s over six runs), flow 425 s, noise 130 s, spur 112 s, logic 69 s. The deck benches print no CPU. With the second regulator two fresh-clone runs took 145.6 and 174.8 CPU-minutes (commits 972db1d and 4a1aae1), so the third regulator's benches run faster, and the same work has varied by a fifth with the machine's load. On a 2-core machine 113.4 CPU-minutes would need at least 57 minutes, inside the 120-minute limit; that was not run.
 
 ## Layout of the project
 
