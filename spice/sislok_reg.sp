@@ -15,7 +15,7 @@ Nbybufp byp bynb vdd vdd pmos_lvt nfin=2 l=20n  $ drives the three bypass gates
 Nbybufn byp bynb vss vss nmos_lvt nfin=2 l=20n  $ drives the three bypass gates
 
 * pivot, and two taps of it whose difference is the window bottom
-Npivsrc vpivot pref vdd vdd pmos_lvt nfin=400 l=80n  $ 500 uA, 40x the reference
+Npivsrc vpivot pref vdd vdd pmos_lvt nfin=400 l=80n  $ 500 uA, 50x the reference
 Npivot vpivot vpivot vss vss nmos_lvt nfin=50 l=40n  $ 10 uA a fin, sets the pivot near 0.44 V
 rpivf vpivot vpf {20k*res_scale}
 cpivf vpf vss {32p*cap_scale}  $ the reference's path to vring below 0.5 MHz, and charged by the pivot within the bypass
