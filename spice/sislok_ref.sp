@@ -14,7 +14,7 @@ cset vset vss {50f*cap_scale}
 rref vdd vr {20k*res_scale}
 
 * error amplifier
-Ntail tail nd vss vss nmos_lvt nfin=16 l=160n  $ 1:1 with the master, so the loads' current per fin tracks the buffer's
+Ntail tail nd vss vss nmos_lvt nfin=16 l=320n  $ 1:1 with the master, so the loads' current per fin tracks the buffer's
 Ninset da vset tail vss nmos_lvt nfin=8 l=80n  $ long and wide against offset
 Ninref amp vr tail vss nmos_lvt nfin=8 l=80n  $ long and wide against offset
 Nloaddiode da da vdd vdd pmos_lvt nfin=16 l=40n  $ half the tail current
@@ -30,18 +30,21 @@ rout amp da {1g*res_scale}  $ sets the output while the amplifier has no current
 Nbufferon bufsource enb vdd vdd pmos_lvt nfin=8 l=20n  $ enable switch, a few millivolts
 Nbuffer gate amp bufsource vdd pmos_lvt nfin=8 l=40n  $ quarter of the master current, same current per fin as the loads
 Nreppass gate gate rep vss nmos_lvt nfin=16 l=20n  $ quarter of the pass device
-Nrepmaster rep rep vss vss nmos_lvt nfin=4 l=160n  $ quarter of the master
+Nrepmaster rep rep vss vss nmos_lvt nfin=4 l=320n  $ quarter of the master, same length
 
 * pass device and start-up
 Npass vr gate nd vss nmos_lvt nfin=64 l=20n  $ low vgs, so the buffer keeps room below vdd at ss and -40 c
 Nstart vr vset nd vss nmos_lvt nfin=2 l=80n  $ long, so its current in operation leaves the pass device and the replica matched
 
 * master and mirrors
-Nmaster nd nd vss vss nmos_lvt nfin=16 l=160n  $ long, so its gate sits near the pump's sink diode
-Ncp ibias_cp nd vss vss nmos_lvt nfin=16 l=160n  $ 1:1 with the master
-Nturn pd nd vss vss nmos_lvt nfin=16 l=160n  $ 1:1 with the master
-Npdiode pd pd vdd vdd pmos_lvt nfin=16 l=80n  $ 2x length for matching
-Namp ibias_amp pd vdd vdd pmos_lvt nfin=16 l=80n  $ 1:1 with its diode
+* The regulator's pivot rests on ibias_amp, so its chain is long: at 160 and 80 nm one sigma
+* on Namp, Npdiode, Nturn or Nmaster moved vring by 1.2 to 1.8 mV. At 640 nm the master's
+* gate rose so far that the buffer ran out of room at ss and -40 C.
+Nmaster nd nd vss vss nmos_lvt nfin=16 l=320n  $ long for matching, its gate near 0.35 V at tt
+Ncp ibias_cp nd vss vss nmos_lvt nfin=16 l=320n  $ 1:1 with the master
+Nturn pd nd vss vss nmos_lvt nfin=16 l=320n  $ 1:1 with the master
+Npdiode pd pd vdd vdd pmos_lvt nfin=16 l=640n  $ long for matching
+Namp ibias_amp pd vdd vdd pmos_lvt nfin=16 l=640n  $ 1:1 with its diode
 
 * off state
 Noffn nd enb vss vss nmos_lvt nfin=1 l=20n  $ switch, no current when on

@@ -3,6 +3,8 @@ Quiet mapping of the regulator
 
 The second regulator's translinear mapping stage gave 78.6 nV/√Hz referred to vctrl and a jitter term of 11.75 ps at ss, 125 °C and 4.0 GHz, and its floor is computed in the note on the noise of that stage. The third regulator replaces it with a mapping whose fast path is a voltage-to-current converter, a load and the error amplifier, and whose pivot, window bottom and temperature law come from filtered controls that only gates see.
 
+The sizes of the bias chain, the pivot's current, the law amplifier and the decoupling were changed later against mismatch, and the law was fitted again (design note on the mismatch of the regulator's pivot and law). The figures below are those of the stage as first built, in commits 10a2a6f and cebfb65.
+
 Structure
 ---------
 
@@ -74,9 +76,9 @@ With 100 pF on the pivot the startup bench took 113.7 ns at ss and -40 °C again
 Limits of the kept stage
 ------------------------
 
-The law loop holds its replica only between about 0 and 100 °C. At -40 °C the triode's gate rests within 17 mV of vss (0.000 V at ff, 0.004 V at tt, 0.017 V at ss), and at 125 °C the second stage's output stops near 0.15 V with the replica 6 to 11 mV short of rlaw's drop. At both ends the gain is therefore the triode's own at those gate voltages, and the rows above were met with that. A wider replica with a stronger second stage would keep the loop in range at both ends, but it changes the transfer and needs the rows fitted and run again. This is listed in ``signoff/pending`` as ``reg-law-range``.
+The law loop holds its replica only between about 0 and 100 °C. At -40 °C the triode's gate rests within 17 mV of vss (0.000 V at ff, 0.004 V at tt, 0.017 V at ss), and at 125 °C the second stage's output stops near 0.15 V with the replica 6 to 11 mV short of rlaw's drop. At both ends the gain is therefore the triode's own at those gate voltages, and the rows above were met with that. A wider replica with a stronger second stage would keep the loop in range at both ends, but it changes the transfer and needs the rows fitted and run again. This was listed in ``signoff/pending`` as ``reg-law-range``. The law amplifier was later rebuilt with long stages against its offset, and it then holds the replica within 0.6 mV of rlaw's drop at the nine runs (design note on the mismatch of the regulator's pivot and law).
 
 Mismatch
 --------
 
-The phases bench at ff gives a spread of -4.908 to +6.328% over its 30 seeds at the fixed 4.0 GHz vctrl, against about -3.8 to +4.5% with the second regulator. A threshold offset of one sigma on one device at a time, at ff and -40 °C with vctrl at 0.40 V (.op of the reference and regulator, schematic), moves vring by 4.56 mV for Nturn, 3.11 mV for Nbias and 1.89 mV for Npref, and by under 0.9 mV for every other device of the regulator (6.13 mV in root sum of squares). Those three set the pivot's 500 µA, and the pivot diode at 10 µA a fin moves by about 0.1 V for each doubling of its current. Four times the fins on the three and on every mirror of them moved the figures only to 4.06, 3.76 and 1.68 mV, because the mirrors went from moderate into weak inversion, where each millivolt of offset moves more of the current. A pivot whose voltage does not rest on that current, or a mirror chain long enough to match at the pivot's density, is the next step, and neither is built.
+The phases bench at ff gives a spread of -4.908 to +6.328% over its 30 seeds at the fixed 4.0 GHz vctrl, against about -3.8 to +4.5% with the second regulator. A threshold offset of one sigma on one device at a time, at ff and -40 °C with vctrl at 0.40 V (.op of the reference and regulator, schematic), moves vring by 4.56 mV for Nturn, 3.11 mV for Nbias and 1.89 mV for Npref, and by under 0.9 mV for every other device of the regulator (6.13 mV in root sum of squares). Those three set the pivot's 500 µA, and the pivot diode at 10 µA a fin moves by about 0.1 V for each doubling of its current. Four times the fins on the three and on every mirror of them moved the figures only to 4.06, 3.76 and 1.68 mV, because the mirrors went from moderate into weak inversion, where each millivolt of offset moves more of the current. At tt and 25 °C and at ss and 125 °C, where the law loop is in range, the law amplifier's loads gave more than the pivot's chain. Both were later made long, and the design note on the mismatch of the regulator's pivot and law records the steps and the spread that the phases bench then gives.
