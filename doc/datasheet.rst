@@ -1,7 +1,7 @@
 Sislok datasheet
 ================
 
-Sislok is an eight-phase ring PLL that synthesises 2.5, 3.0, 3.5 and 4.0 GHz from a 250 MHz reference (N = 10, 12, 14, 16) for the samplers of a four-lane serial receiver. It is designed in ASAP7 low-threshold FinFETs at 0.7 V ± 5% from -40 to 125 °C and is pre-layout. Every figure below names the run that made it and says whether it comes from the schematic (transistors, pre-layout) or from a behavioural model. A run is named by its bench and corner, as made by ``signoff sim signoff/sislok.toml BENCH --corner C`` (with ``--at temp=T`` where given) on the sources of this revision unless stated otherwise. This revision carries the second ring (``doc/notes/ring-second-design.rst``) with the third regulator, whose quiet mapping meets the jitter row (design note on the quiet mapping of the regulator), a reference whose amplifier has no systematic offset, a pump with a regulated master, the preset's switches cut to about 1% of its ladder, and the control logic through the stock OpenROAD flow. The rows table, the regulator, the noise budget and the phases' mismatch spread give the figures of the CI run of commit d2f0fd8. The coverage over corners, the closed loop, the behavioural model, the control logic's implementation, the reference spur, the start-up and the temperature ramp give those of the CI run of commit 972db1d, made with the second regulator, and have not been rewritten from the later run, whose figures for them are in its report. The bands at tt (commit 5428214), the block tables (commit 592b49c), the block CPU table (commit 2e78198), the leakage, the pump offset and the crossings give those of earlier commits, named in each, and the blocks that changed since are named there.
+Sislok is an eight-phase ring PLL that synthesises 2.5, 3.0, 3.5 and 4.0 GHz from a 250 MHz reference (N = 10, 12, 14, 16) for the samplers of a four-lane serial receiver. It is designed in ASAP7 low-threshold FinFETs at 0.7 V ± 5% from -40 to 125 °C and is pre-layout. Every figure below names the run that made it and says whether it comes from the schematic (transistors, pre-layout) or from a behavioural model. A run is named by its bench and corner, as made by ``signoff sim signoff/sislok.toml BENCH --corner C`` (with ``--at temp=T`` where given) on the sources of this revision unless stated otherwise. This revision carries the second ring (``doc/notes/ring-second-design.rst``) with the third regulator, whose quiet mapping meets the jitter row (design note on the quiet mapping of the regulator) and whose bias chains and law amplifier are sized against mismatch (design note on the mismatch of the regulator's pivot and law), a reference whose amplifier has no systematic offset, a pump with a regulated master, the preset's switches cut to about 1% of its ladder, and the control logic through the stock OpenROAD flow. The rows table, the regulator, the noise budget and the phases give the figures of the CI run of commit 90e79c4. The coverage over corners, the closed loop, the behavioural model, the control logic's implementation, the reference spur, the start-up and the temperature ramp give those of the CI run of commit 972db1d, made with the second regulator, and have not been rewritten from the later run, whose figures for them are in its report. The bands at tt (commit 5428214), the block tables (commit 592b49c), the block CPU table (commit 2e78198), the leakage, the pump offset and the crossings give those of earlier commits, named in each, and the blocks that changed since are named there.
 
 Ports
 -----
@@ -197,7 +197,7 @@ A row that names temperatures runs at each of them at every corner: the ring ben
 Rows and margins
 ----------------
 
-The project's own configuration adds the rows below to the specification's. The regulator's top row holds the headroom that the fastest band needs, the room row the reach of every target's band, six rows of the ramp bench bound the ring over temperature at the lock points that calibration finds at -40 °C, and the block rows hold the pump's current per code and its pull while disabled, the preset's tap span and drive, the divider's delay, the detector's gain and reset pulse and the regulator's loop with the ring as its load. The noise bench's rows hold the regulator's and the reference's jitter terms, the phases bench's rows the spread of the frequency over the mismatch seeds, and one model row at tt and 125 °C gives a circuit fault a short rerun. The figures below come from the CI run of commit d2f0fd8 (``signoff run signoff/sislok.toml``, schematic unless the row says model), each the worst of its runs at that corner, with the temperature in parentheses where the row has several.
+The project's own configuration adds the rows below to the specification's. The regulator's top row holds the headroom that the fastest band needs, the room row the reach of every target's band, six rows of the ramp bench bound the ring over temperature at the lock points that calibration finds at -40 °C, and the block rows hold the pump's current per code and its pull while disabled, the preset's tap span and drive, the divider's delay, the detector's gain and reset pulse and the regulator's loop with the ring as its load. The noise bench's rows hold the regulator's and the reference's jitter terms, the phases bench's rows the spread of the frequency over the mismatch seeds, and one model row at tt and 125 °C gives a circuit fault a short rerun. The figures below come from the CI run of commit 90e79c4 (``signoff run signoff/sislok.toml``, schematic unless the row says model), each the worst of its runs at that corner, with the temperature in parentheses where the row has several.
 
 .. list-table::
    :header-rows: 1
@@ -211,56 +211,56 @@ The project's own configuration adds the rows below to the specification's. The 
    * - regulator_top, vring at the window top with the ring at band 7
      - at least 0.58 V
      - 
-     - 0.5988 V
+     - 0.596 V
      - 
      - met
    * - ring_drift, worst change of f from -40 to 125 °C at the -40 °C lock points of 2.5 to 4.0 GHz
      - -6 to +6%
-     - 3.366%
-     - 0.995%
-     - 5.309%
+     - 2.68%
+     - 2.389%
+     - 4.278%
      - met
    * - ring_drift_slope, largest \|d ln f / dT\| at -40, 25 and 125 °C at those lock points
      - at most 0.05 %/°C
-     - 0.0223 %/°C
-     - 0.009 %/°C
-     - 0.0432 %/°C
+     - 0.037 %/°C
+     - 0.0425 %/°C
+     - 0.038 %/°C
      - met
    * - ring_gain_ratio_low, least ratio of the local gain at 125 °C to that at -40 °C
      - at least 0.7
-     - 0.8194
-     - 0.8052
-     - 0.8159
+     - 0.7645
+     - 0.7871
+     - 0.7806
      - met
    * - ring_gain_ratio_high, largest ratio of the local gain at 125 °C to that at -40 °C
      - at most 1.4
-     - 0.8424
-     - 0.823
-     - 0.8531
+     - 0.7859
+     - 0.8083
+     - 0.7893
      - met
    * - kvco_per_f_low, least (df/dvctrl)/f at -40, 25 and 125 °C at those lock points
      - at least 1.25 per volt
-     - 1.641 per volt
-     - 1.821 per volt
-     - 1.468 per volt
+     - 1.615 per volt
+     - 1.816 per volt
+     - 1.626 per volt
      - met
    * - kvco_per_f_high, largest (df/dvctrl)/f at -40, 25 and 125 °C at those lock points
      - at most 4 per volt
-     - 2.276 per volt
-     - 2.412 per volt
-     - 2.127 per volt
+     - 2.397 per volt
+     - 2.657 per volt
+     - 2.247 per volt
      - met
    * - pump_current_up, source current per code at code 43 over 0.7 µA·VDD/0.7 V/res_scale, -40 and 125 °C
      - 0.97 to 1.03
-     - 0.9986 to 1.006
-     - 0.9865 to 0.9928
-     - 1.007 to 1.015
+     - 0.9896 to 0.9926
+     - 0.9775 to 0.9797
+     - 0.9983 to 1.001
      - met
    * - pump_current_down, sink current per code at code 43, -40 and 125 °C
      - 0.97 to 1.03
-     - 0.9995 to 1.01
-     - 0.9875 to 0.9974
-     - 1.008 to 1.018
+     - 0.9905 to 0.9954
+     - 0.9785 to 0.984
+     - 0.9992 to 1.003
      - met
    * - pump_disabled_pull, pull of the disabled pump on a held tap while the detector switches, -40 and 125 °C
      - at most 100 µV
@@ -300,54 +300,54 @@ The project's own configuration adds the rows below to the specification's. The 
      - met
    * - regulator_phase_margin, least over every band at the centre tap and bands 0 and 7 at the window ends, -40 and 125 °C
      - at least 45°
-     - 53.16° (-40 °C)
-     - 48.46° (-40 °C)
-     - 59.45° (-40 °C)
+     - 50.95° (-40 °C)
+     - 46.11° (-40 °C)
+     - 57.79° (-40 °C)
      - met
    * - regulator_bandwidth, least unity-gain frequency over the same points, -40 and 125 °C
      - at least 200 MHz
-     - 243.4 MHz (125 °C)
-     - 254.9 MHz (125 °C)
-     - 214.4 MHz (125 °C)
+     - 252.7 MHz (125 °C)
+     - 276.9 MHz (125 °C)
+     - 220.8 MHz (125 °C)
      - met
    * - band_room, least room of a lock point to the window edges, -40, 25 and 125 °C
      - at least 11%
-     - 14.45% (125 °C)
-     - 12.46% (125 °C)
-     - 11.44% (125 °C)
+     - 12.37% (125 °C)
+     - 11.73% (125 °C)
+     - 12.31% (125 °C)
      - met
    * - regulator_jitter, the regulator's own jitter term at 4.0 GHz (model)
      - at most 1.2 ps
      - 
-     - 0.9308 ps
+     - 0.9316 ps
      - 
      - met
    * - reference_jitter, the reference's jitter term through the regulator and the pump (model)
      - at most 0.5 ps
      - 
-     - 0.3115 ps
+     - 0.269 ps
      - 
      - met
    * - mismatch_spread_low, lowest f over 30 seeds at the fixed 4.0 GHz vctrl, from the run without mismatch
      - at least -3%
-     - -3.602%
-     - -2.501%
-     - -4.907%
-     - unmet, pending
+     - -1.299%
+     - -1.004%
+     - -1.628%
+     - met
    * - mismatch_spread_high, highest f over 30 seeds at the fixed 4.0 GHz vctrl, from the run without mismatch
      - at most +3%
-     - 4.913%
-     - 4.315%
-     - 6.321%
-     - unmet, pending
+     - 1.171%
+     - 0.816%
+     - 1.922%
+     - met
    * - crossover_n16, calibrated crossover at N = 16 (model)
      - 7.5 to 12.5 MHz
-     - 10.54 MHz
+     - 10.09 MHz
      - 
      - 
      - met
 
-Every row in the table is met but the two rows on the mismatch spread, which are listed in ``signoff/pending`` with their reason. With the second regulator (CI run of commit 972db1d) the least room was 12.75% at ss and 125 °C, the drift -3.16 to +3.75%, the least gain ratio 0.808 and the regulator's least margin and crossover 52.1° and 248 MHz. The third regulator's room is least at ff and 125 °C, 11.44%, and its drift is largest there, 5.31%, because its transfer was fitted to the rows rather than to the second regulator's (design note on the quiet mapping of the regulator).
+Every row in the table is met. With the second regulator (CI run of commit 972db1d) the least room was 12.75% at ss and 125 °C, the drift -3.16 to +3.75%, the least gain ratio 0.808 and the regulator's least margin and crossover 52.1° and 248 MHz. The third regulator's room is least at ss and 125 °C, 11.74%, and its drift is largest at ff, 4.28%, because its transfer was fitted to the rows rather than to the second regulator's. As first built (CI run of commit d2f0fd8) the mismatch spread reached -4.91 and +6.32% at ff; the bias chains and the law amplifier were then made long and the law fitted again (design note on the mismatch of the regulator's pivot and law).
 
 The table below holds every row of the specification and of the project's own configuration as it stood with the first ring, with its limit, its worst figure and the margin to the limit, in calibrated and in fallback mode, at the estimated wire loads (1x, each local net 0.15 fF and each sampler wire 5 fF) and with every wire load doubled (2x, 0.30 fF and 10 fF, ``spice/sislok_wire_2x.inc``), and how each margin moves. It is the first ring's table. Its 1x figures come from the CI run of commit d2fb4a9 (``signoff run signoff/sislok.toml``) and its 2x figures from ``make wires-2x`` on the same commit, both of which ended SIGNOFF OPEN with all three planted faults caught. It does not hold the rows above, and none of its figures describes the second ring or its regulators. It is generated again when the whole sign-off and the run with doubled wire loads are made on the second ring, and neither has been made yet (``wire-loads-doubled`` in ``signoff/pending``). The figures of the second ring are those of the sections below. On ASAP7 no analog block is drawn, so the run at 2x stands in for layout parasitics. A figure names its bench, corner and temperature and says whether it comes from the model or the schematic, and a row that a run could not measure lists the places without a figure. Fallback mode has rows of its own only for lock and phase margin. Rows of benches that no pump code bears on hold for both modes, and the loop, ramp, noise and spur benches run in calibrated mode only.
 
@@ -360,14 +360,16 @@ Ring and regulator
 
 The ring has four pseudo-differential stages and a cross-coupled latch between the two halves of each stage. Each stage device is 16 fins at 40 nm, twice the minimum length against flicker noise, and each latch device is half of that. The ring draws about 240 µA at vring = 0.5 V at tt. Every capacitor on a ring node is a gate. An nmos whose channel sits at vss is inverted over the upper part of the swing, and a pmos in parallel whose channel sits at vdd is inverted over the lower part. A fixed pair of 14 fins at 100 nm on each node sets the fastest band. Binary units of 6, 12 and 24 fins at 100 nm on each node make the band bank, driven by band0, band1 and band2 through buffers inside the ring. A unit is switched off by holding its channel at the opposite rail, which leaves only its overlap capacitance. The bank therefore follows the devices over process and temperature instead of the ±20% spread of passive capacitors. Each band line and each rail reaches its units' sources by a one-ohm strap of its own, so that no device has drain and source on one net. Such a device leaves the kit model's internal nodes singular in ngspice (``doc/notes/ring-gate-bank-operating-point.rst``). The start-up kick device and its seven off copies are 24 fins at 20 nm.
 
-The regulator's error amplifier, a five-transistor stage with a 1 mA tail and 128-fin inputs, drives a pmos pass device of 960 fins, which keeps its gain with about 80 mV across it at the ss window top when hot. The decoupling on vring is a gate of 462,000 fins (100 devices of 4620 fins at 100 nm), about 77 pF at ss and 125 °C, so that it grows where the loop is fastest and holds the crossover against process, where a passive capacitor spreads the other way. vctrl sees only the gate of the mapping's converter. The mapping's fast path is the converter, the summing node's load and the amplifier (design note on the quiet mapping of the regulator).
+The regulator's error amplifier, a five-transistor stage with a 0.71 mA tail (tt, 25 °C) and 128-fin inputs, drives a pmos pass device of 960 fins, which keeps its gain with about 80 mV across it at the ss window top when hot. The decoupling on vring is a gate of 508,200 fins (100 devices of 5082 fins at 100 nm), about 85 pF at ss and 125 °C, so that it grows where the loop is fastest and holds the crossover against process, where a passive capacitor spreads the other way. vctrl sees only the gate of the mapping's converter. The mapping's fast path is the converter, the summing node's load and the amplifier (design note on the quiet mapping of the regulator).
 
-* The amplifier holds its inverting input, the summing node fb, at the filtered pivot vpf, so fb is the low-impedance copy of the pivot that carries the load's signal current. vpf is a diode of fifty 40 nm fins fed 500 µA from the reference, about 0.44 V, filtered by 20 kΩ and 32 pF.
-* The converter's amplifier (1 mA, 256-fin inputs) forces the source of a 2000-fin pmos follower to vctrl, so the follower's gate vsn sits one source-gate voltage vb below vctrl, and rmap (300 Ω) carries (vctrl - vb)/rmap through a 256-fin nmos from fb. A replica of the follower at an eighth of its size, held by a pmos-input amplifier at a source-gate voltage of 0.28 V taken from two taps of the pivot, sets both followers' bias through 100 kΩ and 20 pF.
-* The load from vring to fb is 85 Ω in series with a 546-fin pmos at 100 nm in triode. A replica of the load at 24 fins carries 10 µA against rlaw (4.73 kΩ), which carries the ptat current less a constant, and a two-stage amplifier sets both triode gates through 20 pF and then 100 kΩ and 10 pF, so the load's resistance, and with it the gain, rises with temperature.
-* So vring = vpf + (vctrl - vb)·R(T)/rmap. The gain from vctrl between the window ends is 0.426 at -40 °C, 0.510 at 25 °C and 0.623 at 125 °C at tt, 0.449 to 0.633 at ss and 0.410 to 0.597 at ff (.dc of the reference and regulator with a 2.6 kΩ load).
+* The amplifier holds its inverting input, the summing node fb, at the filtered pivot vpf, so fb is the low-impedance copy of the pivot that carries the load's signal current. vpf is a diode of fifty 40 nm fins, about 0.43 V, filtered by 20 kΩ and 32 pF. Its current is 394 µA at tt and 25 °C from the reference through mirrors at 320 nm and a ptat share of 23 to 41 µA from -40 to 125 °C.
+* The converter's amplifier (1 mA, 256-fin inputs) forces the source of a 2000-fin pmos follower to vctrl, so the follower's gate vsn sits one source-gate voltage vb below vctrl, and rmap (300 Ω) carries (vctrl - vb)/rmap through a 256-fin nmos from fb. A replica of the follower at an eighth of its size, held by a pmos-input amplifier at a source-gate voltage of 0.24 V taken from two taps of the pivot, sets both followers' bias through 100 kΩ and 20 pF.
+* The load from vring to fb is 85 Ω in series with a 546-fin pmos at 100 nm in triode. A replica of the load at 24 fins with 443 Ω in series carries 18 µA against rlaw (2.33 kΩ), which carries the ptat current less a constant (20 µA at tt and 25 °C), and a two-stage amplifier of long devices sets both triode gates through 20 pF and then 100 kΩ and 10 pF, so the load's resistance, and with it the gain, rises with temperature.
+* So vring = vpf + (vctrl - vb)·R(T)/rmap. The gain from vctrl between the window ends is 0.450 at -40 °C, 0.514 at 25 °C and 0.619 at 125 °C at tt, 0.470 to 0.657 at ss and 0.432 to 0.585 at ff (.dc of the reference and regulator with a 2.6 kΩ load).
 
-A 300 ns one-shot from en closes a switch across each filter resistor, so the filtered nodes start with their sources after the supply ramp. The law loop holds its replica only between about 0 and 100 °C, and at the temperature ends the gain is the triode's own (``reg-law-range`` in ``signoff/pending``). A 100 MΩ resistor pulls the pass device's gate toward its on state with under 5 nA, and 1 MΩ holds the triode's gate, which the ring bench needs to find its operating point at ff and -40 °C. The reg_loop bench gives a unity-gain frequency of at least 214.4 MHz and a phase margin of at least 48.46° with the running ring at every band, in the CI run of commit d2f0fd8. The regulator bench at ss and 125 °C in that run gives the figures below (schematic, with the ring at band 7).
+The mirrors that set the pivot's current, the reference's chain to ibias_amp, the ptat mirror and the law amplifier are long devices, so that one sigma of threshold offset on any one device moves vring by at most 0.71 mV and all of them together by 1.8 to 1.9 mV in root sum of squares at the three corner temperatures (.op of the reference and regulator at vctrl 0.40 V), against 6.0 to 6.9 mV with the short devices of the first build. The amplifier tails keep 40 nm devices on a diode of their own.
+
+A 300 ns one-shot from en closes a switch across each filter resistor, so the filtered nodes start with their sources after the supply ramp. The law loop holds its replica within 0.6 mV of rlaw's drop at the nine runs (.dc with a 2.6 kΩ load at vctrl 0.40 V). A 100 MΩ resistor pulls the pass device's gate toward its on state with under 5 nA, and 1 MΩ holds the triode's gate, which the ring bench needs to find its operating point at ff and -40 °C. The reg_loop bench gives a unity-gain frequency of at least 220.8 MHz (ff, 125 °C) and a phase margin of at least 46.11° (ss, -40 °C) with the running ring at every band, in the CI run of commit 90e79c4. The regulator bench at ss and 125 °C in that run gives the figures below (schematic, with the ring at band 7).
 
 .. list-table::
    :header-rows: 1
@@ -375,17 +377,17 @@ A 300 ns one-shot from en closes a switch across each filter resistor, so the fi
    * - figure
      - ss, 125 °C
    * - vring at vctrl 0.30 V, V1 (0.323 V), V2 (0.418 V) and the window top (0.465 V), ring at band 7
-     - 0.495, 0.511, 0.574, 0.599 V
+     - 0.488, 0.506, 0.571, 0.596 V
    * - slope beta between the window ends, current drawn from vctrl at the window top
-     - 0.631, 0.94 nA
+     - 0.655, 0.94 nA
    * - vring, ring current and supply current at the centre tap (0.380 V), ring at band 7
-     - 0.550 V, 239 µA, 4041 µA
+     - 0.546 V, 235 µA, 3776 µA
    * - ring frequency at that point, the ring without its buffers
-     - 4.65 GHz
-   * - overshoot and settling to 5% after a 10 mV step of vctrl at the centre tap (vring moves 6.4 mV)
-     - 7.1%, 0.99 ns
+     - 4.60 GHz
+   * - overshoot and settling to 5% after a 10 mV step of vctrl at the centre tap (vring moves 6.7 mV)
+     - 12.8%, 1.05 ns
 
-The project row regulator_top asks at least 0.58 V at the ss window top and 125 °C, where the fastest band needs its highest supply, and is met with 0.599 V. The regulator draws 3.76 mA at tt and 25 °C with a 2.6 kΩ load in place of the ring, 1.93 mA more than the second regulator (.dc of the reference and regulator), so it spends 1.35 mW more, inside the 2.5 mW that the plan allows. The second regulator's translinear mapping stage, its attempts on noise and the floor of that structure are in ``doc/notes/reg-mapping-noise.rst``.
+The project row regulator_top asks at least 0.58 V at the ss window top and 125 °C, where the fastest band needs its highest supply, and is met with 0.596 V. The regulator draws 3.59 mA at tt and 25 °C with a 2.6 kΩ load in place of the ring at vctrl 0.40 V, 1.76 mA more than the second regulator (.dc of the reference and regulator), so it spends 1.23 mW more, inside the 2.5 mW that the plan allows. The second regulator's translinear mapping stage, its attempts on noise and the floor of that structure are in ``doc/notes/reg-mapping-noise.rst``.
 
 Frequency bands
 ---------------
@@ -886,7 +888,7 @@ The flow routed the block with no router or antenna violation, and its timing se
 Noise budget
 ------------
 
-The noise bench (``signoff sim signoff/sislok.toml noise``) estimates the jitter from 1 to 125 MHz by source. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure here is an estimate from simulated sensitivities and device noise (model). The ring's impulse sensitivity comes from 25 charge kicks of 100 aC on one ring node in one transient of the ring with its regulator, reference and buffers, each kick fitted on the edges between it and its neighbours (five kicks at 200 aC check that it is linear, five on another node that the nodes are alike). The ring's device noise comes from ``.noise`` at 16 bias points along the cycle, gate-connected devices included, combined in the form of "A General Theory of Phase Noise in Electrical Oscillators" with the noise modulated through the sensitivity. The regulator's noise referred to vctrl, the pump's output noise and the reference's share of both come from ``.noise`` by device at the lock point. The phase buffer's and the detector's edge jitter come from ``.noise`` of the devices that drive each transition, at five points along it. Each source passes through the loop's transfer function (5 kΩ, 19 pF, 0.5 pF, N = 16, 250 MHz). The reference clock itself is an ideal source in every bench and adds nothing. The power is the supply current of every simulated block at the lock point, the divider excepted. The regulator's term is split by part from the same ``.noise`` run, by the names of the regulator's devices: the error amplifier and pass device, the feedback (the summing node's load, which is also the pivot's fast copy), the mapping's signal path (the converter and rmap), and the filtered references and biases. The figures come from the noise bench at ss and 125 °C (the CI run of commit d2f0fd8, model estimate from schematic sensitivities), with the budgets of the Sislok architecture (noise, spur and power budgets, and the regulator's noise).
+The noise bench (``signoff sim signoff/sislok.toml noise``) estimates the jitter from 1 to 125 MHz by source. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure here is an estimate from simulated sensitivities and device noise (model). The ring's impulse sensitivity comes from 25 charge kicks of 100 aC on one ring node in one transient of the ring with its regulator, reference and buffers, each kick fitted on the edges between it and its neighbours (five kicks at 200 aC check that it is linear, five on another node that the nodes are alike). The ring's device noise comes from ``.noise`` at 16 bias points along the cycle, gate-connected devices included, combined in the form of "A General Theory of Phase Noise in Electrical Oscillators" with the noise modulated through the sensitivity. The regulator's noise referred to vctrl, the pump's output noise and the reference's share of both come from ``.noise`` by device at the lock point. The phase buffer's and the detector's edge jitter come from ``.noise`` of the devices that drive each transition, at five points along it. Each source passes through the loop's transfer function (5 kΩ, 19 pF, 0.5 pF, N = 16, 250 MHz). The reference clock itself is an ideal source in every bench and adds nothing. The power is the supply current of every simulated block at the lock point, the divider excepted. The regulator's term is split by part from the same ``.noise`` run, by the names of the regulator's devices: the error amplifier and pass device, the feedback (the summing node's load, which is also the pivot's fast copy), the mapping's signal path (the converter and rmap), and the filtered references and biases. The figures come from the noise bench at ss and 125 °C (the CI run of commit 90e79c4, model estimate from schematic sensitivities), with the budgets of the Sislok architecture (noise, spur and power budgets, and the regulator's noise).
 
 .. list-table::
    :header-rows: 1
@@ -895,28 +897,28 @@ The noise bench (``signoff sim signoff/sislok.toml noise``) estimates the jitter
      - ss, 125 °C, 4.00 GHz
      - budget
    * - ring
-     - 1.74 ps
+     - 1.73 ps
      - 2.0 ps
    * - regulator, its own devices (largest density referred to vctrl from 1 to 125 MHz)
-     - 0.931 ps (11.09 nV/√Hz)
+     - 0.932 ps (11.38 nV/√Hz)
      - 1.2 ps
    * - of which the error amplifier and pass device
-     - 0.530 ps (4.18 nV/√Hz)
+     - 0.462 ps (3.53 nV/√Hz)
      - 0.6 ps
    * - of which the feedback and pivot copy
-     - 0.468 ps (3.42 nV/√Hz)
+     - 0.475 ps (3.38 nV/√Hz)
      - 0.5 ps
    * - of which the mapping's signal path
-     - 0.571 ps (4.30 nV/√Hz)
+     - 0.595 ps (4.36 nV/√Hz)
      - 0.9 ps
    * - of which the filtered references and biases
-     - 0.203 ps (8.67 nV/√Hz, most of it below 1 MHz)
+     - 0.273 ps (9.31 nV/√Hz, most of it below 1 MHz)
      -
    * - reference, through the regulator and the pump
-     - 0.312 ps
+     - 0.269 ps
      - 0.5 ps
    * - pump (reset pulse 72 ps)
-     - 0.59 ps
+     - 0.60 ps
      - 1.0 ps with the detector
    * - detector, edges of the up and down pulses
      - 0.17 ps
@@ -925,28 +927,28 @@ The noise bench (``signoff sim signoff/sislok.toml noise``) estimates the jitter
      - 0.16 ps
      - 1.0 ps
    * - filter resistor
-     - 1.42 ps
+     - 1.46 ps
      - 1.7 ps
    * - total
-     - 2.53 ps
+     - 2.55 ps
      - 5 ps (stretch 4 ps)
-   * - loop power (ring and regulator 2.67 mW, buffers 0.20 mW, reference, detector and pump 0.04 mW)
-     - 2.90 mW
+   * - loop power (ring and regulator 2.50 mW, buffers 0.20 mW, reference, detector and pump 0.04 mW)
+     - 2.74 mW
      -
    * - figure of merit, 10·log10((σ/1 s)²·(P/1 mW))
-     - -227.3 dB
+     - -227.5 dB
      - -225 dB aim
    * - carrier, band, vctrl, Kvco, pump code, crossover
-     - 4.000 GHz, 6, 0.381 V, 7.40 GHz/V, 42, 9.86 MHz
+     - 4.001 GHz, 6, 0.387 V, 7.63 GHz/V, 41, 9.92 MHz
      -
    * - ring current, checks of the impulse-sensitivity fit (linearity, symmetry)
-     - 241 µA, 10.3%, 10.4%
+     - 241 µA, 4.4%, 4.1%
      -
    * - CPU
-     - 130 s
+     - 172 s, on a machine shared with other runs
      - 4 min
 
-The jitter row and its 4 ps stretch row are met, and so are the project rows regulator_jitter and reference_jitter. Through the regulator the reference gives under 1.9 nV/√Hz at 1 MHz and under 0.9 nV/√Hz from 3 to 30 MHz referred to vctrl, and its path through the pump fell when the pump's master stopped ringing near 10 MHz (``doc/notes/cp-master-noise.rst``). With the second regulator the jitter was 12.67 ps, 11.75 ps of it the regulator's own and 4.05 ps the reference's, and the figure of merit -216.9 dB at 1.27 mW (CI run of commit 972db1d). The third regulator spends 1.6 mW more in the noise bench and lowers the regulator's term twelvefold, so the figure of merit is 10.4 dB lower. The quiet mapping and its attempts are in the design note on the quiet mapping of the regulator. How the ring's impulse sensitivity is fitted is in ``doc/notes/noise-isf-fit.rst``, the buffer, detector and reference terms in ``doc/notes/noise-edge-terms.rst``, the split by part in ``doc/notes/noise-regulator-parts.rst`` and the power and figure of merit in ``doc/notes/noise-figure-of-merit.rst``. The plot below is the phase noise by source at ss, 125 °C and 4.0 GHz, from the noise bench's run in the CI run of commit d2f0fd8 (``python3 -m model.noise`` on its folder, model estimate).
+The jitter row and its 4 ps stretch row are met, and so are the project rows regulator_jitter and reference_jitter. Through the regulator the reference gives under 1.9 nV/√Hz at 1 MHz and under 0.9 nV/√Hz from 3 to 30 MHz referred to vctrl, and its path through the pump fell when the pump's master stopped ringing near 10 MHz (``doc/notes/cp-master-noise.rst``). With the second regulator the jitter was 12.67 ps, 11.75 ps of it the regulator's own and 4.05 ps the reference's, and the figure of merit -216.9 dB at 1.27 mW (CI run of commit 972db1d). The third regulator spends 1.5 mW more in the noise bench and lowers the regulator's term twelvefold, so the figure of merit is 10.6 dB lower. The quiet mapping and its attempts are in the design note on the quiet mapping of the regulator. How the ring's impulse sensitivity is fitted is in ``doc/notes/noise-isf-fit.rst``, the buffer, detector and reference terms in ``doc/notes/noise-edge-terms.rst``, the split by part in ``doc/notes/noise-regulator-parts.rst`` and the power and figure of merit in ``doc/notes/noise-figure-of-merit.rst``. The plot below is the phase noise by source at ss, 125 °C and 4.0 GHz, from the noise bench's run in the CI run of commit 90e79c4 (``python3 -m model.noise`` on its folder, model estimate).
 
 .. image:: plots/phase_noise_ss.png
 
@@ -984,7 +986,7 @@ Every target lies inside its band at ss and 125 °C, so the figure describes a l
 Phases
 ------
 
-The phases bench (``signoff sim signoff/sislok.toml phases``) measures the eight buffered clocks at 4.0 GHz over the 30 fixed mismatch seeds (schematic). The reference, regulator, ring, eight phase buffers with their sampler loads, the divider path buffer and three dummies are simulated as in the top cell. Every transistor of the ring, regulator, reference and buffers carries a threshold offset of 10 mV / sqrt(nfin · L / 20 nm) sigma. The band and vctrl for 4.0 GHz come from two ring runs without mismatch, the first comparing the bands at the centre tap and the second sweeping the chosen band over the window. Each seed finds its own operating point at that vctrl, with the settled state of a run without mismatch as node guesses, is kicked 0.1 ns later, and is measured over two whole cycles after 2.0 ns (``doc/notes/phases-seed-start.rst``). The bench shunts every node with 100 MΩ. The spacing error is the largest \|t(k) − t(0) − k·T/8\| over the rising edges at VDD/2, and the duty error the largest \|high time / T − 50%\|, each the worst over the clocks, the cycles and the seeds. The figures come from ``signoff sim signoff/sislok.toml phases`` in the CI run of commit 972db1d (schematic). Each seed starts with the ring and buffers held at a point of the run without mismatch (``doc/notes/phases-seed-cpu.rst``).
+The phases bench (``signoff sim signoff/sislok.toml phases``) measures the eight buffered clocks at 4.0 GHz over the 30 fixed mismatch seeds (schematic). The reference, regulator, ring, eight phase buffers with their sampler loads, the divider path buffer and three dummies are simulated as in the top cell. Every transistor of the ring, regulator, reference and buffers carries a threshold offset of 10 mV / sqrt(nfin · L / 20 nm) sigma. The band and vctrl for 4.0 GHz come from two ring runs without mismatch, the first comparing the bands at the centre tap and the second sweeping the chosen band over the window. Each seed finds its own operating point at that vctrl, with the settled state of a run without mismatch as node guesses, is kicked 0.1 ns later, and is measured over two whole cycles after 2.0 ns (``doc/notes/phases-seed-start.rst``). The bench shunts every node with 100 MΩ. The spacing error is the largest \|t(k) − t(0) − k·T/8\| over the rising edges at VDD/2, and the duty error the largest \|high time / T − 50%\|, each the worst over the clocks, the cycles and the seeds. The figures come from ``signoff sim signoff/sislok.toml phases`` in the CI run of commit 90e79c4 (schematic). Each seed starts with the ring and buffers held at a point of the run without mismatch (``doc/notes/phases-seed-cpu.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -994,43 +996,47 @@ The phases bench (``signoff sim signoff/sislok.toml phases``) measures the eight
      - ss, 125 °C
      - ff, -40 °C
    * - band, vctrl
-     - 5, 0.396 V
-     - 7, 0.347 V
-     - 4, 0.433 V
+     - 5, 0.424 V
+     - 6, 0.387 V
+     - 5, 0.411 V
    * - frequency without mismatch
+     - 4.004 GHz
      - 4.001 GHz
-     - 3.997 GHz
-     - 3.999 GHz
+     - 3.998 GHz
    * - frequency over the seeds, least, mean and largest
-     - 3.89, 3.99, 4.12 GHz
-     - 3.92, 3.98, 4.07 GHz
-     - 3.85, 4.00, 4.18 GHz
+     - 3.95, 3.99, 4.05 GHz
+     - 3.96, 3.99, 4.03 GHz
+     - 3.93, 3.98, 4.07 GHz
+   * - spread of the frequency over the seeds from the run without mismatch (rows mismatch_spread_low and _high, ±3%)
+     - -1.299 to +1.171%
+     - -1.004 to +0.816%
+     - -1.628 to +1.922%
    * - spacing error, worst seed
-     - 0.946 ps (seed 22)
-     - 0.917 ps (seed 22)
-     - 0.962 ps (seed 22)
+     - 0.868 ps (seed 22)
+     - 0.786 ps (seed 22)
+     - 1.037 ps (seed 22)
    * - duty error, worst seed
-     - 1.791% (seed 4)
-     - 2.041% (seed 4)
-     - 1.816% (seed 4)
+     - 1.404% (seed 7)
+     - 1.250% (seed 7)
+     - 1.725% (seed 7)
    * - without mismatch
-     - 0.047 ps, 0.345%
-     - 0.035 ps, 0.351%
-     - 0.063 ps, 0.457%
+     - 0.053 ps, 0.362%
+     - 0.033 ps, 0.126%
+     - 0.053 ps, 0.572%
    * - period drift within a seed's run
-     - 0.056%
-     - 0.042%
-     - 0.061%
+     - 0.047%
+     - 0.030%
+     - 0.058%
    * - seeds run again at a second shunt
      - 0
      - 0
      - 0
-   * - CPU
-     - 180 s
-     - 167 s
-     - 211 s
+   * - CPU, on a machine shared with other runs
+     - 175 s
+     - 156 s
+     - 194 s
 
-The specification's rows (2.5 ps, 50 ± 3%) are met at tt, ss and ff. The second ring reaches 4.0 GHz at ss and 125 °C, so the rows have a figure there. The seeds run at the fixed lock vctrl, so their frequencies spread about the frequency without mismatch as the table gives. The table gives the second regulator's figures (CI run of commit 972db1d). With the third regulator the frequency at the fixed lock vctrl spreads over the seeds by -3.60 to +4.91% at tt, -2.50 to +4.32% at ss and -4.91 to +6.32% at ff from the run without mismatch, against the project's ±3% (rows mismatch_spread_low and mismatch_spread_high, unmet and pending, CI run of commit d2f0fd8), and the spacing and duty errors are 0.953, 0.808 and 0.973 ps and 1.379, 1.151 and 1.684% at tt, ss and ff, met. Most of the regulator's share comes from the bias mirror that sets the pivot's current (design note on the quiet mapping of the regulator). The loop takes such an offset up in vctrl, but it spends window room and moves each chip's drift. The spacing and duty errors are taken once each seed has settled. The pump, the sampler loads and the divider's clock loads carry no offsets. Which group of cells gives the errors was measured on the first ring alone (tt, worst seeds, the ring giving 0.812 of 0.873 ps of spacing error and the buffers 1.283 of 1.456% of duty error) and has not been measured on the second.
+The specification's rows (2.5 ps, 50 ± 3%) are met at tt, ss and ff. The second ring reaches 4.0 GHz at ss and 125 °C, so the rows have a figure there. The seeds run at the fixed lock vctrl, so their frequencies spread about the frequency without mismatch as the table gives. The spread rows hold the frequency at the fixed lock vctrl within ±3%, because the loop takes such an offset up in vctrl, which spends window room and moves each chip's drift. With the second regulator the spread at ff was -3.8 to +4.5% (CI run of commit 972db1d), and with the third as first built -4.91 to +6.32% (CI run of commit d2f0fd8), nearly all of it from the regulator and the reference: the mirrors that set the pivot's current and the law amplifier were short and in weak inversion. With them long the spread is under 2% at every corner, and the regulator still gives more of it than the ring, whose own offsets gave -0.69 to +0.62% at ff (design note on the mismatch of the regulator's pivot and law). The spacing and duty errors are taken once each seed has settled. The pump, the sampler loads and the divider's clock loads carry no offsets. Which group of cells gives the errors was measured on the first ring alone (tt, worst seeds, the ring giving 0.812 of 0.873 ps of spacing error and the buffers 1.283 of 1.456% of duty error) and has not been measured on the second.
 
 Start-up
 --------

@@ -227,7 +227,7 @@ The calibrated loop (logic, model with the real logic, a bench for every row, do
      - The first regulator's noise referred to vctrl is 14 to 34 nV/√Hz against 4, 2.47 ps at ss.
      - serious
      - At most 6 nV/√Hz from 10 to 125 MHz at 10 GHz/V, term at most 1.5 ps.
-     - Met with the third regulator (R28): its own term is 0.931 ps and its largest noise referred to vctrl from 1 to 125 MHz 11.1 nV/√Hz at 7.40 GHz/V, most of it below 10 MHz from the filtered biases, with the amplifier, feedback and mapping at 4.18, 3.42 and 4.30 nV/√Hz (noise bench at ss, CI run of commit d2f0fd8, model estimate). The second regulator's translinear mapping stage gave 78.6 nV/√Hz and 11.75 ps (CI run of commit 972db1d), and its attempts are in ``doc/notes/reg-mapping-noise.rst``.
+     - Met with the third regulator (R28): its own term is 0.932 ps and its largest noise referred to vctrl from 1 to 125 MHz 11.4 nV/√Hz at 7.63 GHz/V, most of it below 10 MHz from the filtered biases, with the amplifier, feedback and mapping at 3.53, 3.38 and 4.36 nV/√Hz (noise bench at ss, CI run of commit 90e79c4, model estimate). The second regulator's translinear mapping stage gave 78.6 nV/√Hz and 11.75 ps (CI run of commit 972db1d), and its attempts are in ``doc/notes/reg-mapping-noise.rst``.
    * - R17
      - The first ring draws 105 to 140 µA and its term is 2.66 ps.
      - serious
@@ -242,7 +242,7 @@ The calibrated loop (logic, model with the real logic, a bench for every row, do
      - CI's CPU does not close once every row runs; the loop bench takes 1437 to 1821 s a corner against 12 minutes.
      - serious
      - CPU table re-based on measured times; loop bench at 12 minutes a corner.
-     - The settling run now takes its 2 ps step only around the reference's edges and 20 ps between, and the ten transistor cycles stop when their count window closes (``doc/notes/loop-bench-cpu.rst``): 611.8 s against 928.1 s at tt on the first ring with every figure unchanged but the fitted loop delay (0.1 ps). In the CI run of commit 533040d, with the loop running whole at ss for the first time, the loop bench took 697 s at tt, 797 s at ss and 909 s at ff, and the whole CI run 137.5 CPU minutes (pending ``ci-time`` for ss and ff). A later whole-deck run of a corner now starts from the shunt and step the last one took, and the settling run's 2 ps windows are narrower, 0.1 ns before to 0.2 ns after each rising reference edge and to 0.1 ns after each falling one, with every printed figure at tt, ss and ff unchanged (``doc/notes/loop-bench-cpu-corners.rst``). On the second ring the bench still took 723, 794 and 1004 s at tt, ss and ff by hand on a loaded machine, over its 12 minutes. At ff the whole-deck runs stay at 2 ps, because every start at 3 ps there collapsed (pending ``loop-cpu``). In the CI run of commit 972db1d the whole of CI took 145.6 CPU minutes and 23:28 on 8 cores, and in a second one on the same sources (commit 4a1aae1) 174.8 CPU minutes and 26:45, both inside the 180-minute budget, so ``ci-time`` is closed; the loop bench (704 to 931 s a corner), the ramp bench (405 to 618 s) and the flow bench (604 s) are still over their own budgets in one run or both (pending ``loop-cpu``, ``ramp-cpu``, ``flow-cpu``). In the CI run of commit d2f0fd8 the loop bench took 466, 501 and 581 s at tt, ss and ff, inside its 12 minutes, and the whole of CI 113.4 CPU-minutes (README).
+     - The settling run now takes its 2 ps step only around the reference's edges and 20 ps between, and the ten transistor cycles stop when their count window closes (``doc/notes/loop-bench-cpu.rst``): 611.8 s against 928.1 s at tt on the first ring with every figure unchanged but the fitted loop delay (0.1 ps). In the CI run of commit 533040d, with the loop running whole at ss for the first time, the loop bench took 697 s at tt, 797 s at ss and 909 s at ff, and the whole CI run 137.5 CPU minutes (pending ``ci-time`` for ss and ff). A later whole-deck run of a corner now starts from the shunt and step the last one took, and the settling run's 2 ps windows are narrower, 0.1 ns before to 0.2 ns after each rising reference edge and to 0.1 ns after each falling one, with every printed figure at tt, ss and ff unchanged (``doc/notes/loop-bench-cpu-corners.rst``). On the second ring the bench still took 723, 794 and 1004 s at tt, ss and ff by hand on a loaded machine, over its 12 minutes. At ff the whole-deck runs stay at 2 ps, because every start at 3 ps there collapsed (pending ``loop-cpu``). In the CI run of commit 972db1d the whole of CI took 145.6 CPU minutes and 23:28 on 8 cores, and in a second one on the same sources (commit 4a1aae1) 174.8 CPU minutes and 26:45, both inside the 180-minute budget, so ``ci-time`` is closed; the loop bench (704 to 931 s a corner), the ramp bench (405 to 618 s) and the flow bench (604 s) are still over their own budgets in one run or both (pending ``loop-cpu``, ``ramp-cpu``, ``flow-cpu``). In the CI run of commit d2f0fd8 the loop bench took 466, 501 and 581 s at tt, ss and ff, inside its 12 minutes, and the whole of CI 113.4 CPU-minutes. In the CI run of commit 90e79c4, on a machine shared with other runs, it took 670, 722 and 861 s and the whole of CI 155.0 CPU-minutes (README).
    * - R20
      - The README and a design note pointed at a branch that never reached main.
      - moderate
@@ -287,7 +287,7 @@ The calibrated loop (logic, model with the real logic, a bench for every row, do
 Findings of the review of the second ring
 -----------------------------------------
 
-The second ring and regulator were read against the plan, a fresh clone's CI was run whole, and the regulator's noise was measured on its own. The findings R28 to R33 and R35 to R39 are listed below. R34 concerns the model's tables over temperature and is not listed yet. The third regulator, with the quiet mapping, answers R28 to R30 and R35 to R39 (design note on the quiet mapping of the regulator), and the figures below come from the CI run of commit d2f0fd8 unless another run is named.
+The second ring and regulator were read against the plan, a fresh clone's CI was run whole, and the regulator's noise was measured on its own. The findings R28 to R33 and R35 to R39 are listed below. R34 concerns the model's tables over temperature and is not listed yet. The third regulator, with the quiet mapping, answers R28 to R30 and R35 to R39 (design note on the quiet mapping of the regulator), and its bias chains and law amplifier sized against mismatch answer R31 (design note on the mismatch of the regulator's pivot and law). The figures below come from the CI run of commit 90e79c4 unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -302,22 +302,22 @@ The second ring and regulator were read against the plan, a fresh clone's CI was
      - Jitter at ss, 125 °C and 4.0 GHz was 12.67 ps against 5 (CI run of commit 972db1d), 11.75 ps of it the regulator's own noise, 78.6 nV/√Hz referred to vctrl, 77 of the 79 nV/√Hz from the translinear mapping stage, whose floor is about √(22·4kTR).
      - fatal
      - A new mapping: a converter forces vctrl less a window bottom across rmap and draws that current from the error amplifier's summing node, whose load is a resistor and a long triode pmos. The pivot, the window bottom and the triode's gate come from slow loops and filters that only gates see.
-     - Noise bench at ss: jitter 2.53 ps (row jitter and the 4 ps stretch row met), regulator 0.931 ps (row regulator_jitter, at most 1.2 ps, met), model estimate from schematic sensitivities.
+     - Noise bench at ss: jitter 2.55 ps (row jitter and the 4 ps stretch row met), regulator 0.932 ps (row regulator_jitter, at most 1.2 ps, met), model estimate from schematic sensitivities.
    * - R29
      - With the mapping bypassed the second regulator still gave 17.7 nV/√Hz, its amplifier about 5.6 nV/√Hz and its 5 and 15 kΩ feedback and diode pivot the rest.
      - serious
      - The amplifier at 1 mA with 128-fin inputs, the feedback replaced by the load of the summing node (85 Ω and a 546-fin triode), the pivot seen only through a 20 kΩ and 32 pF filter.
-     - Noise bench at ss, regulator term by part: amplifier 0.530 ps (budget 0.6), feedback and pivot copy 0.468 ps (budget 0.5), mapping 0.571 ps (budget 0.9), references and biases 0.203 ps. The largest densities referred to vctrl from 1 to 125 MHz are 4.18, 3.42 and 4.30 nV/√Hz at the lock point's 7.40 GHz/V, so the amplifier and feedback stand above their density guides and inside their jitter budgets.
+     - Noise bench at ss, regulator term by part: amplifier 0.462 ps (budget 0.6), feedback and pivot copy 0.475 ps (budget 0.5), mapping 0.595 ps (budget 0.9), references and biases 0.273 ps. The largest densities referred to vctrl from 1 to 125 MHz are 3.53, 3.38 and 4.36 nV/√Hz at the lock point's 7.63 GHz/V, so the amplifier and feedback stand above their density guides and inside their jitter budgets.
    * - R30
      - The reference's noise reached vring through the pmos reference that fed the pivot and the mapping's tails (4.05 ps), and a capacitor on the diode pivot filtered nothing below about 80 MHz.
      - serious
      - Every reference that a gate sees is filtered by a series resistor and capacitor (pivot 20 kΩ and 32 pF, shifter bias 100 kΩ and 20 pF, triode gate 100 kΩ and 10 pF after the law loop's 20 pF), and the pump's master gate slowed with 10 pF, because its loop rang near 10 MHz.
-     - Noise bench at ss: reference term 0.312 ps against 0.5 (row reference_jitter, met). Through the regulator the reference gives under 1.9 nV/√Hz at 1 MHz and under 0.9 nV/√Hz from 3 to 30 MHz referred to vctrl (.noise of the reference and regulator at the lock point, schematic). Before the pump's master was slowed the term was 0.504 ps, most of it through the pump (``doc/notes/cp-master-noise.rst``).
+     - Noise bench at ss: reference term 0.269 ps against 0.5 (row reference_jitter, met). Through the regulator the reference gives under 1.9 nV/√Hz at 1 MHz and under 0.9 nV/√Hz from 3 to 30 MHz referred to vctrl (.noise of the reference and regulator at the lock point, schematic). Before the pump's master was slowed the term was 0.504 ps, most of it through the pump (``doc/notes/cp-master-noise.rst``).
    * - R31
      - The threshold offsets of the ring, regulator, reference and buffers move f at the fixed 4.0 GHz vctrl from 3.85 to 4.18 GHz at ff over the 30 seeds (about -3.8 to +4.5%), and no row bounded it. The loop takes the offset up in vctrl, which spends the room that the plan gives to the drift.
      - moderate
      - A project row on that spread, at most ±3% at every corner.
-     - The phases bench prints f_spread_low_pct and f_spread_high_pct, the lowest and highest seed frequency as a change from the run without mismatch at the same band and vctrl. Rows mismatch_spread_low (at least -3%) and mismatch_spread_high (at most +3%) judge them at tt, ss and ff, each at its own temperature. With the third regulator they are -3.602 and +4.913% at tt, -2.501 and +4.315% at ss and -4.907 and +6.321% at ff (phases bench, CI run of commit d2f0fd8, schematic), so both rows are unmet and pending. One sigma on one device at a time at ff and -40 °C moves vring by 4.56, 3.11 and 1.89 mV for the bias mirror Nturn, Nbias and Npref that sets the pivot's current, and by under 0.9 mV for every other regulator device (.op of the reference and regulator, design note on the quiet mapping of the regulator). With the second regulator the spread at ff was about -3.8 to +4.5% (CI run of commit 972db1d).
+     - The phases bench prints f_spread_low_pct and f_spread_high_pct, the lowest and highest seed frequency as a change from the run without mismatch at the same band and vctrl. Rows mismatch_spread_low (at least -3%) and mismatch_spread_high (at most +3%) judge them at tt, ss and ff, each at its own temperature. With the third regulator as first built they were -3.602 and +4.913% at tt, -2.501 and +4.315% at ss and -4.907 and +6.321% at ff (CI run of commit d2f0fd8), because the mirrors that set the pivot's current and the law amplifier's loads were short and in weak inversion: one sigma on one device at a time moved vring by 6.0 to 6.9 mV in root sum of squares at the three corner temperatures (.op of the reference and regulator). With those mirrors, the reference's chain and the law amplifier long, the scan gives 1.8 to 1.9 mV, and the rows are met with -1.299 and +1.171% at tt, -1.004 and +0.816% at ss and -1.628 and +1.922% at ff (phases bench, schematic; design note on the mismatch of the regulator's pivot and law). With the second regulator the spread at ff was about -3.8 to +4.5% (CI run of commit 972db1d).
    * - R32
      - The pfd bench had no project row, so CI never ran it, against R23. Its figures by hand were a reset pulse of 40.3 to 72.7 ps and a width difference for a 20 ps error of 17.5 to 18.4 ps late and -21.8 to -22.9 ps early over six runs.
      - moderate
@@ -327,12 +327,12 @@ The second ring and regulator were read against the plan, a fresh clone's CI was
      - R18 was still open. Both circuit faults were caught on the reference bench's row, and no project row on a model figure existed.
      - serious
      - As R18.
-     - Closed with R18 by the project row crossover_n16 and the pump mirror fault judged on it. The model bench at tt and 125 °C gave 10.32 MHz on the sources of commit 77d4851 and 5.44 MHz on a patched copy (model, blocks from schematic).
+     - Closed with R18 by the project row crossover_n16 and the pump mirror fault judged on it. The model bench at tt and 125 °C gave 10.32 MHz on the sources of commit 77d4851 and 5.44 MHz on a patched copy, and in the CI run of commit 90e79c4 10.087 MHz and 5.388 MHz with the patch, so the fault is caught (model, blocks from schematic).
    * - R35
      - A filter below 1 MHz starts from 0 V after the supply ramp, which holds the ring off past the start-up row or leaves the pivot low through the band search.
      - fatal
      - A one-shot from en (300 kΩ and 1 pF into two inverters) closes a pmos switch across each filter resistor for about 300 ns after en, which covers the sequencer's start-up and preset cycles.
-     - Startup bench at every corner and temperature end with the one-shot: startup_time met, 46.6 ns at most (ss, -40 °C), against 113.95 ns with a 100 pF pivot filter in the CI run of commit 10a2a6f. The logic is unchanged, because the one-shot is inside the regulator, and the model's regulator is its measured gain and pole, so the logic and model benches do not see the filters.
+     - Startup bench at every corner and temperature end with the one-shot: startup_time met, 59.3 ns at most (ss, -40 °C), against 46.6 ns before the bias chains were made long (CI run of commit d2f0fd8) and 113.95 ns with a 100 pF pivot filter (CI run of commit 10a2a6f). The logic is unchanged, because the one-shot is inside the regulator, and the model's regulator is its measured gain and pole, so the logic and model benches do not see the filters.
    * - R36
      - The mapping's load and the amplifier's feedback return signal current to the pivot, which asks 17 Ω or less there up to 100 MHz, and a filtered pivot cannot give that.
      - fatal
@@ -342,14 +342,14 @@ The second ring and regulator were read against the plan, a fresh clone's CI was
      - A transfer tolerance of ±5 mV does not hold the ring rows, because 5 mV cold and -5 mV hot move the drift at the ss lock point from -3.16% to -6.6%.
      - serious
      - The rows run on the new regulator are the judge.
-     - The third regulator's transfer differs from the second's by -22.7 to +16.2 mV common to the three temperatures and by -7.5 to +8.2 mV between them (.dc at the nine runs with a 2.6 kΩ load), outside the plan's ±5 and ±0.8 mV. Its rows: drift 5.31% at ff, 3.37% at tt and 0.99% at ss, slope at most 0.0432 %/°C, gain ratio 0.805 to 0.853, Kvco/f 1.47 to 2.41 per volt, least room 11.44% (ff, 125 °C), all met.
+     - As first built, the third regulator's transfer differed from the second's by -22.7 to +16.2 mV common to the three temperatures and by -7.5 to +8.2 mV between them (.dc at the nine runs with a 2.6 kΩ load), outside the plan's ±5 and ±0.8 mV. With the law fitted again after the changes against mismatch (R31) it differs from the second's by -30.8 to +8.3 mV common to the three temperatures and by -7.5 to +12.4 mV between them, and from the third as first built by -9.8 to -5.3 mV and -5.9 to +4.7 mV. Its rows: drift 4.28% at ff, 2.68% at tt and 2.39% at ss, slope at most 0.0425 %/°C, gain ratio 0.764 to 0.808, Kvco/f 1.615 to 2.657 per volt, least room 11.74% (ss, 125 °C), all met. As first built (CI run of commit d2f0fd8) they were 5.31% at ff, at most 0.0432 %/°C, 0.805 to 0.853, 1.47 to 2.41 per volt and 11.44% (ff, 125 °C).
    * - R38
      - Noise limits read at 10 MHz leave filtered sources unbounded, because 42% of a flat source's jitter lies below 10 MHz.
      - moderate
      - Every budget is a jitter term integrated from 1 to 125 MHz at the lock point.
-     - The noise bench prints the regulator's term by part and the rows regulator_jitter (at most 1.2 ps, met at 0.931 ps) and reference_jitter (at most 0.5 ps, met at 0.312 ps).
+     - The noise bench prints the regulator's term by part and the rows regulator_jitter (at most 1.2 ps, met at 0.932 ps) and reference_jitter (at most 0.5 ps, met at 0.269 ps).
    * - R39
      - The figure-of-merit aim of -232 dB is out of reach of the plan's own budgets.
      - moderate
      - The aim is -225 dB or lower, printed beside the jitter.
-     - Noise bench at ss: -227.3 dB at 2.90 mW.
+     - Noise bench at ss: -227.5 dB at 2.74 mW.

@@ -33,7 +33,7 @@ rbot2 vbot shgr {296.8k*res_scale}
 rbot3 shgr vss {217.5k*res_scale}
 cbot vbot vss {2p*cap_scale}
 
-* shifter bias, a replica's source-gate voltage held at vbot - shgr, about 0.28 V
+* shifter bias, a replica's source-gate voltage held at vbot - shgr, about 0.24 V
 Nshtail shtail pref vdd vdd pmos_lvt nfin=64 l=320n  $ drain 7 to 92 mV below vdd, so it runs in triode: 3 to 33 uA over the nine runs
 Nshinr shlda shrep shtail vdd pmos_lvt nfin=32 l=80n  $ large against offset, which moves the window bottom
 Nshinb sho vbot shtail vdd pmos_lvt nfin=32 l=80n  $ matches Nshinr
@@ -47,7 +47,7 @@ Nshrep shrep shgr vss vdd pmos_lvt nfin=250 l=40n  $ an eighth of Nmapshift, sou
 
 * mapping, vctrl - vsg(Nmapshift) forced across rmap, its current drawn from the summing node
 Nmapsrc sup shg vdd vdd pmos_lvt nfin=240 l=80n  $ about 300 uA into the shifter
-Nmapshift sup vsn vss vdd pmos_lvt nfin=2000 l=40n  $ weak inversion, sets the window bottom near 0.28 V
+Nmapshift sup vsn vss vdd pmos_lvt nfin=2000 l=40n  $ weak inversion, sets the window bottom near 0.24 V
 rmap vsn vss {300*res_scale}  $ its noise is the mapping's largest term
 Nmapout fb vgm vsn vss nmos_lvt nfin=256 l=40n  $ carries the window's current alone
 Nmaptail mtail nbt swm vss nmos_lvt nfin=400 l=40n  $ 0.73 mA at tt, 25 C, sets the converter's noise

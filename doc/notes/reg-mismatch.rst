@@ -14,7 +14,7 @@ The phases bench was run at ff and -40 °C with the offsets of each seed kept on
 One sigma of threshold offset on one device at a time (.op of the reference and regulator with 2.6 kΩ in place of the ring, vctrl at 0.40 V) gave a root sum of squares of 5.98 mV of vring at tt and 25 °C, 6.16 mV at ss and 125 °C and 6.90 mV at ff and -40 °C. Two groups of devices gave nearly all of it:
 
 - The chain that sets the pivot's current. At ff and -40 °C Nturn gave 4.56 mV, Nbias 3.11 mV and Npref 1.89 mV (4 and 8 fins at 40 and 80 nm), and the reference's Namp, Npdiode, Nturn and Nmaster 1.79, 1.60, 1.28 and 1.19 mV. The pivot is a diode at about 10 µA a fin, whose voltage moves by about 0.1 V for each doubling of its current.
-- The law amplifier. At tt and 25 °C its loads Nlawldb and Nlawlda gave 3.46 and 3.40 mV (8 fins at 40 nm in weak inversion, so their offset refers to the input nearly one to one), Nlawsrc 1.56 mV and the ptat mirror Nptatm 1.46 mV; at ss and 125 °C the same devices gave 3.15, 2.94, 1.25 and 1.02 mV. rlaw's drop was about 43 mV, so a millivolt at the law amplifier's input moved the replica's resistance by about 2%. At ff and -40 °C the law loop rested at its rail, so these offsets did not show there. The same amplifier's low gain left the replica up to 7.7 mV short of rlaw's drop at 125 °C (the pending item reg-law-range).
+- The law amplifier. At tt and 25 °C its loads Nlawldb and Nlawlda gave 3.46 and 3.40 mV (8 fins at 40 nm in weak inversion, so their offset refers to the input nearly one to one), Nlawsrc 1.56 mV and the ptat mirror Nptatm 1.46 mV; at ss and 125 °C the same devices gave 3.15, 2.94, 1.25 and 1.02 mV. rlaw's drop was about 43 mV, so a millivolt at the law amplifier's input moved the replica's resistance by about 2%. At ff and -40 °C the law loop rested at its rail, so these offsets did not show there. The same amplifier's low gain left the replica up to 7.7 mV short of rlaw's drop at 125 °C (listed in ``signoff/pending`` as reg-law-range until this change).
 
 Steps
 -----
@@ -41,4 +41,4 @@ On the benches, each run at one corner on these sources (schematic):
 
 The regulator loop's margin at ss and -40 °C fell from 48.46° to 43.84° with the decoupling at 100 devices, where the loop's gain at the window top rose from 318 to 367 and its crossover from 801 to 872 MHz (reg_loop bench at ss). With 10% more decoupling (85 pF at ss and 125 °C) the reg_loop bench gives at least 46.11° (ss, -40 °C) and a crossover of at least 220.8 MHz (ff, 125 °C). As 110 or 112 devices of 4620 fins the loop bench's settling deck found no operating point at tt or at ss (the first 0.2 ns of the deck with only this change), and as 100 devices of 5082 fins it converges at tt, ss and ff, so that is the kept decoupling. The cause of the higher loop gain was not found; the amplifier's tail current at that point is 4% lower than before and its input's common mode 13 mV lower, with the lower pivot of the fit.
 
-The figures of the CI run are in the datasheet and the README.
+In the CI run of commit 90e79c4 the spread is -1.299 to +1.171% at tt, -1.004 to +0.816% at ss and -1.628 to +1.922% at ff, the regulator's margin and crossover are 46.11° and 220.8 MHz, and every row of the specification and of the project is met. The other figures of that run are in the datasheet and the README.

@@ -21,7 +21,7 @@ Three slow loops set the law, and each drives only gates:
    * - pivot vpf, about 0.44 V
      - an nmos diode at 10 µA a fin (0.436 V at -40 °C and 0.447 V at 125 °C, tt)
      - 20 kΩ and 32 pF
-   * - window bottom vb, about 0.28 V
+   * - window bottom vb, about 0.25 V
      - a replica of the follower at an eighth of its size, whose source-gate voltage a pmos-input amplifier holds at a fraction of the pivot (rbot1 to rbot3); the amplifier sets both followers' bias gate shg
      - 100 kΩ and 20 pF on shg
    * - gain R(T)/rmap

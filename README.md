@@ -21,38 +21,38 @@ The loop bandwidth is held constant by calibration. A band search picks one of e
 
 Every analog block is transistors, pre-layout, and the control logic is synthesisable SystemVerilog (`rtl/`) that Icarus, Verilator and Yosys read. The behavioural loop model runs that logic through d_cosim, with its blocks measured at each corner and temperature of test, and at both temperature ends where the ramp moves the temperature.
 
-The ring is the second design (`doc/notes/ring-second-design.rst`) and its regulator the third (`doc/notes/reg-quiet-mapping.rst`). Every capacitor on a ring node is a gate, so the bands follow the devices rather than the passive spread. The regulator maps vctrl onto vring about a pivot near the ring's zero-temperature-coefficient supply with a gain that rises with temperature. Its fast path is a converter that forces vctrl, less a window bottom, across 300 Ω and draws that current from the error amplifier's summing node, whose load to vring is a resistor and a long triode pmos. The pivot, the window bottom and the triode's gate come from slow loops and filters that only gates see, shorted for 300 ns after en so that start-up sees settled biases. Its loop crosses over at 214 MHz or more with a phase margin of at least 48.5° with the running ring as its load. The reference's amplifier drives a buffer stage and has no systematic offset, so the pump's current per code is within 1.8% of VDD·k/R at every corner (`doc/notes/ref-amplifier-offset.rst`). The control logic goes through the kit's stock OpenROAD flow with no violation and no negative slack at the slow and fast corners with a 5% derate (`doc/notes/flow-control-logic.rst`). In the CI run of commit d2f0fd8 every row of the specification is met, the jitter with 2.53 ps against 5 ps. Of the project's own rows only the spread of the frequency over the mismatch seeds is not met, at tt, ss and ff. Still open beside them are the doubled wire loads and the crossings on the second ring, the law loop's range at the temperature ends, and the CPU of the loop and flow benches. The list of open items, each with its reason, is `signoff/pending`.
+The ring is the second design (`doc/notes/ring-second-design.rst`) and its regulator the third (`doc/notes/reg-quiet-mapping.rst`, with its bias chains and law amplifier sized against mismatch in `doc/notes/reg-mismatch.rst`). Every capacitor on a ring node is a gate, so the bands follow the devices rather than the passive spread. The regulator maps vctrl onto vring about a pivot near the ring's zero-temperature-coefficient supply with a gain that rises with temperature. Its fast path is a converter that forces vctrl, less a window bottom, across 300 Ω and draws that current from the error amplifier's summing node, whose load to vring is a resistor and a long triode pmos. The pivot, the window bottom and the triode's gate come from slow loops and filters that only gates see, shorted for 300 ns after en so that start-up sees settled biases. The mirrors that set the pivot's current and the law amplifier are long, so the threshold offsets of the 30 mismatch seeds move f at a fixed vctrl by under 2%. Its loop crosses over at 220 MHz or more with a phase margin of at least 46.1° with the running ring as its load. The reference's amplifier drives a buffer stage and has no systematic offset, so the pump's current per code is within 2.3% of VDD·k/R at every corner (`doc/notes/ref-amplifier-offset.rst`). The control logic goes through the kit's stock OpenROAD flow with no violation and no negative slack at the slow and fast corners with a 5% derate (`doc/notes/flow-control-logic.rst`). In the CI run of commit 90e79c4 every row of the specification and every row of the project's own is met, the jitter with 2.55 ps against 5 ps, and the sign-off ends SIGNOFF PASS. Still open are the doubled wire loads and the crossings on the second ring, the frequency plan's in-band tuning, the static error at ff against the ramp's split, and the block benches' CPU figures. The list of open items, each with its reason, is `signoff/pending`.
 
-Each figure below is the worst of its bench's runs in the CI run of commit d2f0fd8, at the estimated wire loads. The run with every wire load doubled was made on the first ring (commit d2fb4a9, `doc/margins.rst`) and not yet on the second (pending wire-loads-doubled).
+Each figure below is the worst of its bench's runs in the CI run of commit 90e79c4, at the estimated wire loads. The run with every wire load doubled was made on the first ring (commit d2fb4a9, `doc/margins.rst`) and not yet on the second (pending wire-loads-doubled).
 
 | figure | value | run | source |
 |---|---|---|---|
-| slowest band at the window bottom; fastest at the window top, nine runs | at most 2.167 GHz (ff, 125 °C); at least 5.054 GHz (ss, 125 °C) | ring bench | schematic |
-| least overlap of adjacent bands; largest band step | 20.9%; 15.5% | ring bench | schematic |
-| least room of a lock point to the window edges | 11.44% at ff, 125 °C | ring bench | schematic |
-| vring at the ss window top, 125 °C, ring at band 7 | 0.599 V | regulator bench | schematic |
-| regulator loop with the ring at every band: least phase margin; least unity-gain frequency | 48.5° (ss, -40 °C); 214 MHz (ff, 125 °C) | reg_loop bench | schematic |
-| pump current per code at code 43 over nominal; disabled pump's pull on a held tap | 0.9865 to 1.0176; 31.0 µV at most | pump and pump_pull benches | schematic |
+| slowest band at the window bottom; fastest at the window top, nine runs | at most 2.083 GHz (ff, 125 °C); at least 5.020 GHz (ss, 125 °C) | ring bench | schematic |
+| least overlap of adjacent bands; largest band step | 23.1%; 15.5% | ring bench | schematic |
+| least room of a lock point to the window edges | 11.74% at ss, 125 °C | ring bench | schematic |
+| vring at the ss window top, 125 °C, ring at band 7 | 0.596 V | regulator bench | schematic |
+| regulator loop with the ring at every band: least phase margin; least unity-gain frequency | 46.1° (ss, -40 °C); 221 MHz (ff, 125 °C) | reg_loop bench | schematic |
+| pump current per code at code 43 over nominal; disabled pump's pull on a held tap | 0.9775 to 1.0030; 31.0 µV at most | pump and pump_pull benches | schematic |
 | preset tap span over its fraction; worst source impedance; divider delay from its launching edge | 0.997 to 1.001; 366 ohm; 11.8 ps | preset and div benches | schematic |
 | detector gain through zero; reset pulse | 1.000 to 1.014; 74.1 ps at most (ss, 125 °C) | pfd bench | schematic |
-| start-up time, supply ramp or latched ring, six runs | 46.6 ns (ss, -40 °C) | startup bench | schematic |
-| calibrated crossover at N = 10 to 16, six runs | 10.03 to 11.40 MHz | model bench | model, blocks from schematic |
-| least calibrated margin; least fallback margin | 62.5°; 58.4° | model bench | model |
+| start-up time, supply ramp or latched ring, six runs | 59.3 ns (ss, -40 °C) | startup bench | schematic |
+| calibrated crossover at N = 10 to 16, six runs | 9.92 to 11.17 MHz | model bench | model, blocks from schematic |
+| least calibrated margin; least fallback margin | 62.5°; 58.6° | model bench | model |
 | lock from reset, calibration included | 2.49 µs | model bench | model |
-| ramp -40 to 125 °C and back: peak phase error | 12.4 ps at ss (static 12.2, tracking 0.3) | ramp bench | model |
-| drift at the lock points; largest slope; gain ratio 125 over -40 °C | +1.0 to +5.31%; 0.0432 %/°C; 0.81 to 0.85 | ramp bench | schematic |
-| pump offset and leakage at 125 °C at the budget's smallest pump current | 44.6 nA at ss, 52.3 nA at ff | ramp bench | model, blocks from schematic |
-| reference spur at ss | -66.6 dBc | spur bench | schematic |
-| phase spacing, duty error over 30 seeds at 4.0 GHz | 0.97 ps (ff), 1.68% (ff) | phases bench | schematic |
-| spread of f at the fixed 4.0 GHz vctrl over 30 seeds (rows unmet) | -3.60 to +4.91% (tt), -2.50 to +4.32% (ss), -4.91 to +6.32% (ff) | phases bench | schematic |
-| integrated jitter at ss, 125 °C, 4.00 GHz; figure of merit | 2.53 ps: ring 1.74, filter resistor 1.42, regulator 0.93, pump 0.59, reference 0.31 ps; -227.3 dB at 2.90 mW | noise bench | model estimate |
+| ramp -40 to 125 °C and back: peak phase error | 13.8 ps at ss (static 12.5, tracking 1.5) | ramp bench | model |
+| drift at the lock points; largest slope; gain ratio 125 over -40 °C | +2.39 to +4.28%; 0.0425 %/°C; 0.76 to 0.81 | ramp bench | schematic |
+| pump offset and leakage at 125 °C at the budget's smallest pump current | 44.5 nA at ss, 52.5 nA at ff | ramp bench | model, blocks from schematic |
+| reference spur at ss | -66.7 dBc | spur bench | schematic |
+| phase spacing, duty error over 30 seeds at 4.0 GHz | 1.04 ps (ff), 1.73% (ff) | phases bench | schematic |
+| spread of f at the fixed 4.0 GHz vctrl over 30 seeds | -1.30 to +1.17% (tt), -1.00 to +0.82% (ss), -1.63 to +1.92% (ff) | phases bench | schematic |
+| integrated jitter at ss, 125 °C, 4.00 GHz; figure of merit | 2.55 ps: ring 1.73, filter resistor 1.46, regulator 0.93, pump 0.60, reference 0.27 ps; -227.5 dB at 2.74 mW | noise bench | model estimate |
 | lock on transistors after a 50 ps step, from the model's calibration | tt, ss and ff | loop bench | schematic, settling run with a behavioural oscillator |
-| settled detector phase error; step agreement | 3.02 ps (ss); 2.74% (ff) | loop bench | schematic against model |
-| supply power at 4.0 GHz, tt | 3.00 mW | loop bench | schematic |
+| settled detector phase error; step agreement | 2.51 ps (ss); 2.81% (ss) | loop bench | schematic against model |
+| supply power at 4.0 GHz, tt | 2.93 mW | loop bench | schematic |
 | logic bench: failed checks, cases, false locks | 0, 19, 0 | logic bench | model and RTL |
 | logic through the stock flow: setup and hold slack; router violations | 7.6 ps (slow), 16.1 ps (fast); 0 | flow bench | routed block, flow's extraction |
 
-The benches are those of `signoff/sislok.toml`, run as `signoff sim signoff/sislok.toml BENCH --corner C` with `--at temp=...` where a row asks for temperatures. The ring bench's figures come from its nine runs, the model bench's from its six runs with the decoder constant 382, and the loop bench's from its runs at tt, ss and ff. The whole loop on transistors takes longer than 30 minutes a corner, so a settling run with a behavioural oscillator and divider, and ten reference cycles of the whole loop on transistors started in lock, stand in for it, as the specification allows. The plots `doc/plots/tuning_curves_tt.png` and `doc/plots/lock_transient_tt.png` (loop and model responses to the step) were made by `python3 -m model.plots` from the ring run at tt and 25 °C and the loop run at tt of the CI run of commit d2f0fd8, and `doc/plots/phase_noise_ss.png` by `python3 -m model.noise` from that run's noise bench at ss (model estimate).
+The benches are those of `signoff/sislok.toml`, run as `signoff sim signoff/sislok.toml BENCH --corner C` with `--at temp=...` where a row asks for temperatures. The ring bench's figures come from its nine runs, the model bench's from its six runs with the decoder constant 382, and the loop bench's from its runs at tt, ss and ff. The whole loop on transistors takes longer than 30 minutes a corner, so a settling run with a behavioural oscillator and divider, and ten reference cycles of the whole loop on transistors started in lock, stand in for it, as the specification allows. The plots `doc/plots/tuning_curves_tt.png` and `doc/plots/lock_transient_tt.png` (loop and model responses to the step) were made by `python3 -m model.plots` from the ring run at tt and 25 °C and the loop run at tt of the CI run of commit 90e79c4, and `doc/plots/phase_noise_ss.png` by `python3 -m model.noise` from that run's noise bench at ss (model estimate).
 
 ## Use
 
@@ -69,13 +69,13 @@ Two commands do all the work, from a clone with the tools below on the path. Bot
 
 The project needs `signoff`, the sign-off command of this design environment (`signoff help`). It runs the benches at the typical, slow and fast corners and holds each figure to the specification's limits, which are copied unchanged into `signoff/sislok.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-`signoff/sislok.toml` adds rows of the project's own from the frequency plan and the block budgets: band_room (the least room of a lock point to the window edges, at least 11%), regulator_top (vring of at least 0.58 V at the ss window top at 125 °C under the ring's full current), regulator_phase_margin and regulator_bandwidth (at least 45° and 200 MHz with the running ring as the load, reg_loop bench), pump_current_up and pump_current_down (the pump's current per code within 3% of VDD·k/R at every corner and temperature end), pump_disabled_pull (the disabled pump's pull on a held preset tap, at most 100 µV), preset_tap_ratio and preset_source_impedance (the tap span within 2% of its fraction of VDD, at most 400 ohm), divider_delay (at most 0.3 ns), detector_gain and detector_reset_pulse (the detector's gain through zero within 0.9 to 1.1, its reset pulse at most 100 ps), reference_started (both bias currents of the reference within 20% of VDD·2/7/Rref), regulator_jitter and reference_jitter on the noise bench (the regulator's own jitter term at most 1.2 ps, the reference's at most 0.5 ps), mismatch_spread_low and _high on the phases bench (f at the fixed 4.0 GHz vctrl within ±3% over the 30 seeds), crossover_n16 on the model bench at tt and 125 °C (the calibrated crossover at N = 16 within 7.5 to 12.5 MHz), and on the ramp bench's ring runs at -40, 25 and 125 °C ring_drift (at most 6% either way at the lock points chosen at -40 °C), ring_drift_slope (at most 0.05 %/°C), ring_gain_ratio_low and _high (0.7 to 1.4) and kvco_per_f_low and _high (1.25 to 4 per volt). Its three planted faults are patches in `tests/faults/` that `signoff run` applies to a copy: the band register left out of reset, which the reset test catches (reset_clean), the reference's mirror to the pump at half width, which moves the model's calibrated crossover at N = 16 out of its row (crossover_n16, 10.32 against 5.44 MHz at tt and 125 °C on the sources of commit 77d4851, model), and the reference's supply divider with its two resistors swapped, which the reference bench catches (reference_started). The specification also asks for a fault in the layout where there is one. No analog block of Sislok is drawn, every figure is pre-layout, and the control logic's routed block from the flow bench is timed but is not part of a layout of the PLL, so no layout fault applies.
+`signoff/sislok.toml` adds rows of the project's own from the frequency plan and the block budgets: band_room (the least room of a lock point to the window edges, at least 11%), regulator_top (vring of at least 0.58 V at the ss window top at 125 °C under the ring's full current), regulator_phase_margin and regulator_bandwidth (at least 45° and 200 MHz with the running ring as the load, reg_loop bench), pump_current_up and pump_current_down (the pump's current per code within 3% of VDD·k/R at every corner and temperature end), pump_disabled_pull (the disabled pump's pull on a held preset tap, at most 100 µV), preset_tap_ratio and preset_source_impedance (the tap span within 2% of its fraction of VDD, at most 400 ohm), divider_delay (at most 0.3 ns), detector_gain and detector_reset_pulse (the detector's gain through zero within 0.9 to 1.1, its reset pulse at most 100 ps), reference_started (both bias currents of the reference within 20% of VDD·2/7/Rref), regulator_jitter and reference_jitter on the noise bench (the regulator's own jitter term at most 1.2 ps, the reference's at most 0.5 ps), mismatch_spread_low and _high on the phases bench (f at the fixed 4.0 GHz vctrl within ±3% over the 30 seeds), crossover_n16 on the model bench at tt and 125 °C (the calibrated crossover at N = 16 within 7.5 to 12.5 MHz), and on the ramp bench's ring runs at -40, 25 and 125 °C ring_drift (at most 6% either way at the lock points chosen at -40 °C), ring_drift_slope (at most 0.05 %/°C), ring_gain_ratio_low and _high (0.7 to 1.4) and kvco_per_f_low and _high (1.25 to 4 per volt). Its three planted faults are patches in `tests/faults/` that `signoff run` applies to a copy: the band register left out of reset, which the reset test catches (reset_clean), the reference's mirror to the pump at half width, which moves the model's calibrated crossover at N = 16 out of its row (crossover_n16, 5.388 against 10.087 MHz without the patch at tt and 125 °C in the CI run of commit 90e79c4, model), and the reference's supply divider with its two resistors swapped, which the reference bench catches (reference_started). The specification also asks for a fault in the layout where there is one. No analog block of Sislok is drawn, every figure is pre-layout, and the control logic's routed block from the flow bench is timed but is not part of a layout of the PLL, so no layout fault applies.
 
 Other tools on the path: ngspice 45 with OSDI and d_cosim, OpenVAF, Icarus Verilog 13, Verilator, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, and Python 3.11 with pip.
 
 ## CI time
 
-`.ci/run` on a fresh clone of commit d2f0fd8, with an empty HOME and a read-only copy of the shared documents beside it, on this 8-core machine took 18 minutes 18 seconds of wall time and 113.4 CPU-minutes (6364 s user and 442 s system, from `/usr/bin/time` around the whole script). It ended SIGNOFF OPEN with 53 of 55 rows met, the two rows on the mismatch spread listed in `signoff/pending`, and all three planted faults caught. That is inside the budget of 180 CPU-minutes. The benches' own CPU figures in that run were: ring 45 to 56 s a run (445 s over nine runs), model 178 to 196 s a run (1112 s over six runs), ramp 344 to 366 s a corner, loop 466 s at tt, 501 s at ss and 581 s at ff, phases 126 to 167 s a corner, reg_loop 72 to 103 s a run (525 s over six runs), flow 425 s, noise 130 s, spur 112 s, logic 69 s. The deck benches print no CPU. With the second regulator two fresh-clone runs took 145.6 and 174.8 CPU-minutes (commits 972db1d and 4a1aae1), so the third regulator's benches run faster, and the same work has varied by a fifth with the machine's load. On a 2-core machine 113.4 CPU-minutes would need at least 57 minutes, inside the 120-minute limit; that was not run.
+`.ci/run` on a fresh clone of commit 90e79c4, with an empty HOME and a read-only copy of the shared documents beside it, on this 8-core machine took 34 minutes 9 seconds of wall time and 155.0 CPU-minutes (8741 s user and 557 s system, from `/usr/bin/time` around the whole script). It ended SIGNOFF PASS with 55 of 55 rows met and all three planted faults caught. That is inside the budget of 180 CPU-minutes. The machine was shared during that run: the whole loop on transistors ran on one thread beside it, and ramp and model bench runs of up to three processes, so both times are higher than on an idle machine. The benches' own CPU figures in that run were: ring 63 to 74 s a run (611 s over nine runs), model 238 to 262 s a run (1500 s over six runs), ramp 457 to 470 s a corner, loop 670 s at tt, 722 s at ss and 861 s at ff, phases 156 to 194 s a corner, reg_loop 99 to 136 s a run (716 s over six runs), flow 548 s, noise 172 s, spur 106 s, logic 86 s. The deck benches print no CPU. On commit d2f0fd8 with the third regulator as first built, an idle machine gave 113.4 CPU-minutes and 18 minutes 18 seconds, and the same work has varied by a fifth with the machine's load. On a 2-core machine 155 CPU-minutes would need at least 78 minutes, inside the 120-minute limit; that was not run.
 
 ## Layout of the project
 
