@@ -273,9 +273,7 @@ def stimulus(text, case, blocks, stop):
         # and pulls toward the held level instead, so the pole stays as it is.
         if not any(form in body for form in REGULATORS):
             raise LogicError("the model's regulator is no longer a conductance from vctrl to vring")
-        cold, hot = blocks.regulator_ends()
-        weight = (TEMP - blocks.tcold) / (blocks.thot - blocks.tcold)
-        conductance = 1 / (1 + weight * (hot / cold - 1))
+        conductance = 1 / blocks.regulator_scale(TEMP)
         held = band_choice(held_controls(case, blocks))
         lines.append("* oscillator held off target once the pump runs")
         lines.append(f"bheld 0 vring i = v(cp_en_a) > 0.5 ? {conductance:.9g} * ({held} - v(vctrl)) : 0")

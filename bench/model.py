@@ -15,6 +15,7 @@ from bench import pump_mismatch, ring
 from model import loop_model, loopfit, measure, rawfile, spice
 
 COLD = ring.COLD
+ROOM = 25.0
 HOT = ring.HOT
 JOBS = int(os.environ.get("SISLOK_MODEL_JOBS", "4"))
 TARGET_HZ = 10e6
@@ -421,7 +422,7 @@ def block_jobs(corner, folder, ends=(COLD, HOT), seeds=True):
 
 
 def measure_blocks(corner, folder, ends=(COLD, HOT), seeds=True):
-    """Block figures at the temperature ends (the divider at the temperature of test) and the ring's tables."""
+    """Block figures and the ring's tables at each of ends (the divider at the temperature of test)."""
     folder = Path(folder)
     os.environ.setdefault("SISLOK_RING_JOBS", str(JOBS))
     curves, ring_cpu = ring.characterise(corner, folder / "ring", temps=list(ends))
@@ -495,12 +496,17 @@ def fit_blocks(corner, figures, curves, ends=(COLD, HOT), seeds_at=None):
     """Model parameters from the block figures at the corner.
 
     With one end, every block is taken at that temperature alone, and without mismatch
-    seeds the pump carries only its own nominal up and down mismatch. seeds_at names the
-    seeds that ran at an end, where not all of them did.
+    seeds the pump carries only its own nominal up and down mismatch. With two ends every
+    table is straight in temperature, and with three (cold, room, hot) it is the quadratic
+    through them. seeds_at names the seeds that ran at an end, where not all of them did.
     """
     vdd = corner["vdd"]
     temp = corner["temp"]
+    ends = tuple(float(end) for end in ends)
+    if len(ends) not in (1, 2, 3) or list(ends) != sorted(set(ends)):
+        raise measure.MeasureError(f"block temperatures {ends} are not one to three rising ones")
     cold_end, hot_end = ends[0], ends[-1]
+    room_end = ends[1] if len(ends) == 3 else None
     controls = tuple(ring.window(vdd))
 
     def table(end):
@@ -512,11 +518,8 @@ def fit_blocks(corner, figures, curves, ends=(COLD, HOT), seeds_at=None):
         values = figures[("pump", end)]
         return tuple(values[f"i_{side}_ua_{tag}"] * 1e-6 / PUMP_CODE for tag in ("vlo", "vmid", "vhi"))
 
-    weight = (temp - cold_end) / (hot_end - cold_end) if hot_end != cold_end else 0.0
-
     def at_temp(name, key):
-        cold, hot = figures[(name, cold_end)][key], figures[(name, hot_end)][key]
-        return cold + weight * (hot - cold)
+        return float(loop_model.lagrange(ends, [figures[(name, end)][key] for end in ends], temp))
 
     reset_pulse = at_temp("edge", "reset_pulse_ps") * 1e-12
 
@@ -530,8 +533,9 @@ def fit_blocks(corner, figures, curves, ends=(COLD, HOT), seeds_at=None):
         worst, up, down = measured(end)
         return worst - (up - down) / ((up + down) / 2) * reset_pulse
 
-    worst_cold, worst_hot = measured(cold_end)[0], measured(hot_end)[0]
-    sign = math.copysign(1.0, worst_hot if abs(worst_hot) >= abs(worst_cold) else worst_cold)
+    # the hot end wins a tie, then the cold end
+    worsts = [measured(end)[0] for end in (hot_end, cold_end) + ((room_end,) if room_end is not None else ())]
+    sign = math.copysign(1.0, max(worsts, key=abs))
 
     # leakage figures are magnitudes, so they are given the offset's sign and add to it
     def leak(end, node):
@@ -548,6 +552,14 @@ def fit_blocks(corner, figures, curves, ends=(COLD, HOT), seeds_at=None):
 
     def tau(end):
         return figures[("regulator", end)]["settle_ns"] * 1e-9 / math.log(20)
+
+    room = {}
+    if room_end is not None:
+        room = dict(
+            troom=room_end, ring_room=table(room_end), up_room=pump(room_end, "up"), down_room=pump(room_end, "dn"),
+            offset_room=offset(room_end), leak_vctrl_room=leak(room_end, "vctrl"),
+            leak_vc1_room=leak(room_end, "vc1"), taps_room=taps(room_end), regulator_tau_room=tau(room_end),
+        )
 
     delay = figures[("divider", temp)]["delay_ps"] * 1e-12
     return loop_model.Blocks(
@@ -579,22 +591,22 @@ def fit_blocks(corner, figures, curves, ends=(COLD, HOT), seeds_at=None):
         # one end is spread over a degree either side, so the blend returns it at temp
         tcold=cold_end if hot_end != cold_end else temp - 1.0,
         thot=hot_end if hot_end != cold_end else temp + 1.0,
+        **room,
     )
 
 
 def pump_offset(blocks, temp, vctrl=HOLD_V):
     """Untrimmed pump offset at temp: the model's offset and its own up and down mismatch over the reset pulse."""
-    up = float(np.interp(vctrl, blocks.pump_controls, blocks.blend(blocks.up_cold, blocks.up_hot, temp)))
-    down = float(np.interp(vctrl, blocks.pump_controls, blocks.blend(blocks.down_cold, blocks.down_hot, temp)))
-    offset = float(blocks.blend(blocks.offset_cold, blocks.offset_hot, temp))
+    up = float(np.interp(vctrl, blocks.pump_controls, blocks.at("up", temp)))
+    down = float(np.interp(vctrl, blocks.pump_controls, blocks.at("down", temp)))
+    offset = float(blocks.at("offset", temp))
     return offset + (up - down) / ((up + down) / 2) * blocks.reset_pulse
 
 
 def static_error(blocks, temp, icp):
     """Pump offset and every leakage onto vctrl and vc1 at temp, as a current and as a phase at icp."""
     offset = pump_offset(blocks, temp)
-    leakage = float(blocks.blend(blocks.leak_vctrl_cold, blocks.leak_vctrl_hot, temp))
-    leakage += float(blocks.blend(blocks.leak_vc1_cold, blocks.leak_vc1_hot, temp))
+    leakage = float(blocks.at("leak_vctrl", temp)) + float(blocks.at("leak_vc1", temp))
     current = abs(offset * icp / loop_model.TREF + leakage)
     return current, current * loop_model.TREF / icp
 
@@ -745,10 +757,9 @@ def main():
 
     lines = summary(results, 1) + summary(results, 0)
     lines.append((f"pump_offset_t{temp:g}_ps", pump_offset(blocks, temp) * 1e12, ".4f"))
-    tau = blocks.blend(*blocks.regulator_ends(), temp)
+    tau = blocks.regulator_tau * blocks.regulator_scale(temp)
     lines.append((f"regulator_pole_t{temp:g}_mhz", 1 / (2 * math.pi * float(tau)) / 1e6, ".1f"))
-    leakage = blocks.blend(blocks.leak_vctrl_cold, blocks.leak_vctrl_hot, temp)
-    leakage += blocks.blend(blocks.leak_vc1_cold, blocks.leak_vc1_hot, temp)
+    leakage = blocks.at("leak_vctrl", temp) + blocks.at("leak_vc1", temp)
     lines.append(("leakage_na", abs(float(leakage)) * 1e9, ".3f"))
 
     spent = dict(figures["cpu"])

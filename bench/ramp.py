@@ -15,7 +15,7 @@ from bench import model, ring
 from model import loop_model, loopfit, measure, rawfile, spice
 
 COLD = model.COLD
-ROOM = 25.0
+ROOM = model.ROOM
 HOT = model.HOT
 TEMPS = (COLD, ROOM, HOT)
 WINDOW_POINTS = len(ring.TAPS) + 2
@@ -176,6 +176,7 @@ def ramp_run(job):
     static = static_trace(blocks, figures["code"], edges, wave)
     figures["phase_error"] = peak(errors)
     figures["tracking"] = peak(errors - static)
+    figures["static"] = peak(static)
     figures["static_other"] = abs(float(static[np.argmin(np.abs(edges - (SETTLE_S + RAMP_S)))]))
     figures["error_at_start"] = float(errors[0])
     np.savetxt(
@@ -212,6 +213,7 @@ def summary(runs, other):
         if "phase_error" in run:
             lines.append((f"phase_error_{tag}_ps", run["phase_error"] * 1e12, ".3f"))
             lines.append((f"tracking_error_{tag}_ps", run["tracking"] * 1e12, ".3f"))
+            lines.append((f"static_error_{tag}_ps", run["static"] * 1e12, ".3f"))
             lines.append((f"static_error_t{other:g}_{tag}_ps", run["static_other"] * 1e12, ".3f"))
             lines.append((f"error_at_start_{tag}_ps", run["error_at_start"] * 1e12, ".3f"))
         lines.append((f"div2_edges_{tag}", run["div2_edges"], "d"))
@@ -224,6 +226,7 @@ def summary(runs, other):
     if all("phase_error" in run and run["held"] for run in runs):
         lines.append(("phase_error_ps", max(run["phase_error"] for run in runs) * 1e12, ".3f"))
         lines.append(("tracking_error_ps", max(run["tracking"] for run in runs) * 1e12, ".3f"))
+        lines.append(("static_error_ps", max(run["static"] for run in runs) * 1e12, ".3f"))
         lines.append((f"static_error_t{other:g}_ps", max(run["static_other"] for run in runs) * 1e12, ".3f"))
     return lines
 
@@ -251,7 +254,8 @@ def lock_drift(curves, target_hz, temps=TEMPS):
     """Frequency and gain over temperature at the lock point that calibration finds at the coldest.
 
     None where the target lies outside the band that the logic picks there, which has no
-    lock point. The slope of ln f is that of the quadratic in temperature through the three.
+    lock point. The slope of ln f is that of the quadratic in temperature through the three,
+    with its sign at the coldest.
     """
     temps = sorted(temps)
     if len(temps) != 3:
@@ -280,6 +284,7 @@ def lock_drift(curves, target_hz, temps=TEMPS):
         "f_hz": frequency,
         "drift_pct": ring.drift_pct(frequency[:1], frequency[-1:]),
         "slope_pct_per_c": float(np.max(np.abs(slope)) * 100),
+        "slope_cold_pct_per_c": float(slope[0] * 100),
         "gain_ratio": float(gain[-1] / gain[0]),
         "kvco_per_f": gain / frequency,
     }
@@ -326,32 +331,58 @@ def drift_summary(curves, targets=ring.TARGETS_HZ, temps=TEMPS):
 
 
 def measure_blocks(corner, folder, end):
-    """The ring at three temperatures, the other blocks at both ends, the 30 pump seeds at end,
-    and the seed worst there at the other end.
+    """The ring and the other blocks at three temperatures, the 30 pump seeds at end, and the
+    seed worst there at the other two.
 
     One seed is one chip, so the chip whose offset is worst where the ramp ends is followed
-    back to where it starts, at a tenth of the cost of every seed at both ends. The model
-    takes the ring at both ends alone; the middle run gives the drift its curvature.
+    back to where it starts and through room temperature, at a tenth of the cost of every
+    seed everywhere.
     """
     folder = Path(folder)
     curves, ring_cpu = ring.characterise(corner, folder / "ring", temps=TEMPS)
     figures = {"cpu": {"ring": ring_cpu}}
-    jobs = model.block_jobs(corner, folder, ends=(COLD, HOT), seeds=False)
+    jobs = model.block_jobs(corner, folder, ends=TEMPS, seeds=False)
+    jobs += [("seeds", end, folder / f"seeds_t{end:g}_{index}", group) for index, group in enumerate(model.seed_groups())]
     for (name, temp, _, _), (values, cpu) in zip(jobs, model.side_by_side(model.run_block, jobs)):
         figures.setdefault((name, temp), {}).update(values)
         figures["cpu"][name] = figures["cpu"].get(name, 0.0) + cpu
 
-    jobs = [("seeds", end, folder / f"seeds_t{end:g}_{index}", group) for index, group in enumerate(model.seed_groups())]
-    for (_, temp, _, _), (values, cpu) in zip(jobs, model.side_by_side(model.run_block, jobs)):
-        figures.setdefault(("seeds", temp), {}).update(values)
-        figures["cpu"]["seeds"] = figures["cpu"].get("seeds", 0.0) + cpu
     offsets, _, _ = model.end_offsets(corner, figures, end)
     worst = max(offsets, key=lambda seed: abs(offsets[seed]))
-    start = COLD if end == HOT else HOT
-    values, cpu = model.run_block(("seeds", start, folder / f"seeds_t{start:g}", [0, worst]))
-    figures[("seeds", start)] = values
-    figures["cpu"]["seeds"] += cpu
+    others = [temp for temp in TEMPS if temp != end]
+    jobs = [("seeds", temp, folder / f"seeds_t{temp:g}", [0, worst]) for temp in others]
+    for temp, (values, cpu) in zip(others, model.side_by_side(model.run_block, jobs)):
+        figures[("seeds", temp)] = values
+        figures["cpu"]["seeds"] += cpu
     return figures, curves, worst
+
+
+def slope_summary(curves, blocks, targets=ring.TARGETS_HZ, temps=TEMPS):
+    """The model's d ln f / dT at the coldest temperature beside the ring's, at each target's
+    cold lock point, and the slope of the straight line between the ends that a model
+    fitted at the ends alone would have."""
+    cold, hot = min(temps), max(temps)
+    lines, ratios = [], []
+    for target in targets:
+        figures = lock_drift(curves, target, temps)
+        if figures is None:
+            continue
+        tag = target_tag(target)
+        ring_slope = figures["slope_cold_pct_per_c"]
+        model_slope = blocks.slope(figures["band"], figures["vctrl"], cold) * 100
+        line_slope = float(np.log(figures["f_hz"][-1] / figures["f_hz"][0]) / (hot - cold) * 100)
+        if ring_slope == 0:
+            raise measure.MeasureError(f"the ring has no slope at {cold:g} C at {target / 1e9:.1f} GHz")
+        ratios.append(model_slope / ring_slope)
+        lines.append((f"ring_slope_cold_pct_per_c_{tag}", ring_slope, ".4f"))
+        lines.append((f"model_slope_cold_pct_per_c_{tag}", model_slope, ".4f"))
+        lines.append((f"model_slope_ratio_{tag}", ratios[-1], ".4f"))
+        lines.append((f"line_slope_pct_per_c_{tag}", line_slope, ".4f"))
+    if not ratios:
+        raise measure.MeasureError("no target has a lock point for the model's slope")
+    lines.append(("model_slope_ratio_min", min(ratios), ".4f"))
+    lines.append(("model_slope_ratio_max", max(ratios), ".4f"))
+    return lines
 
 
 def main(argv=None):
@@ -367,7 +398,8 @@ def main(argv=None):
 
     figures, curves, worst = measure_blocks(corner, folder / "blocks", other)
     drift_lines = drift_summary(curves)
-    blocks = model.fit_blocks(corner, figures, curves, ends=(COLD, HOT), seeds_at={start: [worst]})
+    blocks = model.fit_blocks(corner, figures, curves, ends=TEMPS,
+                              seeds_at={temp: [worst] for temp in TEMPS if temp != other})
     (folder / "parameters.json").write_text(json.dumps(dataclasses.asdict(blocks), indent=1) + "\n")
 
     jobs = [(blocks, divide, start, other, folder / f"ramp_n{divide}") for divide in DIVIDES]
@@ -384,6 +416,7 @@ def main(argv=None):
         drift = ring.drift_pct(curves[COLD][band]["f_hz"][2:3], curves[HOT][band]["f_hz"][2:3])
         lines.append((f"drift_b{band}_pct", drift, ".3f"))
     lines.extend(drift_lines)
+    lines.extend(slope_summary(curves, blocks))
 
     lines.append(("window_low_v", blocks.controls[0], ".4f"))
     lines.append(("window_high_v", blocks.controls[-1], ".4f"))
@@ -393,7 +426,7 @@ def main(argv=None):
     lines.append((f"static_current_t{other:g}_na", current * 1e9, ".3f"))
     lines.append((f"static_budget_error_t{other:g}_ps", error * 1e12, ".3f"))
     lines.append(("worst_seed", worst, "d"))
-    for temp in (COLD, HOT):
+    for temp in TEMPS:
         lines.append((f"pump_offset_t{temp:g}_ps", model.pump_offset(blocks, temp) * 1e12, ".4f"))
 
     spent = dict(figures["cpu"])

@@ -34,9 +34,25 @@ class ModelError(RuntimeError):
     pass
 
 
+def lagrange(temps, values, temp):
+    """The polynomial through (temps, values) at temp: a constant, a line or a quadratic."""
+    temps = [float(value) for value in temps]
+    if len(set(temps)) != len(temps):
+        raise ModelError(f"table temperatures {temps} are not distinct")
+    total = 0.0
+    for k, value in enumerate(values):
+        weight = 1.0
+        for j, other in enumerate(temps):
+            if j != k:
+                weight *= (temp - other) / (temps[k] - other)
+        total = total + weight * np.asarray(value, dtype=float)
+    return total
+
+
 @dataclass(frozen=True)
 class Blocks:
-    """Block figures at one corner, each at the cold and the hot end where it moves with temperature."""
+    """Block figures at one corner, each at the cold and the hot end where it moves with
+    temperature, and at troom where the run measured it there too."""
 
     vdd: float
     res_scale: float
@@ -68,18 +84,48 @@ class Blocks:
     filter_c2: float = 0.5e-12
     tcold: float = -40.0
     thot: float = 125.0
+    troom: float = 25.0
+    ring_room: tuple = None
+    up_room: tuple = None
+    down_room: tuple = None
+    offset_room: float = None
+    leak_vctrl_room: float = None
+    leak_vc1_room: float = None
+    taps_room: tuple = None
+    regulator_tau_room: float = None
 
-    def blend(self, cold, hot, temp):
-        weight = (temp - self.tcold) / (self.thot - self.tcold)
-        return np.asarray(cold, dtype=float) + weight * (np.asarray(hot) - np.asarray(cold))
+    def blend(self, cold, hot, temp, room=None):
+        """Straight between the ends, or the quadratic through troom as well where room is given."""
+        if room is None:
+            return lagrange((self.tcold, self.thot), (cold, hot), temp)
+        return lagrange((self.tcold, self.troom, self.thot), (cold, room, hot), temp)
+
+    def at(self, name, temp):
+        """The table name (up, down, offset, leak_vctrl, leak_vc1, taps) at temp."""
+        return self.blend(getattr(self, f"{name}_cold"), getattr(self, f"{name}_hot"), temp,
+                          getattr(self, f"{name}_room"))
+
+    def room_value(self, name):
+        """The table's value at troom: measured there, or on the line between the ends."""
+        room = getattr(self, f"{name}_room")
+        if room is not None:
+            return room
+        return self.blend(getattr(self, f"{name}_cold"), getattr(self, f"{name}_hot"), self.troom)
 
     def regulator_ends(self):
         """Regulator time constant at the cold and the hot end; regulator_tau alone holds at both."""
         hot = self.regulator_tau if self.regulator_tau_hot is None else self.regulator_tau_hot
         return self.regulator_tau, hot
 
+    def regulator_scale(self, temp):
+        """Regulator time constant at temp over the one at the cold end."""
+        cold, hot = self.regulator_ends()
+        return float(self.blend(1.0, hot / cold, temp,
+                                None if self.regulator_tau_room is None else self.regulator_tau_room / cold))
+
     def band_curve(self, band, temp):
-        return self.blend(self.ring_cold[band], self.ring_hot[band], temp)
+        room = None if self.ring_room is None else self.ring_room[band]
+        return self.blend(self.ring_cold[band], self.ring_hot[band], temp, room)
 
     def frequency(self, band, vctrl, temp):
         """Oscillator frequency of the deck's law, quartic through the points inside the window."""
@@ -97,6 +143,13 @@ class Blocks:
 
     def gain(self, band, vctrl, temp, delta=1e-4):
         return (self.frequency(band, vctrl + delta, temp) - self.frequency(band, vctrl - delta, temp)) / (2 * delta)
+
+    def slope(self, band, vctrl, temp, delta=0.01):
+        """d ln f / dT at a fixed vctrl (per degree)."""
+        high, low = self.frequency(band, vctrl, temp + delta), self.frequency(band, vctrl, temp - delta)
+        if not (high > 0 and low > 0):
+            raise ModelError(f"band {band} has no positive frequency at {vctrl:.4f} V near {temp:g} C")
+        return float(np.log(high / low) / (2 * delta))
 
     def lock_point(self, band, target, temp, reach=0.1):
         """vctrl at which the band runs at target, within reach of the window's ends."""
@@ -116,19 +169,18 @@ class Blocks:
         return (low + high) / 2
 
     def pump_lsb(self, vctrl, temp):
-        up = np.interp(vctrl, self.pump_controls, self.blend(self.up_cold, self.up_hot, temp))
-        down = np.interp(vctrl, self.pump_controls, self.blend(self.down_cold, self.down_hot, temp))
+        up = np.interp(vctrl, self.pump_controls, self.at("up", temp))
+        down = np.interp(vctrl, self.pump_controls, self.at("down", temp))
         return float((up + down) / 2)
 
     def static_phase(self, code, vctrl, temp):
         """Detector error at which the pump's mean current cancels the offset, the up and down
         mismatch over the reset pulse, and every leakage onto vctrl and vc1 (s)."""
-        up = np.interp(vctrl, self.pump_controls, self.blend(self.up_cold, self.up_hot, temp))
-        down = np.interp(vctrl, self.pump_controls, self.blend(self.down_cold, self.down_hot, temp))
+        up = np.interp(vctrl, self.pump_controls, self.at("up", temp))
+        down = np.interp(vctrl, self.pump_controls, self.at("down", temp))
         lsb = float(up + down) / 2
-        offset = float(self.blend(self.offset_cold, self.offset_hot, temp))
-        leakage = float(self.blend(self.leak_vctrl_cold, self.leak_vctrl_hot, temp))
-        leakage += float(self.blend(self.leak_vc1_cold, self.leak_vc1_hot, temp))
+        offset = float(self.at("offset", temp))
+        leakage = float(self.at("leak_vctrl", temp)) + float(self.at("leak_vc1", temp))
         return -(offset + float(up - down) / lsb * self.reset_pulse + leakage * TREF / (code * lsb))
 
     def filter(self):
@@ -165,13 +217,29 @@ def _number(value):
     return f"{value:.9g}"
 
 
+def _curved(blocks, names):
+    return any(getattr(blocks, f"{name}_room") is not None for name in names)
+
+
+def _ends(blocks, curved):
+    """Table temperatures, and the number of points in temperature that the module takes."""
+    values = [f"tcold={_number(blocks.tcold)}", f"thot={_number(blocks.thot)}"]
+    if curved:
+        values += [f"troom={_number(blocks.troom)}", "points=3"]
+    return values
+
+
 def _tables(blocks):
-    """Control points, temperature ends and every band's table as model parameters."""
+    """Control points, table temperatures and every band's table as model parameters."""
+    curved = _curved(blocks, ("ring",))
     values = [f"v{k}={_number(v)}" for k, v in enumerate(blocks.controls)]
-    values += [f"tcold={_number(blocks.tcold)}", f"thot={_number(blocks.thot)}"]
+    values += _ends(blocks, curved)
+    room = blocks.room_value("ring") if curved else None
     for band in range(BANDS):
         for k in range(len(blocks.controls)):
             values.append(f"f{band}{k}c={_number(blocks.ring_cold[band][k])}")
+            if curved:
+                values.append(f"f{band}{k}r={_number(room[band][k])}")
             values.append(f"f{band}{k}h={_number(blocks.ring_hot[band][k])}")
     return values
 
@@ -183,18 +251,32 @@ def oscillator_model(blocks, f0):
     return ".model oscillator sislok_vco\n" + "\n".join(lines)
 
 
+PUMP_TABLES = ("up", "down", "offset", "leak_vctrl", "leak_vc1", "taps")
+
+
 def pump_model(blocks):
-    values = [f"tcold={_number(blocks.tcold)}", f"thot={_number(blocks.thot)}"]
+    curved = _curved(blocks, PUMP_TABLES)
+
+    def points(name, cold, hot, room):
+        """Cold, room (where the module takes three points) and hot parameters of one value."""
+        values = [f"{name}c={_number(cold)}"]
+        if curved:
+            values.append(f"{name}r={_number(room)}")
+        return values + [f"{name}h={_number(hot)}"]
+
+    room = {name: blocks.room_value(name) for name in PUMP_TABLES} if curved else {}
+    values = _ends(blocks, curved)
     values += [f"w{k}={_number(v)}" for k, v in enumerate(blocks.pump_controls)]
-    for name, cold, hot in (("up", blocks.up_cold, blocks.up_hot), ("down", blocks.down_cold, blocks.down_hot)):
-        values += [f"{name}{k}c={_number(v)}" for k, v in enumerate(cold)]
-        values += [f"{name}{k}h={_number(v)}" for k, v in enumerate(hot)]
-    values += [f"offsetc={_number(blocks.offset_cold)}", f"offseth={_number(blocks.offset_hot)}"]
+    for name, deck_name in (("up", "up"), ("down", "down")):
+        cold, hot = getattr(blocks, f"{name}_cold"), getattr(blocks, f"{name}_hot")
+        for k in range(len(cold)):
+            values += points(f"{deck_name}{k}", cold[k], hot[k], room[name][k] if curved else None)
+    values += points("offset", blocks.offset_cold, blocks.offset_hot, room.get("offset"))
     values += [f"tref={_number(TREF)}"]
-    values += [f"leakc={_number(blocks.leak_vctrl_cold)}", f"leakh={_number(blocks.leak_vctrl_hot)}"]
-    values += [f"leak1c={_number(blocks.leak_vc1_cold)}", f"leak1h={_number(blocks.leak_vc1_hot)}"]
-    for name, cold, hot in zip(("tap1", "tapm", "tap2"), blocks.taps_cold, blocks.taps_hot):
-        values += [f"{name}c={_number(cold)}", f"{name}h={_number(hot)}"]
+    values += points("leak", blocks.leak_vctrl_cold, blocks.leak_vctrl_hot, room.get("leak_vctrl"))
+    values += points("leak1", blocks.leak_vc1_cold, blocks.leak_vc1_hot, room.get("leak_vc1"))
+    for k, name in enumerate(("tap1", "tapm", "tap2")):
+        values += points(name, blocks.taps_cold[k], blocks.taps_hot[k], room["taps"][k] if curved else None)
     values += [f"rsource={_number(blocks.preset_ohm)}"]
     lines = ["+ " + " ".join(values[start:start + 8]) for start in range(0, len(values), 8)]
     return ".model pump sislok_pump\n" + "\n".join(lines)
@@ -262,9 +344,25 @@ def _stops(case):
     return "\n".join(f"stop when v({flag}_a) > 0.5" for flag in flags)
 
 
+def _weights(blocks):
+    """Lagrange weights of the cold, room and hot tables as expressions in v(temp)."""
+    cold, room, hot = blocks.tcold, blocks.troom, blocks.thot
+
+    def weight(at, first, second):
+        return (f"(v(temp) - {_number(first)}) * (v(temp) - {_number(second)}) / "
+                f"{_number((at - first) * (at - second))}")
+
+    return weight(room, cold, hot), weight(hot, cold, room)
+
+
 def _regulator(blocks):
     """First-order pole from vctrl to vring, its time constant interpolated on the temperature input."""
     cold, hot = blocks.regulator_ends()
+    if blocks.regulator_tau_room is not None:
+        room_weight, hot_weight = _weights(blocks)
+        scale = (f"1 + {room_weight} * {_number(blocks.regulator_tau_room / cold - 1)} "
+                 f"+ {hot_weight} * {_number(hot / cold - 1)}")
+        return f"bregulator 0 vring i = (v(vctrl) - v(vring)) / ({scale})\ncregulator vring 0 {_number(cold)}"
     if cold == hot:
         return f"gregulator 0 vring vctrl 0 1\nrregulator vring 0 1\ncregulator vring 0 {_number(cold)}"
     weight = f"(v(temp) - {_number(blocks.tcold)}) / {_number(blocks.thot - blocks.tcold)}"

@@ -135,9 +135,12 @@ def test_edge_deck_measures_every_copy(tmp_path, monkeypatch):
     assert "tran 2p " in coarse and "method=gear" in coarse
 
 
-def block_figures(cold_seeds, hot_seeds, leak_signed=(0.0, 0.0)):
+def block_figures(cold_seeds, hot_seeds, leak_signed=(0.0, 0.0), room_seeds=None):
     figures = {}
-    for temp, scale, leak in ((model.COLD, 1.0, leak_signed[0]), (model.HOT, 2.0, leak_signed[1])):
+    ends = [(model.COLD, 1.0, leak_signed[0]), (model.HOT, 2.0, leak_signed[1])]
+    if room_seeds is not None:
+        ends.append((model.ROOM, 1.5, 0.0))
+    for temp, scale, leak in ends:
         figures[("pump", temp)] = {
             "i_up_ua_vlo": 43 * 0.6 * scale, "i_dn_ua_vlo": 43 * 0.8 * scale,
             "i_up_ua_vmid": 43 * 0.7 * scale, "i_dn_ua_vmid": 43 * 0.7 * scale,
@@ -150,7 +153,7 @@ def block_figures(cold_seeds, hot_seeds, leak_signed=(0.0, 0.0)):
         }
         figures[("regulator", temp)] = {"settle_ns": 3.0 * scale, "i_vctrl_na": 4.0 * scale}
         # the nominal copy holds 1e-17 C, which the differences of the seeds are taken from
-        seeds = cold_seeds if temp == model.COLD else hot_seeds
+        seeds = {model.COLD: cold_seeds, model.HOT: hot_seeds, model.ROOM: room_seeds}[temp]
         differences = {f"difference_s{seed}": -1e-17 for seed in model.SEEDS}
         differences.update({f"difference_s{seed}": value - 1e-17 for seed, value in seeds.items()})
         figures[("seeds", temp)] = differences
@@ -168,7 +171,7 @@ def ring_curves():
         temp: {band: {"band": band, "vctrl": np.array(taps),
                       "f_hz": np.array([1e9 * (band + 1) * scale + 1e9 * v for v in taps])}
                for band in range(8)}
-        for temp, scale in ((model.COLD, 1.0), (model.HOT, 0.9))
+        for temp, scale in ((model.COLD, 1.0), (model.ROOM, 1.05), (model.HOT, 0.9))
     }
 
 
@@ -190,6 +193,61 @@ def test_fit_takes_each_block_figure():
     assert blocks.detector_delay == pytest.approx(60e-12)
     assert blocks.preset_ohm == pytest.approx(600)
     assert (blocks.res_scale, blocks.cap_scale) == (1.2, 0.8)
+
+
+def test_fit_at_three_temperatures_takes_the_room_figures():
+    figures = block_figures({}, {}, room_seeds={})
+    blocks = model.fit_blocks(CORNER, figures, ring_curves(), ends=(model.COLD, model.ROOM, model.HOT))
+    assert blocks.troom == 25.0
+    assert blocks.ring_room[2][0] == pytest.approx(3e9 * 1.05 + 0.30e9)
+    assert blocks.up_room == pytest.approx((0.9e-6, 1.05e-6, 1.2e-6))
+    assert blocks.taps_room == pytest.approx((0.34, 0.40, 0.44))
+    assert blocks.regulator_scale(25) == pytest.approx(1.5)
+    assert blocks.leak_vctrl_room == pytest.approx(1.5 * 15e-9)
+    assert blocks.leak_vc1_room == pytest.approx(1.5 * 3e-9)
+
+    # the room point bends every table: the ring is 5% above both ends at 25 C
+    assert blocks.frequency(2, 0.34, 25) == pytest.approx(3e9 * 1.05 + 0.34e9, rel=1e-9)
+    assert blocks.frequency(2, 0.34, -40) == pytest.approx(3e9 + 0.34e9, rel=1e-9)
+    assert blocks.pump_lsb(0.39, 25) == pytest.approx(1.5 * blocks.pump_lsb(0.39, -40), rel=1e-9)
+
+    # the scalars at the temperature of test go through the three points as well
+    ends = (model.COLD, model.ROOM, model.HOT)
+    assert blocks.preset_ohm == pytest.approx(300 * 2)
+    at_room = model.fit_blocks({**CORNER, "temp": 25.0}, {**figures, ("divider", 25.0): {"delay_ps": 9.0}},
+                               ring_curves(), ends=ends)
+    assert at_room.preset_ohm == pytest.approx(300 * 1.5)
+    assert at_room.reset_pulse == pytest.approx(75e-12)
+
+    with pytest.raises(measure.MeasureError):
+        model.fit_blocks(CORNER, figures, ring_curves(), ends=(model.COLD, model.HOT, model.ROOM))
+    del figures[("preset", model.ROOM)]
+    with pytest.raises(KeyError):
+        model.fit_blocks(CORNER, figures, ring_curves(), ends=ends)
+
+
+def test_fit_at_two_ends_stays_straight_and_at_one_is_constant():
+    blocks = model.fit_blocks(CORNER, block_figures({}, {}, room_seeds={}), ring_curves())
+    assert blocks.ring_room is None and blocks.up_room is None and blocks.regulator_tau_room is None
+    assert blocks.frequency(2, 0.34, 42.5) == pytest.approx(3e9 * 0.95 + 0.34e9, rel=1e-9)
+    assert "points=3" not in loop_model.oscillator_model(blocks, 3e9)
+    assert "points=3" not in loop_model.pump_model(blocks)
+
+    single = model.fit_blocks(CORNER, block_figures({}, {}), ring_curves(), ends=(model.HOT,))
+    for temp in (-40.0, 0.0, 90.0, 125.0):
+        assert single.frequency(2, 0.34, temp) == pytest.approx(3e9 * 0.9 + 0.34e9, rel=1e-9)
+        assert single.pump_lsb(0.39, temp) == pytest.approx(1.4e-6, rel=1e-9)
+        assert single.regulator_scale(temp) == pytest.approx(1.0)
+
+
+def test_leakage_takes_the_sign_of_the_larger_offset_at_any_of_three_temperatures():
+    ends = (model.COLD, model.ROOM, model.HOT)
+    figures = block_figures({2: 1e-17}, {1: 1e-17}, room_seeds={3: -9e-17})
+    blocks = model.fit_blocks(CORNER, figures, ring_curves(), ends=ends)
+    assert blocks.leak_vctrl_hot == pytest.approx(-30e-9)
+    assert blocks.leak_vctrl_room == pytest.approx(-22.5e-9)
+    figures = block_figures({2: 1e-17}, {1: -1e-17}, room_seeds={3: 9e-17})
+    assert model.fit_blocks(CORNER, figures, ring_curves(), ends=ends).leak_vctrl_cold == pytest.approx(15e-9)
 
 
 def test_offset_is_the_worst_seed_with_leakage_and_own_mismatch_taken_out():

@@ -154,7 +154,7 @@ def run(divide, held=True, window_left=False, error=20e-12):
         "divide": divide, "band": 6, "code": 36, "flags": [], "held": held and not window_left,
         "flag_held": held, "window_left": window_left, "lock_time": 2.49e-6, "band_changes": 0,
         "vctrl_range": (0.38, 0.45), "phase_error": error, "tracking": error / 2,
-        "static_other": error / 2, "error_at_start": 10e-12, "div2_edges": 1000,
+        "static": 0.4 * error, "static_other": error / 2, "error_at_start": 10e-12, "div2_edges": 1000,
     }
 
 
@@ -168,6 +168,9 @@ def test_summary_takes_the_worse_run_in_both_orders():
         assert printed["lock_held"] == 1
         assert printed["phase_error_ps"] == pytest.approx(25.0)
         assert printed["phase_error_n10_ps"] == pytest.approx(12.0)
+        assert printed["static_error_ps"] == pytest.approx(10.0)
+        assert printed["static_error_n10_ps"] == pytest.approx(4.8)
+        assert printed["tracking_error_ps"] == pytest.approx(12.5)
 
 
 def test_summary_of_a_run_that_left_the_window_or_lost_lock_has_no_phase_error():
@@ -217,6 +220,7 @@ def test_lock_drift_of_a_known_band():
     assert figures["drift_pct"] == pytest.approx(-19.704, abs=1e-3)
     # d ln f / dT is largest at 125 C: 1e-3 + 2 * 2e-6 * 165 per C
     assert figures["slope_pct_per_c"] == pytest.approx(0.166, rel=1e-6)
+    assert figures["slope_cold_pct_per_c"] == pytest.approx(-0.1, rel=1e-6)
     assert figures["gain_ratio"] == pytest.approx(0.8, rel=1e-6)
     rises = np.array(ramp.TEMPS) - ramp.COLD
     gains = COLD_GAIN * (1 - 0.2 * rises / RISE)
@@ -231,6 +235,7 @@ def test_lock_drift_of_a_rising_band_keeps_its_sign():
     assert figures["vctrl"] == pytest.approx(0.42, abs=1e-6)
     assert figures["drift_pct"] == pytest.approx((np.exp(0.5e-3 * RISE) - 1) * 100, rel=1e-6)
     assert figures["slope_pct_per_c"] == pytest.approx(0.05, rel=1e-6)
+    assert figures["slope_cold_pct_per_c"] == pytest.approx(0.05, rel=1e-6)
     assert figures["gain_ratio"] == pytest.approx(1.25, rel=1e-6)
 
 
@@ -323,7 +328,7 @@ def test_garbled_ring_table_fails():
         ramp.drift_summary(table)
 
 
-def test_blocks_take_the_ring_at_three_temperatures_and_the_rest_at_both_ends(monkeypatch, tmp_path):
+def test_blocks_take_every_block_at_three_temperatures_and_the_worst_seed_at_two(monkeypatch, tmp_path):
     asked, ran = [], []
 
     def characterise(corner, folder, temps=None):
@@ -337,10 +342,64 @@ def test_blocks_take_the_ring_at_three_temperatures_and_the_rest_at_both_ends(mo
     monkeypatch.setattr(ring, "characterise", characterise)
     monkeypatch.setattr(ramp.model, "side_by_side", side_by_side)
     monkeypatch.setattr(ramp.model, "end_offsets", lambda corner, figures, end: ({1: 2e-12, 2: -3e-12}, 0.0, 0.0))
-    monkeypatch.setattr(ramp.model, "run_block", lambda job: ({}, 1.0))
     measured, curves, worst = ramp.measure_blocks({"temp": 25.0, "vdd": 0.7}, tmp_path, ramp.HOT)
     assert asked == [-40.0, 25.0, 125.0]
     assert sorted(curves) == [-40.0, 25.0, 125.0]
-    assert {temp for name, temp, _, _ in ran if name != "divider"} == {-40.0, 125.0}
+    for name in ("regulator", "edge", "pump", "preset"):
+        assert sorted(temp for kind, temp, _, _ in ran if kind == name) == [-40.0, 25.0, 125.0]
+    every = [group for kind, temp, _, group in ran if kind == "seeds" and temp == ramp.HOT]
+    assert sorted(seed for group in every for seed in group if seed) == list(ramp.model.SEEDS)
+    assert sorted(temp for kind, temp, _, group in ran if kind == "seeds" and group == [0, 2]) == [-40.0, 25.0]
     assert worst == 2
     assert measured["cpu"]["ring"] == pytest.approx(3.0)
+
+
+def fitted_blocks(table, temps):
+    """Model blocks whose oscillator tables come from the ring table at temps."""
+    controls = tuple(CONTROLS)
+    tables = {temp: tuple(ramp.model.window_table(table[temp][band], controls) for band in range(8))
+              for temp in temps}
+    lsb = (0.7e-6,) * 3
+    values = dict(vdd=0.7, res_scale=1.0, cap_scale=1.0, controls=controls, ring_cold=tables[temps[0]],
+                  ring_hot=tables[temps[-1]], pump_controls=(0.30, 0.39, 0.50), up_cold=lsb, up_hot=lsb,
+                  down_cold=lsb, down_hot=lsb, tcold=temps[0], thot=temps[-1])
+    if len(temps) == 3:
+        values.update(ring_room=tables[temps[1]], troom=temps[1])
+    return ramp.loop_model.Blocks(**values)
+
+
+def test_model_slope_follows_the_curved_ring_and_the_line_does_not():
+    # ln f = -1e-3 (T + 40) + 4e-6 (T + 40)^2 at the lock point: +0.06 %/C at 125 C but
+    # -0.1 %/C at -40 C, where a line between the ends gives only (ln f(125) - ln f(-40))/165
+    table = ring_table(linear=-1e-3, square=4e-6, ratio=1.0)
+    line = (-1e-3 * RISE + 4e-6 * RISE**2) / RISE * 100
+    for targets in (ring.TARGETS_HZ, ring.TARGETS_HZ[::-1]):
+        printed = figures(ramp.slope_summary(table, fitted_blocks(table, ramp.TEMPS), targets))
+        assert printed["ring_slope_cold_pct_per_c_3g0"] == pytest.approx(-0.1, rel=1e-6)
+        assert printed["line_slope_pct_per_c_3g0"] == pytest.approx(line, rel=1e-6)
+        # the model is quadratic in f, not in ln f, which differs by 2.3% here
+        assert printed["model_slope_ratio_3g0"] == pytest.approx(1.0, abs=0.03)
+        assert 0.97 < printed["model_slope_ratio_min"] <= printed["model_slope_ratio_max"] < 1.03
+
+        straight = figures(ramp.slope_summary(table, fitted_blocks(table, (ramp.COLD, ramp.HOT)), targets))
+        end_ratio = np.exp(-1e-3 * RISE + 4e-6 * RISE**2)
+        assert straight["model_slope_cold_pct_per_c_3g0"] == pytest.approx((end_ratio - 1) / RISE * 100, rel=1e-4)
+        assert straight["model_slope_ratio_max"] < 0.5
+
+
+def test_model_slope_ratio_keeps_its_sign():
+    # a ring rising cold against a model falling there gives a negative ratio
+    rising = ring_table(linear=0.5e-3, square=0.0, ratio=1.0)
+    falling = ring_table(linear=-0.5e-3, square=0.0, ratio=1.0)
+    printed = figures(ramp.slope_summary(rising, fitted_blocks(falling, ramp.TEMPS), (3.0e9,)))
+    assert printed["model_slope_ratio_3g0"] == pytest.approx(-1.0, rel=0.02)
+    assert printed["model_slope_ratio_min"] == printed["model_slope_ratio_max"]
+
+
+def test_slope_summary_without_a_lock_point_fails():
+    table = ring_table()
+    with pytest.raises(measure.MeasureError, match="no target"):
+        ramp.slope_summary(table, fitted_blocks(table, ramp.TEMPS), (1.0e9, 6.2e9))
+    del table[ramp.ROOM]
+    with pytest.raises(measure.MeasureError):
+        ramp.slope_summary(table, fitted_blocks(ring_table(), ramp.TEMPS), (3.0e9,))

@@ -14,26 +14,37 @@ module sislok_vco(vctrl, band2, band1, band0, temp, out, excess);
     parameter real v3 = 0.45;
     parameter real v4 = 0.50;
 
-    // temperature ends of the tables, in degrees on the temp input
+    // table temperatures, in degrees on the temp input; with two points the room
+    // tables are unused and every table is straight between the ends
     parameter real tcold = -40.0;
+    parameter real troom = 25.0;
     parameter real thot = 125.0;
+    parameter integer points = 2 from [2:3];
 
-    // frequency of band b at point k, cold and hot
+    // frequency of band b at point k, cold, room and hot
     parameter real f00c = 1e9, f01c = 1e9, f02c = 1e9, f03c = 1e9, f04c = 1e9;
+    parameter real f00r = 1e9, f01r = 1e9, f02r = 1e9, f03r = 1e9, f04r = 1e9;
     parameter real f00h = 1e9, f01h = 1e9, f02h = 1e9, f03h = 1e9, f04h = 1e9;
     parameter real f10c = 1e9, f11c = 1e9, f12c = 1e9, f13c = 1e9, f14c = 1e9;
+    parameter real f10r = 1e9, f11r = 1e9, f12r = 1e9, f13r = 1e9, f14r = 1e9;
     parameter real f10h = 1e9, f11h = 1e9, f12h = 1e9, f13h = 1e9, f14h = 1e9;
     parameter real f20c = 1e9, f21c = 1e9, f22c = 1e9, f23c = 1e9, f24c = 1e9;
+    parameter real f20r = 1e9, f21r = 1e9, f22r = 1e9, f23r = 1e9, f24r = 1e9;
     parameter real f20h = 1e9, f21h = 1e9, f22h = 1e9, f23h = 1e9, f24h = 1e9;
     parameter real f30c = 1e9, f31c = 1e9, f32c = 1e9, f33c = 1e9, f34c = 1e9;
+    parameter real f30r = 1e9, f31r = 1e9, f32r = 1e9, f33r = 1e9, f34r = 1e9;
     parameter real f30h = 1e9, f31h = 1e9, f32h = 1e9, f33h = 1e9, f34h = 1e9;
     parameter real f40c = 1e9, f41c = 1e9, f42c = 1e9, f43c = 1e9, f44c = 1e9;
+    parameter real f40r = 1e9, f41r = 1e9, f42r = 1e9, f43r = 1e9, f44r = 1e9;
     parameter real f40h = 1e9, f41h = 1e9, f42h = 1e9, f43h = 1e9, f44h = 1e9;
     parameter real f50c = 1e9, f51c = 1e9, f52c = 1e9, f53c = 1e9, f54c = 1e9;
+    parameter real f50r = 1e9, f51r = 1e9, f52r = 1e9, f53r = 1e9, f54r = 1e9;
     parameter real f50h = 1e9, f51h = 1e9, f52h = 1e9, f53h = 1e9, f54h = 1e9;
     parameter real f60c = 1e9, f61c = 1e9, f62c = 1e9, f63c = 1e9, f64c = 1e9;
+    parameter real f60r = 1e9, f61r = 1e9, f62r = 1e9, f63r = 1e9, f64r = 1e9;
     parameter real f60h = 1e9, f61h = 1e9, f62h = 1e9, f63h = 1e9, f64h = 1e9;
     parameter real f70c = 1e9, f71c = 1e9, f72c = 1e9, f73c = 1e9, f74c = 1e9;
+    parameter real f70r = 1e9, f71r = 1e9, f72r = 1e9, f73r = 1e9, f74r = 1e9;
     parameter real f70h = 1e9, f71h = 1e9, f72h = 1e9, f73h = 1e9, f74h = 1e9;
 
     parameter real f0 = 4.0e9 from (0:inf);
@@ -43,69 +54,80 @@ module sislok_vco(vctrl, band2, band1, band0, temp, out, excess);
     parameter real fmin = 1.0e8 from (0:inf);
 
     integer band;
-    real p0, p1, p2, p3, p4, weight, v, frequency, phase;
+    real p0, p1, p2, p3, p4, t, wc, wr, wh, v, frequency, phase;
 
     analog begin
         band = (V(band2) > 0.5 ? 4 : 0) + (V(band1) > 0.5 ? 2 : 0) + (V(band0) > 0.5 ? 1 : 0);
-        weight = (V(temp) - tcold) / (thot - tcold);
+
+        // lagrange weights of the cold, room and hot tables
+        t = V(temp);
+        if (points == 3) begin
+            wc = (t - troom) * (t - thot) / ((tcold - troom) * (tcold - thot));
+            wr = (t - tcold) * (t - thot) / ((troom - tcold) * (troom - thot));
+            wh = (t - tcold) * (t - troom) / ((thot - tcold) * (thot - troom));
+        end else begin
+            wh = (t - tcold) / (thot - tcold);
+            wr = 0.0;
+            wc = 1.0 - wh;
+        end
 
         // selected band at the temperature input
         case (band)
             0: begin
-                p0 = f00c + weight * (f00h - f00c);
-                p1 = f01c + weight * (f01h - f01c);
-                p2 = f02c + weight * (f02h - f02c);
-                p3 = f03c + weight * (f03h - f03c);
-                p4 = f04c + weight * (f04h - f04c);
+                p0 = wc * f00c + wr * f00r + wh * f00h;
+                p1 = wc * f01c + wr * f01r + wh * f01h;
+                p2 = wc * f02c + wr * f02r + wh * f02h;
+                p3 = wc * f03c + wr * f03r + wh * f03h;
+                p4 = wc * f04c + wr * f04r + wh * f04h;
             end
             1: begin
-                p0 = f10c + weight * (f10h - f10c);
-                p1 = f11c + weight * (f11h - f11c);
-                p2 = f12c + weight * (f12h - f12c);
-                p3 = f13c + weight * (f13h - f13c);
-                p4 = f14c + weight * (f14h - f14c);
+                p0 = wc * f10c + wr * f10r + wh * f10h;
+                p1 = wc * f11c + wr * f11r + wh * f11h;
+                p2 = wc * f12c + wr * f12r + wh * f12h;
+                p3 = wc * f13c + wr * f13r + wh * f13h;
+                p4 = wc * f14c + wr * f14r + wh * f14h;
             end
             2: begin
-                p0 = f20c + weight * (f20h - f20c);
-                p1 = f21c + weight * (f21h - f21c);
-                p2 = f22c + weight * (f22h - f22c);
-                p3 = f23c + weight * (f23h - f23c);
-                p4 = f24c + weight * (f24h - f24c);
+                p0 = wc * f20c + wr * f20r + wh * f20h;
+                p1 = wc * f21c + wr * f21r + wh * f21h;
+                p2 = wc * f22c + wr * f22r + wh * f22h;
+                p3 = wc * f23c + wr * f23r + wh * f23h;
+                p4 = wc * f24c + wr * f24r + wh * f24h;
             end
             3: begin
-                p0 = f30c + weight * (f30h - f30c);
-                p1 = f31c + weight * (f31h - f31c);
-                p2 = f32c + weight * (f32h - f32c);
-                p3 = f33c + weight * (f33h - f33c);
-                p4 = f34c + weight * (f34h - f34c);
+                p0 = wc * f30c + wr * f30r + wh * f30h;
+                p1 = wc * f31c + wr * f31r + wh * f31h;
+                p2 = wc * f32c + wr * f32r + wh * f32h;
+                p3 = wc * f33c + wr * f33r + wh * f33h;
+                p4 = wc * f34c + wr * f34r + wh * f34h;
             end
             4: begin
-                p0 = f40c + weight * (f40h - f40c);
-                p1 = f41c + weight * (f41h - f41c);
-                p2 = f42c + weight * (f42h - f42c);
-                p3 = f43c + weight * (f43h - f43c);
-                p4 = f44c + weight * (f44h - f44c);
+                p0 = wc * f40c + wr * f40r + wh * f40h;
+                p1 = wc * f41c + wr * f41r + wh * f41h;
+                p2 = wc * f42c + wr * f42r + wh * f42h;
+                p3 = wc * f43c + wr * f43r + wh * f43h;
+                p4 = wc * f44c + wr * f44r + wh * f44h;
             end
             5: begin
-                p0 = f50c + weight * (f50h - f50c);
-                p1 = f51c + weight * (f51h - f51c);
-                p2 = f52c + weight * (f52h - f52c);
-                p3 = f53c + weight * (f53h - f53c);
-                p4 = f54c + weight * (f54h - f54c);
+                p0 = wc * f50c + wr * f50r + wh * f50h;
+                p1 = wc * f51c + wr * f51r + wh * f51h;
+                p2 = wc * f52c + wr * f52r + wh * f52h;
+                p3 = wc * f53c + wr * f53r + wh * f53h;
+                p4 = wc * f54c + wr * f54r + wh * f54h;
             end
             6: begin
-                p0 = f60c + weight * (f60h - f60c);
-                p1 = f61c + weight * (f61h - f61c);
-                p2 = f62c + weight * (f62h - f62c);
-                p3 = f63c + weight * (f63h - f63c);
-                p4 = f64c + weight * (f64h - f64c);
+                p0 = wc * f60c + wr * f60r + wh * f60h;
+                p1 = wc * f61c + wr * f61r + wh * f61h;
+                p2 = wc * f62c + wr * f62r + wh * f62h;
+                p3 = wc * f63c + wr * f63r + wh * f63h;
+                p4 = wc * f64c + wr * f64r + wh * f64h;
             end
             7: begin
-                p0 = f70c + weight * (f70h - f70c);
-                p1 = f71c + weight * (f71h - f71c);
-                p2 = f72c + weight * (f72h - f72c);
-                p3 = f73c + weight * (f73h - f73c);
-                p4 = f74c + weight * (f74h - f74c);
+                p0 = wc * f70c + wr * f70r + wh * f70h;
+                p1 = wc * f71c + wr * f71r + wh * f71h;
+                p2 = wc * f72c + wr * f72r + wh * f72h;
+                p3 = wc * f73c + wr * f73r + wh * f73h;
+                p4 = wc * f74c + wr * f74r + wh * f74h;
             end
         endcase
 
