@@ -10,19 +10,20 @@ configuration) measures the blocks at the corner through the sign-off header
 and netlist, fits the model, and runs calibration from reset and a phase step
 at each N in calibrated and in fallback mode, at the temperature of test.
 
-Every block figure that moves with temperature is held at two temperature ends
-and interpolated linearly on the deck's temperature input. A model bench run
-holds its temperature fixed, so it measures the blocks at the temperature of
-test alone and places the two ends one degree either side of it; the blend
-then returns exactly the figures of that temperature, as a run with both ends
-measured does at either end. Its pump carries the offset of the detector and
+Every block figure that moves with temperature is held at the temperatures
+where the bench measured it and interpolated on the deck's temperature input:
+held at one, straight between two, and the quadratic through three (-40, 25
+and 125 °C), because the ring's drift at the lock points is curved. A model
+bench run holds its temperature fixed, so it measures the blocks at the
+temperature of test alone and places the two ends one degree either side of
+it; the blend then returns exactly the figures of that temperature. Its pump carries the offset of the detector and
 pump copy without mismatch, because the worst seed moves none of its rows.
 
 The ramp bench (``python3 -m bench.ramp``, bench ``ramp``) measures the same
-blocks at -40 and 125 °C of the corner, because its temperature input moves,
-and runs the 30 pump seeds at the end where the ramp turns, because its row is
-stated with the untrimmed pump offset. The seed worst there is one chip, and it
-is followed back to the end where calibration starts. It runs them on a deck of its own that takes div2, the reference
+blocks at -40, 25 and 125 °C of the corner, because its temperature input
+moves, and runs the 30 pump seeds at the end where the ramp turns, because its
+row is stated with the untrimmed pump offset. The seed worst there is one chip,
+and it is followed through 25 °C back to the end where calibration starts. It runs them on a deck of its own that takes div2, the reference
 and the detector's mean drive of each reference cycle from the oscillator's
 phase, so that 100 µs cost about 100 s of CPU (``doc/notes/ramp-phase-oscillator.rst``).
 
@@ -34,10 +35,10 @@ block       model                                                   fitted from
 ==========  ======================================================  =============================================
 oscillator  Verilog-A (``sislok_vco.va``), a table of frequency      ring bench runs (``ring.characterise``) of
             at the window bottom, V1, Vmid, V2 and the window top    every band at the five window points at
-            per band at each end, quartic through the points         each end
-            and straight beyond them, interpolated linearly on the
+            per band at each temperature, quartic through the        each temperature
+            points and straight beyond them, interpolated on the
             temperature input
-regulator   first-order pole from vctrl to the oscillator's          regulator step deck at each end: time
+regulator   first-order pole from vctrl to the oscillator's          regulator step deck at each temperature: time
             control input, unity gain because the ring table holds   to settle within 5% after a 10 mV step at
             the regulator's static gain, its time constant           the mid tap, taken as ln 20 time constants
             interpolated on the temperature input
@@ -45,22 +46,22 @@ dividers    XSPICE d_fdiv for div2 and for N = 10, 12, 14 and 16,    divider dec
             the output picked by the logic's nsel                    clock edge to div_out at N = 10
 detector    two XSPICE d_dff with an AND reset                       offset deck, copy without offsets: reference
                                                                      edge to up, and the mean of the up and down
-                                                                     widths, interpolated between the ends
-pump        Verilog-A (``sislok_pump.va``), up and down current      pump deck at each end: operating points
+                                                                     widths, interpolated to the temperature of test
+pump        Verilog-A (``sislok_pump.va``), up and down current      pump deck at each temperature: operating points
             per code step at three control voltages, code from the   at code 43 at 0.30 V, 0.571·VDD and VDD − 0.20 V
             logic's bits, gated by cp_en
-offset      pump offset as a mean current of code · LSB · offset /   offset deck at each end: the copy without
+offset      pump offset as a mean current of code · LSB · offset /   offset deck at each temperature: the copy without
             Tref onto vctrl, interpolated on the temperature input   offsets (model bench), or the worst of either
                                                                      sign over the 30 seeds at the turning end and
-                                                                     that seed at the other (ramp bench), leakage
+                                                                     that seed at the others (ramp bench), leakage
                                                                      taken out
 leakage     constant currents onto vctrl and vc1, interpolated on    pump with both switches off, preset idle at
             the temperature input                                    the mid tap and both window ends, and the
                                                                      current that the regulator draws from vctrl,
-                                                                     at each end
+                                                                     at each temperature
 filter      R, C1 and C2 of ``sislok_lf`` with the corner's          cell values
             res_scale and cap_scale
-preset      taps V1, Vmid and V2 onto vctrl and vc1 through the      preset deck at each end
+preset      taps V1, Vmid and V2 onto vctrl and vc1 through the      preset deck at each temperature
             source resistance, selected by pre_en and sel
 logic       ``sislok_ctrl_cosim`` compiled by Icarus with GAIN =     RTL
             382, with mode, nsel and the fallback code (26) held
@@ -94,17 +95,18 @@ Block decks
 The model bench writes its own block decks, each holding only what the model
 reads, with the cells of the sign-off netlist and the same stimuli and
 definitions as the block benches. They run side by side, one ngspice thread a
-run.
+run, at every temperature that the bench measures (all in the table below), and
+the divider at the temperature of test alone.
 
 ===========  =============  =========================================================================
 deck         temperatures   content
 ===========  =============  =========================================================================
-ring         each end       ring bench runs, every band at the five window points
-pump         each end       operating points of pump and reference at code 43, no shunt
-preset       each end       supply ramp with no operating point, 30 ns, gear with a 20 ps ceiling
-regulator    each end       reference, regulator and ring at band 7, 10 mV step at the mid tap, 12 ns
+ring         all            ring bench runs, every band at the five window points
+pump         all            operating points of pump and reference at code 43, no shunt
+preset       all            supply ramp with no operating point, 30 ns, gear with a 20 ps ceiling
+regulator    all            reference, regulator and ring at band 7, 10 mV step at the mid tap, 12 ns
 divider      test           buffer, div2, div58 at N = 10 and the detector as load, 4.8 ns
-offset       each end       detector, pump and reference without offsets, driven through the bench
+offset       all            detector, pump and reference without offsets, driven through the bench
                             drivers, two edge pairs 0.32 ns apart at 1 ps with trap, the second
                             integrated; in the ramp bench the same with one copy a seed and a copy
                             without offsets in three decks of ten seeds, at 2 ps with gear, for each
