@@ -30,7 +30,7 @@ The ring runs are wall times of their decks, which ran one at a time beside one 
 What can be cut
 ---------------
 
-The model takes the ring at -40 and 125 °C alone, and needs every band there, because calibration may visit any band and the ramp follows the calibrated one to the other end. The ring at 25 °C serves only the drift figures, which read the bands that the logic's rule picks at -40 °C for the four targets. A run of those bands alone at the five window points is 14.8 ns long instead of 22.6 ns.
+The model took the ring at -40 and 125 °C alone, and needs every band there, because calibration may visit any band and the ramp follows the calibrated one to the other end. The ring at 25 °C served only the drift figures, which read the bands that the logic's rule picks at -40 °C for the four targets. A run of those bands alone at the five window points is 14.8 ns long instead of 22.6 ns.
 
 At ff the run of the four bands (0, 1, 3 and 4) at 25 °C, made by hand with ``ring.characterise`` on the bench's deck, took 41.3 s. Its frequencies agreed with the full sweep's within 0.062% at 19 of the 20 points and were 0.228% higher at band 4's window top, which it reads from 0.8 ns after the vctrl step instead of from 1.3 ns. That is the ring schedule's own settling error (note "Ring bench settling after vctrl steps and band switches").
 
@@ -51,3 +51,5 @@ The figures before at tt and ss are the CI run's (datasheet), at ff the run abov
 The full sweep reads each band at all three temperatures after the same steps and switches, so most of the schedule's error cancels in the slope. The shorter run reads them at 25 °C after other ones, and at ss the row ring_drift_slope moved from 0.0446 to 0.0381 %/°C, which is not numerical noise. The cut was therefore not kept, and the bench runs as before.
 
 The step bound of the ramp runs could go from 0.9 toward one cycle and save at most a tenth of them, 12 s at ff. A band switch that raises the frequency within a step would then let a half cycle of div2 pass unseen, which the bench fails on, so that was not tried.
+
+Since the model takes every band at 25 °C as well (note "Model tables at three temperatures"), the cut to the four bands at 25 °C is no longer open.
