@@ -1,7 +1,7 @@
 Sislok datasheet
 ================
 
-Sislok is an eight-phase ring PLL that synthesises 2.5, 3.0, 3.5 and 4.0 GHz from a 250 MHz reference (N = 10, 12, 14, 16) for the samplers of a four-lane serial receiver. It is designed in ASAP7 low-threshold FinFETs at 0.7 V ± 5% from -40 to 125 °C and is pre-layout. Every figure below names the run that made it and says whether it comes from the schematic (transistors, pre-layout) or from a behavioural model. A run is named by its bench and corner, as made by ``signoff sim signoff/sislok.toml BENCH --corner C`` (with ``--at temp=T`` where given) on the sources of this revision unless stated otherwise. This revision carries the second ring (``doc/notes/ring-second-design.rst``) with the third regulator, whose quiet mapping meets the jitter row (design note on the quiet mapping of the regulator) and whose bias chains and law amplifier are sized against mismatch (design note on the mismatch of the regulator's pivot and law), a reference whose amplifier has no systematic offset, a pump with a regulated master, the preset's switches cut to about 1% of its ladder, and the control logic through the stock OpenROAD flow. The rows table, the regulator, the noise budget and the phases give the figures of the CI run of commit 90e79c4. The coverage over corners, the closed loop, the behavioural model, the control logic's implementation, the reference spur, the start-up and the temperature ramp give those of the CI run of commit 972db1d, made with the second regulator, and have not been rewritten from the later run, whose figures for them are in its report. The bands at tt (commit 5428214), the block tables (commit 592b49c), the block CPU table (commit 2e78198), the leakage, the pump offset and the crossings give those of earlier commits, named in each, and the blocks that changed since are named there.
+Sislok is an eight-phase ring PLL that synthesises 2.5, 3.0, 3.5 and 4.0 GHz from a 250 MHz reference (N = 10, 12, 14, 16) for the samplers of a four-lane serial receiver. It is designed in ASAP7 low-threshold FinFETs at 0.7 V ± 5% from -40 to 125 °C and is pre-layout. Every figure below names the run that made it and says whether it comes from the schematic (transistors, pre-layout) or from a behavioural model. A run is named by its bench and corner, as made by ``signoff sim signoff/sislok.toml BENCH --corner C`` (with ``--at temp=T`` where given) on the sources of this revision unless stated otherwise. This revision carries the second ring (``doc/notes/ring-second-design.rst``) with the third regulator, whose quiet mapping meets the jitter row (design note on the quiet mapping of the regulator) and whose bias chains and law amplifier are sized against mismatch (design note on the mismatch of the regulator's pivot and law), a reference whose amplifier has no systematic offset, a pump with a regulated master, the preset's switches cut to about 1% of its ladder, and the control logic through the stock OpenROAD flow. The rows table, the regulator, the noise budget, the phases and the temperature ramp give the figures of the CI run of commit 2c0d169, and the closed loop's whole-loop run and plot those of that run and of a run outside CI. The coverage over corners, the closed loop's table by corner, the behavioural model, the control logic's implementation, the reference spur and the start-up give those of the CI run of commit 972db1d, made with the second regulator, and have not been rewritten from the later run, whose figures for them are in its report. The bands at tt (commit 5428214), the block tables (commit 592b49c), the block CPU table (commit 2e78198), the leakage, the pump offset and the crossings give those of earlier commits, named in each, and the blocks that changed since are named there.
 
 Ports
 -----
@@ -197,7 +197,7 @@ A row that names temperatures runs at each of them at every corner: the ring ben
 Rows and margins
 ----------------
 
-The project's own configuration adds the rows below to the specification's. The regulator's top row holds the headroom that the fastest band needs, the room row the reach of every target's band, six rows of the ramp bench bound the ring over temperature at the lock points that calibration finds at -40 °C, and the block rows hold the pump's current per code and its pull while disabled, the preset's tap span and drive, the divider's delay, the detector's gain and reset pulse and the regulator's loop with the ring as its load. The noise bench's rows hold the regulator's and the reference's jitter terms, the phases bench's rows the spread of the frequency over the mismatch seeds, and one model row at tt and 125 °C gives a circuit fault a short rerun. The figures below come from the CI run of commit 90e79c4 (``signoff run signoff/sislok.toml``, schematic unless the row says model), each the worst of its runs at that corner, with the temperature in parentheses where the row has several.
+The project's own configuration adds the rows below to the specification's. The regulator's top row holds the headroom that the fastest band needs, the room row the reach of every target's band, six rows of the ramp bench bound the ring over temperature at the lock points that calibration finds at -40 °C, and the block rows hold the pump's current per code and its pull while disabled, the preset's tap span and drive, the divider's delay, the detector's gain and reset pulse and the regulator's loop with the ring as its load. The noise bench's rows hold the regulator's and the reference's jitter terms, the phases bench's rows the spread of the frequency over the mismatch seeds, and one model row at tt and 125 °C gives a circuit fault a short rerun. The figures below come from the CI run of commit 2c0d169 (``signoff run signoff/sislok.toml``, schematic unless the row says model), each the worst of its runs at that corner, with the temperature in parentheses where the row has several.
 
 .. list-table::
    :header-rows: 1
@@ -369,7 +369,7 @@ The regulator's error amplifier, a five-transistor stage with a 0.71 mA tail (tt
 
 The mirrors that set the pivot's current, the reference's chain to ibias_amp, the ptat mirror and the law amplifier are long devices, so that one sigma of threshold offset on any one device moves vring by at most 0.71 mV and all of them together by 1.8 to 1.9 mV in root sum of squares at the three corner temperatures (.op of the reference and regulator at vctrl 0.40 V), against 6.0 to 6.9 mV with the short devices of the first build. The amplifier tails keep 40 nm devices on a diode of their own.
 
-A 300 ns one-shot from en closes a switch across each filter resistor, so the filtered nodes start with their sources after the supply ramp. The law loop holds its replica within 0.6 mV of rlaw's drop at the nine runs (.dc with a 2.6 kΩ load at vctrl 0.40 V). A 100 MΩ resistor pulls the pass device's gate toward its on state with under 5 nA, and 1 MΩ holds the triode's gate, which the ring bench needs to find its operating point at ff and -40 °C. The reg_loop bench gives a unity-gain frequency of at least 220.8 MHz (ff, 125 °C) and a phase margin of at least 46.11° (ss, -40 °C) with the running ring at every band, in the CI run of commit 90e79c4. The regulator bench at ss and 125 °C in that run gives the figures below (schematic, with the ring at band 7).
+A 300 ns one-shot from en closes a switch across each filter resistor, so the filtered nodes start with their sources after the supply ramp. The law loop holds its replica within 0.6 mV of rlaw's drop at the nine runs (.dc with a 2.6 kΩ load at vctrl 0.40 V). A 100 MΩ resistor pulls the pass device's gate toward its on state with under 5 nA, and 1 MΩ holds the triode's gate, which the ring bench needs to find its operating point at ff and -40 °C. The reg_loop bench gives a unity-gain frequency of at least 220.8 MHz (ff, 125 °C) and a phase margin of at least 46.11° (ss, -40 °C) with the running ring at every band, in the CI run of commit 2c0d169. The regulator bench at ss and 125 °C in that run gives the figures below (schematic, with the ring at band 7).
 
 .. list-table::
    :header-rows: 1
@@ -620,9 +620,35 @@ The table gives the loop bench at each corner in the CI run of commit 972db1d (s
 
 Lock is met at every corner (rows lock_typical and lock_every_corner), and so are the settled phase error, the power and the step agreement. At ss the cycle run's first error was 431 ps, far above the 50 ps step, as in earlier runs at ss with a 200 MΩ shunt; the cause has not been traced. The run still counted ten for ten and corrected with the right sign. The later whole-deck runs of a corner start from the shunt and step that the last one took (``doc/notes/loop-bench-cpu-corners.rst``). The bench took 704, 861 and 931 s of CPU at tt, ss and ff, over the architecture's 12 minutes at ss and ff (``loop-cpu`` in ``signoff/pending``). The fitted loop delay is not quoted as a figure, because the fit trades it against the third pole.
 
-The whole loop on transistors for 300 ns (``make loop-full``, tt) was last run on the first ring, with an earlier revision of the bench that set the code from the ring's Kvco, and locked with 3.8 ps of settled phase error and a fitted 10.05 MHz and 62.6°, at 3220 s of CPU; it has not been run on the second ring. The plot below is the lock transient of the second ring at tt, the settling run's vctrl, vc1 and detector phase error beside the model's response to the same step (``python3 -m model.plots`` on the ring bench's run at tt and 25 °C and the loop bench's run at tt named above).
+The whole loop on transistors for 300 ns (``make loop-full``, ``signoff sim signoff/sislok.toml loop_full --corner tt``) was run at tt on commit 15e5767, whose circuits are those of the CI run of commit 2c0d169, outside CI (schematic). From the model's calibration (band 5, code 40) and two trims (vctrl 0.429 V, 3.9999 GHz) it locked, and the table sets it beside the settling run and the model's response of the loop bench at tt in that CI run.
 
-The plot below, the loop's and the model's responses to the step, comes from the loop run at tt in the CI run of commit 972db1d (``python3 -m model.plots``, schematic against model).
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - whole loop on transistors
+     - settling run
+     - model
+   * - settled phase error, spread over the last 20 cycles
+     - 6.07 ps, 0.74 ps
+     - 1.31 ps, 0.63 ps
+     -
+   * - fitted crossover, phase margin
+     - 10.83 MHz, 64.0°
+     - 9.88 MHz, 64.5°
+     - 10.04 MHz, 63.2°
+   * - supply power at 4.0 GHz
+     - 2.92 mW
+     - 2.93 mW (cycle run)
+     -
+   * - CPU
+     - 1669 s for the 300 ns run, 1841 s for the bench, on a machine shared with other runs
+     - 127 s
+     - 4 s
+
+The whole loop's settled phase error is 4.8 ps larger than the settling run's, which has a behavioural oscillator and divider, and its crossover 9.6% higher. Neither difference has been traced, and both runs are inside the rows (30 ps, 20%). On the first ring, with an earlier revision of the bench that set the code from the ring's Kvco, the whole loop locked with 3.8 ps of settled phase error and a fitted 10.05 MHz and 62.6°, at 3220 s of CPU.
+
+The plot below is the lock transient at tt: the settling run's vctrl and vc1, and its detector phase error beside the model's response and the whole loop's on transistors, for the same 50 ps step (``python3 -m model.plots`` on the ring bench's run at tt and 25 °C and the loop bench's run at tt of the CI run of commit 2c0d169, with the whole-loop run above, schematic against model).
 
 .. image:: plots/lock_transient_tt.png
 
@@ -888,7 +914,7 @@ The flow routed the block with no router or antenna violation, and its timing se
 Noise budget
 ------------
 
-The noise bench (``signoff sim signoff/sislok.toml noise``) estimates the jitter from 1 to 125 MHz by source. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure here is an estimate from simulated sensitivities and device noise (model). The ring's impulse sensitivity comes from 25 charge kicks of 100 aC on one ring node in one transient of the ring with its regulator, reference and buffers, each kick fitted on the edges between it and its neighbours (five kicks at 200 aC check that it is linear, five on another node that the nodes are alike). The ring's device noise comes from ``.noise`` at 16 bias points along the cycle, gate-connected devices included, combined in the form of "A General Theory of Phase Noise in Electrical Oscillators" with the noise modulated through the sensitivity. The regulator's noise referred to vctrl, the pump's output noise and the reference's share of both come from ``.noise`` by device at the lock point. The phase buffer's and the detector's edge jitter come from ``.noise`` of the devices that drive each transition, at five points along it. Each source passes through the loop's transfer function (5 kΩ, 19 pF, 0.5 pF, N = 16, 250 MHz). The reference clock itself is an ideal source in every bench and adds nothing. The power is the supply current of every simulated block at the lock point, the divider excepted. The regulator's term is split by part from the same ``.noise`` run, by the names of the regulator's devices: the error amplifier and pass device, the feedback (the summing node's load, which is also the pivot's fast copy), the mapping's signal path (the converter and rmap), and the filtered references and biases. The figures come from the noise bench at ss and 125 °C (the CI run of commit 90e79c4, model estimate from schematic sensitivities), with the budgets of the Sislok architecture (noise, spur and power budgets, and the regulator's noise).
+The noise bench (``signoff sim signoff/sislok.toml noise``) estimates the jitter from 1 to 125 MHz by source. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure here is an estimate from simulated sensitivities and device noise (model). The ring's impulse sensitivity comes from 25 charge kicks of 100 aC on one ring node in one transient of the ring with its regulator, reference and buffers, each kick fitted on the edges between it and its neighbours (five kicks at 200 aC check that it is linear, five on another node that the nodes are alike). The ring's device noise comes from ``.noise`` at 16 bias points along the cycle, gate-connected devices included, combined in the form of "A General Theory of Phase Noise in Electrical Oscillators" with the noise modulated through the sensitivity. The regulator's noise referred to vctrl, the pump's output noise and the reference's share of both come from ``.noise`` by device at the lock point. The phase buffer's and the detector's edge jitter come from ``.noise`` of the devices that drive each transition, at five points along it. Each source passes through the loop's transfer function (5 kΩ, 19 pF, 0.5 pF, N = 16, 250 MHz). The reference clock itself is an ideal source in every bench and adds nothing. The power is the supply current of every simulated block at the lock point, the divider excepted. The regulator's term is split by part from the same ``.noise`` run, by the names of the regulator's devices: the error amplifier and pass device, the feedback (the summing node's load, which is also the pivot's fast copy), the mapping's signal path (the converter and rmap), and the filtered references and biases. The figures come from the noise bench at ss and 125 °C (the CI run of commit 2c0d169, model estimate from schematic sensitivities), with the budgets of the Sislok architecture (noise, spur and power budgets, and the regulator's noise).
 
 .. list-table::
    :header-rows: 1
@@ -945,10 +971,10 @@ The noise bench (``signoff sim signoff/sislok.toml noise``) estimates the jitter
      - 241 µA, 4.4%, 4.1%
      -
    * - CPU
-     - 172 s, on a machine shared with other runs
+     - 162 s
      - 4 min
 
-The jitter row and its 4 ps stretch row are met, and so are the project rows regulator_jitter and reference_jitter. Through the regulator the reference gives under 1.9 nV/√Hz at 1 MHz and under 0.9 nV/√Hz from 3 to 30 MHz referred to vctrl, and its path through the pump fell when the pump's master stopped ringing near 10 MHz (``doc/notes/cp-master-noise.rst``). With the second regulator the jitter was 12.67 ps, 11.75 ps of it the regulator's own and 4.05 ps the reference's, and the figure of merit -216.9 dB at 1.27 mW (CI run of commit 972db1d). The third regulator spends 1.5 mW more in the noise bench and lowers the regulator's term twelvefold, so the figure of merit is 10.6 dB lower. The quiet mapping and its attempts are in the design note on the quiet mapping of the regulator. How the ring's impulse sensitivity is fitted is in ``doc/notes/noise-isf-fit.rst``, the buffer, detector and reference terms in ``doc/notes/noise-edge-terms.rst``, the split by part in ``doc/notes/noise-regulator-parts.rst`` and the power and figure of merit in ``doc/notes/noise-figure-of-merit.rst``. The plot below is the phase noise by source at ss, 125 °C and 4.0 GHz, from the noise bench's run in the CI run of commit 90e79c4 (``python3 -m model.noise`` on its folder, model estimate).
+The jitter row and its 4 ps stretch row are met, and so are the project rows regulator_jitter and reference_jitter. Through the regulator the reference gives under 1.9 nV/√Hz at 1 MHz and under 0.9 nV/√Hz from 3 to 30 MHz referred to vctrl, and its path through the pump fell when the pump's master stopped ringing near 10 MHz (``doc/notes/cp-master-noise.rst``). With the second regulator the jitter was 12.67 ps, 11.75 ps of it the regulator's own and 4.05 ps the reference's, and the figure of merit -216.9 dB at 1.27 mW (CI run of commit 972db1d). The third regulator spends 1.5 mW more in the noise bench and lowers the regulator's term twelvefold, so the figure of merit is 10.6 dB lower. The quiet mapping and its attempts are in the design note on the quiet mapping of the regulator. How the ring's impulse sensitivity is fitted is in ``doc/notes/noise-isf-fit.rst``, the buffer, detector and reference terms in ``doc/notes/noise-edge-terms.rst``, the split by part in ``doc/notes/noise-regulator-parts.rst`` and the power and figure of merit in ``doc/notes/noise-figure-of-merit.rst``. The plot below is the phase noise by source at ss, 125 °C and 4.0 GHz, from the noise bench's run in the CI run of commit 2c0d169 (``python3 -m model.noise`` on its folder, model estimate).
 
 .. image:: plots/phase_noise_ss.png
 
@@ -986,7 +1012,7 @@ Every target lies inside its band at ss and 125 °C, so the figure describes a l
 Phases
 ------
 
-The phases bench (``signoff sim signoff/sislok.toml phases``) measures the eight buffered clocks at 4.0 GHz over the 30 fixed mismatch seeds (schematic). The reference, regulator, ring, eight phase buffers with their sampler loads, the divider path buffer and three dummies are simulated as in the top cell. Every transistor of the ring, regulator, reference and buffers carries a threshold offset of 10 mV / sqrt(nfin · L / 20 nm) sigma. The band and vctrl for 4.0 GHz come from two ring runs without mismatch, the first comparing the bands at the centre tap and the second sweeping the chosen band over the window. Each seed finds its own operating point at that vctrl, with the settled state of a run without mismatch as node guesses, is kicked 0.1 ns later, and is measured over two whole cycles after 2.0 ns (``doc/notes/phases-seed-start.rst``). The bench shunts every node with 100 MΩ. The spacing error is the largest \|t(k) − t(0) − k·T/8\| over the rising edges at VDD/2, and the duty error the largest \|high time / T − 50%\|, each the worst over the clocks, the cycles and the seeds. The figures come from ``signoff sim signoff/sislok.toml phases`` in the CI run of commit 90e79c4 (schematic). Each seed starts with the ring and buffers held at a point of the run without mismatch (``doc/notes/phases-seed-cpu.rst``).
+The phases bench (``signoff sim signoff/sislok.toml phases``) measures the eight buffered clocks at 4.0 GHz over the 30 fixed mismatch seeds (schematic). The reference, regulator, ring, eight phase buffers with their sampler loads, the divider path buffer and three dummies are simulated as in the top cell. Every transistor of the ring, regulator, reference and buffers carries a threshold offset of 10 mV / sqrt(nfin · L / 20 nm) sigma. The band and vctrl for 4.0 GHz come from two ring runs without mismatch, the first comparing the bands at the centre tap and the second sweeping the chosen band over the window. Each seed finds its own operating point at that vctrl, with the settled state of a run without mismatch as node guesses, is kicked 0.1 ns later, and is measured over two whole cycles after 2.0 ns (``doc/notes/phases-seed-start.rst``). The bench shunts every node with 100 MΩ. The spacing error is the largest \|t(k) − t(0) − k·T/8\| over the rising edges at VDD/2, and the duty error the largest \|high time / T − 50%\|, each the worst over the clocks, the cycles and the seeds. The figures come from ``signoff sim signoff/sislok.toml phases`` in the CI run of commit 2c0d169 (schematic). Each seed starts with the ring and buffers held at a point of the run without mismatch (``doc/notes/phases-seed-cpu.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -1031,10 +1057,10 @@ The phases bench (``signoff sim signoff/sislok.toml phases``) measures the eight
      - 0
      - 0
      - 0
-   * - CPU, on a machine shared with other runs
-     - 175 s
-     - 156 s
-     - 194 s
+   * - CPU
+     - 171 s
+     - 158 s
+     - 186 s
 
 The specification's rows (2.5 ps, 50 ± 3%) are met at tt, ss and ff. The second ring reaches 4.0 GHz at ss and 125 °C, so the rows have a figure there. The seeds run at the fixed lock vctrl, so their frequencies spread about the frequency without mismatch as the table gives. The spread rows hold the frequency at the fixed lock vctrl within ±3%, because the loop takes such an offset up in vctrl, which spends window room and moves each chip's drift. With the second regulator the spread at ff was -3.8 to +4.5% (CI run of commit 972db1d), and with the third as first built -4.91 to +6.32% (CI run of commit d2f0fd8), nearly all of it from the regulator and the reference: the mirrors that set the pivot's current and the law amplifier were short and in weak inversion. With them long the spread is under 2% at every corner, and the regulator still gives more of it than the ring, whose own offsets gave -0.69 to +0.62% at ff (design note on the mismatch of the regulator's pivot and law). The spacing and duty errors are taken once each seed has settled. The pump, the sampler loads and the divider's clock loads carry no offsets. Which group of cells gives the errors was measured on the first ring alone (tt, worst seeds, the ring giving 0.812 of 0.873 ps of spacing error and the buffers 1.283 of 1.456% of duty error) and has not been measured on the second.
 
@@ -1073,60 +1099,10 @@ The row startup_time (at most 120 ns) is met at all six runs. The figures come f
 Temperature ramp
 ----------------
 
-The ramp bench (``signoff sim signoff/sislok.toml ramp``) measures the ring at -40, 25 and 125 °C and the other blocks at -40 and 125 °C of the corner, runs the 30 pump seeds at 125 °C and follows the seed whose offset is worst there back to -40 °C, because one seed is one chip. It then calibrates the behavioural loop from reset at -40 °C with the real logic and ramps its temperature input to 125 °C in 50 µs and back, at N = 10 and 16 (model, blocks from schematic). A deck of 100 µs with every oscillator edge would cost about 700 s a run, so the ramp deck takes div2, the reference and the detector's mean up and down drive of each reference cycle from the oscillator's phase, and no ring edge or divider is simulated (``doc/notes/ramp-phase-oscillator.rst``). The detector error is read from that phase at each reference edge, and ripple within a reference cycle is not included. On a ramp ten times faster, run on both decks with one block set at tt, the peak error differed by 2.0 ps (309.3 against 311.3 ps). A run whose vctrl leaves the measured window after lock counts as not held, because beyond the window the model runs on straight lines that no bench measured, and the logic's own flag is printed beside it. The static part is the model's static phase error of pump offset and leakage at 125 °C at the code that calibration set, and the tracking part is the peak error with the static part taken out. The ring's runs at the three temperatures also give the drift rows at the lock points that calibration finds at -40 °C (see the rows and margins). The figures come from the ramp bench in the CI run of commit 972db1d (model, blocks from schematic).
+The ramp bench (``signoff sim signoff/sislok.toml ramp``) measures the ring and the other blocks at -40, 25 and 125 °C of the corner, runs the 30 pump seeds at 125 °C and follows the seed whose offset is worst there through 25 °C back to -40 °C, because one seed is one chip. The model's tables are the quadratic through the three temperatures (design note on the model tables at three temperatures). It then calibrates the behavioural loop from reset at -40 °C with the real logic and ramps its temperature input to 125 °C in 50 µs and back, at N = 10 and 16 (model, blocks from schematic). A deck of 100 µs with every oscillator edge would cost about 700 s a run, so the ramp deck takes div2, the reference and the detector's mean up and down drive of each reference cycle from the oscillator's phase, and no ring edge or divider is simulated (``doc/notes/ramp-phase-oscillator.rst``). The detector error is read from that phase at each reference edge, and ripple within a reference cycle is not included. On a ramp ten times faster, run on both decks with one block set at tt, the peak error differed by 2.0 ps (309.3 against 311.3 ps). A run whose vctrl leaves the measured window after lock counts as not held, because beyond the window the model runs on straight lines that no bench measured, and the logic's own flag is printed beside it. The static part is the peak over the ramp of the model's static phase error of pump offset and leakage at each reference edge's vctrl and temperature, at the code that calibration set, and the tracking part is the peak error with the static part taken out. The ring's runs at the three temperatures also give the drift rows at the lock points that calibration finds at -40 °C (see the rows and margins). The figures come from the ramp bench in the CI run of commit 2c0d169 (model, blocks from schematic).
 
 .. list-table::
    :header-rows: 1
-
-   * - run
-     - band, code
-     - flag held
-     - vctrl over the ramp, window top
-     - peak error
-     - tracking part
-     - static part at 125 °C
-   * - tt, N = 10
-     - 0, 30
-     - 1
-     - 0.374 to 0.378 V, 0.500 V
-     - 9.32 ps
-     - 0.34 ps
-     - 9.00 ps
-   * - tt, N = 16
-     - 5, 32
-     - 1
-     - 0.397 to 0.398 V, 0.500 V
-     - 8.62 ps
-     - 0.08 ps
-     - 8.57 ps
-   * - ss, N = 10
-     - 0, 29
-     - 1
-     - 0.385 to 0.400 V, 0.465 V
-     - 15.86 ps
-     - 2.28 ps
-     - 13.58 ps
-   * - ss, N = 16
-     - 6, 30
-     - 1
-     - 0.383 to 0.392 V, 0.465 V
-     - 14.54 ps
-     - 1.37 ps
-     - 13.17 ps
-   * - ff, N = 10
-     - 0, 31
-     - 1
-     - 0.365 to 0.381 V, 0.535 V
-     - 11.58 ps
-     - 0.71 ps
-     - 10.88 ps
-   * - ff, N = 16
-     - 4, 37
-     - 1
-     - 0.424 to 0.434 V, 0.535 V
-     - 10.27 ps
-     - 0.40 ps
-     - 9.90 ps
 
 .. list-table::
    :header-rows: 1
@@ -1136,39 +1112,102 @@ The ramp bench (``signoff sim signoff/sislok.toml ramp``) measures the ring at -
      - ss
      - ff
    * - drift at a fixed vctrl, -40 to 125 °C, worst over the lock points of 2.5 to 4.0 GHz found at -40 °C (ring_drift)
-     - +0.99%
-     - -3.16%
-     - +3.75%
+     - +2.68%
+     - +2.39%
+     - +4.28%
    * - largest \|d ln f / dT\| at the lock points (ring_drift_slope)
-     - 0.0128 %/°C
-     - 0.0273 %/°C
-     - 0.0413 %/°C
+     - 0.0370 %/°C
+     - 0.0425 %/°C
+     - 0.0380 %/°C
    * - gain at 125 °C over -40 °C, least and largest (ring_gain_ratio_low, ring_gain_ratio_high)
-     - 0.867, 0.892
-     - 0.808, 0.842
-     - 0.886, 0.950
+     - 0.765, 0.786
+     - 0.787, 0.808
+     - 0.781, 0.789
    * - Kvco/f, least and largest (kvco_per_f_low, kvco_per_f_high)
-     - 2.09, 2.75 /V
-     - 2.26, 2.94 /V
-     - 1.73, 2.53 /V
+     - 1.62, 2.40 /V
+     - 1.82, 2.66 /V
+     - 1.63, 2.25 /V
+   * - model's d ln f / dT at -40 °C over the ring's, least and largest over the lock points
+     - 1.001, 1.027
+     - 1.002, 1.008
+     - 0.974, 0.986
    * - drift at a fixed vctrl, -40 to 125 °C, worst over the window and the bands picked at -40 °C
-     - -4.3%
-     - -7.7%
-     - +5.6%
+     - +9.3%
+     - +7.3%
+     - +11.3%
    * - seed worst at 125 °C
      - 21
      - 13
      - 26
    * - pump offset and leakage at 125 °C at the budget's smallest pump current, as a current and as a phase
-     - 39.1 nA, 14.4 ps
-     - 44.7 nA, 16.4 ps
-     - 51.9 nA, 19.1 ps
+     - 39.6 nA, 14.5 ps
+     - 44.5 nA, 16.3 ps
+     - 52.5 nA, 19.3 ps
    * - CPU
-     - 405 s
-     - 406 s
-     - 469 s
+     - 484 s
+     - 486 s
+     - 486 s
 
-Every run calibrated at -40 °C and locked. The logic's lock flag held, the band did not change and vctrl stayed inside the window all through the ramp in every run, so the rows ramp_lock_held, ramp_band_held and ramp_phase_error are met at tt, ss and ff, with the largest peak error 15.9 ps at ss against 30 ps. The tracking part stays a small share of the peak, because the regulator holds the ring's frequency at the lock points within the drift row from -40 to 125 °C, and the static part is most of it. At ss and 125 °C pump offset and leakage hold 16.40 ps (44.7 nA) at the budget's smallest pump current, against the 18 ps (49 nA) of the ramp's split. At ff and 125 °C they hold 19.05 ps (51.9 nA), above the 49 nA that the split states at ss (``static-error-ff`` in ``signoff/pending``), and at tt 14.36 ps (39.1 nA). With the first reference and no trim on the pump's upnode it was 19.96 ps (54.4 nA) in the CI run of commit 592b49c (``doc/notes/cp-static-error.rst``). The ramp calibrated at 125 °C and run down and back (``make ramp-reverse``) was run on the first ring alone and has not been run on the second. The bench took 405 to 469 s of CPU a corner in that CI run and 602 to 618 s in the CI run of commit 4a1aae1 on the same sources, against the architecture's 8 minutes (``ramp-cpu`` in ``signoff/pending``, ``doc/notes/ramp-bench-cpu.rst``).
+The slopes of ln f at -40 °C at each lock point, in %/°C, are below: the ring's from the quadratic in ln f through its three temperatures at the -40 °C lock vctrl, the model's at the same vctrl, their ratio, and the slope of the straight line between -40 and 125 °C that a model fitted at the two ends would have (ramp bench, CI run of commit 2c0d169).
+
+.. list-table::
+   :header-rows: 1
+
+Every run calibrated at -40 °C and locked. The logic's lock flag held, the band did not change and vctrl stayed inside the window all through the ramp in every run, so the rows ramp_lock_held, ramp_band_held and ramp_phase_error are met at tt, ss and ff, with the largest peak error 15.9 ps at ss against 30 ps. The present ring's frequency at the lock points sags 0.5 to 1.1% below the straight line at 25 °C and is steepest at 125 °C, so its slope at -40 °C is small and at tt and ss negative, where the straight line gives 0.007 to 0.025 %/°C. The model's slope at -40 °C is within 2.7% of the ring's at every target and corner. On the straight tables the tracking part was 1.20, 1.46 and 1.18 ps at tt, ss and ff (CI run of commit 90e79c4), and on the quadratic ones it is 2.36, 3.68 and 1.58 ps. At ss and 125 °C pump offset and leakage hold 16.32 ps (44.5 nA) at the budget's smallest pump current, against the 18 ps (49 nA) of the ramp's split. At ff and 125 °C they hold 19.28 ps (52.5 nA), above the 49 nA that the split states at ss (``static-error-ff`` in ``signoff/pending``), and at tt 14.52 ps (39.6 nA). With the first reference and no trim on the pump's upnode it was 19.96 ps (54.4 nA) in the CI run of commit 592b49c (``doc/notes/cp-static-error.rst``). A quadratic through the leakage at the three temperatures dips below zero between -40 and 25 °C, by at most 0.67 nA over the corners (about 0.25 ps at the smallest pump current), and stands above an exponential between 25 and 125 °C. The bench took 484 to 486 s of CPU a corner in that CI run, inside the architecture's 9 minutes.
+
+The ramp calibrated at 125 °C and run down to -40 °C and back (``make ramp-reverse``, ``signoff sim signoff/sislok.toml ramp_reverse --corner C``) was run at tt, ss and ff on the model and circuits of commit 659a29a, outside CI (model, blocks from schematic). It follows the seed worst at -40 °C (3, 3 and 19) through 25 °C to 125 °C. Every run locked in 2.489 µs and held through the ramp with no band change, and vctrl stayed inside the window. Pump offset and leakage at -40 °C at the budget's smallest pump current hold 5.37 ps (14.6 nA) at tt, 7.36 ps (20.0 nA) at ss and 3.19 ps (8.7 nA) at ff. Each corner took 530 to 560 s of CPU, 110 to 163 s of it the 30 pump seeds.
+
+The runs calibrated at 125 °C, with the static part's peak over the ramp:
+
+   * - run
+     - band, code
+     - flag held
+     - vctrl over the ramp, window top
+     - peak error
+     - tracking part
+     - static part, peak over the ramp
+   * - tt, N = 10
+     - 0, 33
+     - 1
+     - 0.385 to 0.399 V, 0.500 V
+     - 10.99 ps
+     - 2.36 ps
+     - 8.63 ps
+   * - tt, N = 16
+     - 5, 36
+     - 1
+     - 0.414 to 0.423 V, 0.500 V
+     - 9.79 ps
+     - 1.90 ps
+     - 7.93 ps
+   * - ss, N = 10
+     - 1, 32
+     - 1
+     - 0.362 to 0.374 V, 0.465 V
+     - 15.93 ps
+     - 3.68 ps
+     - 12.47 ps
+   * - ss, N = 16
+     - 6, 35
+     - 1
+     - 0.387 to 0.397 V, 0.465 V
+     - 15.29 ps
+     - 3.32 ps
+     - 12.15 ps
+   * - ff, N = 10
+     - 0, 34
+     - 1
+     - 0.385 to 0.409 V, 0.535 V
+     - 12.17 ps
+     - 1.58 ps
+     - 10.60 ps
+   * - ff, N = 16
+     - 5, 35
+     - 1
+     - 0.393 to 0.411 V, 0.535 V
+     - 11.76 ps
+     - 1.33 ps
+     - 10.45 ps
 
 Blocks
 ------

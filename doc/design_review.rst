@@ -227,7 +227,7 @@ The calibrated loop (logic, model with the real logic, a bench for every row, do
      - The first regulator's noise referred to vctrl is 14 to 34 nV/√Hz against 4, 2.47 ps at ss.
      - serious
      - At most 6 nV/√Hz from 10 to 125 MHz at 10 GHz/V, term at most 1.5 ps.
-     - Met with the third regulator (R28): its own term is 0.932 ps and its largest noise referred to vctrl from 1 to 125 MHz 11.4 nV/√Hz at 7.63 GHz/V, most of it below 10 MHz from the filtered biases, with the amplifier, feedback and mapping at 3.53, 3.38 and 4.36 nV/√Hz (noise bench at ss, CI run of commit 90e79c4, model estimate). The second regulator's translinear mapping stage gave 78.6 nV/√Hz and 11.75 ps (CI run of commit 972db1d), and its attempts are in ``doc/notes/reg-mapping-noise.rst``.
+     - Met with the third regulator (R28): its own term is 0.932 ps and its largest noise referred to vctrl from 1 to 125 MHz 11.4 nV/√Hz at 7.63 GHz/V, most of it below 10 MHz from the filtered biases, with the amplifier, feedback and mapping at 3.53, 3.38 and 4.36 nV/√Hz (noise bench at ss, CI run of commit 2c0d169, model estimate). The second regulator's translinear mapping stage gave 78.6 nV/√Hz and 11.75 ps (CI run of commit 972db1d), and its attempts are in ``doc/notes/reg-mapping-noise.rst``.
    * - R17
      - The first ring draws 105 to 140 µA and its term is 2.66 ps.
      - serious
@@ -242,7 +242,7 @@ The calibrated loop (logic, model with the real logic, a bench for every row, do
      - CI's CPU does not close once every row runs; the loop bench takes 1437 to 1821 s a corner against 12 minutes.
      - serious
      - CPU table re-based on measured times; loop bench at 12 minutes a corner.
-     - The settling run now takes its 2 ps step only around the reference's edges and 20 ps between, and the ten transistor cycles stop when their count window closes (``doc/notes/loop-bench-cpu.rst``): 611.8 s against 928.1 s at tt on the first ring with every figure unchanged but the fitted loop delay (0.1 ps). In the CI run of commit 533040d, with the loop running whole at ss for the first time, the loop bench took 697 s at tt, 797 s at ss and 909 s at ff, and the whole CI run 137.5 CPU minutes (pending ``ci-time`` for ss and ff). A later whole-deck run of a corner now starts from the shunt and step the last one took, and the settling run's 2 ps windows are narrower, 0.1 ns before to 0.2 ns after each rising reference edge and to 0.1 ns after each falling one, with every printed figure at tt, ss and ff unchanged (``doc/notes/loop-bench-cpu-corners.rst``). On the second ring the bench still took 723, 794 and 1004 s at tt, ss and ff by hand on a loaded machine, over its 12 minutes. At ff the whole-deck runs stay at 2 ps, because every start at 3 ps there collapsed (pending ``loop-cpu``). In the CI run of commit 972db1d the whole of CI took 145.6 CPU minutes and 23:28 on 8 cores, and in a second one on the same sources (commit 4a1aae1) 174.8 CPU minutes and 26:45, both inside the 180-minute budget, so ``ci-time`` is closed; the loop bench (704 to 931 s a corner), the ramp bench (405 to 618 s) and the flow bench (604 s) are still over their own budgets in one run or both (pending ``loop-cpu``, ``ramp-cpu``, ``flow-cpu``). In the CI run of commit d2f0fd8 the loop bench took 466, 501 and 581 s at tt, ss and ff, inside its 12 minutes, and the whole of CI 113.4 CPU-minutes. In the CI run of commit 90e79c4, on a machine shared with other runs, it took 670, 722 and 861 s and the whole of CI 155.0 CPU-minutes (README).
+     - The settling run now takes its 2 ps step only around the reference's edges and 20 ps between, and the ten transistor cycles stop when their count window closes (``doc/notes/loop-bench-cpu.rst``): 611.8 s against 928.1 s at tt on the first ring with every figure unchanged but the fitted loop delay (0.1 ps). In the CI run of commit 533040d, with the loop running whole at ss for the first time, the loop bench took 697 s at tt, 797 s at ss and 909 s at ff, and the whole CI run 137.5 CPU minutes (pending ``ci-time`` for ss and ff). A later whole-deck run of a corner now starts from the shunt and step the last one took, and the settling run's 2 ps windows are narrower, 0.1 ns before to 0.2 ns after each rising reference edge and to 0.1 ns after each falling one, with every printed figure at tt, ss and ff unchanged (``doc/notes/loop-bench-cpu-corners.rst``). On the second ring the bench still took 723, 794 and 1004 s at tt, ss and ff by hand on a loaded machine, over its 12 minutes. At ff the whole-deck runs stay at 2 ps, because every start at 3 ps there collapsed (pending ``loop-cpu``). In the CI run of commit 972db1d the whole of CI took 145.6 CPU minutes and 23:28 on 8 cores, and in a second one on the same sources (commit 4a1aae1) 174.8 CPU minutes and 26:45, both inside the 180-minute budget, so ``ci-time`` is closed; the loop bench (704 to 931 s a corner), the ramp bench (405 to 618 s) and the flow bench (604 s) are still over their own budgets in one run or both (pending ``loop-cpu``, ``ramp-cpu``, ``flow-cpu``). In the CI run of commit d2f0fd8 the loop bench took 466, 501 and 581 s at tt, ss and ff, inside its 12 minutes, and the whole of CI 113.4 CPU-minutes. In the CI run of commit 90e79c4, on a machine shared with other runs, it took 670, 722 and 861 s and the whole of CI 155.0 CPU-minutes, and in the CI run of commit 2c0d169, on an idle machine, 559, 611 and 748 s and 142.2 CPU-minutes, inside the allocations re-based on the second ring (README).
    * - R20
      - The README and a design note pointed at a branch that never reached main.
      - moderate
@@ -272,7 +272,7 @@ The calibrated loop (logic, model with the real logic, a bench for every row, do
      - The ramp's tracking error follows the steepest part of a curved drift, not its ends.
      - serious
      - \|d ln f/dT\| at most 0.05 %/°C at every temperature; the model's tables at -40, 25 and 125 °C.
-     - The ramp bench characterises the ring at -40, 25 and 125 °C and prints the slope at the lock points (row ring_drift_slope, at most 0.042 %/°C, met). The model is still fitted from the two ends alone, quadratic fitting is not built.
+     - The ramp bench characterises the ring and the blocks at -40, 25 and 125 °C and prints the slope at the lock points (row ring_drift_slope, met). The model's tables are quadratic through the three temperatures (R34).
    * - R26
      - The crossover budget left out the count quantisation, the preset's tap ratio at the crossings and the pump's error.
      - serious
@@ -287,7 +287,7 @@ The calibrated loop (logic, model with the real logic, a bench for every row, do
 Findings of the review of the second ring
 -----------------------------------------
 
-The second ring and regulator were read against the plan, a fresh clone's CI was run whole, and the regulator's noise was measured on its own. The findings R28 to R33 and R35 to R39 are listed below. R34 concerns the model's tables over temperature and is not listed yet. The third regulator, with the quiet mapping, answers R28 to R30 and R35 to R39 (design note on the quiet mapping of the regulator), and its bias chains and law amplifier sized against mismatch answer R31 (design note on the mismatch of the regulator's pivot and law). The figures below come from the CI run of commit 90e79c4 unless another run is named.
+The second ring and regulator were read against the plan, a fresh clone's CI was run whole, and the regulator's noise was measured on its own. The findings R28 to R39 are listed below. The third regulator, with the quiet mapping, answers R28 to R30 and R35 to R39 (design note on the quiet mapping of the regulator), and its bias chains and law amplifier sized against mismatch answer R31 (design note on the mismatch of the regulator's pivot and law). The figures below come from the CI run of commit 2c0d169 unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -327,7 +327,12 @@ The second ring and regulator were read against the plan, a fresh clone's CI was
      - R18 was still open. Both circuit faults were caught on the reference bench's row, and no project row on a model figure existed.
      - serious
      - As R18.
-     - Closed with R18 by the project row crossover_n16 and the pump mirror fault judged on it. The model bench at tt and 125 °C gave 10.32 MHz on the sources of commit 77d4851 and 5.44 MHz on a patched copy, and in the CI run of commit 90e79c4 10.087 MHz and 5.388 MHz with the patch, so the fault is caught (model, blocks from schematic).
+     - Closed with R18 by the project row crossover_n16 and the pump mirror fault judged on it. The model bench at tt and 125 °C gave 10.32 MHz on the sources of commit 77d4851 and 5.44 MHz on a patched copy, and in the CI runs of commits 90e79c4 and 2c0d169 10.087 MHz and 5.388 MHz with the patch, so the fault is caught (model, blocks from schematic).
+   * - R34
+     - The model interpolated every table linearly in temperature between -40 and 125 °C, while the ring's drift at the lock points is curved. On the second ring with the second regulator the slope of ln f from -40 to 0 °C at ff and 3.0 GHz was 0.037 %/°C against the straight line's 0.0154 %/°C, so the model's ramp understated the tracking error where the drift is steepest.
+     - moderate
+     - Tables at -40, 25 and 125 °C, quadratic in the temperature input (R25), in the Verilog-A oscillators and pump and in the model's Python side; the ramp bench prints the model's slope at -40 °C beside the ring's.
+     - Tests with a known curved table (within 0.1% at 0 and 90 °C in the Python blend and in both oscillators under ngspice, a linear table stays linear). The ramp bench prints the model's d ln f/dT at -40 °C over the ring's at every target: 0.974 to 1.027 at tt, ss and ff (CI run of commit 2c0d169, model), against the 10% asked. On the present ring the frequency sags 0.5 to 1.1% below the straight line at 25 °C, so the slope at -40 °C is small and of either sign, and the straight line between the ends gave 0.012 to 0.028 %/°C more there. The tracking part of the ramp's error rises from 1.18 to 1.46 ps on the straight tables (CI run of commit 90e79c4) to 1.58 to 3.68 ps on the quadratic ones (design note on the model tables at three temperatures). The ramp calibrated at 125 °C and run down and back (``make ramp-reverse``) locked and held at tt, ss and ff with peak errors of 7.41, 12.62 and 4.11 ps (model and circuits of commit 659a29a, outside CI). A quadratic leakage dips below zero between -40 and 25 °C, by at most 0.67 nA over the corners (about 0.25 ps at the smallest pump current), and overstates it between 25 and 125 °C.
    * - R35
      - A filter below 1 MHz starts from 0 V after the supply ramp, which holds the ring off past the start-up row or leaves the pivot low through the band search.
      - fatal

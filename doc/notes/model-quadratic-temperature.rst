@@ -68,7 +68,7 @@ the straight line between -40 and 125 °C that the earlier model had
 static phase at vctrl and temperature) beside the tracking part.
 
 Runs of ``signoff sim signoff/sislok.toml ramp --corner C`` and ``ramp_reverse``
-on commit 9794c86 (model, blocks on schematic), slopes in %/°C:
+on the model and circuits of commit 659a29a (model, blocks on schematic), slopes in %/°C:
 
 ======  ======  ===========  ============  =====  ======
 corner  target  ring -40 °C  model -40 °C  ratio  line
@@ -123,7 +123,7 @@ reverse took 530.0, 559.5 and 530.6 s, of which 110 to 163 s are the 30 seeds
 at -40 °C.
 
 The model bench (``signoff sim signoff/sislok.toml model --corner tt``, at -40
-and 125 °C) gave the same figures on commit 9794c86 as on commit 15e5767 to
+and 125 °C) gave the same figures on the model of commit 659a29a as on commit 15e5767 to
 their last digit, because it measures at the temperature of test alone:
 calibrated crossovers of 10.09 to 10.67 MHz, the least margin 64.1°, lock in
 2.491 µs, the least fallback margin 64.8° and crossover_n16 of 10.09 MHz at

@@ -19,11 +19,11 @@ The loop bandwidth is held constant by calibration. A band search picks one of e
 
 ## Results
 
-Every analog block is transistors, pre-layout, and the control logic is synthesisable SystemVerilog (`rtl/`) that Icarus, Verilator and Yosys read. The behavioural loop model runs that logic through d_cosim, with its blocks measured at each corner and temperature of test, and at both temperature ends where the ramp moves the temperature.
+Every analog block is transistors, pre-layout, and the control logic is synthesisable SystemVerilog (`rtl/`) that Icarus, Verilator and Yosys read. The behavioural loop model runs that logic through d_cosim, with its blocks measured at each corner and temperature of test, and at -40, 25 and 125 °C, quadratic in temperature between them, where the ramp moves the temperature (`doc/notes/model-quadratic-temperature.rst`).
 
-The ring is the second design (`doc/notes/ring-second-design.rst`) and its regulator the third (`doc/notes/reg-quiet-mapping.rst`, with its bias chains and law amplifier sized against mismatch in `doc/notes/reg-mismatch.rst`). Every capacitor on a ring node is a gate, so the bands follow the devices rather than the passive spread. The regulator maps vctrl onto vring about a pivot near the ring's zero-temperature-coefficient supply with a gain that rises with temperature. Its fast path is a converter that forces vctrl, less a window bottom, across 300 Ω and draws that current from the error amplifier's summing node, whose load to vring is a resistor and a long triode pmos. The pivot, the window bottom and the triode's gate come from slow loops and filters that only gates see, shorted for 300 ns after en so that start-up sees settled biases. The mirrors that set the pivot's current and the law amplifier are long, so the threshold offsets of the 30 mismatch seeds move f at a fixed vctrl by under 2%. Its loop crosses over at 220 MHz or more with a phase margin of at least 46.1° with the running ring as its load. The reference's amplifier drives a buffer stage and has no systematic offset, so the pump's current per code is within 2.3% of VDD·k/R at every corner (`doc/notes/ref-amplifier-offset.rst`). The control logic goes through the kit's stock OpenROAD flow with no violation and no negative slack at the slow and fast corners with a 5% derate (`doc/notes/flow-control-logic.rst`). In the CI run of commit 90e79c4 every row of the specification and every row of the project's own is met, the jitter with 2.55 ps against 5 ps, and the sign-off ends SIGNOFF PASS. Still open are the doubled wire loads and the crossings on the second ring, the frequency plan's in-band tuning, the static error at ff against the ramp's split, and the block benches' CPU figures. The list of open items, each with its reason, is `signoff/pending`.
+The ring is the second design (`doc/notes/ring-second-design.rst`) and its regulator the third (`doc/notes/reg-quiet-mapping.rst`, with its bias chains and law amplifier sized against mismatch in `doc/notes/reg-mismatch.rst`). Every capacitor on a ring node is a gate, so the bands follow the devices rather than the passive spread. The regulator maps vctrl onto vring about a pivot near the ring's zero-temperature-coefficient supply with a gain that rises with temperature. Its fast path is a converter that forces vctrl, less a window bottom, across 300 Ω and draws that current from the error amplifier's summing node, whose load to vring is a resistor and a long triode pmos. The pivot, the window bottom and the triode's gate come from slow loops and filters that only gates see, shorted for 300 ns after en so that start-up sees settled biases. The mirrors that set the pivot's current and the law amplifier are long, so the threshold offsets of the 30 mismatch seeds move f at a fixed vctrl by under 2%. Its loop crosses over at 220 MHz or more with a phase margin of at least 46.1° with the running ring as its load. The reference's amplifier drives a buffer stage and has no systematic offset, so the pump's current per code is within 2.3% of VDD·k/R at every corner (`doc/notes/ref-amplifier-offset.rst`). The control logic goes through the kit's stock OpenROAD flow with no violation and no negative slack at the slow and fast corners with a 5% derate (`doc/notes/flow-control-logic.rst`). In the CI run of commit 2c0d169 every row of the specification and every row of the project's own is met, the jitter with 2.55 ps against 5 ps, and the sign-off ends SIGNOFF PASS. Still open are the doubled wire loads and the crossings on the second ring, the frequency plan's in-band tuning, the static error at ff against the ramp's split, and the block benches' CPU figures. The list of open items, each with its reason, is `signoff/pending`.
 
-Each figure below is the worst of its bench's runs in the CI run of commit 90e79c4, at the estimated wire loads. The run with every wire load doubled was made on the first ring (commit d2fb4a9, `doc/margins.rst`) and not yet on the second (pending wire-loads-doubled).
+Each figure below is the worst of its bench's runs in the CI run of commit 2c0d169, at the estimated wire loads. The run with every wire load doubled was made on the first ring (commit d2fb4a9, `doc/margins.rst`) and not yet on the second (pending wire-loads-doubled).
 
 | figure | value | run | source |
 |---|---|---|---|
@@ -39,7 +39,9 @@ Each figure below is the worst of its bench's runs in the CI run of commit 90e79
 | calibrated crossover at N = 10 to 16, six runs | 9.92 to 11.17 MHz | model bench | model, blocks from schematic |
 | least calibrated margin; least fallback margin | 62.5°; 58.6° | model bench | model |
 | lock from reset, calibration included | 2.49 µs | model bench | model |
-| ramp -40 to 125 °C and back: peak phase error | 13.8 ps at ss (static 12.5, tracking 1.5) | ramp bench | model |
+| ramp -40 to 125 °C and back: peak phase error | 15.9 ps at ss (static 12.5, tracking 3.7) | ramp bench | model |
+| ramp calibrated at 125 °C, down to -40 °C and back: peak phase error | 12.6 ps at ss | `make ramp-reverse` at tt, ss and ff on the model and circuits of commit 659a29a, outside CI | model |
+| model's d ln f/dT at -40 °C over the ring's at the lock points of 2.5 to 4.0 GHz | 0.974 to 1.027 | ramp bench | model against schematic |
 | drift at the lock points; largest slope; gain ratio 125 over -40 °C | +2.39 to +4.28%; 0.0425 %/°C; 0.76 to 0.81 | ramp bench | schematic |
 | pump offset and leakage at 125 °C at the budget's smallest pump current | 44.5 nA at ss, 52.5 nA at ff | ramp bench | model, blocks from schematic |
 | reference spur at ss | -66.7 dBc | spur bench | schematic |
@@ -49,10 +51,11 @@ Each figure below is the worst of its bench's runs in the CI run of commit 90e79
 | lock on transistors after a 50 ps step, from the model's calibration | tt, ss and ff | loop bench | schematic, settling run with a behavioural oscillator |
 | settled detector phase error; step agreement | 2.51 ps (ss); 2.81% (ss) | loop bench | schematic against model |
 | supply power at 4.0 GHz, tt | 2.93 mW | loop bench | schematic |
+| whole loop on transistors for 300 ns at tt: lock; settled phase error; crossover and margin | locked; 6.07 ps; 10.83 MHz, 64.0° | `make loop-full` on commit 15e5767, outside CI | schematic |
 | logic bench: failed checks, cases, false locks | 0, 19, 0 | logic bench | model and RTL |
 | logic through the stock flow: setup and hold slack; router violations | 7.6 ps (slow), 16.1 ps (fast); 0 | flow bench | routed block, flow's extraction |
 
-The benches are those of `signoff/sislok.toml`, run as `signoff sim signoff/sislok.toml BENCH --corner C` with `--at temp=...` where a row asks for temperatures. The ring bench's figures come from its nine runs, the model bench's from its six runs with the decoder constant 382, and the loop bench's from its runs at tt, ss and ff. The whole loop on transistors takes longer than 30 minutes a corner, so a settling run with a behavioural oscillator and divider, and ten reference cycles of the whole loop on transistors started in lock, stand in for it, as the specification allows. The plots `doc/plots/tuning_curves_tt.png` and `doc/plots/lock_transient_tt.png` (loop and model responses to the step) were made by `python3 -m model.plots` from the ring run at tt and 25 °C and the loop run at tt of the CI run of commit 90e79c4, and `doc/plots/phase_noise_ss.png` by `python3 -m model.noise` from that run's noise bench at ss (model estimate).
+The benches are those of `signoff/sislok.toml`, run as `signoff sim signoff/sislok.toml BENCH --corner C` with `--at temp=...` where a row asks for temperatures. The ring bench's figures come from its nine runs, the model bench's from its six runs with the decoder constant 382, and the loop bench's from its runs at tt, ss and ff. The whole loop on transistors takes longer than 30 minutes a corner, so a settling run with a behavioural oscillator and divider, and ten reference cycles of the whole loop on transistors started in lock, stand in for it, as the specification allows. The whole loop's own run (`make loop-full`) is recorded in the table and the datasheet. The plots `doc/plots/tuning_curves_tt.png` and `doc/plots/lock_transient_tt.png` (loop and model responses to the step) were made by `python3 -m model.plots` from the ring run at tt and 25 °C and the loop run at tt of the CI run of commit 2c0d169, with the whole loop's run of `make loop-full` at tt on commit 15e5767 overlaid on the step, and `doc/plots/phase_noise_ss.png` by `python3 -m model.noise` from that run's noise bench at ss (model estimate).
 
 ## Use
 
@@ -69,13 +72,13 @@ Two commands do all the work, from a clone with the tools below on the path. Bot
 
 The project needs `signoff`, the sign-off command of this design environment (`signoff help`). It runs the benches at the typical, slow and fast corners and holds each figure to the specification's limits, which are copied unchanged into `signoff/sislok.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-`signoff/sislok.toml` adds rows of the project's own from the frequency plan and the block budgets: band_room (the least room of a lock point to the window edges, at least 11%), regulator_top (vring of at least 0.58 V at the ss window top at 125 °C under the ring's full current), regulator_phase_margin and regulator_bandwidth (at least 45° and 200 MHz with the running ring as the load, reg_loop bench), pump_current_up and pump_current_down (the pump's current per code within 3% of VDD·k/R at every corner and temperature end), pump_disabled_pull (the disabled pump's pull on a held preset tap, at most 100 µV), preset_tap_ratio and preset_source_impedance (the tap span within 2% of its fraction of VDD, at most 400 ohm), divider_delay (at most 0.3 ns), detector_gain and detector_reset_pulse (the detector's gain through zero within 0.9 to 1.1, its reset pulse at most 100 ps), reference_started (both bias currents of the reference within 20% of VDD·2/7/Rref), regulator_jitter and reference_jitter on the noise bench (the regulator's own jitter term at most 1.2 ps, the reference's at most 0.5 ps), mismatch_spread_low and _high on the phases bench (f at the fixed 4.0 GHz vctrl within ±3% over the 30 seeds), crossover_n16 on the model bench at tt and 125 °C (the calibrated crossover at N = 16 within 7.5 to 12.5 MHz), and on the ramp bench's ring runs at -40, 25 and 125 °C ring_drift (at most 6% either way at the lock points chosen at -40 °C), ring_drift_slope (at most 0.05 %/°C), ring_gain_ratio_low and _high (0.7 to 1.4) and kvco_per_f_low and _high (1.25 to 4 per volt). Its three planted faults are patches in `tests/faults/` that `signoff run` applies to a copy: the band register left out of reset, which the reset test catches (reset_clean), the reference's mirror to the pump at half width, which moves the model's calibrated crossover at N = 16 out of its row (crossover_n16, 5.388 against 10.087 MHz without the patch at tt and 125 °C in the CI run of commit 90e79c4, model), and the reference's supply divider with its two resistors swapped, which the reference bench catches (reference_started). The specification also asks for a fault in the layout where there is one. No analog block of Sislok is drawn, every figure is pre-layout, and the control logic's routed block from the flow bench is timed but is not part of a layout of the PLL, so no layout fault applies.
+`signoff/sislok.toml` adds rows of the project's own from the frequency plan and the block budgets: band_room (the least room of a lock point to the window edges, at least 11%), regulator_top (vring of at least 0.58 V at the ss window top at 125 °C under the ring's full current), regulator_phase_margin and regulator_bandwidth (at least 45° and 200 MHz with the running ring as the load, reg_loop bench), pump_current_up and pump_current_down (the pump's current per code within 3% of VDD·k/R at every corner and temperature end), pump_disabled_pull (the disabled pump's pull on a held preset tap, at most 100 µV), preset_tap_ratio and preset_source_impedance (the tap span within 2% of its fraction of VDD, at most 400 ohm), divider_delay (at most 0.3 ns), detector_gain and detector_reset_pulse (the detector's gain through zero within 0.9 to 1.1, its reset pulse at most 100 ps), reference_started (both bias currents of the reference within 20% of VDD·2/7/Rref), regulator_jitter and reference_jitter on the noise bench (the regulator's own jitter term at most 1.2 ps, the reference's at most 0.5 ps), mismatch_spread_low and _high on the phases bench (f at the fixed 4.0 GHz vctrl within ±3% over the 30 seeds), crossover_n16 on the model bench at tt and 125 °C (the calibrated crossover at N = 16 within 7.5 to 12.5 MHz), and on the ramp bench's ring runs at -40, 25 and 125 °C ring_drift (at most 6% either way at the lock points chosen at -40 °C), ring_drift_slope (at most 0.05 %/°C), ring_gain_ratio_low and _high (0.7 to 1.4) and kvco_per_f_low and _high (1.25 to 4 per volt). Its three planted faults are patches in `tests/faults/` that `signoff run` applies to a copy: the band register left out of reset, which the reset test catches (reset_clean), the reference's mirror to the pump at half width, which moves the model's calibrated crossover at N = 16 out of its row (crossover_n16, 5.388 against 10.087 MHz without the patch at tt and 125 °C in the CI run of commit 2c0d169, model), and the reference's supply divider with its two resistors swapped, which the reference bench catches (reference_started). The specification also asks for a fault in the layout where there is one. No analog block of Sislok is drawn, every figure is pre-layout, and the control logic's routed block from the flow bench is timed but is not part of a layout of the PLL, so no layout fault applies.
 
 Other tools on the path: ngspice 45 with OSDI and d_cosim, OpenVAF, Icarus Verilog 13, Verilator, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, and Python 3.11 with pip.
 
 ## CI time
 
-`.ci/run` on a fresh clone of commit 90e79c4, with an empty HOME and a read-only copy of the shared documents beside it, on this 8-core machine took 34 minutes 9 seconds of wall time and 155.0 CPU-minutes (8741 s user and 557 s system, from `/usr/bin/time` around the whole script). It ended SIGNOFF PASS with 55 of 55 rows met and all three planted faults caught. That is inside the budget of 180 CPU-minutes. The machine was shared during that run: the whole loop on transistors ran on one thread beside it, and ramp and model bench runs of up to three processes, so both times are higher than on an idle machine. The benches' own CPU figures in that run were: ring 63 to 74 s a run (611 s over nine runs), model 238 to 262 s a run (1500 s over six runs), ramp 457 to 470 s a corner, loop 670 s at tt, 722 s at ss and 861 s at ff, phases 156 to 194 s a corner, reg_loop 99 to 136 s a run (716 s over six runs), flow 548 s, noise 172 s, spur 106 s, logic 86 s. The deck benches print no CPU. On commit d2f0fd8 with the third regulator as first built, an idle machine gave 113.4 CPU-minutes and 18 minutes 18 seconds, and the same work has varied by a fifth with the machine's load. On a 2-core machine 155 CPU-minutes would need at least 78 minutes, inside the 120-minute limit; that was not run.
+`.ci/run` on a fresh clone of commit 2c0d169, with an empty HOME and a read-only copy of the shared documents beside it, on this 8-core machine with nothing else running took 23 minutes 26 seconds of wall time and 142.2 CPU-minutes (8039 s user and 493 s system, from `/usr/bin/time` around the whole script). It ended SIGNOFF PASS with 55 of 55 rows met and all three planted faults caught. That is inside the budget of 180 CPU-minutes. The benches' own CPU figures in that run were: ring 59 to 78 s a run (617 s over nine runs), model 219 to 232 s a run (1343 s over six runs), ramp 484 to 486 s a corner, loop 559 s at tt, 611 s at ss and 748 s at ff, phases 158 to 186 s a corner, reg_loop 84 to 121 s a run (617 s over six runs), flow 481 s, noise 162 s, spur 105 s, logic 78 s, each inside its allocation in the Sislok architecture (benches and CPU budget). The deck benches print no CPU. The ramp bench took 484 to 486 s a corner, against 344 to 366 s in the CI run of commit d2f0fd8 (113.4 CPU-minutes and 18 minutes 18 seconds in all). Its block decks at 25 °C, added for the model's quadratic tables, took about 25 s a corner in runs beside other work, and the rest of the rise has not been traced. A CI run of commit 2c0d169, whose circuits are those of this run, took 155.0 CPU-minutes and 34 minutes 9 seconds on a machine shared with other runs. On a 2-core machine 142.2 CPU-minutes would need at least 71 minutes, inside the 120-minute limit; that was not run.
 
 ## Layout of the project
 
