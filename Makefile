@@ -48,11 +48,15 @@ check: test rtl pending signoff
 CROSSING_BENCHES := pfd pump preset ref reg reg_cold buf div ring
 JOBS ?= 2
 
+# Every crossing runs even where an earlier one misses a row, and the target fails at the
+# end if any did, because a row held at a crossing outside its own corners still stops sim.
 crossings: $(PACKAGES) tools
-	$(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) --corner ss --at temp=-40 -j $(JOBS) --out build/crossings/ss_cold
-	$(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) --corner ff --at vdd=0.665 --at temp=125 -j $(JOBS) --out build/crossings/ff_hot_low_supply
-	$(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) --corner ff --at res_scale=1.2 --at cap_scale=1.2 -j $(JOBS) --out build/crossings/ff_passives_high
-	$(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) --corner ss --at res_scale=0.8 --at cap_scale=0.8 -j $(JOBS) --out build/crossings/ss_passives_low
+	status=0; \
+	$(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) --corner ss --at temp=-40 -j $(JOBS) --out build/crossings/ss_cold || status=1; \
+	$(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) --corner ff --at vdd=0.665 --at temp=125 -j $(JOBS) --out build/crossings/ff_hot_low_supply || status=1; \
+	$(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) --corner ff --at res_scale=1.2 --at cap_scale=1.2 -j $(JOBS) --out build/crossings/ff_passives_high || status=1; \
+	$(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) --corner ss --at res_scale=0.8 --at cap_scale=0.8 -j $(JOBS) --out build/crossings/ss_passives_low || status=1; \
+	exit $$status
 
 test: $(PACKAGES)
 	$(PYTHON) -m pytest tests -q

@@ -349,11 +349,11 @@ The project's own configuration adds the rows below to the specification's. The 
 
 Every row in the table is met. With the second regulator (CI run of commit 972db1d) the least room was 12.75% at ss and 125 °C, the drift -3.16 to +3.75%, the least gain ratio 0.808 and the regulator's least margin and crossover 52.1° and 248 MHz. The third regulator's room is least at ss and 125 °C, 11.74%, and its drift is largest at ff, 4.28%, because its transfer was fitted to the rows rather than to the second regulator's. As first built (CI run of commit d2f0fd8) the mismatch spread reached -4.91 and +6.32% at ff; the bias chains and the law amplifier were then made long and the law fitted again (design note on the mismatch of the regulator's pivot and law).
 
-The table below holds every row of the specification and of the project's own configuration as it stood with the first ring, with its limit, its worst figure and the margin to the limit, in calibrated and in fallback mode, at the estimated wire loads (1x, each local net 0.15 fF and each sampler wire 5 fF) and with every wire load doubled (2x, 0.30 fF and 10 fF, ``spice/sislok_wire_2x.inc``), and how each margin moves. It is the first ring's table. Its 1x figures come from the CI run of commit d2fb4a9 (``signoff run signoff/sislok.toml``) and its 2x figures from ``make wires-2x`` on the same commit, both of which ended SIGNOFF OPEN with all three planted faults caught. It does not hold the rows above, and none of its figures describes the second ring or its regulators. It is generated again when the whole sign-off and the run with doubled wire loads are made on the second ring, and neither has been made yet (``wire-loads-doubled`` in ``signoff/pending``). The figures of the second ring are those of the sections below. On ASAP7 no analog block is drawn, so the run at 2x stands in for layout parasitics. A figure names its bench, corner and temperature and says whether it comes from the model or the schematic, and a row that a run could not measure lists the places without a figure. Fallback mode has rows of its own only for lock and phase margin. Rows of benches that no pump code bears on hold for both modes, and the loop, ramp, noise and spur benches run in calibrated mode only.
+The table below holds every row of the specification and of the project's own configuration with its limit, its worst figure and the margin to the limit, in calibrated and in fallback mode, at the estimated wire loads (1x, each local net 0.15 fF and each sampler wire 5 fF) and with every wire load doubled (2x, 0.30 fF and 10 fF, ``spice/sislok_wire_2x.inc``), and how each margin moves. Its 1x figures come from the CI run of commit 2c0d169 (``signoff run signoff/sislok.toml``, SIGNOFF PASS) and its 2x figures from ``make wires-2x`` on commit 556e5dd, whose circuits and model are those of that run. The run at 2x ended SIGNOFF FAIL with 54 of 55 rows met and all three planted faults caught: the detector's reset pulse at ss and 125 °C is 101.8 ps against the project's 100 ps (74.1 ps at 1x), so the doubled wires on the reset path's gates add 27.7 ps there (``wire-loads-doubled`` in ``signoff/pending``). On ASAP7 no analog block is drawn, so the run at 2x stands in for layout parasitics. A figure names its bench, corner and temperature and says whether it comes from the model or the schematic, and a row that a run could not measure lists the places without a figure. Fallback mode has rows of its own only for lock and phase margin. Rows of benches that no pump code bears on hold for both modes, and the loop, ramp, noise and spur benches run in calibrated mode only.
 
 .. include:: margins.rst
 
-On the first ring, with every wire load doubled, the ring slowed by about 4 to 6% (the fastest band at ss and 125 °C fell from 3.48 to 3.29 GHz and the least room from -13.2 to -17.7%), so at tt and 125 °C calibration at N = 16 also ended in search_fail and the model rows lost that run. The reference spur rose by 3.9 dB to -63.8 dBc, the duty error by 0.33 points to 1.78%, the settled phase error at tt from 0.23 to 6.59 ps, the step agreement at ff from 2.85 to 4.79% and the power from 0.61 to 0.73 mW at tt. The start-up time grew by 0.7 ns. The first run at 2x, on commit e2c5144, also stopped the model and ramp benches at ss and 125 °C, whose offset deck missed its second edge pair (``doc/notes/model-offset-edge-spacing.rst``), and the loop bench at ff, whose settling run found no operating point (``doc/notes/loop-settling-operating-point.rst``). Both were mended before the runs above. No bench has been run with doubled wire loads on the second ring.
+With the second ring and third regulator every other row holds at 2x: the ramp's peak error rises from 15.9 to 21.0 ps at ss, the duty error from 1.73 to 2.21%, the step agreement from 2.81 to 4.33%, the settled phase error from 2.51 to 3.03 ps, the jitter from 2.55 to 2.60 ps and the power from 2.93 to 3.05 mW, the reference spur by 1.2 dB to -65.5 dBc, and the band room, the regulator's rows and the mismatch spread move by under 0.1 point. On the first ring, with every wire load doubled, the ring slowed by about 4 to 6% (the fastest band at ss and 125 °C fell from 3.48 to 3.29 GHz and the least room from -13.2 to -17.7%), so at tt and 125 °C calibration at N = 16 also ended in search_fail and the model rows lost that run. The reference spur rose by 3.9 dB to -63.8 dBc, the duty error by 0.33 points to 1.78%, the settled phase error at tt from 0.23 to 6.59 ps, the step agreement at ff from 2.85 to 4.79% and the power from 0.61 to 0.73 mW at tt. The start-up time grew by 0.7 ns. The first run at 2x, on commit e2c5144, also stopped the model and ramp benches at ss and 125 °C, whose offset deck missed its second edge pair (``doc/notes/model-offset-edge-spacing.rst``), and the loop bench at ff, whose settling run found no operating point (``doc/notes/loop-settling-operating-point.rst``). Both were mended before the runs above.
 
 Ring and regulator
 ------------------
@@ -1616,7 +1616,39 @@ The side-by-side wall time with more than one worker was not measured. ff at 125
 Crossings
 ---------
 
-This section holds the crossings of the first ring and regulator. ``make crossings`` has not been run on the second ring and regulator (``crossings-second-ring`` in ``signoff/pending``), so the reg, reg_cold and ring figures below describe the first, and the block figures were taken beside the first ring.
+``make crossings`` runs each block's shortest bench once at the crossings that the specification's ranges allow: (a) slow devices at -40 °C and 0.665 V with passives +20%, (b) fast devices at 125 °C and 0.665 V with passives -20%, (c) fast devices at 0.735 V and -40 °C with passives +20%, and (d) slow devices at 0.665 V and 125 °C with passives -20%. It was run with ``JOBS=8`` on the sources of commit 556e5dd, whose circuits are those of the CI run of commit 2c0d169 (folders ``build/crossings/ss_cold``, ``ff_hot_low_supply``, ``ff_passives_high`` and ``ss_passives_low``, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - (a) ss, -40 °C
+     - (b) ff, 125 °C, 0.665 V
+   * - ring
+     - 1.870 to 5.114 GHz, overlap 34.9%, room 15.0%
+     - 2.126 to 5.884 GHz, overlap 19.6%, room 14.5%
+   * - reg, vring at the window top
+     - 0.536 V
+     - 0.582 V
+   * - reg_cold
+     - oscillates, 2.82 to 4.50 GHz
+     - oscillates, 3.55 to 5.38 GHz
+   * - ref, ibias_cp and ibias_amp against VDD·2/7/Rref
+     - started, -0.9% and -6.6%
+     - started, +2.1% and -3.7%
+   * - pump, current per code over nominal (up, down)
+     - 0.977, 0.978
+     - 0.988, 0.991
+   * - preset, tap span over its fraction, source impedance
+     - 1.000, 366 ohm
+     - 0.998, 221 ohm
+   * - div, pfd (delay, gain through zero, reset pulse), buf
+     - 10.5 ps, 1.011, 61.4 ps, ok
+     - 8.9 ps, 1.005, 54.9 ps, ok
+
+Every bench found its operating point and printed its figures at (a) and (b), and every row held there is met but regulator_top at (a), 0.536 V against 0.58 V. That row asks for the headroom of the fastest band at ss and 125 °C, where the ring is slowest; at -40 °C the ring is faster at every vring and its room and band rows are met, so the figure is outside the row's own corner and no block is changed for it. Crossing (a) is the ss corner at -40 °C of the ring, reg_loop and ramp benches, so it adds no new point to them. ``signoff sim`` refused crossings (c) and (d) for every bench with "the deck of bench reg never uses {cap_scale}" (``crossings-passives`` in ``signoff/pending``), and the target now runs every crossing before it fails, so that message is its exit. The hand runs of (c) and (d) below were made on the first ring's block decks and have not been made on the second ring.
+
+The rest of this section holds the crossings of the first ring and regulator, and its block figures were taken beside the first ring.
 
 Each block's shortest bench was run once at the crossings that the specification's ranges allow: (a) slow devices at -40 °C and 0.665 V with passives +20%, (b) fast devices at 125 °C and 0.665 V with passives -20%, (c) fast devices at 0.735 V and -40 °C with passives +20%, and (d) slow devices at 0.665 V and 125 °C with passives -20%. Crossings (a) and (b) ran through ``signoff sim`` (``make crossings``). ``signoff sim`` refuses ``--at res_scale`` and ``--at cap_scale`` for a deck whose passives are all inside the cells, so (c) and (d) ran with ngspice on the deck that ``signoff sim`` writes for ff and ss, with the process, temperature, supply and passive scales rewritten. The runs used the pump with its output ties at minimum length, before they were lengthened (``doc/notes/cp-cold-operating-point.rst``). All figures are schematic.
 

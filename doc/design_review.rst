@@ -252,7 +252,7 @@ The calibrated loop (logic, model with the real logic, a bench for every row, do
      - The passives-against-transistors crossings left out the reg, reg_cold and ring benches.
      - moderate
      - The project's own check runs them.
-     - Not run on the second ring (pending ``crossings-second-ring``, ``crossings-passives``).
+     - ``make crossings`` on the second ring and third regulator (commit 556e5dd) ran all nine benches at crossings (a) and (b), each finding its operating point, with every row held there met but regulator_top at (a), outside its own corner (datasheet, crossings). ``signoff sim`` refused (c) and (d), the passives-against-transistors crossings, so the reg, reg_cold and ring benches have still not run there (pending ``crossings-passives``, a tool row).
    * - R22
      - The pump's current per code is 0.816 to 1.075 of nominal against 3%.
      - serious
@@ -322,7 +322,7 @@ The second ring and regulator were read against the plan, a fresh clone's CI was
      - The pfd bench had no project row, so CI never ran it, against R23. Its figures by hand were a reset pulse of 40.3 to 72.7 ps and a width difference for a 20 ps error of 17.5 to 18.4 ps late and -21.8 to -22.9 ps early over six runs.
      - moderate
      - Rows on the detector's gain through zero, (late - early)/40 ps within 0.9 to 1.1, and on the reset pulse, at most 100 ps, at every corner and temperature end.
-     - The pfd deck prints gain_through_zero from the up-minus-down width differences for a feedback edge 20 ps late and 20 ps early, and reset_pulse_ps, the longer of the up and down pulses with the edges aligned. Each figure is a single expression of its measures, so a measure that finds nothing leaves it unset and voids the run. Rows detector_gain and detector_reset_pulse run at tt, ss and ff at -40 and 125 °C. The gain is 1.000 to 1.014 (17.45 to 18.41 ps late, -21.75 to -22.91 ps early) and the reset pulse 41.2 to 74.1 ps, longest at ss and 125 °C, so both rows are met at all six runs (``signoff sim signoff/sislok.toml pfd --corner C --at temp=-40,125 -j 2`` for tt, ss and ff at commit c740069, schematic). A corner's two runs took 20.4 to 21.9 s of CPU side by side on a shared machine, 9.2 to 10.4 s of it analysis time in the deck's log.
+     - The pfd deck prints gain_through_zero from the up-minus-down width differences for a feedback edge 20 ps late and 20 ps early, and reset_pulse_ps, the longer of the up and down pulses with the edges aligned. Each figure is a single expression of its measures, so a measure that finds nothing leaves it unset and voids the run. Rows detector_gain and detector_reset_pulse run at tt, ss and ff at -40 and 125 °C. The gain is 1.000 to 1.014 (17.45 to 18.41 ps late, -21.75 to -22.91 ps early) and the reset pulse 41.2 to 74.1 ps, longest at ss and 125 °C, so both rows are met at all six runs (``signoff sim signoff/sislok.toml pfd --corner C --at temp=-40,125 -j 2`` for tt, ss and ff at commit c740069, schematic). A corner's two runs took 20.4 to 21.9 s of CPU side by side on a shared machine, 9.2 to 10.4 s of it analysis time in the deck's log. With every wire load doubled (``make wires-2x`` on commit 556e5dd) the reset pulse at ss and 125 °C is 101.8 ps against 100, the one row missed at 2x (pending ``wire-loads-doubled``).
    * - R33
      - R18 was still open. Both circuit faults were caught on the reference bench's row, and no project row on a model figure existed.
      - serious
