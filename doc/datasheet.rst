@@ -1616,7 +1616,7 @@ The side-by-side wall time with more than one worker was not measured. ff at 125
 Crossings
 ---------
 
-``make crossings`` runs each block's shortest bench once at the crossings that the specification's ranges allow: (a) slow devices at -40 °C and 0.665 V with passives +20%, (b) fast devices at 125 °C and 0.665 V with passives -20%, (c) fast devices at 0.735 V and -40 °C with passives +20%, and (d) slow devices at 0.665 V and 125 °C with passives -20%. It was run with ``JOBS=8`` on the sources of commit 556e5dd, whose circuits are those of the CI run of commit 2c0d169 (folders ``build/crossings/ss_cold``, ``ff_hot_low_supply``, ``ff_passives_high`` and ``ss_passives_low``, schematic).
+``make crossings`` runs each block's shortest bench once at the crossings that the specification's ranges allow: (a) slow devices at -40 °C and 0.665 V with passives +20%, (b) fast devices at 125 °C and 0.665 V with passives -20%, (c) fast devices at 0.735 V and -40 °C with passives +20%, and (d) slow devices at 0.665 V and 125 °C with passives -20%. It was run with ``JOBS=8``, with the target as it stands in commit b8d8757, on the circuits of commit 556e5dd, which are those of the CI run of commit 2c0d169 (folders ``build/crossings/ss_cold``, ``ff_hot_low_supply``, ``ff_passives_high`` and ``ss_passives_low``, schematic).
 
 .. list-table::
    :header-rows: 1

@@ -252,7 +252,7 @@ The calibrated loop (logic, model with the real logic, a bench for every row, do
      - The passives-against-transistors crossings left out the reg, reg_cold and ring benches.
      - moderate
      - The project's own check runs them.
-     - ``make crossings`` on the second ring and third regulator (commit 556e5dd) ran all nine benches at crossings (a) and (b), each finding its operating point, with every row held there met but regulator_top at (a), outside its own corner (datasheet, crossings). ``signoff sim`` refused (c) and (d), the passives-against-transistors crossings, so the reg, reg_cold and ring benches have still not run there (pending ``crossings-passives``, a tool row).
+     - ``make crossings`` on the second ring and third regulator (circuits of commit 556e5dd, target of commit b8d8757) ran all nine benches at crossings (a) and (b), each finding its operating point, with every row held there met but regulator_top at (a), outside its own corner (datasheet, crossings). ``signoff sim`` refused (c) and (d), the passives-against-transistors crossings, so the reg, reg_cold and ring benches have still not run there (pending ``crossings-passives``, a tool row).
    * - R22
      - The pump's current per code is 0.816 to 1.075 of nominal against 3%.
      - serious
