@@ -267,10 +267,10 @@ def pump_model(blocks):
     room = {name: blocks.room_value(name) for name in PUMP_TABLES} if curved else {}
     values = _ends(blocks, curved)
     values += [f"w{k}={_number(v)}" for k, v in enumerate(blocks.pump_controls)]
-    for name, deck_name in (("up", "up"), ("down", "down")):
+    for name in ("up", "down"):
         cold, hot = getattr(blocks, f"{name}_cold"), getattr(blocks, f"{name}_hot")
         for k in range(len(cold)):
-            values += points(f"{deck_name}{k}", cold[k], hot[k], room[name][k] if curved else None)
+            values += points(f"{name}{k}", cold[k], hot[k], room[name][k] if curved else None)
     values += points("offset", blocks.offset_cold, blocks.offset_hot, room.get("offset"))
     values += [f"tref={_number(TREF)}"]
     values += points("leak", blocks.leak_vctrl_cold, blocks.leak_vctrl_hot, room.get("leak_vctrl"))
