@@ -369,7 +369,7 @@ The regulator's error amplifier, a five-transistor stage with a 0.71 mA tail (tt
 
 The mirrors that set the pivot's current, the reference's chain to ibias_amp, the ptat mirror and the law amplifier are long devices, so that one sigma of threshold offset on any one device moves vring by at most 0.71 mV and all of them together by 1.8 to 1.9 mV in root sum of squares at the three corner temperatures (.op of the reference and regulator at vctrl 0.40 V), against 6.0 to 6.9 mV with the short devices of the first build. The amplifier tails keep 40 nm devices on a diode of their own.
 
-A 300 ns one-shot from en closes a switch across each filter resistor, so the filtered nodes start with their sources after the supply ramp. The law loop holds its replica within 0.6 mV of rlaw's drop at the nine runs (.dc with a 2.6 kΩ load at vctrl 0.40 V). A 100 MΩ resistor pulls the pass device's gate toward its on state with under 5 nA, and 1 MΩ holds the triode's gate, which the ring bench needs to find its operating point at ff and -40 °C. The reg_loop bench gives a unity-gain frequency of at least 220.8 MHz (ff, 125 °C) and a phase margin of at least 46.11° (ss, -40 °C) with the running ring at every band, in the CI run of commit 2c0d169. The regulator bench at ss and 125 °C in that run gives the figures below (schematic, with the ring at band 7).
+A 300 ns one-shot from en closes a switch across each filter resistor, so the pivot's filter starts with its source after the supply ramp. The shifter's gate (shg), which sets the window bottom, is not settled by it: the shifter's own loop charges its 20 pF slowly, so shg, and with it vring at a given vctrl, is still settling through the band search and both gain counts. The law loop holds its replica within 0.6 mV of rlaw's drop at the nine runs (.dc with a 2.6 kΩ load at vctrl 0.40 V). A 100 MΩ resistor pulls the pass device's gate toward its on state with under 5 nA, and 1 MΩ holds the triode's gate, which the ring bench needs to find its operating point at ff and -40 °C. The reg_loop bench gives a unity-gain frequency of at least 220.8 MHz (ff, 125 °C) and a phase margin of at least 46.11° (ss, -40 °C) with the running ring at every band, in the CI run of commit 2c0d169. The regulator bench at ss and 125 °C in that run gives the figures below (schematic, with the ring at band 7).
 
 .. list-table::
    :header-rows: 1

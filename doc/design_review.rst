@@ -336,7 +336,7 @@ The second ring and regulator were read against the plan, a fresh clone's CI was
    * - R35
      - A filter below 1 MHz starts from 0 V after the supply ramp, which holds the ring off past the start-up row or leaves the pivot low through the band search.
      - fatal
-     - A one-shot from en (300 kΩ and 1 pF into two inverters) closes a pmos switch across each filter resistor for about 300 ns after en, which covers the sequencer's start-up and preset cycles.
+     - A one-shot from en (300 kΩ and 1 pF into two inverters) closes a pmos switch across each filter resistor for about 300 ns after en, which covers the sequencer's start-up and preset cycles. It settles the pivot's filter, not the shifter's gate: that is set by the shifter's own slow loop and is still settling through the band search and the gain counts.
      - Startup bench at every corner and temperature end with the one-shot: startup_time met, 59.3 ns at most (ss, -40 °C), against 46.6 ns before the bias chains were made long (CI run of commit d2f0fd8) and 113.95 ns with a 100 pF pivot filter (CI run of commit 10a2a6f). The logic is unchanged, because the one-shot is inside the regulator, and the model's regulator is its measured gain and pole, so the logic and model benches do not see the filters.
    * - R36
      - The mapping's load and the amplifier's feedback return signal current to the pivot, which asks 17 Ω or less there up to 100 MHz, and a filtered pivot cannot give that.

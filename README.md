@@ -21,7 +21,7 @@ The loop bandwidth is held constant by calibration. A band search picks one of e
 
 Every analog block is transistors, pre-layout, and the control logic is synthesisable SystemVerilog (`rtl/`) that Icarus, Verilator and Yosys read. The behavioural loop model runs that logic through d_cosim, with its blocks measured at each corner and temperature of test, and at -40, 25 and 125 °C, quadratic in temperature between them, where the ramp moves the temperature (`doc/notes/model-quadratic-temperature.rst`).
 
-The ring is the second design (`doc/notes/ring-second-design.rst`) and its regulator the third (`doc/notes/reg-quiet-mapping.rst`, with its bias chains and law amplifier sized against mismatch in `doc/notes/reg-mismatch.rst`). Every capacitor on a ring node is a gate, so the bands follow the devices rather than the passive spread. The regulator maps vctrl onto vring about a pivot near the ring's zero-temperature-coefficient supply with a gain that rises with temperature. Its fast path is a converter that forces vctrl, less a window bottom, across 300 Ω and draws that current from the error amplifier's summing node, whose load to vring is a resistor and a long triode pmos. The pivot, the window bottom and the triode's gate come from slow loops and filters that only gates see, shorted for 300 ns after en so that start-up sees settled biases. The mirrors that set the pivot's current and the law amplifier are long, so the threshold offsets of the 30 mismatch seeds move f at a fixed vctrl by under 2%. Its loop crosses over at 220 MHz or more with a phase margin of at least 46.1° with the running ring as its load. The reference's amplifier drives a buffer stage and has no systematic offset, so the pump's current per code is within 2.3% of VDD·k/R at every corner (`doc/notes/ref-amplifier-offset.rst`). The control logic goes through the kit's stock OpenROAD flow with no violation and no negative slack at the slow and fast corners with a 5% derate (`doc/notes/flow-control-logic.rst`). In the CI run of commit 2c0d169 every row of the specification and every row of the project's own is met, the jitter with 2.55 ps against 5 ps, and the sign-off ends SIGNOFF PASS. Still open are the detector's reset pulse with every wire load doubled, the crossings with passives against transistors, which the sign-off command refuses, the frequency plan's in-band tuning, the static error at ff against the ramp's split, and the block benches' CPU figures. The list of open items, each with its reason, is `signoff/pending`.
+The ring is the second design (`doc/notes/ring-second-design.rst`) and its regulator the third (`doc/notes/reg-quiet-mapping.rst`, with its bias chains and law amplifier sized against mismatch in `doc/notes/reg-mismatch.rst`). Every capacitor on a ring node is a gate, so the bands follow the devices rather than the passive spread. The regulator maps vctrl onto vring about a pivot near the ring's zero-temperature-coefficient supply with a gain that rises with temperature. Its fast path is a converter that forces vctrl, less a window bottom, across 300 Ω and draws that current from the error amplifier's summing node, whose load to vring is a resistor and a long triode pmos. The pivot, the window bottom and the triode's gate come from slow loops and filters that only gates see, shorted for 300 ns after en; the pivot's filter starts settled, but the shifter's gate, which sets the window bottom, is driven by its own slow loop and is still settling through the band search and the gain counts. The mirrors that set the pivot's current and the law amplifier are long, so the threshold offsets of the 30 mismatch seeds move f at a fixed vctrl by under 2%. Its loop crosses over at 220 MHz or more with a phase margin of at least 46.1° with the running ring as its load. The reference's amplifier drives a buffer stage and has no systematic offset, so the pump's current per code is within 2.3% of VDD·k/R at every corner (`doc/notes/ref-amplifier-offset.rst`). The control logic goes through the kit's stock OpenROAD flow with no violation and no negative slack at the slow and fast corners with a 5% derate (`doc/notes/flow-control-logic.rst`). In the CI run of commit 2c0d169 every row of the specification and every row of the project's own is met, the jitter with 2.55 ps against 5 ps, and the sign-off ends SIGNOFF PASS. Still open are the detector's reset pulse with every wire load doubled, the crossings with passives against transistors, which the sign-off command refuses, the frequency plan's in-band tuning, the static error at ff against the ramp's split, and the block benches' CPU figures. The list of open items, each with its reason, is `signoff/pending`.
 
 Each figure below is the worst of its bench's runs in the CI run of commit 2c0d169, at the estimated wire loads. The run with every wire load doubled (`make wires-2x` on commit 556e5dd, the same circuits) meets every row but the detector's reset pulse, 101.8 ps at ss and 125 °C against the project's 100 ps (pending wire-loads-doubled); both columns are in the datasheet's margin table (`doc/margins.rst`).
 
