@@ -8,7 +8,7 @@ export TMPDIR ?= /tmp
 # python packages the benches and tests import, installed before anything runs
 PACKAGES := build/.packages
 
-.PHONY: all loop loop-full ramp-reverse check test rtl rtl-lint logic-check crossings signoff wires-2x pending bench-% ring benches plots tools clean flow
+.PHONY: all loop loop-full loop-release ramp-reverse check test rtl rtl-lint logic-check crossings signoff wires-2x pending bench-% ring benches plots tools clean flow
 
 all: loop
 
@@ -29,6 +29,10 @@ loop: $(PACKAGES) tools
 # whole loop on transistors for 300 ns, about an hour of CPU
 loop-full: $(PACKAGES) tools
 	$(SIGNOFF) sim $(CONFIG) loop_full --corner $(CORNER)
+
+# whole loop released from the centre tap with the pump enabled at that edge, outside CI
+loop-release: $(PACKAGES) tools
+	$(SIGNOFF) sim $(CONFIG) loop_release --corner $(CORNER)
 
 # ramp calibrated at 125 C, to -40 C and back, outside CI
 ramp-reverse: $(PACKAGES) tools

@@ -8,7 +8,9 @@ oscillator and divider on the transistor regulator's output, fitted to the model
 tables at this corner, the detector, pump, filter, preset, reference and regulator on
 transistors, and ten reference cycles of the whole loop on transistors, started in lock.
 The model's own response to the same step at the same band and code gives the step
-agreement. With --full the whole loop runs on transistors for 300 ns.
+agreement. With --full the whole loop runs on transistors for 300 ns. With --release it
+runs from the preset's centre tap with the pump disabled, and the preset is released and
+the pump enabled at one reference edge, as the sequencer does after the gain counts.
 
 Where the calibration ends without a lock (search_fail where the ring cannot reach
 4.0 GHz), the loop has nothing to start from, so the bench prints locked = 0 with the
@@ -34,6 +36,9 @@ DIVIDE = 16
 NSEL = (1, 1)
 STEP_S = 50e-12
 STOP_S = 300e-9
+RELEASE_S = 20e-9
+RELEASE_STOP_S = 620e-9
+LOCK_ERROR_S = 30e-12
 STEP_AT_CYCLE = 10
 SETTLE_CYCLES = 20
 CHECK_CYCLES = 10
@@ -111,7 +116,8 @@ def reference_source(edges, vdd):
     return f"vref_source ref_source 0 pwl({reference_pwl(edges, vdd)})"
 
 
-def control_sources(corner, band, code, pump_on):
+def control_sources(corner, band, code, pump_on, release=None):
+    """The logic's outputs as sources; with release, pre_en falls and cp_en rises then."""
     vdd = corner["vdd"]
     level = lambda bit: f"{vdd if bit else 0}"
     names = ["band2", "band1", "band0"]
@@ -120,10 +126,16 @@ def control_sources(corner, band, code, pump_on):
     values += bits(code, 6)
     names += ["nsel1", "nsel0", "pre_en", "sel1", "sel0", "cp_en", "en"]
     values += [NSEL[0], NSEL[1], 0, 0, 0, int(pump_on), 1]
-    return "\n".join(f"v{name} {name} 0 {level(value)}" for name, value in zip(names, values))
+    sources = [f"v{name} {name} 0 {level(value)}" for name, value in zip(names, values)]
+    if release is not None:
+        edge = f"{release:.6e} {{}} {release + 50e-12:.6e} {{}}"
+        sources = [line for line in sources if not line.startswith(("vpre_en ", "vcp_en "))]
+        sources.append(f"vpre_en pre_en 0 pwl(0 {vdd} {edge.format(vdd, 0)})")
+        sources.append(f"vcp_en cp_en 0 pwl(0 0 {edge.format(0, vdd)})")
+    return "\n".join(sources)
 
 
-def preamble(corner, ref_edges, band, code, pump_on):
+def preamble(corner, ref_edges, band, code, pump_on, release=None):
     vdd = corner["vdd"]
     return f"""{spice.header()}
 .include {spice.ROOT}/bench/sislok_driver.sp
@@ -136,15 +148,17 @@ vbench vbench 0 {vdd}
 {reference_source(ref_edges, vdd)}
 Xdriver ref_source ref_in vbench 0 bench_driver
 
-{control_sources(corner, band, code, pump_on)}
+{control_sources(corner, band, code, pump_on, release)}
 """
 
 
-def transistor_deck(corner, band, code, vctrl, vc1, stop, pump_on, ref_edges, step, shunt):
+def transistor_deck(corner, band, code, vctrl, vc1, stop, pump_on, ref_edges, step, shunt, release=None):
     """The whole loop on transistors.
 
     The bias and regulator start from their operating point with en high, and the
     ring starts from a snapshot of one oscillating state given as initial conditions.
+    With release, the preset holds the filter from the operating point instead, with
+    the pump disabled, until release.
     """
     vdd = corner["vdd"]
     loads = "\n".join(f"Xload{index} clk{index} vdd 0 sislok_sampler_load" for index in range(8))
@@ -153,13 +167,13 @@ def transistor_deck(corner, band, code, vctrl, vc1, stop, pump_on, ref_edges, st
         f"v(xdut.ph{index})={0.7 * vdd if index < 4 else 0:.3f}" for index in range(8)
     )
     return f"""sislok closed loop on transistors
-{preamble(corner, ref_edges, band, code, pump_on)}
+{preamble(corner, ref_edges, band, code, pump_on, release)}
 Xdut vdd 0 ref_in {clocks} div_out div2 band2 band1 band0
 + code5 code4 code3 code2 code1 code0 nsel1 nsel0 pre_en sel1 sel0 cp_en en sislok_top
 {loads}
 cdiv_out div_out 0 {{wire_cap}}
 
-.ic v(xdut.vctrl)={vctrl:.6f} v(xdut.vc1)={vc1:.6f}
+{"" if release is not None else f".ic v(xdut.vctrl)={vctrl:.6f} v(xdut.vc1)={vc1:.6f}"}
 .ic {ring_state}
 * a shunt on every node lets the dynamic divider nodes find an operating point
 .options method=trap rshunt={shunt}
@@ -466,6 +480,43 @@ def full_run(corner, folder, band, code, vctrl, fb_edges, shunt=SHUNTS[0], step=
     return figures
 
 
+def release_run(corner, folder, band, code):
+    """The whole loop released from the centre tap with the pump enabled at that edge.
+
+    The reference is a plain 250 MHz clock, the filter starts from the preset's centre
+    tap and the pump from its disabled state. Lock is taken at the first reference edge
+    from which the counts agree and the phase error stays within LOCK_ERROR_S to the end.
+    """
+    count = int((RELEASE_STOP_S - 1e-9) / TREF) + 1
+    ref_edges = 1e-9 + TREF * np.arange(count)
+    waves, cpu, _, _ = simulate_transistors(
+        lambda step, shunt: transistor_deck(
+            corner, band, code, 0.0, 0.0, RELEASE_STOP_S, False, list(ref_edges), step, shunt, RELEASE_S
+        ),
+        folder, "release",
+    )
+    vdd = corner["vdd"]
+    time = waves["time"]
+    ref = edges(waves, "v(ref_in)", vdd)
+    fb = edges(waves, "v(div_out)", vdd)
+    ref = ref[ref < time[-1] - TREF / 2]
+    after = ref[ref > RELEASE_S]
+    errors = measure.phase_errors(after, fb)
+    outside = np.flatnonzero(np.abs(errors) >= LOCK_ERROR_S)
+    first = outside[-1] + 1 if outside.size else 0
+    settled = first < errors.size
+    vctrl = waves["v(xdut.vctrl)"]
+    return {
+        "locked": measure.locked(ref, fb, SETTLE_CYCLES) and settled,
+        "settle_ns": (after[first] - RELEASE_S) * 1e9 if settled else float("nan"),
+        "phase_error_ps": abs(np.mean(errors[-SETTLE_CYCLES:])) * 1e12,
+        "vctrl_release_v": float(np.interp(RELEASE_S, time, vctrl)),
+        "vctrl_end_v": float(vctrl[-1]),
+        "response": (after, errors),
+        "cpu_s": cpu,
+    }
+
+
 def oscillator_law(blocks, band, temp, controls, vring):
     """Quartic f(vring) through the model's ring table of the band at temp.
 
@@ -554,6 +605,7 @@ def print_calibration(calibration):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--full", action="store_true", help="whole loop on transistors, 300 ns")
+    parser.add_argument("--release", action="store_true", help="whole loop released from the centre tap")
     arguments = parser.parse_args()
 
     corner = spice.corner()
@@ -575,6 +627,18 @@ def main():
 
     kvco = blocks.gain(band, calibration["vctrl"], temp)
     print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
+
+    if arguments.release:
+        figures = release_run(corner, folder / "release", band, code)
+        write_response(folder, "release_response_transistors", *figures["response"])
+        print(f"release_cpu_s = {figures['cpu_s']:.1f}")
+        print(f"vctrl_release_v = {figures['vctrl_release_v']:.4f}")
+        print(f"vctrl_end_v = {figures['vctrl_end_v']:.4f}")
+        print(f"locked = {int(figures['locked'])}")
+        print(f"settle_ns = {figures['settle_ns']:.1f}")
+        print(f"phase_error_ps = {figures['phase_error_ps']:.3f}")
+        print(f"cpu_s = {spice.cpu_seconds():.1f}")
+        return
 
     if arguments.full:
         trimmed = trim(corner, folder / "trim", band, calibration["vctrl"], kvco)

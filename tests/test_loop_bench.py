@@ -224,3 +224,15 @@ def test_collapse_at_a_carried_step_fails(monkeypatch, tmp_path):
     fake_runs(monkeypatch, tmp_path, ["doAnalyses: TRAN:  Timestep too small", ""])
     with pytest.raises(spice.SpiceError):
         loop.simulate_transistors(lambda step, shunt: step, tmp_path, "cycles", steps=loop.TRANSISTOR_STEPS[1:])
+
+
+def test_release_switches_preset_and_pump_at_one_edge():
+    corner = {"vdd": 0.7}
+    held = loop.control_sources(corner, 5, 43, False)
+    released = loop.control_sources(corner, 5, 43, False, release=20e-9)
+    lines = dict(line.split(" ", 1) for line in released.splitlines())
+    assert lines["vpre_en"] == "pre_en 0 pwl(0 0.7 2.000000e-08 0.7 2.005000e-08 0)"
+    assert lines["vcp_en"] == "cp_en 0 pwl(0 0 2.000000e-08 0 2.005000e-08 0.7)"
+    others = {name: text for name, text in lines.items() if name not in ("vpre_en", "vcp_en")}
+    assert others == {name: text for name, text in (line.split(" ", 1) for line in held.splitlines())
+                      if name not in ("vpre_en", "vcp_en")}
