@@ -484,8 +484,10 @@ def release_run(corner, folder, band, code):
     """The whole loop released from the centre tap with the pump enabled at that edge.
 
     The reference is a plain 250 MHz clock, the filter starts from the preset's centre
-    tap and the pump from its disabled state. Lock is taken at the first reference edge
-    from which the counts agree and the phase error stays within LOCK_ERROR_S to the end.
+    tap and the pump from its disabled state. The loop counts as locked, as for the lock
+    flag of the logic bench, when over the last SETTLE_CYCLES reference cycles the counts
+    agree and the phase error stays under LOCK_ERROR_S. lock_ns runs from the release to
+    the first reference edge from which the error stays under LOCK_ERROR_S to the end.
     """
     count = int((RELEASE_STOP_S - 1e-9) / TREF) + 1
     ref_edges = 1e-9 + TREF * np.arange(count)
@@ -495,6 +497,12 @@ def release_run(corner, folder, band, code):
         ),
         folder, "release",
     )
+    figures = release_figures(corner, waves)
+    figures["cpu_s"] = cpu
+    return figures
+
+
+def release_figures(corner, waves):
     vdd = corner["vdd"]
     time = waves["time"]
     ref = edges(waves, "v(ref_in)", vdd)
@@ -502,18 +510,20 @@ def release_run(corner, folder, band, code):
     ref = ref[ref < time[-1] - TREF / 2]
     after = ref[ref > RELEASE_S]
     errors = measure.phase_errors(after, fb)
+    last = errors[-SETTLE_CYCLES:]
+    window = (after[-SETTLE_CYCLES - 1] - TREF / 2, after[-1] + TREF / 2)
+    count_ref, count_fb = measure.count_match(after, fb, window)
     outside = np.flatnonzero(np.abs(errors) >= LOCK_ERROR_S)
     first = outside[-1] + 1 if outside.size else 0
-    settled = first < errors.size
     vctrl = waves["v(xdut.vctrl)"]
     return {
-        "locked": measure.locked(ref, fb, SETTLE_CYCLES) and settled,
-        "settle_ns": (after[first] - RELEASE_S) * 1e9 if settled else float("nan"),
-        "phase_error_ps": abs(np.mean(errors[-SETTLE_CYCLES:])) * 1e12,
+        "locked": bool(count_ref == count_fb and np.all(np.abs(last) < LOCK_ERROR_S)),
+        "lock_ns": (after[first] - RELEASE_S) * 1e9 if first < errors.size else float("nan"),
+        "phase_error_ps": abs(np.mean(last)) * 1e12,
+        "wander_ps": np.ptp(last) * 1e12,
         "vctrl_release_v": float(np.interp(RELEASE_S, time, vctrl)),
         "vctrl_end_v": float(vctrl[-1]),
         "response": (after, errors),
-        "cpu_s": cpu,
     }
 
 
@@ -635,8 +645,9 @@ def main():
         print(f"vctrl_release_v = {figures['vctrl_release_v']:.4f}")
         print(f"vctrl_end_v = {figures['vctrl_end_v']:.4f}")
         print(f"locked = {int(figures['locked'])}")
-        print(f"settle_ns = {figures['settle_ns']:.1f}")
+        print(f"lock_ns = {figures['lock_ns']:.1f}")
         print(f"phase_error_ps = {figures['phase_error_ps']:.3f}")
+        print(f"phase_error_wander_ps = {figures['wander_ps']:.3f}")
         print(f"cpu_s = {spice.cpu_seconds():.1f}")
         return
 
