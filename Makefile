@@ -44,7 +44,7 @@ ring: $(PACKAGES) tools
 bench-%: $(PACKAGES) tools
 	$(SIGNOFF) sim $(CONFIG) $* --corner $(CORNER)
 
-benches: bench-pfd bench-pump bench-preset bench-ref bench-reg bench-buf bench-div
+benches: bench-pfd bench-pump bench-pump_start bench-preset bench-ref bench-reg bench-buf bench-div
 
 check: test rtl pending signoff
 

@@ -197,7 +197,7 @@ A row that names temperatures runs at each of them at every corner: the ring ben
 Rows and margins
 ----------------
 
-The project's own configuration adds the rows below to the specification's. The regulator's top row holds the headroom that the fastest band needs, the room row the reach of every target's band, six rows of the ramp bench bound the ring over temperature at the lock points that calibration finds at -40 °C, and the block rows hold the pump's current per code and its pull while disabled, the preset's tap span and drive, the divider's delay, the detector's gain and reset pulse and the regulator's loop with the ring as its load. The noise bench's rows hold the regulator's and the reference's jitter terms, the phases bench's rows the spread of the frequency over the mismatch seeds, and one model row at tt and 125 °C gives a circuit fault a short rerun. The figures below come from the CI run of commit 2c0d169 (``signoff run signoff/sislok.toml``, schematic unless the row says model), each the worst of its runs at that corner, with the temperature in parentheses where the row has several.
+The project's own configuration adds the rows below to the specification's. The regulator's top row holds the headroom that the fastest band needs, the room row the reach of every target's band, six rows of the ramp bench bound the ring over temperature at the lock points that calibration finds at -40 °C, and the block rows hold the pump's current per code, its current 48 reference cycles after cp_en rises and its pull while disabled, the preset's tap span and drive, the divider's delay, the detector's gain and reset pulse and the regulator's loop with the ring as its load. The noise bench's rows hold the regulator's and the reference's jitter terms, the phases bench's rows the spread of the frequency over the mismatch seeds, and one model row at tt and 125 °C gives a circuit fault a short rerun. The figures below come from the CI run of commit 2c0d169 (``signoff run signoff/sislok.toml``, schematic unless the row says model), each the worst of its runs at that corner, with the temperature in parentheses where the row has several.
 
 .. list-table::
    :header-rows: 1
@@ -1212,7 +1212,7 @@ The runs calibrated at 125 °C, with the static part's peak over the ramp:
 Blocks
 ------
 
-Figures of the block benches at tt and 25 °C, from ``signoff sim signoff/sislok.toml pfd pump pump_pull preset ref buf div --corner tt --at temp=25`` on commit 592b49c (schematic). Since that commit the reference's amplifier drives a buffer stage (``doc/notes/ref-amplifier-offset.rst``), the pump has a 0.4 fF trim on its upnode (``doc/notes/cp-static-error.rst``), the regulator has its wider pass device, faster amplifier and gate decoupling (``doc/notes/reg-loop-bandwidth.rst``) and the preset an inverter onto its ground switch (``doc/notes/preset-enable-drive.rst``). The block tables below have not been regenerated for those changes. The rows of those benches, from the CI run of commit 972db1d, are in the table of the project's rows. Each bench loads its block with the next stage and feeds clocks through driver inverters. The regulator's figures are in the section on the ring and regulator.
+Figures of the block benches at tt and 25 °C, from ``signoff sim signoff/sislok.toml pfd pump pump_pull preset ref buf div --corner tt --at temp=25`` on commit 592b49c (schematic), except the pump, pump_start and pump_pull rows, which come from ``signoff sim signoff/sislok.toml pump pump_pull pump_start --corner tt --at temp=25`` on commit 8d1717f. Since commit 592b49c the reference's amplifier drives a buffer stage (``doc/notes/ref-amplifier-offset.rst``), the regulator has its wider pass device, faster amplifier and gate decoupling (``doc/notes/reg-loop-bandwidth.rst``) and the preset an inverter onto its ground switch (``doc/notes/preset-enable-drive.rst``). The block tables below have not been regenerated for those changes. The rows of those benches, from the CI run of commit 972db1d, are in the table of the project's rows. Each bench loads its block with the next stage and feeds clocks through driver inverters. The regulator's figures are in the section on the ring and regulator.
 
 .. list-table::
    :header-rows: 1
@@ -1235,31 +1235,35 @@ Figures of the block benches at tt and 25 °C, from ``signoff sim signoff/sislok
      - pfd
    * - pump
      - up / dn current at code 43 and the mid tap (µA)
-     - 30.15 / 30.21
+     - 29.81 / 29.87
      - pump
    * - pump
      - current per code at code 43 over nominal, up / dn
-     - 1.002 / 1.004
+     - 0.990 / 0.992
      - pump
    * - pump
      - up / dn current at code 18, 0.39 V (µA)
-     - 12.75 / 12.72
+     - 12.60 / 12.57
      - pump
    * - pump
-     - leakage onto vctrl, switches off / en low (nA)
-     - 0.0515 / 0.0508
+     - leakage onto vctrl, switches off / cp_en low (nA)
+     - 0.0512 / 0.0509
      - pump
    * - pump
      - offset in a locked-like run (ps)
-     - -3.87
+     - -1.39
      - pump
    * - pump
      - ripple, peak to peak / at 250 MHz (mV)
-     - 0.793 / 0.070
+     - 0.748 / 0.026
      - pump
+   * - pump
+     - up / dn current 48 reference cycles after cp_en rises, over nominal
+     - 0.991 / 0.993
+     - pump_start
    * - pump_pull
      - pull of the disabled pump on a held tap, worst of up and dn (µV)
-     - 32.6
+     - 1.44
      - pump_pull
    * - preset
      - taps V1, Vmid, V2 (V)
@@ -1294,7 +1298,7 @@ Figures of the block benches at tt and 25 °C, from ``signoff sim signoff/sislok
      - 16.001
      - div
 
-The same benches at both temperature ends of each corner, the pump, pump_pull, preset, ref and div benches from the CI run of commit 592b49c and the pfd and buf benches from ``signoff sim signoff/sislok.toml pfd buf --corner tt,ss,ff --at temp=-40,125`` on the same commit (schematic). Each corner keeps its supply and passives (tt 0.70 V, ss 0.665 V with passives +20%, ff 0.735 V with passives -20%). The taps are absolute voltages, and their span holds its fraction of VDD within 0.4% at every run (``doc/notes/preset-switch-share.rst``).
+The same benches at both temperature ends of each corner, the preset, ref and div benches from the CI run of commit 592b49c, the pfd and buf benches from ``signoff sim signoff/sislok.toml pfd buf --corner tt,ss,ff --at temp=-40,125`` on the same commit, and the pump, pump_start and pump_pull benches from ``signoff sim signoff/sislok.toml pump pump_pull pump_start --corner tt,ss,ff --at temp=-40,125`` on commit 8d1717f (schematic). Each corner keeps its supply and passives (tt 0.70 V, ss 0.665 V with passives +20%, ff 0.735 V with passives -20%). The taps are absolute voltages, and their span holds its fraction of VDD within 0.4% at every run (``doc/notes/preset-switch-share.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -1333,60 +1337,68 @@ The same benches at both temperature ends of each corner, the pump, pump_pull, p
      - 18.2 / -22.4
    * - pump
      - up / dn current at code 43 and the mid tap (µA)
-     - 29.78 / 29.81
-     - 31.25 / 31.36
-     - 23.03 / 23.06
-     - 24.11 / 24.23
-     - 39.67 / 39.71
-     - 41.88 / 42.00
+     - 29.79 / 29.82
+     - 29.86 / 29.98
+     - 23.29 / 23.32
+     - 23.34 / 23.46
+     - 39.44 / 39.47
+     - 39.51 / 39.65
    * - pump
      - current per code at code 43 over nominal, up / dn
-     - 0.989 / 0.990
-     - 1.038 / 1.042
-     - 0.967 / 0.968
-     - 1.012 / 1.017
-     - 1.004 / 1.005
-     - 1.060 / 1.063
+     - 0.990 / 0.991
+     - 0.992 / 0.996
+     - 0.977 / 0.978
+     - 0.979 / 0.984
+     - 0.998 / 0.999
+     - 1.000 / 1.004
    * - pump
      - up / dn current at code 18, 0.39 V (µA)
      - 12.56 / 12.55
-     - 13.42 / 13.24
-     - 9.75 / 9.74
-     - 10.48 / 10.27
-     - 16.64 / 16.64
-     - 17.84 / 17.65
+     - 12.81 / 12.65
+     - 9.86 / 9.85
+     - 10.13 / 9.94
+     - 16.54 / 16.54
+     - 16.80 / 16.66
    * - pump
-     - leakage onto vctrl, switches off / en low (nA)
-     - 0.0161 / 0.0159
-     - 22.9 / 21.3
-     - 0.00858 / 0.00838
-     - 20.4 / 19
-     - 0.0292 / 0.0289
-     - 26.1 / 24.5
+     - leakage onto vctrl, switches off / cp_en low (nA)
+     - 0.0163 / 0.0161
+     - 22.9 / 21.5
+     - 0.00862 / 0.00851
+     - 20.4 / 19.2
+     - 0.0291 / 0.0294
+     - 26.1 / 24.6
    * - pump
      - offset in a locked-like run (ps)
-     - -4.81
-     - 0.12
-     - -7.87
-     - -4.04
-     - -1.96
-     - 3.24
+     - -2.14
+     - 2.47
+     - -4.02
+     - -0.87
+     - -0.51
+     - 4.68
    * - pump
      - ripple, peak to peak / at 250 MHz (mV)
-     - 0.863 / 0.086
-     - 0.726 / 0.054
-     - 0.649 / 0.091
-     - 0.640 / 0.092
-     - 1.227 / 0.056
-     - 1.097 / 0.021
+     - 0.783 / 0.038
+     - 0.710 / 0.013
+     - 0.530 / 0.047
+     - 0.539 / 0.053
+     - 1.265 / 0.016
+     - 1.129 / 0.055
+   * - pump_start
+     - up / dn current 48 reference cycles after cp_en rises, over nominal
+     - 0.990 / 0.990
+     - 0.992 / 0.996
+     - 0.978 / 0.979
+     - 0.980 / 0.985
+     - 0.999 / 1.000
+     - 1.000 / 1.004
    * - pump_pull
      - pull of the disabled pump on a held tap, worst of up and dn (µV)
-     - 33.7
-     - 28.4
-     - 28.6
-     - 27.4
-     - 40.4
-     - 31.5
+     - 0.21
+     - 58.5
+     - 3.23
+     - 49.5
+     - 4.02
+     - 69.2
    * - preset
      - taps V1, Vmid, V2 (V)
      - 0.340, 0.400, 0.441
@@ -1507,7 +1519,7 @@ The table gives the CPU time of each block bench at one corner, the user and sys
      - 256 s
 
 
-The pump's current per code at code 43 and the centre tap, over the 0.7 µA · (VDD / 0.7 V) / res_scale on which the constant-bandwidth scheme rests (pump bench figure lsb_ratio, mean of up and down, schematic, the CI run of commit 592b49c at -40 and 125 °C and ``signoff sim ... pump --corner tt --at temp=25`` on the same commit):
+The pump's current per code at code 43 and the centre tap, over the 0.7 µA · (VDD / 0.7 V) / res_scale on which the constant-bandwidth scheme rests (pump bench figure lsb_ratio, mean of up and down, schematic, ``signoff sim signoff/sislok.toml pump --corner tt,ss,ff --at temp=-40,125`` and ``--corner tt --at temp=25`` on commit 8d1717f):
 
 .. list-table::
    :header-rows: 1
@@ -1518,18 +1530,20 @@ The pump's current per code at code 43 and the centre tap, over the 0.7 µA · (
      - 125 °C
    * - tt
      - 0.990
-     - 1.003
-     - 1.040
+     - 0.991
+     - 0.994
    * - ss
-     - 0.967
+     - 0.978
      -
-     - 1.014
+     - 0.982
    * - ff
-     - 1.005
+     - 0.999
      -
-     - 1.062
+     - 1.002
 
-The loop budget allows 3% for mirrors and reference. The pump's master is now held at the sink diode's voltage by an amplifier, so its mirrors keep their headroom at ss and -40 °C, where the pump lost 18% before (``doc/notes/cp-regulated-master.rst``). The pump passes 0.984 to 1.008 of the current that it receives, and the rest is the reference's own current through rref, 0.972 of nominal at ss and -40 °C, 1.022 at tt and 125 °C and 1.035 at ff and 125 °C, from its amplifier's systematic offset and its output mirror. The rows pump_current_up and pump_current_down stay open until the reference is mended.
+The loop budget allows 3% for mirrors and reference, and the rows pump_current_up and pump_current_down are met at every run. The pump's master is held at the sink diode's voltage by an amplifier, so its mirrors keep their headroom at ss and -40 °C (``doc/notes/cp-regulated-master.rst``), and the reference's amplifier has no systematic offset (``doc/notes/ref-amplifier-offset.rst``).
+
+cp_en opens the pump's source and sink selects and leaves its biases running. While cp_en is low the master is a diode on the reference's current, and the sink diode, the replica loop and pbias keep their operating levels, so the pump gives its current from the edge on which the sequencer releases the loop. The pump_start bench runs the reference and the pump as in the top with cp_en low for 1 µs and then raises it through 1 kΩ with a 50 ps edge, with vctrl held at the centre tap and code 43. The rows pump_start_up and pump_start_down read the current 48 reference cycles after the edge: 0.978 to 1.004 of nominal at tt, ss and ff, -40 and 125 °C, within 0.2% of the value 24 cycles after the edge at every run (commit 8d1717f, schematic). While disabled the pump draws about 25 µA (17 µW at tt and 25 °C), and its biased sources leak through the open selects whenever the detector closes an output switch, which sets its pull on a held tap at 125 °C (``doc/notes/cp-start.rst``).
 
 Leakage onto the filter at 125 °C
 ---------------------------------
@@ -1551,9 +1565,9 @@ In lock the pump must cancel every DC current into vctrl and vc1, so the total m
      - 0.029 nA
      - 0.0086 nA
      - pump bench at that corner and temperature
-   * - pump, en low
-     - 24.5 nA
-     - 19.0 nA
+   * - pump, cp_en low
+     - 24.6 nA
+     - 19.2 nA
      - 0.029 nA
      - 0.0085 nA
      - pump bench at that corner and temperature
@@ -1564,24 +1578,24 @@ In lock the pump must cancel every DC current into vctrl and vc1, so the total m
      -
      - regulator bench at ss and 125 °C, commit 5428214
    * - preset, into each of vctrl and vc1, worst over the window
-     - 3.08 nA
-     - 1.55 nA
-     - 0.46 nA
-     - 0.14 nA
+     - 4.99 nA
+     - 2.66 nA
+     - 0.69 nA
+     - 0.21 nA
      - preset bench at that corner and temperature
    * - static phase error at code 18, by arithmetic
-     - 7.2 ps without the regulator
-     - 9.6 ps
+     - 8.6 ps without the regulator
+     - 10.4 ps
      -
      -
      -
 
-The pump and preset figures come from ``signoff sim signoff/sislok.toml pump preset --corner tt,ss,ff --at temp=-40,125`` on the schematic, with the disabled pump's floating nodes tied to the rails (see the note on operating points of the detector and pump at -40 °C). The static phase error adds the pump with its switches off, the regulator's input and the preset on both nodes. The second regulator's mapping stage replaces the first regulator's 40 MΩ attenuator, which drew 2.4 nA at ss and 4.6 nA at ff from vctrl at 0.39 V, so vctrl now sees only a gate. The model bench sums its leakage to 23.5 nA at ss and 32.3 nA at ff at 125 °C (leakage_na, commit 5428214, model, blocks from schematic), and the ramp bench adds the worst pump seed's offset to it (see the temperature ramp). The preset leaked 39 and 77 nA into each node at these corners before its idle ladder was held at the mid tap.
+The pump and preset figures come from ``signoff sim signoff/sislok.toml pump preset --corner ss,ff --at temp=-40,125`` on commit 8d1717f (schematic), with the disabled pump's output nodes tied to the rails (see the note on operating points of the detector and pump at -40 °C). The static phase error adds the pump with its switches off, the regulator's input and the preset on both nodes, over the mean of the up and down currents at code 18 and 125 °C (10.03 µA at ss, 16.73 µA at ff), for a 4 ns cycle. The second regulator's mapping stage replaces the first regulator's 40 MΩ attenuator, which drew 2.4 nA at ss and 4.6 nA at ff from vctrl at 0.39 V, so vctrl now sees only a gate. The model bench sums its leakage to 23.5 nA at ss and 32.3 nA at ff at 125 °C (leakage_na, commit 5428214, model, blocks from schematic), and the ramp bench adds the worst pump seed's offset to it (see the temperature ramp). The preset leaked 39 and 77 nA into each node at these corners before its idle ladder was held at the mid tap.
 
 Pump offset over mismatch
 -------------------------
 
-``python3 -m bench.pump_mismatch`` (signoff bench ``pump_mismatch``) draws a threshold offset for every device of the detector, pump and reference with a sigma of 10 mV / sqrt(nfin · L / 20 nm), for the fixed seeds 1 to 30, and measures the up and down currents at codes 18, 43 and 60 and the charge of one aligned edge. Its vctrl points are 0.30, 0.39 and 0.50 V at every corner, so the 0.50 V point lies outside the window at ss. The seeds run side by side, one ngspice process and folder each, in a pool of at most as many workers as the machine has cores, and the bench prints the CPU time of all its simulations as cpu_s. The figures below come from ``signoff sim signoff/sislok.toml pump_mismatch --corner C`` at each corner's own temperature with one worker (schematic). The pump's disabled-state switches and dummy straps add devices, so every seed draws different offsets than before they were added.
+``python3 -m bench.pump_mismatch`` (signoff bench ``pump_mismatch``) draws a threshold offset for every device of the detector, pump and reference with a sigma of 10 mV / sqrt(nfin · L / 20 nm), for the fixed seeds 1 to 30, and measures the up and down currents at codes 18, 43 and 60 and the charge of one aligned edge. Its vctrl points are 0.30, 0.39 and 0.50 V at every corner, so the 0.50 V point lies outside the window at ss. The seeds run side by side, one ngspice process and folder each, in a pool of at most as many workers as the machine has cores, and the bench prints the CPU time of all its simulations as cpu_s. The figures below come from ``SISLOK_MISMATCH_JOBS=2 signoff sim signoff/sislok.toml pump_mismatch --corner C`` at each corner's own temperature on commit 8d1717f (schematic). The offsets are drawn device by device in netlist order, so the pass gates that cp_en drives give every seed different offsets than before they were added. With each device's earlier offset kept by name the figures at ss and ff are unchanged within 0.1%, while the new draws give a code-43 mismatch sigma of 3.75% at ff against 2.46% (``doc/notes/cp-start.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -1593,25 +1607,25 @@ Pump offset over mismatch
      - edge offset, mean and sigma (ps)
      - cpu_s
    * - tt, 25 °C
-     - 52.7
-     - +2.56 / -2.81
-     - 4.82 / 4.51 / 4.37
-     - -3.95, 1.39
-     - 339
+     - 52.8
+     - +2.73 / -4.63
+     - 8.17 / 7.92 / 8.54
+     - -2.11, 1.51
+     - 222
    * - ss, 125 °C
-     - 72.3
-     - +3.68 / -4.49 (inside the window)
-     - 5.05 / 4.27 / 6.21
-     - -7.06, 1.65
-     - 331
+     - 72.4
+     - +3.72 / -6.17 (inside the window)
+     - 5.31 / 6.83 / 8.61
+     - -4.29, 1.70
+     - 205
    * - ff, -40 °C
-     - 39.8
-     - +2.34 / -2.19
-     - 5.55 / 5.74 / 4.94
-     - -2.16, 1.26
-     - 325
+     - 39.9
+     - +2.56 / -3.92
+     - 9.83 / 9.42 / 9.87
+     - -1.12, 1.45
+     - 240
 
-The side-by-side wall time with more than one worker was not measured. ff at 125 °C was not run again after the pump change.
+The wall time of these runs was not recorded.
 
 Crossings
 ---------

@@ -66,13 +66,13 @@ Two commands do all the work, from a clone with the tools below on the path. Bot
 | `make` | runs the closed loop at the typical corner (`signoff sim signoff/sislok.toml loop --corner tt`) and prints its figures |
 | `make check` | the test command: the measurement tests, the logic's lint and sequence checks, the open items of `signoff/pending`, then `signoff run signoff/sislok.toml` |
 
-`make bench-NAME CORNER=ss` runs one bench at one corner: a block bench (pfd, pump, pump_pull, preset, ref, reg, reg_cold, buf, div, pump_mismatch, startup), or the ring, reg_loop, model, ramp, noise, spur, phases or logic bench. `make loop-full` runs the whole loop on transistors for 300 ns (about an hour of CPU). `make ramp-reverse CORNER=ss` runs the ramp calibrated at 125 °C, down to -40 °C and back. `make wires-2x` runs the whole sign-off with every wire load doubled (`spice/sislok_wire_2x.inc`) into `build/signoff/wires-2x`. `make rtl` reads the control logic with Icarus, Verilator and Yosys and runs its sequence and lock-detector checks in Icarus. `make flow` takes the control logic through the kit's stock OpenROAD flow and times it (`signoff sim signoff/sislok.toml flow`, about 11 minutes on one thread).
+`make bench-NAME CORNER=ss` runs one bench at one corner: a block bench (pfd, pump, pump_start, pump_pull, preset, ref, reg, reg_cold, buf, div, pump_mismatch, startup), or the ring, reg_loop, model, ramp, noise, spur, phases or logic bench. `make loop-full` runs the whole loop on transistors for 300 ns (about an hour of CPU). `make loop-release` runs the whole loop on transistors from the preset's centre tap with the pump disabled, releases the preset and enables the pump at one reference edge as the sequencer does, and runs 600 ns on. `make ramp-reverse CORNER=ss` runs the ramp calibrated at 125 °C, down to -40 °C and back. `make wires-2x` runs the whole sign-off with every wire load doubled (`spice/sislok_wire_2x.inc`) into `build/signoff/wires-2x`. `make rtl` reads the control logic with Icarus, Verilator and Yosys and runs its sequence and lock-detector checks in Icarus. `make flow` takes the control logic through the kit's stock OpenROAD flow and times it (`signoff sim signoff/sislok.toml flow`, about 11 minutes on one thread).
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command of this design environment (`signoff help`). It runs the benches at the typical, slow and fast corners and holds each figure to the specification's limits, which are copied unchanged into `signoff/sislok.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-`signoff/sislok.toml` adds rows of the project's own from the frequency plan and the block budgets: band_room (the least room of a lock point to the window edges, at least 11%), regulator_top (vring of at least 0.58 V at the ss window top at 125 °C under the ring's full current), regulator_phase_margin and regulator_bandwidth (at least 45° and 200 MHz with the running ring as the load, reg_loop bench), pump_current_up and pump_current_down (the pump's current per code within 3% of VDD·k/R at every corner and temperature end), pump_disabled_pull (the disabled pump's pull on a held preset tap, at most 100 µV), preset_tap_ratio and preset_source_impedance (the tap span within 2% of its fraction of VDD, at most 400 ohm), divider_delay (at most 0.3 ns), detector_gain and detector_reset_pulse (the detector's gain through zero within 0.9 to 1.1, its reset pulse at most 100 ps), reference_started (both bias currents of the reference within 20% of VDD·2/7/Rref), regulator_jitter and reference_jitter on the noise bench (the regulator's own jitter term at most 1.2 ps, the reference's at most 0.5 ps), mismatch_spread_low and _high on the phases bench (f at the fixed 4.0 GHz vctrl within ±3% over the 30 seeds), crossover_n16 on the model bench at tt and 125 °C (the calibrated crossover at N = 16 within 7.5 to 12.5 MHz), and on the ramp bench's ring runs at -40, 25 and 125 °C ring_drift (at most 6% either way at the lock points chosen at -40 °C), ring_drift_slope (at most 0.05 %/°C), ring_gain_ratio_low and _high (0.7 to 1.4) and kvco_per_f_low and _high (1.25 to 4 per volt). Its three planted faults are patches in `tests/faults/` that `signoff run` applies to a copy: the band register left out of reset, which the reset test catches (reset_clean), the reference's mirror to the pump at half width, which moves the model's calibrated crossover at N = 16 out of its row (crossover_n16, 5.388 against 10.087 MHz without the patch at tt and 125 °C in the CI run of commit 2c0d169, model), and the reference's supply divider with its two resistors swapped, which the reference bench catches (reference_started). The specification also asks for a fault in the layout where there is one. No analog block of Sislok is drawn, every figure is pre-layout, and the control logic's routed block from the flow bench is timed but is not part of a layout of the PLL, so no layout fault applies.
+`signoff/sislok.toml` adds rows of the project's own from the frequency plan and the block budgets: band_room (the least room of a lock point to the window edges, at least 11%), regulator_top (vring of at least 0.58 V at the ss window top at 125 °C under the ring's full current), regulator_phase_margin and regulator_bandwidth (at least 45° and 200 MHz with the running ring as the load, reg_loop bench), pump_current_up and pump_current_down (the pump's current per code within 3% of VDD·k/R at every corner and temperature end), pump_start_up and pump_start_down (the same 48 reference cycles after cp_en rises, with the reference running from 1 µs before), pump_disabled_pull (the disabled pump's pull on a held preset tap, at most 100 µV), preset_tap_ratio and preset_source_impedance (the tap span within 2% of its fraction of VDD, at most 400 ohm), divider_delay (at most 0.3 ns), detector_gain and detector_reset_pulse (the detector's gain through zero within 0.9 to 1.1, its reset pulse at most 100 ps), reference_started (both bias currents of the reference within 20% of VDD·2/7/Rref), regulator_jitter and reference_jitter on the noise bench (the regulator's own jitter term at most 1.2 ps, the reference's at most 0.5 ps), mismatch_spread_low and _high on the phases bench (f at the fixed 4.0 GHz vctrl within ±3% over the 30 seeds), crossover_n16 on the model bench at tt and 125 °C (the calibrated crossover at N = 16 within 7.5 to 12.5 MHz), and on the ramp bench's ring runs at -40, 25 and 125 °C ring_drift (at most 6% either way at the lock points chosen at -40 °C), ring_drift_slope (at most 0.05 %/°C), ring_gain_ratio_low and _high (0.7 to 1.4) and kvco_per_f_low and _high (1.25 to 4 per volt). Its three planted faults are patches in `tests/faults/` that `signoff run` applies to a copy: the band register left out of reset, which the reset test catches (reset_clean), the reference's mirror to the pump at half width, which moves the model's calibrated crossover at N = 16 out of its row (crossover_n16, 5.388 against 10.087 MHz without the patch at tt and 125 °C in the CI run of commit 2c0d169, model), and the reference's supply divider with its two resistors swapped, which the reference bench catches (reference_started). The specification also asks for a fault in the layout where there is one. No analog block of Sislok is drawn, every figure is pre-layout, and the control logic's routed block from the flow bench is timed but is not part of a layout of the PLL, so no layout fault applies.
 
 Other tools on the path: ngspice 45 with OSDI and d_cosim, OpenVAF, Icarus Verilog 13, Verilator, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, and Python 3.11 with pip.
 
