@@ -1,6 +1,6 @@
 """Datasheet plots from the run folders of the ring and loop benches.
 
-    python3 -m model.plots [--ring DIR] [--loop DIR] [--full DIR] [--out doc/plots]
+    python3 -m model.plots [--ring DIR] [--loop DIR] [--full DIR] [--release DIR] [--out doc/plots]
 """
 
 import argparse
@@ -88,16 +88,42 @@ def lock_transient(folder, target, full=None):
     plt.close(figure)
 
 
+def release_transient(folder, target):
+    folder = Path(folder)
+    waves = rawfile.read(folder / "release" / "release.raw")
+    response = np.genfromtxt(folder / "release_response_transistors.csv", delimiter=",", names=True)
+
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(5, 4.2), sharex=True)
+    time = waves["time"] * 1e9
+    upper.plot(time, waves["v(xdut.vctrl)"] * 1e3, linewidth=0.6, label="vctrl")
+    upper.plot(time, waves["v(xdut.vc1)"] * 1e3, linewidth=0.9, label="vc1")
+    upper.set_ylabel("mV")
+    upper.legend(fontsize=7)
+    upper.set_title("Release from the centre tap, tt (schematic)")
+    lower.plot(response["time_s"] * 1e9, response["phase_error_s"] * 1e12, marker=".", linewidth=0.8)
+    for level in (-30, 30):
+        lower.axhline(level, color="grey", linewidth=0.6, linestyle="--")
+    lower.set_ylim(-200, 1000)
+    lower.set_xlabel("time (ns)")
+    lower.set_ylabel("phase error (ps)")
+    figure.tight_layout()
+    figure.savefig(target, dpi=110)
+    plt.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--ring", type=Path, default=RING)
     parser.add_argument("--loop", type=Path, default=LOOP)
     parser.add_argument("--full", type=Path, help="run folder of the loop_full bench")
+    parser.add_argument("--release", type=Path, help="run folder of the loop_release bench")
     parser.add_argument("--out", type=Path, default=Path("doc/plots"))
     arguments = parser.parse_args()
     arguments.out.mkdir(parents=True, exist_ok=True)
     tuning_curves(arguments.ring, arguments.out / "tuning_curves_tt.png")
     lock_transient(arguments.loop, arguments.out / "lock_transient_tt.png", arguments.full)
+    if arguments.release is not None:
+        release_transient(arguments.release, arguments.out / "release_tt.png")
 
 
 if __name__ == "__main__":
