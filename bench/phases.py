@@ -30,6 +30,10 @@ CYCLES = 2
 # operating point; the regulator and reference find their own
 HELD = re.compile(r"v\((ph\d|clk\d|divclk|dummy\d|xring\.|xbuf|xdummy)")
 
+# buffer instances, each given a copy of the buffer cell with its own offsets in a seed
+BUFFER = "sislok_buf"
+BUFFERS = [f"buf{index}" for index in range(8)] + ["bufdiv"] + [f"dummy{index}" for index in range(1, 4)]
+
 
 def clock_edges(time, waves, level):
     """Rising and falling crossings of the eight clocks at level, in clock order."""
@@ -165,25 +169,30 @@ def lock(corner, folder):
     return {"band": band, "vctrl": float(vctrl), "edge": edge, "cpu_s": cpu + spent}
 
 
-def deck(corner, header, cells, band, vctrl, start=None, stop=NOMINAL_S, shunt=SHUNTS[0]):
+def buffer_cell(name, copies):
+    """Subcircuit of the buffer instance name, its own copy where the cells hold copies."""
+    return f"{BUFFER}_{name}" if copies else BUFFER
+
+
+def deck(corner, header, cells, band, vctrl, start=None, stop=NOMINAL_S, shunt=SHUNTS[0], copies=False):
     """The ring-and-buffer deck at one band and vctrl.
 
     With no start it is the settling run: its operating point is found with vctrl at the
     window bottom and the ring held in a short kick, and every node is saved over its
     last KEEP_S. With start, a file of initial conditions and node guesses from one point
     of the settling run's last cycle, the ring runs on from that point and the deck saves
-    the clocks.
+    the clocks. With copies, each buffer instance is its own copy of the buffer cell.
     """
     vdd = corner["vdd"]
     bands = "\n".join(f"vband{bit} band{bit} 0 {vdd * ((band >> bit) & 1)}" for bit in range(3))
     buffers = []
     for index in range(8):
-        buffers.append(f"Xbuf{index} vdd 0 ph{index} ph{(index + 4) % 8} clk{index} sislok_buf")
+        buffers.append(f"Xbuf{index} vdd 0 ph{index} ph{(index + 4) % 8} clk{index} {buffer_cell(f'buf{index}', copies)}")
         buffers.append(f"Xload{index} clk{index} vdd 0 sislok_sampler_load")
-    buffers.append("Xbufdiv vdd 0 ph0 ph4 divclk sislok_buf")
+    buffers.append(f"Xbufdiv vdd 0 ph0 ph4 divclk {buffer_cell('bufdiv', copies)}")
     buffers.append("Xdivload divclk vdd 0 divider_clock_load")
     for index in range(1, 4):
-        buffers.append(f"Xdummy{index} vdd 0 ph{index} ph{index + 4} dummy{index} sislok_buf")
+        buffers.append(f"Xdummy{index} vdd 0 ph{index} ph{index + 4} dummy{index} {buffer_cell(f'dummy{index}', copies)}")
         buffers.append(f"Xdummyload{index} dummy{index} vdd 0 divider_clock_load")
     phases = " ".join(f"ph{index}" for index in range(8))
 
@@ -335,9 +344,10 @@ def simulate(job):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cells = folder / "cells.spice"
-    cells.write_text(pump_mismatch.with_offsets(netlist, seed))
+    copies = [buffer_cell(name, True) for name in BUFFERS]
+    cells.write_text(pump_mismatch.with_copies(netlist, seed, BUFFER, copies))
     _, cpu, shunt = spice.run_shunts(
-        lambda shunt: deck(corner, header, cells.resolve(), band, vctrl, start["initial"], start["stop_s"], shunt),
+        lambda shunt: deck(corner, header, cells.resolve(), band, vctrl, start["initial"], start["stop_s"], shunt, True),
         folder, "phases", SHUNTS)
     figures = run_figures(folder / "phases.raw", corner["vdd"], start["stop_s"])
     figures["shunt"] = shunt

@@ -92,6 +92,52 @@ def with_offsets(netlist, seed):
     return "\n".join(lines) + "\n"
 
 
+def subcircuit(netlist, name):
+    """First and last line index of a subcircuit's definition."""
+    first = None
+    for index, line in enumerate(netlist):
+        words = line.split()
+        if not words:
+            continue
+        card = words[0].lower()
+        if first is None and card == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
+            first = index
+        elif first is not None and card == ".subckt":
+            raise ValueError(f"subcircuit {name} holds another definition")
+        elif first is not None and card == ".ends":
+            return first, index
+    if first is None:
+        raise ValueError(f"no subcircuit {name} in the netlist")
+    raise ValueError(f"subcircuit {name} has no .ends")
+
+
+def with_copies(netlist, seed, cell, copies):
+    """The netlist with a seeded threshold offset on every transistor, and a copy of the
+    subcircuit cell for each name in copies, each with a draw of its own.
+
+    A cell instantiated several times shares one definition, so its instances would
+    carry the same offsets. The netlist's own draw is that of with_offsets, and the copy
+    at place k of copies draws from the seed and k + 1, so that every copy keeps its
+    offsets whichever copies come after it.
+    """
+    first, last = subcircuit(netlist, cell)
+    names = [name.lower() for name in copies]
+    if len(set(names)) != len(names):
+        raise ValueError("copy names must differ")
+    if cell.lower() in names:
+        raise ValueError(f"a copy cannot take the name {cell}")
+    text = with_offsets(netlist, seed)
+    for place, name in enumerate(copies):
+        body = list(netlist[first:last + 1])
+        words = body[0].split()
+        body[0] = " ".join([words[0], name] + words[2:])
+        words = body[-1].split()
+        if len(words) > 1:
+            body[-1] = f"{words[0]} {name}"
+        text += "\n" + with_offsets(body, [seed, place + 1])
+    return text
+
+
 def code_sources(code):
     return "\n".join(
         f"vcode{bit} code{bit} 0 " + ("{vdd}" if CODES[code][5 - bit] == "1" else "0")

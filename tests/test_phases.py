@@ -295,3 +295,17 @@ def test_spread_rejects_garbled_input():
         phases.spread([4.0e9, 4.1e9], None)
     with pytest.raises(measure.MeasureError):
         phases.spread(["fast", 4.1e9], 4.0e9)
+
+
+def test_seed_deck_gives_every_buffer_its_own_copy(tmp_path):
+    corner = {"vdd": 0.7, "temp": 25}
+    shared = phases.deck(corner, tmp_path / "header", tmp_path / "cells", 3, 0.4)
+    own = phases.deck(corner, tmp_path / "header", tmp_path / "cells", 3, 0.4, tmp_path / "initial", copies=True)
+    names = {f"X{name}" for name in phases.BUFFERS}
+
+    def cells(text):
+        return [line.split()[-1] for line in text.splitlines() if line.split()[:1] and line.split()[0] in names]
+
+    assert cells(own) == [f"sislok_buf_{name}" for name in phases.BUFFERS]
+    assert len(set(cells(own))) == 12
+    assert cells(shared) == ["sislok_buf"] * 12

@@ -184,3 +184,53 @@ def test_seed_job_returns_its_own_offsets(monkeypatch, tmp_path):
 
 def test_pool_never_exceeds_the_cores():
     assert 1 <= pump_mismatch.JOBS <= os.cpu_count()
+
+
+def copies_netlist():
+    return [
+        ".subckt top vdd vss a b",
+        "Ntop a b vss vss nmos_lvt nfin=4 l=20n",
+        ".ends",
+        ".subckt cell vdd vss in out",
+        "Nn out in vss vss nmos_lvt nfin=2 l=20n $ pull down",
+        "Np out in vdd vdd pmos_lvt nfin=1 l=20n",
+        ".ends cell",
+    ]
+
+
+def test_copies_carry_draws_of_their_own():
+    netlist = copies_netlist()
+    text = pump_mismatch.with_copies(netlist, 7, "cell", ["cell_one", "cell_two", "cell_three"])
+    lines = text.splitlines()
+    assert lines[:7] == pump_mismatch.with_offsets(netlist, 7).splitlines()
+    for place, name in enumerate(["cell_one", "cell_two", "cell_three"]):
+        head = lines.index(f".subckt {name} vdd vss in out")
+        assert lines[head + 3] == f".ends {name}"
+        values = offsets_of("\n".join(lines[head:head + 3]))
+        draws = np.random.default_rng([7, place + 1]).standard_normal(2)
+        sigmas = np.array([pump_mismatch.sigma(2, 20e-9), pump_mismatch.sigma(1, 20e-9)])
+        assert values == pytest.approx(sigmas * draws, rel=1e-5)
+    shared = offsets_of("\n".join(lines[3:7]))
+    assert len(set(offsets_of(text))) == len(offsets_of(text)) == 3 + 2 * 3
+    assert shared == offsets_of(pump_mismatch.with_offsets(netlist, 7))[1:]
+
+
+def test_copies_keep_their_offsets_whatever_follows():
+    netlist = copies_netlist()
+    short = pump_mismatch.with_copies(netlist, 4, "cell", ["cell_one"])
+    long = pump_mismatch.with_copies(netlist, 4, "cell", ["cell_one", "cell_two"])
+    assert long.startswith(short)
+    assert pump_mismatch.with_copies(netlist, 4, "cell", ["cell_one", "cell_two"]) == long
+    assert pump_mismatch.with_copies(netlist, 5, "cell", ["cell_one", "cell_two"]) != long
+
+
+def test_copies_of_an_absent_or_open_cell_raise():
+    netlist = copies_netlist()
+    with pytest.raises(ValueError, match="no subcircuit"):
+        pump_mismatch.with_copies(netlist, 1, "absent", ["absent_one"])
+    with pytest.raises(ValueError, match="no .ends"):
+        pump_mismatch.with_copies(netlist[:-1], 1, "cell", ["cell_one"])
+    with pytest.raises(ValueError, match="differ"):
+        pump_mismatch.with_copies(netlist, 1, "cell", ["cell_one", "CELL_ONE"])
+    with pytest.raises(ValueError, match="cannot take"):
+        pump_mismatch.with_copies(netlist, 1, "cell", ["cell"])
