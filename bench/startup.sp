@@ -101,10 +101,10 @@ cdummy3 dummy3 0 {wire_cap}
 .ends
 
 .subckt buffer_inputs vdd in
-Nn out in 0 0 nmos_lvt nfin=4 l=20n
-Np out in vdd vdd pmos_lvt nfin=2 l=20n
-Nloadn 0 out 0 0 nmos_lvt nfin=6 l=20n
-Nloadp vdd out vdd vdd pmos_lvt nfin=8 l=20n
+Nn out in 0 0 nmos_lvt nfin=12 l=20n
+Np out in vdd vdd pmos_lvt nfin=6 l=40n
+Nloadn 0 out 0 0 nmos_lvt nfin=10 l=20n
+Nloadp vdd out vdd vdd pmos_lvt nfin=14 l=20n
 cwire out 0 {wire_cap}
 .ends
 

@@ -73,22 +73,22 @@ rstrapn1 bandn1 bandn1s {1*res_scale}
 rstrapn2 bandn2 bandn2s {1*res_scale}
 
 * fixed load, sets the fastest band
-Nfn0 vss ph0 vsss vss nmos_lvt nfin=14 l=100n  $ with the bank's off overlap, places band 7 at 4.4 GHz near vring 0.54 V at ss, 125 C
-Nfp0 vdd ph0 vdds vdd pmos_lvt nfin=14 l=100n  $ with the bank's off overlap, places band 7 at 4.4 GHz near vring 0.54 V at ss, 125 C
-Nfn1 vss ph1 vsss vss nmos_lvt nfin=14 l=100n  $ same as ph0
-Nfp1 vdd ph1 vdds vdd pmos_lvt nfin=14 l=100n  $ same as ph0
-Nfn2 vss ph2 vsss vss nmos_lvt nfin=14 l=100n  $ same as ph0
-Nfp2 vdd ph2 vdds vdd pmos_lvt nfin=14 l=100n  $ same as ph0
-Nfn3 vss ph3 vsss vss nmos_lvt nfin=14 l=100n  $ same as ph0
-Nfp3 vdd ph3 vdds vdd pmos_lvt nfin=14 l=100n  $ same as ph0
-Nfn4 vss ph4 vsss vss nmos_lvt nfin=14 l=100n  $ same as ph0
-Nfp4 vdd ph4 vdds vdd pmos_lvt nfin=14 l=100n  $ same as ph0
-Nfn5 vss ph5 vsss vss nmos_lvt nfin=14 l=100n  $ same as ph0
-Nfp5 vdd ph5 vdds vdd pmos_lvt nfin=14 l=100n  $ same as ph0
-Nfn6 vss ph6 vsss vss nmos_lvt nfin=14 l=100n  $ same as ph0
-Nfp6 vdd ph6 vdds vdd pmos_lvt nfin=14 l=100n  $ same as ph0
-Nfn7 vss ph7 vsss vss nmos_lvt nfin=14 l=100n  $ same as ph0
-Nfp7 vdd ph7 vdds vdd pmos_lvt nfin=14 l=100n  $ same as ph0
+Nfn0 vss ph0 vsss vss nmos_lvt nfin=9 l=100n  $ with the bank's off overlap and the buffers' inputs, places band 7 at 4.4 GHz near vring 0.54 V at ss, 125 C
+Nfp0 vdd ph0 vdds vdd pmos_lvt nfin=10 l=100n  $ with the nmos and the buffers' inputs, holds f at the 4.0 GHz lock within 1% at tt, ss and ff
+Nfn1 vss ph1 vsss vss nmos_lvt nfin=9 l=100n  $ same as ph0
+Nfp1 vdd ph1 vdds vdd pmos_lvt nfin=10 l=100n  $ same as ph0
+Nfn2 vss ph2 vsss vss nmos_lvt nfin=9 l=100n  $ same as ph0
+Nfp2 vdd ph2 vdds vdd pmos_lvt nfin=10 l=100n  $ same as ph0
+Nfn3 vss ph3 vsss vss nmos_lvt nfin=9 l=100n  $ same as ph0
+Nfp3 vdd ph3 vdds vdd pmos_lvt nfin=10 l=100n  $ same as ph0
+Nfn4 vss ph4 vsss vss nmos_lvt nfin=9 l=100n  $ same as ph0
+Nfp4 vdd ph4 vdds vdd pmos_lvt nfin=10 l=100n  $ same as ph0
+Nfn5 vss ph5 vsss vss nmos_lvt nfin=9 l=100n  $ same as ph0
+Nfp5 vdd ph5 vdds vdd pmos_lvt nfin=10 l=100n  $ same as ph0
+Nfn6 vss ph6 vsss vss nmos_lvt nfin=9 l=100n  $ same as ph0
+Nfp6 vdd ph6 vdds vdd pmos_lvt nfin=10 l=100n  $ same as ph0
+Nfn7 vss ph7 vsss vss nmos_lvt nfin=9 l=100n  $ same as ph0
+Nfp7 vdd ph7 vdds vdd pmos_lvt nfin=10 l=100n  $ same as ph0
 
 * band bank, binary weighted
 Ncn00 bandb0 ph0 bandb0s vss nmos_lvt nfin=6 l=100n  $ unit, about 7% of the fast-end load; steps of 12 to 16% over the corners
