@@ -31,10 +31,10 @@ Xpath vdd en_source en div2 startup_path
 * The step is held at 3 ps, above which ngspice has stopped with "timestep too small",
 * wherever the ring may switch: in the latched run's first 1 ns, from 0.2 ns before en to
 * 0.8 ns after it, and from then on once vring has reached 50 mV. Elsewhere, through the
-* supply ramp, the kick and the wait for the regulator, it may grow to 20 ps. At 50 ps the
-* supply-ramp run stopped with "timestep too small" at tt and ff, -40 C.
+* supply ramp, the kick and the wait for the regulator, it may grow to 10 ps. The supply-ramp
+* run stopped with "timestep too small" at 50 ps at tt and ff, -40 C, and at 20 ps at ff, -40 C.
 Npacer pace vring start_steps  $ bounds the step alone, 1 uS to ground on its own node
-.model start_steps sislok_start_pacer quiet={latched*1n} wake={t_rise - 0.2n} hold=1n level=0.05 fine=3p coarse=20p
+.model start_steps sislok_start_pacer quiet={latched*1n} wake={t_rise - 0.2n} hold=1n level=0.05 fine=3p coarse=10p
 Xdrive_en en_source en vdd 0 bench_driver
 Xdrive_high vdd high vdd 0 bench_driver
 Xdrive_low 0 low vdd 0 bench_driver
@@ -120,7 +120,7 @@ cwire in vss {wire_cap}
 * took 114.5 s against 138.6 s for one beside it without them, at the same steps and figures.
 .option method=trap rshunt=1e9 reltol=3e-3 klu
 .save v(en) v(div2) v(vdd)
-.tran 3p {t_rise + 125n} 0 20p
+.tran 3p {t_rise + 125n} 0 10p
 
 * Each run goes in slices of 1 ns from 5 ns after en and stops at the first slice that
 * holds the eighth div2 edge. A run with no eighth edge 125 ns after en prints that length
