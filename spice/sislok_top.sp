@@ -30,6 +30,15 @@ Xdummy1 vdd vss ph1 ph5 dummy1 sislok_buf
 Xdummy2 vdd vss ph2 ph6 dummy2 sislok_buf
 Xdummy3 vdd vss ph3 ph7 dummy3 sislok_buf
 
+* Gates on each dummy output as on divclk, so that no buffer output carries wire alone.
+* On wire alone their sub-picosecond edges stopped the loop bench's whole deck at ff.
+Ndummyn1 vss dummy1 vss vss nmos_lvt nfin=7 l=20n  $ as the benches' divider clock load
+Ndummyp1 vdd dummy1 vdd vdd pmos_lvt nfin=7 l=20n  $ as the benches' divider clock load
+Ndummyn2 vss dummy2 vss vss nmos_lvt nfin=7 l=20n  $ same as dummy1
+Ndummyp2 vdd dummy2 vdd vdd pmos_lvt nfin=7 l=20n  $ same as dummy1
+Ndummyn3 vss dummy3 vss vss nmos_lvt nfin=7 l=20n  $ same as dummy1
+Ndummyp3 vdd dummy3 vdd vdd pmos_lvt nfin=7 l=20n  $ same as dummy1
+
 * dividers
 Xdiv2 vdd vss divclk div2 sislok_div2
 Xdiv58 vdd vss div2 divclk nsel1 nsel0 div_out sislok_div58
