@@ -1,7 +1,7 @@
 Sislok datasheet
 ================
 
-Sislok is an eight-phase ring PLL that synthesises 2.5, 3.0, 3.5 and 4.0 GHz from a 250 MHz reference (N = 10, 12, 14, 16) for the samplers of a four-lane serial receiver. It is designed in ASAP7 low-threshold FinFETs at 0.7 V ± 5% from -40 to 125 °C and is pre-layout. Every figure below names the run that made it and says whether it comes from the schematic (transistors, pre-layout) or from a behavioural model. A run is named by its bench and corner, as made by ``signoff sim signoff/sislok.toml BENCH --corner C`` (with ``--at temp=T`` where given) on the sources of this revision unless stated otherwise. This revision carries the second ring (``doc/notes/ring-second-design.rst``) with the third regulator, whose quiet mapping meets the jitter row (design note on the quiet mapping of the regulator) and whose bias chains and law amplifier are sized against mismatch (design note on the mismatch of the regulator's pivot and law), a reference whose amplifier has no systematic offset, a pump with a regulated master, the preset's switches cut to about 1% of its ladder, and the control logic through the stock OpenROAD flow. The rows table, the regulator, the noise budget, the phases and the temperature ramp give the figures of the CI run of commit 2c0d169, and the closed loop's whole-loop run and plot those of that run and of a run outside CI. The coverage over corners, the closed loop's table by corner, the behavioural model, the control logic's implementation, the reference spur and the start-up give those of the CI run of commit 972db1d, made with the second regulator, and have not been rewritten from the later run, whose figures for them are in its report. The bands at tt (commit 5428214), the block tables (commit 592b49c), the block CPU table (commit 2e78198), the leakage, the pump offset and the crossings give those of earlier commits, named in each, and the blocks that changed since are named there.
+Sislok is an eight-phase ring PLL that synthesises 2.5, 3.0, 3.5 and 4.0 GHz from a 250 MHz reference (N = 10, 12, 14, 16) for the samplers of a four-lane serial receiver. It is designed in ASAP7 low-threshold FinFETs at 0.7 V ± 5% from -40 to 125 °C and is pre-layout. Every figure below names the run that made it and says whether it comes from the schematic (transistors, pre-layout) or from a behavioural model. A run is named by its bench and corner, as made by ``signoff sim signoff/sislok.toml BENCH --corner C`` (with ``--at temp=T`` where given) on the sources of this revision unless stated otherwise. This revision carries the second ring (``doc/notes/ring-second-design.rst``) with the third regulator, whose quiet mapping meets the jitter row (design note on the quiet mapping of the regulator) and whose bias chains and law amplifier are sized against mismatch (design note on the mismatch of the regulator's pivot and law), a reference whose amplifier has no systematic offset, a pump with a regulated master, the preset's switches cut to about 1% of its ladder, phase buffers whose inputs are sized against their own threshold offsets, and the control logic through the stock OpenROAD flow. The phases, the noise budget, the temperature ramp, the coverage over corners, the regulator, the behavioural model, the reference spur and the rows of the benches that see the phase buffers or the ring give the figures of ``signoff sim`` runs on commit 34ea48d, which resized the phase buffers and the ring's fixed load. The start-up gives those of runs on commit 56c6135, which holds the startup bench's step at 10 ps, and the closed loop's table by corner those of runs on commit de6e9d5, which hangs gates on the top's dummy buffer outputs. Each is named where it stands. The rest of the rows table gives those of the CI run of commit 2c0d169, and the closed loop's whole-loop run and plot those of that run and of a run outside CI. The control logic's implementation gives those of the CI run of commit 972db1d, made with the second regulator. The bands at tt (commit 5428214), the block tables (commit 592b49c), the block CPU table (commit 2e78198), the leakage, the pump offset and the crossings give those of earlier commits, named in each, and the blocks that changed since are named there.
 
 Ports
 -----
@@ -197,7 +197,7 @@ A row that names temperatures runs at each of them at every corner: the ring ben
 Rows and margins
 ----------------
 
-The project's own configuration adds the rows below to the specification's. The regulator's top row holds the headroom that the fastest band needs, the room row the reach of every target's band, six rows of the ramp bench bound the ring over temperature at the lock points that calibration finds at -40 °C, and the block rows hold the pump's current per code and its pull while disabled, the preset's tap span and drive, the divider's delay, the detector's gain and reset pulse and the regulator's loop with the ring as its load. The noise bench's rows hold the regulator's and the reference's jitter terms, the phases bench's rows the spread of the frequency over the mismatch seeds, and one model row at tt and 125 °C gives a circuit fault a short rerun. The figures below come from the CI run of commit 2c0d169 (``signoff run signoff/sislok.toml``, schematic unless the row says model), each the worst of its runs at that corner, with the temperature in parentheses where the row has several.
+The project's own configuration adds the rows below to the specification's. The regulator's top row holds the headroom that the fastest band needs, the room row the reach of every target's band, six rows of the ramp bench bound the ring over temperature at the lock points that calibration finds at -40 °C, and the block rows hold the pump's current per code and its pull while disabled, the preset's tap span and drive, the divider's delay, the detector's gain and reset pulse and the regulator's loop with the ring as its load. The noise bench's rows hold the regulator's and the reference's jitter terms, the phases bench's rows the spread of the frequency over the mismatch seeds, and one model row at tt and 125 °C gives a circuit fault a short rerun. The figures below come from the CI run of commit 2c0d169 (``signoff run signoff/sislok.toml``, schematic unless the row says model), but those of the reg, ring, ramp, reg_loop, noise, phases, model and div benches, which come from ``signoff sim`` runs on commit 34ea48d. Each is the worst of its runs at that corner, with the temperature in parentheses where the row has several.
 
 .. list-table::
    :header-rows: 1
@@ -216,39 +216,39 @@ The project's own configuration adds the rows below to the specification's. The 
      - met
    * - ring_drift, worst change of f from -40 to 125 °C at the -40 °C lock points of 2.5 to 4.0 GHz
      - -6 to +6%
-     - 2.68%
-     - 2.389%
-     - 4.278%
+     - 2.932%
+     - 2.669%
+     - 4.581%
      - met
    * - ring_drift_slope, largest \|d ln f / dT\| at -40, 25 and 125 °C at those lock points
      - at most 0.05 %/°C
-     - 0.037 %/°C
-     - 0.0425 %/°C
-     - 0.038 %/°C
+     - 0.0377 %/°C
+     - 0.0431 %/°C
+     - 0.0401 %/°C
      - met
    * - ring_gain_ratio_low, least ratio of the local gain at 125 °C to that at -40 °C
      - at least 0.7
-     - 0.7645
-     - 0.7871
-     - 0.7806
+     - 0.7716
+     - 0.7911
+     - 0.7852
      - met
    * - ring_gain_ratio_high, largest ratio of the local gain at 125 °C to that at -40 °C
      - at most 1.4
-     - 0.7859
-     - 0.8083
-     - 0.7893
+     - 0.7896
+     - 0.8118
+     - 0.7956
      - met
    * - kvco_per_f_low, least (df/dvctrl)/f at -40, 25 and 125 °C at those lock points
      - at least 1.25 per volt
-     - 1.615 per volt
-     - 1.816 per volt
-     - 1.626 per volt
+     - 1.637 per volt
+     - 1.795 per volt
+     - 1.661 per volt
      - met
    * - kvco_per_f_high, largest (df/dvctrl)/f at -40, 25 and 125 °C at those lock points
      - at most 4 per volt
-     - 2.397 per volt
-     - 2.657 per volt
-     - 2.247 per volt
+     - 2.406 per volt
+     - 2.644 per volt
+     - 2.281 per volt
      - met
    * - pump_current_up, source current per code at code 43 over 0.7 µA·VDD/0.7 V/res_scale, -40 and 125 °C
      - 0.97 to 1.03
@@ -282,9 +282,9 @@ The project's own configuration adds the rows below to the specification's. The 
      - met
    * - divider_delay, launching clk edge to div_out at the detector, worst over N, -40 and 125 °C
      - at most 0.3 ns
-     - 9.7 ps (125 °C)
-     - 11.8 ps (125 °C)
-     - 8.2 ps (125 °C)
+     - 9.4 ps (125 °C)
+     - 11.5 ps (125 °C)
+     - 8.0 ps (125 °C)
      - met
    * - detector_gain, (late - early)/40 ps for a 20 ps error either way, -40 and 125 °C
      - 0.9 to 1.1
@@ -300,9 +300,9 @@ The project's own configuration adds the rows below to the specification's. The 
      - met
    * - regulator_phase_margin, least over every band at the centre tap and bands 0 and 7 at the window ends, -40 and 125 °C
      - at least 45°
-     - 50.95° (-40 °C)
-     - 46.11° (-40 °C)
-     - 57.79° (-40 °C)
+     - 50.96° (-40 °C)
+     - 46.10° (-40 °C)
+     - 57.78° (-40 °C)
      - met
    * - regulator_bandwidth, least unity-gain frequency over the same points, -40 and 125 °C
      - at least 200 MHz
@@ -312,53 +312,55 @@ The project's own configuration adds the rows below to the specification's. The 
      - met
    * - band_room, least room of a lock point to the window edges, -40, 25 and 125 °C
      - at least 11%
-     - 12.37% (125 °C)
-     - 11.73% (125 °C)
-     - 12.31% (125 °C)
+     - 12.44% (125 °C)
+     - 11.73% (25 °C)
+     - 13.05% (125 °C)
      - met
    * - regulator_jitter, the regulator's own jitter term at 4.0 GHz (model)
      - at most 1.2 ps
      - 
-     - 0.9316 ps
+     - 0.937 ps
      - 
      - met
    * - reference_jitter, the reference's jitter term through the regulator and the pump (model)
      - at most 0.5 ps
      - 
-     - 0.269 ps
+     - 0.2827 ps
      - 
      - met
    * - mismatch_spread_low, lowest f over 30 seeds at the fixed 4.0 GHz vctrl, from the run without mismatch
      - at least -3%
-     - -1.299%
-     - -1.004%
-     - -1.628%
+     - -1.242%
+     - -0.957%
+     - -1.563%
      - met
    * - mismatch_spread_high, highest f over 30 seeds at the fixed 4.0 GHz vctrl, from the run without mismatch
      - at most +3%
-     - 1.171%
-     - 0.816%
-     - 1.922%
+     - 1.131%
+     - 0.776%
+     - 1.918%
      - met
    * - crossover_n16, calibrated crossover at N = 16 (model)
      - 7.5 to 12.5 MHz
-     - 10.09 MHz
+     - 10.08 MHz
      - 
      - 
      - met
 
-Every row in the table is met. With the second regulator (CI run of commit 972db1d) the least room was 12.75% at ss and 125 °C, the drift -3.16 to +3.75%, the least gain ratio 0.808 and the regulator's least margin and crossover 52.1° and 248 MHz. The third regulator's room is least at ss and 125 °C, 11.74%, and its drift is largest at ff, 4.28%, because its transfer was fitted to the rows rather than to the second regulator's. As first built (CI run of commit d2f0fd8) the mismatch spread reached -4.91 and +6.32% at ff; the bias chains and the law amplifier were then made long and the law fitted again (design note on the mismatch of the regulator's pivot and law).
+Every row in the table is met. With the second regulator (CI run of commit 972db1d) the least room was 12.75% at ss and 125 °C, the drift -3.16 to +3.75%, the least gain ratio 0.808 and the regulator's least margin and crossover 52.1° and 248 MHz. The third regulator's room is least at ss and 25 °C, 11.73%, and its drift is largest at ff, 4.58%, because its transfer was fitted to the rows rather than to the second regulator's. As first built (CI run of commit d2f0fd8) the mismatch spread reached -4.91 and +6.32% at ff; the bias chains and the law amplifier were then made long and the law fitted again (design note on the mismatch of the regulator's pivot and law).
 
-The table below holds every row of the specification and of the project's own configuration with its limit, its worst figure and the margin to the limit, in calibrated and in fallback mode, at the estimated wire loads (1x, each local net 0.15 fF and each sampler wire 5 fF) and with every wire load doubled (2x, 0.30 fF and 10 fF, ``spice/sislok_wire_2x.inc``), and how each margin moves. Its 1x figures come from the CI run of commit 2c0d169 (``signoff run signoff/sislok.toml``, SIGNOFF PASS) and its 2x figures from ``make wires-2x`` on commit 556e5dd, whose circuits and model are those of that run. The run at 2x ended SIGNOFF FAIL with 54 of 55 rows met and all three planted faults caught: the detector's reset pulse at ss and 125 °C is 101.8 ps against the project's 100 ps (74.1 ps at 1x), so the doubled wires on the reset path's gates add 27.7 ps there (``wire-loads-doubled`` in ``signoff/pending``). On ASAP7 no analog block is drawn, so the run at 2x stands in for layout parasitics. A figure names its bench, corner and temperature and says whether it comes from the model or the schematic, and a row that a run could not measure lists the places without a figure. Fallback mode has rows of its own only for lock and phase margin. Rows of benches that no pump code bears on hold for both modes, and the loop, ramp, noise and spur benches run in calibrated mode only.
+The table below holds every row of the specification and of the project's own configuration with its limit, its worst figure and the margin to the limit, in calibrated and in fallback mode, at the estimated wire loads (1x, each local net 0.15 fF and each sampler wire 5 fF) and with every wire load doubled (2x, 0.30 fF and 10 fF, ``spice/sislok_wire_2x.inc``), and how each margin moves. Its 1x figures come from the CI run of commit 2c0d169 (``signoff run signoff/sislok.toml``, SIGNOFF PASS) and its 2x figures from ``make wires-2x`` on commit 556e5dd, whose circuits and model are those of that run. The rows of the benches that see the phase buffers or the ring take their 1x figures from ``signoff sim`` runs on commit 34ea48d, which resized the buffers and the ring's fixed load, the startup row from runs on commit 56c6135, and these rows have not been run at 2x on either. The run at 2x ended SIGNOFF FAIL with 54 of 55 rows met and all three planted faults caught: the detector's reset pulse at ss and 125 °C is 101.8 ps against the project's 100 ps (74.1 ps at 1x), so the doubled wires on the reset path's gates add 27.7 ps there (``wire-loads-doubled`` in ``signoff/pending``). On ASAP7 no analog block is drawn, so the run at 2x stands in for layout parasitics. A figure names its bench, corner and temperature and says whether it comes from the model or the schematic, and a row that a run could not measure lists the places without a figure. Fallback mode has rows of its own only for lock and phase margin. Rows of benches that no pump code bears on hold for both modes, and the loop, ramp, noise and spur benches run in calibrated mode only.
 
 .. include:: margins.rst
 
-With the second ring and third regulator every other row holds at 2x: the ramp's peak error rises from 15.9 to 21.0 ps at ss, the duty error from 1.73 to 2.21%, the step agreement from 2.81 to 4.33%, the settled phase error from 2.51 to 3.03 ps, the jitter from 2.55 to 2.60 ps and the power from 2.93 to 3.05 mW, the reference spur by 1.2 dB to -65.5 dBc, and the band room, the regulator's rows and the mismatch spread move by under 0.1 point. On the first ring, with every wire load doubled, the ring slowed by about 4 to 6% (the fastest band at ss and 125 °C fell from 3.48 to 3.29 GHz and the least room from -13.2 to -17.7%), so at tt and 125 °C calibration at N = 16 also ended in search_fail and the model rows lost that run. The reference spur rose by 3.9 dB to -63.8 dBc, the duty error by 0.33 points to 1.78%, the settled phase error at tt from 0.23 to 6.59 ps, the step agreement at ff from 2.85 to 4.79% and the power from 0.61 to 0.73 mW at tt. The start-up time grew by 0.7 ns. The first run at 2x, on commit e2c5144, also stopped the model and ramp benches at ss and 125 °C, whose offset deck missed its second edge pair (``doc/notes/model-offset-edge-spacing.rst``), and the loop bench at ff, whose settling run found no operating point (``doc/notes/loop-settling-operating-point.rst``). Both were mended before the runs above.
+On the circuits of commit 2c0d169 every other row held at 2x: the ramp's peak error rose from 15.9 to 21.0 ps at ss, the duty error from 1.73 to 2.21%, the step agreement from 2.81 to 4.33%, the settled phase error from 2.51 to 3.03 ps, the jitter from 2.55 to 2.60 ps and the power from 2.93 to 3.05 mW, the reference spur by 1.2 dB to -65.5 dBc, and the band room, the regulator's rows and the mismatch spread moved by under 0.1 point. On the first ring, with every wire load doubled, the ring slowed by about 4 to 6% (the fastest band at ss and 125 °C fell from 3.48 to 3.29 GHz and the least room from -13.2 to -17.7%), so at tt and 125 °C calibration at N = 16 also ended in search_fail and the model rows lost that run. The reference spur rose by 3.9 dB to -63.8 dBc, the duty error by 0.33 points to 1.78%, the settled phase error at tt from 0.23 to 6.59 ps, the step agreement at ff from 2.85 to 4.79% and the power from 0.61 to 0.73 mW at tt. The start-up time grew by 0.7 ns. The first run at 2x, on commit e2c5144, also stopped the model and ramp benches at ss and 125 °C, whose offset deck missed its second edge pair (``doc/notes/model-offset-edge-spacing.rst``), and the loop bench at ff, whose settling run found no operating point (``doc/notes/loop-settling-operating-point.rst``). Both were mended before the runs above.
 
 Ring and regulator
 ------------------
 
-The ring has four pseudo-differential stages and a cross-coupled latch between the two halves of each stage. Each stage device is 16 fins at 40 nm, twice the minimum length against flicker noise, and each latch device is half of that. The ring draws about 240 µA at vring = 0.5 V at tt. Every capacitor on a ring node is a gate. An nmos whose channel sits at vss is inverted over the upper part of the swing, and a pmos in parallel whose channel sits at vdd is inverted over the lower part. A fixed pair of 14 fins at 100 nm on each node sets the fastest band. Binary units of 6, 12 and 24 fins at 100 nm on each node make the band bank, driven by band0, band1 and band2 through buffers inside the ring. A unit is switched off by holding its channel at the opposite rail, which leaves only its overlap capacitance. The bank therefore follows the devices over process and temperature instead of the ±20% spread of passive capacitors. Each band line and each rail reaches its units' sources by a one-ohm strap of its own, so that no device has drain and source on one net. Such a device leaves the kit model's internal nodes singular in ngspice (``doc/notes/ring-gate-bank-operating-point.rst``). The start-up kick device and its seven off copies are 24 fins at 20 nm.
+The ring has four pseudo-differential stages and a cross-coupled latch between the two halves of each stage. Each stage device is 16 fins at 40 nm, twice the minimum length against flicker noise, and each latch device is half of that. The ring draws about 240 µA at vring = 0.5 V at tt. Every capacitor on a ring node is a gate. An nmos whose channel sits at vss is inverted over the upper part of the swing, and a pmos in parallel whose channel sits at vdd is inverted over the lower part. A fixed pair of 9 nmos and 10 pmos fins at 100 nm on each node, with the inputs of the two buffers on the node, sets the fastest band. Binary units of 6, 12 and 24 fins at 100 nm on each node make the band bank, driven by band0, band1 and band2 through buffers inside the ring. A unit is switched off by holding its channel at the opposite rail, which leaves only its overlap capacitance. The bank therefore follows the devices over process and temperature instead of the ±20% spread of passive capacitors. Each band line and each rail reaches its units' sources by a one-ohm strap of its own, so that no device has drain and source on one net. Such a device leaves the kit model's internal nodes singular in ngspice (``doc/notes/ring-gate-bank-operating-point.rst``). The start-up kick device and its seven off copies are 24 fins at 20 nm.
+
+Each phase buffer turns a pair of opposite ring nodes into a full-swing clock. Two input inverters from vdd, each an nmos of 6 fins at 20 nm and a pmos of 3 fins at 40 nm, drive a latch of one-fin devices, and the latch's node that follows the input drives the sampler load through inverters of 4 and 6 fins and of 11 and 14 fins. The other latch node drives a dummy of the first inverter, whose output carries the gates of a dummy of the second, so both latch nodes see equal loads and no node carries wire alone. For the same reason the outputs of the three dummy buffers in the top carry gates of 7 nmos and 7 pmos fins, as the dividers' clock does in the benches. The input devices are sized against threshold offsets, which move each phase's edge on its own: one sigma of offset on one device at a time moves the rising edge by 0.24 ps in root sum of squares at tt, mostly through the input pmos and nmos (design note on the phase buffer's mismatch).
 
 The regulator's error amplifier, a five-transistor stage with a 0.71 mA tail (tt, 25 °C) and 128-fin inputs, drives a pmos pass device of 960 fins, which keeps its gain with about 80 mV across it at the ss window top when hot. The decoupling on vring is a gate of 508,200 fins (100 devices of 5082 fins at 100 nm), about 85 pF at ss and 125 °C, so that it grows where the loop is fastest and holds the crossover against process, where a passive capacitor spreads the other way. vctrl sees only the gate of the mapping's converter. The mapping's fast path is the converter, the summing node's load and the amplifier (design note on the quiet mapping of the regulator).
 
@@ -369,7 +371,7 @@ The regulator's error amplifier, a five-transistor stage with a 0.71 mA tail (tt
 
 The mirrors that set the pivot's current, the reference's chain to ibias_amp, the ptat mirror and the law amplifier are long devices, so that one sigma of threshold offset on any one device moves vring by at most 0.71 mV and all of them together by 1.8 to 1.9 mV in root sum of squares at the three corner temperatures (.op of the reference and regulator at vctrl 0.40 V), against 6.0 to 6.9 mV with the short devices of the first build. The amplifier tails keep 40 nm devices on a diode of their own.
 
-A 300 ns one-shot from en closes a switch across each filter resistor, so the pivot's filter starts with its source after the supply ramp. The shifter's gate (shg), which sets the window bottom, is not settled by it: the shifter's own loop charges its 20 pF slowly, so shg, and with it vring at a given vctrl, is still settling through the band search and both gain counts. The law loop holds its replica within 0.6 mV of rlaw's drop at the nine runs (.dc with a 2.6 kΩ load at vctrl 0.40 V). A 100 MΩ resistor pulls the pass device's gate toward its on state with under 5 nA, and 1 MΩ holds the triode's gate, which the ring bench needs to find its operating point at ff and -40 °C. The reg_loop bench gives a unity-gain frequency of at least 220.8 MHz (ff, 125 °C) and a phase margin of at least 46.11° (ss, -40 °C) with the running ring at every band, in the CI run of commit 2c0d169. The regulator bench at ss and 125 °C in that run gives the figures below (schematic, with the ring at band 7).
+A 300 ns one-shot from en closes a switch across each filter resistor, so the pivot's filter starts with its source after the supply ramp. The shifter's gate (shg), which sets the window bottom, is not settled by it: the shifter's own loop charges its 20 pF slowly, so shg, and with it vring at a given vctrl, is still settling through the band search and both gain counts. The law loop holds its replica within 0.6 mV of rlaw's drop at the nine runs (.dc with a 2.6 kΩ load at vctrl 0.40 V). A 100 MΩ resistor pulls the pass device's gate toward its on state with under 5 nA, and 1 MΩ holds the triode's gate, which the ring bench needs to find its operating point at ff and -40 °C. The reg_loop bench gives a unity-gain frequency of at least 220.8 MHz (ff, 125 °C) and a phase margin of at least 46.10° (ss, -40 °C) with the running ring at every band (``signoff sim signoff/sislok.toml reg_loop --corner tt,ss,ff --at temp=-40,125`` on commit 34ea48d). The regulator bench at ss and 125 °C gives the figures below (``signoff sim signoff/sislok.toml reg --corner ss --at temp=125`` on commit 34ea48d, schematic, with the ring at band 7).
 
 .. list-table::
    :header-rows: 1
@@ -383,9 +385,9 @@ A 300 ns one-shot from en closes a switch across each filter resistor, so the pi
    * - vring, ring current and supply current at the centre tap (0.380 V), ring at band 7
      - 0.546 V, 235 µA, 3776 µA
    * - ring frequency at that point, the ring without its buffers
-     - 4.60 GHz
+     - 5.16 GHz
    * - overshoot and settling to 5% after a 10 mV step of vctrl at the centre tap (vring moves 6.7 mV)
-     - 12.8%, 1.05 ns
+     - 12.7%, 1.05 ns
 
 The project row regulator_top asks at least 0.58 V at the ss window top and 125 °C, where the fastest band needs its highest supply, and is met with 0.596 V. The regulator draws 3.59 mA at tt and 25 °C with a 2.6 kΩ load in place of the ring at vctrl 0.40 V, 1.76 mA more than the second regulator (.dc of the reference and regulator), so it spends 1.23 mW more, inside the 2.5 mW that the plan allows. The second regulator's translinear mapping stage, its attempts on noise and the floor of that structure are in ``doc/notes/reg-mapping-noise.rst``.
 
@@ -452,7 +454,7 @@ The regulator maps the control window, vctrl from 0.30 V to VDD - 0.20 V, onto t
      - -0.01
      - +0.49
 
-Coverage over corners, from the ring bench's nine runs in the CI run of commit 972db1d (``signoff sim signoff/sislok.toml ring --corner tt,ss,ff --at temp=-40,25,125``, schematic). The bench shunts every node with 100 MΩ, which the second regulator needs to find its operating point at every run (``doc/notes/ring-gate-bank-operating-point.rst``). The room is the least, over the four targets 2.5, 3.0, 3.5 and 4.0 GHz, of the chosen band's reach beyond the target to the nearer window edge, as a share of the target, and it is negative by how far a target lies outside its band. The step is the largest between adjacent bands at the centre tap, the tuning the least in-band tuning over the window, Kvco the gain at the lock points of the targets, and the power that of the ring and regulator at the 4.0 GHz lock point. The CPU time is the bench's own cpu_s.
+Coverage over corners, from the ring bench's nine runs on commit 34ea48d (``signoff sim signoff/sislok.toml ring --corner tt,ss,ff --at temp=-40,25,125``, schematic). The bench shunts every node with 100 MΩ, which the second regulator needs to find its operating point at every run (``doc/notes/ring-gate-bank-operating-point.rst``). The room is the least, over the four targets 2.5, 3.0, 3.5 and 4.0 GHz, of the chosen band's reach beyond the target to the nearer window edge, as a share of the target, and it is negative by how far a target lies outside its band. The step is the largest between adjacent bands at the centre tap, the tuning the least in-band tuning over the window, Kvco the gain at the lock points of the targets, and the power that of the ring and regulator at the 4.0 GHz lock point. The CPU time is the bench's own cpu_s.
 
 .. list-table::
    :header-rows: 1
@@ -468,97 +470,97 @@ Coverage over corners, from the ring bench's nine runs in the CI run of commit 9
      - ring power (mW)
      - CPU (s)
    * - tt, -40 °C
-     - 1.944
-     - 6.195
-     - 43.8
-     - 22.2
-     - 13.0
-     - 47.1
-     - 6.75 to 9.65
-     - 1.23
-     - 74
+     - 1.867
+     - 5.784
+     - 40.8
+     - 14.90
+     - 13.3
+     - 44.8
+     - 6.02 to 8.62
+     - 2.23
+     - 75
    * - tt, 25 °C
-     - 1.947
-     - 6.205
-     - 44.4
-     - 17.1
-     - 13.4
-     - 47.0
-     - 6.94 to 9.86
-     - 1.30
-     - 65
+     - 1.927
+     - 5.680
+     - 34.4
+     - 12.86
+     - 13.2
+     - 40.3
+     - 5.44 to 7.69
+     - 2.62
+     - 62
    * - tt, 125 °C
-     - 2.017
-     - 5.943
-     - 34.0
-     - 17.5
-     - 13.6
-     - 39.8
-     - 6.08 to 8.39
-     - 1.43
+     - 2.050
+     - 5.662
+     - 26.5
+     - 12.44
+     - 13.2
+     - 34.5
+     - 4.87 to 6.82
+     - 3.54
      - 67
    * - ss, -40 °C
-     - 1.867
-     - 5.394
-     - 42.1
-     - 20.9
-     - 11.1
-     - 45.1
-     - 6.99 to 10.86
-     - 0.89
-     - 68
+     - 1.842
+     - 5.043
+     - 36.4
+     - 13.53
+     - 11.3
+     - 40.7
+     - 6.61 to 9.26
+     - 1.57
+     - 60
    * - ss, 25 °C
-     - 1.839
-     - 5.352
-     - 42.0
-     - 19.4
-     - 11.5
-     - 45.1
-     - 6.97 to 10.80
-     - 0.94
+     - 1.874
+     - 4.969
+     - 31.3
+     - 11.72
+     - 11.4
+     - 37.0
+     - 6.07 to 8.42
+     - 1.87
      - 64
    * - ss, 125 °C
-     - 1.876
-     - 5.048
-     - 31.0
-     - 12.8
-     - 12.3
-     - 36.7
-     - 6.32 to 8.46
-     - 1.03
-     - 58
+     - 1.979
+     - 4.989
+     - 24.2
+     - 11.97
+     - 11.5
+     - 31.7
+     - 5.50 to 7.58
+     - 2.51
+     - 57
    * - ff, -40 °C
-     - 1.976
-     - 6.884
-     - 42.6
-     - 18.6
-     - 15.3
-     - 47.6
-     - 6.20 to 7.97
-     - 1.77
-     - 77
+     - 1.863
+     - 6.488
+     - 42.7
+     - 22.98
+     - 15.7
+     - 47.5
+     - 5.68 to 8.79
+     - 3.03
+     - 66
    * - ff, 25 °C
-     - 2.002
-     - 6.953
-     - 44.0
-     - 19.9
-     - 15.3
-     - 47.8
-     - 6.51 to 8.34
-     - 1.86
-     - 72
+     - 1.944
+     - 6.361
+     - 35.5
+     - 20.75
+     - 15.5
+     - 42.4
+     - 5.16 to 7.92
+     - 3.54
+     - 82
    * - ff, 125 °C
-     - 2.087
-     - 6.703
-     - 34.9
-     - 16.5
-     - 15.4
-     - 41.3
-     - 5.88 to 7.27
-     - 2.05
-     - 75
+     - 2.079
+     - 6.300
+     - 27.1
+     - 13.05
+     - 15.2
+     - 36.2
+     - 4.68 to 7.14
+     - 4.88
+     - 70
 
-The slowest band starts at 2.087 GHz or lower and the fastest band reaches 5.048 GHz or higher at every run, so the rows band_low_edge (at most 2.5 GHz) and band_high_edge (at least 4.0 GHz) are met. The least overlap of adjacent bands is 31.0%, at ss and 125 °C, and that row is met. The room row of the project (band_room, at least 11%, the drift budget plus 5%) is met at all nine runs, least 12.75% at ss and 125 °C. It was 9.45% there with the first pass device and decoupling, whose loop lost its gain at the hot window top. The in-band tuning at ss and 125 °C is 36.7%, against the plan's 40% (``plan-room`` in ``signoff/pending``), because the regulator's gain from vctrl rises from -40 to 125 °C at ss while the ring's own gain halves. The attempts on the room are recorded in ``doc/notes/ring-second-design.rst`` and ``doc/notes/reg-loop-bandwidth.rst``. Swept on an ideal supply, the ring's frequency at a fixed vring spreads by a factor of about 1.14 between ff and ss at one temperature, against 1.25 for the first ring (``doc/notes/ring-second-design.rst``).
+The slowest band starts at 2.080 GHz or lower and the fastest band reaches 4.969 GHz or higher at every run, so the rows band_low_edge (at most 2.5 GHz) and band_high_edge (at least 4.0 GHz) are met. The least overlap of adjacent bands is 24.2%, at ss and 125 °C, and that row is met. The room row of the project (band_room, at least 11%, the drift budget plus 5%) is met at all nine runs, least 11.73% at ss and 25 °C. With the second regulator and the first pass device and decoupling it was 9.45% at ss and 125 °C, whose loop lost its gain at the hot window top. The in-band tuning at ss and 125 °C is 31.7%, against the plan's 40% (``plan-room`` in ``signoff/pending``), because the regulator's gain from vctrl rises from -40 to 125 °C at ss while the ring's own gain halves. The attempts on the room are recorded in ``doc/notes/ring-second-design.rst`` and ``doc/notes/reg-loop-bandwidth.rst``. Swept on an ideal supply, the ring's frequency at a fixed vring spreads by a factor of about 1.14 between ff and ss at one temperature, against 1.25 for the first ring (``doc/notes/ring-second-design.rst``).
 
 The ring's drift at the lock points that calibration finds at -40 °C, and over the whole window of the bands picked there, is given under the temperature ramp. An earlier redesign of the first ring and its supply was run three times and not taken (``doc/notes/ring-redesign-attempts.rst``). How the bench settles after each vctrl step and band switch is in ``doc/notes/ring-settling.rst``, and where its CPU time goes in ``doc/notes/ring-bench-cost.rst``, both written on the first ring.
 
@@ -572,7 +574,7 @@ The loop bench (``signoff sim signoff/sislok.toml loop``) starts from the band, 
 
 The bench reports lock only when the settling run meets the lock definition (the last 20 reference cycles count alike and the detector phase error moves by less than 2 ps) and the cycle run shows ten divided edges for ten reference edges and a correction of the right sign (vc1 rises and the phase error falls). The step agreement is the larger of the relative difference of the crossovers fitted to the settling run's and the model's responses, and their largest difference normalised to the step. Where the model's calibration ends without a band, the loop has no start point and the bench prints locked = 0. The transistor decks shunt every node with 300 MΩ, which adds about 1.4 nA onto vctrl and vc1, and a deck whose operating point fails is run again with 200 and then 400 MΩ, because with the second regulator 1 GΩ left the trims' operating point unsolved at ss, and one trim there failed at 300 MΩ alone. The later whole-deck runs of a corner start from the shunt and the step that the last one took. The shunt a run used is printed.
 
-The table gives the loop bench at each corner in the CI run of commit 972db1d (schematic, the settling run transistors and model).
+The table gives the loop bench at each corner from ``signoff sim signoff/sislok.toml loop --corner C`` at tt, ss and ff on commit de6e9d5 (schematic, the settling run transistors and model).
 
 .. list-table::
    :header-rows: 1
@@ -582,43 +584,43 @@ The table gives the loop bench at each corner in the CI run of commit 972db1d (s
      - ss, 125 °C
      - ff, -40 °C
    * - model calibration at N = 16: band, code, vctrl
-     - 5, 32, 0.396 V
-     - 6, 36, 0.392 V
-     - 4, 37, 0.434 V
+     - 5, 39, 0.426 V
+     - 6, 42, 0.392 V
+     - 5, 35, 0.411 V
    * - Kvco at the lock point, trims, trimmed vctrl, frequency
-     - 9.86 GHz/V, 2 at 3 ps (300 MΩ), 0.403 V, 3.997 GHz
-     - 8.46 GHz/V, 3 at 3 ps (200 MΩ), 0.403 V, 4.000 GHz
-     - 7.96 GHz/V, 2 at 2 ps (300 MΩ), 0.441 V, 3.999 GHz
+     - 7.68 GHz/V, 2 at 3 ps (300 MΩ), 0.431 V, 3.999 GHz
+     - 7.57 GHz/V, 2 at 3 ps (200 MΩ), 0.399 V, 3.999 GHz
+     - 8.79 GHz/V, 2 at 2 ps (300 MΩ), 0.415 V, 4.000 GHz
    * - settling run: lock, settled phase error, spread over the last 20 cycles
-     - locked, 3.16 ps, 0.82 ps
-     - locked, 4.72 ps, 0.67 ps
-     - locked, 2.05 ps, 0.99 ps
+     - locked, 3.19 ps, 0.79 ps
+     - locked, 2.82 ps, 0.73 ps
+     - locked, 0.27 ps, 0.51 ps
    * - settling run: fitted crossover and phase margin
-     - 10.98 MHz, 60.3°
-     - 9.51 MHz, 59.6°
-     - 10.65 MHz, 61.5°
+     - 9.83 MHz, 64.7°
+     - 9.76 MHz, 63.2°
+     - 11.15 MHz, 62.5°
    * - model's response: fitted crossover
-     - 10.57 MHz
-     - 9.60 MHz
-     - 10.74 MHz
+     - 10.05 MHz
+     - 9.90 MHz
+     - 11.09 MHz
    * - step agreement (crossover part, peak part)
-     - 3.71% (3.71%, 1.70%)
-     - 2.99% (0.95%, 2.99%)
-     - 2.52% (0.80%, 2.52%)
+     - 2.23% (2.23%, 1.58%)
+     - 1.50% (1.50%, 1.31%)
+     - 1.38% (0.51%, 1.38%)
    * - cycle run: divided and reference edges, first and last error, rise of vc1
-     - 10, 10, 44.9 ps, 1.1 ps, +0.152 mV (3 ps step, 300 MΩ)
-     - 10, 10, 431.2 ps, 51.9 ps, +1.611 mV (3 ps step, 200 MΩ)
-     - 10, 10, 47.4 ps, 2.4 ps, +0.234 mV (2 ps step, 300 MΩ)
+     - 10, 10, 45.6 ps, 4.6 ps, +0.136 mV (3 ps step, 300 MΩ)
+     - 10, 10, 393.8 ps, 56.7 ps, +1.522 mV (3 ps step, 200 MΩ)
+     - 10, 10, 45.5 ps, -2.0 ps, +0.185 mV (2 ps step, 300 MΩ)
    * - supply power at 4.0 GHz (cycle run)
-     - 1.60 mW
-     - 1.31 mW
-     - 2.15 mW
+     - 2.99 mW
+     - 2.87 mW
+     - 3.51 mW
    * - CPU: model calibration, trims, cycle run, settling run, whole bench
-     - 128 s, 94 s, 312 s, 150 s, 704 s
-     - 116 s, 243 s, 316 s, 168 s, 861 s
-     - 134 s, 152 s, 458 s, 161 s, 931 s
+     - 120 s, 77 s, 220 s, 117 s, 554 s
+     - 115 s, 112 s, 239 s, 127 s, 617 s
+     - 126 s, 143 s, 331 s, 126 s, 754 s
 
-Lock is met at every corner (rows lock_typical and lock_every_corner), and so are the settled phase error, the power and the step agreement. At ss the cycle run's first error was 431 ps, far above the 50 ps step, as in earlier runs at ss with a 200 MΩ shunt; the cause has not been traced. The run still counted ten for ten and corrected with the right sign. The later whole-deck runs of a corner start from the shunt and step that the last one took (``doc/notes/loop-bench-cpu-corners.rst``). The bench took 704, 861 and 931 s of CPU at tt, ss and ff, over the architecture's 12 minutes at ss and ff (``loop-cpu`` in ``signoff/pending``). The fitted loop delay is not quoted as a figure, because the fit trades it against the third pole.
+Lock is met at every corner (rows lock_typical and lock_every_corner), and so are the settled phase error, the power and the step agreement. At ss the cycle run's first error is 394 ps, far above the 50 ps step, as in earlier runs at ss with a 200 MΩ shunt, and the cause has not been traced. The run still counted ten for ten and corrected with the right sign. The later whole-deck runs of a corner start from the shunt and step that the last one took (``doc/notes/loop-bench-cpu-corners.rst``). The bench took 554, 617 and 754 s of CPU at tt, ss and ff, inside the architecture's 14 minutes a corner. The fitted loop delay is not quoted as a figure, because the fit trades it against the third pole.
 
 The whole loop on transistors for 300 ns (``make loop-full``, ``signoff sim signoff/sislok.toml loop_full --corner tt``) was run at tt on commit 15e5767, whose circuits are those of the CI run of commit 2c0d169, outside CI (schematic). From the model's calibration (band 5, code 40) and two trims (vctrl 0.429 V, 3.9999 GHz) it locked, and the table sets it beside the settling run and the model's response of the loop bench at tt in that CI run.
 
@@ -655,7 +657,7 @@ The plot below is the lock transient at tt: the settling run's vctrl and vc1, an
 Behavioural model
 -----------------
 
-The model bench (``signoff sim signoff/sislok.toml model``) measures the blocks and the ring at the corner and the temperature of test, fits the behavioural loop and runs it with the real logic through d_cosim from reset at N = 10, 12, 14 and 16 in both modes, then fits crossover and margin to each lock's response to a 50 ps reference step. Its deck, its blocks and its full results are in ``doc/behavioural_loop.rst``. The table gives both modes side by side over the four N, from its six runs in the CI run of commit 972db1d (``signoff sim signoff/sislok.toml model --corner tt,ss,ff --at temp=-40,125``, model, blocks from schematic) with the decoder constant 382. Fallback mode uses the default code 26. The band column gives the bands that calibration chose for N = 10, 12, 14 and 16.
+The model bench (``signoff sim signoff/sislok.toml model``) measures the blocks and the ring at the corner and the temperature of test, fits the behavioural loop and runs it with the real logic through d_cosim from reset at N = 10, 12, 14 and 16 in both modes, then fits crossover and margin to each lock's response to a 50 ps reference step. Its deck, its blocks and its full results are in ``doc/behavioural_loop.rst``. The table gives both modes side by side over the four N, from its six runs on commit 34ea48d (``signoff sim signoff/sislok.toml model --corner tt,ss,ff --at temp=-40,125``, model, blocks from schematic) with the decoder constant 382. Fallback mode uses the default code 26. The band column gives the bands that calibration chose for N = 10, 12, 14 and 16.
 
 .. list-table::
    :header-rows: 1
@@ -666,37 +668,37 @@ The model bench (``signoff sim signoff/sislok.toml model``) measures the blocks 
      - fallback: crossover, least margin
      - CPU
    * - tt, -40 °C
-     - 0, 2, 4, 5
-     - 10.62 to 10.72 MHz, 64.1°
-     - 8.50 to 9.42 MHz, 64.9°
-     - 204 s
+     - 0, 3, 4, 5
+     - 10.27 to 10.65 MHz, 64.1°
+     - 7.59 to 8.78 MHz, 65.2°
+     - 272 s
    * - tt, 125 °C
      - 0, 2, 4, 5
-     - 10.32 to 10.97 MHz, 63.9°
-     - 7.41 to 8.47 MHz, 65.3°
-     - 197 s
+     - 10.08 to 10.55 MHz, 64.2°
+     - 6.04 to 6.82 MHz, 64.9°
+     - 254 s
    * - ss, -40 °C
-     - 0, 3, 5, 6
-     - 10.06 to 10.46 MHz, 63.1°
-     - 8.76 to 9.36 MHz, 64.5°
-     - 204 s
+     - 1, 3, 5, 7
+     - 10.02 to 10.31 MHz, 63.3°
+     - 8.00 to 8.79 MHz, 65.2°
+     - 242 s
    * - ss, 125 °C
      - 1, 3, 5, 6
-     - 9.53 to 10.64 MHz, 62.9°
-     - 7.03 to 8.32 MHz, 65.7°
-     - 186 s
+     - 9.85 to 10.58 MHz, 63.0°
+     - 6.26 to 7.16 MHz, 66.7°
+     - 240 s
    * - ff, -40 °C
-     - 0, 1, 3, 4
-     - 10.65 to 11.32 MHz, 62.5°
-     - 7.72 to 9.36 MHz, 61.4°
-     - 213 s
+     - 0, 2, 4, 5
+     - 10.60 to 11.05 MHz, 62.5°
+     - 8.34 to 8.63 MHz, 61.9°
+     - 276 s
    * - ff, 125 °C
-     - 0, 1, 3, 4
-     - 10.40 to 11.67 MHz, 62.4°
-     - 7.06 to 9.10 MHz, 60.6°
-     - 208 s
+     - 0, 2, 3, 5
+     - 10.47 to 11.16 MHz, 62.5°
+     - 6.12 to 7.17 MHz, 59.0°
+     - 279 s
 
-Calibration and lock succeeded at every N in both modes at all six runs, with no clamped code. Lock from reset, calibration included, took 2.491 µs in calibrated mode and 2.443 µs in fallback mode at every N and run. The calibrated crossovers span 9.53 to 11.67 MHz, inside the row's 7.5 to 12.5 MHz, and the least calibrated margin is 62.4°, so the rows crossover, phase_margin, calibrated_lock, lock_time, fallback_lock and fallback_margin (least 60.6°) are met at every run. The stretch row (8.5 to 11.5 MHz) is missed at ff and 125 °C alone, with 11.67 MHz. The decoder constant that would centre each run's crossovers on 10 MHz is 346 to 379 over the six runs, against the 382 in use. The static error of pump offset and leakage is a figure of the ramp bench, which carries the mismatch seeds (see the temperature ramp). The margins with doubled wire loads have not been run on the second ring.
+Calibration and lock succeeded at every N in both modes at all six runs, with no clamped code. Lock from reset, calibration included, took 2.491 µs in calibrated mode and 2.443 µs in fallback mode at every N and run. The calibrated crossovers span 9.85 to 11.16 MHz, inside the row's 7.5 to 12.5 MHz, and the least calibrated margin is 62.5°, so the rows crossover, phase_margin, calibrated_lock, lock_time, fallback_lock and fallback_margin (least 59.0°) are met at every run. The stretch row (8.5 to 11.5 MHz) is met at every run, with 11.16 MHz at ff and 125 °C the highest. The decoder constant that would centre each run's crossovers on 10 MHz is 353 to 376 over the six runs, against the 382 in use. The static error of pump offset and leakage is a figure of the ramp bench, which carries the mismatch seeds (see the temperature ramp). The margins with doubled wire loads have not been run on the second ring.
 
 Control logic around the model
 ------------------------------
@@ -914,7 +916,7 @@ The flow routed the block with no router or antenna violation, and its timing se
 Noise budget
 ------------
 
-The noise bench (``signoff sim signoff/sislok.toml noise``) estimates the jitter from 1 to 125 MHz by source. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure here is an estimate from simulated sensitivities and device noise (model). The ring's impulse sensitivity comes from 25 charge kicks of 100 aC on one ring node in one transient of the ring with its regulator, reference and buffers, each kick fitted on the edges between it and its neighbours (five kicks at 200 aC check that it is linear, five on another node that the nodes are alike). The ring's device noise comes from ``.noise`` at 16 bias points along the cycle, gate-connected devices included, combined in the form of "A General Theory of Phase Noise in Electrical Oscillators" with the noise modulated through the sensitivity. The regulator's noise referred to vctrl, the pump's output noise and the reference's share of both come from ``.noise`` by device at the lock point. The phase buffer's and the detector's edge jitter come from ``.noise`` of the devices that drive each transition, at five points along it. Each source passes through the loop's transfer function (5 kΩ, 19 pF, 0.5 pF, N = 16, 250 MHz). The reference clock itself is an ideal source in every bench and adds nothing. The power is the supply current of every simulated block at the lock point, the divider excepted. The regulator's term is split by part from the same ``.noise`` run, by the names of the regulator's devices: the error amplifier and pass device, the feedback (the summing node's load, which is also the pivot's fast copy), the mapping's signal path (the converter and rmap), and the filtered references and biases. The figures come from the noise bench at ss and 125 °C (the CI run of commit 2c0d169, model estimate from schematic sensitivities), with the budgets of the Sislok architecture (noise, spur and power budgets, and the regulator's noise).
+The noise bench (``signoff sim signoff/sislok.toml noise``) estimates the jitter from 1 to 125 MHz by source. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure here is an estimate from simulated sensitivities and device noise (model). The ring's impulse sensitivity comes from 25 charge kicks of 100 aC on one ring node in one transient of the ring with its regulator, reference and buffers, each kick fitted on the edges between it and its neighbours (five kicks at 200 aC check that it is linear, five on another node that the nodes are alike). The ring's device noise comes from ``.noise`` at 16 bias points along the cycle, gate-connected devices included, combined in the form of "A General Theory of Phase Noise in Electrical Oscillators" with the noise modulated through the sensitivity. The regulator's noise referred to vctrl, the pump's output noise and the reference's share of both come from ``.noise`` by device at the lock point. The phase buffer's and the detector's edge jitter come from ``.noise`` of the devices that drive each transition, at five points along it. Each source passes through the loop's transfer function (5 kΩ, 19 pF, 0.5 pF, N = 16, 250 MHz). The reference clock itself is an ideal source in every bench and adds nothing. The power is the supply current of every simulated block at the lock point, the divider excepted. The regulator's term is split by part from the same ``.noise`` run, by the names of the regulator's devices: the error amplifier and pass device, the feedback (the summing node's load, which is also the pivot's fast copy), the mapping's signal path (the converter and rmap), and the filtered references and biases. The figures come from the noise bench at ss and 125 °C (``signoff sim signoff/sislok.toml noise --corner ss`` on commit 34ea48d, model estimate from schematic sensitivities), with the budgets of the Sislok architecture (noise, spur and power budgets, and the regulator's noise).
 
 .. list-table::
    :header-rows: 1
@@ -923,34 +925,34 @@ The noise bench (``signoff sim signoff/sislok.toml noise``) estimates the jitter
      - ss, 125 °C, 4.00 GHz
      - budget
    * - ring
-     - 1.73 ps
+     - 1.74 ps
      - 2.0 ps
    * - regulator, its own devices (largest density referred to vctrl from 1 to 125 MHz)
-     - 0.932 ps (11.38 nV/√Hz)
+     - 0.937 ps (11.54 nV/√Hz)
      - 1.2 ps
    * - of which the error amplifier and pass device
-     - 0.462 ps (3.53 nV/√Hz)
+     - 0.461 ps (3.52 nV/√Hz)
      - 0.6 ps
    * - of which the feedback and pivot copy
-     - 0.475 ps (3.38 nV/√Hz)
+     - 0.478 ps (3.41 nV/√Hz)
      - 0.5 ps
    * - of which the mapping's signal path
-     - 0.595 ps (4.36 nV/√Hz)
+     - 0.596 ps (4.36 nV/√Hz)
      - 0.9 ps
    * - of which the filtered references and biases
-     - 0.273 ps (9.31 nV/√Hz, most of it below 1 MHz)
+     - 0.287 ps (9.49 nV/√Hz, most of it below 1 MHz)
      -
    * - reference, through the regulator and the pump
-     - 0.269 ps
+     - 0.283 ps
      - 0.5 ps
    * - pump (reset pulse 72 ps)
-     - 0.60 ps
+     - 0.59 ps
      - 1.0 ps with the detector
    * - detector, edges of the up and down pulses
      - 0.17 ps
      -
    * - phase buffer at ph0 and the divider's buffer
-     - 0.16 ps
+     - 0.09 ps
      - 1.0 ps
    * - filter resistor
      - 1.46 ps
@@ -958,20 +960,20 @@ The noise bench (``signoff sim signoff/sislok.toml noise``) estimates the jitter
    * - total
      - 2.55 ps
      - 5 ps (stretch 4 ps)
-   * - loop power (ring and regulator 2.50 mW, buffers 0.20 mW, reference, detector and pump 0.04 mW)
-     - 2.74 mW
+   * - loop power (ring and regulator 2.51 mW, buffers 0.24 mW, reference, detector and pump 0.04 mW)
+     - 2.80 mW
      -
    * - figure of merit, 10·log10((σ/1 s)²·(P/1 mW))
-     - -227.5 dB
+     - -227.4 dB
      - -225 dB aim
    * - carrier, band, vctrl, Kvco, pump code, crossover
-     - 4.001 GHz, 6, 0.387 V, 7.63 GHz/V, 41, 9.92 MHz
+     - 4.000 GHz, 6, 0.391 V, 7.63 GHz/V, 41, 9.91 MHz
      -
    * - ring current, checks of the impulse-sensitivity fit (linearity, symmetry)
-     - 241 µA, 4.4%, 4.1%
+     - 246 µA, 3.3%, 4.5%
      -
    * - CPU
-     - 162 s
+     - 131 s
      - 4 min
 
 The jitter row and its 4 ps stretch row are met, and so are the project rows regulator_jitter and reference_jitter. Through the regulator the reference gives under 1.9 nV/√Hz at 1 MHz and under 0.9 nV/√Hz from 3 to 30 MHz referred to vctrl, and its path through the pump fell when the pump's master stopped ringing near 10 MHz (``doc/notes/cp-master-noise.rst``). With the second regulator the jitter was 12.67 ps, 11.75 ps of it the regulator's own and 4.05 ps the reference's, and the figure of merit -216.9 dB at 1.27 mW (CI run of commit 972db1d). The third regulator spends 1.5 mW more in the noise bench and lowers the regulator's term twelvefold, so the figure of merit is 10.6 dB lower. The quiet mapping and its attempts are in the design note on the quiet mapping of the regulator. How the ring's impulse sensitivity is fitted is in ``doc/notes/noise-isf-fit.rst``, the buffer, detector and reference terms in ``doc/notes/noise-edge-terms.rst``, the split by part in ``doc/notes/noise-regulator-parts.rst`` and the power and figure of merit in ``doc/notes/noise-figure-of-merit.rst``. The plot below is the phase noise by source at ss, 125 °C and 4.0 GHz, from the noise bench's run in the CI run of commit 2c0d169 (``python3 -m model.noise`` on its folder, model estimate).
@@ -983,7 +985,7 @@ Reference spur
 
 The spur bench (``signoff sim signoff/sislok.toml spur``) takes the reference spur from the ripple that the detector, pump and filter leave on vctrl in lock at N = 16, as 20·log10(Kvco·A/(2·fref)), with A the amplitude of vctrl at 250 MHz and Kvco the largest gain of the bands in use (schematic). One ring run holds every band at the centre tap, from which the logic's rule picks the bands for 2.5, 3.0, 3.5 and 4.0 GHz, and a second holds those bands at the window's five points. A target inside its band takes the local gain at its lock point. A target outside its band takes the band's largest gain between adjacent window points as a bound, at the window edge nearer the target. The pump code is the one that the decoder sets at N = 16 from the count difference at the V1 and V2 taps of the band with the largest gain.
 
-The detector, pump and reference carry the threshold offsets of the 30 mismatch seeds. The seeds with the largest and the smallest mismatch of the static up and down currents at the lock point are run in lock, and the larger ripple stands. The lock deck drives reference and feedback through the bench drivers into the detector, pump, filter, idle preset and the regulator's input. The feedback phase is moved until the net charge into the filter a cycle is under 0.5 ps of the pump current, and the ripple is read at zero net charge (``doc/notes/spur-static-phase.rst``, ``doc/notes/spur-seed-ranking.rst``). The figures come from the spur bench at ss in the CI run of commit 972db1d (``signoff sim signoff/sislok.toml spur --corner ss``, schematic), where the row is stated. The bench has not been run at tt and ff on the second ring.
+The detector, pump and reference carry the threshold offsets of the 30 mismatch seeds. The seeds with the largest and the smallest mismatch of the static up and down currents at the lock point are run in lock, and the larger ripple stands. The lock deck drives reference and feedback through the bench drivers into the detector, pump, filter, idle preset and the regulator's input. The feedback phase is moved until the net charge into the filter a cycle is under 0.5 ps of the pump current, and the ripple is read at zero net charge (``doc/notes/spur-static-phase.rst``, ``doc/notes/spur-seed-ranking.rst``). The figures come from the spur bench at ss on commit 34ea48d (``signoff sim signoff/sislok.toml spur --corner ss``, schematic), where the row is stated. The bench has not been run at tt and ff on the second ring.
 
 .. list-table::
    :header-rows: 1
@@ -991,28 +993,28 @@ The detector, pump and reference carry the threshold offsets of the 30 mismatch 
    * - figure
      - ss, 125 °C
    * - bands for 2.5, 3.0, 3.5 and 4.0 GHz, and their gain at the lock point
-     - 1, 3, 5, 7 at 6.29, 6.87, 8.29, 11.24 GHz/V
+     - 1, 3, 5, 6 at 5.52, 6.08, 7.28, 7.59 GHz/V
    * - band, vctrl, Kvco used
-     - 7, 0.347 V, 11.24 GHz/V
+     - 6, 0.391 V, 7.59 GHz/V
    * - dcount, pump code
-     - 186, 33
+     - 146, 42
    * - seeds of the largest and smallest static mismatch, and their ripple at 250 MHz
-     - 6 (+5.01%), 0.031 mV; 2 (-2.76%), 0.014 mV
+     - 6 (+4.34%), 0.025 mV; 27 (-2.92%), 0.042 mV
    * - worst seed, static phase, pump up and down current
-     - 6, -11.4 ps, 19.25 and 18.31 µA
+     - 27, 2.5 ps, 21.95 and 22.60 µA
    * - ripple at 250 MHz
-     - 0.031 mV
+     - 0.042 mV
    * - spur
-     - -63.1 dBc
+     - -63.9 dBc
    * - CPU
-     - 131 s
+     - 91 s
 
-Every target lies inside its band at ss and 125 °C, so the figure describes a lock at 4.0 GHz, with the decoder's code unclamped. The spur is -63.1 dBc against the row's -35 dBc, and the row is met. The ripple is read on the second cycle of each run.
+Every target lies inside its band at ss and 125 °C, so the figure describes a lock at 4.0 GHz, with the decoder's code unclamped. The spur is -63.9 dBc against the row's -35 dBc, and the row is met. The ripple is read on the second cycle of each run.
 
 Phases
 ------
 
-The phases bench (``signoff sim signoff/sislok.toml phases``) measures the eight buffered clocks at 4.0 GHz over the 30 fixed mismatch seeds (schematic). The reference, regulator, ring, eight phase buffers with their sampler loads, the divider path buffer and three dummies are simulated as in the top cell. Every transistor of the ring, regulator, reference and buffers carries a threshold offset of 10 mV / sqrt(nfin · L / 20 nm) sigma. The band and vctrl for 4.0 GHz come from two ring runs without mismatch, the first comparing the bands at the centre tap and the second sweeping the chosen band over the window. Each seed finds its own operating point at that vctrl, with the settled state of a run without mismatch as node guesses, is kicked 0.1 ns later, and is measured over two whole cycles after 2.0 ns (``doc/notes/phases-seed-start.rst``). The bench shunts every node with 100 MΩ. The spacing error is the largest \|t(k) − t(0) − k·T/8\| over the rising edges at VDD/2, and the duty error the largest \|high time / T − 50%\|, each the worst over the clocks, the cycles and the seeds. The figures come from ``signoff sim signoff/sislok.toml phases`` in the CI run of commit 2c0d169 (schematic). Each seed starts with the ring and buffers held at a point of the run without mismatch (``doc/notes/phases-seed-cpu.rst``).
+The phases bench (``signoff sim signoff/sislok.toml phases``) measures the eight buffered clocks at 4.0 GHz over the 30 fixed mismatch seeds (schematic). The reference, regulator, ring, eight phase buffers with their sampler loads, the divider path buffer and three dummies are simulated as in the top cell. Every transistor of the ring, regulator, reference and buffers carries a threshold offset of 10 mV / sqrt(nfin · L / 20 nm) sigma, and each of the twelve buffer instances is a copy of the buffer cell with a draw of its own. The band and vctrl for 4.0 GHz come from two ring runs without mismatch, the first comparing the bands at the centre tap and the second sweeping the chosen band over the window. Each seed finds its own operating point at that vctrl, with the settled state of a run without mismatch as node guesses, is kicked 0.1 ns later, and is measured over two whole cycles after 2.0 ns (``doc/notes/phases-seed-start.rst``). The bench shunts every node with 100 MΩ. The spacing error is the largest \|t(k) − t(0) − k·T/8\| over the rising edges at VDD/2, and the duty error the largest \|high time / T − 50%\|, each the worst over the clocks, the cycles and the seeds. The figures come from ``signoff sim signoff/sislok.toml phases --corner C`` at tt, ss and ff on commit 34ea48d (schematic). Each seed starts with the ring and buffers held at a point of the run without mismatch (``doc/notes/phases-seed-cpu.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -1022,47 +1024,47 @@ The phases bench (``signoff sim signoff/sislok.toml phases``) measures the eight
      - ss, 125 °C
      - ff, -40 °C
    * - band, vctrl
-     - 5, 0.424 V
-     - 6, 0.387 V
+     - 5, 0.426 V
+     - 6, 0.392 V
      - 5, 0.411 V
    * - frequency without mismatch
-     - 4.004 GHz
-     - 4.001 GHz
-     - 3.998 GHz
+     - 4.005 GHz
+     - 4.002 GHz
+     - 3.999 GHz
    * - frequency over the seeds, least, mean and largest
-     - 3.95, 3.99, 4.05 GHz
-     - 3.96, 3.99, 4.03 GHz
-     - 3.93, 3.98, 4.07 GHz
+     - 3.96, 3.99, 4.05 GHz
+     - 3.96, 4.00, 4.03 GHz
+     - 3.94, 3.98, 4.08 GHz
    * - spread of the frequency over the seeds from the run without mismatch (rows mismatch_spread_low and _high, ±3%)
-     - -1.299 to +1.171%
-     - -1.004 to +0.816%
-     - -1.628 to +1.922%
+     - -1.242 to +1.131%
+     - -0.957 to +0.776%
+     - -1.563 to +1.918%
    * - spacing error, worst seed
-     - 0.868 ps (seed 22)
-     - 0.786 ps (seed 22)
-     - 1.037 ps (seed 22)
+     - 1.664 ps (seed 18)
+     - 1.533 ps (seed 18)
+     - 1.747 ps (seed 18)
    * - duty error, worst seed
-     - 1.404% (seed 7)
-     - 1.250% (seed 7)
-     - 1.725% (seed 7)
+     - 0.992% (seed 16)
+     - 2.191% (seed 3)
+     - 1.502% (seed 13)
    * - without mismatch
-     - 0.053 ps, 0.362%
-     - 0.033 ps, 0.126%
-     - 0.053 ps, 0.572%
+     - 0.093 ps, 0.262%
+     - 0.043 ps, 1.399%
+     - 0.029 ps, 0.851%
    * - period drift within a seed's run
-     - 0.047%
-     - 0.030%
-     - 0.058%
+     - 0.088%
+     - 0.038%
+     - 0.042%
    * - seeds run again at a second shunt
      - 0
      - 0
      - 0
    * - CPU
-     - 171 s
-     - 158 s
-     - 186 s
+     - 145 s
+     - 120 s
+     - 185 s
 
-The specification's rows (2.5 ps, 50 ± 3%) are met at tt, ss and ff. The second ring reaches 4.0 GHz at ss and 125 °C, so the rows have a figure there. The seeds run at the fixed lock vctrl, so their frequencies spread about the frequency without mismatch as the table gives. The spread rows hold the frequency at the fixed lock vctrl within ±3%, because the loop takes such an offset up in vctrl, which spends window room and moves each chip's drift. With the second regulator the spread at ff was -3.8 to +4.5% (CI run of commit 972db1d), and with the third as first built -4.91 to +6.32% (CI run of commit d2f0fd8), nearly all of it from the regulator and the reference: the mirrors that set the pivot's current and the law amplifier were short and in weak inversion. With them long the spread is under 2% at every corner, and the regulator still gives more of it than the ring, whose own offsets gave -0.69 to +0.62% at ff (design note on the mismatch of the regulator's pivot and law). The spacing and duty errors are taken once each seed has settled. The pump, the sampler loads and the divider's clock loads carry no offsets. Which group of cells gives the errors was measured on the first ring alone (tt, worst seeds, the ring giving 0.812 of 0.873 ps of spacing error and the buffers 1.283 of 1.456% of duty error) and has not been measured on the second.
+The specification's rows (2.5 ps, 50 ± 3%) are met at tt, ss and ff. The second ring reaches 4.0 GHz at ss and 125 °C, so the rows have a figure there. The seeds run at the fixed lock vctrl, so their frequencies spread about the frequency without mismatch as the table gives. The spread rows hold the frequency at the fixed lock vctrl within ±3%, because the loop takes such an offset up in vctrl, which spends window room and moves each chip's drift. With the second regulator the spread at ff was -3.8 to +4.5% (CI run of commit 972db1d), and with the third as first built -4.91 to +6.32% (CI run of commit d2f0fd8), nearly all of it from the regulator and the reference: the mirrors that set the pivot's current and the law amplifier were short and in weak inversion. With them long the spread is under 2% at every corner, and the regulator still gives more of it than the ring, whose own offsets gave -0.69 to +0.62% at ff (design note on the mismatch of the regulator's pivot and law). The spacing and duty errors are taken once each seed has settled. The pump, the sampler loads and the divider's clock loads carry no offsets. One sigma of offset on one buffer device at a time, with every other device free of offsets, moves that buffer's rising edge by 0.24 ps at tt, 0.27 ps at ss and 0.23 ps at ff in root sum of squares, mostly through its input inverters (design note on the phase buffer's mismatch). The duty error without mismatch moves with the corner, from a high time 1.40% short at ss to 0.85% long at ff, so the worst seed's duty error is largest at ss, 2.191% against 3%.
 
 Start-up
 --------
@@ -1076,30 +1078,30 @@ The startup bench (``signoff sim signoff/sislok.toml startup --corner tt,ss,ff -
      - from the supply ramp
      - from the latched state
    * - tt, -40 °C
-     - 4.06 ns
-     - 4.01 ns
+     - 42.32 ns
+     - 5.97 ns
    * - tt, 125 °C
-     - 4.84 ns
-     - 4.48 ns
+     - 26.46 ns
+     - 4.85 ns
    * - ss, -40 °C
-     - 5.01 ns
-     - 4.61 ns
+     - 58.67 ns
+     - 6.59 ns
    * - ss, 125 °C
-     - 5.54 ns
-     - 5.16 ns
+     - 36.85 ns
+     - 5.99 ns
    * - ff, -40 °C
-     - 3.66 ns
-     - 3.59 ns
+     - 29.23 ns
+     - 5.50 ns
    * - ff, 125 °C
-     - 4.01 ns
-     - 4.03 ns
+     - 19.35 ns
+     - 4.75 ns
 
-The row startup_time (at most 120 ns) is met at all six runs. The figures come from the CI run of commit 972db1d. The worst is 5.54 ns at ss, 125 °C, against 64.2 ns with the first reference (commit 5428214). The mended reference is up 14 to 17 ns after the supply starts to rise, before en rises at 24 ns, where the first reference took up to 78 ns, so the regulator and ring are running when en rises. The ring started in both cases at every run, and the activity check, which counts div2 edges from 80 ns after en, begins long after. The bench holds a 3 ps step where the ring may switch and lets it grow to 20 ps elsewhere (``doc/notes/startup-pacer.rst``), and ngspice logs each run's analysis time, 33 to 39 s of analysis time a run in that CI run against the architecture's 2 minutes. A planted slip with the ring's kick device gated from en instead of its inverse left the first ring stopped and gave 125 ns at tt and 125 °C on a patched copy (startup bench, run by hand, 297 s of CPU). It is not a sign-off fault, because a ring that never starts must be simulated to 125 ns after en over the row's six runs. The slip has not been run on the second ring.
+The row startup_time (at most 120 ns) is met at all six runs. The figures come from ``signoff sim signoff/sislok.toml startup --corner tt,ss,ff --at temp=-40,125`` on commit 56c6135 (schematic). The worst is 58.67 ns at ss and -40 °C, from the supply ramp. In the CI run of commit 972db1d, with the second regulator, the worst was 5.54 ns at ss and 125 °C, against 64.2 ns with the first reference (commit 5428214). In that run the mended reference was up 14 to 17 ns after the supply started to rise, before en rose at 24 ns, where the first reference took up to 78 ns. The ring started in both cases at every run, and the activity check, which counts div2 edges from 80 ns after en, begins after the longest start. The bench holds a 3 ps step where the ring may switch and lets it grow to 10 ps elsewhere (``doc/notes/startup-pacer.rst``), and ngspice logs each run's analysis time, 50 to 82 s a run for both cases against the architecture's 2 minutes. A planted slip with the ring's kick device gated from en instead of its inverse left the first ring stopped and gave 125 ns at tt and 125 °C on a patched copy (startup bench, run by hand, 297 s of CPU). It is not a sign-off fault, because a ring that never starts must be simulated to 125 ns after en over the row's six runs. The slip has not been run on the second ring.
 
 Temperature ramp
 ----------------
 
-The ramp bench (``signoff sim signoff/sislok.toml ramp``) measures the ring and the other blocks at -40, 25 and 125 °C of the corner, runs the 30 pump seeds at 125 °C and follows the seed whose offset is worst there through 25 °C back to -40 °C, because one seed is one chip. The model's tables are the quadratic through the three temperatures (design note on the model tables at three temperatures). It then calibrates the behavioural loop from reset at -40 °C with the real logic and ramps its temperature input to 125 °C in 50 µs and back, at N = 10 and 16 (model, blocks from schematic). A deck of 100 µs with every oscillator edge would cost about 700 s a run, so the ramp deck takes div2, the reference and the detector's mean up and down drive of each reference cycle from the oscillator's phase, and no ring edge or divider is simulated (``doc/notes/ramp-phase-oscillator.rst``). The detector error is read from that phase at each reference edge, and ripple within a reference cycle is not included. On a ramp ten times faster, run on both decks with one block set at tt, the peak error differed by 2.0 ps (309.3 against 311.3 ps). A run whose vctrl leaves the measured window after lock counts as not held, because beyond the window the model runs on straight lines that no bench measured, and the logic's own flag is printed beside it. The static part is the peak over the ramp of the model's static phase error of pump offset and leakage at each reference edge's vctrl and temperature, at the code that calibration set, and the tracking part is the peak error with the static part taken out. The ring's runs at the three temperatures also give the drift rows at the lock points that calibration finds at -40 °C (see the rows and margins). The figures come from the ramp bench in the CI run of commit 2c0d169 (model, blocks from schematic).
+The ramp bench (``signoff sim signoff/sislok.toml ramp``) measures the ring and the other blocks at -40, 25 and 125 °C of the corner, runs the 30 pump seeds at 125 °C and follows the seed whose offset is worst there through 25 °C back to -40 °C, because one seed is one chip. The model's tables are the quadratic through the three temperatures (design note on the model tables at three temperatures). It then calibrates the behavioural loop from reset at -40 °C with the real logic and ramps its temperature input to 125 °C in 50 µs and back, at N = 10 and 16 (model, blocks from schematic). A deck of 100 µs with every oscillator edge would cost about 700 s a run, so the ramp deck takes div2, the reference and the detector's mean up and down drive of each reference cycle from the oscillator's phase, and no ring edge or divider is simulated (``doc/notes/ramp-phase-oscillator.rst``). The detector error is read from that phase at each reference edge, and ripple within a reference cycle is not included. On a ramp ten times faster, run on both decks with one block set at tt, the peak error differed by 2.0 ps (309.3 against 311.3 ps). A run whose vctrl leaves the measured window after lock counts as not held, because beyond the window the model runs on straight lines that no bench measured, and the logic's own flag is printed beside it. The static part is the peak over the ramp of the model's static phase error of pump offset and leakage at each reference edge's vctrl and temperature, at the code that calibration set, and the tracking part is the peak error with the static part taken out. The ring's runs at the three temperatures also give the drift rows at the lock points that calibration finds at -40 °C (see the rows and margins). The figures come from ``signoff sim signoff/sislok.toml ramp --corner C`` at tt, ss and ff on commit 34ea48d (model, blocks from schematic).
 
 .. list-table::
    :header-rows: 1
@@ -1112,29 +1114,29 @@ The ramp bench (``signoff sim signoff/sislok.toml ramp``) measures the ring and 
      - ss
      - ff
    * - drift at a fixed vctrl, -40 to 125 °C, worst over the lock points of 2.5 to 4.0 GHz found at -40 °C (ring_drift)
-     - +2.68%
-     - +2.39%
-     - +4.28%
+     - +2.93%
+     - +2.67%
+     - +4.58%
    * - largest \|d ln f / dT\| at the lock points (ring_drift_slope)
-     - 0.0370 %/°C
-     - 0.0425 %/°C
-     - 0.0380 %/°C
+     - 0.0377 %/°C
+     - 0.0431 %/°C
+     - 0.0401 %/°C
    * - gain at 125 °C over -40 °C, least and largest (ring_gain_ratio_low, ring_gain_ratio_high)
-     - 0.765, 0.786
-     - 0.787, 0.808
-     - 0.781, 0.789
+     - 0.772, 0.790
+     - 0.791, 0.812
+     - 0.785, 0.796
    * - Kvco/f, least and largest (kvco_per_f_low, kvco_per_f_high)
-     - 1.62, 2.40 /V
-     - 1.82, 2.66 /V
-     - 1.63, 2.25 /V
+     - 1.64, 2.41 /V
+     - 1.80, 2.64 /V
+     - 1.66, 2.28 /V
    * - model's d ln f / dT at -40 °C over the ring's, least and largest over the lock points
-     - 1.001, 1.027
-     - 1.002, 1.008
-     - 0.974, 0.986
+     - 1.004, 1.058
+     - 1.004, 1.013
+     - 0.979, 0.986
    * - drift at a fixed vctrl, -40 to 125 °C, worst over the window and the bands picked at -40 °C
-     - +9.3%
-     - +7.3%
-     - +11.3%
+     - +9.8%
+     - +8.1%
+     - +11.6%
    * - seed worst at 125 °C
      - 21
      - 13
@@ -1144,16 +1146,16 @@ The ramp bench (``signoff sim signoff/sislok.toml ramp``) measures the ring and 
      - 44.5 nA, 16.3 ps
      - 52.5 nA, 19.3 ps
    * - CPU
-     - 484 s
-     - 486 s
-     - 486 s
+     - 423 s
+     - 401 s
+     - 471 s
 
 The slopes of ln f at -40 °C at each lock point, in %/°C, are below: the ring's from the quadratic in ln f through its three temperatures at the -40 °C lock vctrl, the model's at the same vctrl, their ratio, and the slope of the straight line between -40 and 125 °C that a model fitted at the two ends would have (ramp bench, CI run of commit 2c0d169).
 
 .. list-table::
    :header-rows: 1
 
-Every run calibrated at -40 °C and locked. The logic's lock flag held, the band did not change and vctrl stayed inside the window all through the ramp in every run, so the rows ramp_lock_held, ramp_band_held and ramp_phase_error are met at tt, ss and ff, with the largest peak error 15.9 ps at ss against 30 ps. The present ring's frequency at the lock points sags 0.5 to 1.1% below the straight line at 25 °C and is steepest at 125 °C, so its slope at -40 °C is small and at tt and ss negative, where the straight line gives 0.007 to 0.025 %/°C. The model's slope at -40 °C is within 2.7% of the ring's at every target and corner. On the straight tables the tracking part was 1.20, 1.46 and 1.18 ps at tt, ss and ff (CI run of commit 90e79c4), and on the quadratic ones it is 2.36, 3.68 and 1.58 ps. At ss and 125 °C pump offset and leakage hold 16.32 ps (44.5 nA) at the budget's smallest pump current, against the 18 ps (49 nA) of the ramp's split. At ff and 125 °C they hold 19.28 ps (52.5 nA), above the 49 nA that the split states at ss (``static-error-ff`` in ``signoff/pending``), and at tt 14.52 ps (39.6 nA). With the first reference and no trim on the pump's upnode it was 19.96 ps (54.4 nA) in the CI run of commit 592b49c (``doc/notes/cp-static-error.rst``). A quadratic through the leakage at the three temperatures dips below zero between -40 and 25 °C, by at most 0.67 nA over the corners (about 0.25 ps at the smallest pump current), and stands above an exponential between 25 and 125 °C. The bench took 484 to 486 s of CPU a corner in that CI run, inside the architecture's 9 minutes.
+Every run calibrated at -40 °C and locked. The logic's lock flag held, the band did not change and vctrl stayed inside the window all through the ramp in every run, so the rows ramp_lock_held, ramp_band_held and ramp_phase_error are met at tt, ss and ff, with the largest peak error 16.0 ps at ss against 30 ps. The present ring's frequency at the lock points sags 0.5 to 1.1% below the straight line at 25 °C and is steepest at 125 °C, so its slope at -40 °C is small and at tt and ss negative, where the straight line gives 0.007 to 0.025 %/°C. The model's slope at -40 °C is within 5.8% of the ring's at every target and corner, and within 1.4% at ss and ff. On the straight tables the tracking part was 1.20, 1.46 and 1.18 ps at tt, ss and ff (CI run of commit 90e79c4), and on the quadratic ones it is 2.38, 3.74 and 1.63 ps. At ss and 125 °C pump offset and leakage hold 16.32 ps (44.5 nA) at the budget's smallest pump current, against the 18 ps (49 nA) of the ramp's split. At ff and 125 °C they hold 19.28 ps (52.5 nA), above the 49 nA that the split states at ss (``static-error-ff`` in ``signoff/pending``), and at tt 14.52 ps (39.6 nA). With the first reference and no trim on the pump's upnode it was 19.96 ps (54.4 nA) in the CI run of commit 592b49c (``doc/notes/cp-static-error.rst``). A quadratic through the leakage at the three temperatures dips below zero between -40 and 25 °C, by at most 0.67 nA over the corners (about 0.25 ps at the smallest pump current), and stands above an exponential between 25 and 125 °C. The bench took 484 to 486 s of CPU a corner in that CI run, inside the architecture's 9 minutes.
 
 The ramp calibrated at 125 °C and run down to -40 °C and back (``make ramp-reverse``, ``signoff sim signoff/sislok.toml ramp_reverse --corner C``) was run at tt, ss and ff on the model and circuits of commit 659a29a, outside CI (model, blocks from schematic). It follows the seed worst at -40 °C (3, 3 and 19) through 25 °C to 125 °C. Every run locked in 2.489 µs and held through the ramp with no band change, and vctrl stayed inside the window. Pump offset and leakage at -40 °C at the budget's smallest pump current hold 5.37 ps (14.6 nA) at tt, 7.36 ps (20.0 nA) at ss and 3.19 ps (8.7 nA) at ff. Each corner took 530 to 560 s of CPU, 110 to 163 s of it the 30 pump seeds.
 
@@ -1212,7 +1214,7 @@ The runs calibrated at 125 °C, with the static part's peak over the ramp:
 Blocks
 ------
 
-Figures of the block benches at tt and 25 °C, from ``signoff sim signoff/sislok.toml pfd pump pump_pull preset ref buf div --corner tt --at temp=25`` on commit 592b49c (schematic). Since that commit the reference's amplifier drives a buffer stage (``doc/notes/ref-amplifier-offset.rst``), the pump has a 0.4 fF trim on its upnode (``doc/notes/cp-static-error.rst``), the regulator has its wider pass device, faster amplifier and gate decoupling (``doc/notes/reg-loop-bandwidth.rst``) and the preset an inverter onto its ground switch (``doc/notes/preset-enable-drive.rst``). The block tables below have not been regenerated for those changes. The rows of those benches, from the CI run of commit 972db1d, are in the table of the project's rows. Each bench loads its block with the next stage and feeds clocks through driver inverters. The regulator's figures are in the section on the ring and regulator.
+Figures of the block benches at tt and 25 °C, from ``signoff sim signoff/sislok.toml pfd pump pump_pull preset ref buf div --corner tt --at temp=25`` on commit 592b49c (schematic). Since that commit the reference's amplifier drives a buffer stage (``doc/notes/ref-amplifier-offset.rst``), the pump has a 0.4 fF trim on its upnode (``doc/notes/cp-static-error.rst``), the regulator has its wider pass device, faster amplifier and gate decoupling (``doc/notes/reg-loop-bandwidth.rst``) and the preset an inverter onto its ground switch (``doc/notes/preset-enable-drive.rst``). The block tables below have not been regenerated for those changes, but for their buf rows, which come from ``signoff sim signoff/sislok.toml buf --corner tt --at temp=25`` and ``--corner tt,ss,ff --at temp=-40,125`` on commit 34ea48d, and the divider's delay at both temperature ends, which comes from ``signoff sim signoff/sislok.toml div --corner tt,ss,ff --at temp=-40,125`` on that commit. The rows of those benches, from the CI run of commit 972db1d, are in the table of the project's rows. Each bench loads its block with the next stage and feeds clocks through driver inverters. The regulator's figures are in the section on the ring and regulator.
 
 .. list-table::
    :header-rows: 1
@@ -1283,7 +1285,7 @@ Figures of the block benches at tt and 25 °C, from ``signoff sim signoff/sislok
      - ref
    * - buf
      - rise / fall delay (ps), duty (%)
-     - 25.8 / 26.0, 49.87
+     - 19.8 / 18.1, 49.01
      - buf
    * - div
      - launching clk edge to div_out, worst over N = 10 to 16 (ps)
@@ -1429,20 +1431,20 @@ The same benches at both temperature ends of each corner, the pump, pump_pull, p
      - 14.36, 19.0
    * - buf
      - rise / fall delay (ps), duty (%)
-     - 23.8 / 24.3, 49.90
-     - 28.0 / 27.8, 49.85
-     - 28.8 / 28.9, 49.78
-     - 33.9 / 33.2, 49.68
-     - 20.3 / 21.1, 49.98
-     - 23.8 / 23.9, 49.98
+     - 17.9 / 17.0, 49.23
+     - 21.9 / 19.3, 48.74
+     - 22.1 / 20.0, 48.78
+     - 26.9 / 22.8, 48.17
+     - 14.9 / 15.0, 49.57
+     - 18.3 / 16.8, 49.18
    * - div
      - launching clk edge to div_out, worst over N = 10 to 16 (ps)
-     - 8.6
-     - 9.7
-     - 10.5
-     - 11.8
+     - 8.4
+     - 9.4
+     - 10.2
+     - 11.5
      - 7.2
-     - 8.2
+     - 8.0
    * - div
      - ratio at N = 16
      - 16.001

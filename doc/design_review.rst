@@ -358,3 +358,8 @@ The second ring and regulator were read against the plan, a fresh clone's CI was
      - moderate
      - The aim is -225 dB or lower, printed beside the jitter.
      - Noise bench at ss: -227.5 dB at 2.74 mW.
+   * - R40
+     - Buffers sharing one offset draw hid their mismatch; with a draw each, spacing reached 3.42 ps.
+     - serious
+     - Wider buffer inputs with 40 nm pmos; the ring's fixed load trimmed to match.
+     - Phases bench on commit 34ea48d: at most 1.75 ps (ff), met.

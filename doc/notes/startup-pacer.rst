@@ -65,3 +65,8 @@ Coarse step with the mended reference
 -------------------------------------
 
 In the CI run of commit 1970679, with the regulator's gate decoupling and the reference's buffer stage, the supply-ramp run stopped with "timestep too small" at 9.87 ns (node xpath.vring) at tt and ff, -40 °C, at the 50 ps coarse step. At 20 ps both finished, with start-up times of 4.06 and 3.66 ns from the ramp (ngspice on the decks of that run). The coarse step is now 20 ps, and ``signoff sim signoff/sislok.toml startup --corner tt,ss,ff --at temp=-40,125`` met the row at all six runs with 3.66 to 5.54 ns (schematic). The start-up is now this short because the mended reference is up about 14 to 17 ns after the supply starts to rise, before en rises at 24 ns, where the first reference took up to 78 ns.
+
+Coarse step with the wider phase buffers
+----------------------------------------
+
+With the phase buffers of commit 34ea48d (wider inputs and gates on the dummy driver's output) the supply-ramp run at ff and -40 °C stopped with "timestep too small" at 16.8 ns (node xpath.vring) at the 20 ps coarse step, and the other five runs ended. On that run's deck, ngspice ran to the end with a 10 ps coarse step and with Gear at 20 ps, and also with the earlier merged buffer inputs or with the earlier buffer, while straps on the buffer's gate-only loads stopped at the same time. The failure moves with small changes of the circuit, so the coarse step and the ``.tran`` ceiling are now 10 ps (commit 56c6135).

@@ -21,36 +21,36 @@ The loop bandwidth is held constant by calibration. A band search picks one of e
 
 Every analog block is transistors, pre-layout, and the control logic is synthesisable SystemVerilog (`rtl/`) that Icarus, Verilator and Yosys read. The behavioural loop model runs that logic through d_cosim, with its blocks measured at each corner and temperature of test, and at -40, 25 and 125 °C, quadratic in temperature between them, where the ramp moves the temperature (`doc/notes/model-quadratic-temperature.rst`).
 
-The ring is the second design (`doc/notes/ring-second-design.rst`) and its regulator the third (`doc/notes/reg-quiet-mapping.rst`, with its bias chains and law amplifier sized against mismatch in `doc/notes/reg-mismatch.rst`). Every capacitor on a ring node is a gate, so the bands follow the devices rather than the passive spread. The regulator maps vctrl onto vring about a pivot near the ring's zero-temperature-coefficient supply with a gain that rises with temperature. Its fast path is a converter that forces vctrl, less a window bottom, across 300 Ω and draws that current from the error amplifier's summing node, whose load to vring is a resistor and a long triode pmos. The pivot, the window bottom and the triode's gate come from slow loops and filters that only gates see, shorted for 300 ns after en; the pivot's filter starts settled, but the shifter's gate, which sets the window bottom, is driven by its own slow loop and is still settling through the band search and the gain counts. The mirrors that set the pivot's current and the law amplifier are long, so the threshold offsets of the 30 mismatch seeds move f at a fixed vctrl by under 2%. Its loop crosses over at 220 MHz or more with a phase margin of at least 46.1° with the running ring as its load. The reference's amplifier drives a buffer stage and has no systematic offset, so the pump's current per code is within 2.3% of VDD·k/R at every corner (`doc/notes/ref-amplifier-offset.rst`). The control logic goes through the kit's stock OpenROAD flow with no violation and no negative slack at the slow and fast corners with a 5% derate (`doc/notes/flow-control-logic.rst`). In the CI run of commit 2c0d169 every row of the specification and every row of the project's own is met, the jitter with 2.55 ps against 5 ps, and the sign-off ends SIGNOFF PASS. Still open are the detector's reset pulse with every wire load doubled, the crossings with passives against transistors, which the sign-off command refuses, the frequency plan's in-band tuning, the static error at ff against the ramp's split, and the block benches' CPU figures. The list of open items, each with its reason, is `signoff/pending`.
+The ring is the second design (`doc/notes/ring-second-design.rst`) and its regulator the third (`doc/notes/reg-quiet-mapping.rst`, with its bias chains and law amplifier sized against mismatch in `doc/notes/reg-mismatch.rst`). Every capacitor on a ring node is a gate, so the bands follow the devices rather than the passive spread. The regulator maps vctrl onto vring about a pivot near the ring's zero-temperature-coefficient supply with a gain that rises with temperature. Its fast path is a converter that forces vctrl, less a window bottom, across 300 Ω and draws that current from the error amplifier's summing node, whose load to vring is a resistor and a long triode pmos. The pivot, the window bottom and the triode's gate come from slow loops and filters that only gates see, shorted for 300 ns after en; the pivot's filter starts settled, but the shifter's gate, which sets the window bottom, is driven by its own slow loop and is still settling through the band search and the gain counts. The mirrors that set the pivot's current and the law amplifier are long, so the threshold offsets of the 30 mismatch seeds move f at a fixed vctrl by under 2%. Its loop crosses over at 220 MHz or more with a phase margin of at least 46.1° with the running ring as its load. The reference's amplifier drives a buffer stage and has no systematic offset, so the pump's current per code is within 2.3% of VDD·k/R at every corner (`doc/notes/ref-amplifier-offset.rst`). Each phase buffer's input inverters, a 6-fin nmos at 20 nm and a 3-fin pmos at 40 nm, are sized against threshold offsets, which the phases bench draws for each buffer on its own. The worst spacing error over the 30 seeds is then 1.75 ps against 2.5 ps (`doc/notes/buf-mismatch.rst`). The control logic goes through the kit's stock OpenROAD flow with no violation and no negative slack at the slow and fast corners with a 5% derate (`doc/notes/flow-control-logic.rst`). In the CI run of commit 2c0d169 every row of the specification and every row of the project's own is met, the jitter with 2.55 ps against 5 ps, and the sign-off ends SIGNOFF PASS. Still open are the detector's reset pulse with every wire load doubled, the crossings with passives against transistors, which the sign-off command refuses, the frequency plan's in-band tuning, the static error at ff against the ramp's split, and the block benches' CPU figures. The list of open items, each with its reason, is `signoff/pending`.
 
-Each figure below is the worst of its bench's runs in the CI run of commit 2c0d169, at the estimated wire loads. The run with every wire load doubled (`make wires-2x` on commit 556e5dd, the same circuits) meets every row but the detector's reset pulse, 101.8 ps at ss and 125 °C against the project's 100 ps (pending wire-loads-doubled); both columns are in the datasheet's margin table (`doc/margins.rst`).
+Each figure below is the worst of its bench's runs at the estimated wire loads, in the CI run of commit 2c0d169 or, where the run names a later commit, in runs of `signoff sim` on that commit. Commit 34ea48d resized the phase buffers and the ring's fixed load, commit 56c6135 holds the startup bench's step at 10 ps between switching spans, and commit de6e9d5 hangs gates on the top's three dummy buffer outputs. The run with every wire load doubled (`make wires-2x` on commit 556e5dd, the same circuits) meets every row but the detector's reset pulse, 101.8 ps at ss and 125 °C against the project's 100 ps (pending wire-loads-doubled); both columns are in the datasheet's margin table (`doc/margins.rst`).
 
 | figure | value | run | source |
 |---|---|---|---|
-| slowest band at the window bottom; fastest at the window top, nine runs | at most 2.083 GHz (ff, 125 °C); at least 5.020 GHz (ss, 125 °C) | ring bench | schematic |
-| least overlap of adjacent bands; largest band step | 23.1%; 15.5% | ring bench | schematic |
-| least room of a lock point to the window edges | 11.74% at ss, 125 °C | ring bench | schematic |
-| vring at the ss window top, 125 °C, ring at band 7 | 0.596 V | regulator bench | schematic |
-| regulator loop with the ring at every band: least phase margin; least unity-gain frequency | 46.1° (ss, -40 °C); 221 MHz (ff, 125 °C) | reg_loop bench | schematic |
+| slowest band at the window bottom; fastest at the window top, nine runs | at most 2.080 GHz (ff, 125 °C); at least 4.969 GHz (ss, 25 °C) | ring bench on commit 34ea48d | schematic |
+| least overlap of adjacent bands; largest band step | 24.2%; 15.7% | ring bench on commit 34ea48d | schematic |
+| least room of a lock point to the window edges | 11.73% at ss, 25 °C | ring bench on commit 34ea48d | schematic |
+| vring at the ss window top, 125 °C, ring at band 7 | 0.596 V | regulator bench on commit 34ea48d | schematic |
+| regulator loop with the ring at every band: least phase margin; least unity-gain frequency | 46.1° (ss, -40 °C); 221 MHz (ff, 125 °C) | reg_loop bench on commit 34ea48d | schematic |
 | pump current per code at code 43 over nominal; disabled pump's pull on a held tap | 0.9775 to 1.0030; 31.0 µV at most | pump and pump_pull benches | schematic |
-| preset tap span over its fraction; worst source impedance; divider delay from its launching edge | 0.997 to 1.001; 366 ohm; 11.8 ps | preset and div benches | schematic |
+| preset tap span over its fraction; worst source impedance; divider delay from its launching edge | 0.997 to 1.001; 366 ohm; 11.5 ps | preset bench, and div bench on commit 34ea48d | schematic |
 | detector gain through zero; reset pulse | 1.000 to 1.014; 74.1 ps at most (ss, 125 °C) | pfd bench | schematic |
-| start-up time, supply ramp or latched ring, six runs | 59.3 ns (ss, -40 °C) | startup bench | schematic |
-| calibrated crossover at N = 10 to 16, six runs | 9.92 to 11.17 MHz | model bench | model, blocks from schematic |
-| least calibrated margin; least fallback margin | 62.5°; 58.6° | model bench | model |
-| lock from reset, calibration included | 2.49 µs | model bench | model |
-| ramp -40 to 125 °C and back: peak phase error | 15.9 ps at ss (static 12.5, tracking 3.7) | ramp bench | model |
+| start-up time, supply ramp or latched ring, six runs | 58.7 ns (ss, -40 °C) | startup bench on commit 56c6135 | schematic |
+| calibrated crossover at N = 10 to 16, six runs | 9.85 to 11.16 MHz | model bench on commit 34ea48d | model, blocks from schematic |
+| least calibrated margin; least fallback margin | 62.5°; 59.0° | model bench on commit 34ea48d | model |
+| lock from reset, calibration included | 2.49 µs | model bench on commit 34ea48d | model |
+| ramp -40 to 125 °C and back: peak phase error | 16.0 ps at ss (static 12.5, tracking 3.7) | ramp bench on commit 34ea48d | model |
 | ramp calibrated at 125 °C, down to -40 °C and back: peak phase error | 12.6 ps at ss | `make ramp-reverse` at tt, ss and ff on the model and circuits of commit 659a29a, outside CI | model |
-| model's d ln f/dT at -40 °C over the ring's at the lock points of 2.5 to 4.0 GHz | 0.974 to 1.027 | ramp bench | model against schematic |
-| drift at the lock points; largest slope; gain ratio 125 over -40 °C | +2.39 to +4.28%; 0.0425 %/°C; 0.76 to 0.81 | ramp bench | schematic |
-| pump offset and leakage at 125 °C at the budget's smallest pump current | 44.5 nA at ss, 52.5 nA at ff | ramp bench | model, blocks from schematic |
-| reference spur at ss | -66.7 dBc | spur bench | schematic |
-| phase spacing, duty error over 30 seeds at 4.0 GHz | 1.04 ps (ff), 1.73% (ff) | phases bench | schematic |
-| spread of f at the fixed 4.0 GHz vctrl over 30 seeds | -1.30 to +1.17% (tt), -1.00 to +0.82% (ss), -1.63 to +1.92% (ff) | phases bench | schematic |
-| integrated jitter at ss, 125 °C, 4.00 GHz; figure of merit | 2.55 ps: ring 1.73, filter resistor 1.46, regulator 0.93, pump 0.60, reference 0.27 ps; -227.5 dB at 2.74 mW | noise bench | model estimate |
-| lock on transistors after a 50 ps step, from the model's calibration | tt, ss and ff | loop bench | schematic, settling run with a behavioural oscillator |
-| settled detector phase error; step agreement | 2.51 ps (ss); 2.81% (ss) | loop bench | schematic against model |
-| supply power at 4.0 GHz, tt | 2.93 mW | loop bench | schematic |
+| model's d ln f/dT at -40 °C over the ring's at the lock points of 2.5 to 4.0 GHz | 0.979 to 1.058 | ramp bench on commit 34ea48d | model against schematic |
+| drift at the lock points; largest slope; gain ratio 125 over -40 °C | +2.67 to +4.58%; 0.0431 %/°C; 0.77 to 0.81 | ramp bench on commit 34ea48d | schematic |
+| pump offset and leakage at 125 °C at the budget's smallest pump current | 44.5 nA at ss, 52.5 nA at ff | ramp bench on commit 34ea48d | model, blocks from schematic |
+| reference spur at ss | -63.9 dBc | spur bench on commit 34ea48d | schematic |
+| phase spacing, duty error over 30 seeds at 4.0 GHz, each buffer with offsets of its own | 1.75 ps (ff), 2.19% (ss) | phases bench on commit 34ea48d | schematic |
+| spread of f at the fixed 4.0 GHz vctrl over 30 seeds | -1.24 to +1.13% (tt), -0.96 to +0.78% (ss), -1.56 to +1.92% (ff) | phases bench on commit 34ea48d | schematic |
+| integrated jitter at ss, 125 °C, 4.00 GHz; figure of merit | 2.55 ps: ring 1.74, filter resistor 1.46, regulator 0.94, pump 0.59, reference 0.28 ps; -227.4 dB at 2.80 mW | noise bench on commit 34ea48d | model estimate |
+| lock on transistors after a 50 ps step, from the model's calibration | tt, ss and ff | loop bench on commit de6e9d5 | schematic, settling run with a behavioural oscillator |
+| settled detector phase error; step agreement | 3.19 ps (tt); 2.23% (tt) | loop bench on commit de6e9d5 | schematic against model |
+| supply power at 4.0 GHz, tt | 2.99 mW | loop bench on commit de6e9d5 | schematic |
 | whole loop on transistors for 300 ns at tt: lock; settled phase error; crossover and margin | locked; 6.07 ps; 10.83 MHz, 64.0° | `make loop-full` on commit 15e5767, outside CI | schematic |
 | logic bench: failed checks, cases, false locks | 0, 19, 0 | logic bench | model and RTL |
 | logic through the stock flow: setup and hold slack; router violations | 7.6 ps (slow), 16.1 ps (fast); 0 | flow bench | routed block, flow's extraction |
