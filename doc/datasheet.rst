@@ -360,7 +360,7 @@ Ring and regulator
 
 The ring has four pseudo-differential stages and a cross-coupled latch between the two halves of each stage. Each stage device is 16 fins at 40 nm, twice the minimum length against flicker noise, and each latch device is half of that. The ring draws about 240 µA at vring = 0.5 V at tt. Every capacitor on a ring node is a gate. An nmos whose channel sits at vss is inverted over the upper part of the swing, and a pmos in parallel whose channel sits at vdd is inverted over the lower part. A fixed pair of 9 nmos and 10 pmos fins at 100 nm on each node, with the inputs of the two buffers on the node, sets the fastest band. Binary units of 6, 12 and 24 fins at 100 nm on each node make the band bank, driven by band0, band1 and band2 through buffers inside the ring. A unit is switched off by holding its channel at the opposite rail, which leaves only its overlap capacitance. The bank therefore follows the devices over process and temperature instead of the ±20% spread of passive capacitors. Each band line and each rail reaches its units' sources by a one-ohm strap of its own, so that no device has drain and source on one net. Such a device leaves the kit model's internal nodes singular in ngspice (``doc/notes/ring-gate-bank-operating-point.rst``). The start-up kick device and its seven off copies are 24 fins at 20 nm.
 
-Each phase buffer turns a pair of opposite ring nodes into a full-swing clock. Two input inverters from vdd, each an nmos of 6 fins at 20 nm and a pmos of 3 fins at 40 nm, drive a latch of one-fin devices, and the latch's node that follows the input drives the sampler load through inverters of 4 and 6 fins and of 11 and 14 fins. The other latch node drives a dummy of the first inverter, whose output carries the gates of a dummy of the second, so both latch nodes see equal loads and no node carries wire alone. For the same reason the outputs of the three dummy buffers in the top carry gates of 7 nmos and 7 pmos fins, as the dividers' clock does in the benches. The input devices are sized against threshold offsets, which move each phase's edge on its own: one sigma of offset on one device at a time moves the rising edge by 0.24 ps in root sum of squares at tt, mostly through the input pmos and nmos (design note on the phase buffer's mismatch).
+Each phase buffer turns a pair of opposite ring nodes into a full-swing clock. Two input inverters from vdd, each an nmos of 6 fins at 20 nm and a pmos of 3 fins at 40 nm, drive a latch of one-fin devices, and the latch's node that follows the input drives the sampler load through inverters of 4 and 6 fins and of 11 and 14 fins. The other latch node drives a dummy of the first inverter, whose output carries the gates of a dummy of the second, so both latch nodes see equal loads and no node carries wire alone. For the same reason the outputs of the three dummy buffers in the top carry gates of 7 nmos and 7 pmos fins, as the dividers' clock does in the benches. These gates are the only devices that the top holds outside its blocks, a departure from the plan's top, which holds none. Without them the loop bench's whole deck stopped with "timestep too small" in its first trim at ff at 3 and 2 ps steps. The input devices are sized against threshold offsets, which move each phase's edge on its own: one sigma of offset on one device at a time moves the rising edge by 0.24 ps in root sum of squares at tt, mostly through the input pmos and nmos (design note on the phase buffer's mismatch).
 
 The regulator's error amplifier, a five-transistor stage with a 0.71 mA tail (tt, 25 °C) and 128-fin inputs, drives a pmos pass device of 960 fins, which keeps its gain with about 80 mV across it at the ss window top when hot. The decoupling on vring is a gate of 508,200 fins (100 devices of 5082 fins at 100 nm), about 85 pF at ss and 125 °C, so that it grows where the loop is fastest and holds the crossover against process, where a passive capacitor spreads the other way. vctrl sees only the gate of the mapping's converter. The mapping's fast path is the converter, the summing node's load and the amplifier (design note on the quiet mapping of the regulator).
 
