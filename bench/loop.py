@@ -38,6 +38,9 @@ STEP_S = 50e-12
 STOP_S = 300e-9
 RELEASE_S = 20e-9
 RELEASE_STOP_S = 620e-9
+# the release deck takes about 3100 s of CPU alone, more beside other runs, and must end
+# inside the bench's own 150 minutes
+RELEASE_TIMEOUT_S = 8400
 LOCK_ERROR_S = 30e-12
 STEP_AT_CYCLE = 10
 SETTLE_CYCLES = 20
@@ -252,14 +255,14 @@ write loop.raw
 """
 
 
-def simulate(deck, folder, name, osdi=()):
-    _, cpu = spice.run(deck, folder, name, osdi=osdi)
+def simulate(deck, folder, name, osdi=(), timeout=3600):
+    _, cpu = spice.run(deck, folder, name, timeout=timeout, osdi=osdi)
     raw = folder / f"{name}.raw"
     (folder / "loop.raw").rename(raw)
     return rawfile.read(raw), cpu
 
 
-def simulate_transistors(make_deck, folder, name, shunts=SHUNTS, steps=TRANSISTOR_STEPS):
+def simulate_transistors(make_deck, folder, name, shunts=SHUNTS, steps=TRANSISTOR_STEPS, timeout=3600):
     """A whole-deck run at the first of steps, and again at the next if its time step collapses.
 
     The whole deck has stopped with "timestep too small" at 4 and 5 ps on a regenerative
@@ -271,7 +274,7 @@ def simulate_transistors(make_deck, folder, name, shunts=SHUNTS, steps=TRANSISTO
     for shunt in shunts:
         for step in steps:
             try:
-                waves, _ = simulate(make_deck(step, shunt), folder, name)
+                waves, _ = simulate(make_deck(step, shunt), folder, name, timeout=timeout)
             except spice.SpiceError:
                 log = Path(folder) / f"{name}.log"
                 text = log.read_text(errors="replace").lower() if log.is_file() else ""
@@ -495,7 +498,7 @@ def release_run(corner, folder, band, code):
         lambda step, shunt: transistor_deck(
             corner, band, code, 0.0, 0.0, RELEASE_STOP_S, False, list(ref_edges), step, shunt, RELEASE_S
         ),
-        folder, "release",
+        folder, "release", timeout=RELEASE_TIMEOUT_S,
     )
     figures = release_figures(corner, waves)
     figures["cpu_s"] = cpu
