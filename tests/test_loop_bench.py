@@ -128,7 +128,7 @@ def test_oscillator_law_follows_the_table_through_the_regulator():
 def fake_runs(monkeypatch, tmp_path, logs):
     steps = []
 
-    def simulate(deck, folder, name, osdi=()):
+    def simulate(deck, folder, name, osdi=(), timeout=3600):
         steps.append(deck)
         text = logs[len(steps) - 1]
         (tmp_path / f"{name}.log").write_text(text)
