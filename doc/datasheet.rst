@@ -1,7 +1,7 @@
 Sislok datasheet
 ================
 
-Sislok is an eight-phase ring PLL that synthesises 2.5, 3.0, 3.5 and 4.0 GHz from a 250 MHz reference (N = 10, 12, 14, 16) for the samplers of a four-lane serial receiver. It is designed in ASAP7 low-threshold FinFETs at 0.7 V ± 5% from -40 to 125 °C and is pre-layout. Every figure below names the run that made it and says whether it comes from the schematic (transistors, pre-layout) or from a behavioural model. A run is named by its bench and corner, as made by ``signoff sim signoff/sislok.toml BENCH --corner C`` (with ``--at temp=T`` where given) on the sources of this revision unless stated otherwise. This revision carries the second ring (``doc/notes/ring-second-design.rst``) with the third regulator, whose quiet mapping meets the jitter row (design note on the quiet mapping of the regulator) and whose bias chains and law amplifier are sized against mismatch (design note on the mismatch of the regulator's pivot and law), a reference whose amplifier has no systematic offset, a pump with a regulated master, the preset's switches cut to about 1% of its ladder, phase buffers whose inputs are sized against their own threshold offsets, and the control logic through the stock OpenROAD flow. The phases, the noise budget, the temperature ramp, the coverage over corners, the regulator, the behavioural model, the reference spur and the rows of the benches that see the phase buffers or the ring give the figures of ``signoff sim`` runs on commit 34ea48d, which resized the phase buffers and the ring's fixed load. The start-up gives those of runs on commit 56c6135, which holds the startup bench's step at 10 ps, and the closed loop's table by corner those of runs on commit de6e9d5, which hangs gates on the top's dummy buffer outputs. Each is named where it stands. The rest of the rows table gives those of the CI run of commit 2c0d169, and the closed loop's whole-loop run and plot those of that run and of a run outside CI. The control logic's implementation gives those of the CI run of commit 972db1d, made with the second regulator. The bands at tt (commit 5428214), the block tables (commit 592b49c), the block CPU table (commit 2e78198), the leakage, the pump offset and the crossings give those of earlier commits, named in each, and the blocks that changed since are named there.
+Sislok is an eight-phase ring PLL that synthesises 2.5, 3.0, 3.5 and 4.0 GHz from a 250 MHz reference (N = 10, 12, 14, 16) for the samplers of a four-lane serial receiver. It is designed in ASAP7 low-threshold FinFETs at 0.7 V ± 5% from -40 to 125 °C and is pre-layout. Every figure below names the run that made it and says whether it comes from the schematic (transistors, pre-layout) or from a behavioural model. A run is named by its bench and corner, as made by ``signoff sim signoff/sislok.toml BENCH --corner C`` (with ``--at temp=T`` where given) on the sources of this revision unless stated otherwise. This revision carries the second ring (``doc/notes/ring-second-design.rst``) with the third regulator, whose quiet mapping meets the jitter row (design note on the quiet mapping of the regulator) and whose bias chains and law amplifier are sized against mismatch (design note on the mismatch of the regulator's pivot and law), a reference whose amplifier has no systematic offset, a pump with a regulated master that is disabled at its selects, the preset's switches cut to about 1% of its ladder, phase buffers whose inputs are sized against their own threshold offsets, and the control logic through the stock OpenROAD flow. The rows table, the coverage over corners, the regulator, the closed loop's table by corner, the behavioural model, the noise budget, the reference spur, the phases, the start-up, the temperature ramp and the control logic's implementation give the figures of the CI run of commit 4eec412 on a fresh clone. The closed loop's whole-loop runs give those of runs outside CI, named in each. The bands at tt (commit 5428214), the block tables (commit 592b49c, with the pump rows from commit 8d1717f and the buf and div rows from commit 34ea48d), the block CPU table (commit 2e78198), the leakage, the pump offset and the crossings give those of earlier commits, named in each, and the blocks that changed since are named there.
 
 Ports
 -----
@@ -197,7 +197,7 @@ A row that names temperatures runs at each of them at every corner: the ring ben
 Rows and margins
 ----------------
 
-The project's own configuration adds the rows below to the specification's. The regulator's top row holds the headroom that the fastest band needs, the room row the reach of every target's band, six rows of the ramp bench bound the ring over temperature at the lock points that calibration finds at -40 °C, and the block rows hold the pump's current per code, its current 48 reference cycles after cp_en rises and its pull while disabled, the preset's tap span and drive, the divider's delay, the detector's gain and reset pulse and the regulator's loop with the ring as its load. The noise bench's rows hold the regulator's and the reference's jitter terms, the phases bench's rows the spread of the frequency over the mismatch seeds, and one model row at tt and 125 °C gives a circuit fault a short rerun. The figures below come from the CI run of commit 2c0d169 (``signoff run signoff/sislok.toml``, schematic unless the row says model), but those of the reg, ring, ramp, reg_loop, noise, phases, model and div benches, which come from ``signoff sim`` runs on commit 34ea48d. Each is the worst of its runs at that corner, with the temperature in parentheses where the row has several.
+The project's own configuration adds the rows below to the specification's. The regulator's top row holds the headroom that the fastest band needs, the room row the reach of every target's band, six rows of the ramp bench bound the ring over temperature at the lock points that calibration finds at -40 °C, and the block rows hold the pump's current per code, its current 48 reference cycles after cp_en rises and its pull while disabled, the preset's tap span and drive, the divider's delay, the detector's gain and reset pulse and the regulator's loop with the ring as its load. The noise bench's rows hold the regulator's and the reference's jitter terms, the phases bench's rows the spread of the frequency over the mismatch seeds, and one model row at tt and 125 °C gives a circuit fault a short rerun. The figures below come from the CI run of commit 4eec412 (``signoff run signoff/sislok.toml`` on a fresh clone, SIGNOFF PASS, schematic unless the row says model), each the worst of its runs at that corner, with the temperature in parentheses where the row has several.
 
 .. list-table::
    :header-rows: 1
@@ -252,21 +252,33 @@ The project's own configuration adds the rows below to the specification's. The 
      - met
    * - pump_current_up, source current per code at code 43 over 0.7 µA·VDD/0.7 V/res_scale, -40 and 125 °C
      - 0.97 to 1.03
-     - 0.9896 to 0.9926
-     - 0.9775 to 0.9797
-     - 0.9983 to 1.001
+     - 0.9897 to 0.9921
+     - 0.9775 to 0.9795
+     - 0.9983 to 1.000
      - met
    * - pump_current_down, sink current per code at code 43, -40 and 125 °C
      - 0.97 to 1.03
-     - 0.9905 to 0.9954
-     - 0.9785 to 0.984
-     - 0.9992 to 1.003
+     - 0.9905 to 0.9960
+     - 0.9785 to 0.9845
+     - 0.9992 to 1.004
+     - met
+   * - pump_start_up, source current at code 43 48 reference cycles after cp_en rises, over the same, -40 and 125 °C
+     - 0.97 to 1.03
+     - 0.9899 to 0.9924
+     - 0.9780 to 0.9797
+     - 0.9986 to 1.000
+     - met
+   * - pump_start_down, sink current at code 43 48 reference cycles after cp_en rises, -40 and 125 °C
+     - 0.97 to 1.03
+     - 0.9904 to 0.9963
+     - 0.9794 to 0.9847
+     - 0.9995 to 1.004
      - met
    * - pump_disabled_pull, pull of the disabled pump on a held tap while the detector switches, -40 and 125 °C
      - at most 100 µV
-     - 22.27 µV (-40 °C)
-     - 18.92 µV (125 °C)
-     - 31.02 µV (-40 °C)
+     - 58.46 µV (125 °C)
+     - 49.47 µV (125 °C)
+     - 69.16 µV (125 °C)
      - met
    * - preset_tap_ratio, (V2 - V1)/VDD over its fraction, -40 and 125 °C
      - 0.98 to 1.02
@@ -325,7 +337,7 @@ The project's own configuration adds the rows below to the specification's. The 
    * - reference_jitter, the reference's jitter term through the regulator and the pump (model)
      - at most 0.5 ps
      - 
-     - 0.2827 ps
+     - 0.2829 ps
      - 
      - met
    * - mismatch_spread_low, lowest f over 30 seeds at the fixed 4.0 GHz vctrl, from the run without mismatch
@@ -342,18 +354,18 @@ The project's own configuration adds the rows below to the specification's. The 
      - met
    * - crossover_n16, calibrated crossover at N = 16 (model)
      - 7.5 to 12.5 MHz
-     - 10.08 MHz
+     - 10.30 MHz
      - 
      - 
      - met
 
 Every row in the table is met. With the second regulator (CI run of commit 972db1d) the least room was 12.75% at ss and 125 °C, the drift -3.16 to +3.75%, the least gain ratio 0.808 and the regulator's least margin and crossover 52.1° and 248 MHz. The third regulator's room is least at ss and 25 °C, 11.73%, and its drift is largest at ff, 4.58%, because its transfer was fitted to the rows rather than to the second regulator's. As first built (CI run of commit d2f0fd8) the mismatch spread reached -4.91 and +6.32% at ff; the bias chains and the law amplifier were then made long and the law fitted again (design note on the mismatch of the regulator's pivot and law).
 
-The table below holds every row of the specification and of the project's own configuration with its limit, its worst figure and the margin to the limit, in calibrated and in fallback mode, at the estimated wire loads (1x, each local net 0.15 fF and each sampler wire 5 fF) and with every wire load doubled (2x, 0.30 fF and 10 fF, ``spice/sislok_wire_2x.inc``), and how each margin moves. Its 1x figures come from the CI run of commit 2c0d169 (``signoff run signoff/sislok.toml``, SIGNOFF PASS) and its 2x figures from ``make wires-2x`` on commit 556e5dd, whose circuits and model are those of that run. The rows of the benches that see the phase buffers or the ring take their 1x figures from ``signoff sim`` runs on commit 34ea48d, which resized the buffers and the ring's fixed load, the startup row from runs on commit 56c6135, and these rows have not been run at 2x on either. The run at 2x ended SIGNOFF FAIL with 54 of 55 rows met and all three planted faults caught: the detector's reset pulse at ss and 125 °C is 101.8 ps against the project's 100 ps (74.1 ps at 1x), so the doubled wires on the reset path's gates add 27.7 ps there (``wire-loads-doubled`` in ``signoff/pending``). On ASAP7 no analog block is drawn, so the run at 2x stands in for layout parasitics. A figure names its bench, corner and temperature and says whether it comes from the model or the schematic, and a row that a run could not measure lists the places without a figure. Fallback mode has rows of its own only for lock and phase margin. Rows of benches that no pump code bears on hold for both modes, and the loop, ramp, noise and spur benches run in calibrated mode only.
+The table below holds every row of the specification and of the project's own configuration with its limit, its worst figure and the margin to the limit, in calibrated and in fallback mode, at the estimated wire loads (1x, each local net 0.15 fF and each sampler wire 5 fF) and with every wire load doubled (2x, 0.30 fF and 10 fF, ``spice/sislok_wire_2x.inc``), and how each margin moves. Its 1x figures come from the CI run of commit 4eec412 (``signoff run signoff/sislok.toml``, SIGNOFF PASS) and its 2x figures from ``make wires-2x`` on the same commit. The run at 2x ended SIGNOFF FAIL with 56 of 57 rows met and all three planted faults caught: the detector's reset pulse at ss and 125 °C is 101.8 ps against the project's 100 ps (74.1 ps at 1x), so the doubled wires on the reset path's gates add 27.7 ps there (``wire-loads-doubled`` in ``signoff/pending``). On ASAP7 no analog block is drawn, so the run at 2x stands in for layout parasitics. A figure names its bench, corner and temperature and says whether it comes from the model or the schematic, and a row that a run could not measure lists the places without a figure. Fallback mode has rows of its own only for lock and phase margin. Rows of benches that no pump code bears on hold for both modes, and the loop, ramp, noise and spur benches run in calibrated mode only.
 
 .. include:: margins.rst
 
-On the circuits of commit 2c0d169 every other row held at 2x: the ramp's peak error rose from 15.9 to 21.0 ps at ss, the duty error from 1.73 to 2.21%, the step agreement from 2.81 to 4.33%, the settled phase error from 2.51 to 3.03 ps, the jitter from 2.55 to 2.60 ps and the power from 2.93 to 3.05 mW, the reference spur by 1.2 dB to -65.5 dBc, and the band room, the regulator's rows and the mismatch spread moved by under 0.1 point. On the first ring, with every wire load doubled, the ring slowed by about 4 to 6% (the fastest band at ss and 125 °C fell from 3.48 to 3.29 GHz and the least room from -13.2 to -17.7%), so at tt and 125 °C calibration at N = 16 also ended in search_fail and the model rows lost that run. The reference spur rose by 3.9 dB to -63.8 dBc, the duty error by 0.33 points to 1.78%, the settled phase error at tt from 0.23 to 6.59 ps, the step agreement at ff from 2.85 to 4.79% and the power from 0.61 to 0.73 mW at tt. The start-up time grew by 0.7 ns. The first run at 2x, on commit e2c5144, also stopped the model and ramp benches at ss and 125 °C, whose offset deck missed its second edge pair (``doc/notes/model-offset-edge-spacing.rst``), and the loop bench at ff, whose settling run found no operating point (``doc/notes/loop-settling-operating-point.rst``). Both were mended before the runs above.
+Every other row holds at 2x: the ramp's peak error rises from 16.5 to 21.4 ps at ss, the duty error from 2.19 to 2.53%, the phase spacing from 1.75 to 1.82 ps, the step agreement from 2.13 to 4.69%, the settled phase error from 3.50 to 6.70 ps, the jitter from 2.55 to 2.59 ps and the power from 2.99 to 3.11 mW, the reference spur by 1.9 dB to -64.0 dBc, the start-up time by 0.2 ns, and the band room, the regulator's rows, the pump's rows and the mismatch spread move by under 0.2 point. On the first ring, with every wire load doubled, the ring slowed by about 4 to 6% (the fastest band at ss and 125 °C fell from 3.48 to 3.29 GHz and the least room from -13.2 to -17.7%), so at tt and 125 °C calibration at N = 16 also ended in search_fail and the model rows lost that run. The reference spur rose by 3.9 dB to -63.8 dBc, the duty error by 0.33 points to 1.78%, the settled phase error at tt from 0.23 to 6.59 ps, the step agreement at ff from 2.85 to 4.79% and the power from 0.61 to 0.73 mW at tt. The start-up time grew by 0.7 ns. The first run at 2x, on commit e2c5144, also stopped the model and ramp benches at ss and 125 °C, whose offset deck missed its second edge pair (``doc/notes/model-offset-edge-spacing.rst``), and the loop bench at ff, whose settling run found no operating point (``doc/notes/loop-settling-operating-point.rst``). Both were mended before the runs above.
 
 Ring and regulator
 ------------------
@@ -371,7 +383,7 @@ The regulator's error amplifier, a five-transistor stage with a 0.71 mA tail (tt
 
 The mirrors that set the pivot's current, the reference's chain to ibias_amp, the ptat mirror and the law amplifier are long devices, so that one sigma of threshold offset on any one device moves vring by at most 0.71 mV and all of them together by 1.8 to 1.9 mV in root sum of squares at the three corner temperatures (.op of the reference and regulator at vctrl 0.40 V), against 6.0 to 6.9 mV with the short devices of the first build. The amplifier tails keep 40 nm devices on a diode of their own.
 
-A 300 ns one-shot from en closes a switch across each filter resistor, so the pivot's filter starts with its source after the supply ramp. The shifter's gate (shg), which sets the window bottom, is not settled by it: the shifter's own loop charges its 20 pF slowly, so shg, and with it vring at a given vctrl, is still settling through the band search and both gain counts. The law loop holds its replica within 0.6 mV of rlaw's drop at the nine runs (.dc with a 2.6 kΩ load at vctrl 0.40 V). A 100 MΩ resistor pulls the pass device's gate toward its on state with under 5 nA, and 1 MΩ holds the triode's gate, which the ring bench needs to find its operating point at ff and -40 °C. The reg_loop bench gives a unity-gain frequency of at least 220.8 MHz (ff, 125 °C) and a phase margin of at least 46.10° (ss, -40 °C) with the running ring at every band (``signoff sim signoff/sislok.toml reg_loop --corner tt,ss,ff --at temp=-40,125`` on commit 34ea48d). The regulator bench at ss and 125 °C gives the figures below (``signoff sim signoff/sislok.toml reg --corner ss --at temp=125`` on commit 34ea48d, schematic, with the ring at band 7).
+A 300 ns one-shot from en closes a switch across each filter resistor, so the pivot's filter starts with its source after the supply ramp. The shifter's gate (shg), which sets the window bottom, is not settled by it: the shifter's own loop charges its 20 pF slowly, so shg, and with it vring at a given vctrl, is still settling through the band search and both gain counts. The law loop holds its replica within 0.6 mV of rlaw's drop at the nine runs (.dc with a 2.6 kΩ load at vctrl 0.40 V). A 100 MΩ resistor pulls the pass device's gate toward its on state with under 5 nA, and 1 MΩ holds the triode's gate, which the ring bench needs to find its operating point at ff and -40 °C. The reg_loop bench gives a unity-gain frequency of at least 220.8 MHz (ff, 125 °C) and a phase margin of at least 46.10° (ss, -40 °C) with the running ring at every band (``signoff sim signoff/sislok.toml reg_loop --corner tt,ss,ff --at temp=-40,125``, in the CI run of commit 4eec412). The regulator bench at ss and 125 °C gives the figures below (``signoff sim signoff/sislok.toml reg --corner ss --at temp=125``, in the CI run of commit 4eec412, schematic, with the ring at band 7).
 
 .. list-table::
    :header-rows: 1
@@ -454,7 +466,7 @@ The regulator maps the control window, vctrl from 0.30 V to VDD - 0.20 V, onto t
      - -0.01
      - +0.49
 
-Coverage over corners, from the ring bench's nine runs on commit 34ea48d (``signoff sim signoff/sislok.toml ring --corner tt,ss,ff --at temp=-40,25,125``, schematic). The bench shunts every node with 100 MΩ, which the second regulator needs to find its operating point at every run (``doc/notes/ring-gate-bank-operating-point.rst``). The room is the least, over the four targets 2.5, 3.0, 3.5 and 4.0 GHz, of the chosen band's reach beyond the target to the nearer window edge, as a share of the target, and it is negative by how far a target lies outside its band. The step is the largest between adjacent bands at the centre tap, the tuning the least in-band tuning over the window, Kvco the gain at the lock points of the targets, and the power that of the ring and regulator at the 4.0 GHz lock point. The CPU time is the bench's own cpu_s.
+Coverage over corners, from the ring bench's nine runs in the CI run of commit 4eec412 (``signoff sim signoff/sislok.toml ring --corner tt,ss,ff --at temp=-40,25,125`` within ``signoff run``, schematic). The bench shunts every node with 100 MΩ, which the second regulator needs to find its operating point at every run (``doc/notes/ring-gate-bank-operating-point.rst``). The room is the least, over the four targets 2.5, 3.0, 3.5 and 4.0 GHz, of the chosen band's reach beyond the target to the nearer window edge, as a share of the target, and it is negative by how far a target lies outside its band. The step is the largest between adjacent bands at the centre tap, the tuning the least in-band tuning over the window, Kvco the gain at the lock points of the targets, and the power that of the ring and regulator at the 4.0 GHz lock point. The CPU time is the bench's own cpu_s.
 
 .. list-table::
    :header-rows: 1
@@ -478,7 +490,7 @@ Coverage over corners, from the ring bench's nine runs on commit 34ea48d (``sign
      - 44.8
      - 6.02 to 8.62
      - 2.23
-     - 75
+     - 70
    * - tt, 25 °C
      - 1.927
      - 5.680
@@ -488,7 +500,7 @@ Coverage over corners, from the ring bench's nine runs on commit 34ea48d (``sign
      - 40.3
      - 5.44 to 7.69
      - 2.62
-     - 62
+     - 57
    * - tt, 125 °C
      - 2.050
      - 5.662
@@ -498,7 +510,7 @@ Coverage over corners, from the ring bench's nine runs on commit 34ea48d (``sign
      - 34.5
      - 4.87 to 6.82
      - 3.54
-     - 67
+     - 61
    * - ss, -40 °C
      - 1.842
      - 5.043
@@ -508,7 +520,7 @@ Coverage over corners, from the ring bench's nine runs on commit 34ea48d (``sign
      - 40.7
      - 6.61 to 9.26
      - 1.57
-     - 60
+     - 56
    * - ss, 25 °C
      - 1.874
      - 4.969
@@ -518,7 +530,7 @@ Coverage over corners, from the ring bench's nine runs on commit 34ea48d (``sign
      - 37.0
      - 6.07 to 8.42
      - 1.87
-     - 64
+     - 55
    * - ss, 125 °C
      - 1.979
      - 4.989
@@ -528,7 +540,7 @@ Coverage over corners, from the ring bench's nine runs on commit 34ea48d (``sign
      - 31.7
      - 5.50 to 7.58
      - 2.51
-     - 57
+     - 52
    * - ff, -40 °C
      - 1.863
      - 6.488
@@ -538,7 +550,7 @@ Coverage over corners, from the ring bench's nine runs on commit 34ea48d (``sign
      - 47.5
      - 5.68 to 8.79
      - 3.03
-     - 66
+     - 60
    * - ff, 25 °C
      - 1.944
      - 6.361
@@ -548,7 +560,7 @@ Coverage over corners, from the ring bench's nine runs on commit 34ea48d (``sign
      - 42.4
      - 5.16 to 7.92
      - 3.54
-     - 82
+     - 81
    * - ff, 125 °C
      - 2.079
      - 6.300
@@ -558,7 +570,7 @@ Coverage over corners, from the ring bench's nine runs on commit 34ea48d (``sign
      - 36.2
      - 4.68 to 7.14
      - 4.88
-     - 70
+     - 68
 
 The slowest band starts at 2.080 GHz or lower and the fastest band reaches 4.969 GHz or higher at every run, so the rows band_low_edge (at most 2.5 GHz) and band_high_edge (at least 4.0 GHz) are met. The least overlap of adjacent bands is 24.2%, at ss and 125 °C, and that row is met. The room row of the project (band_room, at least 11%, the drift budget plus 5%) is met at all nine runs, least 11.73% at ss and 25 °C. With the second regulator and the first pass device and decoupling it was 9.45% at ss and 125 °C, whose loop lost its gain at the hot window top. The in-band tuning at ss and 125 °C is 31.7%, against the plan's 40% (``plan-room`` in ``signoff/pending``), because the regulator's gain from vctrl rises from -40 to 125 °C at ss while the ring's own gain halves. The attempts on the room are recorded in ``doc/notes/ring-second-design.rst`` and ``doc/notes/reg-loop-bandwidth.rst``. Swept on an ideal supply, the ring's frequency at a fixed vring spreads by a factor of about 1.14 between ff and ss at one temperature, against 1.25 for the first ring (``doc/notes/ring-second-design.rst``).
 
@@ -574,7 +586,7 @@ The loop bench (``signoff sim signoff/sislok.toml loop``) starts from the band, 
 
 The bench reports lock only when the settling run meets the lock definition (the last 20 reference cycles count alike and the detector phase error moves by less than 2 ps) and the cycle run shows ten divided edges for ten reference edges and a correction of the right sign (vc1 rises and the phase error falls). The step agreement is the larger of the relative difference of the crossovers fitted to the settling run's and the model's responses, and their largest difference normalised to the step. Where the model's calibration ends without a band, the loop has no start point and the bench prints locked = 0. The transistor decks shunt every node with 300 MΩ, which adds about 1.4 nA onto vctrl and vc1, and a deck whose operating point fails is run again with 200 and then 400 MΩ, because with the second regulator 1 GΩ left the trims' operating point unsolved at ss, and one trim there failed at 300 MΩ alone. The later whole-deck runs of a corner start from the shunt and the step that the last one took. The shunt a run used is printed.
 
-The table gives the loop bench at each corner from ``signoff sim signoff/sislok.toml loop --corner C`` at tt, ss and ff on commit de6e9d5 (schematic, the settling run transistors and model).
+The table gives the loop bench at each corner from ``signoff sim signoff/sislok.toml loop --corner C`` at tt, ss and ff in the CI run of commit 4eec412 (schematic, the settling run transistors and model).
 
 .. list-table::
    :header-rows: 1
@@ -588,39 +600,39 @@ The table gives the loop bench at each corner from ``signoff sim signoff/sislok.
      - 6, 42, 0.392 V
      - 5, 35, 0.411 V
    * - Kvco at the lock point, trims, trimmed vctrl, frequency
-     - 7.68 GHz/V, 2 at 3 ps (300 MΩ), 0.431 V, 3.999 GHz
+     - 7.69 GHz/V, 2 at 3 ps (300 MΩ), 0.431 V, 3.999 GHz
      - 7.57 GHz/V, 2 at 3 ps (200 MΩ), 0.399 V, 3.999 GHz
-     - 8.79 GHz/V, 2 at 2 ps (300 MΩ), 0.415 V, 4.000 GHz
+     - 8.79 GHz/V, 2 at 3 ps (300 MΩ), 0.415 V, 3.999 GHz
    * - settling run: lock, settled phase error, spread over the last 20 cycles
-     - locked, 3.19 ps, 0.79 ps
-     - locked, 2.82 ps, 0.73 ps
-     - locked, 0.27 ps, 0.51 ps
+     - locked, 3.50 ps, 0.62 ps
+     - locked, 2.27 ps, 0.72 ps
+     - locked, 0.68 ps, 0.65 ps
    * - settling run: fitted crossover and phase margin
-     - 9.83 MHz, 64.7°
-     - 9.76 MHz, 63.2°
-     - 11.15 MHz, 62.5°
+     - 9.90 MHz, 64.7°
+     - 9.78 MHz, 63.1°
+     - 11.31 MHz, 62.2°
    * - model's response: fitted crossover
-     - 10.05 MHz
+     - 9.99 MHz
      - 9.90 MHz
      - 11.09 MHz
    * - step agreement (crossover part, peak part)
-     - 2.23% (2.23%, 1.58%)
-     - 1.50% (1.50%, 1.31%)
-     - 1.38% (0.51%, 1.38%)
+     - 1.59% (0.94%, 1.59%)
+     - 1.19% (1.19%, 1.07%)
+     - 2.13% (1.97%, 2.13%)
    * - cycle run: divided and reference edges, first and last error, rise of vc1
-     - 10, 10, 45.6 ps, 4.6 ps, +0.136 mV (3 ps step, 300 MΩ)
-     - 10, 10, 393.8 ps, 56.7 ps, +1.522 mV (3 ps step, 200 MΩ)
-     - 10, 10, 45.5 ps, -2.0 ps, +0.185 mV (2 ps step, 300 MΩ)
+     - 10, 10, 45.7 ps, 4.9 ps, +0.134 mV (3 ps step, 300 MΩ)
+     - 10, 10, 394.1 ps, 57.4 ps, +1.522 mV (3 ps step, 200 MΩ)
+     - 10, 10, 43.1 ps, -6.1 ps, +0.095 mV (2 ps step, 300 MΩ)
    * - supply power at 4.0 GHz (cycle run)
      - 2.99 mW
      - 2.87 mW
      - 3.51 mW
    * - CPU: model calibration, trims, cycle run, settling run, whole bench
-     - 120 s, 77 s, 220 s, 117 s, 554 s
-     - 115 s, 112 s, 239 s, 127 s, 617 s
-     - 126 s, 143 s, 331 s, 126 s, 754 s
+     - 119 s, 95 s, 232 s, 149 s, 618 s
+     - 118 s, 157 s, 230 s, 149 s, 672 s
+     - 138 s, 107 s, 521 s, 141 s, 936 s
 
-Lock is met at every corner (rows lock_typical and lock_every_corner), and so are the settled phase error, the power and the step agreement. At ss the cycle run's first error is 394 ps, far above the 50 ps step, as in earlier runs at ss with a 200 MΩ shunt, and the cause has not been traced. The run still counted ten for ten and corrected with the right sign. The later whole-deck runs of a corner start from the shunt and step that the last one took (``doc/notes/loop-bench-cpu-corners.rst``). The bench took 554, 617 and 754 s of CPU at tt, ss and ff, inside the architecture's 14 minutes a corner. The fitted loop delay is not quoted as a figure, because the fit trades it against the third pole.
+Lock is met at every corner (rows lock_typical and lock_every_corner), and so are the settled phase error, the power and the step agreement. At ss the cycle run's first error is 394 ps, far above the 50 ps step, as in earlier runs at ss with a 200 MΩ shunt, and the cause has not been traced. The run still counted ten for ten and corrected with the right sign. At ff the cycle run stopped with "timestep too small" at the 3 ps step and ran again at 2 ps, so the bench took 936 s of CPU there, over the architecture's 14 minutes a corner (``loop-cpu-ff`` in ``signoff/pending``), against 618 and 672 s at tt and ss. The later whole-deck runs of a corner start from the shunt and step that the last one took (``doc/notes/loop-bench-cpu-corners.rst``). The fitted loop delay is not quoted as a figure, because the fit trades it against the third pole.
 
 The whole loop on transistors for 300 ns (``make loop-full``, ``signoff sim signoff/sislok.toml loop_full --corner tt``) was run at tt on commit 15e5767, whose circuits are those of the CI run of commit 2c0d169, outside CI (schematic). From the model's calibration (band 5, code 40) and two trims (vctrl 0.429 V, 3.9999 GHz) it locked, and the table sets it beside the settling run and the model's response of the loop bench at tt in that CI run.
 
@@ -650,14 +662,14 @@ The whole loop on transistors for 300 ns (``make loop-full``, ``signoff sim sign
 
 The whole loop's settled phase error is 4.8 ps larger than the settling run's, which has a behavioural oscillator and divider, and its crossover 9.6% higher. Neither difference has been traced, and both runs are inside the rows (30 ps, 20%). On the first ring, with an earlier revision of the bench that set the code from the ring's Kvco, the whole loop locked with 3.8 ps of settled phase error and a fitted 10.05 MHz and 62.6°, at 3220 s of CPU.
 
-The plot below is the lock transient at tt: the settling run's vctrl and vc1, and its detector phase error beside the model's response and the whole loop's on transistors, for the same 50 ps step (``python3 -m model.plots`` on the ring bench's run at tt and 25 °C and the loop bench's run at tt of the CI run of commit 2c0d169, with the whole-loop run above, schematic against model).
+The plot below is the lock transient at tt: the settling run's vctrl and vc1, and its detector phase error beside the model's response, for the same 50 ps step (``python3 -m model.plots`` on the ring bench's run at tt and 25 °C and the loop bench's run at tt of the CI run of commit 4eec412, schematic against model). The whole loop's run above is not overlaid, because its run folder was not kept.
 
 .. image:: plots/lock_transient_tt.png
 
 Behavioural model
 -----------------
 
-The model bench (``signoff sim signoff/sislok.toml model``) measures the blocks and the ring at the corner and the temperature of test, fits the behavioural loop and runs it with the real logic through d_cosim from reset at N = 10, 12, 14 and 16 in both modes, then fits crossover and margin to each lock's response to a 50 ps reference step. Its deck, its blocks and its full results are in ``doc/behavioural_loop.rst``. The table gives both modes side by side over the four N, from its six runs on commit 34ea48d (``signoff sim signoff/sislok.toml model --corner tt,ss,ff --at temp=-40,125``, model, blocks from schematic) with the decoder constant 382. Fallback mode uses the default code 26. The band column gives the bands that calibration chose for N = 10, 12, 14 and 16.
+The model bench (``signoff sim signoff/sislok.toml model``) measures the blocks and the ring at the corner and the temperature of test, fits the behavioural loop and runs it with the real logic through d_cosim from reset at N = 10, 12, 14 and 16 in both modes, then fits crossover and margin to each lock's response to a 50 ps reference step. Its deck, its blocks and its full results are in ``doc/behavioural_loop.rst``. The table gives both modes side by side over the four N, from its six runs in the CI run of commit 4eec412 (``signoff sim signoff/sislok.toml model --corner tt,ss,ff --at temp=-40,125``, model, blocks from schematic) with the decoder constant 382. Fallback mode uses the default code 26. The band column gives the bands that calibration chose for N = 10, 12, 14 and 16.
 
 .. list-table::
    :header-rows: 1
@@ -669,36 +681,36 @@ The model bench (``signoff sim signoff/sislok.toml model``) measures the blocks 
      - CPU
    * - tt, -40 °C
      - 0, 3, 4, 5
-     - 10.27 to 10.65 MHz, 64.1°
-     - 7.59 to 8.78 MHz, 65.2°
-     - 272 s
+     - 10.33 to 10.69 MHz, 64.1°
+     - 7.57 to 8.77 MHz, 65.2°
+     - 229 s
    * - tt, 125 °C
      - 0, 2, 4, 5
-     - 10.08 to 10.55 MHz, 64.2°
-     - 6.04 to 6.82 MHz, 64.9°
-     - 254 s
+     - 10.30 to 10.67 MHz, 64.1°
+     - 6.12 to 6.98 MHz, 64.9°
+     - 217 s
    * - ss, -40 °C
      - 1, 3, 5, 7
-     - 10.02 to 10.31 MHz, 63.3°
-     - 8.00 to 8.79 MHz, 65.2°
-     - 242 s
+     - 10.00 to 10.42 MHz, 63.2°
+     - 8.01 to 8.74 MHz, 65.2°
+     - 220 s
    * - ss, 125 °C
      - 1, 3, 5, 6
-     - 9.85 to 10.58 MHz, 63.0°
-     - 6.26 to 7.16 MHz, 66.7°
-     - 240 s
+     - 9.85 to 10.51 MHz, 63.1°
+     - 6.23 to 7.19 MHz, 66.6°
+     - 205 s
    * - ff, -40 °C
      - 0, 2, 4, 5
-     - 10.60 to 11.05 MHz, 62.5°
-     - 8.34 to 8.63 MHz, 61.9°
-     - 276 s
+     - 10.68 to 11.08 MHz, 62.5°
+     - 8.40 to 8.69 MHz, 61.9°
+     - 219 s
    * - ff, 125 °C
      - 0, 2, 3, 5
-     - 10.47 to 11.16 MHz, 62.5°
-     - 6.12 to 7.17 MHz, 59.0°
-     - 279 s
+     - 10.48 to 11.18 MHz, 62.5°
+     - 6.09 to 7.19 MHz, 59.0°
+     - 221 s
 
-Calibration and lock succeeded at every N in both modes at all six runs, with no clamped code. Lock from reset, calibration included, took 2.491 µs in calibrated mode and 2.443 µs in fallback mode at every N and run. The calibrated crossovers span 9.85 to 11.16 MHz, inside the row's 7.5 to 12.5 MHz, and the least calibrated margin is 62.5°, so the rows crossover, phase_margin, calibrated_lock, lock_time, fallback_lock and fallback_margin (least 59.0°) are met at every run. The stretch row (8.5 to 11.5 MHz) is met at every run, with 11.16 MHz at ff and 125 °C the highest. The decoder constant that would centre each run's crossovers on 10 MHz is 353 to 376 over the six runs, against the 382 in use. The static error of pump offset and leakage is a figure of the ramp bench, which carries the mismatch seeds (see the temperature ramp). The margins with doubled wire loads have not been run on the second ring.
+Calibration and lock succeeded at every N in both modes at all six runs, with no clamped code. Lock from reset, calibration included, took 2.491 µs in calibrated mode and 2.443 µs in fallback mode at every N and run. The calibrated crossovers span 9.85 to 11.18 MHz, inside the row's 7.5 to 12.5 MHz, and the least calibrated margin is 62.5°, so the rows crossover, phase_margin, calibrated_lock, lock_time, fallback_lock and fallback_margin (least 59.0°) are met at every run. The stretch row (8.5 to 11.5 MHz) is met at every run, with 11.18 MHz at ff and 125 °C the highest. The decoder constant that would centre each run's crossovers on 10 MHz is 351 to 375 over the six runs, against the 382 in use. The static error of pump offset and leakage is a figure of the ramp bench, which carries the mismatch seeds (see the temperature ramp). The margins with doubled wire loads have not been run on the second ring.
 
 Control logic around the model
 ------------------------------
@@ -911,12 +923,12 @@ The control logic (``sislok_ctrl``, every file of ``rtl/`` but the co-simulation
      - 38.5 ps
      - 16.1 ps
 
-The flow routed the block with no router or antenna violation, and its timing session found no unconstrained endpoint. The four rows flow_setup_slack, flow_hold_slack, flow_derate and flow_route_violations are met, from the flow bench in the CI run of commit 972db1d (2424 cells at 47.3% utilisation, routed block with the flow's extraction). The worst setup path is the div2 counter's ripple, timed at the 300 ps period that the fastest band at ff and -40 °C gives div2. The bench took 603.5 s of CPU on one thread in that run, 3.5 s over the architecture's 10 minutes (``flow-cpu`` in ``signoff/pending``).
+The flow routed the block with no router or antenna violation, and its timing session found no unconstrained endpoint. The four rows flow_setup_slack, flow_hold_slack, flow_derate and flow_route_violations are met, from the flow bench in the CI run of commit 4eec412 (2424 cells at 47.3% utilisation, routed block with the flow's extraction). The worst setup path is the div2 counter's ripple, timed at the 300 ps period that the fastest band at ff and -40 °C gives div2. The bench took 476 s of CPU and 638 s of wall time on one thread in that run.
 
 Noise budget
 ------------
 
-The noise bench (``signoff sim signoff/sislok.toml noise``) estimates the jitter from 1 to 125 MHz by source. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure here is an estimate from simulated sensitivities and device noise (model). The ring's impulse sensitivity comes from 25 charge kicks of 100 aC on one ring node in one transient of the ring with its regulator, reference and buffers, each kick fitted on the edges between it and its neighbours (five kicks at 200 aC check that it is linear, five on another node that the nodes are alike). The ring's device noise comes from ``.noise`` at 16 bias points along the cycle, gate-connected devices included, combined in the form of "A General Theory of Phase Noise in Electrical Oscillators" with the noise modulated through the sensitivity. The regulator's noise referred to vctrl, the pump's output noise and the reference's share of both come from ``.noise`` by device at the lock point. The phase buffer's and the detector's edge jitter come from ``.noise`` of the devices that drive each transition, at five points along it. Each source passes through the loop's transfer function (5 kΩ, 19 pF, 0.5 pF, N = 16, 250 MHz). The reference clock itself is an ideal source in every bench and adds nothing. The power is the supply current of every simulated block at the lock point, the divider excepted. The regulator's term is split by part from the same ``.noise`` run, by the names of the regulator's devices: the error amplifier and pass device, the feedback (the summing node's load, which is also the pivot's fast copy), the mapping's signal path (the converter and rmap), and the filtered references and biases. The figures come from the noise bench at ss and 125 °C (``signoff sim signoff/sislok.toml noise --corner ss`` on commit 34ea48d, model estimate from schematic sensitivities), with the budgets of the Sislok architecture (noise, spur and power budgets, and the regulator's noise).
+The noise bench (``signoff sim signoff/sislok.toml noise``) estimates the jitter from 1 to 125 MHz by source. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure here is an estimate from simulated sensitivities and device noise (model). The ring's impulse sensitivity comes from 25 charge kicks of 100 aC on one ring node in one transient of the ring with its regulator, reference and buffers, each kick fitted on the edges between it and its neighbours (five kicks at 200 aC check that it is linear, five on another node that the nodes are alike). The ring's device noise comes from ``.noise`` at 16 bias points along the cycle, gate-connected devices included, combined in the form of "A General Theory of Phase Noise in Electrical Oscillators" with the noise modulated through the sensitivity. The regulator's noise referred to vctrl, the pump's output noise and the reference's share of both come from ``.noise`` by device at the lock point. The phase buffer's and the detector's edge jitter come from ``.noise`` of the devices that drive each transition, at five points along it. Each source passes through the loop's transfer function (5 kΩ, 19 pF, 0.5 pF, N = 16, 250 MHz). The reference clock itself is an ideal source in every bench and adds nothing. The power is the supply current of every simulated block at the lock point, the divider excepted. The regulator's term is split by part from the same ``.noise`` run, by the names of the regulator's devices: the error amplifier and pass device, the feedback (the summing node's load, which is also the pivot's fast copy), the mapping's signal path (the converter and rmap), and the filtered references and biases. The figures come from the noise bench at ss and 125 °C (``signoff sim signoff/sislok.toml noise --corner ss``, in the CI run of commit 4eec412, model estimate from schematic sensitivities), with the budgets of the Sislok architecture (noise, spur and power budgets, and the regulator's noise).
 
 .. list-table::
    :header-rows: 1
@@ -973,7 +985,7 @@ The noise bench (``signoff sim signoff/sislok.toml noise``) estimates the jitter
      - 246 µA, 3.3%, 4.5%
      -
    * - CPU
-     - 131 s
+     - 147 s
      - 4 min
 
 The jitter row and its 4 ps stretch row are met, and so are the project rows regulator_jitter and reference_jitter. Through the regulator the reference gives under 1.9 nV/√Hz at 1 MHz and under 0.9 nV/√Hz from 3 to 30 MHz referred to vctrl, and its path through the pump fell when the pump's master stopped ringing near 10 MHz (``doc/notes/cp-master-noise.rst``). With the second regulator the jitter was 12.67 ps, 11.75 ps of it the regulator's own and 4.05 ps the reference's, and the figure of merit -216.9 dB at 1.27 mW (CI run of commit 972db1d). The third regulator spends 1.5 mW more in the noise bench and lowers the regulator's term twelvefold, so the figure of merit is 10.6 dB lower. The quiet mapping and its attempts are in the design note on the quiet mapping of the regulator. How the ring's impulse sensitivity is fitted is in ``doc/notes/noise-isf-fit.rst``, the buffer, detector and reference terms in ``doc/notes/noise-edge-terms.rst``, the split by part in ``doc/notes/noise-regulator-parts.rst`` and the power and figure of merit in ``doc/notes/noise-figure-of-merit.rst``. The plot below is the phase noise by source at ss, 125 °C and 4.0 GHz, from the noise bench's run in the CI run of commit 2c0d169 (``python3 -m model.noise`` on its folder, model estimate).
@@ -985,7 +997,7 @@ Reference spur
 
 The spur bench (``signoff sim signoff/sislok.toml spur``) takes the reference spur from the ripple that the detector, pump and filter leave on vctrl in lock at N = 16, as 20·log10(Kvco·A/(2·fref)), with A the amplitude of vctrl at 250 MHz and Kvco the largest gain of the bands in use (schematic). One ring run holds every band at the centre tap, from which the logic's rule picks the bands for 2.5, 3.0, 3.5 and 4.0 GHz, and a second holds those bands at the window's five points. A target inside its band takes the local gain at its lock point. A target outside its band takes the band's largest gain between adjacent window points as a bound, at the window edge nearer the target. The pump code is the one that the decoder sets at N = 16 from the count difference at the V1 and V2 taps of the band with the largest gain.
 
-The detector, pump and reference carry the threshold offsets of the 30 mismatch seeds. The seeds with the largest and the smallest mismatch of the static up and down currents at the lock point are run in lock, and the larger ripple stands. The lock deck drives reference and feedback through the bench drivers into the detector, pump, filter, idle preset and the regulator's input. The feedback phase is moved until the net charge into the filter a cycle is under 0.5 ps of the pump current, and the ripple is read at zero net charge (``doc/notes/spur-static-phase.rst``, ``doc/notes/spur-seed-ranking.rst``). The figures come from the spur bench at ss on commit 34ea48d (``signoff sim signoff/sislok.toml spur --corner ss``, schematic), where the row is stated. The bench has not been run at tt and ff on the second ring.
+The detector, pump and reference carry the threshold offsets of the 30 mismatch seeds. The seeds with the largest and the smallest mismatch of the static up and down currents at the lock point are run in lock, and the larger ripple stands. The lock deck drives reference and feedback through the bench drivers into the detector, pump, filter, idle preset and the regulator's input. The feedback phase is moved until the net charge into the filter a cycle is under 0.5 ps of the pump current, and the ripple is read at zero net charge (``doc/notes/spur-static-phase.rst``, ``doc/notes/spur-seed-ranking.rst``). The figures come from the spur bench at ss in the CI run of commit 4eec412 (``signoff sim signoff/sislok.toml spur --corner ss``, schematic), where the row is stated. The bench has not been run at tt and ff on the second ring.
 
 .. list-table::
    :header-rows: 1
@@ -999,22 +1011,22 @@ The detector, pump and reference carry the threshold offsets of the 30 mismatch 
    * - dcount, pump code
      - 146, 42
    * - seeds of the largest and smallest static mismatch, and their ripple at 250 MHz
-     - 6 (+4.34%), 0.025 mV; 27 (-2.92%), 0.042 mV
+     - 3 (+3.66%), 0.022 mV; 14 (-6.80%), 0.034 mV
    * - worst seed, static phase, pump up and down current
-     - 27, 2.5 ps, 21.95 and 22.60 µA
+     - 14, 4.5 ps, 21.24 and 22.73 µA
    * - ripple at 250 MHz
-     - 0.042 mV
+     - 0.034 mV
    * - spur
-     - -63.9 dBc
+     - -65.8 dBc
    * - CPU
-     - 91 s
+     - 89 s
 
-Every target lies inside its band at ss and 125 °C, so the figure describes a lock at 4.0 GHz, with the decoder's code unclamped. The spur is -63.9 dBc against the row's -35 dBc, and the row is met. The ripple is read on the second cycle of each run.
+Every target lies inside its band at ss and 125 °C, so the figure describes a lock at 4.0 GHz, with the decoder's code unclamped. The spur is -65.8 dBc against the row's -35 dBc, and the row is met. The ripple is read on the second cycle of each run.
 
 Phases
 ------
 
-The phases bench (``signoff sim signoff/sislok.toml phases``) measures the eight buffered clocks at 4.0 GHz over the 30 fixed mismatch seeds (schematic). The reference, regulator, ring, eight phase buffers with their sampler loads, the divider path buffer and three dummies are simulated as in the top cell. Every transistor of the ring, regulator, reference and buffers carries a threshold offset of 10 mV / sqrt(nfin · L / 20 nm) sigma, and each of the twelve buffer instances is a copy of the buffer cell with a draw of its own. The band and vctrl for 4.0 GHz come from two ring runs without mismatch, the first comparing the bands at the centre tap and the second sweeping the chosen band over the window. Each seed finds its own operating point at that vctrl, with the settled state of a run without mismatch as node guesses, is kicked 0.1 ns later, and is measured over two whole cycles after 2.0 ns (``doc/notes/phases-seed-start.rst``). The bench shunts every node with 100 MΩ. The spacing error is the largest \|t(k) − t(0) − k·T/8\| over the rising edges at VDD/2, and the duty error the largest \|high time / T − 50%\|, each the worst over the clocks, the cycles and the seeds. The figures come from ``signoff sim signoff/sislok.toml phases --corner C`` at tt, ss and ff on commit 34ea48d (schematic). Each seed starts with the ring and buffers held at a point of the run without mismatch (``doc/notes/phases-seed-cpu.rst``).
+The phases bench (``signoff sim signoff/sislok.toml phases``) measures the eight buffered clocks at 4.0 GHz over the 30 fixed mismatch seeds (schematic). The reference, regulator, ring, eight phase buffers with their sampler loads, the divider path buffer and three dummies are simulated as in the top cell. Every transistor of the ring, regulator, reference and buffers carries a threshold offset of 10 mV / sqrt(nfin · L / 20 nm) sigma, and each of the twelve buffer instances is a copy of the buffer cell with a draw of its own. The band and vctrl for 4.0 GHz come from two ring runs without mismatch, the first comparing the bands at the centre tap and the second sweeping the chosen band over the window. Each seed finds its own operating point at that vctrl, with the settled state of a run without mismatch as node guesses, is kicked 0.1 ns later, and is measured over two whole cycles after 2.0 ns (``doc/notes/phases-seed-start.rst``). The bench shunts every node with 100 MΩ. The spacing error is the largest \|t(k) − t(0) − k·T/8\| over the rising edges at VDD/2, and the duty error the largest \|high time / T − 50%\|, each the worst over the clocks, the cycles and the seeds. The figures come from ``signoff sim signoff/sislok.toml phases --corner C`` at tt, ss and ff in the CI run of commit 4eec412 (schematic). Each seed starts with the ring and buffers held at a point of the run without mismatch (``doc/notes/phases-seed-cpu.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -1060,9 +1072,9 @@ The phases bench (``signoff sim signoff/sislok.toml phases``) measures the eight
      - 0
      - 0
    * - CPU
-     - 145 s
-     - 120 s
-     - 185 s
+     - 150 s
+     - 143 s
+     - 174 s
 
 The specification's rows (2.5 ps, 50 ± 3%) are met at tt, ss and ff. The second ring reaches 4.0 GHz at ss and 125 °C, so the rows have a figure there. The seeds run at the fixed lock vctrl, so their frequencies spread about the frequency without mismatch as the table gives. The spread rows hold the frequency at the fixed lock vctrl within ±3%, because the loop takes such an offset up in vctrl, which spends window room and moves each chip's drift. With the second regulator the spread at ff was -3.8 to +4.5% (CI run of commit 972db1d), and with the third as first built -4.91 to +6.32% (CI run of commit d2f0fd8), nearly all of it from the regulator and the reference: the mirrors that set the pivot's current and the law amplifier were short and in weak inversion. With them long the spread is under 2% at every corner, and the regulator still gives more of it than the ring, whose own offsets gave -0.69 to +0.62% at ff (design note on the mismatch of the regulator's pivot and law). The spacing and duty errors are taken once each seed has settled. The pump, the sampler loads and the divider's clock loads carry no offsets. One sigma of offset on one buffer device at a time, with every other device free of offsets, moves that buffer's rising edge by 0.24 ps at tt, 0.27 ps at ss and 0.23 ps at ff in root sum of squares, mostly through its input inverters (design note on the phase buffer's mismatch). The duty error without mismatch moves with the corner, from a high time 1.40% short at ss to 0.85% long at ff, so the worst seed's duty error is largest at ss, 2.191% against 3%.
 
@@ -1096,15 +1108,65 @@ The startup bench (``signoff sim signoff/sislok.toml startup --corner tt,ss,ff -
      - 19.35 ns
      - 4.75 ns
 
-The row startup_time (at most 120 ns) is met at all six runs. The figures come from ``signoff sim signoff/sislok.toml startup --corner tt,ss,ff --at temp=-40,125`` on commit 56c6135 (schematic). The worst is 58.67 ns at ss and -40 °C, from the supply ramp. In the CI run of commit 972db1d, with the second regulator, the worst was 5.54 ns at ss and 125 °C, against 64.2 ns with the first reference (commit 5428214). In that run the mended reference was up 14 to 17 ns after the supply started to rise, before en rose at 24 ns, where the first reference took up to 78 ns. The ring started in both cases at every run, and the activity check, which counts div2 edges from 80 ns after en, begins after the longest start. The bench holds a 3 ps step where the ring may switch and lets it grow to 10 ps elsewhere (``doc/notes/startup-pacer.rst``), and ngspice logs each run's analysis time, 50 to 82 s a run for both cases against the architecture's 2 minutes. A planted slip with the ring's kick device gated from en instead of its inverse left the first ring stopped and gave 125 ns at tt and 125 °C on a patched copy (startup bench, run by hand, 297 s of CPU). It is not a sign-off fault, because a ring that never starts must be simulated to 125 ns after en over the row's six runs. The slip has not been run on the second ring.
+The row startup_time (at most 120 ns) is met at all six runs. The figures come from ``signoff sim signoff/sislok.toml startup --corner tt,ss,ff --at temp=-40,125``, in the CI run of commit 4eec412 (schematic). The worst is 58.67 ns at ss and -40 °C, from the supply ramp. In the CI run of commit 972db1d, with the second regulator, the worst was 5.54 ns at ss and 125 °C, against 64.2 ns with the first reference (commit 5428214). In that run the mended reference was up 14 to 17 ns after the supply started to rise, before en rose at 24 ns, where the first reference took up to 78 ns. The ring started in both cases at every run, and the activity check, which counts div2 edges from 80 ns after en, begins after the longest start. The bench holds a 3 ps step where the ring may switch and lets it grow to 10 ps elsewhere (``doc/notes/startup-pacer.rst``), and ngspice logs each run's analysis time, 50 to 82 s a run for both cases against the architecture's 2 minutes. A planted slip with the ring's kick device gated from en instead of its inverse left the first ring stopped and gave 125 ns at tt and 125 °C on a patched copy (startup bench, run by hand, 297 s of CPU). It is not a sign-off fault, because a ring that never starts must be simulated to 125 ns after en over the row's six runs. The slip has not been run on the second ring.
 
 Temperature ramp
 ----------------
 
-The ramp bench (``signoff sim signoff/sislok.toml ramp``) measures the ring and the other blocks at -40, 25 and 125 °C of the corner, runs the 30 pump seeds at 125 °C and follows the seed whose offset is worst there through 25 °C back to -40 °C, because one seed is one chip. The model's tables are the quadratic through the three temperatures (design note on the model tables at three temperatures). It then calibrates the behavioural loop from reset at -40 °C with the real logic and ramps its temperature input to 125 °C in 50 µs and back, at N = 10 and 16 (model, blocks from schematic). A deck of 100 µs with every oscillator edge would cost about 700 s a run, so the ramp deck takes div2, the reference and the detector's mean up and down drive of each reference cycle from the oscillator's phase, and no ring edge or divider is simulated (``doc/notes/ramp-phase-oscillator.rst``). The detector error is read from that phase at each reference edge, and ripple within a reference cycle is not included. On a ramp ten times faster, run on both decks with one block set at tt, the peak error differed by 2.0 ps (309.3 against 311.3 ps). A run whose vctrl leaves the measured window after lock counts as not held, because beyond the window the model runs on straight lines that no bench measured, and the logic's own flag is printed beside it. The static part is the peak over the ramp of the model's static phase error of pump offset and leakage at each reference edge's vctrl and temperature, at the code that calibration set, and the tracking part is the peak error with the static part taken out. The ring's runs at the three temperatures also give the drift rows at the lock points that calibration finds at -40 °C (see the rows and margins). The figures come from ``signoff sim signoff/sislok.toml ramp --corner C`` at tt, ss and ff on commit 34ea48d (model, blocks from schematic).
+The ramp bench (``signoff sim signoff/sislok.toml ramp``) measures the ring and the other blocks at -40, 25 and 125 °C of the corner, runs the 30 pump seeds at 125 °C and follows the seed whose offset is worst there through 25 °C back to -40 °C, because one seed is one chip. The model's tables are the quadratic through the three temperatures (design note on the model tables at three temperatures). It then calibrates the behavioural loop from reset at -40 °C with the real logic and ramps its temperature input to 125 °C in 50 µs and back, at N = 10 and 16 (model, blocks from schematic). A deck of 100 µs with every oscillator edge would cost about 700 s a run, so the ramp deck takes div2, the reference and the detector's mean up and down drive of each reference cycle from the oscillator's phase, and no ring edge or divider is simulated (``doc/notes/ramp-phase-oscillator.rst``). The detector error is read from that phase at each reference edge, and ripple within a reference cycle is not included. On a ramp ten times faster, run on both decks with one block set at tt, the peak error differed by 2.0 ps (309.3 against 311.3 ps). A run whose vctrl leaves the measured window after lock counts as not held, because beyond the window the model runs on straight lines that no bench measured, and the logic's own flag is printed beside it. The static part is the peak over the ramp of the model's static phase error of pump offset and leakage at each reference edge's vctrl and temperature, at the code that calibration set, and the tracking part is the peak error with the static part taken out. The ring's runs at the three temperatures also give the drift rows at the lock points that calibration finds at -40 °C (see the rows and margins). The figures come from ``signoff sim signoff/sislok.toml ramp --corner C`` at tt, ss and ff in the CI run of commit 4eec412 (model, blocks from schematic).
 
 .. list-table::
    :header-rows: 1
+
+   * - run
+     - band, code
+     - flag held
+     - vctrl over the ramp, window top
+     - peak error
+     - tracking part
+     - static part, peak over the ramp
+   * - tt, N = 10
+     - 0, 33
+     - 1
+     - 0.387 to 0.402 V, 0.500 V
+     - 10.86 ps
+     - 2.40 ps
+     - 8.56 ps
+   * - tt, N = 16
+     - 5, 36
+     - 1
+     - 0.415 to 0.426 V, 0.500 V
+     - 10.24 ps
+     - 1.97 ps
+     - 8.35 ps
+   * - ss, N = 10
+     - 1, 32
+     - 1
+     - 0.366 to 0.379 V, 0.465 V
+     - 16.47 ps
+     - 3.74 ps
+     - 12.91 ps
+   * - ss, N = 16
+     - 6, 35
+     - 1
+     - 0.391 to 0.404 V, 0.465 V
+     - 16.09 ps
+     - 3.55 ps
+     - 12.69 ps
+   * - ff, N = 10
+     - 0, 34
+     - 1
+     - 0.385 to 0.409 V, 0.535 V
+     - 10.86 ps
+     - 1.63 ps
+     - 9.25 ps
+   * - ff, N = 16
+     - 5, 35
+     - 1
+     - 0.391 to 0.411 V, 0.535 V
+     - 10.48 ps
+     - 1.40 ps
+     - 9.10 ps
 
 .. list-table::
    :header-rows: 1
@@ -1138,78 +1200,47 @@ The ramp bench (``signoff sim signoff/sislok.toml ramp``) measures the ring and 
      - +8.1%
      - +11.6%
    * - seed worst at 125 °C
-     - 21
-     - 13
-     - 26
+     - 28
+     - 28
+     - 12
    * - pump offset and leakage at 125 °C at the budget's smallest pump current, as a current and as a phase
-     - 39.6 nA, 14.5 ps
-     - 44.5 nA, 16.3 ps
-     - 52.5 nA, 19.3 ps
+     - 39.4 nA, 14.5 ps
+     - 45.7 nA, 16.8 ps
+     - 48.9 nA, 17.9 ps
    * - CPU
-     - 423 s
-     - 401 s
-     - 471 s
+     - 475 s
+     - 449 s
+     - 498 s
 
-The slopes of ln f at -40 °C at each lock point, in %/°C, are below: the ring's from the quadratic in ln f through its three temperatures at the -40 °C lock vctrl, the model's at the same vctrl, their ratio, and the slope of the straight line between -40 and 125 °C that a model fitted at the two ends would have (ramp bench, CI run of commit 2c0d169).
+The slopes of ln f at -40 °C at each lock point, in %/°C, are below: the ring's from the quadratic in ln f through its three temperatures at the -40 °C lock vctrl, the model's at the same vctrl, their ratio, and the slope of the straight line between -40 and 125 °C that a model fitted at the two ends would have (ramp bench, CI run of commit 4eec412).
 
 .. list-table::
    :header-rows: 1
 
-Every run calibrated at -40 °C and locked. The logic's lock flag held, the band did not change and vctrl stayed inside the window all through the ramp in every run, so the rows ramp_lock_held, ramp_band_held and ramp_phase_error are met at tt, ss and ff, with the largest peak error 16.0 ps at ss against 30 ps. The present ring's frequency at the lock points sags 0.5 to 1.1% below the straight line at 25 °C and is steepest at 125 °C, so its slope at -40 °C is small and at tt and ss negative, where the straight line gives 0.007 to 0.025 %/°C. The model's slope at -40 °C is within 5.8% of the ring's at every target and corner, and within 1.4% at ss and ff. On the straight tables the tracking part was 1.20, 1.46 and 1.18 ps at tt, ss and ff (CI run of commit 90e79c4), and on the quadratic ones it is 2.38, 3.74 and 1.63 ps. At ss and 125 °C pump offset and leakage hold 16.32 ps (44.5 nA) at the budget's smallest pump current, against the 18 ps (49 nA) of the ramp's split. At ff and 125 °C they hold 19.28 ps (52.5 nA), above the 49 nA that the split states at ss (``static-error-ff`` in ``signoff/pending``), and at tt 14.52 ps (39.6 nA). With the first reference and no trim on the pump's upnode it was 19.96 ps (54.4 nA) in the CI run of commit 592b49c (``doc/notes/cp-static-error.rst``). A quadratic through the leakage at the three temperatures dips below zero between -40 and 25 °C, by at most 0.67 nA over the corners (about 0.25 ps at the smallest pump current), and stands above an exponential between 25 and 125 °C. The bench took 484 to 486 s of CPU a corner in that CI run, inside the architecture's 9 minutes.
+   * - target
+     - tt: ring, model, ratio, line
+     - ss: ring, model, ratio, line
+     - ff: ring, model, ratio, line
+   * - 2.5 GHz
+     - -0.0026, -0.0028, 1.058, +0.0175
+     - -0.0116, -0.0117, 1.012, +0.0157
+     - +0.0142, +0.0140, 0.986, +0.0271
+   * - 3.0 GHz
+     - -0.0088, -0.0089, 1.009, +0.0123
+     - -0.0152, -0.0152, 1.004, +0.0120
+     - +0.0086, +0.0085, 0.981, +0.0223
+   * - 3.5 GHz
+     - -0.0060, -0.0061, 1.019, +0.0148
+     - -0.0104, -0.0105, 1.013, +0.0160
+     - +0.0131, +0.0130, 0.986, +0.0255
+   * - 4.0 GHz
+     - -0.0109, -0.0110, 1.004, +0.0097
+     - -0.0146, -0.0147, 1.005, +0.0119
+     - +0.0072, +0.0070, 0.979, +0.0208
+
+Every run calibrated at -40 °C and locked. The logic's lock flag held, the band did not change and vctrl stayed inside the window all through the ramp in every run, so the rows ramp_lock_held, ramp_band_held and ramp_phase_error are met at tt, ss and ff, with the largest peak error 16.5 ps at ss against 30 ps. The present ring's frequency at the lock points sags below the straight line at 25 °C and is steepest at 125 °C, so its slope at -40 °C is small, and negative at tt and ss, where the straight line gives 0.010 to 0.018 %/°C. The model's slope at -40 °C is within 5.8% of the ring's at every target and corner, within 1.4% at ss and within 2.1% at ff. On the straight tables the tracking part was 1.20, 1.46 and 1.18 ps at tt, ss and ff (CI run of commit 90e79c4), and on the quadratic ones it is 2.40, 3.74 and 1.63 ps. At ss and 125 °C pump offset and leakage hold 16.76 ps (45.7 nA) at the budget's smallest pump current, against the 18 ps (49 nA) of the ramp's split. At ff and 125 °C they hold 17.93 ps (48.9 nA), and at tt 14.47 ps (39.4 nA). The pump's enable (commit 8d1717f) added devices, so every seed draws other offsets than before. With the earlier draws ff held 19.28 ps (52.5 nA), above the 49 nA of the split, so the ff figure lies within the spread of the draw itself. With the first reference and no trim on the pump's upnode it was 19.96 ps (54.4 nA) in the CI run of commit 592b49c (``doc/notes/cp-static-error.rst``). A quadratic through the leakage at the three temperatures dips below zero between -40 and 25 °C, by at most 0.67 nA over the corners (about 0.25 ps at the smallest pump current), and stands above an exponential between 25 and 125 °C. The bench took 449 to 498 s of CPU a corner in that CI run, inside the architecture's 9 minutes.
 
 The ramp calibrated at 125 °C and run down to -40 °C and back (``make ramp-reverse``, ``signoff sim signoff/sislok.toml ramp_reverse --corner C``) was run at tt, ss and ff on the model and circuits of commit 659a29a, outside CI (model, blocks from schematic). It follows the seed worst at -40 °C (3, 3 and 19) through 25 °C to 125 °C. Every run locked in 2.489 µs and held through the ramp with no band change, and vctrl stayed inside the window. Pump offset and leakage at -40 °C at the budget's smallest pump current hold 5.37 ps (14.6 nA) at tt, 7.36 ps (20.0 nA) at ss and 3.19 ps (8.7 nA) at ff. Each corner took 530 to 560 s of CPU, 110 to 163 s of it the 30 pump seeds.
-
-The runs calibrated at 125 °C, with the static part's peak over the ramp:
-
-   * - run
-     - band, code
-     - flag held
-     - vctrl over the ramp, window top
-     - peak error
-     - tracking part
-     - static part, peak over the ramp
-   * - tt, N = 10
-     - 0, 33
-     - 1
-     - 0.385 to 0.399 V, 0.500 V
-     - 10.99 ps
-     - 2.36 ps
-     - 8.63 ps
-   * - tt, N = 16
-     - 5, 36
-     - 1
-     - 0.414 to 0.423 V, 0.500 V
-     - 9.79 ps
-     - 1.90 ps
-     - 7.93 ps
-   * - ss, N = 10
-     - 1, 32
-     - 1
-     - 0.362 to 0.374 V, 0.465 V
-     - 15.93 ps
-     - 3.68 ps
-     - 12.47 ps
-   * - ss, N = 16
-     - 6, 35
-     - 1
-     - 0.387 to 0.397 V, 0.465 V
-     - 15.29 ps
-     - 3.32 ps
-     - 12.15 ps
-   * - ff, N = 10
-     - 0, 34
-     - 1
-     - 0.385 to 0.409 V, 0.535 V
-     - 12.17 ps
-     - 1.58 ps
-     - 10.60 ps
-   * - ff, N = 16
-     - 5, 35
-     - 1
-     - 0.393 to 0.411 V, 0.535 V
-     - 11.76 ps
-     - 1.33 ps
-     - 10.45 ps
 
 Blocks
 ------

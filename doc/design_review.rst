@@ -182,7 +182,7 @@ The first loop on transistors was read block by block against the plan, and its 
      - The ramp's static error used the typical pump current and left nothing for tracking, so leakage alone gives 34.7 ps at ss, N = 10 and 10 GHz/V.
      - serious
      - Of the 30 ps, pump offset and every leakage onto vctrl take at most 18 ps (49 nA at ss and 125 °C), tracking 7 ps, ripple and measurement 3 ps, margin 2 ps.
-     - The ramp bench prints the static error of pump offset and leakage at the budget's smallest pump current: 21.7 ps (59.2 nA) at ss and 125 °C against 18 ps (pending ``static-error``). The pump and preset benches print leakage onto vctrl at both temperature ends of every corner (pump 19 to 24 nA with en low at 125 °C). The ramp bench at ss, N = 10, band 5, code 29, with the worst seed prints a static part of 20.0 ps at 125 °C and a tracking part of 14.2 ps, a peak of 34.3 ps against 30 (model; pending ``static-error``, ramp_phase_error). With the second ring the figure was 19.96 ps (54.4 nA) in the CI run of commit 592b49c. A 0.4 fF trim on the pump's upnode halves its systematic edge offset at ss and 125 °C, and with the mended reference the ramp bench at ss gives 16.5 ps (45.0 nA) against 18 ps (49 nA), met (by hand, ``doc/notes/cp-static-error.rst``). In the CI run of commit 972db1d the ramp bench gives 16.40 ps (44.7 nA) at ss and 125 °C, inside the split, and 19.05 ps (51.9 nA) at ff, above the 49 nA stated at ss (pending ``static-error-ff``).
+     - The ramp bench prints the static error of pump offset and leakage at the budget's smallest pump current: 21.7 ps (59.2 nA) at ss and 125 °C against 18 ps (pending ``static-error``). The pump and preset benches print leakage onto vctrl at both temperature ends of every corner (pump 19 to 24 nA with en low at 125 °C). The ramp bench at ss, N = 10, band 5, code 29, with the worst seed prints a static part of 20.0 ps at 125 °C and a tracking part of 14.2 ps, a peak of 34.3 ps against 30 (model; pending ``static-error``, ramp_phase_error). With the second ring the figure was 19.96 ps (54.4 nA) in the CI run of commit 592b49c. A 0.4 fF trim on the pump's upnode halves its systematic edge offset at ss and 125 °C, and with the mended reference the ramp bench at ss gives 16.5 ps (45.0 nA) against 18 ps (49 nA), met (by hand, ``doc/notes/cp-static-error.rst``). In the CI run of commit 4eec412 the ramp bench gives 16.76 ps (45.7 nA) at ss and 125 °C and 17.93 ps (48.9 nA) at ff, inside the split, on seed draws that the pump's enable changed; with the earlier draws ff was 19.28 ps (52.5 nA), above it.
    * - R11
      - A Kvco floor of 4 GHz/V needs pump codes of 71 to 79 at N = 16, so the code clamps at 63 and the crossover falls 11 to 20% low.
      - serious
@@ -227,7 +227,7 @@ The calibrated loop (logic, model with the real logic, a bench for every row, do
      - The first regulator's noise referred to vctrl is 14 to 34 nV/√Hz against 4, 2.47 ps at ss.
      - serious
      - At most 6 nV/√Hz from 10 to 125 MHz at 10 GHz/V, term at most 1.5 ps.
-     - Met with the third regulator (R28): its own term is 0.932 ps and its largest noise referred to vctrl from 1 to 125 MHz 11.4 nV/√Hz at 7.63 GHz/V, most of it below 10 MHz from the filtered biases, with the amplifier, feedback and mapping at 3.53, 3.38 and 4.36 nV/√Hz (noise bench at ss, CI run of commit 2c0d169, model estimate). The second regulator's translinear mapping stage gave 78.6 nV/√Hz and 11.75 ps (CI run of commit 972db1d), and its attempts are in ``doc/notes/reg-mapping-noise.rst``.
+     - Met with the third regulator (R28): its own term is 0.937 ps and its largest noise referred to vctrl from 1 to 125 MHz 11.5 nV/√Hz at 7.63 GHz/V, most of it below 10 MHz from the filtered biases, with the amplifier, feedback and mapping at 3.52, 3.41 and 4.36 nV/√Hz (noise bench at ss, CI run of commit 4eec412, model estimate). The second regulator's translinear mapping stage gave 78.6 nV/√Hz and 11.75 ps (CI run of commit 972db1d), and its attempts are in ``doc/notes/reg-mapping-noise.rst``.
    * - R17
      - The first ring draws 105 to 140 µA and its term is 2.66 ps.
      - serious
@@ -302,17 +302,17 @@ The second ring and regulator were read against the plan, a fresh clone's CI was
      - Jitter at ss, 125 °C and 4.0 GHz was 12.67 ps against 5 (CI run of commit 972db1d), 11.75 ps of it the regulator's own noise, 78.6 nV/√Hz referred to vctrl, 77 of the 79 nV/√Hz from the translinear mapping stage, whose floor is about √(22·4kTR).
      - fatal
      - A new mapping: a converter forces vctrl less a window bottom across rmap and draws that current from the error amplifier's summing node, whose load is a resistor and a long triode pmos. The pivot, the window bottom and the triode's gate come from slow loops and filters that only gates see.
-     - Noise bench at ss: jitter 2.55 ps (row jitter and the 4 ps stretch row met), regulator 0.932 ps (row regulator_jitter, at most 1.2 ps, met), model estimate from schematic sensitivities.
+     - Noise bench at ss (CI run of commit 4eec412): jitter 2.55 ps (row jitter and the 4 ps stretch row met), regulator 0.937 ps (row regulator_jitter, at most 1.2 ps, met), model estimate from schematic sensitivities.
    * - R29
      - With the mapping bypassed the second regulator still gave 17.7 nV/√Hz, its amplifier about 5.6 nV/√Hz and its 5 and 15 kΩ feedback and diode pivot the rest.
      - serious
      - The amplifier at 1 mA with 128-fin inputs, the feedback replaced by the load of the summing node (85 Ω and a 546-fin triode), the pivot seen only through a 20 kΩ and 32 pF filter.
-     - Noise bench at ss, regulator term by part: amplifier 0.462 ps (budget 0.6), feedback and pivot copy 0.475 ps (budget 0.5), mapping 0.595 ps (budget 0.9), references and biases 0.273 ps. The largest densities referred to vctrl from 1 to 125 MHz are 3.53, 3.38 and 4.36 nV/√Hz at the lock point's 7.63 GHz/V, so the amplifier and feedback stand above their density guides and inside their jitter budgets.
+     - Noise bench at ss, regulator term by part: amplifier 0.461 ps (budget 0.6), feedback and pivot copy 0.478 ps (budget 0.5), mapping 0.596 ps (budget 0.9), references and biases 0.287 ps (CI run of commit 4eec412). The largest densities referred to vctrl from 1 to 125 MHz are 3.52, 3.41 and 4.36 nV/√Hz at the lock point's 7.63 GHz/V, so the amplifier and feedback stand above their density guides and inside their jitter budgets.
    * - R30
      - The reference's noise reached vring through the pmos reference that fed the pivot and the mapping's tails (4.05 ps), and a capacitor on the diode pivot filtered nothing below about 80 MHz.
      - serious
      - Every reference that a gate sees is filtered by a series resistor and capacitor (pivot 20 kΩ and 32 pF, shifter bias 100 kΩ and 20 pF, triode gate 100 kΩ and 10 pF after the law loop's 20 pF), and the pump's master gate slowed with 10 pF, because its loop rang near 10 MHz.
-     - Noise bench at ss: reference term 0.269 ps against 0.5 (row reference_jitter, met). Through the regulator the reference gives under 1.9 nV/√Hz at 1 MHz and under 0.9 nV/√Hz from 3 to 30 MHz referred to vctrl (.noise of the reference and regulator at the lock point, schematic). Before the pump's master was slowed the term was 0.504 ps, most of it through the pump (``doc/notes/cp-master-noise.rst``).
+     - Noise bench at ss: reference term 0.283 ps against 0.5 (row reference_jitter, met, CI run of commit 4eec412). Through the regulator the reference gives under 1.9 nV/√Hz at 1 MHz and under 0.9 nV/√Hz from 3 to 30 MHz referred to vctrl (.noise of the reference and regulator at the lock point, schematic). Before the pump's master was slowed the term was 0.504 ps, most of it through the pump (``doc/notes/cp-master-noise.rst``).
    * - R31
      - The threshold offsets of the ring, regulator, reference and buffers move f at the fixed 4.0 GHz vctrl from 3.85 to 4.18 GHz at ff over the 30 seeds (about -3.8 to +4.5%), and no row bounded it. The loop takes the offset up in vctrl, which spends the room that the plan gives to the drift.
      - moderate
@@ -352,14 +352,19 @@ The second ring and regulator were read against the plan, a fresh clone's CI was
      - Noise limits read at 10 MHz leave filtered sources unbounded, because 42% of a flat source's jitter lies below 10 MHz.
      - moderate
      - Every budget is a jitter term integrated from 1 to 125 MHz at the lock point.
-     - The noise bench prints the regulator's term by part and the rows regulator_jitter (at most 1.2 ps, met at 0.932 ps) and reference_jitter (at most 0.5 ps, met at 0.269 ps).
+     - The noise bench prints the regulator's term by part and the rows regulator_jitter (at most 1.2 ps, met at 0.937 ps) and reference_jitter (at most 0.5 ps, met at 0.283 ps) in the CI run of commit 4eec412.
    * - R39
      - The figure-of-merit aim of -232 dB is out of reach of the plan's own budgets.
      - moderate
      - The aim is -225 dB or lower, printed beside the jitter.
-     - Noise bench at ss: -227.5 dB at 2.74 mW.
+     - Noise bench at ss: -227.4 dB at 2.80 mW (CI run of commit 4eec412).
    * - R40
      - Buffers sharing one offset draw hid their mismatch; with a draw each, spacing reached 3.42 ps.
      - serious
      - Wider buffer inputs with 40 nm pmos; the ring's fixed load trimmed to match.
      - Phases bench on commit 34ea48d: at most 1.75 ps (ff), met.
+   * - R41
+     - Enabled after running disabled, the pump's master amplifier had both inputs at ground, and the pump stayed off for about 100 µs.
+     - fatal
+     - cp_en gates the selects alone; biases keep running.
+     - pump_start rows: 0.978 to 1.004 of nominal.
