@@ -78,7 +78,7 @@ Other tools on the path: ngspice 45 with OSDI and d_cosim, OpenVAF, Icarus Veril
 
 ## CI time
 
-`.ci/run` on a fresh clone of commit 2c0d169, with an empty HOME and a read-only copy of the shared documents beside it, on this 8-core machine with nothing else running took 23 minutes 26 seconds of wall time and 142.2 CPU-minutes (8039 s user and 493 s system, from `/usr/bin/time` around the whole script). It ended SIGNOFF PASS with 55 of 55 rows met and all three planted faults caught. That is inside the budget of 180 CPU-minutes. The benches' own CPU figures in that run were: ring 59 to 78 s a run (617 s over nine runs), model 219 to 232 s a run (1343 s over six runs), ramp 484 to 486 s a corner, loop 559 s at tt, 611 s at ss and 748 s at ff, phases 158 to 186 s a corner, reg_loop 84 to 121 s a run (617 s over six runs), flow 481 s, noise 162 s, spur 105 s, logic 78 s, each inside its allocation in the Sislok architecture (benches and CPU budget). The deck benches print no CPU. The ramp bench took 344 to 366 s a corner in the CI run of commit d2f0fd8 (113.4 CPU-minutes and 18 minutes 18 seconds in all). Its block decks at 25 °C, added for the model's quadratic tables, took about 25 s a corner in runs beside other work, and the rest of the rise has not been traced. A CI run of commit 90e79c4, whose circuits are those of this run, took 155.0 CPU-minutes and 34 minutes 9 seconds on a machine shared with other runs. A further fresh-clone run of commit b8d8757, which changes only the crossings target and the documents, gave the same figure for every row, SIGNOFF PASS with all three faults caught, in 135.7 CPU-minutes (7657 s user and 483 s system) and 22 minutes 16 seconds on the idle machine. On a 2-core machine 142.2 CPU-minutes would need at least 71 minutes, inside the 120-minute limit; that was not run.
+`.ci/run` on a fresh clone of commit 717adf2, with an empty HOME and a read-only copy of the shared documents beside it, on this 8-core machine with one whole-loop simulation (`make loop-release`, one thread) running beside it, took 25 minutes 27 seconds of wall time and 133.2 CPU-minutes (7531 s user and 459 s system, from `/usr/bin/time` around the whole script). It ended SIGNOFF PASS with 57 of 57 rows met and all three planted faults caught, with every row's figure equal to that of the CI run of commit 4eec412 (146.4 CPU-minutes and 26 minutes 47 seconds, with the same simulation beside it). That is inside the budget of 180 CPU-minutes. The benches' own CPU figures in the run of commit 717adf2 were: ring 54 to 79 s a run, model 179 to 198 s a run, ramp 402 to 447 s a corner, loop 546 s at tt, 596 s at ss and 871 s at ff, phases 130 to 154 s a corner, reg_loop 81 to 113 s a run, flow 444 s, noise 134 s, spur 82 s, logic 67 s. Each is inside its allocation in the Sislok architecture (benches and CPU budget) but the loop bench at ff, over its 14 minutes because its ten-cycle run fell back to the 2 ps step (`loop-cpu-ff` in `signoff/pending`). The deck benches print no CPU. On a 2-core machine 133.2 CPU-minutes would need at least 67 minutes, inside the 120-minute limit; that was not run. An idle 8-core machine gave 135.7 CPU-minutes and 22 minutes 16 seconds for the CI run of commit b8d8757, before the pump, buffer and ring changes.
 
 ## Layout of the project
 
