@@ -662,6 +662,10 @@ The whole loop on transistors for 300 ns (``make loop-full``, ``signoff sim sign
 
 The whole loop's settled phase error is 4.8 ps larger than the settling run's, which has a behavioural oscillator and divider, and its crossover 9.6% higher. Neither difference has been traced, and both runs are inside the rows (30 ps, 20%). On the first ring, with an earlier revision of the bench that set the code from the ring's Kvco, the whole loop locked with 3.8 ps of settled phase error and a fitted 10.05 MHz and 62.6°, at 3220 s of CPU.
 
+The whole loop on transistors was also released as the sequencer releases it (``make loop-release``, ``signoff sim signoff/sislok.toml loop_release --corner tt``), on commit 4a26d79, whose circuits are those of the CI run of commit 4eec412, outside CI (schematic). From the model's calibration (band 5, code 39) the preset holds the filter at the centre tap (0.3997 V) with the pump disabled, and at 20 ns pre_en falls and cp_en rises on one reference edge. The reference is a plain 250 MHz clock. The loop pulled in and locked: from 361 ns after the release the detector phase error stays under 30 ps, the counts agree over the last 20 cycles, and 600 ns after the release the error is 11.8 ps and still settling (2.3 ps over the last 20 cycles), with vctrl at 0.431 V. The deck took 3383 s of CPU beside a CI run.
+
+.. image:: plots/release_tt.png
+
 The plot below is the lock transient at tt: the settling run's vctrl and vc1, and its detector phase error beside the model's response, for the same 50 ps step (``python3 -m model.plots`` on the ring bench's run at tt and 25 °C and the loop bench's run at tt of the CI run of commit 4eec412, schematic against model). The whole loop's run above is not overlaid, because its run folder was not kept.
 
 .. image:: plots/lock_transient_tt.png

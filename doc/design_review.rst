@@ -367,4 +367,4 @@ The second ring and regulator were read against the plan, a fresh clone's CI was
      - Enabled after running disabled, the pump's master amplifier had both inputs at ground, and the pump stayed off for about 100 µs.
      - fatal
      - cp_en gates the selects alone; biases keep running.
-     - pump_start rows: 0.978 to 1.004 of nominal.
+     - pump_start rows 0.978 to 1.004; loop-release at tt locks in 361 ns.

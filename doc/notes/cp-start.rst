@@ -66,3 +66,5 @@ At every run the current 48 cycles after the edge is within 0.2% of its value at
 The mismatch benches draw one offset per device in netlist order, so the added devices give every seed different offsets. With each device's offset of commit c0ecaf3 kept by name and the new devices given offsets of their own (a scratch driver around ``bench.pump_mismatch``, not committed), the pump_mismatch figures at ss and ff are equal to those of c0ecaf3 within 0.1%, so the change does not alter the pump's matching. With the new draws the sigma of the code-43 current mismatch at ff is 3.75% against 2.46%.
 
 While disabled the pump now keeps its master, sink diode, replica and amplifier tails running. In the pump_start deck at tt and 25 °C the supply current 0.5 µs into the disabled state, two references and two pumps, is 134.9 µA against 85.0 µA on commit c0ecaf3, so each pump draws 25 µA (17 µW) more through calibration.
+
+The whole loop on transistors, released from the centre tap with the pump enabled at that edge (``make loop-release`` at tt on commit 4a26d79, schematic), locked: from 361 ns after the release the detector phase error stays under 30 ps.

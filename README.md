@@ -52,10 +52,11 @@ Each figure below is the worst of its bench's runs at the estimated wire loads, 
 | settled detector phase error; step agreement | 3.50 ps (tt); 2.13% (ff) | loop bench | schematic against model |
 | supply power at 4.0 GHz, tt | 2.99 mW | loop bench | schematic |
 | whole loop on transistors for 300 ns at tt: lock; settled phase error; crossover and margin | locked; 6.07 ps; 10.83 MHz, 64.0° | `make loop-full` on commit 15e5767, outside CI | schematic |
+| whole loop on transistors released from the centre tap with the pump enabled at that edge, tt: lock; time to stay within 30 ps; phase error 600 ns after release | locked; 361 ns; 11.8 ps, still settling | `make loop-release` on commit 4a26d79, whose circuits are those of the CI runs above, outside CI | schematic |
 | logic bench: failed checks, cases, false locks | 0, 19, 0 | logic bench | model and RTL |
 | logic through the stock flow: setup and hold slack; router violations | 7.6 ps (slow), 16.1 ps (fast); 0 | flow bench | routed block, flow's extraction |
 
-The benches are those of `signoff/sislok.toml`, run as `signoff sim signoff/sislok.toml BENCH --corner C` with `--at temp=...` where a row asks for temperatures. The ring bench's figures come from its nine runs, the model bench's from its six runs with the decoder constant 382, and the loop bench's from its runs at tt, ss and ff. The whole loop on transistors takes longer than 30 minutes a corner, so a settling run with a behavioural oscillator and divider, and ten reference cycles of the whole loop on transistors started in lock, stand in for it, as the specification allows. The whole loop's own run (`make loop-full`) is recorded in the table and the datasheet. The plots `doc/plots/tuning_curves_tt.png` and `doc/plots/lock_transient_tt.png` (loop and model responses to the step) were made by `python3 -m model.plots` from the ring run at tt and 25 °C and the loop run at tt of the CI run of commit 4eec412, and `doc/plots/phase_noise_ss.png` by `python3 -m model.noise` from that run's noise bench at ss (model estimate).
+The benches are those of `signoff/sislok.toml`, run as `signoff sim signoff/sislok.toml BENCH --corner C` with `--at temp=...` where a row asks for temperatures. The ring bench's figures come from its nine runs, the model bench's from its six runs with the decoder constant 382, and the loop bench's from its runs at tt, ss and ff. The whole loop on transistors takes longer than 30 minutes a corner, so a settling run with a behavioural oscillator and divider, and ten reference cycles of the whole loop on transistors started in lock, stand in for it, as the specification allows. The whole loop's own run (`make loop-full`) is recorded in the table and the datasheet. The plots `doc/plots/tuning_curves_tt.png` and `doc/plots/lock_transient_tt.png` (loop and model responses to the step) were made by `python3 -m model.plots` from the ring run at tt and 25 °C and the loop run at tt of the CI run of commit 4eec412, `doc/plots/release_tt.png` by the same command with `--release` from the run of `make loop-release` at tt on commit 4a26d79 (schematic), and `doc/plots/phase_noise_ss.png` by `python3 -m model.noise` from that CI run's noise bench at ss (model estimate).
 
 ## Use
 
