@@ -79,7 +79,7 @@ Other tools on the path: ngspice 45 with OSDI and d_cosim, OpenVAF, Icarus Veril
 
 ## CI time
 
-`.ci/run` on a fresh clone of commit 717adf2, with an empty HOME and a read-only copy of the shared documents beside it, on this 8-core machine with one whole-loop simulation (`make loop-release`, one thread) running beside it, took 25 minutes 27 seconds of wall time and 133.2 CPU-minutes (7531 s user and 459 s system, from `/usr/bin/time` around the whole script). It ended SIGNOFF PASS with 57 of 57 rows met and all three planted faults caught, with every row's figure equal to that of the CI run of commit 4eec412 (146.4 CPU-minutes and 26 minutes 47 seconds, with the same simulation beside it). That is inside the budget of 180 CPU-minutes. The benches' own CPU figures in the run of commit 717adf2 were: ring 54 to 79 s a run, model 179 to 198 s a run, ramp 402 to 447 s a corner, loop 546 s at tt, 596 s at ss and 871 s at ff, phases 130 to 154 s a corner, reg_loop 81 to 113 s a run, flow 444 s, noise 134 s, spur 82 s, logic 67 s. Each is inside its allocation in the Sislok architecture (benches and CPU budget) but the loop bench at ff, over its 14 minutes because its ten-cycle run fell back to the 2 ps step (`loop-cpu-ff` in `signoff/pending`). The deck benches print no CPU. On a 2-core machine 133.2 CPU-minutes would need at least 67 minutes, inside the 120-minute limit; that was not run. An idle 8-core machine gave 135.7 CPU-minutes and 22 minutes 16 seconds for the CI run of commit b8d8757, before the pump, buffer and ring changes.
+`.ci/run` on a fresh clone of commit 717adf2, with an empty HOME and a read-only copy of the shared documents beside it, on this 8-core machine with one whole-loop simulation (`make loop-release`, one thread) running beside it, took 25 minutes 27 seconds of wall time and 133.2 CPU-minutes (7531 s user and 459 s system, from `/usr/bin/time` around the whole script). It ended SIGNOFF PASS with 57 of 57 rows met and all three planted faults caught, with every row's figure equal to that of the CI run of commit 4eec412 (146.4 CPU-minutes and 26 minutes 47 seconds, with the same simulation beside it). That is inside the budget of 180 CPU-minutes. The benches' own CPU figures in the run of commit 717adf2 were: ring 54 to 79 s a run, model 179 to 198 s a run, ramp 402 to 447 s a corner, loop 546 s at tt, 596 s at ss and 871 s at ff, phases 130 to 154 s a corner, reg_loop 81 to 113 s a run, flow 444 s, noise 134 s, spur 82 s, logic 67 s. Each is inside its allocation in the Sislok architecture (benches and CPU budget) but the loop bench at ff, over its 14 minutes because its ten-cycle run fell back to the 2 ps step (`loop-cpu-ff` in `signoff/pending`). The deck benches print no CPU. On a 2-core machine 133.2 CPU-minutes would need at least 67 minutes, inside the 120-minute limit; that was not run. A last fresh-clone run of commit 5d8a160, which adds only documents and two rows of `signoff/pending` to commit 717adf2, on the idle 8-core machine, took 131.1 CPU-minutes (7420 s user and 446 s system) and 23 minutes 0 seconds, exit 0, SIGNOFF PASS, with every row's figure equal; on a 2-core machine that needs at least 66 minutes.
 
 ## Layout of the project
 
